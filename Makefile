@@ -1,0 +1,46 @@
+# Tarcs: the build, the tests and the main job.
+#   make build   the logic compiled by Icarus and synthesised by Yosys (a check that it is synthesisable)
+#   make unit    the loop bench's post-processing on the recorded cases in tests/cases/
+#   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
+#   make loop    the main job: the transistor loop at tt, its figures, and docs/plots/lock_tt.png
+#   make ring    the ring bench at tt, and docs/plots/tuning_tt.png
+#   make behavioural   the loop with every block behavioural (design only)
+
+PYTHON ?= python3
+BUILD  := build
+RTL    := rtl/ctrl_integral.sv
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS  := $(wildcard signoff/*.limits.toml)
+RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
+
+.PHONY: build unit test loop ring behavioural plots clean
+
+build: $(BUILD)/rtl/ctrl_integral.vvp $(BUILD)/rtl/ctrl_integral.synth.v
+
+$(BUILD)/rtl/ctrl_integral.vvp: $(RTL) benches/cosim/ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -DLOW=17 -o $@ -s ctrl_cosim benches/cosim/ctrl_cosim.sv $(RTL)
+
+$(BUILD)/rtl/ctrl_integral.synth.v: $(RTL)
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL); synth -top ctrl_integral; check -assert; write_verilog -noattr $@"
+
+unit:
+	$(PYTHON) tests/test_loopfig.py
+
+test:
+	@for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c -j 8 || exit 1; done
+
+loop:
+	signoff sim signoff/tarcs.toml loop --corner tt
+	$(PYTHON) docs/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/trace.npz docs/plots/lock_tt.png
+
+ring:
+	signoff sim signoff/tarcs.toml ring --corner tt
+	$(PYTHON) docs/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv docs/plots/tuning_tt.png
+
+behavioural:
+	signoff sim benches/blocks/loopbhv.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,401 @@
+div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first div2 top speed
+* Chain as in the loop: ring stage 2 stand-in (differential sine, 0.4 V single-ended swing, top at
+* VDD25, 200 ohm source impedance) -> cmlbuf -> div2 (IB 50 uA) -> div2 (IB 30 uA) -> cml2cmos ->
+* div48 (SEL = 4) -> DIV into 10 fF (the logic). Each block is loaded by the next one.
+* A second div48 (xt, own 1.2 V source so it stays out of the chain's currents) checks every code
+* at 1.3 GHz from a kit-inverter clock driver, SEL stepped 0, 1, 2, 3, 4, 7 through 1 kohm.
+* Bias currents: ideal sinks from each IB pin stand in for the bias block's hv cascodes.
+* Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 70 ns, the chain at 3.2 GHz;
+* 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0 GHz (first div2's division); 4. tran 146 ns,
+* the chain held static, xt at 1.3 GHz through the codes.
+* Deterministic start: each div2's DC point is the balanced (metastable) state, and .ic on a latch
+* node does not converge in this deck, so a 5 fC kick into each div2's QP at 50 ps breaks the
+* symmetry (noise does it in silicon); every div48 flip-flop gets .ic (slave node high, master
+* node low: all Q pins 0).
+* Figures print as name = number; a failed measurement prints its sentinel -1.
+
+.param fin=3.2e9 ain=0.2 aoff=0 ack=0 fck=1.3e9
+
+* --- supplies, with a 0 V meter in each block's feed ---
+Vdd25 vdd25 0 {vdd25}
+Vdd12 vdd12 0 {vdd}
+Vdd12t vdd12t 0 {vdd}
+Vmb vdd25 v25b 0
+Vmd1 vdd25 v25d1 0
+Vmd2 vdd25 v25d2 0
+Vmc vdd25 v25c 0
+Vmc12 vdd12 v12c 0
+Vmdv vdd12 v12dv 0
+
+* --- ring stage 2 stand-in: top at VDD25, 0.4 V single-ended, 200 ohm ---
+* aoff holds the chain static (clock not balanced) during the div48 code run
+Vsp sp 0 dc {vdd25-0.2+aoff} ac 1 sin({vdd25-0.2+aoff} {ain} {fin})
+Vsn sn 0 dc {vdd25-0.2-aoff} sin({vdd25-0.2-aoff} {-ain} {fin})
+Rsp sp ip 200
+Rsn sn in 200
+
+* --- bias stand-ins: currents sunk from the IB pins ---
+Ibb ibb 0 50u
+Ibd1 ibd1 0 50u
+Ibd2 ibd2 0 30u
+Ibc ibc 0 50u
+
+* --- the chain ---
+xbuf v25b 0 ip in bp bn ibb cmlbuf
+xd1 v25d1 0 bp bn q1p q1n ibd1 div2
+xd2 v25d2 0 q1p q1n q2p q2n ibd2 div2
+xc v25c v12c 0 q2p q2n d4 ibc cml2cmos
+xdv v12dv 0 d4 sel2 sel1 sel0 div div48
+* SEL = 4 from the logic's drivers (1 kohm)
+Rs2 vdd12 sel2 1k
+Rs1 sel1 0 1k
+Rs0 sel0 0 1k
+* the logic's DIV input
+Cdiv div 0 10f
+
+* --- div48 code check at fck ---
+Vck ckt0 0 pulse(0 {vdd*ack} 0.2n 50p 50p {0.5/fck-50p} {1/fck})
+* clock driver: two kit inverters 1u/2u
+xk1n ckt1 ckt0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk1p ckt1 ckt0 vdd12t vdd12t sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk2n ckt ckt1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk2p ckt ckt1 vdd12t vdd12t sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xt vdd12t 0 ckt selt2 selt1 selt0 divt div48
+Cdivt divt 0 10f
+* codes 0, 1, 2, 3, 4, 7 from 0, 18.462, 36.923, 58.462, 83.077, 110.769 ns (cycle counts 24, 24,
+* 28, 32, 36, 37 at 1.3 GHz: 3 + N(old) + N(new) cycles to settle, then one period and margin);
+* held low (ack = 0) outside the code run
+Vst0 st0 0 pwl(0 0 18.462n 0 18.512n {vdd*ack} 36.923n {vdd*ack} 36.973n 0 58.462n 0 58.512n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack})
+Vst1 st1 0 pwl(0 0 36.923n 0 36.973n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack})
+Vst2 st2 0 pwl(0 0 83.077n 0 83.127n {vdd*ack})
+Rst0 st0 selt0 1k
+Rst1 st1 selt1 1k
+Rst2 st2 selt2 1k
+
+* --- deterministic start ---
+* start kicks: 50 uA for 100 ps into each div2's QP
+Ik1 0 q1p pulse(0 50u 50p 20p 20p 80p 1)
+Ik2 0 q2p pulse(0 50u 50p 20p 20p 80p 1)
+.ic v(xdv.xfs20.s1)={vdd} v(xdv.xfs20.m1)=0 v(xdv.xfs21.s1)={vdd} v(xdv.xfs21.m1)=0
++ v(xdv.xfs10.s1)={vdd} v(xdv.xfs10.m1)=0 v(xdv.xfs11.s1)={vdd} v(xdv.xfs11.m1)=0
++ v(xdv.xfs00.s1)={vdd} v(xdv.xfs00.m1)=0 v(xdv.xfs01.s1)={vdd} v(xdv.xfs01.m1)=0
++ v(xdv.xf0.s1)={vdd} v(xdv.xf0.m1)=0 v(xdv.xf1.s1)={vdd} v(xdv.xf1.m1)=0
++ v(xdv.xf2.s1)={vdd} v(xdv.xf2.m1)=0 v(xdv.xfl.s1)={vdd} v(xdv.xfl.m1)=0
+.ic v(xt.xfs20.s1)={vdd} v(xt.xfs20.m1)=0 v(xt.xfs21.s1)={vdd} v(xt.xfs21.m1)=0
++ v(xt.xfs10.s1)={vdd} v(xt.xfs10.m1)=0 v(xt.xfs11.s1)={vdd} v(xt.xfs11.m1)=0
++ v(xt.xfs00.s1)={vdd} v(xt.xfs00.m1)=0 v(xt.xfs01.s1)={vdd} v(xt.xfs01.m1)=0
++ v(xt.xf0.s1)={vdd} v(xt.xf0.m1)=0 v(xt.xf1.s1)={vdd} v(xt.xf1.m1)=0
++ v(xt.xf2.s1)={vdd} v(xt.xf2.m1)=0 v(xt.xfl.s1)={vdd} v(xt.xfl.m1)=0
+
+.control
+set num_threads=1
+
+* ===== 1. cmlbuf input capacitance: small signal at the balanced point, 3.2 GHz =====
+* IN is held by its 200 ohm source; includes the block's 3 fF wire estimate
+ac lin 1 3.2e9 3.2e9
+let cin_ff = imag(-i(vsp)/v(ip))/(2*pi*3.2e9)*1e15
+echo "cin_ff = $&cin_ff"
+
+* ===== 2. the chain at 3.2 GHz, 70 ns =====
+tran 6p 70n 0 6p
+let vbd = v(bp)-v(bn)
+let vq1 = v(q1p)-v(q1n)
+let vq2 = v(q2p)-v(q2n)
+let vmid = 0.5*v(vdd12)[0]
+let tdv1 = -1
+let tdv2 = -1
+meas tran tdv1 when v(div)=$&vmid rise=2
+meas tran tdv2 when v(div)=$&vmid rise=5
+let f_div_mhz = 3/(tdv2-tdv1)*1e-6
+if tdv1 < 0
+  let f_div_mhz = -1
+end
+if tdv2 < 0
+  let f_div_mhz = -1
+end
+echo "f_div_mhz = $&f_div_mhz"
+let tb1 = -1
+let tb2 = -1
+meas tran tb1 when vbd=0 rise=40
+meas tran tb2 when vbd=0 rise=190
+let f_buf_ghz = 150/(tb2-tb1)*1e-9
+if tb1 < 0
+  let f_buf_ghz = -1
+end
+if tb2 < 0
+  let f_buf_ghz = -1
+end
+echo "f_buf_ghz = $&f_buf_ghz"
+let ta1 = -1
+let ta2 = -1
+meas tran ta1 when vq1=0 rise=20
+meas tran ta2 when vq1=0 rise=95
+let f_div2a_ghz = 75/(ta2-ta1)*1e-9
+if ta1 < 0
+  let f_div2a_ghz = -1
+end
+if ta2 < 0
+  let f_div2a_ghz = -1
+end
+echo "f_div2a_ghz = $&f_div2a_ghz"
+let tc1 = -1
+let tc2 = -1
+meas tran tc1 when vq2=0 rise=10
+meas tran tc2 when vq2=0 rise=47
+let f_div2b_ghz = 37/(tc2-tc1)*1e-9
+if tc1 < 0
+  let f_div2b_ghz = -1
+end
+if tc2 < 0
+  let f_div2b_ghz = -1
+end
+echo "f_div2b_ghz = $&f_div2b_ghz"
+let te1 = -1
+let te2 = -1
+let tef = -1
+meas tran te1 when v(d4)=$&vmid rise=10
+meas tran te2 when v(d4)=$&vmid rise=47
+meas tran tef when v(d4)=$&vmid fall=1 td=$&te1
+let f_d4_mhz = 37/(te2-te1)*1e-6
+let duty_d4_pct = 100*(tef-te1)*f_d4_mhz*1e6
+let n_chain = f_d4_mhz/f_div_mhz
+if te1 < 0
+  let f_d4_mhz = -1
+end
+if te2 < 0
+  let f_d4_mhz = -1
+end
+if tef < 0
+  let duty_d4_pct = -1
+end
+if f_d4_mhz < 0
+  let n_chain = -1
+end
+if f_div_mhz < 0
+  let n_chain = -1
+end
+echo "f_d4_mhz = $&f_d4_mhz"
+echo "duty_d4_pct = $&duty_d4_pct"
+echo "n_chain = $&n_chain"
+* swings (single-ended peak to peak) and D4 levels, after 10 ns
+meas tran bmax max v(bp) from=10n to=70n
+meas tran bmin min v(bp) from=10n to=70n
+meas tran q1max max v(q1p) from=10n to=70n
+meas tran q1min min v(q1p) from=10n to=70n
+meas tran q2max max v(q2p) from=10n to=70n
+meas tran q2min min v(q2p) from=10n to=70n
+meas tran d4max max v(d4) from=10n to=70n
+meas tran d4min min v(d4) from=10n to=70n
+let swing_buf_mv = 1e3*(bmax-bmin)
+let swing_div2a_mv = 1e3*(q1max-q1min)
+let swing_div2b_mv = 1e3*(q2max-q2min)
+let d4_high_v = d4max
+let d4_low_v = d4min
+echo "swing_buf_mv = $&swing_buf_mv"
+echo "swing_div2a_mv = $&swing_div2a_mv"
+echo "swing_div2b_mv = $&swing_div2b_mv"
+echo "d4_high_v = $&d4_high_v"
+echo "d4_low_v = $&d4_low_v"
+* supply currents over three whole DIV periods
+let i25 = 0
+let i12 = 0
+let ib = 0
+let id1 = 0
+let id2 = 0
+let ic25 = 0
+let ic12 = 0
+let idv = 0
+meas tran i25 avg i(vdd25) from=$&tdv1 to=$&tdv2
+meas tran i12 avg i(vdd12) from=$&tdv1 to=$&tdv2
+meas tran ib avg i(vmb) from=$&tdv1 to=$&tdv2
+meas tran id1 avg i(vmd1) from=$&tdv1 to=$&tdv2
+meas tran id2 avg i(vmd2) from=$&tdv1 to=$&tdv2
+meas tran ic25 avg i(vmc) from=$&tdv1 to=$&tdv2
+meas tran ic12 avg i(vmc12) from=$&tdv1 to=$&tdv2
+meas tran idv avg i(vmdv) from=$&tdv1 to=$&tdv2
+let i_vdd25_ma = -1e3*i25
+let i_vdd12_ma = -1e3*i12
+let i_cmlbuf_ma = 1e3*ib
+let i_div2a_ma = 1e3*id1
+let i_div2b_ma = 1e3*id2
+let i_cml2cmos_25_ma = 1e3*ic25
+let i_cml2cmos_12_ma = 1e3*ic12
+let i_div48_ma = 1e3*idv
+if tdv2 < 0
+  let i_vdd25_ma = -1
+  let i_vdd12_ma = -1
+  let i_cmlbuf_ma = -1
+  let i_div2a_ma = -1
+  let i_div2b_ma = -1
+  let i_cml2cmos_25_ma = -1
+  let i_cml2cmos_12_ma = -1
+  let i_div48_ma = -1
+end
+echo "i_vdd25_ma = $&i_vdd25_ma"
+echo "i_vdd12_ma = $&i_vdd12_ma"
+echo "i_cmlbuf_ma = $&i_cmlbuf_ma"
+echo "i_div2a_ma = $&i_div2a_ma"
+echo "i_div2b_ma = $&i_div2b_ma"
+echo "i_cml2cmos_25_ma = $&i_cml2cmos_25_ma"
+echo "i_cml2cmos_12_ma = $&i_cml2cmos_12_ma"
+echo "i_div48_ma = $&i_div48_ma"
+
+* ===== 3. first div2 against input frequency: 6 ns each, 50 steps a cycle =====
+* divides right: 6 output periods from the 4th rising crossing give fin / fout within 0.5% of 2,
+* with at least 150 mV single-ended output swing; f_div2a_max_ghz is the highest input frequency
+* up to which every tested one (3.2 GHz from run 2 included) divides right
+set fmax = 3.2
+set chain = 1
+* 3.8 GHz
+alterparam fin=3.8e9
+reset
+tran 5.263p 6n 0 5.263p
+let vq1 = v(q1p)-v(q1n)
+let u1 = -1
+let u2 = -1
+meas tran u1 when vq1=0 rise=4
+meas tran u2 when vq1=0 rise=10
+meas tran umax max v(q1p) from=3n to=6n
+meas tran umin min v(q1p) from=3n to=6n
+let ratio = 3.8e9*(u2-u1)/6
+if u1 < 0
+  let ratio = -1
+end
+let sw = 1e3*(umax-umin)
+echo "ratio_div2a_3g8 = $&ratio"
+echo "swing_mv_div2a_3g8 = $&sw"
+let okv = 0
+if abs(ratio-2) < 0.01
+  if sw > 150
+    let okv = 1
+  end
+end
+let chv = $chain
+if okv*chv > 0
+  set fmax = 3.8
+else
+  set chain = 0
+end
+* 4.3 GHz
+alterparam fin=4.3e9
+reset
+tran 4.651p 6n 0 4.651p
+let vq1 = v(q1p)-v(q1n)
+let u1 = -1
+let u2 = -1
+meas tran u1 when vq1=0 rise=4
+meas tran u2 when vq1=0 rise=10
+meas tran umax max v(q1p) from=3n to=6n
+meas tran umin min v(q1p) from=3n to=6n
+let ratio = 4.3e9*(u2-u1)/6
+if u1 < 0
+  let ratio = -1
+end
+let sw = 1e3*(umax-umin)
+echo "ratio_div2a_4g3 = $&ratio"
+echo "swing_mv_div2a_4g3 = $&sw"
+let okv = 0
+if abs(ratio-2) < 0.01
+  if sw > 150
+    let okv = 1
+  end
+end
+let chv = $chain
+if okv*chv > 0
+  set fmax = 4.3
+else
+  set chain = 0
+end
+* 5.0 GHz
+alterparam fin=5.0e9
+reset
+tran 4p 6n 0 4p
+let vq1 = v(q1p)-v(q1n)
+let u1 = -1
+let u2 = -1
+meas tran u1 when vq1=0 rise=4
+meas tran u2 when vq1=0 rise=10
+meas tran umax max v(q1p) from=3n to=6n
+meas tran umin min v(q1p) from=3n to=6n
+let ratio = 5.0e9*(u2-u1)/6
+if u1 < 0
+  let ratio = -1
+end
+let sw = 1e3*(umax-umin)
+echo "ratio_div2a_5g0 = $&ratio"
+echo "swing_mv_div2a_5g0 = $&sw"
+let okv = 0
+if abs(ratio-2) < 0.01
+  if sw > 150
+    let okv = 1
+  end
+end
+let chv = $chain
+if okv*chv > 0
+  set fmax = 5.0
+else
+  set chain = 0
+end
+* 6.0 GHz
+alterparam fin=6.0e9
+reset
+tran 3.333p 6n 0 3.333p
+let vq1 = v(q1p)-v(q1n)
+let u1 = -1
+let u2 = -1
+meas tran u1 when vq1=0 rise=4
+meas tran u2 when vq1=0 rise=10
+meas tran umax max v(q1p) from=3n to=6n
+meas tran umin min v(q1p) from=3n to=6n
+let ratio = 6.0e9*(u2-u1)/6
+if u1 < 0
+  let ratio = -1
+end
+let sw = 1e3*(umax-umin)
+echo "ratio_div2a_6g0 = $&ratio"
+echo "swing_mv_div2a_6g0 = $&sw"
+let okv = 0
+if abs(ratio-2) < 0.01
+  if sw > 150
+    let okv = 1
+  end
+end
+let chv = $chain
+if okv*chv > 0
+  set fmax = 6.0
+else
+  set chain = 0
+end
+echo "f_div2a_max_ghz = $fmax"
+
+* ===== 4. div48 codes at fck = 1.3 GHz, chain static =====
+alterparam fin=3.2e9
+alterparam ain=0
+alterparam aoff=0.2
+alterparam ack=1
+reset
+tran 15p 139.3n 0 15p
+let vmt = 0.5*v(vdd12t)[0]
+* code: measurement start (tA) and segment end (cycles at 1.3 GHz)
+compose tas values 14 36 62 92 126 163
+compose tends values 24 48 76 108 144 181
+let k = 0
+foreach c 0 1 2 3 4 7
+  let tav = tas[k]/1.3e9
+  let tev = tends[k]/1.3e9
+  let w1 = -1
+  let w2 = -1
+  meas tran w1 when v(divt)=$&vmt rise=1 td=$&tav
+  meas tran w2 when v(divt)=$&vmt rise=2 td=$&tav
+  let na = (w2-w1)*1.3e9
+  if w2 > tev
+    let na = -1
+  end
+  if w1 < 0
+    let na = -1
+  end
+  echo "n_sel$c = $&na"
+  let k = k + 1
+end
+.endc
+.end

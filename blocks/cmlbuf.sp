@@ -1,0 +1,47 @@
+* cmlbuf: 1 mA CML buffer on npn13G2 with rppd loads, 2.5 V domain.
+* Two instances: ring stage 2 -> first div2 clock input, ring stage 3 -> drv.
+* In:  IP/IN at ring level (top at VDD25, 0.3 to 0.45 V single-ended swing, CM about VDD25 - 0.2 V).
+* Out: OP/ON top at VDD25, 0.40 V single-ended swing (1 mA x 400 ohm), CM VDD25 - 0.2 V, in phase with IP - IN.
+* Bias: IB = 50 uA sunk by bias from the IB pin; hv PMOS diode and 1:1 mirror into an npn diode with
+*       beta helper; tail ratio 20 (1 mA) set by emitter area (equal density, 100 uA per Nx) and
+*       equal degeneration (0.3 V).
+* Input capacitance (ring load): about 10 fF per side at the balanced point incl. 3 fF wire estimate,
+*       see benches/blocks/div_tb.sp (cin_ff).
+.subckt cmlbuf VDD25 VSS IP IN OP ON IB
+* --- bias mirror ---
+* hv PMOS diode: 2 x 10u/1u, 50 uA at Vsg about 1.05 V (Vov 0.25 V): IB pin near 1.45 V leaves bias's cascode room
+xmpd IB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* hv PMOS 1:2 copy (100 uA) into the npn diode (drain at 2 Vbe + 0.3 V, about 1.85 V: Vsd 0.65 V, saturated)
+xmpm nd IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* npn diode: 100 uA in Nx=1 (100 uA per Nx, as the tail)
+xqd nd nb ed VSS npn13G2 Nx=1
+* diode degeneration: 0.3 V at 100 uA, 3 kohm (10 x the tail's)
+xred ed VSS VSS rppd w=0.5u l=5.566u
+* beta helper: removes the tail's base current (1 mA / beta ~ 4 uA, 4% of 100 uA) from the diode
+xqh VDD25 nd nb VSS npn13G2 Nx=1
+* helper pull-down: about 27 uA at 1.1 V keeps the helper fast and the loop stable
+xrh nb VSS VSS rppd w=0.5u l=81.5u
+* --- tail ---
+* 1 mA tail in Nx=10 (100 uA per Nx), 0.3 V across 300 ohm
+xqt tail nb et VSS npn13G2 Nx=10
+xret et VSS VSS rppd w=2u l=2.045u
+* --- switching pair ---
+* Nx=1 at 1 mA: the smallest device near its fT peak, so the ring sees the least base capacitance
+xq1 ON IP tail VSS npn13G2 Nx=1
+xq2 OP IN tail VSS npn13G2 Nx=1
+* --- loads ---
+* 400 ohm: 0.40 V single-ended swing at 1 mA; w=3u keeps 0.33 mA/um in the poly
+xrl1 VDD25 ON VSS rppd w=3u l=4.355u
+xrl2 VDD25 OP VSS rppd w=3u l=4.355u
+* --- wire loads ---
+* wire-load estimate: 30 um of Metal2 at 0.1 fF/um
+Cw_IP IP VSS 3f
+* wire-load estimate: 30 um of Metal2 at 0.1 fF/um
+Cw_IN IN VSS 3f
+* wire-load estimate: 40 um of Metal2 at 0.1 fF/um
+Cw_OP OP VSS 4f
+* wire-load estimate: 40 um of Metal2 at 0.1 fF/um
+Cw_ON ON VSS 4f
+* wire-load estimate: 100 um of Metal2 at 0.1 fF/um
+Cw_IB IB VSS 10f
+.ends cmlbuf
