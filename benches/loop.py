@@ -275,6 +275,7 @@ ven en 0 {self.vdd}"""
         vdd = self.vdd
         t_ref = T_REF0 + t_shift
         t_load_end = t_ref + 3e-9            # LOAD high across the first reference edge
+        self.t_check = t_load_end            # from here on the code must stay in the deck's window
         t_pden = t_ref + 5e-9                # detector on, RC in, before the second edge
         t_gear = t_ref + (SETTLE_DECISIONS + 1) * TREF
         preset = self.start
@@ -343,8 +344,9 @@ ven en 0 {self.vdd}"""
         cols = ["t", "ref", "ring", "div", "sdiff", "pad", "code", "smp", "i12", "i25", "outside"]
         if data.ndim != 2 or data.shape[1] != len(cols):
             raise BenchError(f"{path} has {data.shape} columns, not the {len(cols)} written")
-        if data[:, -1].max() > self.vdd / 2:
-            t = data[np.argmax(data[:, -1] > self.vdd / 2), 0]
+        after = data[data[:, 0] > self.t_check]
+        if after[:, -1].max() > self.vdd / 2:
+            t = after[np.argmax(after[:, -1] > self.vdd / 2), 0]
             raise BenchError(f"{name}: the integral code left the deck's window of cells {self.low} to "
                              f"{self.low + 28} at {t * 1e9:.1f} ns")
         return {c: data[:, k] for k, c in enumerate(cols)}
@@ -370,9 +372,9 @@ ven en 0 {self.vdd}"""
         centre = 0.5 * (up + dn)
         phase = loopfig.ring_phase([centre], ring_edges)[0]
         tring = np.median(np.diff(ring_edges[ring_edges > ring_edges[-1] - 3e-9]))
-        # shift the reference so that the ring crossing sits +90 degrees (a quarter period late)
+        # shift the reference so that the ring crossing sits +60 degrees (a sixth of a period late)
         # from the window centre at the first sampling edge
-        shift = ((phase - 90.0) / 360.0 * tring) % tring
+        shift = ((phase - 60.0) / 360.0 * tring) % tring
         per_ns = took / (stop * 1e9)
         self.figures["slice_ns"] = round(stop * 1e9, 1)
         self.figures["slice_run_s"] = round(took, 1)

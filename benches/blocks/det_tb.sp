@@ -85,6 +85,7 @@ let leak_to_off = ir/ioff
 echo "leak_to_offcurrent_ratio = $&leak_to_off"
 let ir_ua = ir*1e6
 echo "leak_current_at_100mv_ua = $&ir_ua"
+set vir = "$&ir"
 
 * ---- calibration run: locate the window and the tap's crossing at source phase 0
 setplot const
@@ -195,13 +196,13 @@ let x = phs[2,4]*pi/180
 let y = vpks[2,4]
 let ya = vavs[2,4]
 let xm = mean(x)
-let kpd = sum((x-xm)*(y-mean(y)))/sum((x-xm)^2)
-let kav = sum((x-xm)*(ya-mean(ya)))/sum((x-xm)^2)
+let kpd = mean((x-xm)*(y-mean(y)))/mean((x-xm)^2)
+let kav = mean((x-xm)*(ya-mean(ya)))/mean((x-xm)^2)
 let phoff = (xm - mean(y)/kpd)*180/pi
 let xw = phs[1,5]*pi/180
 let yw = vpks[1,5]
 let xwm = mean(xw)
-let kpd30 = sum((xw-xwm)*(yw-mean(yw)))/sum((xw-xwm)^2)
+let kpd30 = mean((xw-xwm)*(yw-mean(yw)))/mean((xw-xwm)^2)
 let sgn = 0
 if vpks[5] > 0
   if vpks[1] < 0
@@ -259,10 +260,15 @@ echo "pden_off_sp_vcm_mv = $&pdoff_cm"
 * node capacitance: 4 fC of differential charge (2 fC each side) over the step, one ring period apart
 * (the tap's feed-through cancels), corrected for the leak since the injection's centre
 let vdif = v(sp) - v(sn)
+meas tran vi0 find vdif at=19.6375n
 meas tran vi1 find vdif at=19.95n
 meas tran vi2 find vdif at=20.2625n
-let dvi = vi2 - vi1
+* less the step that the residual decay alone would have made over the same period
+let dvi = (vi2 - vi1) - (vi1 - vi0)
 let node_ff = 4e-15/(dvi*exp(-0.2075/tau_ns))*1e15
 echo "node_ff = $&node_ff"
+let rleak = 0.1/$vir
+let node_ff_from_tau = tau_ns*1e-9/rleak*1e15
+echo "node_ff_from_tau = $&node_ff_from_tau"
 .endc
 .end
