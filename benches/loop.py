@@ -47,9 +47,13 @@ FTARGET = N * FREF
 TRIM = 7                    # nominal proportional gain (docs/blocks.md)
 KI_SETTLE, KI_LOCK, SETTLE_DECISIONS = 16, 1, 64
 T_REF0 = 4e-9               # first reference edge at REFIN (the ring has started by then)
-CYCLES = 80                 # reference cycles after the first sampling edge
-FINE_CYCLES = 30            # the last ones at 200 steps a ring cycle
+CYCLES = 60                 # whole run: reference cycles after the first sampling edge
+FINE_CYCLES = 30            # whole run: the last ones at 200 steps a ring cycle
 WANDER_CYCLES = 20
+SETTLE_CYCLES = 35          # two-run form: the settling run (15 to settle, 20 to judge)
+TRANSISTOR_CYCLES = 10      # two-run form: the transistor run, started in lock, at 50 steps a cycle
+TRANSISTOR_FINE = 0         # and then at 200 (none: docs/notes/loop-run-time.md)
+SPUR_CYCLES = 8             # the transistor run's last cycles, where spur and power are taken
 
 
 class BenchError(Exception):
@@ -111,25 +115,37 @@ class Loop:
         if unknown:
             raise BenchError(f"--behavioural names no block {sorted(unknown)}; blocks are {BLOCKS}")
         self.figures = {}
-        # ring steps a cycle while settling; the behavioural ring (two integrators) runs slow by
-        # (2 pi / steps)^2 / 12 under trap, so it runs at 200 steps throughout
-        self.steps = 200 if "ring" in self.behavioural else 50
+        self.notes = []
+        # ring steps a cycle while settling (200 in the fine part)
+        self.steps = 50
+        # the behavioural ring's fit until the preset has measured the transistor ring: 3.2 GHz at
+        # mid-code, 12% of f over the DAC's 252 uA
+        self.fit = (FTARGET, 16e-6 + 32 * 4e-6, 0.12 * FTARGET / 252e-6)
 
     # ---- deck pieces -------------------------------------------------------------------------
-    def includes(self):
+    def includes(self, top="top.sp", bhv=None):
+        bhv = self.behavioural if bhv is None else bhv
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        if self.behavioural:
+        if bhv:
             lines.append(f'.include "{ROOT}/benches/behavioural/blocks_bhv.sp"')
-        lines.append('.include "top.sp"')
+        lines.append(f'.include "{top}"')
         return "\n".join(lines)
 
-    def write_top(self, f0_bhv):
-        """blocks/tarcs.sp, with the blocks named behavioural taken from their stand-ins."""
+    def ring_params(self):
+        """The behavioural ring's parameters: fitted to the transistor ring (preset), and trap's slowing
+        of a sampled oscillator made up at this run's step."""
+        h = 1 / FTARGET / self.steps
+        tf = 1 / (1 - (2 * math.pi * FTARGET * h) ** 2 / 12)
+        fa, ia, kr = self.fit
+        return f" fa={fa:.9g} ia={ia:.6g} kr={kr:.6g} tf={tf:.9g}"
+
+    def write_top(self, name, bhv):
+        """blocks/tarcs.sp, with the blocks in bhv taken from their stand-ins."""
         text = (ROOT / "blocks" / "tarcs.sp").read_text()
-        for block in self.behavioural:
-            extra = f" f0={f0_bhv:.6g}" if block == "ring" else ""
+        for block in bhv:
+            extra = self.ring_params() if block == "ring" else ""
             text = re.sub(rf"(?im)^((?:x\S+|\+)\s.*\s){block}\s*$", rf"\1{block}_bhv{extra}", text)
-        (self.dir / "top.sp").write_text(text)
+        (self.dir / name).write_text(text)
 
     def compile_logic(self):
         """The integral path for d_cosim, with the window of 29 cells around the start code that the
@@ -164,14 +180,7 @@ ven en 0 {self.vdd}"""
                 f"b4 b3 b2 b1 b0 {t} {extra_nodes} tarcs")
 
     # ---- 1. preset ---------------------------------------------------------------------------
-    def kick(self, prefix=""):
-        """Start-up: the ring's first stage held off balance at the operating point (.ic, released at
-        t = 0), as noise would start it on silicon."""
-        if "ring" in self.behavioural:
-            return ""
-        return f".ic v({prefix}p1)={self.vdd25} v({prefix}n1)={self.vdd25 - 0.4}"
-
-    def ring_deck(self, cases, stop=16e-9):
+    def ring_deck(self, cases, stop=14e-9, settle=6e-9):
         """A ring run over (band, code) cases, gmprop at zero input (SP = SN = VCM)."""
         t = " ".join(f"t{i}" for i in range(62, -1, -1))
         lines = [f"* loop preset: ring at {self.corner}", self.includes(), self.supplies(),
@@ -180,7 +189,8 @@ ven en 0 {self.vdd}"""
                  f"xgm vdd12 0 vcm vcm trim3 trim2 trim1 trim0 ibgm ctrl {self.cell('gmprop')}",
                  f"xidac vdd12 0 ibdac rcbyp ctrl {t} {self.cell('idac')}",
                  "vrcbyp rcbyp 0 " + str(self.vdd),
-                 f"xring vdd25 0 ctrl ibring p1 n1 p2 n2 p3 n3 {self.cell('ring')}",
+                 "vmeas ctrl ctrlr 0",
+                 f"xring vdd25 0 ctrlr ibring p1 n1 p2 n2 p3 n3 {self.cell('ring')}",
                  f"xlshv vdd12 vdd25 0 b4 b3 b2 b1 b0 bh4 bh3 bh2 bh1 bh0 {self.cell('lshv')}",
                  *(f"xband{k} vdd25 0 p{k} n{k} bh4 bh3 bh2 bh1 bh0 {self.cell('bandcap')}" for k in (1, 2, 3)),
                  # the ring's real taps: the detector on stage 1, the two buffers on stages 2 and 3
@@ -191,7 +201,6 @@ ven en 0 {self.vdd}"""
                  "rbd1 vdd25 bdp 1k", "rbd2 vdd25 bdn 1k", "rbo1 vdd25 bop 1k", "rbo2 vdd25 bon 1k"]
         for i in range(63):
             lines.append(f"vt{i} t{i} 0 0")
-        lines.append(self.kick())
         h = 1 / FTARGET / self.steps
         lines.append(f".tran {h:.4e} {stop} 0 {h:.4e}")
         ctl = [".control", "set noaskquit"]
@@ -202,44 +211,58 @@ ven en 0 {self.vdd}"""
                 ctl.append(f"alter vt{i} dc = {self.vdd if i < code else 0}")
             ctl += ["run",
                     "let d = v(p1) - v(n1)",
-                    f"meas tran ta{n} when d=0 rise=8",
-                    f"meas tran tb{n} when d=0 rise=16",
+                    # after the start-up (its first crossings come fast and small), 8 periods
+                    f"meas tran ta{n} when d=0 rise=1 td={settle:.3e}",
+                    f"meas tran tb{n} when d=0 rise=9 td={settle:.3e}",
                     f"let f{n} = 8 / (tb{n} - ta{n})",
-                    f"print f{n}", "destroy all"]
+                    f"meas tran isk{n} avg i(vmeas) from={settle:.4e} to={stop:.4e}",
+                    f"print f{n}", f"let i{n} = -isk{n}", f"print i{n}", "destroy all"]
         ctl.append(".endc")
         return "\n".join(lines + ctl + [".end", ""])
 
     def cell(self, name):
-        return f"{name}_bhv" + (" f0=" + f"{self.f0_bhv:.6g}" if name == "ring" else "") if name in self.behavioural else name
+        return f"{name}_bhv" + (self.ring_params() if name == "ring" else "") if name in self.behavioural else name
 
     def preset(self):
         """Band and 20-bit start code for 3.2 GHz at this corner, from short ring runs at the loop's
-        time step: the bands at mid-code, then the nearest band at codes 0 and 63, then the two codes
-        around 3.2 GHz, between which the start code is interpolated (its 14 low bits dither)."""
-        cases = [(band, 32) for band in range(32)]
-        text, took = run_ngspice(self.ring_deck(cases), "preset_bands", self.dir, 20)
-        m = measures(text)
-        f_mid = [m.get(f"f{n}", math.nan) for n in range(len(cases))]
-        if any(math.isnan(f) for f in f_mid):
-            raise BenchError("the preset run found no ring frequency in some band; see preset_bands.log")
-        band = int(np.argmin([abs(f - FTARGET) for f in f_mid]))
-        text, took2 = run_ngspice(self.ring_deck([(band, 0), (band, 63)]), "preset_codes", self.dir, 10)
+        time step: a binary search over the bands at mid-code, the band at codes 0 and 63, then the
+        two codes around 3.2 GHz, between which the start code is interpolated (its 14 low bits
+        dither). The last two also give the sink current, for the behavioural ring's fit."""
+        took = 0.0
+        lo, hi = 0, 31                       # band 0 fastest
+        f_band = {}
+        while lo < hi:
+            mid = (lo + hi + 1) // 2
+            text, t = run_ngspice(self.ring_deck([(mid, 32)]), f"preset_band{mid}", self.dir, 10)
+            took += t
+            f_band[mid] = measures(text)["f0"]
+            if f_band[mid] >= FTARGET:
+                lo = mid                     # still fast enough: look slower
+            else:
+                hi = mid - 1
+        band = lo
+        text, t = run_ngspice(self.ring_deck([(band, 0), (band, 63)]), "preset_codes", self.dir, 10)
+        took += t
         m = measures(text)
         f0, f63 = m["f0"], m["f1"]
         guess = 63 * (FTARGET - f0) / (f63 - f0)
-        if not 2 <= guess <= 61:
+        if not 1 <= guess <= 62:
             raise BenchError(f"band {band} reaches 3.2 GHz only at code {guess:.1f} ({f0/1e9:.4f} to {f63/1e9:.4f} GHz)")
-        low = int(math.floor(guess))
-        text, took3 = run_ngspice(self.ring_deck([(band, low), (band, low + 1)]), "preset_fine", self.dir, 10)
+        low = min(int(math.floor(guess)), 61)
+        text, t = run_ngspice(self.ring_deck([(band, low), (band, low + 1)]), "preset_fine", self.dir, 10)
+        took += t
         m = measures(text)
-        fa, fb = m["f0"], m["f1"]
+        fa, fb, ia, ib = m["f0"], m["f1"], m["i0"], m["i1"]
         frac = min(max((FTARGET - fa) / (fb - fa), -1.0), 2.0)
         code = low + frac
         self.band, self.code, self.start = band, code, int(round(code * (1 << 14)))
+        if "ring" not in self.behavioural:
+            self.fit = (fa, ia, (fb - fa) / (ib - ia))
         self.figures["preset_band"] = band
         self.figures["preset_code"] = round(code, 3)
         self.figures["cell_mhz"] = round((fb - fa) / 1e6, 3)
-        self.figures["preset_run_s"] = round(took + took2 + took3, 1)
+        self.figures["kring_mhz_per_ua"] = round((fb - fa) / (ib - ia) / 1e12, 4)
+        self.figures["preset_run_s"] = round(took, 1)
 
     # ---- 2. the sample node ------------------------------------------------------------------
     def node(self):
@@ -271,12 +294,13 @@ ven en 0 {self.vdd}"""
         self.figures["leak_tau_ns"] = round(cnode / gnode * 1e9, 3)
 
     # ---- 3 and 4. the loop ---------------------------------------------------------------------
-    def loop_deck(self, vvp, t_shift, stop, fine_from, name):
+    def loop_deck(self, vvp, t_shift, stop, fine_from, name, top="top.sp", bhv=None, settle_gear=True):
         vdd = self.vdd
         t_ref = T_REF0 + t_shift
-        t_load_end = t_ref + 3e-9            # LOAD high across the first reference edge
-        self.t_check = t_load_end            # from here on the code must stay in the deck's window
-        t_pden = t_ref + 5e-9                # detector on, RC in, before the second edge
+        # the start code is in the logic from its reset (an asynchronous preset), so it is in the
+        # operating point too; LOAD stays low
+        self.t_check = 0.6e-9                # from here on the code must stay in the deck's window
+        t_pden = t_ref + 5e-9                # detector on before the second edge
         t_gear = t_ref + (SETTLE_DECISIONS + 1) * TREF
         preset = self.start
         pins_in = ([f"dp{i}" for i in range(19, -1, -1)] + [f"dk{i}" for i in range(7, -1, -1)]
@@ -284,14 +308,14 @@ ven en 0 {self.vdd}"""
         # the logic brings out cells low .. low + 28 and two flags (the code left the window)
         window = list(range(self.low + 28, self.low - 1, -1))
         pins_out = ["dover", "dunder"] + [f"dt{i}" for i in window]
-        lines = [f"* loop {name} at {self.corner}", self.includes(), self.supplies(),
+        lines = [f"* loop {name} at {self.corner}", self.includes(top, bhv), self.supplies(),
                  self.static_bits(self.band),
                  # REFIN: 100 MHz, 0 to vdd, 200 ps 10-90% edges (250 ps 0-100%) from a 50 ohm source
                  f"vrefsrc refsrc 0 pulse(0 {vdd} {t_ref:.6e} 250p 250p {TREF/2 - 250e-12:.6e} {TREF:.6e})",
                  "rrefsrc refsrc refin 50",
-                 # the sequencer's outputs in this run: detector enabled and RC in before the second edge
+                 # the sequencer's outputs in this run: the detector enabled before the second edge
                  f"vpden pden 0 pwl(0 0 {t_pden:.6e} 0 {t_pden + 50e-12:.6e} {vdd})",
-                 f"vrcbyp rcbyp 0 pwl(0 {vdd} {t_pden:.6e} {vdd} {t_pden + 50e-12:.6e} 0)",
+                 "vrcbyp rcbyp 0 0",                  # the DAC's RC in: it settled in the operating point
                  # pad load: 100 ohm differential, with 1 pF of package each side
                  "rload padp padn 100", "cpkp padp 0 1p", "cpkn padn 0 1p",
                  self.top_instance("ref mid late dec div padp padn"),
@@ -300,10 +324,10 @@ ven en 0 {self.vdd}"""
                  f".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f",
                  f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
                  f"vrst rst 0 pwl(0 0 0.5n 0 0.55n {vdd})",
-                 f"vload load 0 pwl(0 {vdd} {t_load_end:.6e} {vdd} {t_load_end + 50e-12:.6e} 0)"]
+                 "vload load 0 0"]
         for i, b in enumerate(bits(preset, 20)):
             lines.append(f"vp{i} p{i} 0 {vdd * b}")
-        ki_lo, ki_hi = bits(KI_LOCK, 8), bits(KI_SETTLE, 8)
+        ki_lo, ki_hi = bits(KI_LOCK, 8), bits(KI_SETTLE if settle_gear else KI_LOCK, 8)
         for i in range(8):
             a, b = vdd * ki_hi[i], vdd * ki_lo[i]
             lines.append(f"vk{i} k{i} 0 pwl(0 {a} {t_gear:.6e} {a} {t_gear + 50e-12:.6e} {b})")
@@ -318,7 +342,6 @@ ven en 0 {self.vdd}"""
             elif i > self.low + 28:
                 lines.append(f"vtie{i} t{i} 0 0")         # above the window: off
         tring = 1 / FTARGET
-        lines.append(self.kick("xtop."))
         lines.append(f".tran {tring/self.steps:.4e} {stop:.6e} 0 {tring/self.steps:.4e}")
         if fine_from is not None and fine_from < stop and self.steps < 200:
             d = tring / 200
@@ -356,74 +379,144 @@ ven en 0 {self.vdd}"""
         ring_edges = loopfig.crossings(w["t"], w["ring"], 0.0)
         return ref_edges, ring_edges
 
-    def slice(self, vvp):
+    def slice(self, vvp, top, bhv, name):
+        """The first 20 ns, timed. Returns the ring's phase at the first sampling edge (degrees from the
+        REF edge), the window centre's delay after REF (degrees of ring phase), the ring period and
+        the run time a simulated nanosecond."""
         stop = T_REF0 + TREF + 6e-9
-        deck = self.loop_deck(vvp, 0.0, stop, None, "slice")
-        _, took = run_ngspice(deck, "slice", self.dir, 10)
-        w = self.read_dat("slice")
-        ref_edges, ring_edges = self.phase_at(w, 1)
+        deck = self.loop_deck(vvp, 0.0, stop, None, name, top, bhv)
+        _, took = run_ngspice(deck, name, self.dir, 15)
+        w = self.read_dat(name)
+        ref_edges = loopfig.crossings(w["t"], w["ref"], self.vdd / 2)
+        ring_edges = loopfig.crossings(w["t"], w["ring"], 0.0)
         if len(ref_edges) < 2:
-            raise BenchError("the slice run shows fewer than two reference edges at REF")
-        # window centre at the second (first sampling) edge, from SMP's pulse
+            raise BenchError(f"{name}: fewer than two reference edges at REF")
         smp_up = loopfig.crossings(w["t"], w["smp"], self.vdd / 2)
         smp_dn = loopfig.crossings(w["t"], w["smp"], self.vdd / 2, rising=False)
         up = smp_up[smp_up > ref_edges[1] - 1e-10][0]
         dn = smp_dn[smp_dn > up][0]
-        centre = 0.5 * (up + dn)
-        phase = loopfig.ring_phase([centre], ring_edges)[0]
         tring = np.median(np.diff(ring_edges[ring_edges > ring_edges[-1] - 3e-9]))
-        # shift the reference so that the ring crossing sits +60 degrees (a sixth of a period late)
-        # from the window centre at the first sampling edge
-        shift = ((phase - 60.0) / 360.0 * tring) % tring
-        per_ns = took / (stop * 1e9)
-        self.figures["slice_ns"] = round(stop * 1e9, 1)
-        self.figures["slice_run_s"] = round(took, 1)
+        phase_ref = loopfig.ring_phase([ref_edges[1]], ring_edges)[0]
+        centre_deg = 360.0 * (0.5 * (up + dn) - ref_edges[1]) / tring
+        self.figures[f"{name}_run_s"] = round(took, 1)
         self.figures["window_ps"] = round((dn - up) * 1e12, 1)
-        return shift, per_ns, tring
+        return phase_ref, centre_deg, tring, took / (stop * 1e9)
+
+    @staticmethod
+    def shift_for(phase_now, phase_wanted, tring):
+        """The delay of the reference that moves the ring's phase at the first sampling edge from
+        phase_now to phase_wanted (both degrees from the REF edge): the ring's trajectory before the
+        first edge does not depend on it."""
+        return ((phase_now - phase_wanted) / 360.0 * tring) % tring
 
     def run(self):
-        work = self.dir
-        self.f0_bhv = FTARGET / (1 + 0.12 * (16e-6 + 32 * 4e-6 - 16e-6) / 252e-6)   # 3.2 GHz near mid-code
-        self.write_top(self.f0_bhv)
+        self.write_top("top.sp", self.behavioural)
         self.preset()
+        self.write_top("top.sp", self.behavioural)          # with the fit, where the ring is behavioural
         vvp = self.compile_logic()
         self.node()
-        shift, per_ns, tring = self.slice(vvp)
-        t_first = T_REF0 + shift + TREF        # first sampling edge at REFIN
+        phase, centre, tring, per_ns = self.slice(vvp, "top.sp", self.behavioural, "slice")
+        # the whole run: the first sampling edge, CYCLES reference cycles, the last FINE_CYCLES at
+        # four times the steps (about four times the cost a nanosecond)
+        t_first = T_REF0 + TREF
+        stop = t_first + CYCLES * TREF + 1e-9
+        projected = per_ns * (stop + 3 * FINE_CYCLES * TREF) * 1e9
+        self.figures["projected_run_min"] = round(projected / 60, 1)
+        if projected <= 30 * 60 or self.args.force:
+            self.whole(vvp, phase, centre, tring)
+        else:
+            self.two_runs(vvp, phase, centre, tring)
+
+    def whole(self, vvp, phase, centre, tring):
+        """The whole loop in one run: the ring starts 60 degrees late of the window centre."""
+        shift = self.shift_for(phase, centre + 60.0, tring)
+        t_first = T_REF0 + shift + TREF
         stop = t_first + CYCLES * TREF + 1e-9
         fine_from = stop - FINE_CYCLES * TREF - 1e-9
-        # the fine part (four times the steps) costs about four times as much a nanosecond
-        fine_ns = (stop - fine_from) * 1e9 if self.steps < 200 else 0.0
-        projected = per_ns * (stop * 1e9 + 3 * fine_ns)
-        self.figures["projected_run_min"] = round(projected / 60, 1)
-        if projected > 30 * 60 and not self.args.force:
-            raise BenchError(f"the whole run projects to {projected/60:.0f} minutes, over the 30 allowed a corner; "
-                             "the two-run form is not built yet")
-        _, took = run_ngspice(self.loop_deck(vvp, shift, stop, fine_from, "run"), "run", work, 60)
+        _, took = run_ngspice(self.loop_deck(vvp, shift, stop, fine_from, "run"), "run", self.dir, 60)
         self.figures["run_min"] = round(took / 60, 2)
         w = self.read_dat("run")
-        self.figures.update(self.analyse(w, t_first, stop))
+        self.figures.update(self.settling(w, t_first, stop, "run"))
+        self.figures.update(self.in_lock(w, t_first, stop, FINE_CYCLES, "run"))
+        self.notes.append("every figure from run 'run': the whole loop on transistors")
         if self.args.record_edges:
             self.record(w, Path(self.args.record_edges))
 
-    def analyse(self, w, t_first, stop):
+    def two_runs(self, vvp, phase, centre, tring):
+        """The specification's two-run form, used where the whole run passes 30 minutes a corner:
+        'settle', the loop with the ring and dividers behavioural (the ring fitted to the transistor
+        ring at this corner by the preset runs) and every other block on transistors, from a phase
+        error to lock; then 'transistors', every block on transistors, started in lock (the settled
+        code, and the settled phase plus 20 degrees), for TRANSISTOR_CYCLES reference cycles: the
+        right count and a correction of the right sign."""
+        settle_bhv = set(self.behavioural) | {"ring", "bandcap", "lshv", "cmlbuf", "div2", "cml2cmos", "div48", "drv"}
+        self.write_top("top_settle.sp", settle_bhv)
+        ph_a, centre_a, tring_a, _ = self.slice(vvp, "top_settle.sp", settle_bhv, "slice_settle")
+        shift = self.shift_for(ph_a, centre_a + 60.0, tring_a)
+        t_first = T_REF0 + shift + TREF
+        stop = t_first + SETTLE_CYCLES * TREF + 1e-9
+        _, took = run_ngspice(self.loop_deck(vvp, shift, stop, None, "settle", "top_settle.sp", settle_bhv),
+                              "settle", self.dir, 60)
+        self.figures["settle_run_min"] = round(took / 60, 2)
+        w = self.read_dat("settle")
+        self.figures.update(self.settling(w, t_first, stop, "settle"))
+        locked_phase = self.locked_phase
+        last = w["t"] >= stop - WANDER_CYCLES * TREF
+        code_lock = float(w["code"][last].mean())
+        self.figures["settle_code"] = round(code_lock, 3)
+        # the transistor run, started in lock: the settled code, the ring 20 degrees late of the
+        # settled phase (a correction to show), lock gear
+        self.start = int(round(code_lock * (1 << 14)))
+        shift = self.shift_for(phase, locked_phase + 20.0, tring)
+        t_first = T_REF0 + shift + TREF
+        stop = t_first + (TRANSISTOR_CYCLES + TRANSISTOR_FINE) * TREF + 1e-9
+        fine_from = stop - TRANSISTOR_FINE * TREF - 1e-9 if TRANSISTOR_FINE else None
+        _, took = run_ngspice(self.loop_deck(vvp, shift, stop, fine_from, "transistors", settle_gear=False),
+                              "transistors", self.dir, 60)
+        self.figures["transistors_run_min"] = round(took / 60, 2)
+        w = self.read_dat("transistors")
+        self.figures.update(self.in_lock(w, t_first, stop, TRANSISTOR_FINE, "transistors"))
+        self.notes.append("start_err_deg, wander_deg: run 'settle' (ring and dividers behavioural, fitted to "
+                          f"the transistor ring at {self.corner}; every other block on transistors)")
+        self.notes.append("count_err, correction_deg, spur_dbc, power_mw, pad_swing_mvppd: run 'transistors' "
+                          f"(every block on transistors, {TRANSISTOR_CYCLES + TRANSISTOR_FINE} reference cycles "
+                          "started in lock)")
+
+    def edges(self, w, t_first, stop):
         ref_edges = loopfig.crossings(w["t"], w["ref"], self.vdd / 2)
         ring_edges = loopfig.crossings(w["t"], w["ring"], 0.0)
         div_edges = loopfig.crossings(w["t"], w["div"], self.vdd / 2)
-        sampling = ref_edges[ref_edges > t_first - 2e-9]
-        sampling = sampling[sampling < stop - 2e-9]
+        sampling = ref_edges[(ref_edges > t_first - 2e-9) & (ref_edges < stop - 2e-9)]
         phase = loopfig.ring_phase(sampling, ring_edges)
         if np.isnan(phase).any():
             raise BenchError("the ring shows no crossing near some reference edge")
-        phase = loopfig.unwrap_deg(phase)
+        return sampling, ring_edges, div_edges, loopfig.unwrap_deg(phase)
+
+    def settling(self, w, t_first, stop, name):
+        """From a run that starts with a phase error: start_err_deg and wander_deg."""
+        sampling, ring_edges, div_edges, phase = self.edges(w, t_first, stop)
         locked = phase[-WANDER_CYCLES:]
-        figures = {}
-        figures["start_err_deg"] = round(abs(float(loopfig.wrap(phase[0] - locked.mean()))), 2)
-        figures["wander_deg"] = round(float(locked.max() - locked.min()), 3)
-        figures["count_err"] = round(float(loopfig.count_error(sampling, div_edges, WANDER_CYCLES)), 4)
-        spur, _ = loopfig.spur_dbc(ring_edges, FREF, stop - FINE_CYCLES * TREF, stop - 1e-9)
+        self.locked_phase = float(loopfig.wrap(locked.mean()))
+        np.savez(self.dir / f"trace_{name}.npz", ref_edges=sampling, phase=phase, t=w["t"][::10],
+                 sdiff=w["sdiff"][::10], code=w["code"][::10])
+        return {"start_err_deg": round(abs(float(loopfig.wrap(phase[0] - locked.mean()))), 2),
+                "wander_deg": round(float(locked.max() - locked.min()), 3)}
+
+    def in_lock(self, w, t_first, stop, fine_cycles, name):
+        """From a run in lock: count_err, the phase correction, spur, power and the pad's swing."""
+        sampling, ring_edges, div_edges, phase = self.edges(w, t_first, stop)
+        cycles = min(WANDER_CYCLES, len(sampling) - 1)
+        figures = {"count_err": round(float(loopfig.count_error(sampling, div_edges, cycles)), 4),
+                   "count_cycles": cycles}
+        if name != "run":
+            # started 20 degrees late of the settled phase: positive when the loop pulled it back
+            figures["correction_deg"] = round(float(phase[0] - phase[-1]), 2)
+            np.savez(self.dir / f"trace_{name}.npz", ref_edges=sampling, phase=phase, t=w["t"][::10],
+                     sdiff=w["sdiff"][::10], code=w["code"][::10])
+        fine = stop - max(fine_cycles, SPUR_CYCLES if name != "run" else fine_cycles) * TREF
+        spur, _ = loopfig.spur_dbc(ring_edges, FREF, fine, stop - 1e-9)
         figures["spur_dbc"] = round(spur, 2)
-        last = w["t"] >= stop - FINE_CYCLES * TREF
+        last = w["t"] >= fine
         t = w["t"][last]
         p12 = np.trapezoid(w["i12"][last], t) / (t[-1] - t[0]) * self.vdd
         p25 = np.trapezoid(w["i25"][last], t) / (t[-1] - t[0]) * self.vdd25
@@ -432,13 +525,7 @@ ven en 0 {self.vdd}"""
         figures["power_25_mw"] = round(p25 * 1e3, 2)
         pad = w["pad"][last]
         figures["pad_swing_mvppd"] = round(float(np.percentile(pad, 99.5) - np.percentile(pad, 0.5)) * 1e3, 1)
-        figures["f_lock_ghz"] = round(float(1 / np.median(np.diff(ring_edges[ring_edges > stop - 20 * TREF]))) / 1e9, 5)
-        code = w["code"]
-        figures["code_first"] = round(float(code[np.searchsorted(w["t"], t_first)]), 1)
-        figures["code_last"] = round(float(code[last].mean()), 2)
-        self.trace = {"ref_edges": sampling, "phase": phase, "t": w["t"], "sdiff": w["sdiff"], "code": code}
-        np.savez(self.dir / "trace.npz", ref_edges=sampling, phase=phase, t=w["t"][::10],
-                 sdiff=w["sdiff"][::10], code=code[::10])
+        figures["f_lock_ghz"] = round(float(1 / np.median(np.diff(ring_edges[ring_edges > fine]))) / 1e9, 5)
         return figures
 
     def record(self, w, path):
@@ -474,6 +561,8 @@ def main():
         print(f"{name} = {value}")
     if bench.behavioural:
         print(f"note: behavioural blocks: {','.join(sorted(bench.behavioural))}")
+    for note in bench.notes:
+        print(f"note: {note}")
     return 0
 
 

@@ -13,24 +13,34 @@ tuning.csv (band, f at code 0, f at code 63) in $SIGNOFF_DIR for the tuning plot
 """
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 
 
+WORKERS = 4
+
+
 def main():
     try:
         bench = loop.Loop(loop.argparse.Namespace(behavioural="", force=False, record_edges=None))
         cases = [(band, code) for band in range(32) for code in (0, 63)]
-        text, took = loop.run_ngspice(bench.ring_deck(cases), "ring", bench.dir, 20)
-        m = loop.measures(text)
+        # WORKERS ngspice runs side by side, one thread each, a quarter of the cases each
+        groups = [cases[k::WORKERS] for k in range(WORKERS)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            done = list(pool.map(lambda k: loop.run_ngspice(bench.ring_deck(groups[k]), f"ring{k}", bench.dir, 40),
+                                 range(WORKERS)))
+        took = max(t for _, t in done)
         f = {}
-        for n, case in enumerate(cases):
-            value = m.get(f"f{n}", math.nan)
-            if not value > 0:
-                raise loop.BenchError(f"no ring frequency at band {case[0]}, code {case[1]}; see ring.log")
-            f[case] = value
+        for k, (text, _) in enumerate(done):
+            m = loop.measures(text)
+            for n, case in enumerate(groups[k]):
+                value = m.get(f"f{n}", math.nan)
+                if not value > 0:
+                    raise loop.BenchError(f"no ring frequency at band {case[0]}, code {case[1]}; see ring{k}.log")
+                f[case] = value
     except (loop.BenchError, KeyError, ValueError, OSError) as error:
         print(f"ring bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -6,13 +6,13 @@
 * off-state capacitance); with BH high, a weak NMOS holds A and B at 0 V so the switch has the full
 * 2.5 V of gate drive. The pull devices are long and narrow: they load the ring node with < 1 fF and
 * 100 kohm-class, and settle a band change in about 30 ns (the band search dwells 640 ns).
-* Unit capacitor: cap_cmim 3.1 um x 3.1 um, 14.9 fF (1.5 fF/um2 plus 40 aF/um of edge).
+* Unit capacitor: cap_cmim 3.27 um x 3.27 um, 16.6 fF (1.5 fF/um2 plus 40 aF/um of edge).
 
 .subckt bandcap_bit VDD25 VSS P N BH
 .param nu=1
-xcp P A cap_cmim w=3.1u l=3.1u m={nu}                                                         $ nu units from P
-xcn N B cap_cmim w=3.1u l=3.1u m={nu}                                                         $ nu units from N
-xms A BH B VSS sg13_hv_nmos w=1.8u l=0.45u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u m={nu}       $ 1 kohm a unit on: w (R/2) C = 0.11 at 2.5 GHz (a 5 kohm switch stopped the ring)
+xcp P A cap_cmim w=3.27u l=3.27u m={nu}                                                         $ nu units from P
+xcn N B cap_cmim w=3.27u l=3.27u m={nu}                                                         $ nu units from N
+xms A BH B VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m={nu}           $ 0.9 kohm a unit on: w (R/2) C = 0.11 at 2.5 GHz (a 5 kohm switch stopped the ring)
 * bias of the floating switch terminals (inverter action: A = B = not BH)
 xmpa A BH VDD25 VDD25 sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak pull-up: off state at 2.5 V reverse bias
 xmpb B BH VDD25 VDD25 sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as xmpa

@@ -7,6 +7,11 @@
 * Bias: IB = 50 uA sunk by bias from the IB pin; hv PMOS diode, 1:1 copy into an hv NMOS diode;
 *       hv NMOS sinks: 4 x IB per follower, 2 x IB for the pair's tail.
 * Current: VDD25 about 0.5 mA (2 x 0.2 mA followers, 0.1 mA bias); VDD12 about 0.3 mA plus D4's CV f.
+* Self-heating: every npn13G2 here runs with selft=0. With the kit's default (selft=1) ngspice 45
+*      reports "temperature limiting function received NaN" and the chain's transients stall at
+*      random times ("timestep too small", 7.5e-24 s, at an npn) whatever the method or step;
+*      selft=0 clears it (known: IHP-Open-PDK issue #674). The heating it leaves out is 1.6 to 4.7 K
+*      per device (thermal nodes at tt), a few mV of Vbe. See docs/notes/div-selfheat-nan.md.
 .subckt cml2cmos VDD25 VDD12 VSS IP IN D4 IB
 * --- bias ---
 * hv PMOS diode: 2 x 10u/1u, Vsg about 1.05 V at 50 uA
@@ -17,8 +22,8 @@ xmpm nbn IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=3.4p ps=20.6
 xmnd nbn nbn VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * --- emitter followers and level shift ---
 * followers Nx=1 at 0.2 mA: small load on the div2 latch; emitters near 1.55 V
-xqe1 VDD25 IP ep VSS npn13G2 Nx=1
-xqe2 VDD25 IN en VSS npn13G2 Nx=1
+xqe1 VDD25 IP ep VSS npn13G2 Nx=1 selft=0
+xqe2 VDD25 IN en VSS npn13G2 Nx=1 selft=0
 * level shift 2.3 kohm x 0.2 mA = 0.46 V: pair gates near 1.1 V (VDD25 and Vbe move oppositely over corners)
 xrs1 ep gp VSS rppd w=0.5u l=4.204u
 xrs2 en gn VSS rppd w=0.5u l=4.204u

@@ -1,9 +1,9 @@
 * idac: 63-cell thermometer current DAC of Tarcs' integral path.
 * Sinks Iout = n x 4 uA from CTRL (n = number of T inputs high, 0 to 252 uA) through an sg13_hv cascode.
-* Cell: the logic's output driver (kit-size inverter) on T, a second inverter for the true phase,
-* then a PMOS current-steering pair: the cell's 4 uA PMOS source always flows, into the summing node
-* X when T = 1, else into VSS; so the 1.2 V draw does not move with the code and a cell switches
-* without a starved source to recharge.
+* Cell: the logic's output driver (kit-size inverter) on T drives the gate of the cell's 4 uA PMOS
+* source between VDD12 (off) and the bias line VPB (on); the source's drain sits on X in both
+* states. (A first cut steered the current with a PMOS pair and a second inverter: seven devices a
+* cell, which made idac over half of the loop's simulation time; docs/notes/idac-sim-cost.md.)
 * Summing mirror: X is an NMOS diode (M1); its gate reaches the output NMOS (M2) through a kit rppd
 * (66 k) and a cap_cmim (3 pF) at M2's gate: a pole near 0.7 MHz that filters the sigma-delta's
 * one-cell dither. RCBYP = 1 turns on an NMOS switch across the resistor, for acquisition.
@@ -12,20 +12,18 @@
 * IB: 20 uA sourced into the pin by bias (NMOS diode). All cells derive from it (D5).
 * Ports: VDD12 VSS IB RCBYP CTRL T62 .. T0
 
-* one cell: T in, steered 4 uA out to X (the summing bus) or VSS (off)
+* one cell: T in, 4 uA out to X (the summing bus) while T = 1. Three devices a cell, so that the
+* 63 cells stay cheap to simulate in the whole loop (docs/notes/idac-sim-cost.md).
 .subckt idac_cell VDD12 VSS VPB X T
-* the logic's output driver: a kit inv_1 size inverter
-xinp TB T VDD12 VDD12 sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xinn TB T VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-* true phase for the dump switch
-xitp TD TB VDD12 VDD12 sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xitn TD TB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-* current source: w*l = 16 um2, sigma(dVth) = 2.2 mV/4 = 0.55 mV, about 0.5% of 4 uA; l = 4u for ro
-xmcs CD VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* steering pair: small PMOS switches (on: Vsg ~0.6 V or more); the dump switch stops near
-* |Vth| ~0.4 V, close to X, so CD moves little between states
-xmon X TB CD VDD12 sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoff VSS TD CD VDD12 sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the logic's output driver: a kit inv_1 size inverter whose pull-down ends on the bias line VPB, so
+* that its output G is the source's gate: VDD12 (off) for T = 0, VPB (on) for T = 1
+xinp G T VDD12 VDD12 sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xinn G T VPB VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* current source, gate-switched: w*l = 16 um2, sigma(dVth) = 2.2 mV/4 = 0.55 mV, about 0.5% of
+* 4 uA; l = 4u for ro; its drain stays on X in both states, so a cell switches without a starved node
+xmcs X G VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cw_G G VSS 0.3f
+* wire-load estimate: 3 um of Metal1 at 0.1 fF/um (inverter to source gate)
 Cw_X X VSS 0.5f
 * wire-load estimate: 5 um of Metal2 at 0.1 fF/um (the cell's tap on the X bus)
 .ends idac_cell
@@ -36,6 +34,9 @@ xmnb IB IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u p
 * PMOS cell bias: 20 uA into 5 cell units (4 uA each: the cells copy it 1:1)
 xmnp VPB IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb VPB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* VPB decoupling: 2 pF (cap_cmim 36u x 36u) holds the bias line when a cell's driver pulls its gate
+* (about 10 fF) down to VPB: one cell's kick moves VPB by about 3 mV for a few ns
+xcvpb VPB VDD12 cap_cmim w=36u l=36u
 
 * ---- 63 cells
 xc0 VDD12 VSS VPB X T0 idac_cell

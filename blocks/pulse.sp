@@ -5,13 +5,14 @@
 * falls again about 0.3 ns after REF falls); MID and LATE, copies of REF delayed by about 1 ns each
 * (rppd/cap_cmim RC delays, which hold their value over corners better than gate delays).
 *
-* Window: WB = NAND(A, MB). A is REF through a start path; MB is REF inverted through a tapped inverter
-* chain and a tri-state-inverter mux. The start path's mux is a copy of the end path's (one enabled
-* tri-state inverter and four disabled ones on the same node), so the mux's own delay cancels and the
-* width is the chain's delay to the selected tap less one inverter.
+* Window: WB = NAND(A, B). A is REF through a start path (a tri-state inverter and one inverter); B is
+* REF through one of five inverter pairs (one per SEL code), a tri-state-inverter mux (MB) and two
+* inverters. The start path's mux is a copy of the end path's (one enabled tri-state inverter and four
+* disabled ones on the same node), so the mux's own delay cancels: the width is the selected pair's
+* delay plus one inverter. The pairs differ in one PMOS length each (see below).
 * SMP and SMPB come from a phase splitter (two inverters / transmission gate plus one inverter) whose
 * outputs NB and ND are aligned by a weak cross-coupled pair, then by one driver each sized to its
-* load in ccspd (SMP: two 2 um NMOS switches; SMPB: two 4 um PMOS switches).
+* load in ccspd (SMP: two 2 um NMOS switches; SMPB: two 6 um PMOS switches).
 *
 * Ports: VDD12 VSS REF SEL2 SEL1 SEL0 SMP SMPB STB MID LATE
 
@@ -118,7 +119,7 @@ xsd NT ND VDD12 VSS pulse_inv wn=2.5u wp=5u          ; one-inverter side (to SMP
 xk1 NB ND VDD12 VSS pulse_inv wn=0.3u wp=0.6u        ; weak cross-coupled pair (1/7 of xsb, xsd): pulls NB and ND together
 xk2 ND NB VDD12 VSS pulse_inv wn=0.3u wp=0.6u
 xdp NB SMP VDD12 VSS pulse_inv wn=2.5u wp=6u           ; SMP driver: 2 x 2 um NMOS switch gates + wire, about 15 fF
-xdn ND SMPB VDD12 VSS pulse_inv wn=4u wp=10u         ; SMPB driver: 2 x 4 um PMOS switch gates + wire, about 25 fF
+xdn ND SMPB VDD12 VSS pulse_inv wn=4u wp=10u         ; SMPB driver: 2 x 6 um PMOS switch gates + wire, about 30 fF
 
 * --- STB: 0.3 ns after the window's end (MB falling), six inversions
 xq1 Q0 Q1 VDD12 VSS pulse_inv wn=0.5u wp=1u l=0.375u   ; slow stages: long channel for delay

@@ -5,8 +5,10 @@
 // Its top 6 bits pick the integral DAC code; its 14 low bits feed a first-order sigma-delta
 // modulator at the reference rate, which adds one DAC cell in the share of cycles that the fraction
 // gives. The code is decoded to the 63 thermometer cells of idac, and every output is a flop.
-// LOAD (synchronous, active high) presets the accumulator to PRESET (the start code found by
-// calibration) and clears the modulator.
+// PRESET is the start code found by calibration. While RST_N is low the accumulator, the code and
+// the cells hold it (an asynchronous load: the DAC starts at the start code from power-up, with no
+// clock); LOAD (synchronous, active high) loads it again on a clock edge, for the sequencer.
+// In simulation the asynchronous load happens on RST_N's falling edge: PRESET must be steady then.
 `timescale 1ps / 1ps
 
 module ctrl_integral #(
@@ -15,7 +17,7 @@ module ctrl_integral #(
     parameter int KI_W  = 8             // integral step width
 ) (
     input  logic                   clk,     // REF
-    input  logic                   rst_n,   // asynchronous reset, active low
+    input  logic                   rst_n,   // asynchronous preset, active low
     input  logic                   dec,     // comparator decision: 1 = ring late, speed up
     input  logic                   load,    // preset the accumulator on the next clock
     input  logic [ACC_W-1:0]       preset,  // start code
@@ -37,7 +39,7 @@ module ctrl_integral #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc <= {1'b1, {(ACC_W-1){1'b0}}};   // mid-code
+            acc <= preset;
         end else if (load) begin
             acc <= preset;
         end else if (dec) begin
@@ -68,8 +70,8 @@ module ctrl_integral #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sd    <= '0;
-            code  <= '0;
-            therm <= '0;
+            code  <= preset[ACC_W-1:FRAC_W];
+            therm <= therm_preset;
         end else if (load) begin
             sd    <= '0;
             code  <= preset[ACC_W-1:FRAC_W];

@@ -105,12 +105,15 @@ bout CTRL VSS i = {icell} * v(f)
 
 * ring: a quadrature oscillator (two integrators, amplitude held at 1 by a soft limiter) whose
 * angular rate follows the sink from CTRL through a 2 kohm load:
-* f = f0 (1 + kfrac (Isink - 16u) / 252u). f0 is the band's slow end at the bench's corner.
-* A 10 ps kick at t = 0 starts it; the taps are the phase y = sin, shifted by 120 degrees a stage.
-.subckt ring_bhv VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 f0=3.0e9 kfrac=0.12 amp=0.2
+* f = fa + kr (Isink - ia): the loop bench fits fa, ia and kr to the transistor ring at its corner
+* (two DAC codes around 3.2 GHz in the chosen band). tf makes up for trap's slowing of a sampled
+* oscillator, 1 / (1 - (2 pi f h)^2 / 12) at the run's step h, so that the stand-in runs at its
+* fitted frequency. A 10 ps kick at t = 0 starts it; the taps are the phase y = sin, shifted by 120
+* degrees a stage.
+.subckt ring_bhv VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 fa=3.0e9 ia=16u kr=1.4286e12 tf=1 amp=0.2
 rc VDD25 CTRL 2k
 rib IB VDD25 10k
-bw w VSS v = 6.283185307 * {f0} * (1 + {kfrac} * ((v(VDD25) - v(CTRL)) / 2k - 16u) / 252u)
+bw w VSS v = 6.283185307 * {tf} * ({fa} + {kr} * ((v(VDD25) - v(CTRL)) / 2k - {ia}))
 bx VSS x i = 1e-12 * (-v(w) * v(y) + 0.3 * v(w) * (1 - v(x) * v(x) - v(y) * v(y)) * v(x))
 by VSS y i = 1e-12 * (v(w) * v(x) + 0.3 * v(w) * (1 - v(x) * v(x) - v(y) * v(y)) * v(y))
 cx x VSS 1p

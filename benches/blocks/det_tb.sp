@@ -62,7 +62,7 @@ xpd3 vdd 0 tap3 tap3 0 vdd vdd vcm3 sp3 sn3 ccspd
 vcm3 vcm3 0 {vdd/2}
 vfsp sp3 0 {vdd/2+0.1}
 vfsn sn3 0 {vdd/2-0.1}
-xrlone rl1 rl2 0 rppd w=0.5u l=119u
+xrlone rl1 rl2 0 rppd w=0.5u l=135u
 vrl1 rl1 0 {vdd/2+0.1}
 vrl2 rl2 0 {vdd/2}
 
@@ -97,7 +97,7 @@ let kns = vector(7)
 let cms = vector(7)
 let k = 0
 let p0 = 0
-tran $&tstep 14n 0 $&tstep
+tran $&tstep 16n 0 $&tstep
 let vh = v(vdd)[0]/2
 meas tran tr2 when v(smp)=vh rise=2
 meas tran tf2 when v(smp)=vh fall=2
@@ -168,7 +168,7 @@ foreach pt -90 -30 -10 0 10 30 90
     let laten = (tlate - tmid)*1e9
     set vmid = "$&midn"
     set vlate = "$&laten"
-    meas tran trin when v(refin)=0.6 rise=3
+    meas tran trin when v(refin)=0.6 rise=1 td=20n
     let rxd = (trf3 - trin)*1e12
     set vrxd = "$&rxd"
   end

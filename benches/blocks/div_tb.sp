@@ -5,8 +5,8 @@ div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first 
 * A second div48 (xt, own 1.2 V source so it stays out of the chain's currents) checks every code
 * at 1.3 GHz from a kit-inverter clock driver, SEL stepped 0, 1, 2, 3, 4, 7 through 1 kohm.
 * Bias currents: ideal sinks from each IB pin stand in for the bias block's hv cascodes.
-* Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 70 ns, the chain at 3.2 GHz;
-* 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0 GHz (first div2's division); 4. tran 146 ns,
+* Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 42 ns, the chain at 3.2 GHz;
+* 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0, 8.0 GHz (first div2's division); 4. tran 139 ns,
 * the chain held static, xt at 1.3 GHz through the codes.
 * Deterministic start: each div2's DC point is the balanced (metastable) state, and .ic on a latch
 * node does not converge in this deck, so a 5 fC kick into each div2's QP at 50 ps breaks the
@@ -15,6 +15,8 @@ div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first 
 * Figures print as name = number; a failed measurement prints its sentinel -1.
 
 .param fin=3.2e9 ain=0.2 aoff=0 ack=0 fck=1.3e9
+* with ack = 0 the test clock is parked at 1 Hz: no breakpoints every 0.77 ns in the chain runs
+.param fckx={fck*ack+1}
 
 * --- supplies, with a 0 V meter in each block's feed ---
 Vdd25 vdd25 0 {vdd25}
@@ -54,7 +56,7 @@ Rs0 sel0 0 1k
 Cdiv div 0 10f
 
 * --- div48 code check at fck ---
-Vck ckt0 0 pulse(0 {vdd*ack} 0.2n 50p 50p {0.5/fck-50p} {1/fck})
+Vck ckt0 0 pulse(0 {vdd*ack} 0.2n 50p 50p {0.5/fckx-50p} {1/fckx})
 * clock driver: two kit inverters 1u/2u
 xk1n ckt1 ckt0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xk1p ckt1 ckt0 vdd12t vdd12t sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -96,8 +98,8 @@ ac lin 1 3.2e9 3.2e9
 let cin_ff = imag(-i(vsp)/v(ip))/(2*pi*3.2e9)*1e15
 echo "cin_ff = $&cin_ff"
 
-* ===== 2. the chain at 3.2 GHz, 70 ns =====
-tran 6p 70n 0 6p
+* ===== 2. the chain at 3.2 GHz, 42 ns, 62 steps a cycle (6 ps steps stall trap: docs/notes/div-bench-start.md) =====
+tran 5p 42n 0 5p
 let vbd = v(bp)-v(bn)
 let vq1 = v(q1p)-v(q1n)
 let vq2 = v(q2p)-v(q2n)
@@ -105,8 +107,8 @@ let vmid = 0.5*v(vdd12)[0]
 let tdv1 = -1
 let tdv2 = -1
 meas tran tdv1 when v(div)=$&vmid rise=2
-meas tran tdv2 when v(div)=$&vmid rise=5
-let f_div_mhz = 3/(tdv2-tdv1)*1e-6
+meas tran tdv2 when v(div)=$&vmid rise=4
+let f_div_mhz = 2/(tdv2-tdv1)*1e-6
 if tdv1 < 0
   let f_div_mhz = -1
 end
@@ -117,8 +119,8 @@ echo "f_div_mhz = $&f_div_mhz"
 let tb1 = -1
 let tb2 = -1
 meas tran tb1 when vbd=0 rise=40
-meas tran tb2 when vbd=0 rise=190
-let f_buf_ghz = 150/(tb2-tb1)*1e-9
+meas tran tb2 when vbd=0 rise=130
+let f_buf_ghz = 90/(tb2-tb1)*1e-9
 if tb1 < 0
   let f_buf_ghz = -1
 end
@@ -129,8 +131,8 @@ echo "f_buf_ghz = $&f_buf_ghz"
 let ta1 = -1
 let ta2 = -1
 meas tran ta1 when vq1=0 rise=20
-meas tran ta2 when vq1=0 rise=95
-let f_div2a_ghz = 75/(ta2-ta1)*1e-9
+meas tran ta2 when vq1=0 rise=65
+let f_div2a_ghz = 45/(ta2-ta1)*1e-9
 if ta1 < 0
   let f_div2a_ghz = -1
 end
@@ -141,8 +143,8 @@ echo "f_div2a_ghz = $&f_div2a_ghz"
 let tc1 = -1
 let tc2 = -1
 meas tran tc1 when vq2=0 rise=10
-meas tran tc2 when vq2=0 rise=47
-let f_div2b_ghz = 37/(tc2-tc1)*1e-9
+meas tran tc2 when vq2=0 rise=32
+let f_div2b_ghz = 22/(tc2-tc1)*1e-9
 if tc1 < 0
   let f_div2b_ghz = -1
 end
@@ -154,9 +156,9 @@ let te1 = -1
 let te2 = -1
 let tef = -1
 meas tran te1 when v(d4)=$&vmid rise=10
-meas tran te2 when v(d4)=$&vmid rise=47
+meas tran te2 when v(d4)=$&vmid rise=32
 meas tran tef when v(d4)=$&vmid fall=1 td=$&te1
-let f_d4_mhz = 37/(te2-te1)*1e-6
+let f_d4_mhz = 22/(te2-te1)*1e-6
 let duty_d4_pct = 100*(tef-te1)*f_d4_mhz*1e6
 let n_chain = f_d4_mhz/f_div_mhz
 if te1 < 0
@@ -178,14 +180,14 @@ echo "f_d4_mhz = $&f_d4_mhz"
 echo "duty_d4_pct = $&duty_d4_pct"
 echo "n_chain = $&n_chain"
 * swings (single-ended peak to peak) and D4 levels, after 10 ns
-meas tran bmax max v(bp) from=10n to=70n
-meas tran bmin min v(bp) from=10n to=70n
-meas tran q1max max v(q1p) from=10n to=70n
-meas tran q1min min v(q1p) from=10n to=70n
-meas tran q2max max v(q2p) from=10n to=70n
-meas tran q2min min v(q2p) from=10n to=70n
-meas tran d4max max v(d4) from=10n to=70n
-meas tran d4min min v(d4) from=10n to=70n
+meas tran bmax max v(bp) from=10n to=42n
+meas tran bmin min v(bp) from=10n to=42n
+meas tran q1max max v(q1p) from=10n to=42n
+meas tran q1min min v(q1p) from=10n to=42n
+meas tran q2max max v(q2p) from=10n to=42n
+meas tran q2min min v(q2p) from=10n to=42n
+meas tran d4max max v(d4) from=10n to=42n
+meas tran d4min min v(d4) from=10n to=42n
 let swing_buf_mv = 1e3*(bmax-bmin)
 let swing_div2a_mv = 1e3*(q1max-q1min)
 let swing_div2b_mv = 1e3*(q2max-q2min)
@@ -196,7 +198,7 @@ echo "swing_div2a_mv = $&swing_div2a_mv"
 echo "swing_div2b_mv = $&swing_div2b_mv"
 echo "d4_high_v = $&d4_high_v"
 echo "d4_low_v = $&d4_low_v"
-* supply currents over three whole DIV periods
+* supply currents over two whole DIV periods
 let i25 = 0
 let i12 = 0
 let ib = 0
@@ -363,6 +365,36 @@ end
 let chv = $chain
 if okv*chv > 0
   set fmax = 6.0
+else
+  set chain = 0
+end
+* 8.0 GHz
+alterparam fin=8.0e9
+reset
+tran 2.5p 6n 0 2.5p
+let vq1 = v(q1p)-v(q1n)
+let u1 = -1
+let u2 = -1
+meas tran u1 when vq1=0 rise=4
+meas tran u2 when vq1=0 rise=10
+meas tran umax max v(q1p) from=3n to=6n
+meas tran umin min v(q1p) from=3n to=6n
+let ratio = 8.0e9*(u2-u1)/6
+if u1 < 0
+  let ratio = -1
+end
+let sw = 1e3*(umax-umin)
+echo "ratio_div2a_8g0 = $&ratio"
+echo "swing_mv_div2a_8g0 = $&sw"
+let okv = 0
+if abs(ratio-2) < 0.01
+  if sw > 150
+    let okv = 1
+  end
+end
+let chv = $chain
+if okv*chv > 0
+  set fmax = 8.0
 else
   set chain = 0
 end

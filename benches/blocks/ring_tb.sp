@@ -9,7 +9,7 @@
 * Runs: 64 transients (32 bands at 16 and 268 uA), then 3 more sinks at the band nearest 3.2 GHz.
 * Each transient 6 ns, step at most 5 ps (50 a period at 4 GHz), KLU. The band bits are static in
 * each run (DC sources: the transient starts from the settled bank).
-* Frequency: rising zero crossings of P1-N1 after a 1.5 ns start-up from a 0.2 V .ic kick: from the
+* Frequency: rising zero crossings of P1-N1 after a 1.5 ns start-up from a 24 fC current kick: from the
 * first to the last crossing, the count of periods from the first period.
 * Run time: 12 min at tt on this machine (721 s of analysis for the 67 transients, one thread).
 
@@ -54,7 +54,9 @@ ib3 eb3 0 1m
 xrb3p vbuf ob3p 0 rppd w=4u l=4.35u
 xrb3n vbuf ob3n 0 rppd w=4u l=4.35u
 
-.ic v(p1)=2.4 v(n1)=2.2
+* start-up kick: 200 uA from N1 into P1 for 120 ps (24 fC). An .ic kick stopped the operating point
+* at ss_hot (timestep too small in the bias diode), with KLU and without.
+ikick n1 p1 dc 0 pulse(0 200u 10p 20p 20p 100p 1)
 
 .control
 set num_threads=1

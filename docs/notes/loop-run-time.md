@@ -1,0 +1,28 @@
+# loop: the whole transistor loop does not fit 30 minutes a corner
+
+What failed: the loop bench's 20 ns slice of the whole transistor loop at tt (every block on
+transistors, the logic in d_cosim) took 226 s: 11 s a simulated nanosecond at 50 steps a ring
+cycle. The whole run the plan asks for (60 reference cycles, the last 30 at 200 steps a cycle) would
+take about 4.7 hours; even 45 cycles at 50 steps would take 85 minutes.
+
+Cause: measured with ngspice's rusage on a 2 ns slice: 334 time points, 4 Newton iterations each,
+16 ms an iteration, of which 12.6 ms is device loading, spread over every block (about 530 PSP
+MOS, 77 VBIC npn13G2, 95 r3_cmc rppd). Swapping any one block for its stand-in (gmprop, div48,
+idac, cmp, pulse, bias), the logic for fixed sources, or npn13G2's self-heating off, saved at most
+a few percent each. idac had been the exception (docs/notes/idac-sim-cost.md) and was redesigned.
+
+Fix: the specification's two-run form, as the plan and design-review R8 allow where the whole run
+passes 30 minutes a corner; the bench decides from the slice's projection and prints both
+(projected_run_min, and each run's time):
+- settle: the ring and the dividers (and the ring's loads: bands, level shifters, buffers, driver)
+  behavioural, the ring fitted at the corner to the transistor ring's frequency and gain at the
+  two DAC codes around 3.2 GHz; every other block on transistors; 35 reference cycles from a phase
+  error of at least 45 degrees: start_err_deg and wander_deg (the last 20 cycles);
+- transistors: every block on transistors, started in lock (the settled code, and the settled
+  phase plus 20 degrees), 10 reference cycles at 50 steps a ring cycle: count_err over those
+  cycles, correction_deg (positive where the loop pulled the 20 degrees back), spur_dbc, power_mw
+  and the pad swing over its last 8 cycles.
+Each figure's run is printed beside the figures. Not done: the 200 steps a ring cycle over the last
+30 cycles where the spur is taken (30 cycles at 200 steps would take about three hours); the spur
+here comes from 8 cycles at 50 steps, a coarser estimate, and its row stays pending until a finer
+run is affordable.
