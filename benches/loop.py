@@ -44,8 +44,8 @@ TREF = 1 / FREF
 N = 32                      # SEL = 4
 SEL = (1, 0, 0)             # SEL2 SEL1 SEL0
 FTARGET = N * FREF
-TRIM = 7                    # nominal proportional gain (docs/blocks.md)
-KI_SETTLE, KI_LOCK, SETTLE_DECISIONS = 16, 1, 64
+TRIM = 9                    # beta about 0.18 with the measured Kpd (0.30 V/rad averaged) and Kring
+KI_SETTLE, KI_LOCK, SETTLE_DECISIONS = 256, 1, 64   # settling gear: 90 kHz a decision at 3.2 GHz
 T_REF0 = 4e-9               # first reference edge at REFIN (the ring has started by then)
 CYCLES = 60                 # whole run: reference cycles after the first sampling edge
 FINE_CYCLES = 30            # whole run: the last ones at 200 steps a ring cycle
@@ -299,7 +299,7 @@ ven en 0 {self.vdd}"""
         t_ref = T_REF0 + t_shift
         # the start code is in the logic from its reset (an asynchronous preset), so it is in the
         # operating point too; LOAD stays low
-        self.t_check = 0.6e-9                # from here on the code must stay in the deck's window
+        self.t_check = 1.2e-9                # from here on the code must stay in the deck's window
         t_pden = t_ref + 5e-9                # detector on before the second edge
         t_gear = t_ref + (SETTLE_DECISIONS + 1) * TREF
         preset = self.start
@@ -334,7 +334,22 @@ ven en 0 {self.vdd}"""
         srcs = [f"p{i}" for i in range(19, -1, -1)] + [f"k{i}" for i in range(7, -1, -1)] + ["load", "dec", "rst", "ref"]
         lines.append(f"abridge [{' '.join(srcs)}] [{' '.join(pins_in)}] adcb")
         lines.append(f"acos [{' '.join(pins_in)}] [{' '.join(pins_out)}] ctrl")
-        lines.append(f"adac [dover dunder {' '.join(f'dt{i}' for i in window)}] "
+        # d_cosim's outputs are unknown in the operating point (they change only on events), so the
+        # cells that the start code turns on are held on by an OR with a start pulse that ends after
+        # the logic's reset has released (docs/notes/cosim-operating-point.md); the DAC and its RC
+        # then start settled at the start code
+        on = int(self.start) >> 14
+        lines.append(f"vinit init 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)")
+        lines.append("ainit [init] [dinit] adcb")
+        lines.append(".model dor d_or(rise_delay=1p fall_delay=1p)")
+        drive = []
+        for i in window:
+            if i < on:
+                lines.append(f"aor{i} [dt{i} dinit] gt{i} dor")
+                drive.append(f"gt{i}")
+            else:
+                drive.append(f"dt{i}")
+        lines.append(f"adac [dover dunder {' '.join(drive)}] "
                      f"[over under {' '.join(f't{i}' for i in window)}] dacb")
         for i in range(63):
             if i < self.low:
@@ -432,7 +447,8 @@ ven en 0 {self.vdd}"""
         shift = self.shift_for(phase, centre + 60.0, tring)
         t_first = T_REF0 + shift + TREF
         stop = t_first + CYCLES * TREF + 1e-9
-        fine_from = stop - FINE_CYCLES * TREF - 1e-9
+        # a behavioural ring runs at its fitted frequency only at the step it was fitted at: no fine part
+        fine_from = None if "ring" in self.behavioural else stop - FINE_CYCLES * TREF - 1e-9
         _, took = run_ngspice(self.loop_deck(vvp, shift, stop, fine_from, "run"), "run", self.dir, 60)
         self.figures["run_min"] = round(took / 60, 2)
         w = self.read_dat("run")
@@ -532,7 +548,9 @@ ven en 0 {self.vdd}"""
         ref_edges = loopfig.crossings(w["t"], w["ref"], self.vdd / 2)
         div_edges = loopfig.crossings(w["t"], w["div"], self.vdd / 2)
         with open(path, "w") as out:
-            out.write(f"# Edge times (s) recorded by benches/loop.py --record-edges at {self.corner}\n")
+            out.write("# Generated file: REF and DIV rising-edge times (s) of the last 20 reference cycles, written by\n"
+                      "# benches/loop.py --record-edges (signoff sim benches/blocks/loopbhv.toml record_neighbour or\n"
+                      f"# record_right) at {self.corner}, ring preset for {FTARGET / 1e9:.3f} GHz with N = {N}.\n")
             out.write(f"# behavioural blocks: {','.join(sorted(self.behavioural)) or 'none'}\n")
             for t in ref_edges[-21:]:
                 out.write(f"ref,{t:.15e}\n")

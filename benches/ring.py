@@ -20,14 +20,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 
 
-WORKERS = 4
+WORKERS = 2
 
 
 def main():
     try:
         bench = loop.Loop(loop.argparse.Namespace(behavioural="", force=False, record_edges=None))
+        bench.write_top("top.sp", bench.behavioural)
         cases = [(band, code) for band in range(32) for code in (0, 63)]
-        # WORKERS ngspice runs side by side, one thread each, a quarter of the cases each
+        # WORKERS ngspice runs side by side, one thread each, half of the cases each
         groups = [cases[k::WORKERS] for k in range(WORKERS)]
         with ThreadPoolExecutor(WORKERS) as pool:
             done = list(pool.map(lambda k: loop.run_ngspice(bench.ring_deck(groups[k]), f"ring{k}", bench.dir, 40),

@@ -1,6 +1,6 @@
 * ring: 3-stage CML ring oscillator on npn13G2, rppd loads, 2.5 V, about 6 mA.
-* Band 0 (bandcap off) runs 4.3 to 4.8 GHz and band 31 about 1.3 to 1.5 GHz over a 16..268 uA sink
-* at tt with the bench's loads (benches/blocks/ring_tb.sp).
+* ring_tb (benches/blocks/ring_tb.sp), tt, with 3 bandcap and its loads: band 0 4.20 to 4.66 GHz,
+* band 31 1.15 to 1.33 GHz over a 16..268 uA sink; 6.4 mA from VDD25.
 *
 * Each stage holds a fast pair (input: the previous stage) and a delayed pair whose input is the
 * previous stage's signal one stage delay later, i.e. this stage's own output (the pair is
@@ -23,7 +23,7 @@
 *
 * Bias: 50 uA sunk from IB by the bias block through its cascode; an sg13_hv PMOS diode mirrors it
 * from VDD25 (PMOS mirrors: 50 uA fixed npn reference, 81 uA fast floor, 11 uA delayed floor).
-* Supply: 3 x 1.6 mA stages, 1 mA dummy cmlbuf tail, about 0.4 mA of bias: 6.2 mA from VDD25.
+* Supply: 3 x 1.6 mA stages, 1 mA dummy cmlbuf tail, about 0.6 mA of bias: 6.4 mA from VDD25.
 *
 * Stage k: inputs P(k-1)/N(k-1), outputs Pk/Nk (inverting: input P high pulls Pk low).
 * Loads for equal timing: stage 1 drives ccspd (outside) and a dummy cmlbuf input (inside); stages 2
@@ -32,7 +32,7 @@
 .subckt ring_stage VDD25 VSS INP INN OP ON VBF VBL
 xrlp VDD25 OP VSS rppd w=4u l=4.35u                          $ 300 ohm: 0.3 V swing single-ended at the heavy (near-sine) load; 0.4 mA/um
 xrln VDD25 ON VSS rppd w=4u l=4.35u                          $ as xrlp
-xcfp OP VSS cap_cmim w=8.5u l=8.5u                           $ 110 fF fixed: sets band 0 at 4.5 GHz (top of CTRL) with 300 ohm loads
+xcfp OP VSS cap_cmim w=8.5u l=8.5u                           $ 110 fF fixed: sets band 0 at 4.66 GHz (top of CTRL, tt), 3.74 at ss_hot
 xcfn ON VSS cap_cmim w=8.5u l=8.5u                           $ as xcfp
 xq1 OP INP EF VSS npn13G2 Nx=2                               $ fast pair: Nx=2 halves re (28 ohm at Nx=1 caps the gain at 4); 1.6 mA peak
 xq2 ON INN EF VSS npn13G2 Nx=2                               $ as xq1

@@ -11,7 +11,7 @@
 * each run (DC sources: the transient starts from the settled bank).
 * Frequency: rising zero crossings of P1-N1 after a 1.5 ns start-up from a 24 fC current kick: from the
 * first to the last crossing, the count of periods from the first period.
-* Run time: 12 min at tt on this machine (721 s of analysis for the 67 transients, one thread).
+* Run time on this machine, one thread: tt 8.1 min, ss_hot 8.5 min, ff_cold 11.3 min (67 transients).
 
 vdd25 vdd25 0 {vdd25}
 vdd12 vdd12 0 {vdd}

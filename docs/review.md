@@ -24,3 +24,14 @@ lists that part.
 | R14 | calibration starts blind and has no exit on failure | the model's start-up run with the rails ramped in both orders; logic bench cases for a ring that never starts and a target no band reaches | pending: next issue |
 | R15 | loss of the reference is never flagged | a logic bench case: REF stopped for 2 us and restarted | pending: next issue |
 | R16 | a rate change re-enters at the wrong step and reaches div48 mid-count | logic bench cases with SEL written in each step and in lock; the div48 bench with SEL changed mid-count | pending: next issue |
+
+## Second review of the plan (issue 4)
+
+Three cases found by reading the plan and the specification, before the loop ran. Each is entered
+here as it stands for the design now; the project's own review table is this file.
+
+| case | what it says, in short | status | the test or run that shows it |
+|---|---|---|---|
+| 1 | binary band capacitors make the fastest band steps about 9% of f, so a lock code near 3.2 GHz keeps under 2% from a rail and temperature drift (about 3%) runs the DAC to a rail; the overlap row cannot see it | CASE1_STATUS | the ring bench prints step_fast_pct (the fastest pair's step) and span_fast_pct (the DAC's span in band 0) beside overlap_pct; the headroom of the lock code to either rail at each rate and the drift from -40 to 125 C need the model bench (next issue); listed in signoff/pending |
+| 2 | the transistor loop passes every row with its integral path dead or inverted: it starts at the right code and the proportional path alone removes the phase error | not built yet (listed) | the rule: a transistor-loop run preset about 0.5 MHz off frequency, once each way, in the settling gear, that fails unless the accumulator moves to cancel the error and the sampled voltage falls towards zero. The loop bench's runs start at the right code and do not show it; listed in signoff/pending |
+| 3 | the lock window ignores ctrl's clock-tree delay: DIV is sampled at flops behind a tree that REF drives and MID does not, and the flow times neither MID nor LATE | not built yet (listed) | the rule, for the sequencer and its flow: sample DIV in three matched flops clocked straight from the REF, MID and LATE pins, ahead of the clock tree; define MID and LATE as clocks; check the routed skew against the window's margin at both corners. pulse's MID and LATE delays are on its block bench; listed in signoff/pending |
