@@ -180,7 +180,7 @@ ven en 0 {self.vdd}"""
                 f"b4 b3 b2 b1 b0 {t} {extra_nodes} tarcs")
 
     # ---- 1. preset ---------------------------------------------------------------------------
-    def ring_deck(self, cases, stop=14e-9, settle=6e-9):
+    def ring_deck(self, cases, stop=13e-9, settle=6e-9):
         """A ring run over (band, code) cases, gmprop at zero input (SP = SN = VCM)."""
         t = " ".join(f"t{i}" for i in range(62, -1, -1))
         lines = [f"* loop preset: ring at {self.corner}", self.includes(), self.supplies(),
@@ -211,10 +211,11 @@ ven en 0 {self.vdd}"""
                 ctl.append(f"alter vt{i} dc = {self.vdd if i < code else 0}")
             ctl += ["run",
                     "let d = v(p1) - v(n1)",
-                    # after the start-up (its first crossings come fast and small), 8 periods
+                    # after the start-up (its first crossings come fast and small), 5 periods: the
+                    # slowest band at ss_hot (about 0.98 GHz) ends them by 12.2 ns
                     f"meas tran ta{n} when d=0 rise=1 td={settle:.3e}",
-                    f"meas tran tb{n} when d=0 rise=9 td={settle:.3e}",
-                    f"let f{n} = 8 / (tb{n} - ta{n})",
+                    f"meas tran tb{n} when d=0 rise=6 td={settle:.3e}",
+                    f"let f{n} = 5 / (tb{n} - ta{n})",
                     f"meas tran isk{n} avg i(vmeas) from={settle:.4e} to={stop:.4e}",
                     f"print f{n}", f"let i{n} = -isk{n}", f"print i{n}", "destroy all"]
         ctl.append(".endc")
@@ -241,19 +242,32 @@ ven en 0 {self.vdd}"""
             else:
                 hi = mid - 1
         band = lo
-        text, t = run_ngspice(self.ring_deck([(band, 0), (band, 63)]), "preset_codes", self.dir, 10)
+        text, t = run_ngspice(self.ring_deck([(band, 0), (band, 63), (band, 32)]), "preset_codes", self.dir, 10)
         took += t
         m = measures(text)
-        f0, f63 = m["f0"], m["f1"]
-        guess = 63 * (FTARGET - f0) / (f63 - f0)
-        if not 1 <= guess <= 62:
-            raise BenchError(f"band {band} reaches 3.2 GHz only at code {guess:.1f} ({f0/1e9:.4f} to {f63/1e9:.4f} GHz)")
-        low = min(int(math.floor(guess)), 61)
-        text, t = run_ngspice(self.ring_deck([(band, low), (band, low + 1)]), "preset_fine", self.dir, 10)
-        took += t
-        m = measures(text)
-        fa, fb, ia, ib = m["f0"], m["f1"], m["i0"], m["i1"]
-        frac = min(max((FTARGET - fa) / (fb - fa), -1.0), 2.0)
+        f0, f63, f32 = m["f0"], m["f1"], m["f2"]
+        if not f0 < FTARGET < f63:
+            raise BenchError(f"band {band} does not reach 3.2 GHz ({f0/1e9:.4f} to {f63/1e9:.4f} GHz)")
+        # the DAC's curve bows: the guess comes from the parabola through codes 0, 32 and 63
+        curve = np.polyfit([0, 32, 63], [f0, f32, f63], 2)
+        roots = [r.real for r in np.roots(curve - np.array([0, 0, FTARGET])) if abs(r.imag) < 1e-9 and -1 <= r.real <= 64]
+        guess = min(max(roots[0] if roots else 63 * (FTARGET - f0) / (f63 - f0), 0.0), 62.0)
+        # the DAC's curve is not a straight line: measure the two codes around the guess, and move
+        # to the pair the secant points at until 3.2 GHz lies between them (at most four pairs)
+        for attempt in range(4):
+            low = min(max(int(math.floor(guess)), 0), 62)
+            text, t = run_ngspice(self.ring_deck([(band, low), (band, low + 1)]), f"preset_fine{attempt}", self.dir, 10)
+            took += t
+            m = measures(text)
+            fa, fb, ia, ib = m["f0"], m["f1"], m["i0"], m["i1"]
+            frac = (FTARGET - fa) / (fb - fa)
+            if 0 <= frac <= 1 or (low == 0 and frac < 0) or (low == 62 and frac > 1):
+                break
+            guess = low + frac
+        else:
+            raise BenchError(f"band {band}: no pair of codes around 3.2 GHz after four tries (last: code {low}, "
+                             f"{fa/1e9:.4f} to {fb/1e9:.4f} GHz)")
+        frac = min(max(frac, 0.0), 1.0)
         code = low + frac
         self.band, self.code, self.start = band, code, int(round(code * (1 << 14)))
         if "ring" not in self.behavioural:

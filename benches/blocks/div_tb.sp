@@ -98,7 +98,7 @@ ac lin 1 3.2e9 3.2e9
 let cin_ff = imag(-i(vsp)/v(ip))/(2*pi*3.2e9)*1e15
 echo "cin_ff = $&cin_ff"
 
-* ===== 2. the chain at 3.2 GHz, 42 ns, 62 steps a cycle (6 ps steps stall trap: docs/notes/div-bench-start.md) =====
+* ===== 2. the chain at 3.2 GHz, 42 ns, 5 ps steps (62 a cycle) =====
 tran 5p 42n 0 5p
 let vbd = v(bp)-v(bn)
 let vq1 = v(q1p)-v(q1n)

@@ -8,5 +8,5 @@ Cause: the ring starts from its operating point by itself; its first crossings c
 while the oscillation grows (the 5th rising crossing at 0.8 ns). Measured over 20 ns: band 19 runs at
 1.61 GHz at code 0 from its 15th to its 30th crossing, where the early window read 2.0 to 2.9 GHz.
 
-Fix: every ring measurement in the loop and ring benches counts 8 periods after the first 6 ns
-(ngspice's td), in runs of 14 ns.
+Fix: every ring measurement in the loop and ring benches counts 5 periods after the first 6 ns
+(ngspice's td), in runs of 13 ns (enough for the slowest band at ss_hot, about 0.98 GHz).
