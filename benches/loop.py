@@ -121,6 +121,7 @@ class Loop:
         # the behavioural ring's fit until the preset has measured the transistor ring: 3.2 GHz at
         # mid-code, 12% of f over the DAC's 252 uA
         self.fit = (FTARGET, 16e-6 + 32 * 4e-6, 0.12 * FTARGET / 252e-6)
+        self.vc = -1.0                        # CTRL's level: the stand-in's own until fitted
 
     # ---- deck pieces -------------------------------------------------------------------------
     def includes(self, top="top.sp", bhv=None):
@@ -137,7 +138,7 @@ class Loop:
         h = 1 / FTARGET / self.steps
         tf = 1 / (1 - (2 * math.pi * FTARGET * h) ** 2 / 12)
         fa, ia, kr = self.fit
-        return f" fa={fa:.9g} ia={ia:.6g} kr={kr:.6g} tf={tf:.9g}"
+        return f" fa={fa:.9g} ia={ia:.6g} kr={kr:.6g} tf={tf:.9g} vc={self.vc:.6g}"
 
     def write_top(self, name, bhv):
         """blocks/tarcs.sp, with the blocks in bhv taken from their stand-ins."""
@@ -202,6 +203,8 @@ ven en 0 {self.vdd}"""
         for i in range(63):
             lines.append(f"vt{i} t{i} 0 0")
         h = 1 / FTARGET / self.steps
+        # start-up: 20 fC into P1 at 0.1 ns, as noise would start the ring on silicon (a bench stimulus)
+        lines.append("ikick 0 p1 pulse(0 100u 0.1n 10p 10p 180p 1)")
         lines.append(f".tran {h:.4e} {stop} 0 {h:.4e}")
         ctl = [".control", "set noaskquit"]
         for n, (band, code) in enumerate(cases):
@@ -217,6 +220,7 @@ ven en 0 {self.vdd}"""
                     f"meas tran tb{n} when d=0 rise=6 td={settle:.3e}",
                     f"let f{n} = 5 / (tb{n} - ta{n})",
                     f"meas tran isk{n} avg i(vmeas) from={settle:.4e} to={stop:.4e}",
+                    f"meas tran vc{n} avg v(ctrlr) from={settle:.4e} to={stop:.4e}",
                     f"print f{n}", f"let i{n} = -isk{n}", f"print i{n}", "destroy all"]
         ctl.append(".endc")
         return "\n".join(lines + ctl + [".end", ""])
@@ -272,6 +276,7 @@ ven en 0 {self.vdd}"""
         self.band, self.code, self.start = band, code, int(round(code * (1 << 14)))
         if "ring" not in self.behavioural:
             self.fit = (fa, ia, (fb - fa) / (ib - ia))
+            self.vc = m["vc0"]
         self.figures["preset_band"] = band
         self.figures["preset_code"] = round(code, 3)
         self.figures["cell_mhz"] = round((fb - fa) / 1e6, 3)
@@ -336,7 +341,8 @@ ven en 0 {self.vdd}"""
                  # the logic: bridges with explicit delays
                  ".model adcb adc_bridge in_low={0} in_high={0} rise_delay=10p fall_delay=10p".format(vdd / 2),
                  f".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f",
-                 f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+                 # relative to the run folder: ngspice lowers the case of a path in sim_args
+                 f'.model ctrl d_cosim simulation="ivlng" sim_args=["./{Path(vvp).name}"]',
                  f"vrst rst 0 pwl(0 0 0.5n 0 0.55n {vdd})",
                  "vload load 0 0"]
         for i, b in enumerate(bits(preset, 20)):
@@ -431,6 +437,16 @@ ven en 0 {self.vdd}"""
         self.figures["window_ps"] = round((dn - up) * 1e12, 1)
         return phase_ref, centre_deg, tring, took / (stop * 1e9)
 
+    def free_running(self, name):
+        """The ring's frequency in a slice from 3 ns to the first sampling edge (the detector is off)."""
+        w = self.read_dat(name)
+        ring_edges = loopfig.crossings(w["t"], w["ring"], 0.0)
+        ref_edges = loopfig.crossings(w["t"], w["ref"], self.vdd / 2)
+        e = ring_edges[(ring_edges > 3e-9) & (ring_edges < ref_edges[1])]
+        if len(e) < 10:
+            raise BenchError(f"{name}: too few ring crossings before the first sampling edge")
+        return (len(e) - 1) / (e[-1] - e[0])
+
     @staticmethod
     def shift_for(phase_now, phase_wanted, tring):
         """The delay of the reference that moves the ring's phase at the first sampling edge from
@@ -482,6 +498,18 @@ ven en 0 {self.vdd}"""
         settle_bhv = set(self.behavioural) | {"ring", "bandcap", "lshv", "cmlbuf", "div2", "cml2cmos", "div48", "drv"}
         self.write_top("top_settle.sp", settle_bhv)
         ph_a, centre_a, tring_a, _ = self.slice(vvp, "top_settle.sp", settle_bhv, "slice_settle")
+        # the stand-in's frequency at the start code in this deck, before the detector starts: it
+        # must run at 3.2 GHz as the transistor ring does there; where it does not, its fa moves by
+        # the difference and the slice is run again
+        f_in_deck = self.free_running("slice_settle")
+        self.figures["settle_ring_ghz"] = round(f_in_deck / 1e9, 6)
+        if abs(f_in_deck - FTARGET) > 0.2e6:
+            fa, ia, kr = self.fit
+            self.fit = (fa + FTARGET - f_in_deck, ia, kr)
+            self.write_top("top_settle.sp", settle_bhv)
+            ph_a, centre_a, tring_a, _ = self.slice(vvp, "top_settle.sp", settle_bhv, "slice_settle2")
+            f_in_deck = self.free_running("slice_settle2")
+            self.figures["settle_ring2_ghz"] = round(f_in_deck / 1e9, 6)
         shift = self.shift_for(ph_a, centre_a + 60.0, tring_a)
         t_first = T_REF0 + shift + TREF
         stop = t_first + SETTLE_CYCLES * TREF + 1e-9

@@ -110,10 +110,13 @@ bout CTRL VSS i = {icell} * v(f)
 * oscillator, 1 / (1 - (2 pi f h)^2 / 12) at the run's step h, so that the stand-in runs at its
 * fitted frequency. A 10 ps kick at t = 0 starts it; the taps are the phase y = sin, shifted by 120
 * degrees a stage.
-.subckt ring_bhv VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 fa=3.0e9 ia=16u kr=1.4286e12 tf=1 amp=0.2
-rc VDD25 CTRL 2k
+.subckt ring_bhv VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 fa=3.0e9 ia=16u kr=1.4286e12 tf=1 amp=0.2 vc=-1
+* CTRL: 2 kohm from a level that puts CTRL at vc (the transistor ring's CTRL voltage, fitted) at the
+* sink ia, so that the sinks see the voltage they see on the transistor ring; vc < 0 takes VDD25
+bvt vt VSS v = {vc} < 0 ? v(VDD25) : {vc} + 2k * {ia}
+rc vt CTRL 2k
 rib IB VDD25 10k
-bw w VSS v = 6.283185307 * {tf} * ({fa} + {kr} * ((v(VDD25) - v(CTRL)) / 2k - {ia}))
+bw w VSS v = 6.283185307 * {tf} * ({fa} + {kr} * ((v(vt) - v(CTRL)) / 2k - {ia}))
 bx VSS x i = 1e-12 * (-v(w) * v(y) + 0.3 * v(w) * (1 - v(x) * v(x) - v(y) * v(y)) * v(x))
 by VSS y i = 1e-12 * (v(w) * v(x) + 0.3 * v(w) * (1 - v(x) * v(x) - v(y) * v(y)) * v(y))
 cx x VSS 1p
