@@ -33,7 +33,8 @@ test:
 
 loop:
 	signoff sim signoff/tarcs.toml loop --corner tt
-	$(PYTHON) docs/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/trace.npz docs/plots/lock_tt.png
+	$(PYTHON) docs/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/trace_settle.npz docs/plots/lock_tt.png \
+	  "Tarcs loop, N = 32, 3.2 GHz, tt: bench loop, run settle (ring and dividers behavioural, fitted)"
 
 ring:
 	signoff sim signoff/tarcs.toml ring --corner tt

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Makes docs/plots/lock_tt.png from the loop bench's trace (trace.npz in its run folder): ring
 phase at the reference edges, the sampled differential voltage SP - SN, and the integral DAC code,
-against time. Usage: plot_lock.py TRACE.npz OUT.png"""
+against time. Usage: plot_lock.py TRACE.npz OUT.png [TITLE]"""
 import sys
 
 import matplotlib
@@ -19,6 +19,6 @@ axes[1].set_ylabel("SP - SN (mV)")
 axes[2].plot(trace["t"] * 1e9, trace["code"], lw=0.8)
 axes[2].set_ylabel("DAC cells on")
 axes[2].set_xlabel("time (ns)")
-fig.suptitle("Tarcs transistor loop, N = 32, 3.2 GHz, tt (schematic): bench loop")
+fig.suptitle(sys.argv[3] if len(sys.argv) > 3 else "Tarcs loop, N = 32, 3.2 GHz, tt (schematic): bench loop", fontsize=10)
 fig.tight_layout()
 fig.savefig(sys.argv[2], dpi=80)

@@ -25,11 +25,46 @@ bias ─► every block's reference current, and VCM for the detector
 
 ## Results
 
-RESULTS_TABLE
+Figures from this session's runs of the project's own benches (signoff sim, and the clean-clone run of .ci/run), all on the schematic. Ring figures: the ring bench in the clean-clone CI run (ss_hot: 0.973 to 3.651 GHz, overlap 50.1%; ff_cold passed its time limit there). Loop figures: the loop bench at tt in the same run.
 
-Each figure names its bench and corner and says where it comes from: `schematic` is the transistor
-netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `pending`
-rows stand in signoff/pending with their reason.
+| row | figure | limit | value | bench and run | corner | from | status |
+|---|---|---|---|---|---|---|---|
+| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.137 GHz | ring | tt | schematic | met at tt and ss_hot; ff_cold gave no figure (time limit): pending |
+| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.475 GHz | ring | tt | schematic | met at tt and ss_hot; ff_cold gave no figure (time limit): pending |
+| 1 band overlap | ring.overlap_pct | >= 10 % | 50.4 % | ring | tt | schematic | met at tt and ss_hot; ff_cold gave no figure (time limit): pending |
+| issue 4 case 1 | ring.step_fast_pct / span_fast_pct | step well inside the span | 5.76 % / 11.71 % | ring | tt | schematic | open (model bench) |
+| lock: start error | loop.start_err_deg | >= 45 deg | 148 deg | loop, run settle | tt | schematic (ring and dividers behavioural, fitted) | not meaningful: no lock (pending) |
+| lock at tt | loop.wander_deg | <= 20 deg | 1231 deg | loop, run settle | tt | schematic (ring and dividers behavioural, fitted) | not met (pending) |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | not read (make unit shows the measure) | loop, run transistors | tt | schematic, every block | run not ended in this session (pending) |
+| correction sign | loop.correction_deg | > 0 | not read | loop, run transistors | tt | schematic, every block | printed (no row) |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | not read | loop, run transistors (50 steps a cycle) | tt | schematic, every block | pending |
+| 7 power | loop.power_mw | <= 70 mW | not read | loop, run transistors | tt | schematic, every block | pending |
+| pad swing (R12) | loop.pad_swing_mvppd | >= 250 mVppd (plan) | not read | loop, run transistors | tt | schematic, every block | printed (no row) |
+| sample node (R9) | loop.sample_node_ff, leak_tau_ns | <= 65 fF, 3..5 ns (plan) | 87.7 fF, 4.71 ns | loop, run node | tt | schematic | node over the plan's budget; pending |
+| run time (R8) | loop.projected_run_min | <= 30 min a corner | about 270 min whole; 32 + over 25 min two-run | loop, slice | tt | schematic | two-run form used |
+| neighbour harmonic (R11) | count_err on tests/cases/neighbour_harmonic.csv | reads 0.625, fails | 0.6258 | make unit | tt | edges recorded from the behavioural loop | shown |
+| 2 lock time, harmonic | model.lock_us, model.wrong_harmonic | <= 20 us, 0 | - | model | all | model | pending: model not built |
+| 3 bandwidth, peaking | model.bw_*_mhz, peaking_db | 2..6 MHz, <= 2 dB | - | model | all | model | pending: model not built |
+| 4 jitter | model.jitter_ps | <= 8 ps | - | model | worst | model | pending: model not built |
+| 6 duty | ringdrv.duty_pct | 48..52 % | - | ringdrv | all | schematic | pending: bench not built |
+| agreement | agree.step_err_pct | <= 20 % | - | agree | all | model and schematic | pending: not built |
+| logic and flow | logic.*, flow.* | see the lock | - | logic, flow | - | - | pending: not built |
+
+Each figure names its bench, its run and its corner, and says where it comes from: `schematic` is
+the transistor netlist with junction areas and estimated wire loads; nothing is drawn or extracted
+yet, and there is no model yet. Rows not met stand in signoff/pending with their reason.
+
+The loop bench uses the specification's two-run form at every corner, because the whole transistor
+loop projects to hours a corner (design-review R8; docs/notes/loop-run-time.md): run `settle` (the
+ring and the dividers behavioural, the ring fitted to the transistor ring at that corner, every
+other block on transistors) gives start_err_deg and wander_deg; run `transistors` (every block on
+transistors, started in lock, ten reference cycles) gives count_err, correction_deg, spur_dbc,
+power_mw and the pad swing.
+
+Plots (from this session's clean-clone CI run): docs/plots/tuning_tt.png (all 32 bands at tt, ring
+bench) and docs/plots/lock_tt.png (ring phase at the reference edges, SP - SN and the DAC code, loop
+bench run settle at tt). The lock plot shows the loop NOT locking: the phase slips about 70 degrees a
+reference cycle (docs/notes/loop-settle-slip.md).
 
 ## Commands
 
