@@ -35,13 +35,13 @@ Figures from this session's runs of the project's own benches (signoff sim, and 
 | issue 4 case 1 | ring.step_fast_pct / span_fast_pct | step well inside the span | 5.76 % / 11.71 % | ring | tt | schematic | open (model bench) |
 | lock: start error | loop.start_err_deg | >= 45 deg | 148 deg | loop, run settle | tt | schematic (ring and dividers behavioural, fitted) | not meaningful: no lock (pending) |
 | lock at tt | loop.wander_deg | <= 20 deg | 1231 deg | loop, run settle | tt | schematic (ring and dividers behavioural, fitted) | not met (pending) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | not read (make unit shows the measure) | loop, run transistors | tt | schematic, every block | run not ended in this session (pending) |
-| correction sign | loop.correction_deg | > 0 | not read | loop, run transistors | tt | schematic, every block | printed (no row) |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | not read | loop, run transistors (50 steps a cycle) | tt | schematic, every block | pending |
-| 7 power | loop.power_mw | <= 70 mW | not read | loop, run transistors | tt | schematic, every block | pending |
-| pad swing (R12) | loop.pad_swing_mvppd | >= 250 mVppd (plan) | not read | loop, run transistors | tt | schematic, every block | printed (no row) |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.2506 (9 cycles; ring at 3.105 GHz, not locked) | loop, run transistors | tt | schematic, every block | inside the limit at tt; not in lock; pending |
+| correction sign | loop.correction_deg | > 0 | 365.5 (the ring slipped: no correction shown) | loop, run transistors | tt | schematic, every block | printed (no row) |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -47.15 (not locked; 8 cycles) | loop, run transistors (50 steps a cycle) | tt | schematic, every block | pending |
+| 7 power | loop.power_mw | <= 70 mW | 51.75 (1.11 at 1.2 V, 50.64 at 2.5 V) | loop, run transistors | tt | schematic, every block | met |
+| pad swing (R12) | loop.pad_swing_mvppd | >= 250 mVppd (plan) | 303.4 | loop, run transistors | tt | schematic, every block | printed (no row) |
 | sample node (R9) | loop.sample_node_ff, leak_tau_ns | <= 65 fF, 3..5 ns (plan) | 87.7 fF, 4.71 ns | loop, run node | tt | schematic | node over the plan's budget; pending |
-| run time (R8) | loop.projected_run_min | <= 30 min a corner | about 270 min whole; 32 + over 25 min two-run | loop, slice | tt | schematic | two-run form used |
+| run time (R8) | loop.projected_run_min | <= 30 min a corner | 442 min whole (projected); 31.7 + 25.4 min two-run | loop, slice | tt | schematic | two-run form used |
 | neighbour harmonic (R11) | count_err on tests/cases/neighbour_harmonic.csv | reads 0.625, fails | 0.6258 | make unit | tt | edges recorded from the behavioural loop | shown |
 | 2 lock time, harmonic | model.lock_us, model.wrong_harmonic | <= 20 us, 0 | - | model | all | model | pending: model not built |
 | 3 bandwidth, peaking | model.bw_*_mhz, peaking_db | 2..6 MHz, <= 2 dB | - | model | all | model | pending: model not built |

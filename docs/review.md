@@ -19,7 +19,7 @@ lists that part.
 | R9 | the sample node is not 50 fF and the leak pole moves | the loop bench's node run: the sample node's capacitance and tau from an AC run at the operating point (sample_node_ff, leak_tau_ns) | measured, fix not reached: 87.7 fF at tt (over the 65 fF budget: gmprop's inputs), tau 4.71 ns (inside 3 to 5 ns); listed in signoff/pending as sample-node-65ff |
 | R10 | ctrl can't count DIV by sampling it with REF | the DIV-clocked Gray counter; logic bench cases with DIV at 0.5 and 1.9 x REF and the DIV edge swept through REF | pending: the sequencer and its bench, next issue |
 | R11 | a whole-edge count passes a neighbouring harmonic | count_err from edge times (benches/loopfig.py), run by the loop bench; `make unit` runs it on a neighbour-harmonic case recorded from the behavioural loop held at 3.3 GHz (tests/cases/neighbour_harmonic.csv), which must read 0.625 and fail the row | shown: 0.6258 on the recorded neighbour case, 0.0009 on the right one (make unit, in CI) |
-| R12 | the driver's swing and power don't add up | drv at 6 mA with 2 x 50 ohm back-termination; the loop bench prints the pad swing (pad_swing_mvppd) beside the power | printed by the loop bench's transistor run (pad_swing_mvppd); drv alone gives 300.6 mVppd at 6.62 mA (drv block bench, tt) |
+| R12 | the driver's swing and power don't add up | drv at 6 mA with 2 x 50 ohm back-termination; the loop bench prints the pad swing (pad_swing_mvppd) beside the power | shown at tt: 303.4 mVppd at the pad beside power 51.75 mW (loop bench, run transistors, clean-clone CI run) |
 | R13 | temperature drift after lock can run the DAC to a rail | the model bench's drift at a fixed code from -40 to 125 C; a model case holding lock through the slide | pending: next issue (and issue 4 case 1, which questions D7's binary bands) |
 | R14 | calibration starts blind and has no exit on failure | the model's start-up run with the rails ramped in both orders; logic bench cases for a ring that never starts and a target no band reaches | pending: next issue |
 | R15 | loss of the reference is never flagged | a logic bench case: REF stopped for 2 us and restarted | pending: next issue |
