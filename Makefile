@@ -2,8 +2,8 @@
 #   make build   the logic compiled by Icarus and synthesised by Yosys (a check that it is synthesisable)
 #   make unit    the loop bench's post-processing on the recorded cases in tests/cases/
 #   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
-#   make loop    the main job: the transistor loop at tt, its figures, and docs/plots/lock_tt.png
-#   make ring    the ring bench at tt, and docs/plots/tuning_tt.png
+#   make loop    the main job: the transistor loop at tt, its figures, and doc/plots/lock_tt.png
+#   make ring    the ring bench at tt, and doc/plots/tuning_tt.png
 #   make behavioural   the loop with every block behavioural (design only)
 
 PYTHON ?= python3
@@ -33,12 +33,12 @@ test:
 
 loop:
 	signoff sim signoff/tarcs.toml loop --corner tt
-	$(PYTHON) docs/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/trace_settle.npz docs/plots/lock_tt.png \
+	$(PYTHON) doc/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/trace_settle.npz doc/plots/lock_tt.png \
 	  "Tarcs loop, N = 32, 3.2 GHz, tt: bench loop, run settle (ring and dividers behavioural, fitted)"
 
 ring:
 	signoff sim signoff/tarcs.toml ring --corner tt
-	$(PYTHON) docs/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv docs/plots/tuning_tt.png
+	$(PYTHON) doc/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv doc/plots/tuning_tt.png
 
 behavioural:
 	signoff sim benches/blocks/loopbhv.toml loop --corner tt

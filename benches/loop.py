@@ -52,7 +52,7 @@ FINE_CYCLES = 30            # whole run: the last ones at 200 steps a ring cycle
 WANDER_CYCLES = 20
 SETTLE_CYCLES = 35          # two-run form: the settling run (15 to settle, 20 to judge)
 TRANSISTOR_CYCLES = 10      # two-run form: the transistor run, started in lock, at 50 steps a cycle
-TRANSISTOR_FINE = 0         # and then at 200 (none: docs/notes/loop-run-time.md)
+TRANSISTOR_FINE = 0         # and then at 200 (none: doc/notes/loop-run-time.md)
 SPUR_CYCLES = 8             # the transistor run's last cycles, where spur and power are taken
 
 
@@ -356,7 +356,7 @@ ven en 0 {self.vdd}"""
         lines.append(f"acos [{' '.join(pins_in)}] [{' '.join(pins_out)}] ctrl")
         # d_cosim's outputs are unknown in the operating point (they change only on events), so the
         # cells that the start code turns on are held on by an OR with a start pulse that ends after
-        # the logic's reset has released (docs/notes/cosim-operating-point.md); the DAC and its RC
+        # the logic's reset has released (doc/notes/cosim-operating-point.md); the DAC and its RC
         # then start settled at the start code
         on = int(self.start) >> 14
         lines.append(f"vinit init 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)")

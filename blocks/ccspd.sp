@@ -11,7 +11,7 @@
 * VCM) and weakly holds the transconductors' drains at the rails. Each leg has its own enables, so no
 * path joins the SP and SN legs when they are off. Known residual (det bench, tt): the off legs'
 * floating nodes still follow the gate at 3.2 GHz and leave about 40 mV of SP - SN; see
-* docs/notes/ccspd-transconductor-paths.md.
+* doc/notes/ccspd-transconductor-paths.md.
 * The switches are driven directly by pulse's final drivers: no logic sits in the window's path.
 * SMP drives two 2 um NMOS gates, SMPB two 6 um PMOS gates.
 *

@@ -13,7 +13,7 @@
 *      reports "temperature limiting function received NaN" and the chain's transients stall at
 *      random times ("timestep too small", 7.5e-24 s, at an npn) whatever the method or step;
 *      selft=0 clears it (known: IHP-Open-PDK issue #674). The heating it leaves out is 1.6 to 4.7 K
-*      per device (thermal nodes at tt), a few mV of Vbe. See docs/notes/div-selfheat-nan.md.
+*      per device (thermal nodes at tt), a few mV of Vbe. See doc/notes/div-selfheat-nan.md.
 .subckt cmlbuf VDD25 VSS IP IN OP ON IB
 * --- bias mirror ---
 * hv PMOS diode: 2 x 10u/1u, 50 uA at Vsg about 1.05 V (Vov 0.25 V): IB pin near 1.45 V leaves bias's cascode room

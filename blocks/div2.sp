@@ -15,7 +15,7 @@
 *      reports "temperature limiting function received NaN" and the chain's transients stall at
 *      random times ("timestep too small", 7.5e-24 s, at an npn) whatever the method or step;
 *      selft=0 clears it (known: IHP-Open-PDK issue #674). The heating it leaves out is 1.6 to 4.7 K
-*      per device (thermal nodes at tt), a few mV of Vbe. See docs/notes/div-selfheat-nan.md.
+*      per device (thermal nodes at tt), a few mV of Vbe. See doc/notes/div-selfheat-nan.md.
 .subckt div2 VDD25 VSS CKP CKN QP QN IB
 * --- bias mirror ---
 * hv PMOS diode: 2 x 10u/1u, Vsg about 1.05 V at 50 uA (IB pin near 1.45 V)

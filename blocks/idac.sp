@@ -3,7 +3,7 @@
 * Cell: the logic's output driver (kit-size inverter) on T drives the gate of the cell's 4 uA PMOS
 * source between VDD12 (off) and the bias line VPB (on); the source's drain sits on X in both
 * states. (A first cut steered the current with a PMOS pair and a second inverter: seven devices a
-* cell, which made idac over half of the loop's simulation time; docs/notes/idac-sim-cost.md.)
+* cell, which made idac over half of the loop's simulation time; doc/notes/idac-sim-cost.md.)
 * Summing mirror: X is an NMOS diode (M1); its gate reaches the output NMOS (M2) through a kit rppd
 * (66 k) and a cap_cmim (3 pF) at M2's gate: a pole near 0.7 MHz that filters the sigma-delta's
 * one-cell dither. RCBYP = 1 turns on an NMOS switch across the resistor, for acquisition.
@@ -13,7 +13,7 @@
 * Ports: VDD12 VSS IB RCBYP CTRL T62 .. T0
 
 * one cell: T in, 4 uA out to X (the summing bus) while T = 1. Three devices a cell, so that the
-* 63 cells stay cheap to simulate in the whole loop (docs/notes/idac-sim-cost.md).
+* 63 cells stay cheap to simulate in the whole loop (doc/notes/idac-sim-cost.md).
 .subckt idac_cell VDD12 VSS VPB X T
 * the logic's output driver: a kit inv_1 size inverter whose pull-down ends on the bias line VPB, so
 * that its output G is the source's gate: VDD12 (off) for T = 0, VPB (on) for T = 1
@@ -114,7 +114,7 @@ xcf G2 VSS cap_cmim w=45u l=45u
 * bypass: NMOS w=4u l=0.13u, ~0.2 k at a 0.2 to 0.45 V channel with the gate at 1.2 V
 xsb X RCBYP G2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * hv cascode to CTRL: 8 x w=5u min l (Vgs ~0.8 V at 252 uA); a fixed gate, so that no unfiltered
-* code step reaches the output through M2's drain (see docs/notes/idac-copy.md)
+* code step reaches the output through M2's drain (see doc/notes/idac-copy.md)
 xmc2 CTRL CG Z VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * its gate: a 1/8 replica at 16 uA (mid-scale, 128 uA, in the full-size devices): CG = Vgs(M1) +
 * Vgs(hv) at mid-code, about 1.1 V, from a 1.2 V-domain PMOS source (4 cell units); away from

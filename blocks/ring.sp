@@ -8,7 +8,7 @@
 * the delayed pair, the later the output crosses, and the lower the frequency. The delay that is
 * blended in is the stage's own, so it scales with the band capacitance: the control range is the
 * same share of f in every band (a fixed delay cell, emitter follower plus RC, gives a share that
-* falls as 1/band delay; see docs/notes/ring-fixed-delay.md).
+* falls as 1/band delay; see doc/notes/ring-fixed-delay.md).
 *
 * Control: CTRL is a current-summing node. An npn diode and an rppd (Rc) run from VDD25 to CTRL;
 * gmprop and idac sink 16 to 268 uA from it. A replica (npn diode, 3 Rc, 50 uA from the bias) gives

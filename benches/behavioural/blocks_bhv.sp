@@ -1,7 +1,7 @@
 * Tarcs: behavioural stand-ins of the leaf blocks, with the leaf blocks' ports (name_bhv).
 * For the behavioural loop alone (benches/loop.py --behavioural), which closes the loop before the
 * transistor blocks exist and then swaps them in one at a time. Never part of a row's bench.
-* Parameters are first-cut targets from docs/blocks.md, not fitted figures.
+* Parameters are first-cut targets from doc/blocks.md, not fitted figures.
 
 .subckt bias_bhv VDD12 VDD25 VSS EN VCM IBGM IBDAC IBCMP IBRING IBBUFD IBBUFO IBDV1 IBDV2 IBC2C IBDRV
 rvcm1 VDD12 VCM 100k

@@ -22,7 +22,7 @@ xdn   stb stbb 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * dv by cycle (mV, at the window's end): -5 (sets DEC low), +5, -5, +1, -1, +0.5, -0.5, +0.2, -0.2,
 * +0.1, -0.1, +0.05, -0.05, +0.02, -0.02: alternating, so DEC toggles every cycle.
 * (An off-resistance of 1 Gohm or more across the switch made trap stall at a source step: see
-* docs/notes/cmp-trap-stall.md.)
+* doc/notes/cmp-trap-stall.md.)
 Vcm   cm   0 {vdd/2}
 Vdvp  spsrc cm PWL(0n -2.5m 12n -2.5m 12.05n 2.5m 22n 2.5m 22.05n -2.5m 32n -2.5m
 + 32.05n 0.5m 42n 0.5m 42.05n -0.5m 52n -0.5m 52.05n 0.25m 62n 0.25m

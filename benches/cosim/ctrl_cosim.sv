@@ -2,7 +2,7 @@
 // as ngspice's d_cosim wants them. d_cosim maps its first pin to a vector's most significant bit.
 //   in  = {preset[19:0], ki[7:0], load, dec, rst_n, clk}      (32 bits, clk is in[0], the last pin)
 //   out = {over, under, therm[LOW + 28 : LOW]}                  (31 bits)
-// Measured here (docs/notes/cosim-output-width.md): d_cosim under Icarus passes only the low 31
+// Measured here (doc/notes/cosim-output-width.md): d_cosim under Icarus passes only the low 31
 // bits of an output vector (bit 31 set hangs it, higher bits are lost), and a second d_cosim
 // instance (Icarus or Verilator) crashes ngspice. So the deck sees a window of 29 of the 63 cells,
 // cells LOW .. LOW + 28, around the start code; the bench ties the cells below the window on and

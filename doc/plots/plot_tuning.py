@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Makes docs/plots/tuning_tt.png from the ring bench's tuning.csv (band, f at code 0, f at code 63):
+"""Makes doc/plots/tuning_tt.png from the ring bench's tuning.csv (band, f at code 0, f at code 63):
 each band's span from DAC code 0 to 63. Usage: plot_tuning.py TUNING.csv OUT.png"""
 import sys
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Makes docs/plots/lock_tt.png from the loop bench's trace (trace.npz in its run folder): ring
+"""Makes doc/plots/lock_tt.png from the loop bench's trace (trace.npz in its run folder): ring
 phase at the reference edges, the sampled differential voltage SP - SN, and the integral DAC code,
 against time. Usage: plot_lock.py TRACE.npz OUT.png [TITLE]"""
 import sys

@@ -55,16 +55,16 @@ the transistor netlist with junction areas and estimated wire loads; nothing is 
 yet, and there is no model yet. Rows not met stand in signoff/pending with their reason.
 
 The loop bench uses the specification's two-run form at every corner, because the whole transistor
-loop projects to hours a corner (design-review R8; docs/notes/loop-run-time.md): run `settle` (the
+loop projects to hours a corner (design-review R8; doc/notes/loop-run-time.md): run `settle` (the
 ring and the dividers behavioural, the ring fitted to the transistor ring at that corner, every
 other block on transistors) gives start_err_deg and wander_deg; run `transistors` (every block on
 transistors, started in lock, ten reference cycles) gives count_err, correction_deg, spur_dbc,
 power_mw and the pad swing.
 
-Plots (from this session's clean-clone CI run): docs/plots/tuning_tt.png (all 32 bands at tt, ring
-bench) and docs/plots/lock_tt.png (ring phase at the reference edges, SP - SN and the DAC code, loop
+Plots (from this session's clean-clone CI run): doc/plots/tuning_tt.png (all 32 bands at tt, ring
+bench) and doc/plots/lock_tt.png (ring phase at the reference edges, SP - SN and the DAC code, loop
 bench run settle at tt). The lock plot shows the loop NOT locking: the phase slips about 70 degrees a
-reference cycle (docs/notes/loop-settle-slip.md).
+reference cycle (doc/notes/loop-settle-slip.md).
 
 ## Commands
 
@@ -73,7 +73,7 @@ The project needs `signoff`, the project's tested sign-off command (installed on
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot docs/plots/lock_tt.png):
+plot doc/plots/lock_tt.png):
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
 
@@ -82,14 +82,14 @@ Pass the tests (signoff run, whole, on each configuration in signoff/; CI runs t
 
     make test
 
-Other targets: `make ring` (the ring bench at tt and docs/plots/tuning_tt.png), `make unit` (the
+Other targets: `make ring` (the ring bench at tt and doc/plots/tuning_tt.png), `make unit` (the
 loop bench's post-processing on recorded cases), `make behavioural` (the loop with behavioural
 blocks, a design aid only).
 
 ## Layout of the repository
 
 - blocks/: one leaf block a file (blocks/NAME.sp), and blocks/tarcs.sp, the top level that
-  instantiates them (not a listed cell). docs/blocks.md is the contract: ports, signs, currents.
+  instantiates them (not a listed cell). doc/blocks.md is the contract: ports, signs, currents.
 - rtl/: the logic (ctrl_integral.sv: the integral path, the first module of ctrl).
 - benches/: ring.py and loop.py (the rows' benches, command benches run by signoff), loopfig.py
   (their figures from edge times), cosim/ (the logic's wrapper for ngspice's d_cosim), blocks/ (block
@@ -98,5 +98,5 @@ blocks, a design aid only).
 - signoff/: tarcs.limits.toml (the locked rows, an equal copy of the specification's lock),
   tarcs.toml (the configuration), pending (what is not met or not built, with reasons).
 - tests/: cases/ (inputs the project writes), fixtures/ (inputs taken from elsewhere), faults/.
-- docs/: review.md (the design review's findings and their tests), notes/ (each design failure, its
+- doc/: review.md (the design review's findings and their tests), notes/ (each design failure, its
   cause and fix), plots/ (the plots and the scripts that make them).

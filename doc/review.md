@@ -15,7 +15,7 @@ lists that part.
 | R5 | the lock flag never rises in lock and rises in a beat | the logic bench's cases "clean lock flags LOCK" and "5 MHz beat must not flag LOCK" | pending: next issue |
 | R6 | the agreement bench can't see the errors it exists to catch | the agree bench (10 degree step, first 15 cycles); a planted circuit fault that moves beta | pending: next issue |
 | R7 | a coarse integral step gives peaking over 2 dB | the 20-bit accumulator with 14 bits of sigma-delta (rtl/ctrl_integral.sv); the model's peaking row | in part: the accumulator and modulator are built and run in the transistor loop; the row needs the model |
-| R8 | the whole transistor loop may not fit CI | the loop bench times a 20 ns slice and prints the projected and the actual run time (slice_run_s, projected_run_min, run_min); CI's wall time | shown: the tt slice of the whole transistor loop took 215 s for 20 ns (10.7 s a simulated ns); the whole run projects to hours, so the bench uses the two-run form (docs/notes/loop-run-time.md) and prints each run's time |
+| R8 | the whole transistor loop may not fit CI | the loop bench times a 20 ns slice and prints the projected and the actual run time (slice_run_s, projected_run_min, run_min); CI's wall time | shown: the tt slice of the whole transistor loop took 215 s for 20 ns (10.7 s a simulated ns); the whole run projects to hours, so the bench uses the two-run form (doc/notes/loop-run-time.md) and prints each run's time |
 | R9 | the sample node is not 50 fF and the leak pole moves | the loop bench's node run: the sample node's capacitance and tau from an AC run at the operating point (sample_node_ff, leak_tau_ns) | measured, fix not reached: 87.7 fF at tt (over the 65 fF budget: gmprop's inputs), tau 4.71 ns (inside 3 to 5 ns); listed in signoff/pending as sample-node-65ff |
 | R10 | ctrl can't count DIV by sampling it with REF | the DIV-clocked Gray counter; logic bench cases with DIV at 0.5 and 1.9 x REF and the DIV edge swept through REF | pending: the sequencer and its bench, next issue |
 | R11 | a whole-edge count passes a neighbouring harmonic | count_err from edge times (benches/loopfig.py), run by the loop bench; `make unit` runs it on a neighbour-harmonic case recorded from the behavioural loop held at 3.3 GHz (tests/cases/neighbour_harmonic.csv), which must read 0.625 and fail the row | shown: 0.6258 on the recorded neighbour case, 0.0009 on the right one (make unit, in CI) |

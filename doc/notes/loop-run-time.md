@@ -9,7 +9,7 @@ Cause: measured with ngspice's rusage on a 2 ns slice: 334 time points, 4 Newton
 16 ms an iteration, of which 12.6 ms is device loading, spread over every block (about 530 PSP
 MOS, 77 VBIC npn13G2, 95 r3_cmc rppd). Swapping any one block for its stand-in (gmprop, div48,
 idac, cmp, pulse, bias), the logic for fixed sources, or npn13G2's self-heating off, saved at most
-a few percent each. idac had been the exception (docs/notes/idac-sim-cost.md) and was redesigned.
+a few percent each. idac had been the exception (doc/notes/idac-sim-cost.md) and was redesigned.
 
 Fix: the specification's two-run form, as the plan and design-review R8 allow where the whole run
 passes 30 minutes a corner; the bench decides from the slice's projection and prints both

@@ -9,7 +9,7 @@ instance of cmlbuf or div2) at 21.75 ns, then 51.75 ns, then 3.3 ns as the deck 
 Cause: (1) not settled. A CML divider's DC point with a balanced clock is the symmetric,
 metastable state, which a forced node fights; the npn self-heating NaN found later (2) may have
 been the real reason. The .ic start was not retried after selft=0. (2) Not the step: the npn13G2 self-heating evaluation returning NaN, see
-docs/notes/div-selfheat-nan.md (a 6 ps step only made it show sooner).
+doc/notes/div-selfheat-nan.md (a 6 ps step only made it show sooner).
 
 Fix: (1) no .ic on the dividers; a 50 uA, 100 ps current kick into each div2's QP at 50 ps breaks
 the symmetry (as noise does in silicon). div48's flip-flops keep their .ic, which converges.

@@ -7,7 +7,7 @@ xtop.xring.xqst" (an npn13G2 of the ring's steering pair). No loop figure at ss_
 Cause: not yet isolated. The divider helper met the same stop in cmlbuf, div2 and cml2cmos at every
 corner: ngspice 45 logs "The temperature limiting function received NaN" for npn13G2 with its
 self-heating node (selft=1, the kit's default), and the time of the stop moves with the step
-(docs/notes/div-selfheat-nan.md); selft=0 cleared it there. The ring still runs with selft=1; the
+(doc/notes/div-selfheat-nan.md); selft=0 cleared it there. The ring still runs with selft=1; the
 ring bench at ss_hot (same ring, a smaller deck) ran.
 
 Fix (next): the ring with selft=0 as the divider chain has (a few mV of Vbe left out, 1.6 to 4.7 K
