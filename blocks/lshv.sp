@@ -1,4 +1,4 @@
-* lshv: five static level shifters, 1.2 V CMOS band bits B4..B0 to 2.5 V BH4..BH0 for bandcap.
+* lshv: six static level shifters, 1.2 V CMOS band bits B5..B0 to 2.5 V BH5..BH0 for bandcap.
 * Each bit: a 1.2 V inverter makes the complement; two sg13_hv NMOS pull-downs driven from the
 * 1.2 V levels flip a cross-coupled sg13_hv PMOS pair at 2.5 V; an sg13_hv inverter buffers the
 * internal node onto BH (three bandcap instances: 3 switch gates plus 6 bias-device gates per bit).
@@ -19,13 +19,16 @@ xmop BH X VDD25 VDD25 sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmon BH X VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ ~1 kohm on: 0.1 pF settles in 0.3 ns
 .ends lshv_bit
 
-.subckt lshv VDD12 VDD25 VSS B4 B3 B2 B1 B0 BH4 BH3 BH2 BH1 BH0
+.subckt lshv VDD12 VDD25 VSS B5 B4 B3 B2 B1 B0 BH5 BH4 BH3 BH2 BH1 BH0
+xb5 VDD12 VDD25 VSS B5 BH5 lshv_bit
 xb4 VDD12 VDD25 VSS B4 BH4 lshv_bit
 xb3 VDD12 VDD25 VSS B3 BH3 lshv_bit
 xb2 VDD12 VDD25 VSS B2 BH2 lshv_bit
 xb1 VDD12 VDD25 VSS B1 BH1 lshv_bit
 xb0 VDD12 VDD25 VSS B0 BH0 lshv_bit
 * wire-load estimate: 200 um of Metal2 at 0.1 fF/um (BH runs to the three bandcap instances)
+Cw_BH5 BH5 VSS 20f
+* wire-load estimate: 200 um of Metal2 at 0.1 fF/um
 Cw_BH4 BH4 VSS 20f
 * wire-load estimate: 200 um of Metal2 at 0.1 fF/um
 Cw_BH3 BH3 VSS 20f

@@ -27,20 +27,25 @@
 *
 * Stage k: inputs P(k-1)/N(k-1), outputs Pk/Nk (inverting: input P high pulls Pk low).
 * Loads for equal timing: stage 1 drives ccspd (outside) and a dummy cmlbuf input (inside); stages 2
-* and 3 drive a cmlbuf each (outside) and a dummy ccspd tap each (inside).
+* and 3 drive a cmlbuf each (outside) and a dummy ccspd tap each (inside), with the detector's two
+* gate devices as its load.
+*
+* Self-heating: every npn13G2 here runs with selft=0, as in the divider chain. With selft=1 the loop
+* stopped at ss_hot (NaN in the thermal node, doc/notes/div-selfheat-nan.md). It leaves out 1.6 to
+* 4.7 K of heating a device, a few mV of Vbe (3 to 9 mV), which the 0.2 V of tail degeneration absorbs.
 
 .subckt ring_stage VDD25 VSS INP INN OP ON VBF VBL
 xrlp VDD25 OP VSS rppd w=4u l=4.35u                          $ 300 ohm: 0.3 V swing single-ended at the heavy (near-sine) load; 0.4 mA/um
 xrln VDD25 ON VSS rppd w=4u l=4.35u                          $ as xrlp
 xcfp OP VSS cap_cmim w=8.5u l=8.5u                           $ 110 fF fixed: sets band 0 at 4.66 GHz (top of CTRL, tt), 3.74 at ss_hot
 xcfn ON VSS cap_cmim w=8.5u l=8.5u                           $ as xcfp
-xq1 OP INP EF VSS npn13G2 Nx=2                               $ fast pair: Nx=2 halves re (28 ohm at Nx=1 caps the gain at 4); 1.6 mA peak
-xq2 ON INN EF VSS npn13G2 Nx=2                               $ as xq1
-xq3 ON OP EL VSS npn13G2 Nx=1                                $ delayed (cross-coupled) pair: at most 0.6 mA; Nx=1 is the smallest
-xq4 OP ON EL VSS npn13G2 Nx=1                                $ as xq3
-xqtf EF VBF TF VSS npn13G2 Nx=4 m=4                          $ fast tail, 16 units = 16x the fast reference
+xq1 OP INP EF VSS npn13G2 Nx=2 selft=0                       $ fast pair: Nx=2 halves re (28 ohm at Nx=1 caps the gain at 4); 1.6 mA peak
+xq2 ON INN EF VSS npn13G2 Nx=2 selft=0                       $ as xq1
+xq3 ON OP EL VSS npn13G2 Nx=1 selft=0                        $ delayed (cross-coupled) pair: at most 0.6 mA; Nx=1 is the smallest
+xq4 OP ON EL VSS npn13G2 Nx=1 selft=0                        $ as xq3
+xqtf EF VBF TF VSS npn13G2 Nx=4 m=4 selft=0                  $ fast tail, 16 units = 16x the fast reference
 xrtf TF VSS VSS rppd w=4u l=1.7u                             $ 128 ohm = 2 kohm / 16: degeneration sets the ratio, 0.2 V
-xqtl EL VBL TL VSS npn13G2 Nx=4 m=4                          $ delayed tail, 16 units = 16x the delayed reference
+xqtl EL VBL TL VSS npn13G2 Nx=4 m=4 selft=0                  $ delayed tail, 16 units = 16x the delayed reference
 xrtl TL VSS VSS rppd w=4u l=1.7u                             $ as xrtf
 .ends ring_stage
 
@@ -50,35 +55,35 @@ xmp0 IB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 xmp1 NBB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 1:1, 50 uA into the fixed npn reference
 xmpf0 NVF IB VDD25 VDD25 sg13_hv_pmos w=16.2u l=1u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ 1.62:1, 81 uA floor of the fast reference
 xmpl0 NVL IB VDD25 VDD25 sg13_hv_pmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ 0.22:1, 11 uA floor of the delayed reference: always some regeneration
-xqdb NBB NBB EBB VSS npn13G2 Nx=1                            $ fixed npn reference diode, 50 uA
+xqdb NBB NBB EBB VSS npn13G2 Nx=1 selft=0                    $ fixed npn reference diode, 50 uA
 xrdb EBB VSS VSS rppd w=0.5u l=7.6u                          $ 4 kohm, 0.2 V degeneration
 * ---- CTRL node and its replica ---------------------------------------------------------------
-xqcd VDD25 VDD25 NCD VSS npn13G2 Nx=1 m=3                    $ level shift one Vbe below VDD25; 3 units: same density as the replica at 150 uA
+xqcd VDD25 VDD25 NCD VSS npn13G2 Nx=1 m=3 selft=0            $ level shift one Vbe below VDD25; 3 units: same density as the replica at 150 uA
 xrc NCD CTRL VSS rppd w=1u l=7.7u                            $ Rc = 2 kohm: 16..268 uA moves CTRL by 0.5 V (plus 70 mV of diode)
-xqrd VDD25 VDD25 NRD VSS npn13G2 Nx=1                        $ replica diode, 50 uA
+xqrd VDD25 VDD25 NRD VSS npn13G2 Nx=1 selft=0                $ replica diode, 50 uA
 xrr NRD REFS VSS rppd w=1u l=23.2u                           $ 3 Rc: REFS = CTRL at a 150 uA sink (middle of 16..268)
-xqsr REFS NBB ESR VSS npn13G2 Nx=1                           $ 50 uA replica sink, 1:1 of the fixed reference
+xqsr REFS NBB ESR VSS npn13G2 Nx=1 selft=0                   $ 50 uA replica sink, 1:1 of the fixed reference
 xrsr ESR VSS VSS rppd w=0.5u l=7.6u                          $ 4 kohm, as xrdb
 * ---- steering pair: splits 40 uA between the delayed and fast references ----------------------
-xqa NCL CTRL EA VSS npn13G2 Nx=1                             $ CTRL side: current for the delayed pairs
-xqb NCF REFS EB VSS npn13G2 Nx=1                             $ REFS side: current added to the fast floor
+xqa NCL CTRL EA VSS npn13G2 Nx=1 selft=0                     $ CTRL side: current for the delayed pairs
+xqb NCF REFS EB VSS npn13G2 Nx=1 selft=0                     $ REFS side: current added to the fast floor
 xrea EA ST VSS rppd w=0.5u l=18u                             $ 9.3 kohm: +/-0.3 V steers 4..36 uA, nearly linear
 xreb EB ST VSS rppd w=0.5u l=18u                             $ as xrea
-xqst ST NBB EST VSS npn13G2 Nx=1                             $ 40 uA steering tail (0.8 of the reference)
+xqst ST NBB EST VSS npn13G2 Nx=1 selft=0                     $ 40 uA steering tail (0.8 of the reference)
 xrst EST VSS VSS rppd w=0.5u l=9.5u                          $ 5 kohm = 4 kohm / 0.8
 xmdl NCL NCL VDD25 VDD25 sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u    $ folds the CTRL-side current up; |Vgs| 0.85 V keeps xqa out of saturation (CTRL up to 1.8 V)
 xmml NVL NCL VDD25 VDD25 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ 1:5 into the delayed reference (1..7 uA): sets the 12% range
 xmdf NCF NCF VDD25 VDD25 sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u    $ folds the REFS-side current up
 xmmf NVF NCF VDD25 VDD25 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ 1:5 into the fast reference (plus the floor)
 * ---- tail references (npn diode, rppd degeneration, beta helper, decoupling) -----------------
-xqdf NVF VBF EDF VSS npn13G2 Nx=1                            $ fast reference, 60..100 uA
+xqdf NVF VBF EDF VSS npn13G2 Nx=1 selft=0                    $ fast reference, 60..100 uA
 xrdf EDF VSS VSS rppd w=0.5u l=3.8u                          $ 2 kohm: 0.2 V at 100 uA; tails use 2k/16
-xqhf VDD25 NVF VBF VSS npn13G2 Nx=1                          $ beta helper: the 3 x 16 tail bases would take 20% of the reference
+xqhf VDD25 NVF VBF VSS npn13G2 Nx=1 selft=0                  $ beta helper: the 3 x 16 tail bases would take 20% of the reference
 xrhf VBF VSS VSS rppd w=0.5u l=77u                           $ 40 kohm: 25 uA through the helper
 xcbf VBF VSS cap_cmim w=26u l=26u                            $ 1 pF: filters the reference's noise into the tails (pole ~0.2 GHz)
-xqdl NVL VBL EDL VSS npn13G2 Nx=1                            $ delayed reference, 4..36 uA
+xqdl NVL VBL EDL VSS npn13G2 Nx=1 selft=0                    $ delayed reference, 4..36 uA
 xrdl EDL VSS VSS rppd w=0.5u l=3.8u                          $ as xrdf
-xqhl VDD25 NVL VBL VSS npn13G2 Nx=1                          $ beta helper, as xqhf
+xqhl VDD25 NVL VBL VSS npn13G2 Nx=1 selft=0                  $ beta helper, as xqhf
 xrhl VBL VSS VSS rppd w=0.5u l=77u                           $ as xrhf
 xcbl VBL VSS cap_cmim w=26u l=26u                            $ as xcbf
 * ---- the three stages (each inverting: three inversions close the loop) ----------------------
@@ -87,23 +92,43 @@ xs2 VDD25 VSS P1 N1 P2 N2 VBF VBL ring_stage
 xs3 VDD25 VSS P2 N2 P3 N3 VBF VBL ring_stage
 * ---- dummy loads for equal stage timing --------------------------------------------------------
 * stage 1: dummy cmlbuf input (npn pair base, Nx=1, 1 mA tail, as the real cmlbuf on stages 2, 3)
-xqd1 VDD25 P1 ED VSS npn13G2 Nx=1                            $ same device as the cmlbuf input
-xqd2 VDD25 N1 ED VSS npn13G2 Nx=1                            $ as xqd1
-xqdt ED NBB EDT VSS npn13G2 Nx=4 m=5                         $ 1 mA tail: 20x the 50 uA reference
+xqd1 VDD25 P1 ED VSS npn13G2 Nx=1 selft=0                    $ same device as the cmlbuf input
+xqd2 VDD25 N1 ED VSS npn13G2 Nx=1 selft=0                    $ as xqd1
+xqdt ED NBB EDT VSS npn13G2 Nx=4 m=5 selft=0                 $ 1 mA tail: 20x the 50 uA reference
 xrdt EDT VSS VSS rppd w=2u l=1.3u                            $ 200 ohm = 4 kohm / 20
-* stages 2 and 3: dummy ccspd tap (cap_cmim 100 fF coupling into about 5 fF, rppd DC path)
-xcc2p P2 T2P cap_cmim w=8.1u l=8.1u                          $ 100 fF, the detector's coupling cap
-xcg2p T2P VSS cap_cmim w=1.8u l=1.8u                         $ 5 fF, the detector's gate load
-xrt2p T2P VSS VSS rppd w=0.5u l=38u                          $ 20 kohm DC path, as the detector's bias resistor
-xcc2n N2 T2N cap_cmim w=8.1u l=8.1u                          $ as xcc2p
-xcg2n T2N VSS cap_cmim w=1.8u l=1.8u                         $ as xcg2p
-xrt2n T2N VSS VSS rppd w=0.5u l=38u                          $ as xrt2p
-xcc3p P3 T3P cap_cmim w=8.1u l=8.1u                          $ as xcc2p
-xcg3p T3P VSS cap_cmim w=1.8u l=1.8u                         $ as xcg2p
-xrt3p T3P VSS VSS rppd w=0.5u l=38u                          $ as xrt2p
-xcc3n N3 T3N cap_cmim w=8.1u l=8.1u                          $ as xcc2p
-xcg3n T3N VSS cap_cmim w=1.8u l=1.8u                         $ as xcg2p
-xrt3n T3N VSS VSS rppd w=0.5u l=38u                          $ as xrt2p
+* stages 2 and 3: dummy ccspd tap with the detector's own gate load, so the three stages match at
+* every corner. The detector's gates sit at VCM (0.6 V) and its transconductors' sources and drains at
+* their rails in the hold; the ring has no 1.2 V rail, so an rppd divider from VDD25 makes a local
+* 1.2 V (NVD, it tracks VDD25 as VDD12 does) and 0.6 V (NVC). Only gate charge flows from NVD.
+xrv1 VDD25 NVD VSS rppd w=0.5u l=124u                        $ 65 kohm: 1.3 V at 20 uA; same width as xrv2, xrv3 so the ratio holds over corners
+xrv2 NVD NVC VSS rppd w=0.5u l=57.5u                         $ 30 kohm: 0.6 V
+xrv3 NVC VSS VSS rppd w=0.5u l=57.5u                         $ as xrv2
+xcvd NVD VSS cap_cmim w=26u l=26u                            $ 1 pF: holds NVD against the dummy PMOS gates' charge
+xcvc NVC VSS cap_cmim w=8.2u l=8.2u                          $ 0.1 pF: quiet VCM for the four dummy gates
+xcc2p G2P P2 cap_cmim w=8.2u l=8.2u                          $ 101 fF, the detector's coupling cap (top plate on the gate side, as there)
+xrt2p G2P NVC VSS rppd w=0.5u l=96u                          $ 50 kohm to VCM, the detector's bias resistor
+xmn2p VSS G2P VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u        $ the detector's NMOS transconductor, source and drain at VSS
+xmp2p NVD G2P NVD NVD sg13_lv_pmos w=16.5u l=0.13u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u      $ the detector's PMOS transconductor, source and drain at 1.2 V
+xcc2n G2N N2 cap_cmim w=8.2u l=8.2u                          $ as xcc2p
+xrt2n G2N NVC VSS rppd w=0.5u l=96u                          $ as xrt2p
+xmn2n VSS G2N VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u        $ as xmn2p
+xmp2n NVD G2N NVD NVD sg13_lv_pmos w=16.5u l=0.13u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u      $ as xmp2p
+xcc3p G3P P3 cap_cmim w=8.2u l=8.2u                          $ as xcc2p
+xrt3p G3P NVC VSS rppd w=0.5u l=96u                          $ as xrt2p
+xmn3p VSS G3P VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u        $ as xmn2p
+xmp3p NVD G3P NVD NVD sg13_lv_pmos w=16.5u l=0.13u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u      $ as xmp2p
+xcc3n G3N N3 cap_cmim w=8.2u l=8.2u                          $ as xcc2p
+xrt3n G3N NVC VSS rppd w=0.5u l=96u                          $ as xrt2p
+xmn3n VSS G3N VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u        $ as xmn2p
+xmp3n NVD G3N NVD NVD sg13_lv_pmos w=16.5u l=0.13u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u      $ as xmp2p
+* wire-load estimate: 30 um of Metal2 at 0.1 fF/um (as the detector's tap wire, Cw_RP)
+Cw_P2D P2 VSS 3f
+* wire-load estimate: 30 um of Metal2 at 0.1 fF/um
+Cw_N2D N2 VSS 3f
+* wire-load estimate: 30 um of Metal2 at 0.1 fF/um
+Cw_P3D P3 VSS 3f
+* wire-load estimate: 30 um of Metal2 at 0.1 fF/um
+Cw_N3D N3 VSS 3f
 * ---- wire loads --------------------------------------------------------------------------------
 * wire-load estimate: 60 um of Metal2 at 0.1 fF/um (stage to next stage, band bank, taps)
 Cw_P1 P1 VSS 6f

@@ -2,14 +2,14 @@
 * after the leaf blocks. The logic (ctrl) stands outside it; its ports are the logic's interface.
 *
 * REFIN -> refrx -> pulse -> ccspd -> gmprop -> CTRL (ring) ; ccspd -> cmp -> DEC (to ctrl)
-* ctrl -> T62..T0 -> idac -> CTRL ; B4..B0 -> lshv -> bandcap on every ring stage
+* ctrl -> T62..T0 -> idac -> CTRL ; B5..B0 -> lshv -> bandcap on every ring stage
 * ring stage 2 -> cmlbuf -> div2 -> div2 -> cml2cmos -> div48 -> DIV ; ring stage 3 -> cmlbuf -> drv
 *
 * Wire loads: nets that run between blocks carry an estimate each (Cw_...), marked as such; the
 * blocks carry their own inside.
 
 .subckt tarcs VDD12 VDD25 VSS REFIN EN PDEN RCBYP SEL2 SEL1 SEL0 TRIM3 TRIM2 TRIM1 TRIM0
-+ B4 B3 B2 B1 B0
++ B5 B4 B3 B2 B1 B0
 + T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40
 + T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17
 + T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
@@ -35,10 +35,10 @@ xidac VDD12 VSS IBDAC RCBYP CTRL
 
 * oscillator and its bands
 xring VDD25 VSS CTRL IBRING P1 N1 P2 N2 P3 N3 ring
-xlshv VDD12 VDD25 VSS B4 B3 B2 B1 B0 BH4 BH3 BH2 BH1 BH0 lshv
-xband1 VDD25 VSS P1 N1 BH4 BH3 BH2 BH1 BH0 bandcap
-xband2 VDD25 VSS P2 N2 BH4 BH3 BH2 BH1 BH0 bandcap
-xband3 VDD25 VSS P3 N3 BH4 BH3 BH2 BH1 BH0 bandcap
+xlshv VDD12 VDD25 VSS B5 B4 B3 B2 B1 B0 BH5 BH4 BH3 BH2 BH1 BH0 lshv
+xband1 VDD25 VSS P1 N1 BH5 BH4 BH3 BH2 BH1 BH0 bandcap
+xband2 VDD25 VSS P2 N2 BH5 BH4 BH3 BH2 BH1 BH0 bandcap
+xband3 VDD25 VSS P3 N3 BH5 BH4 BH3 BH2 BH1 BH0 bandcap
 
 * divider chain to the logic
 xbufd VDD25 VSS P2 N2 BDP BDN IBBUFD cmlbuf

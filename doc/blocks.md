@@ -15,7 +15,8 @@ bit, most significant bit first (SEL2 SEL1 SEL0).
 - gmprop sinks Iq + Gm (V(SP) - V(SN)) from CTRL: a late ring is sped up.
 - cmp: DEC = 1 when V(SP) > V(SN) at the STB edge; the accumulator then steps up, and a higher
   DAC code sinks more current from CTRL (faster ring).
-- Band code B = 0 is the fastest band (no band capacitance switched in); B = 31 the slowest.
+- Band code B[5:0]: B = 0 is the fastest band (no band capacitance switched in), B = 63 the slowest.
+  A band step switches in 8.3 fF on each ring node, about 3% of f at the fast end.
 
 ## Reference currents (bias)
 
@@ -45,9 +46,9 @@ track (D5).
 | gmprop | VDD12 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL | sinks Iq + Gm (SP - SN) from CTRL through an sg13_hv cascode; Iq about 16 uA; Gm about 5 uA/V at TRIM = 7, x1.1 a step, x0.5 at 0 to x2.1 at 15; linear over +/-100 mV; offset < 5 mV; 0.3 mA |
 | cmp | VDD12 VSS IB SP SN STB DEC | preamp then StrongARM, clocked by STB's rising edge; DEC held (SR latch) until the next STB; kickback on SP/SN < 0.5 mV; offset < 25 mV (3 sigma) |
 | idac | VDD12 VSS IB RCBYP CTRL T62 .. T0 | 63 thermometer cells of Icell = 4 uA sunk from CTRL through sg13_hv cascodes (0 to 252 uA); each cell's input is a kit inverter (the logic's output driver); rppd/cap_cmim RC in the output mirror, pole 0.5 to 1 MHz, bypassed when RCBYP = 1 |
-| ring | VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 | 3-stage interpolating CML, npn13G2 pairs, rppd loads, 6 mA at 2.5 V; CTRL is a current-summing node inside (rppd to VDD25) whose voltage steers each stage's tail between its fast and delayed pair; sink 16 to 268 uA moves f by about 12%; dummy taps so that each stage sees the same load (stage 1: ccspd + dummy cmlbuf input; 2: cmlbuf + dummy ccspd tap; 3: cmlbuf + dummy ccspd tap) |
-| bandcap | VDD25 VSS P N BH4 BH3 BH2 BH1 BH0 | 5-bit binary cap_cmim on sg13_hv switches, one instance on each ring stage (3 in all), placed by tarcs.sp |
-| lshv | VDD12 VDD25 VSS B4 B3 B2 B1 B0 BH4 BH3 BH2 BH1 BH0 | static 1.2 V to 2.5 V level shifters |
+| ring | VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 | 3-stage interpolating CML, npn13G2 pairs, rppd loads, 6 mA at 2.5 V; CTRL is a current-summing node inside (rppd to VDD25) whose voltage steers each stage's tail between its fast and delayed pair; sink 16 to 268 uA moves f by about 12%; dummy taps so that each stage sees the same load (stage 1: ccspd + dummy cmlbuf input; 2 and 3: cmlbuf + dummy ccspd tap with the detector's two gate devices) |
+| bandcap | VDD25 VSS P N BH5 BH4 BH3 BH2 BH1 BH0 | 6-bit binary cap_cmim (unit 8.3 fF, 63 units) on sg13_hv switches, one instance on each ring stage (3 in all), placed by tarcs.sp |
+| lshv | VDD12 VDD25 VSS B5 B4 B3 B2 B1 B0 BH5 BH4 BH3 BH2 BH1 BH0 | six static 1.2 V to 2.5 V level shifters |
 | cmlbuf | VDD25 VSS IP IN OP ON IB | 1 mA CML buffer; two: ring stage 2 to the divider, ring stage 3 to the driver |
 | div2 | VDD25 VSS CKP CKN QP QN IB | master-slave CML divider on npn13G2; toggles to 1.2 x the ring's fastest band; 2.5 mA from IB = 50 uA (first), 1.5 mA from IB = 30 uA (second): one cell, mirror ratio 50 |
 | cml2cmos | VDD25 VDD12 VSS IP IN D4 IB | CML at 2.5 V to CMOS at 1.2 V, to 1.3 GHz |
