@@ -1,6 +1,6 @@
 # Tarcs: the build, the tests and the main job.
 #   make build   the logic compiled by Icarus and synthesised by Yosys (a check that it is synthesisable)
-#   make unit    the loop bench's post-processing on the recorded cases in tests/cases/
+#   make unit    the tests of the benches' measurements (pytest, tests/)
 #   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
 #   make loop    the main job: the transistor loop at tt, its figures, and doc/plots/lock_tt.png
 #   make ring    the ring bench at tt, and doc/plots/tuning_tt.png
@@ -26,7 +26,7 @@ $(BUILD)/rtl/ctrl_integral.synth.v: $(RTL)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL); synth -top ctrl_integral; check -assert; write_verilog -noattr $@"
 
 unit:
-	$(PYTHON) tests/test_loopfig.py
+	$(PYTHON) -m pytest -q tests
 
 test:
 	@for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c -j 8 || exit 1; done
