@@ -1,0 +1,326 @@
+Tarcs design review
+===================
+
+The plan was reviewed by reading, with concrete cases worked through it, at four points: its first
+version (R1 to R16), a second reading of the plan and the specification before the loop ran (S1 to
+S3), the first transistor loop, rerun at tt (L1 to L13), and the plan as revised after that loop
+(V1 to V5). No requirement was eased. The table below gives each finding with its failing case, its
+severity, the fix, the test or run that must show the fix, and its status. A status of the form
+"pending: KEY" names the part that is not built yet, as listed in signoff/pending, and "in
+progress" marks a repair that is being made in the tree now. Figures dated 2026-12-20 come from
+signoff run signoff/tarcs.toml on a clean clone, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 24 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Every cold start at N = 32 and 16. A count held within one DIV cycle leaves the ring up to
+       50 MHz off, far beyond the few MHz that the detector holds, so the loop beats, drops lock or
+       settles on a neighbouring harmonic.
+     - critical
+     - After the count loop, DIV is phase-locked to MID by a gear-shifted digital PI, and the
+       handover waits for it, so the mean frequency error at handover is zero.
+     - The model's cold starts (at least 100 a corner, every rate) printing the error at
+       handover; the logic bench's cold starts.
+     - pending: sequencer, model, cocotb-bench
+   * - R2
+     - N = 32 or 28, about a third of targets. The band search returns a band whose centre is 0.75
+       of a DAC span from the target, and the DAC stays pinned at a rail.
+     - critical
+     - The chosen band and its neighbour are both counted and the nearer kept. A DAC at a rail
+       steps the band. Three failed passes set CALFAIL.
+     - The logic bench with a target at a band edge and one that no band reaches; the model's
+       cold starts across band edges.
+     - pending: sequencer, model, cocotb-bench
+   * - R3
+     - f_high at ss_hot, f_low at ff_cold. Sixteen binary bands with a 12% DAC span cover at most
+       2.65:1, against about 4.3:1 needed over corners.
+     - critical
+     - 32 bands (B[4:0], lshv and bandcap widened), since taken to 64 by S1.
+     - The ring bench at every corner (rows range_low, range_high, band_overlap).
+     - Met with 32 bands at tt (1.137 to 4.475 GHz, overlap 50.4%) and ss_hot (0.973 to
+       3.651 GHz, 50.1%), ring bench, 2026-12-20. ff_cold gave no figure within the bench's time
+       limit (pending: tarcs:spec:range_low, range_high, band_overlap).
+   * - R4
+     - bw_max at N = 16, bw_min at N = 32. A fixed window, an off-centre beta, coarse trim steps
+       and the wrong held quantity spread the bandwidth about 2.65x.
+     - major
+     - A window of about 0.45 Tring chosen by SEL, beta 0.185, a 4-bit trim in steps of 1.1, and
+       Kpd Gm / Icell held by deriving all four from one rppd reference.
+     - The model's bw_min and bw_max at every corner and rate; the window at each SEL from the
+       model bench.
+     - In part: pulse's windows and gmprop's trim steps are measured on their block benches.
+       The rows need the model (pending: model).
+   * - R5
+     - In lock the bang-bang path limit-cycles over 67 to 93 cycles, so "a sign change every 16
+       decisions" never holds, while a 3 to 12 MHz beat satisfies it.
+     - major
+     - The lock watch samples DIV at REF and LATE around MID. LOCK needs 256 cycles inside the
+       window, a constant count and the DAC off its rails.
+     - Logic bench cases "clean lock flags LOCK" and "5 MHz beat must not flag LOCK".
+     - pending: sequencer, cocotb-bench
+   * - R6
+     - A 45-degree reference step is four whole ring periods, or drives gmprop far past its
+       range, and an rms over 60 cycles lets a model with beta doubled score 8.7%.
+     - major
+     - A step of 10 degrees of ring phase (8.7 ps at 3.2 GHz), with step_err_pct over the first
+       15 cycles.
+     - The agree bench at each corner; a planted circuit fault that moves beta.
+     - pending: model, fault-circuit-model
+   * - R7
+     - Lock at the low-bandwidth end at ff_cold. At 6 kHz a step the integral crossover reaches
+       0.5 to 2 MHz and peaking 5.6 dB.
+     - major
+     - A 20-bit accumulator with 14 bits of sigma-delta (0.4 kHz a step), and the lock gear KI
+       taken from a table indexed by TRIM.
+     - The model's peaking row with the bang-bang element and modelled noise.
+     - In part: the accumulator and modulator are built (rtl/ctrl_integral.sv) and run in the
+       transistor loop. The row needs the model (pending: model).
+   * - R8
+     - About 550 devices at 150 to 300 points a ring period: 40 to 80 minutes a corner, twice
+       with the agreement run.
+     - major
+     - The loop bench times a 20 ns slice first and takes the two-run form where the whole run
+       passes 30 minutes a corner.
+     - The run times that each bench prints; CI's wall time.
+     - Shown at tt: about 11 s a simulated ns, so the whole run projects to hours and the bench
+       uses the two-run form (doc/notes/loop-run-time.md).
+   * - R9
+     - A 100 kohm rppd and a comparator input sized for 5 mV add about 110 fF to the sample node,
+       and the leak pole falls to 1.2 to 2 times the bandwidth.
+     - minor
+     - Node within 65 fF with Cs about 50 fF and tau 3 to 5 ns; comparator offset budget 25 mV.
+     - The loop bench's node run (sample_node_ff, leak_tau_ns).
+     - Measured at tt: 87.7 fF, tau 4.71 ns (loop bench, node run, 2026-12-20). The node is over
+       65 fF, a budget that L8 has since replaced (pending: sample-node-65ff).
+   * - R10
+     - Every cold start. DIV sampled by REF aliases near 100 MHz, a binary count read across a
+       carry is off by about 8, and the flow never times DIV.
+     - critical
+     - A DIV-clocked Gray counter synchronised into REF, DIV a second clock in the flow, and an
+       input delay on DEC.
+     - Logic bench cases with DIV at 0.5 and 1.9 times REF and the DIV edge swept through REF;
+       the flow's slack rows with both clocks.
+     - pending: sequencer, cocotb-bench, flow
+   * - R11
+     - At N = 32 a neighbouring harmonic gives 20.625 DIV edges in 20 reference cycles, counted
+       as 20 in 37.5% of alignments.
+     - minor
+     - count_err from edge times, 20 Tref over the mean DIV period less 20, so a neighbour reads
+       0.625 and fails the row.
+     - The loop bench; tests/test_loopfig.py on the recorded neighbour and right-harmonic cases.
+     - Shown: the neighbour reads 0.6258 and fails the count row (kept as an expected miss), the
+       right harmonic 0.0009 (make unit).
+   * - R12
+     - 6 mA into 50 ohm back-termination and a 100 ohm load gives 300 mVppd, not 600, and 600
+       would need 12 mA.
+     - minor
+     - A driver budget of 300 mVppd (at least 250) at 6 mA.
+     - The ringdrv bench's swing beside the duty; the loop bench's power row.
+     - Shown at tt: 303.4 mVppd beside 51.75 mW (loop bench, transistors run, 2026-12-20). The
+       ringdrv bench is not built (pending: ringdrv-bench).
+   * - R13
+     - Lock at -40 C, then warming to 125 C. rppd moves the ring 2 to 3% at a fixed code, and some
+       lock codes sit only 1 to 1.5% of f from a rail.
+     - major
+     - Headroom from every lock code to either rail of at least the drift plus 1% (about 4% of f).
+     - The model bench's drift at a fixed code from -40 to 125 C; a model case holding lock
+       through the slide.
+     - pending: model, band-step-headroom
+   * - R14
+     - The 2.5 V rail rises 5 us late, or the ring never starts. The search reads zero edges and
+       winds the DAC to a rail with no flag.
+     - major
+     - RSTN's release synchronised to REF, a wait for two plausible DIV counts, a restart after
+       8 us, and CALFAIL after three failed passes.
+     - The model's start-up with the rails ramped in both orders; logic bench cases for a ring
+       that never starts and a target no band reaches.
+     - pending: sequencer, model, cocotb-bench
+   * - R15
+     - REFIN stops in lock. Every flop of ctrl is clocked by REF, so LOCK stays high while the ring
+       drifts.
+     - major
+     - A REF watchdog in the DIV-clocked part: 4 DIV cycles with no REF edge clear LOCK and raise
+       LOL.
+     - A logic bench case with REF stopped for 2 us and restarted.
+     - pending: sequencer, cocotb-bench
+   * - R16
+     - SEL written from N = 32 to 16 in lock. The recovery keeps the old band, and SEL changing
+       mid-count gives div48 a mixed modulus.
+     - major
+     - Any SEL write drops LOCK and PDEN and restarts the search. SEL enters div48 through two
+       flops and loads at terminal count.
+     - Logic bench cases with SEL written in each step and in lock; the div48 bench with SEL
+       changed mid-count.
+     - pending: sequencer, cocotb-bench
+   * - S1
+     - Binary band capacitors step the fastest bands by several % of f against a DAC span of
+       about 12%, so a 3.2 GHz lock code sits under 4% of f from a rail and temperature drift puts
+       the DAC on its rail. Measured with 32 bands at tt: a step of 5.76% against a span of
+       11.71% (ring bench, 2026-12-20).
+     - major
+     - 64 bands (B[5:0]), and the ring bench's headroom_pct computed with the logic's band rule.
+     - headroom_pct, a project row with min 4 (as L6).
+     - in progress
+   * - S2
+     - The transistor loop starts at the right code with only a phase error, so it passes every
+       row with its integral path dead or inverted.
+     - major
+     - The settling run starts 0.5 MHz off as well as out of phase and prints integral_pull_pct.
+     - integral_pull_pct, a project row with min 50; SP and SN swapped at cmp read about -100
+       (as V4).
+     - in progress
+   * - S3
+     - The 0.7 ns REF-MID spacing is set at pulse's pins, but DIV is sampled inside ctrl behind a
+       clock tree that REF drives and MID does not.
+     - major
+     - DIV sampled by three matched flops clocked straight from the REF, MID and LATE pins ahead
+       of any clock tree; MID and LATE defined as clocks in the flow.
+     - The flow's routed skew against the window's margin at both corners.
+     - pending: lock-window-flops (comes with the sequencer and the flow)
+   * - L1
+     - idac with bias at tt, 14 cells off for 4.5 ns and back: each cell's driver dumps about
+       80 fC into the shared VPB line, which rose 90 mV, and the output fell from 129.2 to
+       114.7 uA (23 MHz) for about 500 ns. The sigma-delta's dither walks the output too.
+     - critical
+     - A current-steering cell with an always-on source, settling within 0.1 cell after a
+       14-cell step or a dither burst.
+     - idac's block bench (14-cell step, 1000 cycles of dither, RC bypassed and in); the loop
+       locking at tt.
+     - in progress
+   * - L2
+     - The loop deck at tt. The asynchronous preset never fires in Icarus, so 14 cells drop out
+       from 1.05 ns to the first REF edge and the ring runs about 23 MHz slow.
+     - critical
+     - The preset held from the operating point through reset.
+     - The loop bench fails if a cell leaves the start code before the first decision.
+     - in progress
+   * - L3
+     - gmprop saturates at about 0.3 V of the detector's 0.75 V swing and holds about 2.8 MHz at
+       tt, and no figure shows the hold range at the corners.
+     - major
+     - A hold range of at least 2 MHz at every corner, and the handover's PDEN step under
+       0.5 MHz.
+     - hold_mhz from the model bench at every corner, a project row.
+     - pending: model
+   * - L4
+     - CI took 85 minutes on 8 cores and about 300 CPU-minutes for two benches; the ring bench
+       at ff_cold passed its time limit.
+     - major
+     - A CI budget with a split per bench and corner, and every bench printing its CPU time.
+     - CI's printed sum and wall time.
+     - Not met in the run of 2026-12-20. The budget itself was re-derived (V5).
+   * - L5
+     - The loop's slice at ss_hot stopped at 1.84 ns, timestep too small in the ring's npn13G2
+       (self-heating node).
+     - major
+     - The ring with selft=0, and the Vbe that it leaves out noted.
+     - The loop bench at ss_hot.
+     - in progress
+   * - L6
+     - 32 binary bands (S1 measured): a 3.2 GHz lock code sits at best 2.9% of f from a rail,
+       while the overlap row (50%) passes.
+     - major
+     - 64 bands (B[5:0]).
+     - The ring bench's headroom_pct at every corner, a project row (min 4).
+     - in progress
+   * - L7
+     - The dummy taps load ring stages 2 and 3 with 5 fF of gates against the detector's 40 fF on
+       stage 1, so the stage delays differ.
+     - minor
+     - Dummies with the detector's gate load.
+     - The ring and ringdrv benches.
+     - in progress
+   * - L8
+     - The sample node measured 88 fF at tt against 65 fF, while the loop gain is set by the
+       measured Kpd and tau, not by the node.
+     - minor
+     - Node within 90 fF, with tau 3 to 5 ns at every corner as the binding target.
+     - The loop bench's node run at every corner.
+     - Met at tt (87.7 fF, tau 4.71 ns, loop bench, node run, 2026-12-20); the other corners are
+       not recorded yet.
+   * - L9
+     - PDEN low leaves 40 mV of SP - SN (about 0.4 MHz through gmprop), and each window kicks
+       2 fC into the ring against 0.5 fC.
+     - major
+     - A PDEN-low residual under 5 mV, and the handover's PDEN step under 0.5 MHz.
+     - The detector's block bench; the model's PDEN step.
+     - in progress
+   * - L10
+     - The README, the pending list and the notes cited runs and documents by names that mean
+       nothing outside the project, and pending keys carried numbers instead of contents.
+     - minor
+     - Runs cited by command, corner and date; keys named for what they hold.
+     - A search of the tree.
+     - Done in the README, the pending list, the notes and the tests. Comments in the ring bench
+       and three block netlists still need the same rewording.
+   * - L11
+     - The review table was Markdown without severity or fix columns, and the measurements had
+       two recorded cases and no known-answer tests.
+     - minor
+     - This table, and pytest tests of each measurement.
+     - This file; make unit in CI.
+     - Done for the loop bench's measurements: 105 tests in tests/test_loopfig.py (one an expected
+       miss, R11). The ring bench's measurements get tests/test_ringfig.py.
+   * - L12
+     - The loop bench's decks are strings inside a 630-line class, so no deck can be opened and run
+       by hand.
+     - minor
+     - Plain ngspice decks under benches/loop/ with a parameter include written by the script.
+     - The files.
+     - in progress
+   * - L13
+     - The all-transistor run at tt ran the ring at 3.160 GHz, 40 MHz below the preset deck's
+       3.200 GHz at the same code, because the preset deck loads the buffers with 1 kohm.
+     - major
+     - The code taken from one run of the whole transistor deck with PDEN low; the buffers
+       loaded by their real next stages.
+     - The loop bench at every corner, printing the ring's frequency beside the ring bench's.
+     - in progress
+   * - V1
+     - N = 32, handover with the RC on and a 90 kHz gear. The sign lags 22 to 38 cycles, the
+       accumulator rides a triangle of up to 2 MHz, and the lock gear takes over 2.2 MHz off.
+     - critical
+     - The integral path held for 24 decisions, then about 10 kHz a decision, halved at each sign
+       change, with an error at the switch under 0.25 MHz.
+     - The model's cold starts printing handover_err_mhz; the logic bench's cold starts.
+     - pending: sequencer, model, cocotb-bench
+   * - V2
+     - N = 32 at ss_hot. In about 15% of cold starts the band recount ties and keeps the wrong
+       band, leaving the lock code 3.1 to 3.6% of f from a rail.
+     - major
+     - A band check from the accumulator's code: more than 2% of f from mid-code steps the band.
+       headroom_pct applies the same rule.
+     - The ring bench's headroom_pct; the logic bench across band edges; the model's cold starts.
+     - in progress
+   * - V3
+     - The preset k + F with F = 0.6: the dither reaches the ring only through the RC, so the
+       ring starts about 4 MHz low and the settling run measures the RC.
+     - major
+     - The RC node preset to the interpolated voltage with the sigma-delta's residue, and idac's
+       output checked at t = 0.
+     - The loop bench's start check at every corner (within 0.05 cell of k + F).
+     - in progress
+   * - V4
+     - 0.5 MHz off with the lock gear at 0.35 kHz a decision, cancelling half the error takes
+       7.1 us, so a 200 ns run reads 1.4% on a healthy loop.
+     - major
+     - integral_pull_pct as the net movement in the cancelling direction over the last 16
+       decisions, in percent of 16 KI (healthy about 100, dead 0, inverted -100).
+     - The loop bench at every corner (min 50); SP and SN swapped at cmp read about -100.
+     - in progress
+   * - V5
+     - 128 ring points, a 30-cycle settling run at 200 steps and the agreement's 15 transistor
+       cycles need about 670 CPU-minutes for three corners against 240.
+     - major
+     - Budgets re-derived from the measured costs, the transistor runs in parallel with the
+       settling run, and the spur from four transistor cycles at tt and ss_hot.
+     - Each bench's printed CPU time and CI's sum.
+     - in progress

@@ -25,14 +25,14 @@ bias ─► every block's reference current, and VCM for the detector
 
 ## Results
 
-Figures from this session's runs of the project's own benches (signoff sim, and the clean-clone run of .ci/run), all on the schematic. Ring figures: the ring bench in the clean-clone CI run (ss_hot: 0.973 to 3.651 GHz, overlap 50.1%; ff_cold passed its time limit there). Loop figures: the loop bench at tt in the same run.
+Figures from the project's own benches (signoff sim, and signoff run signoff/tarcs.toml in a clean clone through .ci/run, 2026-12-20), all on the schematic. Ring figures: the ring bench in that clean-clone run (ss_hot: 0.973 to 3.651 GHz, overlap 50.1%; ff_cold passed its time limit there). Loop figures: the loop bench at tt in the same run.
 
 | row | figure | limit | value | bench and run | corner | from | status |
 |---|---|---|---|---|---|---|---|
 | 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.137 GHz | ring | tt | schematic | met at tt and ss_hot; ff_cold gave no figure (time limit): pending |
 | 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.475 GHz | ring | tt | schematic | met at tt and ss_hot; ff_cold gave no figure (time limit): pending |
 | 1 band overlap | ring.overlap_pct | >= 10 % | 50.4 % | ring | tt | schematic | met at tt and ss_hot; ff_cold gave no figure (time limit): pending |
-| issue 4 case 1 | ring.step_fast_pct / span_fast_pct | step well inside the span | 5.76 % / 11.71 % | ring | tt | schematic | open (model bench) |
+| band steps (S1) | ring.step_fast_pct / span_fast_pct | step well inside the span | 5.76 % / 11.71 % | ring | tt | schematic | open (model bench) |
 | lock: start error | loop.start_err_deg | >= 45 deg | 148 deg | loop, run settle | tt | schematic (ring and dividers behavioural, fitted) | not meaningful: no lock (pending) |
 | lock at tt | loop.wander_deg | <= 20 deg | 1231 deg | loop, run settle | tt | schematic (ring and dividers behavioural, fitted) | not met (pending) |
 | right harmonic | loop.count_err | -0.5 .. 0.5 | -0.2506 (9 cycles; ring at 3.105 GHz, not locked) | loop, run transistors | tt | schematic, every block | inside the limit at tt; not in lock; pending |
@@ -61,7 +61,7 @@ other block on transistors) gives start_err_deg and wander_deg; run `transistors
 transistors, started in lock, ten reference cycles) gives count_err, correction_deg, spur_dbc,
 power_mw and the pad swing.
 
-Plots (from this session's clean-clone CI run): doc/plots/tuning_tt.png (all 32 bands at tt, ring
+Plots (from the clean-clone run of signoff/tarcs.toml, 2026-12-20): doc/plots/tuning_tt.png (all 32 bands at tt, ring
 bench) and doc/plots/lock_tt.png (ring phase at the reference edges, SP - SN and the DAC code, loop
 bench run settle at tt). The lock plot shows the loop NOT locking: the phase slips about 70 degrees a
 reference cycle (doc/notes/loop-settle-slip.md).
@@ -98,5 +98,5 @@ blocks, a design aid only).
 - signoff/: tarcs.limits.toml (the locked rows, an equal copy of the specification's lock),
   tarcs.toml (the configuration), pending (what is not met or not built, with reasons).
 - tests/: cases/ (inputs the project writes), fixtures/ (inputs taken from elsewhere), faults/.
-- doc/: review.md (the design review's findings and their tests), notes/ (each design failure, its
+- doc/: design_review.rst (the design review's findings, their fixes and their tests), notes/ (each design failure, its
   cause and fix), plots/ (the plots and the scripts that make them).

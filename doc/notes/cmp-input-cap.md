@@ -11,5 +11,5 @@ W L of about 0.75 um2 for the pair, and this kit's NMOS shows about 6 fF per um2
 wiring estimate. A PMOS pair (2.2 mV um) would need a third of the area, but at a 0.6 V input it
 would need its source above VDD12 (measured: 1.24 to 1.33 V at 20 uA).
 
-Kept: W x L = 3u x 0.25u (offset first, as the brief asks). The node budget (65 fF, Cs 50 fF)
+Kept: W x L = 3u x 0.25u, because the 25 mV offset budget binds ahead of the capacitance aim. The node budget (65 fF, Cs 50 fF)
 should carry 7.4 fF for the comparator.

@@ -10,10 +10,10 @@ reltol, chgtol, abstol or vntol changed.
 
 Cause: the VBIC self-heating evaluation in ngspice 45 meets a NaN during Newton iterations; the
 time point then never converges. With selft=0 on the same deck the NaN and the stall are gone.
-This is a known simulator/model issue (IHP-Open-PDK issue #674, where the ngspice maintainer's
-workaround is selft=0).
+This is a known fault of the model under ngspice, reported against the IHP open PDK with selft=0
+as its workaround.
 
 Fix: selft=0 on every npn13G2 instance of the three 2.5 V divider-chain blocks. What it leaves out:
 the thermal nodes read 1.6 K (diode, 100 uA) to 4.7 K (1 mA pair devices) at tt, about 3 to 9 mV of
-Vbe, which the mirrors' 0.2 to 0.3 V of degeneration and the CML swings absorb. For the lead: a
-project-wide choice (other blocks still use selft=1).
+Vbe, which the mirrors' 0.2 to 0.3 V of degeneration and the CML swings absorb. Whether every
+npn13G2 in the design takes selft=0 is open (other blocks still use selft=1).

@@ -2,7 +2,7 @@
 
 What failed: the loop bench's settle run at tt (ring and dividers behavioural, the ring fitted to
 the transistor ring at the two DAC codes around 3.2 GHz and to its CTRL level; every other block on
-transistors; this session's clean-clone CI run): the ring's phase at the reference edges moved by
+transistors; signoff run signoff/tarcs.toml, clean clone, 2026-12-20): the ring's phase at the reference edges moved by
 about 70 degrees a cycle (about 19 MHz) for all 35 cycles; wander over the last 20: 1231 degrees.
 Before the detector was enabled, in the same deck, the fitted ring ran at 3.2000 GHz (the bench
 checks it and moves the fit's fa by the difference: settle_ring2_ghz).
@@ -11,7 +11,7 @@ Earlier, without the CTRL-level fit, the same run slipped about 95 degrees a cyc
 vc (the transistor ring's CTRL voltage, 1.43 V at tt) brought the free-running frequency right, but
 not the locked one.
 
-Cause: not isolated in this session. With the ring behavioural, the frequency follows only the
+Cause: not isolated yet. With the ring behavioural, the frequency follows only the
 current sunk from CTRL (gmprop and idac on transistors). The sampled voltage SP - SN swings about
 +/-300 mV, beyond gmprop's linear +/-135 to 178 mV, but gmprop's Gm (about 6 uA/V at TRIM 9)
 accounts for 2 to 3 MHz at most, not 19; the DAC code stayed at 29 to 29.4. To look at next: gmprop's

@@ -9,5 +9,6 @@
 - Cause: the delay element does not see the band capacitance (ring has no band ports).
 - Fix: the delayed pair takes the previous stage's signal one stage delay later, i.e. the stage's
   own output (cross-coupled pair). Its delay is the stage's, so the range is a near-constant share
-  of f. Measured (ring bench, tt): see ring-steering-range.md. This departs from "previous stage
-  through a small delay cell" in the brief; ports and behaviour (higher sink, higher f) unchanged.
+  of f. Measured (ring bench, tt): see ring-steering-range.md. This departs from the first version
+  of the plan, which fed the delayed pair from the previous stage through a small delay cell; ports
+  and behaviour (higher sink, higher f) are unchanged.

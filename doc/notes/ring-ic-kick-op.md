@@ -7,4 +7,4 @@
 - Cause: the .ic forcing of P1/N1 during the initial operating point (values near or above the ss
   rail of 2.375 V), at 125 C; not a fault of the circuit.
 - Fix: the kick is a 24 fC current pulse (200 uA from N1 into P1 for 120 ps) in the bench, after a
-  free operating point. A departure from the brief's ".ic kick"; the start-up skip (1.5 ns) holds.
+  free operating point, in place of the .ic kick. The start-up skip (1.5 ns) holds.
