@@ -149,7 +149,7 @@ def test_unwrap_recovers_a_slipping_phase(step):
 
 @pytest.mark.parametrize("func", [loopfig.wrap, loopfig.unwrap_deg])
 @pytest.mark.parametrize("deg", [[], [10.0, math.nan, 30.0]])
-def test_phase_helpers_refuse_bad_input(func, deg):
+def test_phase_wrapping_refuses_bad_input(func, deg):
     with pytest.raises(ValueError):
         func(deg)
 
