@@ -82,8 +82,8 @@ Pass the tests (signoff run, whole, on each configuration in signoff/; CI runs t
 
     make test
 
-Other targets: `make ring` (the ring bench at tt and doc/plots/tuning_tt.png), `make unit` (the
-loop bench's post-processing on recorded cases), `make behavioural` (the loop with behavioural
+Other targets: `make ring` (the ring bench at tt and doc/plots/tuning_tt.png), `make unit` (pytest
+tests of the benches' measurements, with the recorded harmonic cases), `make behavioural` (the loop with behavioural
 blocks, a design aid only).
 
 ## Layout of the repository
