@@ -4,7 +4,8 @@ det bench: refrx + pulse + ccspd, detector gain over ring phase, leak, node capa
 * Ring tap: 3.2 GHz differential sine, 0.2 V amplitude single-ended around 2.3 V, behind 150 ohm.
 * Figures come from the third window (REF edge at 23 ns), after two windows of accumulation.
 * Phase points -90, -30, -10, 0, +10, +30, +90 degrees, one transient each, after a short run that
-* locates the window; then one run with PDEN low.
+* locates the window; then PDEN low at -90, 0, -30, +90, +30 degrees. The PDEN-low residual is the
+* worst |SP - SN| held, from the second window's end to 19.9 ns.
 * Ring phase phi: the time of RP-RN's rising zero crossing at the pins less the window centre (SMP at
 * half VDD12, mean of rise and fall), times 2 pi f. Positive: ring late.
 .param fring=3.2e9 pden=1 refamp=1.2
@@ -234,6 +235,11 @@ echo "stb_after_window_ns = $&stb_ns"
 echo "mid_ns = $&mid_ns"
 echo "late_ns = $&late_ns"
 echo "refrx_delay_ps = $&refrx_ps"
+let kick_fc = kick_max
+if kickn_max > kick_max
+  let kick_fc = kickn_max
+end
+echo "kick_fc = $&kick_fc"
 echo "kick_rp_fc = $&kick_max"
 echo "kick_rn_fc = $&kickn_max"
 echo "kick_diff_fc = $&kick_diff"
@@ -241,22 +247,38 @@ echo "kick_cm_fc = $&kick_cm"
 echo "vspsn_max_mv = $&vmax_mv"
 echo "cm_shift_max_mv = $&cm_mv"
 
-* ---- PDEN low: the detector off at phase +30 degrees
+* ---- PDEN low: the detector off, over the tap phase; +30 degrees last, for the node run below
 alterparam pden = 0
 reset
-let psrc = 0 - (30 - phcal)
-alter @vrp[sin] = [ 2.3 0.2 3.2e9 0 0 $&psrc ]
-let psrn = psrc + 180
-alter @vrn[sin] = [ 2.3 0.2 3.2e9 0 0 $&psrn ]
-tran $&tstep 20.5n 0 $&tstep
-let vdm = abs(v(sp) - v(sn))
+let offs = vector(5)
+let k = 0
+foreach pt -90 0 -30 90 30
+  let psrc = 0 - ($pt - phcal)
+  alter @vrp[sin] = [ 2.3 0.2 3.2e9 0 0 $&psrc ]
+  let psrn = psrc + 180
+  alter @vrn[sin] = [ 2.3 0.2 3.2e9 0 0 $&psrn ]
+  tran $&tstep 20.5n 0 $&tstep
+  let vh = v(vdd)[0]/2
+  meas tran tf2 when v(smp)=vh fall=2
+  let vdm = abs(v(sp) - v(sn))
+  meas tran vdheld max vdm from=$&tf2 to=19.9n
+  set s1 = "$&vdheld"
+  set tp = $curplot
+  setplot const
+  let offs[k] = $s1
+  let k = k + 1
+  setplot $tp
+end
 let vcd = abs(v(sp) - v(vcm))
 meas tran vdoff max vdm from=13n to=19.9n
 meas tran vcoff max vcd from=13n to=19.9n
 let pdoff_dv = vdoff*1000
 let pdoff_cm = vcoff*1000
+print const.offs
+let pden_low_mv = 1000*vecmax(const.offs)
 echo "pden_off_dv_mv = $&pdoff_dv"
 echo "pden_off_sp_vcm_mv = $&pdoff_cm"
+echo "pden_low_residual_mv = $&pden_low_mv"
 * node capacitance: 4 fC of differential charge (2 fC each side) over the step, one ring period apart
 * (the tap's feed-through cancels), corrected for the leak since the injection's centre
 let vdif = v(sp) - v(sn)
