@@ -34,7 +34,9 @@ xidac VDD12 VSS IBDAC RCBYP CTRL
 + T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 idac
 
 * oscillator and its bands
-xring VDD25 VSS CTRL IBRING P1 N1 P2 N2 P3 N3 ring
+xring VDD25 VSS CTRLR IBRING P1 N1 P2 N2 P3 N3 ring
+* 0 V probe of the current that gmprop and idac sink from the ring's CTRL node (i(v.xtop.vsink))
+vsink CTRL CTRLR 0
 xlshv VDD12 VDD25 VSS B5 B4 B3 B2 B1 B0 BH5 BH4 BH3 BH2 BH1 BH0 lshv
 xband1 VDD25 VSS P1 N1 BH5 BH4 BH3 BH2 BH1 BH0 bandcap
 xband2 VDD25 VSS P2 N2 BH5 BH4 BH3 BH2 BH1 BH0 bandcap

@@ -132,10 +132,11 @@ bp3 P3 VSS v = v(VDD25) - {amp} * (1 - (v(y) * -0.5 + v(x) * 0.8660254))
 bn3 N3 VSS v = v(VDD25) - {amp} * (1 + (v(y) * -0.5 + v(x) * 0.8660254))
 .ends
 
-.subckt bandcap_bhv VDD25 VSS P N BH4 BH3 BH2 BH1 BH0
+.subckt bandcap_bhv VDD25 VSS P N BH5 BH4 BH3 BH2 BH1 BH0
 .ends
 
-.subckt lshv_bhv VDD12 VDD25 VSS B4 B3 B2 B1 B0 BH4 BH3 BH2 BH1 BH0
+.subckt lshv_bhv VDD12 VDD25 VSS B5 B4 B3 B2 B1 B0 BH5 BH4 BH3 BH2 BH1 BH0
+b5 BH5 VSS v = v(B5) > 0.6 ? v(VDD25) : 0
 b4 BH4 VSS v = v(B4) > 0.6 ? v(VDD25) : 0
 b3 BH3 VSS v = v(B3) > 0.6 ? v(VDD25) : 0
 b2 BH2 VSS v = v(B2) > 0.6 ? v(VDD25) : 0
