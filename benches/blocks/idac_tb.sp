@@ -7,7 +7,8 @@ idac bench: static points, 14-cell steps with the RC bypassed and in, bypassed s
 * bit k = vdd ((k < CA) (1 - FR) + (k < CB) FR), so every bit that changes shares one edge. FR is
 * either a held step (FRS) or a 4.5 ns pulse (FRG), chosen by GSEL.
 * CTRL is loaded as in the ring: an npn13G2 diode (3 units) from VDD25 and Rc = 2 kohm (rppd),
-* which puts CTRL near 1.45 V at code 29 at tt. The ring's own input on CTRL is an estimate.
+* which puts CTRL at 1.47 V at code 29 at tt (gmprop's 16 uA, not here, takes it to about 1.43 V).
+* The ring's own input on CTRL is an estimate.
 
 .param cell = 4u
 
