@@ -39,7 +39,7 @@ xmepp XPP PDENB DPP VDD12 sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=2
 xmsnp SP SMP XNP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; switch: about 0.3 kohm on (below 1/gm), small drain on SP
 xmspp SP SMPB XPP VDD12 sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 3x the NMOS switch: its source sits near 0.8 V (body effect), so its drive is weak
 xcsp SP VSS cap_cmim w=4.5u l=4.5u  ; Cs 30 fF: 7 fF below the first cut, which restores the held gain that the enables' drain capacitance takes
-xrlp SP VCM VSS rppd w=0.5u l=151u  ; leak, about 76 kohm against the node's 52 fF: tau = 4.0 ns at tt (3 to 5 ns over corners)
+xrlp SP VCM VSS rppd w=0.5u l=147u  ; leak, about 74 kohm: 9 % above the first cut, as the loop's node is 7 fF below it, so its tau stays put
 
 * --- SN leg (gate GN, from RN): a copy of the SP leg, with its own enables (no path between the legs)
 xmgnn DNN GN VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u      ; matched to xmgnp
@@ -49,7 +49,7 @@ xmepn XPN PDENB DPN VDD12 sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=2
 xmsnn SN SMP XNN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; matched to xmsnp
 xmspn SN SMPB XPN VDD12 sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; matched to xmspp
 xcsn SN VSS cap_cmim w=4.5u l=4.5u  ; matched to xcsp
-xrln SN VCM VSS rppd w=0.5u l=151u  ; matched to xrlp
+xrln SN VCM VSS rppd w=0.5u l=147u  ; matched to xrlp
 
 * --- wire loads
 * wire-load estimate: 30 um of Metal2 at 0.1 fF/um

@@ -26,9 +26,10 @@ The enables add capacitance on the window's path (both junctions and the channel
 which costs held gain. Over NMOS/PMOS enable widths of 2u/6u, 4u/8u, 4u/12u, 6u/12u and 8u/24u the
 held slope at tt peaked at 0.72 V/rad, against 0.79 V/rad before, where on-resistance and drain
 capacitance balance. 6u/12u was kept. Cs was reduced from 37.5 to 30 fF (cap_cmim 4.5u x 4.5u),
-which restores the slope, and the leak was lengthened from 135 to 151 um to keep tau. The sample node
-measured by charge injection fell from 64.2 to 57.2 fF, so the loop's node (87.7 fF) should fall by
-about 7 fF. The gate transconductors and the tap coupling are unchanged, so the tap's load is as
+which restores the slope. The sample node measured by charge injection fell from 64.2 to 57.2 fF, so
+the loop's node (87.7 fF, where gmprop adds 29 fF against the bench's 5 fF) should fall to about
+81 fF. The leak was lengthened from 135 to 147 um (9 %) so that tau on the loop's node stays where it
+was. On this bench's lighter node tau falls from 3.98 to 3.84 ns at tt. The gate transconductors and the tap coupling are unchanged, so the tap's load is as
 before.
 
 Gating the enables from VCM, to act also as cascodes that hold the transconductors' drains and cut
@@ -44,13 +45,13 @@ schematic, 2026-12-20. The residual is the worst |SP - SN| held with PDEN low ov
 | figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
 | pden_low_residual_mv | 42.5 | 0.008 | 97.2 | 0.12 | 71.1 | 0.002 |
-| kpd_v_per_rad | 0.793 | 0.784 | 0.553 | 0.552 | 1.037 | 0.983 |
-| kpd_avg_v_per_rad | 0.296 | 0.291 | 0.236 | 0.234 | 0.333 | 0.315 |
-| phase_offset_deg | -4.71 | -4.56 | -14.05 | -13.77 | -3.36 | -2.88 |
-| tau_ns | 3.98 | 3.95 | 4.77 | 4.72 | 3.30 | 3.30 |
+| kpd_v_per_rad | 0.793 | 0.783 | 0.553 | 0.551 | 1.037 | 0.982 |
+| kpd_avg_v_per_rad | 0.296 | 0.284 | 0.236 | 0.228 | 0.333 | 0.307 |
+| phase_offset_deg | -4.71 | -4.54 | -14.05 | -13.65 | -3.36 | -2.86 |
+| tau_ns | 3.98 | 3.84 | 4.77 | 4.58 | 3.30 | 3.20 |
 | node_ff (injection) | 64.2 | 57.2 | 67.4 | 59.8 | 61.1 | 54.7 |
-| leak_to_offcurrent_ratio | 14780 | 13220 | 1011 | 904 | 44450 | 39810 |
-| cm_shift_max_mv | 34.8 | 15.2 | 39.6 | 16.0 | 23.4 | 6.9 |
+| leak_to_offcurrent_ratio | 14780 | 13580 | 1011 | 928 | 44450 | 40880 |
+| cm_shift_max_mv | 34.8 | 14.7 | 39.6 | 15.6 | 23.4 | 6.7 |
 | kick_fc | 2.08 | 1.95 | 2.02 | 1.82 | 1.61 | 1.65 |
 
 The "before" figures at ss_hot and ff_cold come from the same deck run directly in ngspice with the
