@@ -29,8 +29,8 @@ capacitance balance. 6u/12u was kept. Cs was reduced from 37.5 to 30 fF (cap_cmi
 which restores the slope. The sample node measured by charge injection fell from 64.2 to 57.2 fF, so
 the loop's node (87.7 fF, where gmprop adds 29 fF against the bench's 5 fF) should fall to about
 81 fF. The leak was lengthened from 135 to 147 um (9 %) so that tau on the loop's node stays where it
-was. On this bench's lighter node tau falls from 3.98 to 3.84 ns at tt. The gate transconductors and the tap coupling are unchanged, so the tap's load is as
-before.
+was. On this bench's lighter node tau falls from 3.98 to 3.84 ns at tt. The gate transconductors
+and the tap coupling are unchanged, so the tap's load is as before.
 
 Gating the enables from VCM, to act also as cascodes that hold the transconductors' drains and cut
 the kick, was tried once with ideal gate levels. The kick fell to 0.75 fC, but at 1.2 V the cascode
