@@ -20,10 +20,9 @@ Bench: benches/blocks/det.toml, bench "det" (refrx + pulse + ccspd), tt, schemat
    legs): offset -4.7 degrees, slope 0.79 V/rad.
 4. **Shared enable tails joined the SP and SN legs.** With PDEN low, a shared source node let a
    tap-dependent current flow between the legs in the window (230 mV SP-SN with drain clamps, 21
-   mV without). Fix: one pair of enables per leg. Open: PDEN low still leaves 40 mV of SP-SN at
-   +30 degrees, because the off legs' drain/source nodes still float and follow the gate through
-   Cgs/Cgd at 3.2 GHz; the weak drain clamps (40 kohm) cannot hold them at that frequency. Cure
-   to try: the enable in series between switch and transconductor (SP then sees only a floating
-   node isolated from the gate), with the PMOS path sized for its weak gate drive.
+   mV without). Fix: one pair of enables per leg. PDEN low still left 40 mV of SP-SN at +30 degrees,
+   because the off legs' drain/source nodes floated and followed the gate through Cgs/Cgd at
+   3.2 GHz. Closed by the enables in series between switch and transconductor
+   (doc/notes/ccspd-pden-residual.md).
 5. **Kick 2 fC against 0.5 fC (open).** The window step of the transconductors' drains (0 to
    0.4 V, 1.2 to 0.8 V) couples through Cgd and the change of channel charge into the gate node.

@@ -12,3 +12,7 @@ and a PMOS steering pair): 441 PSP instances, at about 13 us a device and Newton
 Fix: a gate-switched cell of three devices: the logic's inverter drives the source's gate between
 VDD12 (off) and the bias line VPB (on, its pull-down ends on VPB), and the source's drain stays on
 the summing node X. VPB gets 2 pF of decoupling for the drivers' kicks. 189 devices in place of 441.
+
+Later: the gate-switched cell kicked the shared bias line VPB at every turn-on and made the DAC's
+output walk, which kept the loop from locking. It gave way to a five-device current-steering cell
+(315 cell devices in place of 189); see doc/notes/idac-bias-kick.md.
