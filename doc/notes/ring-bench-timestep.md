@@ -1,4 +1,4 @@
-# ring bench: transients stop with "timestep too small" (driver self-heating)
+# ring bench: transients stop with "timestep too small"
 
 What failed: the first run of the standalone ring bench (benches/ring.py, tt, 2026-12-20, schematic)
 stopped at band 8, code 0: "timestep too small" at 69 ps, trouble with the internal node of a
@@ -18,3 +18,13 @@ Fix: in the bench, a point that stops with "timestep too small" is run again at 
 its step (and 0.95 at the last); the bench prints the count as retries and counts their CPU time. The bench uses drv as it
 stands. The lasting fix is selft=0 on drv's npn13G2 (a few mV of Vbe, as in
 doc/notes/div-selfheat-nan.md), which belongs to that block.
+
+At ss_hot (2026-12-20) the stops come far more often and have a second cause. 19 of the first 25
+runs stopped, now at the ring's own npn13G2 (xring.xs1.xq1, xs3.xq4, xqst, xqdb) between 0.2 and
+1.6 ns, and band 1, code 0 stopped at all five steps, which ended the run with no figure. A
+diagnosis run outside signoff with selft=0 also on drv cleared every NaN but not the stops (14 of 20
+runs). Band 0, code 0 at ss_hot still stopped at xring.xqst with the sparse solver instead of KLU,
+with gear instead of trap, with no start-up kick, with the ring's npn13G2 back at selft=1, and with
+the dummy taps' gate devices taken out. This is the stop that ended the loop's slice at ss_hot
+(xtop.xring.xqst); selft=0 alone does not clear it, and its cause is still open. At ff_cold no run
+stopped.
