@@ -153,7 +153,7 @@ ikick2 0   q2p pulse(0 50u 50p 10p 10p 80p 1)
 
 .control
 set num_threads=1
-* vntol 10 uV and abstol 100 pA: a third fewer Newton iterations a step, far below the 0.3 V swing
+* vntol 10 uV and abstol 100 pA: fewer Newton iterations a step, far below the 0.3 V swing
 * and the 4 uA cell (doc/notes/ring-bench-cost.md)
 option klu vntol=1e-5 abstol=1e-10
 save p1 n1 i(vmeas) ctrlr

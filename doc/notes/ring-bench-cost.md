@@ -22,7 +22,7 @@ Fix, with what each costs in accuracy:
 |---|---|---|
 | .nodeset from one operating point at band 32, code 32 (band bank, level shifters and DAC cells left free) | 570 to about 60 op iterations | none: the nodeset only starts the Newton iteration |
 | step the smaller of a fiftieth of the estimated period and 10 ps | about 30% in the slow bands | none (more steps a cycle there) |
-| vntol 10 uV, abstol 100 pA | about a third of the iterations | under 0.01% of f (same point, both ways) |
+| vntol 10 uV, abstol 100 pA | 8 to 40% of the iterations (two trial runs) | under 0.01% of f (same point, both ways) |
 | start-up 1.6 cycles from a 20 fC kick, 3 whole periods | 20% | the fastest band settles with a decaying wobble of about 0.8% and 9 cycles; its first periods read up to 0.5% off, the slow bands under 0.05% |
 | mid-code (32) only where the band rule looks, under every reading of its counts | about 40 of 64 | none |
 
