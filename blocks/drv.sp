@@ -8,14 +8,16 @@
 * Tail: IB (50 uA sunk by bias) into an sg13_hv PMOS diode; a x10 hv PMOS mirror gives 0.5 mA into
 * one npn13G2 unit diode; 12 units mirror it to 6 mA (emitter-degenerated, 0.2 V).
 * Supply: 6 mA tail + 0.5 mA reference + 50 uA IB = 6.55 mA from VDD25 (budget 7.5 mA).
+* Every npn13G2 has its self-heating node off (selft=0): with it on, NaN in the model's temperature
+* limiting stopped transients (doc/notes/div-selfheat-nan.md); it leaves out a few mV of Vbe.
 *
 .subckt drv VDD25 VSS IP IN PADP PADN IB
 
 * ---- output stage ----
-xqn PADP IN E VSS npn13G2 Nx=6
+xqn PADP IN E VSS npn13G2 Nx=6 selft=0
 * IN high steers the tail to PADP (PADP low). Nx = 6: 6 mA is 1 mA per Nx, below peak-fT
 * density and well inside the model's 3 mA per Nx
-xqp PADN IP E VSS npn13G2 Nx=6
+xqp PADN IP E VSS npn13G2 Nx=6 selft=0
 * IP high: PADN low, PADP high
 xrtp VDD25 PADP VSS rppd w=20u l=3.6u
 * 50 ohm back-termination (3.6 / 20 squares plus heads); 20 um wide for 0.3 mA/um at 6 mA
@@ -27,11 +29,11 @@ xpadn PADN bondpad
 * kit bondpad on the negative pad
 
 * ---- tail: 12 unit npn at 0.5 mA each, degenerated 0.2 V ----
-xqt E BT ET VSS npn13G2 Nx=1 m=12
+xqt E BT ET VSS npn13G2 Nx=1 m=12 selft=0
 * 12 units of the reference xqr: 6 mA; Vce near 1.4 V (E at VDD25 - Vbe, ET at 0.2 V), under 1.6 V
 xret ET VSS VSS rppd w=2u l=2.9u m=12
 * 12 copies of xrer: 33 ohm, 0.2 V of degeneration for matching
-xqr BT BT ER VSS npn13G2 Nx=1
+xqr BT BT ER VSS npn13G2 Nx=1 selft=0
 * reference unit, diode-connected, 0.5 mA (1 unit density in the tail too)
 xrer ER VSS VSS rppd w=2u l=2.9u
 * about 0.4 kohm: 0.2 V at 0.5 mA
