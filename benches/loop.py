@@ -220,8 +220,9 @@ class Loop:
         lines = ["* the integral path, its bridges and the DAC cells it drives (written by benches/loop.py)",
                  f".model adcb adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
                  f".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f",
-                 # relative to the run folder: ngspice lowers the case of a path in sim_args
-                 '.model ctrl d_cosim simulation="ivlng" sim_args=["./ctrl.vvp"]',
+                 # relative to the run folder: ngspice lowers the case of a path in sim_args. The
+                 # model's output delay defaults to 1 ns, which held the preset back past T_HOLD.
+                 '.model ctrl d_cosim simulation="ivlng" sim_args=["./ctrl.vvp"] delay=10p',
                  ".model dor d_or(rise_delay=1p fall_delay=1p)",
                  ".model dand d_and(rise_delay=1p fall_delay=1p)"]
         # preset code and its loads
