@@ -4,7 +4,6 @@
 #   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
 #   make loop    the main job: the transistor loop at tt, its figures, and doc/plots/lock_tt.png
 #   make ring    the ring bench at tt, and doc/plots/tuning_tt.png
-#   make behavioural   the loop with every block behavioural (design only)
 
 PYTHON ?= python3
 BUILD  := build
@@ -13,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: build unit test loop ring behavioural plots clean
+.PHONY: build unit test loop ring plots clean
 
 build: $(BUILD)/rtl/ctrl_integral.vvp $(BUILD)/rtl/ctrl_integral.synth.v
 
@@ -40,8 +39,6 @@ ring:
 	signoff sim signoff/tarcs.toml ring --corner tt
 	$(PYTHON) doc/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv doc/plots/tuning_tt.png
 
-behavioural:
-	signoff sim benches/blocks/loopbhv.toml loop --corner tt
 
 clean:
 	rm -rf $(BUILD)
