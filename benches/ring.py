@@ -28,17 +28,21 @@ LOOP_RATE = 3.2e9
 # time base of a point, in ring cycles of the estimated period
 STEPS = 50                  # time steps a cycle, and at most
 STEP_MAX = 10e-12           # 10 ps: the divider's and driver's edges (a longer step costs more Newton iterations)
-SETTLE = 1.6                # start-up: the kick and the first two crossings (the third comes at 2.5)
+SETTLE = 1.6                # start-up: the kick and the first two crossings (the third comes at 2.3 to 2.5)
 PERIODS = 3                 # whole periods measured
 SLACK = 1.2                 # the run lasts as if the ring were this much slower than estimated
+SLACK_MEASURED = 1.04       # the same, where the estimate rests on measured points of this corner
 KICK = "200u"               # 20 fC from N1 into P1 over 100 ps
+BATCH = 6                   # points a ngspice session (one parse for them all)
 
-# period estimate: tt, code 0, linear in the band capacitance; a higher code and a faster corner
-# shorten it (only the step and the run length follow it, never a figure)
+# period estimate before any point of the corner is measured: tt, code 0, linear in the band
+# capacitance; a higher code and a faster corner shorten it (only the step and the run length
+# follow an estimate, never a figure)
 PERIOD_FAST = 0.29e-9
 PERIOD_SLOW = 0.95e-9
 CODE_SPAN = 0.13
-CORNER_SPEED = {"tt": 1.0, "ss_hot": 0.75, "ff_cold": 1.15}
+CORNER_SPEED = {"tt": 1.0, "ss_hot": 0.85, "ff_cold": 1.15}
+ANCHORS = (0, 21, 42, 63)   # bands measured first, at codes 0 and 63, to calibrate the estimate
 
 
 LOCK = threading.Lock()
@@ -60,35 +64,86 @@ def corner():
             raise BenchError(f"${name} is not set: run this bench through signoff (signoff sim ... ring)")
         found[key] = value
     found["vdd"], found["vdd25"] = float(found["vdd"]), float(found["vdd25"])
+    found["measured"] = {}
     return found
 
 
-def period_estimate(band, code, name):
-    period = PERIOD_FAST + (PERIOD_SLOW - PERIOD_FAST) * band / (ringfig.BANDS - 1)
-    return period / (1 + CODE_SPAN * code / ringfig.TOP) / CORNER_SPEED.get(name, 1.0)
-
-
-def setup_text(band, code, where, scale=1.0):
-    """The include that ring.sp reads: models, blocks, rails, the point and its time base."""
+def check_point(band, code):
     if not (isinstance(band, int) and 0 <= band < ringfig.BANDS):
         raise BenchError(f"band {band!r} is not one of 0..{ringfig.BANDS - 1}")
     if not (isinstance(code, int) and 0 <= code <= ringfig.TOP):
         raise BenchError(f"DAC code {code!r} is not one of 0..{ringfig.TOP}")
-    period = period_estimate(band, code, where["name"])
+
+
+def code_factor(code):
+    return 1 + CODE_SPAN * code / ringfig.TOP
+
+
+def period_estimate(band, code, where):
+    """(period in s, measured): from this corner's measured points where it can, else from the
+    table. A band with two measured codes is interpolated (or extrapolated) linearly in f; a band
+    with one is scaled by the code span; otherwise the code-0 periods of the nearest measured bands
+    either side are interpolated linearly in the band."""
+    measured = where.get("measured", {})
+    codes = sorted(c for (b, c) in measured if b == band)
+    if code in codes:
+        return 1 / measured[(band, code)], True
+    if len(codes) >= 2:
+        below = [c for c in codes if c < code]
+        above = [c for c in codes if c > code]
+        c0, c1 = (below[-1], above[0]) if below and above else (codes[:2] if not below else codes[-2:])
+        f0, f1 = measured[(band, c0)], measured[(band, c1)]
+        return 1 / (f0 + (f1 - f0) * (code - c0) / (c1 - c0)), True
+    if codes:
+        return code_factor(codes[0]) / measured[(band, codes[0])] / code_factor(code), True
+    zero = {b: 1 / f for (b, c), f in measured.items() if c == 0}
+    below = [b for b in zero if b < band]
+    above = [b for b in zero if b > band]
+    if below and above:
+        b0, b1 = max(below), min(above)
+        period = zero[b0] + (zero[b1] - zero[b0]) * (band - b0) / (b1 - b0)
+        return period / code_factor(code), True
+    period = PERIOD_FAST + (PERIOD_SLOW - PERIOD_FAST) * band / (ringfig.BANDS - 1)
+    return period / code_factor(code) / CORNER_SPEED.get(where["name"], 1.0), False
+
+
+def time_base(band, code, where, scale=1.0, slack=None):
+    """(step, stop, settle) of a point: a fiftieth of the period and at most STEP_MAX, a start-up
+    of SETTLE periods, then room for PERIODS + 1 of them."""
+    period, measured = period_estimate(band, code, where)
+    if slack is None:
+        slack = SLACK_MEASURED if measured else SLACK
     step = scale * min(period / STEPS, STEP_MAX)
     settle = SETTLE * period
-    stop = settle + (PERIODS + 1) * period * SLACK
+    return step, settle + (PERIODS + 1) * period * slack, settle
+
+
+def setup_text(where, band=ringfig.BANDS // 2, code=ringfig.MID, nodes=False):
+    """The include that ring.sp reads: models, blocks, rails and the start values of the band and
+    code sources."""
     return "\n".join([
-        f"* ring point: band {band}, code {code}, corner {where['name']}",
+        f"* ring bench, corner {where['name']}",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
         f".param vdd = {where['vdd']:.6g} vdd25 = {where['vdd25']:.6g}",
-        f".param band = {band} code = {code}",
-        f".param step = {step:.4e} stop = {stop:.4e} settle = {settle:.4e} periods = {PERIODS}",
+        f".param band = {band} code = {code} periods = {PERIODS}",
         f".param kick = {KICK}",
-        f".param nodes = {0 if 'nodeset' in where else 1}",
-        f'.include "{where["nodeset"]}"' if "nodeset" in where else "",
+        f".param nodes = {1 if nodes else 0}",
+        f'.include "{where["nodeset"]}"' if "nodeset" in where and not nodes else "",
         ""])
+
+
+def points_text(runs):
+    """points.sp: the count, then one vector a column, one entry a run (band, code, step, stop,
+    settle)."""
+    columns = {"pband": [], "pcode": [], "pstep": [], "pstop": [], "psettle": []}
+    for band, code, step, stop, settle in runs:
+        for name, value in zip(columns, (band, code, step, stop, settle)):
+            columns[name].append(f"{value:.6g}" if isinstance(value, int) else f"{value:.5e}")
+    # two entries at least: ngspice will not index a one-entry vector
+    return f"let count = {len(runs)}\n" + "".join(
+        f"compose {name} values {' '.join((values + ['0', '0'])[:max(2, len(values))])}\n"
+        for name, values in columns.items())
 
 
 def ngspice(folder, log):
@@ -104,51 +159,37 @@ def numbers(text):
             for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
 
 
-def run_point(folder, band, code, where):
-    """One point in its worker's folder: f (Hz), CTRL's sink current (A), CTRL's voltage (V), the
-    step count a ring cycle and the CPU time of the ngspice run (s). A run that stops with
-    'timestep too small' is run again at another step, up to four times
-    (doc/notes/ring-bench-timestep.md)."""
-    for attempt, scale in enumerate(SCALES):
-        try:
-            return run_once(folder, band, code, where, scale, attempt)
-        except Retry as stopped:
-            with LOCK:
-                run_point.retries += 1
-                run_points.cpu_s += stopped.cpu
-            last = stopped
-    raise BenchError(str(last))
+POINT_LINE = re.compile(r"(?m)^point (\d+): (.*)$")
 
 
-run_point.retries = 0
-SCALES = (1.0, 0.9, 0.8, 1.1, 0.95)
-
-
-class Retry(BenchError):
-    pass
-
-
-def run_once(folder, band, code, where, scale, attempt=0):
-    (folder / "setup.sp").write_text(setup_text(band, code, where, scale))
-    log = folder / (f"b{band}_c{code}" + (f"_retry{attempt}" if attempt else "") + ".log")
+def run_session(folder, runs, where, name):
+    """One ngspice session over runs [(band, code, step, stop, settle)] in a worker's folder.
+    Returns, a run, either a dict with f_hz, isink_a and vctrl_v or the reason it gave no figure
+    ("stopped": 'timestep too small' before the stop time; "short": fewer than PERIODS + 1
+    crossings after the start-up), and the session's CPU seconds."""
+    (folder / "setup.sp").write_text(setup_text(where))
+    (folder / "points.sp").write_text(points_text(runs))
+    log = folder / f"{name}.log"
     text, returncode, cpu = ngspice(folder, log)
+    # a measure that finds too few crossings is a short run, judged below
     bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if any("Timestep too small" in line for line in bad):
-        stopped = Retry(f"band {band}, code {code}: ngspice stopped ({bad[0].strip()}); see {log}")
-        stopped.cpu = cpu
-        raise stopped
+           if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line) and not line.startswith("Error: measure")]
     if returncode != 0 or bad:
-        raise BenchError(f"band {band}, code {code}: ngspice failed ({bad[0] if bad else 'exit ' + str(returncode)}); see {log}")
-    found = numbers(text)
-    try:
-        f, isink, vctrl = found["f_hz"], found["isink_a"], found["vctrl_v"]
-    except KeyError as missing:
-        raise BenchError(f"band {band}, code {code}: no {missing.args[0]} in {log}")
-    if not f > 0:
-        raise BenchError(f"band {band}, code {code}: the ring did not run (f = {f}); see {log}")
-    step = scale * min(period_estimate(band, code, where["name"]) / STEPS, STEP_MAX)
-    return f, isink, vctrl, 1 / (f * step), cpu
+        raise BenchError(f"ngspice failed ({bad[0].strip() if bad else 'exit ' + str(returncode)}); see {log}")
+    results = [None] * len(runs)
+    for index, fields in POINT_LINE.findall(text):
+        results[int(index)] = {key: float(value) for key, value in re.findall(r"(\w+) = ([-+0-9.eE]+)", fields)}
+    outcome = []
+    for (band, code, step, stop, _), found in zip(runs, results):
+        if found is None:
+            raise BenchError(f"band {band}, code {code}: no result in {log}")
+        if found["t_end"] < stop * (1 - 1e-4):
+            outcome.append("stopped")
+        elif not found["f_hz"] > 0:
+            outcome.append("short")
+        else:
+            outcome.append(found)
+    return outcome, cpu
 
 
 def write_nodeset(folder, where):
@@ -157,14 +198,16 @@ def write_nodeset(folder, where):
     place = folder / "nodes"
     place.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECK, place / "ring.sp")
-    (place / "setup.sp").write_text(setup_text(ringfig.BANDS // 2, ringfig.MID, where))
+    (place / "setup.sp").write_text(setup_text(where, nodes=True))
+    (place / "points.sp").write_text(points_text([]))
     text, returncode, cpu = ngspice(place, place / "ring.log")
     run_points.cpu_s += cpu
     saved = place / "nodes.txt"
     if returncode != 0 or not saved.exists():
         raise BenchError(f"no operating point for the nodeset; see {place / 'ring.log'}")
-    # the band bank, its level shifters and the DAC cells differ from point to point: left free
-    differs = re.compile(r"(?i)v\((xband|xlshv|xidac|b[0-5]\)|bh[0-5]\)|t[0-9]+\))")
+    # the band bank, its level shifters, the DAC cells and the decoders differ from point to
+    # point: left free
+    differs = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]\)|bh[0-5]\)|t[0-9]+\))")
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in saved.read_text().splitlines()
              if line.startswith(".ic ") and not differs.search(line)]
     (folder / "nodeset.sp").write_text("* ring bench: nodeset from the operating point at band 32, code 32\n"
@@ -172,48 +215,100 @@ def write_nodeset(folder, where):
     where["nodeset"] = str(folder / "nodeset.sp")
 
 
+SCALES = (1.0, 0.9, 0.8, 1.1, 0.95)
+SESSIONS = itertools.count()      # log names, unique over the bench
+
+
 def run_points(points, folder, workers=WORKERS, where=None):
     """Runs (band, code) points of the ring deck (benches/ring/ring.sp) at the corner that signoff
-    names, as `workers` parallel ngspice runs of one thread each, each in its own folder under
-    `folder` (w0, w1, ...). Returns one (f in Hz, CTRL's sink current in A, CTRL's voltage in V) a
-    point, in the order given. The CPU seconds and the smallest step count a cycle are added to
-    run_points.cpu_s and kept in run_points.steps_min."""
+    names, as `workers` parallel ngspice sessions of one thread each, each in its own folder under
+    `folder` (w0, w1, ...), BATCH points a session. Returns one (f in Hz, CTRL's sink current in A,
+    CTRL's voltage in V) a point, in the order given. A point that stops with 'timestep too small'
+    is run again at 0.9, 0.8, 1.1 and 0.95 of its step (doc/notes/ring-bench-timestep.md); one
+    that ends before its last crossing, again with the first estimate's slack. The CPU seconds of
+    every session and the smallest step count a cycle are added to run_points.cpu_s and kept in
+    run_points.steps_min."""
     where = where or corner()
+    where.setdefault("measured", {})
     folder = Path(folder)
+    for band, code in points:
+        check_point(band, code)
     if "nodeset" not in where:
         write_nodeset(folder, where)
-    todo = queue.Queue()
-    for index, point in enumerate(points):
-        todo.put((index, point))
     results = [None] * len(points)
-    errors = []
+    attempt = [0] * len(points)
+    slack = [None] * len(points)
+    pending = list(range(len(points)))
+    last_error = {}
 
-    def worker(k):
-        place = folder / f"w{k}"
-        place.mkdir(parents=True, exist_ok=True)
-        shutil.copy(DECK, place / "ring.sp")
-        while not errors:
-            try:
-                index, (band, code) = todo.get_nowait()
-            except queue.Empty:
-                return
-            try:
-                results[index] = run_point(place, band, code, where)
-            except BenchError as error:
-                errors.append(error)
+    while pending:
+        # this round's runs, cut into sessions of at most BATCH points
+        runs = []
+        for index in pending:
+            band, code = points[index]
+            runs.append((index, (band, code) + time_base(band, code, where, SCALES[attempt[index]], slack[index])))
+        size = max(1, min(BATCH, math.ceil(len(runs) / max(1, workers))))
+        todo = queue.Queue()
+        for first in range(0, len(runs), size):
+            todo.put(runs[first:first + size])
+        errors = []
+        retry = []
 
-    threads = [threading.Thread(target=worker, args=(k,)) for k in range(max(1, min(workers, len(points))))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        raise errors[0]
-    run_points.cpu_s += sum(r[4] for r in results)
+        def worker(k):
+            place = folder / f"w{k}"
+            place.mkdir(parents=True, exist_ok=True)
+            shutil.copy(DECK, place / "ring.sp")
+            while not errors:
+                try:
+                    batch = todo.get_nowait()
+                except queue.Empty:
+                    return
+                with LOCK:
+                    name = f"s{next(SESSIONS)}"
+                try:
+                    outcome, cpu = run_session(place, [run for _, run in batch], where, name)
+                except BenchError as error:
+                    errors.append(error)
+                    return
+                with LOCK:
+                    run_points.cpu_s += cpu
+                    for (index, run), found in zip(batch, outcome):
+                        band, code, step = run[:3]
+                        if isinstance(found, dict):
+                            results[index] = (found["f_hz"], found["isink_a"], found["vctrl_v"], 1 / (found["f_hz"] * step))
+                            where["measured"][(band, code)] = found["f_hz"]
+                        else:
+                            last_error[index] = f"band {band}, code {code}: {found} ({place / name}.log)"
+                            retry.append((index, found))
+
+        threads = [threading.Thread(target=worker, args=(k,)) for k in range(max(1, min(workers, todo.qsize())))]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if errors:
+            raise errors[0]
+        pending = []
+        for index, reason in sorted(retry):
+            run_point.retries += 1
+            if reason == "short" and slack[index] is None:
+                slack[index] = SLACK
+            else:
+                attempt[index] += 1
+                if attempt[index] >= len(SCALES):
+                    raise BenchError(f"{last_error[index]} at every step tried")
+            pending.append(index)
+
     run_points.steps_min = min([run_points.steps_min] + [r[3] for r in results])
     return [r[:3] for r in results]
 
 
+def run_point(folder, band, code, where):
+    """One point: (f, CTRL's sink, CTRL's voltage)."""
+    return run_points([(band, code)], folder, 1, where)[0]
+
+
+run_point.retries = 0
 run_points.cpu_s = 0.0
 run_points.steps_min = math.inf
 
@@ -283,9 +378,10 @@ def main():
         folder = Path(where["dir"])
         curves, extra = {}, {}
 
-        # every band at both ends of the DAC
-        measure(curves, [(band, code) for band in range(ringfig.BANDS) for code in (0, ringfig.TOP)],
-                folder, WORKERS, where, extra)
+        # every band at both ends of the DAC, the anchors first: they calibrate the others' time base
+        ends = [(band, code) for band in range(ringfig.BANDS) for code in (0, ringfig.TOP)]
+        measure(curves, [(band, code) for band, code in ends if band in ANCHORS], folder, WORKERS, where, extra)
+        measure(curves, ends, folder, WORKERS, where, extra)
 
         # mid-code wherever the band rule can look, under every reading of its counts
         def rule(held, wanted):

@@ -57,6 +57,7 @@ xmpf0 NVF IB VDD25 VDD25 sg13_hv_pmos w=16.2u l=1u ng=1 as=5.508p ad=5.508p ps=3
 xmpl0 NVL IB VDD25 VDD25 sg13_hv_pmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ 0.22:1, 11 uA floor of the delayed reference: always some regeneration
 xqdb NBB NBB EBB VSS npn13G2 Nx=1 selft=0                    $ fixed npn reference diode, 50 uA
 xrdb EBB VSS VSS rppd w=0.5u l=7.6u                          $ 4 kohm, 0.2 V degeneration
+xcbb NBB VSS cap_cmim w=26u l=26u                            $ 1 pF: the dummy tail's Cbc put 0.1 V of 2f ripple on NBB (4 kohm node), which drove xqst into saturation at ss_hot
 * ---- CTRL node and its replica ---------------------------------------------------------------
 xqcd VDD25 VDD25 NCD VSS npn13G2 Nx=1 m=3 selft=0            $ level shift one Vbe below VDD25; 3 units: same density as the replica at 150 uA
 xrc NCD CTRL VSS rppd w=1u l=7.7u                            $ Rc = 2 kohm: 16..268 uA moves CTRL by 0.5 V (plus 70 mV of diode)

@@ -1,10 +1,13 @@
-* ring: one tuning point of the Tarcs ring (band, DAC code) with its real loads
+* ring: tuning points of the Tarcs ring (band, DAC code) with its real loads
 *
-* Runs from a folder that holds setup.sp (benches/ring.py writes it): the corner's models and the
-* blocks, and .param vdd vdd25 band code step stop settle periods. By hand: write a setup.sp with
-* those lines beside a copy of this deck and run ngspice -b ring.sp.
-* The figures are f_hz (whole periods of P1 - N1 after the start-up), isink_a (the current sunk
-* from CTRL by idac and gmprop) and vctrl_v, averaged over the same periods.
+* Runs from a folder that holds setup.sp and points.sp (benches/ring.py writes both). setup.sp
+* includes the corner's models and the blocks and sets .param vdd vdd25 band code kick nodes.
+* points.sp sets count and composes one vector a column, one entry a point: pband, pcode, pstep,
+* pstop, psettle.
+* One parse serves every point: the control loop sets the band and code sources, runs the
+* transient and prints f_hz (whole periods of P1 - N1 after the start-up), isink_a (the current
+* sunk from CTRL by idac and gmprop) and vctrl_v, averaged over the same periods.
+* By hand: write both files beside a copy of this deck and run ngspice -b ring.sp.
 
 .include "setup.sp"
 
@@ -20,12 +23,16 @@ vtrim3 trim3  0 {vdd}
 vtrim2 trim2  0 0
 vtrim1 trim1  0 0
 vtrim0 trim0  0 {vdd}
-vb5    b5     0 {vdd * floor(band / 32)}
-vb4    b4     0 {vdd * (floor(band / 16) - 2 * floor(band / 32))}
-vb3    b3     0 {vdd * (floor(band / 8) - 2 * floor(band / 16))}
-vb2    b2     0 {vdd * (floor(band / 4) - 2 * floor(band / 8))}
-vb1    b1     0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
-vb0    b0     0 {vdd * (band - 2 * floor(band / 2))}
+
+* ---- band and DAC code: one source each, decoded to ideal logic levels ----------------------
+vband  bandv  0 {band}
+vcode  codev  0 {code}
+bb5    b5     0 v = {vdd} * (floor(v(bandv) / 32 + 0.01) - 2 * floor(v(bandv) / 64 + 0.01))
+bb4    b4     0 v = {vdd} * (floor(v(bandv) / 16 + 0.01) - 2 * floor(v(bandv) / 32 + 0.01))
+bb3    b3     0 v = {vdd} * (floor(v(bandv) / 8 + 0.01) - 2 * floor(v(bandv) / 16 + 0.01))
+bb2    b2     0 v = {vdd} * (floor(v(bandv) / 4 + 0.01) - 2 * floor(v(bandv) / 8 + 0.01))
+bb1    b1     0 v = {vdd} * (floor(v(bandv) / 2 + 0.01) - 2 * floor(v(bandv) / 4 + 0.01))
+bb0    b0     0 v = {vdd} * (floor(v(bandv) + 0.01) - 2 * floor(v(bandv) / 2 + 0.01))
 
 * ---- bias; the absent blocks' bias pins held at their own levels -----------------------------
 xbias vdd12 vdd25 0 en vcm ibgm ibdac ibcmp ibring ibbufd ibbufo ibdv1 ibdv2 ibc2c ibdrv bias
@@ -39,69 +46,69 @@ xidac vdd12 0 ibdac rcbyp ctrl
 + t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17
 + t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 idac
 * thermometer inputs: cell i on when code > i
-vt0  t0  0 {vdd * (code > 0)}
-vt1  t1  0 {vdd * (code > 1)}
-vt2  t2  0 {vdd * (code > 2)}
-vt3  t3  0 {vdd * (code > 3)}
-vt4  t4  0 {vdd * (code > 4)}
-vt5  t5  0 {vdd * (code > 5)}
-vt6  t6  0 {vdd * (code > 6)}
-vt7  t7  0 {vdd * (code > 7)}
-vt8  t8  0 {vdd * (code > 8)}
-vt9  t9  0 {vdd * (code > 9)}
-vt10 t10 0 {vdd * (code > 10)}
-vt11 t11 0 {vdd * (code > 11)}
-vt12 t12 0 {vdd * (code > 12)}
-vt13 t13 0 {vdd * (code > 13)}
-vt14 t14 0 {vdd * (code > 14)}
-vt15 t15 0 {vdd * (code > 15)}
-vt16 t16 0 {vdd * (code > 16)}
-vt17 t17 0 {vdd * (code > 17)}
-vt18 t18 0 {vdd * (code > 18)}
-vt19 t19 0 {vdd * (code > 19)}
-vt20 t20 0 {vdd * (code > 20)}
-vt21 t21 0 {vdd * (code > 21)}
-vt22 t22 0 {vdd * (code > 22)}
-vt23 t23 0 {vdd * (code > 23)}
-vt24 t24 0 {vdd * (code > 24)}
-vt25 t25 0 {vdd * (code > 25)}
-vt26 t26 0 {vdd * (code > 26)}
-vt27 t27 0 {vdd * (code > 27)}
-vt28 t28 0 {vdd * (code > 28)}
-vt29 t29 0 {vdd * (code > 29)}
-vt30 t30 0 {vdd * (code > 30)}
-vt31 t31 0 {vdd * (code > 31)}
-vt32 t32 0 {vdd * (code > 32)}
-vt33 t33 0 {vdd * (code > 33)}
-vt34 t34 0 {vdd * (code > 34)}
-vt35 t35 0 {vdd * (code > 35)}
-vt36 t36 0 {vdd * (code > 36)}
-vt37 t37 0 {vdd * (code > 37)}
-vt38 t38 0 {vdd * (code > 38)}
-vt39 t39 0 {vdd * (code > 39)}
-vt40 t40 0 {vdd * (code > 40)}
-vt41 t41 0 {vdd * (code > 41)}
-vt42 t42 0 {vdd * (code > 42)}
-vt43 t43 0 {vdd * (code > 43)}
-vt44 t44 0 {vdd * (code > 44)}
-vt45 t45 0 {vdd * (code > 45)}
-vt46 t46 0 {vdd * (code > 46)}
-vt47 t47 0 {vdd * (code > 47)}
-vt48 t48 0 {vdd * (code > 48)}
-vt49 t49 0 {vdd * (code > 49)}
-vt50 t50 0 {vdd * (code > 50)}
-vt51 t51 0 {vdd * (code > 51)}
-vt52 t52 0 {vdd * (code > 52)}
-vt53 t53 0 {vdd * (code > 53)}
-vt54 t54 0 {vdd * (code > 54)}
-vt55 t55 0 {vdd * (code > 55)}
-vt56 t56 0 {vdd * (code > 56)}
-vt57 t57 0 {vdd * (code > 57)}
-vt58 t58 0 {vdd * (code > 58)}
-vt59 t59 0 {vdd * (code > 59)}
-vt60 t60 0 {vdd * (code > 60)}
-vt61 t61 0 {vdd * (code > 61)}
-vt62 t62 0 {vdd * (code > 62)}
+bt0   t0   0 v = {vdd} * (v(codev) > 0.5)
+bt1   t1   0 v = {vdd} * (v(codev) > 1.5)
+bt2   t2   0 v = {vdd} * (v(codev) > 2.5)
+bt3   t3   0 v = {vdd} * (v(codev) > 3.5)
+bt4   t4   0 v = {vdd} * (v(codev) > 4.5)
+bt5   t5   0 v = {vdd} * (v(codev) > 5.5)
+bt6   t6   0 v = {vdd} * (v(codev) > 6.5)
+bt7   t7   0 v = {vdd} * (v(codev) > 7.5)
+bt8   t8   0 v = {vdd} * (v(codev) > 8.5)
+bt9   t9   0 v = {vdd} * (v(codev) > 9.5)
+bt10  t10  0 v = {vdd} * (v(codev) > 10.5)
+bt11  t11  0 v = {vdd} * (v(codev) > 11.5)
+bt12  t12  0 v = {vdd} * (v(codev) > 12.5)
+bt13  t13  0 v = {vdd} * (v(codev) > 13.5)
+bt14  t14  0 v = {vdd} * (v(codev) > 14.5)
+bt15  t15  0 v = {vdd} * (v(codev) > 15.5)
+bt16  t16  0 v = {vdd} * (v(codev) > 16.5)
+bt17  t17  0 v = {vdd} * (v(codev) > 17.5)
+bt18  t18  0 v = {vdd} * (v(codev) > 18.5)
+bt19  t19  0 v = {vdd} * (v(codev) > 19.5)
+bt20  t20  0 v = {vdd} * (v(codev) > 20.5)
+bt21  t21  0 v = {vdd} * (v(codev) > 21.5)
+bt22  t22  0 v = {vdd} * (v(codev) > 22.5)
+bt23  t23  0 v = {vdd} * (v(codev) > 23.5)
+bt24  t24  0 v = {vdd} * (v(codev) > 24.5)
+bt25  t25  0 v = {vdd} * (v(codev) > 25.5)
+bt26  t26  0 v = {vdd} * (v(codev) > 26.5)
+bt27  t27  0 v = {vdd} * (v(codev) > 27.5)
+bt28  t28  0 v = {vdd} * (v(codev) > 28.5)
+bt29  t29  0 v = {vdd} * (v(codev) > 29.5)
+bt30  t30  0 v = {vdd} * (v(codev) > 30.5)
+bt31  t31  0 v = {vdd} * (v(codev) > 31.5)
+bt32  t32  0 v = {vdd} * (v(codev) > 32.5)
+bt33  t33  0 v = {vdd} * (v(codev) > 33.5)
+bt34  t34  0 v = {vdd} * (v(codev) > 34.5)
+bt35  t35  0 v = {vdd} * (v(codev) > 35.5)
+bt36  t36  0 v = {vdd} * (v(codev) > 36.5)
+bt37  t37  0 v = {vdd} * (v(codev) > 37.5)
+bt38  t38  0 v = {vdd} * (v(codev) > 38.5)
+bt39  t39  0 v = {vdd} * (v(codev) > 39.5)
+bt40  t40  0 v = {vdd} * (v(codev) > 40.5)
+bt41  t41  0 v = {vdd} * (v(codev) > 41.5)
+bt42  t42  0 v = {vdd} * (v(codev) > 42.5)
+bt43  t43  0 v = {vdd} * (v(codev) > 43.5)
+bt44  t44  0 v = {vdd} * (v(codev) > 44.5)
+bt45  t45  0 v = {vdd} * (v(codev) > 45.5)
+bt46  t46  0 v = {vdd} * (v(codev) > 46.5)
+bt47  t47  0 v = {vdd} * (v(codev) > 47.5)
+bt48  t48  0 v = {vdd} * (v(codev) > 48.5)
+bt49  t49  0 v = {vdd} * (v(codev) > 49.5)
+bt50  t50  0 v = {vdd} * (v(codev) > 50.5)
+bt51  t51  0 v = {vdd} * (v(codev) > 51.5)
+bt52  t52  0 v = {vdd} * (v(codev) > 52.5)
+bt53  t53  0 v = {vdd} * (v(codev) > 53.5)
+bt54  t54  0 v = {vdd} * (v(codev) > 54.5)
+bt55  t55  0 v = {vdd} * (v(codev) > 55.5)
+bt56  t56  0 v = {vdd} * (v(codev) > 56.5)
+bt57  t57  0 v = {vdd} * (v(codev) > 57.5)
+bt58  t58  0 v = {vdd} * (v(codev) > 58.5)
+bt59  t59  0 v = {vdd} * (v(codev) > 59.5)
+bt60  t60  0 v = {vdd} * (v(codev) > 60.5)
+bt61  t61  0 v = {vdd} * (v(codev) > 61.5)
+bt62  t62  0 v = {vdd} * (v(codev) > 62.5)
 vmeas ctrl ctrlr 0
 
 * ---- ring and its bands --------------------------------------------------------------------
@@ -147,9 +154,7 @@ ikick1 0   q1p pulse(0 50u 50p 10p 10p 80p 1)
 ikick2 0   q2p pulse(0 50u 50p 10p 10p 80p 1)
 
 .csparam nodes = {nodes}
-.csparam settle = {settle}
 .csparam periods = {periods}
-.tran {step} {stop} 0 {step}
 
 .control
 set num_threads=1
@@ -163,20 +168,42 @@ if nodes > 0
  wrnodev nodes.txt
  quit
 end
-run
-let d = v(p1) - v(n1)
+
+* ---- one transient a point ---------------------------------------------------------------------
+.include "points.sp"
 let last = periods + 1
-meas tran ta when d=0 rise=1 td=$&settle
-meas tran tb when d=0 rise=$&last td=$&settle
-let f_hz = periods / (tb - ta)
-meas tran isk avg i(vmeas) from=$&ta to=$&tb
-meas tran vctrl_v avg v(ctrlr) from=$&ta to=$&tb
-meas tran swing_v pp d from=$&ta to=$&tb
-let isink_a = -isk
-echo "f_hz = $&f_hz"
-echo "isink_a = $&isink_a"
-echo "vctrl_v = $&vctrl_v"
-echo "swing_v = $&swing_v"
+let k = 0
+while k < count
+ let band = pband[k]
+ let code = pcode[k]
+ let step = pstep[k]
+ let stop = pstop[k]
+ let settle = psettle[k]
+ alter vband dc = band
+ alter vcode dc = code
+ tran $&step $&stop 0 $&step
+ let n = length(time) - 1
+ let t_end = time[n]
+ let ta = 0
+ let tb = 0
+ let d = v(p1) - v(n1)
+ if t_end > stop * 0.9999
+  meas tran ta when d=0 rise=1 td=$&settle
+  meas tran tb when d=0 rise=$&last td=$&settle
+ end
+ if tb > ta
+  let f_hz = periods / (tb - ta)
+  meas tran isk avg i(vmeas) from=$&ta to=$&tb
+  meas tran vctrl_v avg v(ctrlr) from=$&ta to=$&tb
+  let isink_a = -isk
+  echo "point $&k: t_end = $&t_end f_hz = $&f_hz isink_a = $&isink_a vctrl_v = $&vctrl_v"
+ else
+  echo "point $&k: t_end = $&t_end f_hz = 0"
+ end
+ setplot const
+ destroy all
+ let k = k + 1
+end
 rusage time
 .endc
 .end

@@ -27,3 +27,17 @@ Fix, with what each costs in accuracy:
 | mid-code (32) only where the band rule looks, under every reading of its counts | about 40 of 64 | none |
 
 A step of 2.5 ps instead of 5 ps moves band 0, code 63 by 0.1%.
+
+## Sessions and a measured time base
+
+A tt run of 155 points (bench ring, schematic, 2026-12-20, with the loop bench sharing the machine)
+cost 31.99 CPU-minutes and 9.1 minutes of wall time, against 42.4 before. Two changes gave it, as
+listed below with what each costs in accuracy.
+
+| change | saving | accuracy |
+|---|---|---|
+| up to 6 points a ngspice session: one parse, then the band and code sources altered and the transient run again from the control section (band bits and thermometer inputs decoded from one source each by ideal B sources) | 2.9 s of parsing a point | none: the same deck, operating point and nodeset at every point |
+| bands 0, 21, 42 and 63 measured first; every other point's period interpolated from them and the band's own codes, and the run sized with 4% slack in place of 20% | about 12% of the transient | none: a run that ends before its last crossing is run again with 20% slack |
+
+The figure is still above the 30 CPU-minutes of the budget under load; a quiet machine gave 8 to 9
+CPU-seconds a point in single sessions, about 23 minutes for the bench.
