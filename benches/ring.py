@@ -33,7 +33,7 @@ PERIODS = 3                 # whole periods measured
 SLACK = 1.2                 # the run lasts as if the ring were this much slower than estimated
 SLACK_MEASURED = 1.04       # the same, where the estimate rests on measured points of this corner
 KICK = "200u"               # 20 fC from N1 into P1 over 100 ps
-BATCH = 6                   # points a ngspice session (one parse for them all)
+BATCH = 16                  # points a ngspice session at most (one parse for them all)
 
 # period estimate before any point of the corner is measured: tt, code 0, linear in the band
 # capacitance; a higher code and a faster corner shorten it (only the step and the run length
@@ -171,14 +171,17 @@ def run_session(folder, runs, where, name):
     (folder / "points.sp").write_text(points_text(runs))
     log = folder / f"{name}.log"
     text, returncode, cpu = ngspice(folder, log)
-    # a measure that finds too few crossings is a short run, judged below
+    # a measure that finds too few crossings is a short run, judged below; a session whose last
+    # transient stopped ends with ngspice's batch complaint that no simulation ran, judged there too
+    benign = ("Error: measure", "Error: incomplete or empty netlist")
     bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line) and not line.startswith("Error: measure")]
-    if returncode != 0 or bad:
-        raise BenchError(f"ngspice failed ({bad[0].strip() if bad else 'exit ' + str(returncode)}); see {log}")
+           if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line) and not line.startswith(benign)]
     results = [None] * len(runs)
     for index, fields in POINT_LINE.findall(text):
         results[int(index)] = {key: float(value) for key, value in re.findall(r"(\w+) = ([-+0-9.eE]+)", fields)}
+    # ngspice exits with 1 when the session's last transient stopped: that point is judged below
+    if bad or (returncode != 0 and None in results):
+        raise BenchError(f"ngspice failed ({bad[0].strip() if bad else 'exit ' + str(returncode)}); see {log}")
     outcome = []
     for (band, code, step, stop, _), found in zip(runs, results):
         if found is None:
@@ -207,7 +210,7 @@ def write_nodeset(folder, where):
         raise BenchError(f"no operating point for the nodeset; see {place / 'ring.log'}")
     # the band bank, its level shifters, the DAC cells and the decoders differ from point to
     # point: left free
-    differs = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]\)|bh[0-5]\)|t[0-9]+\))")
+    differs = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]d?\)|bh[0-5]\)|t[0-9]+d?\))")
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in saved.read_text().splitlines()
              if line.startswith(".ic ") and not differs.search(line)]
     (folder / "nodeset.sp").write_text("* ring bench: nodeset from the operating point at band 32, code 32\n"
@@ -215,7 +218,7 @@ def write_nodeset(folder, where):
     where["nodeset"] = str(folder / "nodeset.sp")
 
 
-SCALES = (1.0, 0.9, 0.8, 1.1, 0.95)
+SCALES = (1.0, 0.7, 0.5, 0.35)      # a stopped point is run again on a finer step (doc/notes/ring-ss-hot-stop.md)
 SESSIONS = itertools.count()      # log names, unique over the bench
 
 
@@ -224,7 +227,7 @@ def run_points(points, folder, workers=WORKERS, where=None):
     names, as `workers` parallel ngspice sessions of one thread each, each in its own folder under
     `folder` (w0, w1, ...), BATCH points a session. Returns one (f in Hz, CTRL's sink current in A,
     CTRL's voltage in V) a point, in the order given. A point that stops with 'timestep too small'
-    is run again at 0.9, 0.8, 1.1 and 0.95 of its step (doc/notes/ring-bench-timestep.md); one
+    is run again at 0.7, 0.5 and 0.35 of its step (doc/notes/ring-ss-hot-stop.md); one
     that ends before its last crossing, again with the first estimate's slack. The CPU seconds of
     every session and the smallest step count a cycle are added to run_points.cpu_s and kept in
     run_points.steps_min."""

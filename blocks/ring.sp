@@ -1,6 +1,6 @@
 * ring: 3-stage CML ring oscillator on npn13G2, rppd loads, 2.5 V, about 6 mA.
-* ring_tb (benches/blocks/ring_tb.sp), tt, with 3 bandcap and its loads: band 0 4.20 to 4.66 GHz,
-* band 31 1.15 to 1.33 GHz over a 16..268 uA sink; 6.4 mA from VDD25.
+* Ring bench (benches/ring.py, tt, schematic, 2026-12-20), with 3 bandcap and its real taps: band 0
+* 4.07 to 4.53 GHz, band 63 1.12 to 1.30 GHz, over a 16.6..284 uA sink; 6.4 mA from VDD25.
 *
 * Each stage holds a fast pair (input: the previous stage) and a delayed pair whose input is the
 * previous stage's signal one stage delay later, i.e. this stage's own output (the pair is
@@ -37,8 +37,8 @@
 .subckt ring_stage VDD25 VSS INP INN OP ON VBF VBL
 xrlp VDD25 OP VSS rppd w=4u l=4.35u                          $ 300 ohm: 0.3 V swing single-ended at the heavy (near-sine) load; 0.4 mA/um
 xrln VDD25 ON VSS rppd w=4u l=4.35u                          $ as xrlp
-xcfp OP VSS cap_cmim w=8.5u l=8.5u                           $ 110 fF fixed: sets band 0 at 4.66 GHz (top of CTRL, tt), 3.74 at ss_hot
-xcfn ON VSS cap_cmim w=8.5u l=8.5u                           $ as xcfp
+xcfp OP VSS cap_cmim w=7.25u l=7.25u                         $ 80 fF fixed: puts band 0's top above 3.55 GHz at ss_hot (3.23 GHz with 110 fF)
+xcfn ON VSS cap_cmim w=7.25u l=7.25u                         $ as xcfp
 xq1 OP INP EF VSS npn13G2 Nx=2 selft=0                       $ fast pair: Nx=2 halves re (28 ohm at Nx=1 caps the gain at 4); 1.6 mA peak
 xq2 ON INN EF VSS npn13G2 Nx=2 selft=0                       $ as xq1
 xq3 ON OP EL VSS npn13G2 Nx=1 selft=0                        $ delayed (cross-coupled) pair: at most 0.6 mA; Nx=1 is the smallest

@@ -51,3 +51,37 @@ only in the periods measured (4 after 2.5 cycles, 3 after 1.6) read band 5 and 6
 so the 3.2 GHz choice moved from band 5, code 23.2 to band 6, code 34.7 and its headroom from 4.82%
 to 5.31%. The ss_hot run has no figure: its transients stop in the ring's npn13G2
 (doc/notes/ring-bench-timestep.md). The CPU time stays above the 30 minutes a corner of the budget.
+
+## Fixed capacitance 80 fF
+
+With 110 fF on each ring node band 0 reached only 3.23 GHz at ss_hot in single runs, 1% above the
+top rate, where the range budget asks for 3.55 GHz. xcfp and xcfn are now 80 fF. The results of
+the ring bench (schematic, 2026-12-20) are given below; ss_hot comes from single runs of the bench's
+deck, because the bench still stops there (doc/notes/ring-ss-hot-stop.md), and ff_cold was not run
+again.
+
+| figure | tt | ss_hot (single runs) |
+|---|---|---|
+| f_low_ghz (band 63, code 0) | 1.1197 | no figure |
+| f_high_ghz (band 0, code 63) | 4.5266 | 3.734 |
+| band 0, code 0, GHz | 4.0725 | 3.429 |
+| overlap_pct (worst pair, bands 3 and 4) | 71.60 | no figure |
+| step_fast_pct | 2.65 | no figure |
+| span_fast_pct | 11.15 | 8.9 |
+| headroom_pct | 5.84 | no figure |
+| cpu_min, wall_min | 33.00, 9.91 | |
+
+Headroom at each rate at tt, the worst over every reading of the band rule's DIV counts, is given
+below with the band and lock code of the nominal reading.
+
+| rate | headroom | band | code |
+|---|---|---|---|
+| 1.6 GHz | 6.29% | 44 | 34.4 |
+| 2.0 GHz | 6.67% | 31 | 32.6 |
+| 2.4 GHz | 7.50% | 22 | 30.5 |
+| 2.8 GHz | 5.84% | 16 | 35.8 |
+| 3.2 GHz | 5.87% | 11 | 32.9 |
+
+At 3.2 GHz the lock code lies between codes 32 and 33 of band 11: 3.19380 and 3.20071 GHz. The
+DAC spans only 8.9% of f in band 0 at ss_hot against 11.2% at tt, so the headroom at ss_hot rests
+on a band step well under that span there.

@@ -41,3 +41,11 @@ listed below with what each costs in accuracy.
 
 The figure is still above the 30 CPU-minutes of the budget under load; a quiet machine gave 8 to 9
 CPU-seconds a point in single sessions, about 23 minutes for the bench.
+
+## Larger sessions, finer retries
+
+Sessions now hold up to 16 points, and a point that stops is run again at 0.7, 0.5 and 0.35 of its
+step (at ss_hot the stops pass on a finer step, doc/notes/ring-ss-hot-stop.md). A tt run of 153
+points with the loop bench sharing the machine (bench ring, schematic, 2026-12-20) cost 33.00
+CPU-minutes and 9.91 minutes of wall time, with 6 retries under the old ladder. That is still above
+the 30 CPU-minutes a corner of the budget.

@@ -20,6 +20,13 @@ ring deck outside signoff with the corner's models (band, code and step as given
 | 6. ring, bias, banks, the driver's buffer and drv | eight steps: no stop |
 | 7. the same with the divider's buffer and two div2 in place of the driver | no operating point without the bench's nodeset (NaN), so no verdict |
 | 8. whole bench (signoff sim signoff/tarcs.toml ring --corner ss_hot) with fix 3 | most anchor points stopped between 0.3 and 1.2 ns; the bench gave no figure |
+| 9. node voltages over a run that stops every time (band 1, code 0, 7.07 ps, the bench's nodeset: stop at 0.943 ns in xring.xs1.xq2) | the first div2 swings 1.73 to 2.415 V (0.68 V peak to peak, 40 mV above VDD25); its latch devices reach 0.63 V of forward Vbc with Vce down to -0.03 V (saturated), its tails 0.40 V forward; the divider's buffer and the ring pairs reach 0.44 V with Vce above 0.33 V |
+| 10. div2 loads 400 to 300 ohm (scratch copy) | latch Vce stays above 0.11 V, Vbc under 0.52 V; the stop moves to 1.12 ns, xring.xs1.xq1 |
+| 11. the same point at 27 C (ss models, 2.375 V) | no stop |
+| 12. the same point without the detector tap | stop at 1.23 ns, xring.xs1.xq2 |
+| 13. ring loads 300 to 250 ohm (scratch copy) | stop at 0.87 ns, xring.xs2.xq1 |
+| 14. xcfp and xcfn 110 to 80 fF, single runs | band 0, code 63 reads 3.7337 GHz at a 4.83 ps step and 3.7345 GHz at 4.23 ps, and stops at 5.74, 6.04 and 6.64 ps; band 0, code 0 reads 3.4290 GHz at 6.14 ps; band 1, code 0 and band 63, code 0 stop at their first step |
+| 15. whole bench with fix 14 | 8 points of the first 40 ran; stops at 72 ps (xring.xqdb, and once at a band-bank capacitor's internal node) and between 0.36 and 4.5 ns in the ring pairs and xqst. A session whose last point stopped made ngspice exit with 1 and the batch complaint "incomplete or empty netlist", which the bench took for a failed session and ended on; it now judges those points one by one |
 
 ## Cause
 
@@ -37,11 +44,24 @@ at ss_hot (0.43 V single-ended swing with no level shift), which at 125 C is pas
 temperature-scaled junction potential of about 0.35 V. That may be what makes the Newton iteration
 fail there, but it is not shown.
 
+A third finding comes from run 9. The bias block's currents are PTAT, so at 125 C every I R product
+in the 2.5 V domain is a third above tt: the degeneration reads 0.394 V against 0.298 V in cmlbuf
+and 0.268 V against 0.203 V in div2 (operating points, ss_hot and tt). The CML swings grow with it
+(cmlbuf 0.40 to 0.56 V, div2 0.42 to 0.68 V with the overshoot) while Vbe falls, and no stage
+shifts its inputs down, so the first divider's latches run saturated at ss_hot. That is a circuit
+fault in its own right, but runs 10 to 13 show it is not the one that stops the transient: the stop
+needs 125 C and moves but stays with smaller swings in the divider or the ring.
+
+Note that with KLU a .nodeset on a node that a cut deck no longer holds ends the run with "out of
+memory", so a cut needs the nodeset filtered (runs 10 to 13 did).
+
 ## Fix and state
 
-xcbb (1 pF cap_cmim from NBB to VSS) is in blocks/ring.sp. range_high, band_overlap and headroom
-have no figure at ss_hot. Band 0 reaches 3.232 GHz at code 63 in single runs at ss_hot. That is
-1.0% above 3.2 GHz, so a 3.2 GHz lock code would sit about 1% of f from the DAC rail, short of
-the 4% of the headroom row.
-The next steps are to bisect the divider branch with the bench's nodeset, and to cut the ring's
-single-ended swing or raise the speed of its fast bands at ss_hot (the fixed capacitance xcfp).
+xcbb (1 pF cap_cmim from NBB to VSS) is in blocks/ring.sp. The fixed capacitance on each ring node
+is 80 fF (xcfp, xcfn), so band 0 reaches 3.73 GHz at code 63 at ss_hot in single runs (run 14),
+above the 3.55 GHz of the range budget. range_high, band_overlap and headroom still have no figure
+at ss_hot. The stops come only at 125 C, move with the step and pass on a finer one (run 14), so
+the bench now reruns a stopped point at 0.7, 0.5 and 0.35 of its step in place of 0.9 to 1.1.
+That is a cost, not a fix. The cause is still open. The next steps are to give div2 a swing that
+stays below about 0.45 V at ss_hot (its loads, or a less PTAT tail for the 2.5 V domain from the
+bias block), and to find the bias at which xqdb and the ring pairs fail at a zero step.
