@@ -55,12 +55,14 @@ FRAC = 1 << 14              # the accumulator's fraction: one DAC cell
 KI_LOCK = 1                 # lock gear: about 0.4 kHz a decision at 3.2 GHz
 STEPS = 50                  # time steps a ring cycle; 200 in the spur run
 T_HOLD = 1e-9               # start state held by gates until the logic's preset is known
-T_REF0 = 6e-9               # earliest first reference edge: the ring has started by then
+T_REF0 = 2e-9               # first reference edge; the detector samples from the second on
+T_PDEN = 5e-9               # PDEN rises this long after the first reference edge
 PRESET_DWELL = 20e-9        # a loaded code's time in the preset run: the DAC settles in about 10 ns
-PRESET_MEASURE = 6e-9       # the last 6 ns of each code, whole periods
+PRESET_MEASURE = 5e-9       # the last 5 ns of each code, whole periods; the start-up is over by 8 ns
 OFFSET_HZ = 0.5e6           # the settling run's frequency offset
 START_DEG = 75.0            # the settling run's phase error at the first sampling edge
 LOCK_ERROR_DEG = 20.0       # the transistor run's
+LOCKPOINT_CYCLES = 12       # the lock-point run: the detector's zero, with the integral path held
 SETTLE_CYCLES = 35          # 15 to settle, 20 judged
 WANDER_CYCLES = 20
 PULL_DECISIONS = 16
@@ -187,12 +189,14 @@ class Loop:
         lines.append('.include "top.sp"')
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
 
-    def write_params(self, path, tref0, tstop, band, pden, rcbyp, fine_from=None, steps=STEPS, vrc=None):
+    def write_params(self, path, tref0, tstop, band, pden, rcbyp, fine_from=None, steps=STEPS, vrc=None,
+                     tpden=None):
         tstep = self.tring / steps
         values = {"vdd": self.vdd, "vdd25": self.vdd25, "tref": TREF, "tref0": tref0, "tstop": tstop,
                   "tstep": self.tring / STEPS if fine_from is not None else tstep,
                   "tfine": fine_from if fine_from is not None else 2 * tstop,
-                  "pden": pden, "rcbyp": rcbyp}
+                  "pden": pden, "rcbyp": rcbyp,
+                  "tpden": tpden if tpden is not None else tref0 + T_PDEN}
         values.update({f"trim{i}": b for i, b in enumerate(bits(TRIM, 4))})
         values.update({f"band{i}": b for i, b in enumerate(bits(band, 6))})
         lines = [f".param {key} = {value:.12g}" for key, value in values.items()]
@@ -288,20 +292,23 @@ class Loop:
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
         took = 0.0
+        # three codes around the ring bench's estimate; where 3.2 GHz lies outside them, the two
+        # codes that the loop deck's own slope points at
+        first = min(max(int(round(guess)) - 1, 0), 60)
+        codes = [first, first + 1, first + 2]
         for attempt in range(2):
-            first = min(max(int(round(guess)) - 1, 0), 60)
-            codes = [first, first + 1, first + 2]
             points, cpu = self.preset_run(codes, f"preset{attempt}")
             took += cpu
             f = [p["f"] for p in points]
-            pair = next((k for k in range(2) if f[k] <= FTARGET <= f[k + 1]), None)
+            pair = next((k for k in range(len(codes) - 1) if f[k] <= FTARGET <= f[k + 1]), None)
             if pair is not None:
                 break
-            slope = (f[2] - f[0]) / 2
-            guess = codes[1] + (FTARGET - f[1]) / slope
+            slope = (f[-1] - f[0]) / (codes[-1] - codes[0])
+            low = min(max(int(math.floor(codes[0] + (FTARGET - f[0]) / slope)), 0), 62)
+            codes = [low, low + 1]
         else:
-            raise BenchError(f"band {self.band}: 3.2 GHz not between codes {codes[0]} and {codes[2]} of the "
-                             f"loop deck ({f[0] / 1e9:.5f} to {f[2] / 1e9:.5f} GHz) after two preset runs")
+            raise BenchError(f"band {self.band}: 3.2 GHz not between codes {codes[0]} and {codes[-1]} of the "
+                             f"loop deck ({f[0] / 1e9:.5f} to {f[-1] / 1e9:.5f} GHz) after two preset runs")
         lo, hi = points[pair], points[pair + 1]
         k = codes[pair]
         frac = (FTARGET - lo["f"]) / (hi["f"] - lo["f"])
@@ -309,8 +316,10 @@ class Loop:
         self.start = int(round((k + frac) * FRAC))
         self.lo, self.hi = lo, hi
         self.vrc = lo["vrc"] + frac * (hi["vrc"] - lo["vrc"])
-        self.i_start = lo["isink"] + frac * (hi["isink"] - lo["isink"])
         self.cell = hi["isink"] - lo["isink"]
+        # CTRL's sink in the operating point at the start code, from the preset run's own operating
+        # point at its first code: the ring's start-up moves CTRL, and the sink with it
+        self.i_start = self.isink_op + (k + frac - codes[0]) * self.cell
         self.figures["preset_code"] = round(k + frac, 4)
         self.figures["cell_mhz"] = round((hi["f"] - lo["f"]) / 1e6, 3)
         self.figures["kring_mhz_per_ua"] = round((hi["f"] - lo["f"]) / self.cell / 1e12, 4)
@@ -325,6 +334,8 @@ class Loop:
 
     def preset_run(self, codes, name):
         path = self.folder(name)
+        # the first code from the operating point to the second reference edge, then one code each
+        # PRESET_DWELL, loaded at a reference edge
         ends = [T_REF0 + TREF + n * PRESET_DWELL for n in range(len(codes))]
         stop = ends[-1] + 0.2e-9
         self.write_setup(path, self.behavioural)
@@ -340,10 +351,15 @@ class Loop:
         refin = loopfig.crossings(w["t"], w["refin"], self.vdd / 2)
         smp_up = loopfig.crossings(w["t"], w["smp"], self.vdd / 2)
         smp_down = loopfig.crossings(w["t"], w["smp"], self.vdd / 2, rising=False)
-        if len(ref) < len(codes) or len(refin) < 1 or len(smp_up) < 1:
+        if len(ref) < 3 or len(refin) < 3 or len(smp_up) < 3:
             raise BenchError(f"{name}: the reference path gave {len(ref)} REF edges and {len(smp_up)} windows")
-        self.refrx_delay = ref[0] - T_REF0
-        up = smp_up[smp_up > ref[0]][0]
+        # the receiver's delay from the source's edge, at every edge from the second on (the first
+        # starts from the source's mean and comes later)
+        delays = ref[1:] - (T_REF0 + TREF * np.arange(1, len(ref)))
+        self.refrx_delay = float(np.median(delays))
+        self.figures["refrx_delay_ps"] = round(self.refrx_delay * 1e12, 1)
+        self.figures["refrx_delay_spread_ps"] = round(float(np.ptp(delays)) * 1e12, 2)
+        up = smp_up[smp_up > ref[1]][0]
         down = smp_down[smp_down > up][0]
         points = []
         for n, code in enumerate(codes):
@@ -363,7 +379,8 @@ class Loop:
             if abs(points[-1]["cells"] - code) > 0.05:
                 raise BenchError(f"{name}: the cells read {points[-1]['cells']:.2f} where code {code} was loaded")
         self.tring = 1 / points[1]["f"]
-        self.centre_deg = float(loopfig.wrap(360.0 * (0.5 * (up + down) - ref[0]) / self.tring))
+        self.centre_deg = float(loopfig.wrap(360.0 * (0.5 * (up + down) - ref[1]) / self.tring))
+        self.isink_op = float(w["isink"][0])
         self.figures["window_ps"] = round((down - up) * 1e12, 1)
         self.figures["window_centre_deg"] = round(self.centre_deg, 2)
         for p in points:
@@ -388,43 +405,66 @@ class Loop:
         self.figures["leak_tau_ns"] = round(cnode / gnode * 1e9, 3)
 
     # ---- 3. runs from the preset
-    def delay_for(self, path, stand_ins, phase_deg, ring_fit=None, vrc=None, steps=STEPS, pden=1):
-        """The reference's delay that puts the ring phase_deg late of REF at the first sampling edge.
+    def delay_for(self, path, stand_ins, phase_deg, ring_fit=None, vrc=None, ki=KI_LOCK):
+        """The reference's delay that puts the ring phase_deg late of REF at the first sampling edge,
+        the second reference edge.
 
         A slice of the run's own deck with no reference edge gives the ring's crossings: the ring's
-        path up to the first edge does not depend on when it comes."""
+        path up to the first sampling edge does not depend on when it comes (the first edge's window
+        kicks the taps by about 2 fC, a few degrees)."""
         self.write_setup(path, stand_ins, ring_fit)
-        stop = T_REF0 + self.refrx_delay + 2.5 * self.tring
-        self.write_params(path, 1.0, stop, self.band, pden=pden, rcbyp=0, steps=steps, vrc=vrc)
-        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
+        stop = T_REF0 + TREF + self.refrx_delay + 2.5 * self.tring
+        self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=vrc, tpden=T_REF0 + T_PDEN)
+        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=ki)
         _, cpu = run_ngspice(path, "loop.sp", 15)
         w = read_run(path)
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
         late = phase_deg / 360.0 * self.tring
-        candidates = ring - late - self.refrx_delay
+        candidates = ring - late - self.refrx_delay - TREF
         chosen = candidates[candidates >= T_REF0]
         if not len(chosen):
             raise BenchError(f"{path.name}: no ring crossing after {T_REF0 * 1e9:.1f} ns in the slice")
-        e = ring[(ring > 2e-9) & (ring < stop)]
+        e = ring[(ring > 8e-9) & (ring < stop)]
         f_free = (len(e) - 1) / (e[-1] - e[0]) if len(e) > 4 else math.nan
         return float(chosen[0]), f_free, cpu
 
-    def settle(self):
+    def fitted_run(self, name, offset_hz, phase_deg, ki):
+        """A run folder with the ring and dividers behavioural, the ring fitted to the preset run and
+        moved offset_hz; returns (folder, reference delay, free-running frequency, CPU seconds)."""
         stand_ins = set(self.behavioural) | set(RING_SIDE)
-        sign = -1.0 if self.corner == "ss_hot" else 1.0    # fast at tt and ff_cold, slow at ss_hot
         fit = dict(self.fit)
         fit["tf"] = 1 / (1 - (2 * math.pi * FTARGET * self.tring / STEPS) ** 2 / 12)
-        fit["fa"] = self.fit["fa"] + sign * OFFSET_HZ
-        path = self.folder("settle")
-        target = self.centre_deg + START_DEG
-        delay, f_free, cpu = self.delay_for(path, stand_ins, target, fit, self.vrc)
-        # the stand-in must start 0.5 MHz off in this deck; one correction of fa where it does not
-        if abs(f_free - (FTARGET + sign * OFFSET_HZ)) > 0.1e6:
-            fit["fa"] += FTARGET + sign * OFFSET_HZ - f_free
-            delay, f_free, more = self.delay_for(path, stand_ins, target, fit, self.vrc)
+        fit["fa"] = self.fit["fa"] + offset_hz
+        path = self.folder(name)
+        delay, f_free, cpu = self.delay_for(path, stand_ins, phase_deg, fit, self.vrc, ki)
+        # the stand-in must run offset_hz off 3.2 GHz in this deck; one correction of fa if it does not
+        if abs(f_free - (FTARGET + offset_hz)) > 0.1e6:
+            fit["fa"] += FTARGET + offset_hz - f_free
+            delay, f_free, more = self.delay_for(path, stand_ins, phase_deg, fit, self.vrc, ki)
             cpu += more
+        return path, delay, f_free, cpu
+
+    def lockpoint(self):
+        """The ring's phase at REF where the detector's output is zero: the fitted loop at 3.2 GHz,
+        integral path held, from the window's centre. The transistor runs start from it."""
+        path, delay, _, cpu = self.fitted_run("lockpoint", 0.0, self.centre_deg, ki=0)
+        t_first = delay + TREF + self.refrx_delay
+        stop = t_first + LOCKPOINT_CYCLES * TREF + 1e-9
+        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
+        _, run_cpu = run_ngspice(path, "loop.sp", 30)
+        w = read_run(path)
+        self.check_window(w, "lockpoint")
+        _, _, _, phase = self.edges(w, t_first, stop)
+        self.lock_deg = float(loopfig.wrap(phase[-3:].mean()))
+        self.figures["lock_phase_deg"] = round(self.lock_deg, 2)
+        self.figures["lock_phase_step_deg"] = round(float(phase[-1] - phase[-2]), 2)
+        self.figures["lockpoint_cpu_min"] = round((cpu + run_cpu) / 60, 2)
+
+    def settle(self):
+        sign = -1.0 if self.corner == "ss_hot" else 1.0    # fast at tt and ff_cold, slow at ss_hot
+        path, delay, f_free, cpu = self.fitted_run("settle", sign * OFFSET_HZ, self.lock_deg + START_DEG, KI_LOCK)
         self.figures["settle_free_ghz"] = round(f_free / 1e9, 6)
-        t_first = delay + self.refrx_delay
+        t_first = delay + TREF + self.refrx_delay
         stop = t_first + SETTLE_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
         _, run_cpu = run_ngspice(path, "loop.sp", 45)
@@ -444,8 +484,8 @@ class Loop:
 
     def transistors(self):
         path = self.folder("transistors")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg + LOCK_ERROR_DEG, vrc=self.vrc)
-        t_first = delay + self.refrx_delay
+        delay, _, cpu = self.delay_for(path, self.behavioural, self.lock_deg + LOCK_ERROR_DEG, vrc=self.vrc)
+        t_first = delay + TREF + self.refrx_delay
         stop = t_first + TRANSISTOR_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
         _, run_cpu = run_ngspice(path, "loop.sp", 45)
@@ -473,8 +513,8 @@ class Loop:
 
     def spur(self):
         path = self.folder("spur")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg, vrc=self.vrc)
-        t_first = delay + self.refrx_delay
+        delay, _, cpu = self.delay_for(path, self.behavioural, self.lock_deg, vrc=self.vrc)
+        t_first = delay + TREF + self.refrx_delay
         stop = t_first + SPUR_CYCLES * TREF + 1e-9
         # 200 steps a ring cycle over the last three cycles, where the spur is taken
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc,
@@ -534,6 +574,7 @@ class Loop:
         self.node()
         if self.args.until == "node":
             return
+        self.lockpoint()
         whole = self.per_ns * (T_REF0 + 60 * TREF + 3 * 30 * TREF) * 1e9
         self.figures["projected_run_min"] = round(whole / 60, 1)
         jobs = {"settle": self.settle, "transistors": self.transistors}
@@ -572,6 +613,7 @@ def main():
         bench.run()
     except (BenchError, KeyError, ValueError, IndexError, OSError) as error:
         if bench is not None:
+            bench.figures["cpu_min"] = round(CPU.seconds / 60, 2)
             for name, value in bench.figures.items():
                 print(f"{name} = {value}")
         print(f"loop bench failed: {type(error).__name__}: {error}", file=sys.stderr)

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ring" / "ring.sp"
 CELLS = ["bias", "gmprop", "idac", "ring", "bandcap", "lshv", "ccspd", "cmlbuf", "div2", "drv"]
 
-WORKERS = 4
+WORKERS = 3                 # parallel ngspice runs: CI runs three corners of this bench beside the loop bench
 RATES = (1.6e9, 2.0e9, 2.4e9, 2.8e9, 3.2e9)
 LOOP_RATE = 3.2e9
 

@@ -16,9 +16,12 @@ vdd12 vdd12 0 {vdd}
 vdd25 vdd25 0 {vdd25}
 ven   en    0 {vdd}
 
-* reference: 100 MHz from a 50 ohm source, 200 ps 10-90% edges (250 ps 0-100%)
-vrefsrc refsrc 0 pulse(0 {vdd} {tref0} 250p 250p {tref/2 - 250p} {tref})
-rrefsrc refsrc refin 50
+* reference: 100 MHz from a 50 ohm source, 200 ps 10-90% edges (250 ps 0-100%). It sits at its mean
+* until the first edge, as a clock that has been running would hold refrx's coupling capacitor;
+* from 0 V the receiver's delay drifts by 100 ps over the first 300 ns.
+vrefsrc refsrc  0      pulse(0 {vdd} {tref0} 250p 250p {tref/2 - 250p} {tref})
+vrefdc  refsrc2 refsrc pwl(0 {vdd/2} {tref0} {vdd/2} {tref0 + 250p} 0)
+rrefsrc refsrc2 refin  50
 
 * static controls: N = 32 (SEL = 4), the trim, the band
 vsel2  sel2  0 {vdd}
@@ -36,7 +39,7 @@ vb1    b1    0 {vdd * band1}
 vb0    b0    0 {vdd * band0}
 
 * the sequencer's outputs in this run
-vpden  pden  0 {vdd * pden}
+vpden  pden  0 pwl(0 0 {tpden} 0 {tpden + 50p} {vdd * pden})
 vrcbyp rcbyp 0 {vdd * rcbyp}
 
 * pad load: 100 ohm differential and 1 pF of package a side
