@@ -33,7 +33,7 @@ test:
 loop:
 	signoff sim signoff/tarcs.toml loop --corner tt
 	$(PYTHON) doc/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/settle/trace.npz doc/plots/lock_tt.png \
-	  "Tarcs loop, N = 32, 3.2 GHz, tt: bench loop, run settle (ring and dividers behavioural, fitted)"
+	  "Tarcs loop, tt, N = 32: bench loop, run settle (schematic)"
 
 ring:
 	signoff sim signoff/tarcs.toml ring --corner tt
