@@ -586,7 +586,7 @@ class Loop:
             for name, future in futures.items():
                 try:
                     self.figures.update(future.result())
-                except (BenchError, ValueError, IndexError, KeyError, OSError) as error:
+                except (BenchError, ringbench.BenchError, ValueError, IndexError, KeyError, OSError) as error:
                     errors.append(f"run {name}: {error}")
         self.figures["cpu_min"] = round(CPU.seconds / 60, 2)
         self.figures["wall_min"] = round((time.time() - start) / 60, 2)
@@ -611,7 +611,7 @@ def main():
     try:
         bench = Loop(args)
         bench.run()
-    except (BenchError, KeyError, ValueError, IndexError, OSError) as error:
+    except (BenchError, ringbench.BenchError, KeyError, ValueError, IndexError, OSError) as error:
         if bench is not None:
             bench.figures["cpu_min"] = round(CPU.seconds / 60, 2)
             for name, value in bench.figures.items():
