@@ -14,7 +14,7 @@
 * Self-heating: every npn13G2 here runs with selft=0. With the kit's default (selft=1) ngspice 45
 *      reports "temperature limiting function received NaN" and the chain's transients stall at
 *      random times ("timestep too small", 7.5e-24 s, at an npn) whatever the method or step;
-*      selft=0 clears it (known: IHP-Open-PDK issue #674). The heating it leaves out is 1.6 to 4.7 K
+*      selft=0 clears it (a known fault of the kit's HBT model). The heating it leaves out is 1.6 to 4.7 K
 *      per device (thermal nodes at tt), a few mV of Vbe. See doc/notes/div-selfheat-nan.md.
 .subckt div2 VDD25 VSS CKP CKN QP QN IB
 * --- bias mirror ---

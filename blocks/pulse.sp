@@ -16,7 +16,7 @@
 *
 * Ports: VDD12 VSS REF SEL2 SEL1 SEL0 SMP SMPB STB MID LATE
 
-* ---------------------------------------------------------------- helper cells (pulse_ prefix)
+* ---------------------------------------------------------------- local cells (pulse_ prefix)
 .subckt pulse_inv a y vdd vss wn=1u wp=2u l=0.13u
 xn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
