@@ -6,9 +6,8 @@ version (R1 to R16), a second reading of the plan and the specification before t
 S3), the first transistor loop, rerun at tt (L1 to L13), and the plan as revised after that loop
 (V1 to V5). No requirement was eased. The table below gives each finding with its failing case, its
 severity, the fix, the test or run that must show the fix, and its status. A status of the form
-"pending: KEY" names the part that is not built yet, as listed in signoff/pending, and "in
-progress" marks a repair that is being made in the tree now. Figures dated 2026-12-20 come from
-signoff run signoff/tarcs.toml on a clean clone, on the schematic.
+"pending: KEY" names the part that is not built yet, as listed in signoff/pending. Each figure
+names its bench and run; all come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +167,8 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - major
      - 64 bands (B[5:0]), and the ring bench's headroom_pct computed with the logic's band rule.
      - headroom_pct, a project row with min 4 (as L6).
-     - in progress
+     - Built: 64 bands (B[5:0]) and headroom_pct by the logic's band rule, 5.84% at tt (ring bench,
+       2026-12-20); ss_hot gives no figure (pending: ring-ss-hot-stop).
    * - S2
      - The transistor loop starts at the right code with only a phase error, so it passes every
        row with its integral path dead or inverted.
@@ -176,7 +176,8 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - The settling run starts 0.5 MHz off as well as out of phase and prints integral_pull_pct.
      - integral_pull_pct, a project row with min 50; SP and SN swapped at cmp read about -100
        (as V4).
-     - in progress
+     - Built: the settling run starts 0.5 MHz off; integral_pull_pct 100% at tt (loop bench, run
+       settle, 2026-12-20). The swapped SP/SN case has not been run.
    * - S3
      - The 0.7 ns REF-MID spacing is set at pulse's pins, but DIV is sampled inside ctrl behind a
        clock tree that REF drives and MID does not.
@@ -194,14 +195,20 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
        14-cell step or a dither burst.
      - idac's block bench (14-cell step, 1000 cycles of dither, RC bypassed and in); the loop
        locking at tt.
-     - in progress
+     - Fixed: a five-device current-steering cell. idac bench at tt: step error -0.0011 cell,
+       settling 10.2 ns, dither error -0.0092 cell, met at ss_hot and ff_cold too
+       (doc/notes/idac-bias-kick.md). With it the loop locks at tt (wander 9.7 deg, run settle,
+       2026-12-20).
    * - L2
      - The loop deck at tt. The asynchronous preset never fires in Icarus, so 14 cells drop out
        from 1.05 ns to the first REF edge and the ring runs about 23 MHz slow.
      - critical
      - The preset held from the operating point through reset.
      - The loop bench fails if a cell leaves the start code before the first decision.
-     - in progress
+     - Fixed: RST_N falls after the operating point, d_cosim's output delay is 10 ps (its 1 ns
+       default held the preset back), gates hold the start code until 1 ns
+       (doc/notes/loop-start-state.md). At tt no cell moved and the DAC started -0.017 cell from k +
+       F (run transistors, 2026-12-20).
    * - L3
      - gmprop saturates at about 0.3 V of the detector's 0.75 V swing and holds about 2.8 MHz at
        tt, and no figure shows the hold range at the corners.
@@ -216,66 +223,72 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - major
      - A CI budget with a split per bench and corner, and every bench printing its CPU time.
      - CI's printed sum and wall time.
-     - Not met in the run of 2026-12-20. The budget itself was re-derived (V5).
+     - Each bench prints cpu_min and .ci/run prints the sum; the split is not yet met everywhere
+       (pending: ring-bench-cpu).
    * - L5
      - The loop's slice at ss_hot stopped at 1.84 ns, timestep too small in the ring's npn13G2
        (self-heating node).
      - major
      - The ring with selft=0, and the Vbe that it leaves out noted.
      - The loop bench at ss_hot.
-     - in progress
+     - Not fixed: selft=0 on every npn13G2 of the ring and the driver and 1 pF on the ring's fixed
+       reference cleared two causes, but transients at 125 C still stop
+       (doc/notes/ring-ss-hot-stop.md, fifteen recorded attempts). pending: ring-ss-hot-stop.
    * - L6
      - 32 binary bands (S1 measured): a 3.2 GHz lock code sits at best 2.9% of f from a rail,
        while the overlap row (50%) passes.
      - major
      - 64 bands (B[5:0]).
      - The ring bench's headroom_pct at every corner, a project row (min 4).
-     - in progress
+     - Built: 64 bands; headroom_pct 5.84% at tt (ring bench, 2026-12-20); ss_hot gives no figure
+       (pending: ring-ss-hot-stop).
    * - L7
      - The dummy taps load ring stages 2 and 3 with 5 fF of gates against the detector's 40 fF on
        stage 1, so the stage delays differ.
      - minor
      - Dummies with the detector's gate load.
      - The ring and ringdrv benches.
-     - in progress
+     - Built: stages 2 and 3 carry the detector's two gate devices on a 0.6 V node. The stage delays
+       are not measured yet (pending: ringdrv-bench).
    * - L8
      - The sample node measured 88 fF at tt against 65 fF, while the loop gain is set by the
        measured Kpd and tau, not by the node.
      - minor
      - Node within 90 fF, with tau 3 to 5 ns at every corner as the binding target.
      - The loop bench's node run at every corner.
-     - Met at tt (87.7 fF, tau 4.71 ns, loop bench, node run, 2026-12-20); the other corners are
-       not recorded yet.
+     - Met at tt: 81.0 fF, tau 4.65 ns (loop bench, node run, 2026-12-20); the other corners are not
+       recorded yet.
    * - L9
      - PDEN low leaves 40 mV of SP - SN (about 0.4 MHz through gmprop), and each window kicks
        2 fC into the ring against 0.5 fC.
      - major
      - A PDEN-low residual under 5 mV, and the handover's PDEN step under 0.5 MHz.
      - The detector's block bench; the model's PDEN step.
-     - in progress
+     - PDEN-low residual fixed with enables in series with the switches: 0.008 mV at tt, 0.12 at
+       ss_hot, 0.002 at ff_cold (det bench, 2026-12-20, doc/notes/ccspd-pden-residual.md). The kick
+       stays at 1.95 fC (pending: ccspd-kick); the PDEN step is a model figure (pending: model).
    * - L10
      - The README, the pending list and the notes cited runs and documents by names that mean
        nothing outside the project, and pending keys carried numbers instead of contents.
      - minor
      - Runs cited by command, corner and date; keys named for what they hold.
      - A search of the tree.
-     - Done in the README, the pending list, the notes and the tests. Comments in the ring bench
-       and three block netlists still need the same rewording.
+     - Done in the README, the pending list, the notes, the tests and the block comments.
    * - L11
      - The review table was Markdown without severity or fix columns, and the measurements had
        two recorded cases and no known-answer tests.
      - minor
      - This table, and pytest tests of each measurement.
      - This file; make unit in CI.
-     - Done for the loop bench's measurements: 105 tests in tests/test_loopfig.py (one an expected
-       miss, R11). The ring bench's measurements get tests/test_ringfig.py.
+     - Done: tests/test_loopfig.py and tests/test_ringfig.py, 124 tests and one expected miss (R11).
    * - L12
      - The loop bench's decks are strings inside a 630-line class, so no deck can be opened and run
        by hand.
      - minor
      - Plain ngspice decks under benches/loop/ with a parameter include written by the script.
      - The files.
-     - in progress
+     - Done: benches/loop/loop.sp and node.sp, with setup.sp, params.sp and logic.sp written by
+       benches/loop.py into each run's folder.
    * - L13
      - The all-transistor run at tt ran the ring at 3.160 GHz, 40 MHz below the preset deck's
        3.200 GHz at the same code, because the preset deck loads the buffers with 1 kohm.
@@ -283,7 +296,10 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - The code taken from one run of the whole transistor deck with PDEN low; the buffers
        loaded by their real next stages.
      - The loop bench at every corner, printing the ring's frequency beside the ring bench's.
-     - in progress
+     - Done: the ring bench's buffers drive div2, and drv with its pads and 100 ohm; the code comes
+       from the whole transistor deck. The loop deck still reads 0.85% below the ring bench at band
+       6, code 30 at tt (3.170 against 3.197 GHz, 2026-12-20), from the ring bench's short
+       measurement early in start-up (pending: ring-bench-startup).
    * - V1
      - N = 32, handover with the RC on and a 90 kHz gear. The sign lags 22 to 38 cycles, the
        accumulator rides a triangle of up to 2 MHz, and the lock gear takes over 2.2 MHz off.
@@ -299,7 +315,8 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - A band check from the accumulator's code: more than 2% of f from mid-code steps the band.
        headroom_pct applies the same rule.
      - The ring bench's headroom_pct; the logic bench across band edges; the model's cold starts.
-     - in progress
+     - Built into the ring bench's headroom_pct (the band check applied to the measured curves); the
+       logic's band check comes with the sequencer.
    * - V3
      - The preset k + F with F = 0.6: the dither reaches the ring only through the RC, so the
        ring starts about 4 MHz low and the settling run measures the RC.
@@ -307,7 +324,8 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - The RC node preset to the interpolated voltage with the sigma-delta's residue, and idac's
        output checked at t = 0.
      - The loop bench's start check at every corner (within 0.05 cell of k + F).
-     - in progress
+     - Done: the RC node preset by .ic from the preset run's two settled points; the DAC started
+       -0.017 cell from k + F at tt (run transistors, 2026-12-20).
    * - V4
      - 0.5 MHz off with the lock gear at 0.35 kHz a decision, cancelling half the error takes
        7.1 us, so a 200 ns run reads 1.4% on a healthy loop.
@@ -315,7 +333,7 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - integral_pull_pct as the net movement in the cancelling direction over the last 16
        decisions, in percent of 16 KI (healthy about 100, dead 0, inverted -100).
      - The loop bench at every corner (min 50); SP and SN swapped at cmp read about -100.
-     - in progress
+     - Done: integral_pull_pct 100% at tt (run settle, 2026-12-20).
    * - V5
      - 128 ring points, a 30-cycle settling run at 200 steps and the agreement's 15 transistor
        cycles need about 670 CPU-minutes for three corners against 240.
@@ -323,4 +341,6 @@ signoff run signoff/tarcs.toml on a clean clone, on the schematic.
      - Budgets re-derived from the measured costs, the transistor runs in parallel with the
        settling run, and the spur from four transistor cycles at tt and ss_hot.
      - Each bench's printed CPU time and CI's sum.
-     - in progress
+     - Built: the transistor and spur runs beside the settling run, the spur from 4 cycles; each
+       bench prints cpu_min and .ci/run the sum. The ring bench took 33.0 CPU-minutes at tt against
+       30 (pending: ring-bench-cpu).

@@ -19,4 +19,12 @@ output (its quiescent current) against the detector's common mode, which moves b
 each window, and CTRL's current while the sampling switches kick; a run with gmprop's stand-in in
 the settle deck would split the two.
 
-Fix: open. The rows lock_tt and lock stay pending with the best figure.
+Cause, found later: the DAC. Each gate-switched cell dumped its source's gate charge onto the
+shared bias line VPB when it turned on, so the sigma-delta's turn-ons walked the DAC's output down
+(doc/notes/idac-bias-kick.md), and the start code left the cells for the first 10 ns
+(doc/notes/loop-start-state.md).
+
+Fix: a current-steering DAC cell and a start state held from the operating point. The settling
+run at tt then locked: start error 86.6 degrees, wander 9.7 degrees over the last 20 cycles,
+integral pull 100% against a 0.5 MHz offset (loop bench, run settle, tt, 2026-12-20, schematic with
+the ring and dividers behavioural).

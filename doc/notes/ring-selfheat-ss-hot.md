@@ -10,6 +10,6 @@ self-heating node (selft=1, the kit's default), and the time of the stop moves w
 (doc/notes/div-selfheat-nan.md); selft=0 cleared it there. The ring still runs with selft=1; the
 ring bench at ss_hot (same ring, a smaller deck) ran.
 
-Fix (next): the ring with selft=0 as the divider chain has (a few mV of Vbe left out, 1.6 to 4.7 K
-of heating a device), then the ring bench and the loop at ss_hot again. Until then the loop's rows
-stay open at ss_hot.
+Fix tried: the ring and the driver with selft=0 as the divider chain has (a few mV of Vbe left out,
+1.6 to 4.7 K of heating a device). It removed the NaN, but not the stops at 125 C; the attempts
+since are in doc/notes/ring-ss-hot-stop.md, and the loop's rows stay open at ss_hot.
