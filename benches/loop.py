@@ -67,7 +67,8 @@ SETTLE_CYCLES = 35          # 15 to settle, 20 judged
 WANDER_CYCLES = 20
 PULL_DECISIONS = 16
 TRANSISTOR_CYCLES = 10
-SPUR_CYCLES = 4
+SPUR_CYCLES = 3             # spur taken over the last two
+SPUR_STEPS = 200
 SPUR_CORNERS = ("tt", "ss_hot")
 WINDOW = 29                 # DAC cells that d_cosim brings out
 
@@ -189,13 +190,9 @@ class Loop:
         lines.append('.include "top.sp"')
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
 
-    def write_params(self, path, tref0, tstop, band, pden, rcbyp, fine_from=None, steps=STEPS, vrc=None,
-                     tpden=None):
-        tstep = self.tring / steps
+    def write_params(self, path, tref0, tstop, band, pden, rcbyp, steps=STEPS, vrc=None, tpden=None):
         values = {"vdd": self.vdd, "vdd25": self.vdd25, "tref": TREF, "tref0": tref0, "tstop": tstop,
-                  "tstep": self.tring / STEPS if fine_from is not None else tstep,
-                  "tfine": fine_from if fine_from is not None else 2 * tstop,
-                  "pden": pden, "rcbyp": rcbyp,
+                  "tstep": self.tring / steps, "pden": pden, "rcbyp": rcbyp,
                   "tpden": tpden if tpden is not None else tref0 + T_PDEN}
         values.update({f"trim{i}": b for i, b in enumerate(bits(TRIM, 4))})
         values.update({f"band{i}": b for i, b in enumerate(bits(band, 6))})
@@ -516,14 +513,15 @@ class Loop:
         delay, _, cpu = self.delay_for(path, self.behavioural, self.lock_deg, vrc=self.vrc)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + SPUR_CYCLES * TREF + 1e-9
-        # 200 steps a ring cycle over the last three cycles, where the spur is taken
-        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc,
-                          fine_from=t_first + TREF - 1e-9)
-        _, run_cpu = run_ngspice(path, "loop.sp", 60)
+        # 200 steps a ring cycle from t = 0: breakpoints that refine only the last cycles drop trap
+        # to backward Euler at each one, which damps the ring. The slice ran at 50 steps, so the
+        # ring comes to the first edge a few degrees off the lock point.
+        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc, steps=SPUR_STEPS)
+        _, run_cpu = run_ngspice(path, "loop.sp", 75)
         w = read_run(path)
         self.check_window(w, "spur")
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
-        spur, _ = loopfig.spur_dbc(ring, FREF, t_first + TREF, stop - 1e-9)
+        spur, _ = loopfig.spur_dbc(ring, FREF, t_first + TREF - 0.2e-9, stop - 0.5e-9)
         return {"spur_dbc": round(spur, 2), "spur_cpu_min": round((cpu + run_cpu) / 60, 2)}
 
     # ---- checks and edges
@@ -597,7 +595,7 @@ class Loop:
         self.notes.append("count_err, correction_deg, power_mw, pad_swing_mvppd: run transistors (every block on "
                           f"transistors, {TRANSISTOR_CYCLES} reference cycles from lock)")
         if "spur" in jobs:
-            self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at 200 steps)")
+            self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at {SPUR_STEPS} steps a ring cycle)")
 
 
 def main():

@@ -54,10 +54,6 @@ xtop vdd12 vdd25 0 refin en pden rcbyp sel2 sel1 sel0 trim3 trim2 trim1 trim0
 + t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + ref mid late dec div padp padn tarcs
 
-* fine steps: breakpoints every tstep/4 from tfine on (tfine past tstop leaves none)
-vfine fine 0 pulse(0 1 {tfine} {tstep/4} {tstep/4} {tstep/4} {tstep})
-rfine fine 0 1k
-
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
