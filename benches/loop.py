@@ -289,8 +289,9 @@ class Loop:
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
         took = 0.0
-        # three codes around the ring bench's estimate; where 3.2 GHz lies outside them, the two
-        # codes that the loop deck's own slope points at
+        # three codes around the ring bench's estimate; where 3.2 GHz lies outside them, four codes
+        # around the point that the loop deck's own slope gives. A target still just outside the
+        # measured codes (within one code) is reached along the nearest pair's slope.
         first = min(max(int(round(guess)) - 1, 0), 60)
         codes = [first, first + 1, first + 2]
         for attempt in range(2):
@@ -298,14 +299,22 @@ class Loop:
             took += cpu
             f = [p["f"] for p in points]
             pair = next((k for k in range(len(codes) - 1) if f[k] <= FTARGET <= f[k + 1]), None)
-            if pair is not None:
+            if pair is not None or attempt == 1:
                 break
             slope = (f[-1] - f[0]) / (codes[-1] - codes[0])
-            low = min(max(int(math.floor(codes[0] + (FTARGET - f[0]) / slope)), 0), 62)
-            codes = [low, low + 1]
-        else:
-            raise BenchError(f"band {self.band}: 3.2 GHz not between codes {codes[0]} and {codes[-1]} of the "
-                             f"loop deck ({f[0] / 1e9:.5f} to {f[-1] / 1e9:.5f} GHz) after two preset runs")
+            low = min(max(int(math.floor(codes[0] + (FTARGET - f[0]) / slope)) - 1, 0), 60)
+            measured = dict(zip(codes, f))
+            codes = [c for c in range(low, low + 4) if c <= 63]
+        if pair is None:
+            pair = 0 if FTARGET < f[0] else len(codes) - 2
+            reach = (FTARGET - f[pair]) / (f[pair + 1] - f[pair])
+            if not -1.0 <= reach <= 2.0:
+                raise BenchError(f"band {self.band}: 3.2 GHz lies {reach:.2f} codes from code {codes[pair]} of the "
+                                 f"loop deck ({f[0] / 1e9:.5f} to {f[-1] / 1e9:.5f} GHz over codes {codes[0]} to "
+                                 f"{codes[-1]}), past one code outside them, after two preset runs; earlier: "
+                                 + ", ".join(f"{c}: {v / 1e9:.5f}" for c, v in measured.items()))
+            self.notes.append(f"preset: 3.2 GHz reached {reach:.2f} codes along codes {codes[pair]} and "
+                              f"{codes[pair + 1]}, just outside the codes measured")
         lo, hi = points[pair], points[pair + 1]
         k = codes[pair]
         frac = (FTARGET - lo["f"]) / (hi["f"] - lo["f"])
@@ -367,6 +376,9 @@ class Loop:
             if len(e) < 10:
                 raise BenchError(f"{name}: only {len(e)} ring crossings at code {code}")
             inside = (w["t"] >= seg[0]) & (w["t"] <= seg[1])
+            # whole multiples of four periods: the dividers' loads repeat every two and four ring
+            # periods and bias an odd count by about 0.1%
+            e = e[:1 + 4 * ((len(e) - 1) // 4)]
             points.append({"code": code, "f": (len(e) - 1) / (e[-1] - e[0]),
                            "isink": float(w["isink"][inside].mean()),
                            "ctrl": float(w["ctrl"][inside].mean()),

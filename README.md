@@ -46,7 +46,7 @@ met stand in signoff/pending with their reason.
 | correction sign | loop.correction_deg | > 0 | 4.4 deg | loop, run transistors | tt | schematic, every block | printed (no row) |
 | start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.017, 0 | loop, run transistors | tt | schematic, every block | met at tt |
 | 7 power | loop.power_mw | <= 70 mW | 52.0 (1.34 at 1.2 V, 50.65 at 2.5 V) | loop, run transistors | tt | schematic, every block | met |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | see the CI run | loop, run spur (4 cycles, last 3 at 200 steps) | tt | schematic, every block | pending (ss_hot) |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | see the CI run | loop, run spur (3 cycles at 200 steps) | tt | schematic, every block | pending (ss_hot) |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0011, 10.2 ns, -0.0092 | idac, idac_dither | tt (ss_hot, ff_cold in doc/notes/idac-bias-kick.md) | schematic | met at all three corners |
 | sample node | loop.sample_node_ff, leak_tau_ns | <= 90 fF, 3..5 ns (plan) | 81.0 fF, 4.65 ns | loop, run node | tt | schematic | met at tt |
 | neighbour harmonic (R11) | count_err on tests/cases/neighbour_harmonic.csv | reads 0.625, fails | 0.6258 | make unit | tt | edges recorded from the behavioural loop | shown |
@@ -75,8 +75,8 @@ small includes; each folder can be rerun by hand. In order:
    transistors; 0.5 MHz off and at least 45 degrees out of phase: start_err_deg, wander_deg,
    integral_pull_pct), `transistors` (every block on transistors, 10 cycles from 20 degrees off
    lock: count_err, the correction, power_mw, the pad swing and the start check) and, at tt and
-   ss_hot, `spur` (every block on transistors, 4 cycles from lock, the last 3 at 200 steps a ring
-   cycle: spur_dbc).
+   ss_hot, `spur` (every block on transistors, 3 cycles from lock at 200 steps a ring cycle, the
+   spur over the last two: spur_dbc).
 
 Every run starts from the start code held in the DAC's cells from the operating point, with the
 RC node preset to the fractional code (doc/notes/loop-start-state.md). Every bench prints its CPU

@@ -26,3 +26,9 @@ Each figure's run is printed beside the figures. Not done: the 200 steps a ring 
 30 cycles where the spur is taken (30 cycles at 200 steps would take about three hours); the spur
 here comes from 8 cycles at 50 steps, a coarser estimate, and its row stays pending until a finer
 run is affordable.
+
+Later form of the bench (2026-12-20): the runs are plain decks under benches/loop/. A preset run
+on the whole transistor deck (about 9 CPU-s a simulated ns at tt) gives the codes and the
+behavioural ring's fit, a short lock-point run finds the detector's zero, and then the settling run
+(about 3.5 CPU-s a ns), the transistor run and the spur run go side by side
+(doc/notes/loop-spur-steps.md).
