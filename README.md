@@ -28,34 +28,34 @@ bias ─► every block's reference current, and VCM for the detector
 The table gives each row's figure with the bench, run and corner that made it, and whether it comes
 from the model, the schematic or an extracted layout. `schematic` is the transistor netlist with
 junction areas and estimated wire loads; nothing is drawn or extracted yet, and there is no model
-yet. Unless a row says otherwise, the figures come from the development runs of 2026-12-20:
-`signoff sim signoff/tarcs.toml ring --corner tt` for the ring, and the loop bench at tt with the
-band given by hand (band 6, before the ring's fixed capacitance went from 110 to 80 fF). Rows not
-met stand in signoff/pending with their reason.
+yet. The figures come from `signoff run signoff/tarcs.toml` through .ci/run on a clean clone with
+an empty HOME (2026-12-20; SIGNOFF OPEN, 63.7 minutes on 8 cores, 373.8 CPU-minutes of
+simulation). Rows not met stand in signoff/pending with their reason.
 
-| row | figure | limit | value | bench, run | corner | from | status |
+| row | figure | limit | tt | ff_cold | bench, run | from | status |
 |---|---|---|---|---|---|---|---|
-| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.120 GHz | ring | tt | schematic | met at tt; ss_hot gives no figure (pending) |
-| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.527 GHz | ring | tt | schematic | met at tt; ss_hot gives no figure (pending) |
-| 1 band overlap | ring.overlap_pct | >= 10 % | 71.6 % | ring | tt | schematic | met at tt; ss_hot gives no figure (pending) |
-| headroom (own row) | ring.headroom_pct | >= 4 % | 5.84 % | ring | tt | schematic | met at tt; ss_hot gives no figure (pending) |
-| lock: start error | loop.start_err_deg | >= 45 deg | 86.6 deg | loop, run settle | tt | schematic, ring and dividers behavioural (fitted) | met at tt; ss_hot pending |
-| lock at tt | loop.wander_deg | <= 20 deg | 9.7 deg | loop, run settle | tt | schematic, ring and dividers behavioural (fitted) | met |
-| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 % | loop, run settle | tt | schematic, ring and dividers behavioural (fitted) | met at tt; ss_hot pending |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0005 | loop, run transistors (10 cycles) | tt | schematic, every block | met at tt; ss_hot pending |
-| correction sign | loop.correction_deg | > 0 | 4.4 deg | loop, run transistors | tt | schematic, every block | printed (no row) |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.017, 0 | loop, run transistors | tt | schematic, every block | met at tt |
-| 7 power | loop.power_mw | <= 70 mW | 52.0 (1.34 at 1.2 V, 50.65 at 2.5 V) | loop, run transistors | tt | schematic, every block | met |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | see the CI run | loop, run spur (3 cycles at 200 steps) | tt | schematic, every block | pending (ss_hot) |
-| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0011, 10.2 ns, -0.0092 | idac, idac_dither | tt (ss_hot, ff_cold in doc/notes/idac-bias-kick.md) | schematic | met at all three corners |
-| sample node | loop.sample_node_ff, leak_tau_ns | <= 90 fF, 3..5 ns (plan) | 81.0 fF, 4.65 ns | loop, run node | tt | schematic | met at tt |
-| neighbour harmonic (R11) | count_err on tests/cases/neighbour_harmonic.csv | reads 0.625, fails | 0.6258 | make unit | tt | edges recorded from the behavioural loop | shown |
-| 2 lock time, harmonic | model.lock_us, model.wrong_harmonic | <= 20 us, 0 | - | model | all | model | pending: model not built |
-| 3 bandwidth, peaking | model.bw_*_mhz, peaking_db | 2..6 MHz, <= 2 dB | - | model | all | model | pending: model not built |
-| 4 jitter | model.jitter_ps | <= 8 ps | - | model | worst | model | pending: model not built |
-| 6 duty | ringdrv.duty_pct | 48..52 % | - | ringdrv | all | schematic | pending: bench not built |
-| agreement | agree.step_err_pct | <= 20 % | - | agree | all | model and schematic | pending: not built |
-| logic and flow | logic.*, flow.* | see the lock | - | logic, flow | - | - | pending: not built |
+| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.120 | 1.339 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
+| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.527 | 5.536 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
+| 1 band overlap | ring.overlap_pct | >= 10 % | 71.6 | 74.7 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
+| headroom (own row) | ring.headroom_pct | >= 4 % | 5.84 | 6.37 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
+| lock: start error | loop.start_err_deg | >= 45 deg | 84.9 | 86.4 | loop, run settle | schematic, ring and dividers behavioural (fitted) | met at tt, ff_cold |
+| lock at tt | loop.wander_deg | <= 20 deg | 9.76 | 7.63 | loop, run settle | schematic, ring and dividers behavioural (fitted) | met |
+| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) | met at tt, ff_cold |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0008 | 0.0014 | loop, run transistors (10 cycles) | schematic, every block | met at tt, ff_cold |
+| correction sign | loop.correction_deg | > 0 | 8.95 | 16.19 | loop, run transistors | schematic, every block | printed (no row) |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | 0.043, 0 | 0.025, 0 | loop, run transistors | schematic, every block | met at tt, ff_cold |
+| 7 power | loop.power_mw | <= 70 mW | 52.01 (1.35 at 1.2 V, 50.67 at 2.5 V) | - | loop, run transistors | schematic, every block | met |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -54.52 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block | met at tt; ss_hot no figure |
+| pad swing (R12) | loop.pad_swing_mvppd | >= 250 mVppd (plan) | 300.0 | 279.1 | loop, run transistors | schematic, every block | printed (no row) |
+| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | met | met | idac, idac_dither | schematic | met at all three corners |
+| sample node | loop.sample_node_ff, leak_tau_ns | <= 90 fF, 3..5 ns (plan) | 81.0, 4.65 | 78.8, 3.88 | loop, run node | schematic | met at tt, ff_cold |
+| neighbour harmonic (R11) | count_err on tests/cases/neighbour_harmonic.csv | reads 0.625, fails | 0.6258 | - | make unit | edges recorded from the behavioural loop | shown |
+| 2 lock time, harmonic | model.lock_us, model.wrong_harmonic | <= 20 us, 0 | - | - | model | model | pending: model not built |
+| 3 bandwidth, peaking | model.bw_*_mhz, peaking_db | 2..6 MHz, <= 2 dB | - | - | model | model | pending: model not built |
+| 4 jitter | model.jitter_ps | <= 8 ps | - | - | model | model | pending: model not built |
+| 6 duty | ringdrv.duty_pct | 48..52 % | - | - | ringdrv | schematic | pending: bench not built |
+| agreement | agree.step_err_pct | <= 20 % | - | - | agree | model and schematic | pending: not built |
+| logic and flow | logic.*, flow.* | see the lock | - | - | logic, flow | - | pending: not built |
 
 The slow-hot corner gives no loop or ring figure: transients of the ring with its real loads stop
 with "timestep too small" at 125 C (doc/notes/ring-ss-hot-stop.md).
