@@ -223,8 +223,8 @@ names its bench and run; all come from the schematic.
      - major
      - A CI budget with a split per bench and corner, and every bench printing its CPU time.
      - CI's printed sum and wall time.
-     - Each bench prints cpu_min and .ci/run prints the sum; the split is not yet met everywhere
-       (pending: ring-bench-cpu).
+     - Each bench prints cpu_min and .ci/run prints the sum. Not met: the clean-clone run of
+       2026-12-20 took 63.7 minutes and 373.8 CPU-minutes (pending: ci-budget, ring-bench-cpu).
    * - L5
      - The loop's slice at ss_hot stopped at 1.84 ns, timestep too small in the ring's npn13G2
        (self-heating node).
