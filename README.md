@@ -82,8 +82,9 @@ Every run starts from the start code held in the DAC's cells from the operating 
 RC node preset to the fractional code (doc/notes/loop-start-state.md). Every bench prints its CPU
 time (cpu_min) at each corner, and .ci/run prints the sum.
 
-Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
-phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt).
+Plots, from the same clean-clone run: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and
+doc/plots/lock_tt.png (ring phase at the reference edges, SP - SN and the DAC code, loop bench run
+settle at tt).
 
 ## Commands
 
