@@ -1,0 +1,281 @@
+# ------------------------------------------------------------------------------------------------
+# plant.py: analog loop, one reference cycle a step
+# ------------------------------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+from typing import Optional
+
+import numba
+import numpy as np
+
+from .params import BANDS, CODES, RATES, TRIMS
+
+SUBSTEPS = 24                       # ring integration steps a reference cycle
+MAX_EDGES = 64                      # DIV edges a cycle, at most
+TRIM_CURVE = 7                      # TRIM of gmprop's large-signal curve
+FLICKER_POLES_HZ = 1e3 * np.sqrt(10.0) ** np.arange(9)   # 1 kHz .. 10 MHz, half a decade apart
+
+
+def rate_of_sel(sel):
+    """N for a SEL code; div48 maps codes above 4 to its slowest modulus."""
+    if isinstance(sel, bool) or not isinstance(sel, (int, np.integer)) or not 0 <= sel <= 7:
+        raise ValueError(f"SEL must be an integer 0 .. 7, got {sel!r}")
+    return RATES[min(int(sel), 4)]
+
+
+def sel_of_rate(n):
+    if n not in RATES:
+        raise ValueError(f"rate N = {n!r} is not one of {', '.join(map(str, RATES))}")
+    return RATES.index(n)
+
+
+@dataclass
+class Controls:
+    band:        int                    # B[5:0], 0 fastest
+    cells:       int                    # thermometer count after the modulator
+    rcbyp:       bool = True
+    trim:        int = 7
+    pden:        bool = False
+    sel:         Optional[int] = None   # None keeps the plant's rate
+    ref_shift_s: float = 0.0            # this REF edge's shift from its nominal time
+    fraction:    Optional[float] = None # accumulator fraction, for a dither-free DAC
+
+
+@dataclass
+class Cycle:
+    div_edges:     np.ndarray           # DIV rising edges after this REF edge, inside the cycle
+    dec:           int                  # comparator decision at this cycle's strobe
+    f_ring_hz:     float                # mean ring frequency over the cycle
+    phase_err_rad: float                # ring's rising crossing after the window centre
+    held_v:        float                # SP - SN just after the window
+    dac_a:         float                # DAC current into CTRL, cycle mean
+    prop_a:        float                # gmprop current change, cycle mean
+
+
+# ------------------------------------------------------------------------------------------------
+# ring over one cycle
+# ------------------------------------------------------------------------------------------------
+@numba.njit(cache=False)
+def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v, curve_i,
+                 dac_target, dac_start, rc_tau, ring_i, ring_f, scale, f_noise, next_div, modulus,
+                 edges):
+    """Integrate the ring's phase (cycles) over one reference cycle from the window.
+
+    The held voltage decays with the leak, gmprop follows it through its large-signal curve, and the
+    DAC's output settles through its RC (rc_tau = 0: bypassed). A DIV edge is recorded each time
+    theta passes next_div, which then moves on by the divider's modulus.
+    """
+    count = 0
+    dt = t_ref / SUBSTEPS
+    f_prev = 0.0
+    prop_sum = 0.0
+    dac_sum = 0.0
+    for k in range(SUBSTEPS + 1):
+        t = k * dt
+        v = held * math.exp(-t / tau)
+        prop = np.interp((v + gm_offset) * gm_scale, curve_v, curve_i)
+        if rc_tau > 0.0:
+            dac = dac_target + (dac_start - dac_target) * math.exp(-t / rc_tau)
+        else:
+            dac = dac_target
+        current = dac + prop
+        f = _ring_f(current, ring_i, ring_f) * scale + f_noise
+        if k > 0:
+            step = 0.5 * (f + f_prev) * dt
+            while theta + step >= next_div and count < edges.shape[0]:
+                fraction = (next_div - theta) / step if step > 0 else 0.0
+                edges[count] = t_start + (k - 1 + fraction) * dt
+                count += 1
+                next_div += modulus
+            theta += step
+            weight = 0.5 if k == SUBSTEPS else 1.0
+        else:
+            weight = 0.5
+        prop_sum += weight * prop
+        dac_sum += weight * dac
+        f_prev = f
+    return theta, next_div, count, prop_sum / SUBSTEPS, dac_sum / SUBSTEPS, dac
+
+
+@numba.njit(cache=False)
+def _ring_f(current, ring_i, ring_f):
+    """Piecewise-linear f against the current into CTRL, extended linearly past both ends."""
+    last = ring_i.shape[0] - 1
+    if current <= ring_i[0]:
+        slope = (ring_f[1] - ring_f[0]) / (ring_i[1] - ring_i[0])
+        return ring_f[0] + slope * (current - ring_i[0])
+    if current >= ring_i[last]:
+        slope = (ring_f[last] - ring_f[last - 1]) / (ring_i[last] - ring_i[last - 1])
+        return ring_f[last] + slope * (current - ring_i[last])
+    return np.interp(current, ring_i, ring_f)
+
+
+# ------------------------------------------------------------------------------------------------
+# plant
+# ------------------------------------------------------------------------------------------------
+class Plant:
+    FAULTS = ("ring_dead", "f_scale", "f_offset_hz", "startup_us", "noise")
+
+    def __init__(self, params, n, seed=1, **faults):
+        unknown = sorted(set(faults) - set(self.FAULTS))
+        if unknown:
+            raise TypeError(f"Plant: unknown fault(s) {', '.join(unknown)}; "
+                            f"known: {', '.join(self.FAULTS)}")
+        self.params = params
+        self.sel = sel_of_rate(n)
+        self.rng = np.random.default_rng(seed)
+        self.ring_dead = bool(faults.get("ring_dead", False))
+        self.f_scale = float(faults.get("f_scale", 1.0))
+        self.f_offset_hz = float(faults.get("f_offset_hz", 0.0))
+        self.noise = bool(faults.get("noise", True))
+        startup_us = faults.get("startup_us", params.startup_us)
+        self.startup_s = float(startup_us) * 1e-6
+        self.drift = 1.0                # f multiplier for temperature, set by a drift run
+
+        # fixed tables
+        p = params
+        self.t_ref = p.t_ref_s
+        codes = np.asarray(p.ring_codes, dtype=float)
+        inl_at = np.interp(codes, np.arange(CODES), np.asarray(p.inl_cells, dtype=float))
+        self.ring_i = p.icell_a * (codes + inl_at)
+        self.ring_f = np.asarray(p.ring_f_hz, dtype=float)
+        self.dac_i = p.icell_a * (np.arange(CODES) + np.asarray(p.inl_cells, dtype=float))
+        self.curve_v = np.asarray(p.gm_vdiff_v, dtype=float)
+        self.curve_i = np.asarray(p.gm_iout_a, dtype=float)
+        self.s_phase = np.asarray(p.phase_rad, dtype=float)
+        self.s_step = np.asarray(p.step_v, dtype=float)
+        self.gm = np.asarray(p.gm_a_per_v, dtype=float)
+        self.rc_tau = 1 / (2 * math.pi * p.rc_pole_hz)
+
+        # noise: white FM per cycle, flicker FM from first-order sections, white currents
+        l_lin = 10 ** (p.ring_l1m_dbc_hz / 10)
+        self.s_nu_white = 2 * l_lin * 1e6 ** 2           # Hz^2/Hz at the noise carrier
+        spacing = math.log(FLICKER_POLES_HZ[1] / FLICKER_POLES_HZ[0])
+        amplitude = self.s_nu_white * p.ring_flicker_corner_hz / FLICKER_POLES_HZ * spacing * 2 / math.pi
+        variance = amplitude * FLICKER_POLES_HZ * math.pi / 2
+        self.flicker_a = np.exp(-2 * math.pi * FLICKER_POLES_HZ * self.t_ref)
+        self.flicker_b = np.sqrt(variance * (1 - self.flicker_a ** 2))
+        self.flicker = self.rng.standard_normal(len(FLICKER_POLES_HZ)) * np.sqrt(variance)
+        self.det_sigma_a = math.sqrt(p.det_noise_a2_per_hz / (2 * self.t_ref))
+        self.dac_sigma_a = math.sqrt(p.dac_noise_a2_per_hz / (2 * self.t_ref))
+        self.noise_gain = {"ring": 1.0, "det": 1.0, "dac": 1.0, "refrx": 1.0}
+
+        # state
+        self.cycle = 0
+        self.started = False
+        self.theta = 0.0                 # ring phase, cycles, at the window
+        self.next_div = 0.0
+        self.held = 0.0
+        self.dac_node = float(self.dac_i[CODES // 2])
+        self.f_last = 0.0
+        self.pending = []                # DIV edges, absolute seconds
+        self.edges = np.zeros(MAX_EDGES)
+        self.modulus = rate_of_sel(self.sel)
+
+    # ---------------------------------------------------------------------------------------------
+    # figures without the loop
+    # ---------------------------------------------------------------------------------------------
+    def f_at_current(self, band, current_a):
+        return (_ring_f(float(current_a), self.ring_i, self.ring_f[band]) * self.f_scale * self.drift
+                + self.f_offset_hz)
+
+    def f_free(self, band, cells):
+        """Ring frequency at a band and a settled DAC code, gmprop at zero input."""
+        return self.f_at_current(band, self.dac_i[cells])
+
+    def step_v(self, phase):
+        wrapped = (phase + math.pi) % (2 * math.pi) - math.pi
+        return float(np.interp(wrapped, self.s_phase, self.s_step))
+
+    # ---------------------------------------------------------------------------------------------
+    # one reference cycle
+    # ---------------------------------------------------------------------------------------------
+    def step(self, controls):
+        p = self.params
+        c = controls
+        if not 0 <= c.band < BANDS:
+            raise ValueError(f"band {c.band!r} outside 0 .. {BANDS - 1}")
+        if not 0 <= c.cells < CODES:
+            raise ValueError(f"cells {c.cells!r} outside 0 .. {CODES - 1}")
+        if not 0 <= c.trim < TRIMS:
+            raise ValueError(f"TRIM {c.trim!r} outside 0 .. {TRIMS - 1}")
+        if c.sel is not None:
+            self.sel = c.sel
+        modulus = rate_of_sel(self.sel)
+
+        t_edge = self.cycle * self.t_ref + c.ref_shift_s
+        if self.noise:
+            t_edge += self.rng.standard_normal() * p.refrx_jitter_s * self.noise_gain["refrx"]
+        t_window = t_edge + p.window_delay_s
+
+        # start-up
+        if not self.started and not self.ring_dead and t_edge >= self.startup_s:
+            self.started = True
+            self.theta = self.rng.random()
+            self.next_div = float(math.floor(self.theta) + 1 + int(self.rng.integers(modulus)))
+            self.window_last = t_window
+        if not self.started:
+            self.cycle += 1
+            return Cycle(np.zeros(0), 0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+        # ring from the last horizon to this window
+        self.theta += self.f_last * (t_window - self.window_last - self.t_ref)
+        self.window_last = t_window
+
+        # detector
+        nearest = self.theta - round(self.theta)
+        phase = -2 * math.pi * nearest
+        decay = math.exp(-self.t_ref / p.leak_tau_s)
+        if c.pden:
+            self.held = self.held * decay + self.step_v(phase)
+            self.theta += p.kick_c * p.kick_rad_per_c / (2 * math.pi)
+        else:
+            self.held = p.pden_residual_v
+
+        # comparator
+        strobe_v = self.held * math.exp(-(p.strobe_delay_s - p.window_delay_s) / p.leak_tau_s)
+        dec = 1 if strobe_v > p.cmp_offset_v else 0
+
+        # DAC target and its RC
+        if c.fraction is not None:
+            low = self.dac_i[c.cells]
+            high = self.dac_i[min(c.cells + 1, CODES - 1)]
+            target = low + c.fraction * (high - low)
+        else:
+            target = self.dac_i[c.cells]
+        if self.noise:
+            target += self.rng.standard_normal() * self.dac_sigma_a * self.noise_gain["dac"]
+        rc_tau = 0.0 if c.rcbyp else self.rc_tau
+
+        # noise as a frequency offset over the cycle
+        f_noise = self.f_offset_hz
+        scale = self.f_scale * self.drift
+        if self.noise:
+            carrier = max(self.f_last, 1.0) / p.ring_noise_carrier_hz
+            self.flicker = self.flicker * self.flicker_a + self.flicker_b * self.rng.standard_normal(
+                len(self.flicker))
+            white = self.rng.standard_normal() * math.sqrt(self.s_nu_white / (2 * self.t_ref))
+            f_noise += (white + self.flicker.sum()) * carrier * self.noise_gain["ring"]
+            det_a = self.rng.standard_normal() * self.det_sigma_a * self.gm[c.trim] / self.gm[TRIM_CURVE]
+            target += det_a * self.noise_gain["det"]
+
+        gm_scale = self.gm[c.trim] / self.gm[TRIM_CURVE]
+        theta_start = self.theta
+        self.theta, self.next_div, count, prop_a, dac_a, self.dac_node = advance_ring(
+            self.theta, t_window, self.t_ref, self.held, p.leak_tau_s, gm_scale, p.gm_offset_v,
+            self.curve_v, self.curve_i, target, self.dac_node, rc_tau, self.ring_i,
+            self.ring_f[c.band], scale, f_noise, self.next_div, float(modulus), self.edges)
+        if count >= MAX_EDGES:
+            raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
+        f_mean = (self.theta - theta_start) / self.t_ref
+        self.f_last = f_mean
+
+        # DIV edges of this cycle, after the divider's delay
+        self.pending.extend(self.edges[:count] + p.div_delay_s)
+        end = t_edge + self.t_ref
+        due = [t for t in self.pending if t < end]
+        self.pending = [t for t in self.pending if t >= end]
+        div_edges = np.maximum(np.asarray(due) - t_edge, 0.0)
+
+        self.cycle += 1
+        return Cycle(div_edges, dec, f_mean, phase, self.held, dac_a, prop_a)
