@@ -1,0 +1,140 @@
+# Tarcs ctrl: the sequencer
+
+## 1. Design
+
+ctrl (rtl/ctrl.sv) brings the loop from reset to lock and watches it there. It runs on two clocks that are asynchronous to each other. REF (10 ns) clocks the state machine, the integral path (rtl/ctrl_integral.sv) and the register block. DIV (3.2 ns at most) clocks only a 10-bit Gray counter of DIV edges and the reference watchdog. The REF domain reads the Gray count through two flops and converts it to binary, so a count read across an increment is off by at most one and the error is taken back at the next read. Every count below is the difference of two such reads.
+
+DIV is sampled by three matched flops clocked straight from the REF, MID and LATE pins, each followed by a two-flop synchroniser in the REF domain. The MID sample gives the early/late sign of the DIV phase lock. The REF and LATE samples frame the lock window: the DIV edge is inside when DIV is low at REF and high at LATE.
+
+The DAC code is the top 6 bits of the 20-bit accumulator, and one code is 2^14 accumulator LSB. During acquisition ctrl computes the accumulator value it wants each cycle and steps the accumulator by the difference, so the sigma-delta's remainder carries on undisturbed. From the handover on, the accumulator steps by the gear's KI on each comparator decision (DEC = 1 steps up, more cells, faster ring). A higher code gives a faster ring, and B = 0 is the fastest band.
+
+RSTN is asserted low and asynchronously. Its release is synchronised to REF by two flops and to DIV by two more. While RSTN is low every output holds its reset value, listed in section 4.
+
+## 2. Acquisition
+
+The sequence runs through the states below in order. Each state's counts, gears and exits are given in the table, and the constants they use in section 3.
+
+| state | code | B | DAC | RCBYP | PDEN | action | exit |
+|---|---|---|---|---|---|---|---|
+| START | 0 | 32 | mid-code | 1 | 0 | count DIV in windows of 64 cycles | two consecutive windows with 16 to 256 edges: BAND |
+| BAND | 1 | trial | mid-code | 1 | 0 | binary search from bit 5 to bit 0, one window of 64 cycles a bit | after bit 0: RECOUNT |
+| RECOUNT | 2 | B, then its neighbour | mid-code | 1 | 0 | count both bands, 64 cycles each | the nearer count to 64 is kept (a tie keeps B): GAIN |
+| GAIN | 3 | kept | 8, then 56 | 1 | 0 | count 128 cycles at each code, TRIM from the difference | FLL, or a failed pass if the difference is under 3 |
+| FLL | 4 | kept | counter loop | 1 | 0 | counter phase detector through the digital PI | 192 cycles run and the error within one count for the last 128: band check, then PLL |
+| PLL | 5 | kept | phase loop | 1 | 0 | DIV at MID through the geared bang-bang PI | in the last gear, 128 decisions with no run of 8 equal signs: HANDOVER |
+| HANDOVER | 6 | kept | DEC | 0 | 1 | integral held for 24 decisions, then the settling gear | lock gear reached, or 128 decisions after the hold: WATCH |
+| WATCH | 7 | kept | DEC | 0 | 1 | lock gear, window, counter and rail watched | LOCK conditions held for 256 cycles: LOCKED |
+| LOCKED | 8 | kept | DEC | 0 | 1 | LOCK high | a loss of lock: FLL |
+| FAIL | 9 | 32 | mid-code | 1 | 0 | CALFAIL set, LOCK low | a SEL write or RSTN |
+
+Each window starts 6 cycles after the band or code is set: the ring settles within a few ns with the RC bypassed, and the Gray read lags DIV by 2 to 3 cycles.
+
+Band search is a successive approximation. For each bit from 5 down to 0 the bit is set on the band kept so far and the band is counted. A count above 64 means the trial band is too fast, so the bit stays set. Otherwise it is cleared. The neighbour counted in RECOUNT is B + 1, or 62 when B = 63.
+
+TRIM is read from the count difference d = count(56) - count(8) by the table below, which is TRIM = 7 - round(ln(d / 11.4) / ln 1.1) limited to 0..15. The nominal difference, 11.4 counts, is 128 cycles times the DAC's span of 11.7% of f over 48 codes of 63. A larger difference (more Hz per code) gives a lower TRIM.
+
+| d (counts) | 3 to 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12, 13 | 14 | 15 | 16, 17 | 18, 19 | 20, 21 | 22 and up |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| TRIM | 15 | 14 | 12 | 11 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+
+The frequency loop (FLL) keeps a counter error e, the REF edges less the DIV edges counted since FLL began, saturating at +/-4. Its integral word F steps by KF e each cycle, and the accumulator is set to F + KPF e, limited to the DAC's range. At the exit the accumulator is set to F. The band check then compares F's code with mid-code (32): more than 10 codes above steps the band one faster (B - 1), more than 10 below one slower (B + 1). F is reset to mid-code and FLL runs once more. The band check is made once after each GAIN.
+
+The phase loop (PLL) takes a sign s each cycle from DIV sampled at MID: s = +1 (DIV high, its edge early) steps F down by KI2, and s = -1 steps it up. The accumulator is set to F - (KP2 / 2) s, so every sign change moves the ring by KP2 codes. The gear shifts down after at least 16 decisions with at least 4 sign changes in the gear. At the exit the accumulator is set to F.
+
+At the handover PDEN rises and RCBYP falls. The integral path is held for 24 decisions while the proportional path pulls the phase in. The accumulator then steps by the settling gear on each DEC, starting at 28 LSB (about 10 kHz at 3.2 GHz) and halved at each change of DEC. The lock gear KI_LOCK takes over when the halved step reaches it, and at the latest 128 decisions after the hold.
+
+LOCK rises after 256 consecutive cycles in which the DIV edge is inside the window, e equals its value at the start of the handover and the code is off its rails (1 to 62), counted from the start of the handover. The handover must also be over.
+
+## 3. Constants
+
+The model mirrors these constants. Accumulator values are in LSB of the 20-bit accumulator (one code is 16384 LSB).
+
+| name | value | unit | use |
+|---|---|---|---|
+| MID_CODE | 32 | code | start, band search, reset and recovery code |
+| TARGET | 64 | edges | DIV edges over 64 REF cycles (any N) |
+| PLAUSIBLE | 16 to 256 | edges | START window, 0.25 to 4 times TARGET |
+| SETTLE | 6 | cycles | before each window |
+| WINDOW_A | 64 | cycles | START, BAND and RECOUNT windows |
+| WINDOW_B | 128 | cycles | GAIN windows |
+| GAIN_CODES | 8, 56 | code | GAIN |
+| D_NOM | 11.4 | edges | TRIM = 7 |
+| D_MIN | 3 | edges | smallest plausible difference |
+| E_SAT | 4 | edges | counter error limit |
+| KF | 8192 | LSB per edge | FLL integral, each cycle |
+| KPF | 262144 | LSB per edge | FLL proportional (16 codes) |
+| FLL_MIN | 192 | cycles | FLL run before its exit |
+| FLL_HOLD | 128 | cycles | error within one count |
+| BAND_CHECK | 10 | code | distance from mid-code that steps the band |
+| KP2 | 131072, 65536, 32768 | LSB | PLL gears 0, 1, 2 (8, 4, 2 codes between the two signs) |
+| KI2 | 4096, 1024, 256 | LSB | PLL gears 0, 1, 2 |
+| GEAR_MIN | 16 decisions, 4 sign changes | | PLL gear shift |
+| PLL_RUN | 8 | decisions | longest run of equal signs allowed |
+| PLL_HOLD | 128 | decisions | PLL exit |
+| HOLD | 24 | decisions | integral held at the handover |
+| KI_SETTLE | 28 | LSB | first settling step, halved at each change of DEC |
+| SETTLE_MAX | 128 | decisions | settling gear's longest run |
+| KI_LOCK | 1 for TRIM 0 to 11, 2 for TRIM 12 to 15 | LSB | lock gear |
+| LOCK_COUNT | 256 | cycles | LOCK |
+| OUT_COUNT | 4 | cycles | edge outside the window: LOL |
+| DRIFT | 2 | edges | counter drift: LOL |
+| RAIL_LOCK | 64 | cycles | code at 0 or 63 in WATCH or LOCKED: LOL and a band step |
+| RAIL_ACQ | 16 | cycles | F's code at 0 or 63 in FLL or PLL: a band step |
+| C_TIMEOUT | 800 | cycles | FLL and PLL together, from each entry to FLL |
+| BAND_STEPS | 2 | | band steps a pass allows |
+| PASSES | 3 | | failed passes before FAIL |
+| SILENT | 64 | cycles | no DIV edge: START |
+| WATCHDOG | 4 | DIV cycles | no REF level change: LOCK cleared, LOL raised |
+
+## 4. Recovery and special cases
+
+A loss of lock is one of: the DIV edge outside the window for 4 consecutive cycles, e drifting 2 or more from its value at the handover, or the code at a rail for 64 cycles. It drops LOCK, raises LOL and returns to FLL with F taken from the accumulator. LOL stays high until LOCK rises again, a SEL write or RSTN.
+
+The code at a rail for 64 cycles in WATCH or LOCKED, or F's code at a rail for 16 cycles in FLL or PLL, steps the band towards the rail's side (top rail: B - 1, bottom rail: B + 1), resets F to mid-code and re-enters FLL. A band step that would leave 0..63, a third band step in a pass, a GAIN difference under 3, or FLL and PLL unfinished 800 cycles after entering FLL ends the pass as failed and returns to BAND. The third failed pass goes to FAIL: LOCK stays low, the band parks at 32 with the DAC at mid-code, and CALFAIL is set. CALFAIL is sticky. It is cleared only by writing 1 to its status bit or by RSTN. The count of failed passes is cleared at LOCK, at a SEL write and at RSTN.
+
+DIV silent for 64 cycles in any state but FAIL returns to START. A ring that never starts therefore holds ctrl in START with LOCK low and CALFAIL clear, and the status register reads state 0.
+
+The reference watchdog runs in the DIV domain. Two 3-bit counters count DIV edges, one cleared asynchronously while REF is high and the other while REF is low, so either reaches 4 only when REF has held one level for 4 DIV cycles. Either at 4 clears LOCK and raises LOL through gates on the output flops, with no REF edge needed, and sets a sticky flag. The REF domain sees the flag when REF returns, restarts at BAND and clears the flag through a handshake.
+
+A write to SEL drops LOCK and PDEN and restarts at BAND, so the band, the gain and TRIM are measured again. Codes 5 to 7 are written as 4 (N = 32).
+
+## 5. Ports
+
+The ports are listed below. Every output is a flop, or a gate of flops for LOCK and LOL.
+
+| port | direction | width | reset | description |
+|---|---|---|---|---|
+| REF | in | 1 | | reference clock, 10 ns |
+| MID | in | 1 | | REF delayed 1.22 ns (pulse, tt) |
+| LATE | in | 1 | | REF delayed 2.34 ns (pulse, tt) |
+| DIV | in | 1 | | divided ring clock |
+| DEC | in | 1 | | comparator decision, valid from STB to the next STB |
+| RSTN | in | 1 | | asynchronous reset, active low |
+| WE | in | 1 | | register write strobe, sampled at REF |
+| ADDR | in | 3 | | register address |
+| WDATA | in | 8 | | write data |
+| RDATA | out | 8 | 0 | read data, registered, one cycle after ADDR |
+| B | out | 6 | 32 | band, 0 fastest |
+| T | out | 63 | 32 cells on | idac thermometer cells |
+| RCBYP | out | 1 | 1 | idac RC bypass |
+| TRIM | out | 4 | 7 | gmprop trim |
+| SEL | out | 3 | 4 | rate code, N = 16 + 4 SEL |
+| PDEN | out | 1 | 0 | detector enable |
+| LOCK | out | 1 | 0 | lock flag |
+| LOL | out | 1 | 0 | loss of lock |
+| CALFAIL | out | 1 | 0 | calibration failed (sticky) |
+
+## 6. Register map
+
+The register block is read and written in the REF domain. A write takes effect at the REF edge that samples WE high. RDATA presents the register at ADDR one cycle later. Unused bits read 0.
+
+| address | name | bits | access | description |
+|---|---|---|---|---|
+| 0 | SEL | [2:0] | read/write | rate code; a write restarts acquisition |
+| 1 | STATUS | [0] LOCK, [1] LOL, [2] CALFAIL, [7:4] state | read; write 1 to bit 2 clears CALFAIL | state codes as in section 2 |
+| 2 | BAND | [5:0] | read | band B |
+| 3 | CODE | [5:0] | read | accumulator code (top 6 bits) |
+| 4 | TRIM | [3:0] | read | TRIM |
+| 5 | COUNT | [7:0] | read | last window count, low bits |
+| 6 | COUNTH | [1:0] count high bits, [5:4] failed passes | read | |
+| 7 | | | read | reads 0 |
