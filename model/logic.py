@@ -4,57 +4,71 @@
 import math
 from dataclasses import dataclass
 
-from .plant import Controls, rate_of_sel, sel_of_rate
+from .plant import Controls, sel_of_rate
 
 # ------------------------------------------------------------------------------------------------
-# constants
+# constants, as in rtl/ctrl.sv
 # ------------------------------------------------------------------------------------------------
 ACC_W          = 20
 FRAC_W         = 14
-ACC_MAX        = (1 << ACC_W) - 1
-ACC_MID        = 32 << FRAC_W
 CODE_LSB       = 1 << FRAC_W
+ACC_MAX        = (1 << ACC_W) - 1
+MID_CODE       = 32
+MID_VALUE      = MID_CODE << FRAC_W
+MID_BAND       = 32
 
-START_WINDOW   = 16            # REF cycles a plausibility window
-SETTLE         = 2             # cycles after a band or code change before counting
-SEARCH_COUNT   = 64            # band search window, DIV edges expected
-GAIN_COUNT     = 128           # gain measure window
-GAIN_LOW       = 8
-GAIN_HIGH      = 56
-GAIN_NOMINAL   = 14.7          # count difference that gives TRIM 7
+TARGET         = 64
+PLAUSIBLE      = (16, 256)
+SETTLE         = 6
+WINDOW_A       = 64
+WINDOW_B       = 128
+GAIN_CODES     = (8, 56)
+D_NOM          = 11.4
+D_MIN          = 3
 TRIM_STEP      = 1.1
 
-ERR_LIMIT      = 4             # counter error saturation
-FLL_KP         = 22 * CODE_LSB # per count of change
-FLL_KI         = CODE_LSB // 2 # per count a cycle
-FLL_HOLD       = 64            # cycles within one count to finish
-BAND_CHECK     = 10            # codes from mid-code
+E_SAT          = 4
+KF             = 8192
+KPF            = 262144
+FLL_MIN        = 192
+FLL_HOLD       = 128
+CHECK_HIGH     = 42
+CHECK_LOW      = 22
 
-PHASE_KP       = CODE_LSB      # DIV phase lock, proportional kick
-PHASE_GEAR     = 2048          # first integral step, LSB
-PHASE_GEAR_MIN = 256
-PHASE_BLOCK    = 8
-PHASE_BLOCKS   = 16
+KP2            = (131072, 65536, 32768)
+KI2            = (4096, 1024, 256)
+GEAR_DECISIONS = 16
+GEAR_CHANGES   = 4
+PLL_RUN        = 8
+PLL_HOLD       = 128
 
-HAND_HOLD      = 24            # decisions with the integral path held
-HAND_GEAR      = 28            # about 10 kHz at 3.2 GHz
-HAND_DECISIONS = 128
-KI_LOCK        = (1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2)
+HOLD           = 24
+KI_SETTLE      = 28
+SETTLE_MAX     = 128
+KI_LOCK        = (1,) * 12 + (2,) * 4
 
-LOCK_CYCLES    = 256
-LOL_OUTSIDE    = 4
-LOL_DRIFT      = 2
-RAIL_CYCLES    = 64
-C_TIMEOUT      = 800           # 8 us
-BAND_STEPS_MAX = 2
-PASSES_MAX     = 3
-BAND_PARK      = 32
+LOCK_COUNT     = 256
+OUT_COUNT      = 4
+DRIFT          = 2
+RAIL_LOCK      = 64
+RAIL_ACQ       = 16
+C_TIMEOUT      = 800
+BAND_STEPS     = 2
+PASSES         = 3
+SILENT         = 64
+
+STATES = ("START", "BAND", "RECOUNT", "GAIN", "FLL", "PLL", "HANDOVER", "WATCH", "LOCKED", "FAIL")
 
 
 @dataclass
 class Observation:
     div_edges: list            # DIV rising edges in the last cycle, seconds after its REF edge
     dec:       int             # DEC of the last cycle
+
+
+def trim_of_difference(difference):
+    steps = math.floor(math.log(difference / D_NOM) / math.log(TRIM_STEP) + 0.5)
+    return max(0, min(15, 7 - steps))
 
 
 class Sequencer:
@@ -64,82 +78,117 @@ class Sequencer:
         self.mid_s = mid_s
         self.late_s = late_s
         self.cycle = 0
-        self.band = BAND_PARK
+        self.band = MID_BAND
         self.trim = 7
         self.pden = False
         self.rcbyp = True
-        self.acc = ACC_MID
+        self.acc = MID_VALUE
+        self.integral = MID_VALUE
         self.sd = 0
-        self.cells = 32
+        self.kick = 0
         self.lock = False
         self.lol = False
         self.calfail = False
         self.passes = 0
-        self.events = []                  # (cycle, name, value)
+        self.band_steps = 0
+        self.checked = False
+        self.silent = 0
+        self.err = 0
         self.handover_acc = None
         self.previous_edges = []
-        self.silent = 0
-        self.band_steps = 0
-        self.kick = 0
-        self.enter("start")
+        self.events = []                  # (cycle, name, value)
+        self.enter("START")
 
     # ---------------------------------------------------------------------------------------------
-    # helpers
+    # states
     # ---------------------------------------------------------------------------------------------
     def enter(self, state):
         self.state = state
-        self.count = 0
         self.timer = 0
+        self.count = 0
         self.events.append((self.cycle, state, None))
-        if state == "start":
+        if state == "START":
             self.plausible = 0
-        elif state == "search":
+            self.band, self.acc = MID_BAND, MID_VALUE
+            self.pden, self.rcbyp = False, True
+        elif state == "BAND":
             self.bit = 5
+            self.kept = 0
             self.band = 1 << 5
-            self.band_base = 0
-            self.search_phase = "bits"
-        elif state == "fll":
+            self.acc = MID_VALUE
+            self.pden, self.rcbyp = False, True
+            self.band_steps = 0
+            self.checked = False
+        elif state == "RECOUNT":
+            self.first_count = None
+            self.chosen = self.band
+        elif state == "GAIN":
+            self.low_count = None
+            self.acc = GAIN_CODES[0] << FRAC_W
+        elif state == "FLL":
             self.err = 0
-            self.err_last = 0
             self.hold = 0
-        elif state == "phase":
-            self.gear = PHASE_GEAR
+            self.rail = 0
+            self.acc = max(0, min(ACC_MAX, self.integral))
+            self.pden, self.rcbyp = False, True
+        elif state == "PLL":
+            self.gear = 0
+            self.gear_decisions = 0
+            self.gear_changes = 0
             self.sign_last = None
-            self.changes = []
-            self.kick = 0
-        elif state == "hand":
+            self.run = 0
             self.decisions = 0
-            self.gear = HAND_GEAR
+            self.rail = 0
+        elif state == "HANDOVER":
+            self.pden, self.rcbyp = True, False
+            self.decisions = 0
+            self.step_size = KI_SETTLE
             self.dec_last = None
-        elif state == "lock":
-            self.inside = 0
+            self.err_hand = self.err
+            self.good = 0
+            self.handover_acc = None
+        elif state == "WATCH":
             self.outside = 0
             self.rail = 0
-            self.err_lock = self.err
-
-    def div_level(self, t, edges):
-        """DIV at time t after the last REF edge, from rising edges; half a REF cycle high."""
-        level = 0
-        for edge in edges:
-            if edge <= t < edge + self.t_ref / 2:
-                level = 1
-        return level
-
-    def code_of_acc(self):
-        return self.acc >> FRAC_W
+        elif state == "FAIL":
+            self.calfail = True
+            self.lock = False
+            self.band, self.acc = MID_BAND, MID_VALUE
+            self.pden, self.rcbyp = False, True
 
     def fail_pass(self):
         self.passes += 1
-        self.pden = False
-        self.rcbyp = True
+        self.events.append((self.cycle, "failed pass", self.passes))
+        self.enter("FAIL" if self.passes >= PASSES else "BAND")
+
+    def band_step(self, direction):
+        band = self.band + direction
+        if self.band_steps >= BAND_STEPS or not 0 <= band <= 63:
+            self.fail_pass()
+            return
+        self.band_steps += 1
+        self.band = band
+        self.integral = MID_VALUE
+        self.enter("FLL")
+        self.c_timer = 0
+
+    def lost(self, rail=None):
         self.lock = False
-        if self.passes >= PASSES_MAX:
-            self.calfail = True
-            self.band = BAND_PARK
-            self.acc = ACC_MID
-            self.enter("parked")
+        self.lol = True
+        self.events.append((self.cycle, "LOL", rail))
+        self.integral = self.acc
+        if rail is None:
+            self.enter("FLL")
+            self.c_timer = 0
         else:
-            self.enter("search")
+            self.band_step(-1 if rail else 1)
+
+    def div_level(self, t, edges):
+        """DIV at time t after this REF edge; high for half a reference cycle after an edge."""
+        return int(any(edge <= t < edge + self.t_ref / 2 for edge in edges))
+
+    def code(self):
+        return self.acc >> FRAC_W
 
     # ---------------------------------------------------------------------------------------------
     # one REF edge
@@ -147,216 +196,190 @@ class Sequencer:
     def step(self, obs):
         edges = list(obs.div_edges)
         count = len(edges)
-        shifted = [e - self.t_ref for e in self.previous_edges]
-        at_ref = self.div_level(0.0, shifted)
-        at_mid = self.div_level(self.mid_s, edges + shifted)
-        at_late = self.div_level(self.late_s, edges + shifted)
+        both = edges + [e - self.t_ref for e in self.previous_edges]
+        at_ref = self.div_level(0.0, [e - self.t_ref for e in self.previous_edges])
+        at_mid = self.div_level(self.mid_s, both)
+        at_late = self.div_level(self.late_s, both)
         self.previous_edges = edges
         self.cycle += 1
         self.timer += 1
-
-        # counter error, saturating
-        if self.state in ("fll", "phase", "hand", "lock"):
-            self.err = max(-ERR_LIMIT, min(ERR_LIMIT, self.err + 1 - count))
+        self.err = max(-E_SAT, min(E_SAT, self.err + 1 - count))
 
         # silent DIV
-        if self.state not in ("start", "parked"):
-            self.silent = self.silent + 1 if count == 0 else 0
-            if self.silent >= START_WINDOW:
-                self.lock = False
-                self.pden = False
-                self.rcbyp = True
-                self.enter("start")
-        else:
-            self.silent = 0
+        self.silent = self.silent + 1 if count == 0 else 0
+        if self.silent >= SILENT and self.state not in ("START", "FAIL"):
+            self.lock = False
+            self.enter("START")
+            return self.controls()
 
-        step_acc = 0
-        state = self.state
-        if state == "start":
-            self.count += count
-            if self.timer % START_WINDOW == 0:
-                expected = START_WINDOW
-                ok = expected / 4 <= self.count <= expected * 4
-                self.plausible = self.plausible + 1 if ok else 0
-                self.count = 0
-                if self.plausible >= 2:
-                    self.enter("search")
-
-        elif state == "search":
-            self.step_search(count)
-
-        elif state == "gain":
-            self.step_gain(count)
-
-        elif state == "fll":
-            if self.timer > C_TIMEOUT:
-                self.fail_pass()
-            else:
-                self.acc += FLL_KP * (self.err - self.err_last) + FLL_KI * self.err
-                self.err_last = self.err
-                self.hold = self.hold + 1 if abs(self.err) <= 1 else 0
-                if self.hold >= FLL_HOLD:
-                    code = self.code_of_acc()
-                    if abs(code - 32) > BAND_CHECK and self.band_steps < BAND_STEPS_MAX:
-                        self.band_steps += 1
-                        self.band = max(0, min(63, self.band + (-1 if code > 32 else 1)))
-                        self.acc = ACC_MID
-                        self.enter("fll")
-                    else:
-                        self.enter("phase")
-
-        elif state == "phase":
-            # DIV high at MID: its edge came early, the ring is fast
-            sign = -1 if at_mid else 1
-            changed = self.sign_last is not None and sign != self.sign_last
-            if changed:
-                self.gear = max(PHASE_GEAR_MIN, self.gear // 2)
-            # the exit window opens once the gear is at its floor
-            if self.gear == PHASE_GEAR_MIN:
-                self.changes.append(changed)
-            self.sign_last = sign
-            self.acc += sign * self.gear
-            self.kick = sign * PHASE_KP
-            blocks = [any(self.changes[k:k + PHASE_BLOCK])
-                      for k in range(len(self.changes) - PHASE_BLOCKS * PHASE_BLOCK, len(self.changes), PHASE_BLOCK)
-                      if k >= 0]
-            if len(blocks) == PHASE_BLOCKS and all(blocks):
-                self.kick = 0
-                self.pden = True
-                self.rcbyp = False
-                self.enter("hand")
-            elif self.timer > C_TIMEOUT:
-                self.kick = 0
-                self.fail_pass()
-
-        elif state == "hand":
-            self.decisions += 1
-            if self.decisions > HAND_HOLD:
-                sign = 1 if obs.dec else -1
-                if self.dec_last is not None and sign != self.dec_last:
-                    self.gear = max(KI_LOCK[self.trim], self.gear // 2)
-                self.dec_last = sign
-                self.acc += sign * self.gear
-            if self.decisions >= HAND_DECISIONS or self.gear == KI_LOCK[self.trim]:
-                self.handover_acc = self.acc
-                self.events.append((self.cycle, "gear", self.acc))
-                self.enter("lock")
-
-        elif state == "lock":
-            self.acc += KI_LOCK[self.trim] if obs.dec else -KI_LOCK[self.trim]
-            inside = (not at_ref) and at_late
-            self.inside = self.inside + 1 if inside else 0
-            self.outside = self.outside + 1 if not inside else 0
-            code = self.code_of_acc()
-            self.rail = self.rail + 1 if code <= 0 or code >= 63 else 0
-            if (self.inside >= LOCK_CYCLES and self.err == self.err_lock and 0 < code < 63
-                    and not self.lock):
-                self.lock = True
-                self.events.append((self.cycle, "LOCK", None))
-            if self.outside >= LOL_OUTSIDE or abs(self.err - self.err_lock) >= LOL_DRIFT:
-                self.lost()
-            elif self.rail >= RAIL_CYCLES:
-                self.lost(rail=code)
-
+        getattr(self, "step_" + self.state.lower())(count, obs.dec, at_ref, at_late, at_mid)
         self.acc = max(0, min(ACC_MAX, self.acc))
-
-        # rail in (c): step the band
-        if self.state in ("fll", "phase") and self.code_of_acc() in (0, 63):
-            self.rail_step(self.code_of_acc())
-
         return self.controls()
 
-    def lost(self, rail=None):
-        self.lock = False
-        self.lol = True
-        self.pden = False
-        self.rcbyp = True
-        self.events.append((self.cycle, "LOL", rail))
-        if rail is not None:
-            self.rail_step(rail)
-        else:
-            self.enter("fll")
+    def windowed(self, count, length):
+        """Count after SETTLE cycles; True once the window is full."""
+        if self.timer > SETTLE:
+            self.count += count
+        return self.timer >= SETTLE + length
 
-    def rail_step(self, code):
-        if self.band_steps >= BAND_STEPS_MAX:
+    def step_start(self, count, *_):
+        self.count += count
+        if self.timer % WINDOW_A == 0:
+            ok = PLAUSIBLE[0] <= self.count <= PLAUSIBLE[1]
+            self.plausible = self.plausible + 1 if ok else 0
+            self.count = 0
+            if self.plausible >= 2:
+                self.enter("BAND")
+
+    def step_band(self, count, *_):
+        if not self.windowed(count, WINDOW_A):
+            return
+        if self.count > TARGET:
+            self.kept |= 1 << self.bit
+        self.bit -= 1
+        self.timer = self.count = 0
+        if self.bit >= 0:
+            self.band = self.kept | (1 << self.bit)
+        else:
+            self.band = self.kept
+            self.enter("RECOUNT")
+
+    def step_recount(self, count, *_):
+        if not self.windowed(count, WINDOW_A):
+            return
+        if self.first_count is None:
+            self.first_count = self.count
+            self.band = self.chosen + 1 if self.chosen < 63 else 62
+            self.timer = self.count = 0
+            return
+        if abs(self.count - TARGET) >= abs(self.first_count - TARGET):
+            self.band = self.chosen
+        self.enter("GAIN")
+
+    def step_gain(self, count, *_):
+        if not self.windowed(count, WINDOW_B):
+            return
+        if self.low_count is None:
+            self.low_count = self.count
+            self.acc = GAIN_CODES[1] << FRAC_W
+            self.timer = self.count = 0
+            return
+        difference = self.count - self.low_count
+        self.events.append((self.cycle, "gain", difference))
+        if difference < D_MIN:
             self.fail_pass()
             return
-        self.band_steps += 1
-        self.band = max(0, min(63, self.band + (-1 if code >= 63 else 1)))
-        self.acc = ACC_MID
-        self.enter("fll")
+        self.trim = trim_of_difference(difference)
+        self.integral = MID_VALUE
+        self.enter("FLL")
+        self.c_timer = 0
 
-    # ---------------------------------------------------------------------------------------------
-    # band search and gain measure
-    # ---------------------------------------------------------------------------------------------
-    def step_search(self, count):
-        self.acc = ACC_MID
-        if self.timer <= SETTLE:
+    def step_fll(self, count, *_):
+        self.c_timer += 1
+        if self.c_timer > C_TIMEOUT:
+            self.fail_pass()
             return
-        self.count += count
-        if self.timer < SETTLE + SEARCH_COUNT:
+        self.integral += KF * self.err
+        self.integral = max(0, min(ACC_MAX, self.integral))
+        self.acc = self.integral + KPF * self.err
+        self.hold = self.hold + 1 if abs(self.err) <= 1 else 0
+        if self.check_rail(self.integral):
             return
-        if self.search_phase == "bits":
-            # too many edges: too fast, keep the slower band's bit
-            if self.count <= SEARCH_COUNT:
-                self.band &= ~(1 << self.bit)
-            self.bit -= 1
-            if self.bit >= 0:
-                self.band |= 1 << self.bit
-            else:
-                self.chosen = self.band
-                self.chosen_count = None
-                self.search_phase = "chosen"
-        elif self.search_phase == "chosen":
-            self.chosen_count = self.count
-            neighbour = self.band + (1 if self.count > SEARCH_COUNT else -1)
-            if 0 <= neighbour <= 63:
-                self.band = neighbour
-                self.search_phase = "neighbour"
-            else:
-                self.finish_search(self.chosen)
-        else:
-            if abs(self.count - SEARCH_COUNT) < abs(self.chosen_count - SEARCH_COUNT):
-                self.finish_search(self.band)
-            else:
-                self.finish_search(self.chosen)
-        self.count = 0
-        self.timer = 0
+        if self.timer >= FLL_MIN and self.hold >= FLL_HOLD:
+            self.acc = self.integral
+            code = self.integral >> FRAC_W
+            if not self.checked and (code > CHECK_HIGH or code < CHECK_LOW):
+                self.checked = True
+                self.band_step(-1 if code > CHECK_HIGH else 1)
+                return
+            self.checked = True
+            self.enter("PLL")
 
-    def finish_search(self, band):
-        self.band = band
-        self.band_steps = 0
-        self.enter("gain")
-        self.acc = GAIN_LOW << FRAC_W
-        self.gain_low = None
+    def check_rail(self, value):
+        code = value >> FRAC_W
+        self.rail = self.rail + 1 if code in (0, 63) else 0
+        if self.rail >= RAIL_ACQ:
+            self.band_step(-1 if code == 63 else 1)
+            return True
+        return False
 
-    def step_gain(self, count):
-        if self.timer <= SETTLE:
+    def step_pll(self, count, dec, at_ref, at_late, at_mid):
+        self.c_timer += 1
+        if self.c_timer > C_TIMEOUT:
+            self.kick = 0
+            self.fail_pass()
             return
-        self.count += count
-        if self.timer < SETTLE + GAIN_COUNT:
+        sign = 1 if at_mid else -1           # DIV high at MID: early, ring fast
+        self.integral -= KI2[self.gear] * sign
+        self.integral = max(0, min(ACC_MAX, self.integral))
+        self.acc = self.integral - KP2[self.gear] // 2 * sign
+        changed = self.sign_last is not None and sign != self.sign_last
+        self.run = 1 if changed or self.sign_last is None else self.run + 1
+        self.sign_last = sign
+        self.decisions = 0 if self.run >= PLL_RUN else self.decisions + 1
+        self.gear_decisions += 1
+        self.gear_changes += changed
+        if self.check_rail(self.integral):
             return
-        if self.gain_low is None:
-            self.gain_low = self.count
-            self.acc = GAIN_HIGH << FRAC_W
-        else:
-            difference = max(1, self.count - self.gain_low)
-            steps = round(math.log(GAIN_NOMINAL / difference) / math.log(TRIM_STEP))
-            self.trim = max(0, min(15, 7 + steps))
-            self.events.append((self.cycle, "trim", self.trim))
-            self.acc = ACC_MID
-            self.enter("fll")
-        self.count = 0
-        self.timer = 0
+        if self.gear < 2:
+            if self.gear_decisions >= GEAR_DECISIONS and self.gear_changes >= GEAR_CHANGES:
+                self.gear += 1
+                self.gear_decisions = self.gear_changes = 0
+                self.decisions = 0
+        elif self.decisions >= PLL_HOLD:
+            self.acc = self.integral
+            self.enter("HANDOVER")
+
+    def watch(self, at_ref, at_late):
+        """LOCK conditions and losses, from the handover on."""
+        inside = (not at_ref) and at_late
+        code = self.code()
+        good = inside and self.err == self.err_hand and 0 < code < 63
+        self.good = self.good + 1 if good else 0
+        self.outside = self.outside + 1 if not inside else 0
+
+    def step_handover(self, count, dec, at_ref, at_late, at_mid):
+        self.decisions += 1
+        if self.decisions > HOLD:
+            sign = 1 if dec else -1
+            if self.dec_last is not None and sign != self.dec_last:
+                self.step_size = max(KI_LOCK[self.trim], self.step_size // 2)
+            self.dec_last = sign
+            self.acc += sign * self.step_size
+        self.outside = 0
+        self.watch(at_ref, at_late)
+        if self.step_size <= KI_LOCK[self.trim] or self.decisions >= HOLD + SETTLE_MAX:
+            self.handover_acc = self.acc
+            self.events.append((self.cycle, "lock gear", self.acc))
+            self.enter("WATCH")
+
+    def step_watch(self, count, dec, at_ref, at_late, at_mid):
+        self.acc += KI_LOCK[self.trim] if dec else -KI_LOCK[self.trim]
+        self.watch(at_ref, at_late)
+        code = self.code()
+        self.rail = self.rail + 1 if code in (0, 63) else 0
+        if self.outside >= OUT_COUNT or abs(self.err - self.err_hand) >= DRIFT:
+            self.lost()
+        elif self.rail >= RAIL_LOCK:
+            self.lost(rail=code == 63)
+        elif self.state == "WATCH" and self.good >= LOCK_COUNT:
+            self.lock = True
+            self.lol = False
+            self.passes = 0
+            self.events.append((self.cycle, "LOCK", None))
+            self.state = "LOCKED"
+
+    step_locked = step_watch
+
+    def step_fail(self, *_):
+        pass
 
     # ---------------------------------------------------------------------------------------------
     # outputs: the integral path's modulator and cells
     # ---------------------------------------------------------------------------------------------
     def controls(self):
-        value = max(0, min(ACC_MAX, self.acc + (self.kick if self.state == "phase" else 0)))
-        total = self.sd + (value & (CODE_LSB - 1))
+        total = self.sd + (self.acc & (CODE_LSB - 1))
         self.sd = total & (CODE_LSB - 1)
-        code = min(63, (value >> FRAC_W) + (total >> FRAC_W))
-        self.cells = code
-        return Controls(band=self.band, cells=code, rcbyp=self.rcbyp, trim=self.trim, pden=self.pden,
-                        sel=self.sel)
+        self.cells = min(63, (self.acc >> FRAC_W) + (total >> FRAC_W))
+        return Controls(band=self.band, cells=self.cells, rcbyp=self.rcbyp, trim=self.trim,
+                        pden=self.pden, sel=self.sel)

@@ -49,7 +49,7 @@ def cold_start(params, n, seed, f_scale=1.0, cycles=3000, after_lock=300, trace=
             rows.append((k, logic.state, controls.band, controls.cells, controls.trim, cycle.f_ring_hz,
                          cycle.phase_err_rad, cycle.held_v, logic.acc / CODE_LSB))
         controls = logic.step(Observation(cycle.div_edges, cycle.dec))
-        if handover_err is None and logic.handover_acc is not None:
+        if handover_err is None and logic.handover_acc is not None and logic.state != "HANDOVER":
             handover_err = acc_frequency(plant, logic.band, logic.handover_acc) - target
         if logic.lock and lock_cycle is None:
             lock_cycle = k + 1
