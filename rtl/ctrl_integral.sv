@@ -23,13 +23,15 @@ module ctrl_integral #(
     input  logic [ACC_W-1:0]       preset,  // start code
     input  logic [KI_W-1:0]        ki,      // step per decision (the gear)
     output logic [(1<<DAC_W)-2:0]  therm,   // 63 thermometer cells, cell 0 first to turn on
-    output logic [DAC_W-1:0]       code     // the DAC code after the modulator, for observation
+    output logic [DAC_W-1:0]       code,    // the DAC code after the modulator, for observation
+    output logic [ACC_W-1:0]       value    // the accumulator, for the sequencer
 );
     localparam int FRAC_W = ACC_W - DAC_W;
     localparam logic [ACC_W-1:0] ACC_MAX = {ACC_W{1'b1}};
     localparam int CELLS = (1 << DAC_W) - 1;
 
     logic [ACC_W-1:0]  acc;
+    assign value = acc;
     logic [FRAC_W-1:0] sd;      // the modulator's state: the fraction's running remainder
 
     // Saturating step: the accumulator stays on its rail rather than wrapping to the other end.

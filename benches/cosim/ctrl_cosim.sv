@@ -29,7 +29,8 @@ module ctrl_cosim (
         .ki    (in[11:4]),
         .preset(in[31:12]),
         .therm (therm),
-        .code  (code_unused)
+        .code  (code_unused),
+        .value ()
     );
 
     // therm with a 1 below cell 0, so that 'under' reads false when the window starts at cell 0
