@@ -1,0 +1,251 @@
+# ------------------------------------------------------------------------------------------------
+# rows.py: the model's figures at one corner
+# ------------------------------------------------------------------------------------------------
+import copy
+import math
+
+import numpy as np
+from scipy import signal
+
+from .logic import CODE_LSB, Observation
+from .logic import Sequencer
+from .loop import cold_start
+from .params import RATES
+from .plant import Controls, Plant
+
+COLD_STARTS     = 100              # over seeds, the five rates and targets across band edges
+SCALE_SPAN      = 0.04             # target swept over more than one band step
+LOCK_BOUND      = 3000             # cycles a cold start may take
+RESPONSE_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0)
+RESPONSE_CYCLES = 2000
+RESPONSE_RAD    = 0.1              # reference modulation, ring radians
+JITTER_CYCLES   = 1 << 16
+JITTER_SEGMENT  = 1 << 14
+JITTER_BAND_HZ  = (10e3, 50e6)
+HOLD_CYCLES     = 600
+DRIFT_CYCLES    = 400_000          # each way; the lock gear slews about 36 MHz/ms
+SOURCES         = ("ring", "det", "dac", "refrx")
+
+
+def worst(values, pick=max):
+    """The worst of a list: the largest by default, or the smallest with pick=min."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst: no values")
+    return pick(values)
+
+
+# ------------------------------------------------------------------------------------------------
+# cold starts
+# ------------------------------------------------------------------------------------------------
+def cold_starts(params, seed):
+    results = []
+    for k in range(COLD_STARTS):
+        n = RATES[k % len(RATES)]
+        scale = 1 - SCALE_SPAN / 2 + SCALE_SPAN * ((k // len(RATES)) + 0.5) / (COLD_STARTS // len(RATES))
+        results.append(cold_start(params, n, seed * 1000 + k, f_scale=scale, cycles=LOCK_BOUND))
+    return results
+
+
+def locked(params, n, seed):
+    """Plant and sequencer in LOCK after a cold start, or None."""
+    plant = Plant(params, n, seed=seed)
+    logic = Sequencer(n, params.t_ref_s, params.mid_delay_s, params.late_delay_s)
+    controls = logic.controls()
+    for _ in range(LOCK_BOUND):
+        cycle = plant.step(controls)
+        controls = logic.step(Observation(cycle.div_edges, cycle.dec))
+        if logic.lock:
+            return plant, logic, controls
+    return None
+
+
+def run(plant, logic, controls, cycles, shift=None):
+    """Output phase (ring radians) at each REF edge, and whether lock held."""
+    output = np.empty(cycles)
+    held = True
+    for k in range(cycles):
+        if shift is not None:
+            controls.ref_shift_s = shift[k]
+        cycle = plant.step(controls)
+        omega = 2 * math.pi * max(cycle.f_ring_hz, 1.0)
+        output[k] = cycle.phase_err_rad + omega * controls.ref_shift_s
+        controls = logic.step(Observation(cycle.div_edges, cycle.dec))
+        held = held and logic.lock
+    return output, held, controls
+
+
+# ------------------------------------------------------------------------------------------------
+# linear response after trim
+# ------------------------------------------------------------------------------------------------
+def response(params, n, seed, state=None):
+    """|H| in dB at RESPONSE_MHZ: output phase over a small reference phase modulation."""
+    state = state or locked(params, n, seed)
+    if state is None:
+        return None
+    gains = []
+    for f_mod in RESPONSE_MHZ:
+        plant, logic, controls = copy.deepcopy(state)
+        period = round(params.f_ref_hz / (f_mod * 1e6) * 16) / 16
+        cycles = int(round(RESPONSE_CYCLES / period) * period) if period > 1 else RESPONSE_CYCLES
+        k = np.arange(cycles)
+        omega = 2 * math.pi * n * params.f_ref_hz
+        shift = RESPONSE_RAD / omega * np.sin(2 * math.pi * k / period)
+        output, _, _ = run(plant, logic, controls, cycles, shift)
+        # lock-in at the modulation: 2 |sum(y e^-jwk)| / (A K)
+        gains.append(2 * abs(np.sum(output * np.exp(-2j * math.pi * k / period))) / (RESPONSE_RAD * cycles))
+    return 20 * np.log10(np.asarray(gains))
+
+
+def bandwidth_mhz(gains_db, frequencies=RESPONSE_MHZ):
+    """First -3 dB crossing, linear in log f between points."""
+    for k in range(1, len(gains_db)):
+        if gains_db[k] < -3 <= gains_db[k - 1]:
+            ratio = (-3 - gains_db[k - 1]) / (gains_db[k] - gains_db[k - 1])
+            return math.exp(math.log(frequencies[k - 1]) + ratio * math.log(frequencies[k] / frequencies[k - 1]))
+    return float("nan")
+
+
+# ------------------------------------------------------------------------------------------------
+# jitter by source at 3.2 GHz
+# ------------------------------------------------------------------------------------------------
+def jitter_ps(params, seed, state=None):
+    state = state or locked(params, 32, seed)
+    if state is None:
+        return None
+    figures = {}
+    for source in ("total",) + SOURCES:
+        plant, logic, controls = copy.deepcopy(state)
+        for name in SOURCES:
+            plant.noise_gain[name] = 1.0 if source in ("total", name) else 0.0
+        output, _, _ = run(plant, logic, controls, JITTER_CYCLES)
+        frequency, psd = signal.welch(output - output.mean(), fs=params.f_ref_hz, nperseg=JITTER_SEGMENT,
+                                      detrend="linear")
+        band = (frequency >= JITTER_BAND_HZ[0]) & (frequency <= JITTER_BAND_HZ[1])
+        variance = np.trapezoid(psd[band], frequency[band])
+        figures[source] = math.sqrt(variance) / (2 * math.pi * 32 * params.f_ref_hz) * 1e12
+    return figures
+
+
+# ------------------------------------------------------------------------------------------------
+# hold range, PDEN step, drift
+# ------------------------------------------------------------------------------------------------
+def holds(params, state, offset_hz):
+    """True when the proportional path alone holds a frequency offset."""
+    plant, logic, controls = copy.deepcopy(state)
+    plant.noise = False
+    plant.f_offset_hz = offset_hz
+    code = logic.acc / CODE_LSB
+    frozen = Controls(band=controls.band, cells=int(code), rcbyp=False, trim=controls.trim, pden=True,
+                      sel=controls.sel, fraction=code - int(code))
+    target = RATES[min(controls.sel, 4)] * params.f_ref_hz
+    frequencies = []
+    for k in range(HOLD_CYCLES):
+        cycle = plant.step(frozen)
+        if k >= HOLD_CYCLES // 2:
+            frequencies.append(cycle.f_ring_hz)
+    return abs(np.mean(frequencies) - target) < 0.01 * params.f_ref_hz
+
+
+def hold_mhz(params, state):
+    limits = []
+    for sign in (1, -1):
+        low, high = 0.0, 20e6
+        for _ in range(10):
+            middle = (low + high) / 2
+            if holds(params, state, sign * middle):
+                low = middle
+            else:
+                high = middle
+        limits.append(low)
+    return min(limits) / 1e6
+
+
+def pden_step_mhz(params, n, trim):
+    """Ring's move at PDEN's rise: the kick's phase a cycle, and the residual leaving gmprop."""
+    plant = Plant(params, n, noise=False)
+    kick_hz = params.kick_c * params.kick_rad_per_c / (2 * math.pi * params.t_ref_s)
+    gm = params.gm_a_per_v[trim]
+    band = nearest_band(plant, n)
+    current = plant.dac_i[32]
+    kring = (plant.f_at_current(band, current + 1e-6) - plant.f_at_current(band, current - 1e-6)) / 2e-6
+    return (abs(kick_hz) + abs(kring * gm * params.pden_residual_v)) / 1e6
+
+
+def nearest_band(plant, n):
+    target = n * plant.params.f_ref_hz
+    return int(np.argmin([abs(plant.f_free(band, 32) - target) for band in range(64)]))
+
+
+def drift_lock(params, seed):
+    """Lock at 3.2 GHz held while the ring slides from its cold fit to its hot fit and back."""
+    state = locked(params, 32, seed)
+    if state is None:
+        return 0, float("nan"), float("nan")
+    plant, logic, controls = state
+    ramp = np.concatenate([np.linspace(1.0, params.drift_cold_ratio, DRIFT_CYCLES // 4),
+                           np.linspace(params.drift_cold_ratio, params.drift_hot_ratio, DRIFT_CYCLES),
+                           np.linspace(params.drift_hot_ratio, 1.0, DRIFT_CYCLES // 2)])
+    codes = []
+    held = True
+    for ratio in ramp:
+        plant.drift = ratio
+        cycle = plant.step(controls)
+        controls = logic.step(Observation(cycle.div_edges, cycle.dec))
+        codes.append(logic.acc)
+        held = held and logic.lock
+    codes = np.asarray(codes) / CODE_LSB
+    return int(held), float(codes.min()), float(codes.max())
+
+
+# ------------------------------------------------------------------------------------------------
+# all figures
+# ------------------------------------------------------------------------------------------------
+def figures(params, seed=1, drift=True):
+    out = {}
+    starts = cold_starts(params, seed)
+    lock_bound_us = LOCK_BOUND * params.t_ref_s * 1e6
+    out["lock_us"] = worst(min(r.lock_us, lock_bound_us) for r in starts)
+    out["unlocked"] = sum(not math.isfinite(r.lock_us) for r in starts)
+    out["wrong_harmonic"] = sum(r.harmonic_off != 0 for r in starts)
+    errors = [abs(r.handover_err_hz) / 1e6 for r in starts if math.isfinite(r.handover_err_hz)]
+    out["handover_err_mhz"] = worst(errors) if len(errors) == len(starts) else float("nan")
+    out["cold_starts"] = len(starts)
+
+    bandwidths, peaks, hold, steps = [], [], [], []
+    states = {}
+    for n in RATES:
+        state = locked(params, n, seed + n)
+        states[n] = state
+        if state is None:
+            bandwidths.append(float("nan"))
+            peaks.append(float("nan"))
+            hold.append(float("nan"))
+            continue
+        gains = response(params, n, seed + n, state)
+        bw = bandwidth_mhz(gains)
+        bandwidths.append(bw)
+        peaks.append(max(0.0, float(np.max(gains))))
+        out[f"bw_n{n}_mhz"] = bw
+        hold.append(hold_mhz(params, state))
+        steps.append(pden_step_mhz(params, n, state[1].trim))
+    out["bw_min_mhz"] = worst(bandwidths, min) if all(map(math.isfinite, bandwidths)) else float("nan")
+    out["bw_max_mhz"] = worst(bandwidths) if all(map(math.isfinite, bandwidths)) else float("nan")
+    out["peaking_db"] = worst(peaks) if all(map(math.isfinite, peaks)) else float("nan")
+    out["hold_mhz"] = worst(hold, min) if all(map(math.isfinite, hold)) else float("nan")
+    out["pden_step_mhz"] = worst(steps) if len(steps) == len(RATES) else float("nan")
+
+    jitter = jitter_ps(params, seed, states[32])
+    if jitter is None:
+        out["jitter_ps"] = float("nan")
+    else:
+        out["jitter_ps"] = jitter["total"]
+        for source in SOURCES:
+            out[f"jitter_{source}_ps"] = jitter[source]
+
+    if drift:
+        ok, low, high = drift_lock(params, seed)
+        out["drift_lock_ok"] = ok
+        out["drift_code_min"] = low
+        out["drift_code_max"] = high
+    return out

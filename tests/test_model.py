@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------------------------
+# test_model.py: known answers of the loop model
+# ------------------------------------------------------------------------------------------------
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import rows  # noqa: E402
+from model.logic import CODE_LSB, FRAC_W, Sequencer, trim_of_difference  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
+from model.plant import Controls, Plant  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return Params.load(CASE)
+
+
+def quiet(params, n=32, **faults):
+    plant = Plant(params, n, seed=1, noise=False, startup_us=0.0, **faults)
+    return plant
+
+
+# ------------------------------------------------------------------------------------------------
+# params file
+# ------------------------------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="no file"):
+        Params.load(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corner": "tt", ')
+    with pytest.raises(ParamsError, match="not valid JSON"):
+        Params.load(path)
+
+
+def test_unknown_and_missing_fields_fail(tmp_path):
+    data = json.loads(CASE.read_text())
+    data["kpd_extra"] = 1.0
+    path = tmp_path / "extra.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match="unknown field"):
+        Params.load(path)
+    del data["kpd_extra"]
+    del data["leak_tau_s"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match="missing field"):
+        Params.load(path)
+
+
+def test_short_ring_table_fails(tmp_path):
+    data = json.loads(CASE.read_text())
+    data["ring_f_hz"] = data["ring_f_hz"][:63]
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match="64 bands"):
+        Params.load(path)
+
+
+def test_command_line_fails_on_bad_input(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "model", str(tmp_path / "absent.json")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no file" in result.stderr
+
+
+def test_wrong_rate_fails(params):
+    with pytest.raises(ValueError, match="rate"):
+        Plant(params, 30)
+    with pytest.raises(TypeError, match="unknown fault"):
+        Plant(params, 32, nokit=True)
+
+
+def test_round_trip(params, tmp_path):
+    path = tmp_path / "copy.json"
+    params.save(path)
+    assert Params.load(path) == params
+
+
+# ------------------------------------------------------------------------------------------------
+# blocks
+# ------------------------------------------------------------------------------------------------
+def test_detector_decays_over_a_cycle(params):
+    plant = quiet(params)
+    controls = Controls(band=11, cells=37, pden=True)
+    plant.step(controls)
+    plant.theta = float(round(plant.theta))
+    plant.held = 0.1
+    plant.step(controls)
+    # ring on the window centre: no step, only the leak's decay
+    assert plant.held == pytest.approx(0.1 * math.exp(-10 / 4.65), rel=1e-3)
+
+    plant.theta = round(plant.theta) - 0.25
+    plant.held = 0.0
+    cycle = plant.step(controls)
+    # a quarter period late: the S-curve's peak, positive
+    assert cycle.phase_err_rad == pytest.approx(math.pi / 2, rel=1e-3)
+    assert plant.held == pytest.approx(max(params.step_v), rel=1e-3)
+    assert cycle.dec == 1
+
+
+def test_ring_phase_over_a_cycle(params):
+    plant = quiet(params)
+    plant.step(Controls(band=11, cells=37))
+    start = plant.theta
+    cycle = plant.step(Controls(band=11, cells=37))
+    f = plant.f_free(11, 37)
+    assert plant.theta - start == pytest.approx(f * params.t_ref_s, rel=1e-7)
+    assert cycle.f_ring_hz == pytest.approx(f, rel=1e-7)
+    assert abs(f - 3.2e9) < 10e6
+
+
+def test_div_edges_every_n_ring_periods(params):
+    for n, band in ((32, 11), (16, 44)):
+        plant = quiet(params, n)
+        f = plant.f_free(band, 32)
+        edges = []
+        for k in range(60):
+            cycle = plant.step(Controls(band=band, cells=32))
+            edges.extend(cycle.div_edges + k * params.t_ref_s)
+        spacing = np.diff(edges)
+        assert spacing.mean() == pytest.approx(n / f, rel=1e-9)
+        assert spacing.std() < 1e-15
+
+
+def test_sigma_delta_mean():
+    logic = Sequencer(32, 1e-8, 1.2e-9, 2.3e-9)
+    logic.acc = (20 << FRAC_W) + CODE_LSB * 3 // 8
+    cells = [logic.controls().cells for _ in range(800)]
+    assert np.mean(cells) == pytest.approx(20.375, abs=1e-3)
+    assert set(cells) == {20, 21}
+
+
+def test_rc_step(params):
+    plant = quiet(params)
+    plant.step(Controls(band=11, cells=20, rcbyp=True))
+    low = plant.dac_i[20]
+    high = plant.dac_i[40]
+    cycles = 20
+    for _ in range(cycles):
+        cycle = plant.step(Controls(band=11, cells=40, rcbyp=False))
+    tau = 1 / (2 * math.pi * params.rc_pole_hz)
+    expected = high + (low - high) * math.exp(-cycles * params.t_ref_s / tau)
+    assert plant.dac_node == pytest.approx(expected, rel=1e-6)
+    assert (plant.dac_node - low) / (high - low) == pytest.approx(1 - math.exp(-cycles * 1e-8 / tau), rel=1e-6)
+
+
+def test_rc_bypass_settles_in_a_cycle(params):
+    plant = quiet(params)
+    plant.step(Controls(band=11, cells=20, rcbyp=True))
+    plant.step(Controls(band=11, cells=40, rcbyp=True))
+    assert plant.dac_node == pytest.approx(plant.dac_i[40])
+
+
+def test_dead_ring_gives_no_div(params):
+    plant = Plant(params, 32, seed=1, ring_dead=True)
+    assert all(len(plant.step(Controls(band=11, cells=32)).div_edges) == 0 for _ in range(200))
+
+
+def test_trim_table():
+    assert [trim_of_difference(d) for d in (3, 6, 7, 8, 9, 10, 11, 12, 14, 15, 16, 18, 20, 22)] == \
+        [15, 14, 12, 11, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+
+
+# ------------------------------------------------------------------------------------------------
+# loop
+# ------------------------------------------------------------------------------------------------
+def linear_bandwidth_mhz(beta):
+    """-3 dB point of H(z) = beta z^-1 / (1 - (1 - beta) z^-1) at 100 MHz."""
+    cosine = (1 + (1 - beta) ** 2 - 2 * beta ** 2) / (2 * (1 - beta))
+    return math.acos(cosine) / (2 * math.pi) * 100
+
+
+def beta_of(params, plant, band, trim):
+    current = plant.dac_i[32]
+    kring = (plant.f_at_current(band, current + 1e-7) - plant.f_at_current(band, current - 1e-7)) / 2e-7
+    return params.kpd_v_per_rad() * params.gm_a_per_v[trim] * kring * 2 * math.pi * params.t_ref_s
+
+
+def proportional_response(params, trim, f_mod_mhz, gain=1.0):
+    plant = quiet(params)
+    plant.params = params
+    cells, band = 37, 11
+    controls = Controls(band=band, cells=cells, pden=True, rcbyp=True, trim=trim)
+    for _ in range(300):
+        plant.step(controls)
+    period = 100 / f_mod_mhz
+    cycles = int(round(40 * period))
+    amplitude = 0.02
+    omega = 2 * math.pi * plant.f_free(band, cells)
+    out = np.empty(cycles)
+    for k in range(cycles):
+        controls.ref_shift_s = amplitude / omega * math.sin(2 * math.pi * k / period)
+        cycle = plant.step(controls)
+        out[k] = cycle.phase_err_rad + omega * controls.ref_shift_s
+    k = np.arange(cycles)
+    return 2 * abs(np.sum(out * np.exp(-2j * math.pi * k / period))) / (amplitude * cycles)
+
+
+def test_linear_bandwidth_closed_form():
+    assert linear_bandwidth_mhz(0.185) == pytest.approx(3.27, abs=0.05)
+
+
+def test_model_bandwidth_against_closed_form(params):
+    plant = quiet(params)
+    trim = 10
+    beta = beta_of(params, plant, 11, trim)
+    expected = linear_bandwidth_mhz(beta)
+    gain = proportional_response(params, trim, expected)
+    assert 20 * math.log10(gain) == pytest.approx(-3, abs=0.6)
+
+
+def test_doubled_kpd_moves_bandwidth(params):
+    doubled = Params.from_dict({**params.to_dict(), "step_v": [2 * v for v in params.step_v]})
+    frequencies = (1.0, 2.0, 3.0, 4.0, 6.0, 9.0, 14.0)
+    plain = [proportional_response(params, 10, f) for f in frequencies]
+    fast = [proportional_response(doubled, 10, f) for f in frequencies]
+    assert rows.bandwidth_mhz(20 * np.log10(fast), frequencies) > 1.6 * rows.bandwidth_mhz(20 * np.log10(plain), frequencies)
+
+
+def test_worst_picks_in_both_orders():
+    assert rows.worst([1.0, 3.0]) == 3.0
+    assert rows.worst([3.0, 1.0]) == 3.0
+    assert rows.worst([2.0, 5.0], min) == 2.0
+    assert rows.worst([5.0, 2.0], min) == 2.0
+    with pytest.raises(ValueError):
+        rows.worst([])
+
+
+def test_bandwidth_crossing_in_both_orders():
+    frequencies = (1.0, 2.0, 4.0)
+    assert rows.bandwidth_mhz([0.0, -2.0, -4.0], frequencies) == pytest.approx(2.828, abs=0.01)
+    assert math.isnan(rows.bandwidth_mhz([-4.0, -2.0, 0.0], frequencies))
+
+
+def test_cold_start_locks_on_the_right_harmonic(params):
+    from model.loop import cold_start
+    result = cold_start(params, 32, 1)
+    assert result.lock_us < 20
+    assert result.harmonic_off == 0
