@@ -174,22 +174,22 @@ module ctrl (
     // synchronisers into REF
     // ============================================================================================
     logic [9:0] gray_meta, gray_sync;
-    logic [2:0] sample_meta, sample_sync;      // {late, mid, ref}
+    // The sampling flops are the first stage of their synchronisers: MID and LATE are fixed delays
+    // of REF, so each sample has at least 7.6 ns to resolve before REF takes it.
+    logic [2:0] sample_sync;                   // {late, mid, ref}
     logic       lost_meta, lost_sync;
 
     always_ff @(posedge REF or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             gray_meta   <= '0;
             gray_sync   <= '0;
-            sample_meta <= '0;
             sample_sync <= '0;
             lost_meta   <= 1'b0;
             lost_sync   <= 1'b0;
         end else begin
             gray_meta   <= div_gray;
             gray_sync   <= gray_meta;
-            sample_meta <= {div_at_late, div_at_mid, div_at_ref};
-            sample_sync <= sample_meta;
+            sample_sync <= {div_at_late, div_at_mid, div_at_ref};
             lost_meta   <= lost_sticky;
             lost_sync   <= lost_meta;
         end
@@ -287,9 +287,9 @@ module ctrl (
     // PLL gears: half the proportional step, and the integral step
     function automatic logic [ACC_W-1:0] kp_half(input logic [1:0] g);
         case (g)
-            2'd0:    return 20'd65536;
-            2'd1:    return 20'd32768;
-            default: return 20'd16384;
+            2'd0:    return 20'd131072;
+            2'd1:    return 20'd65536;
+            default: return 20'd32768;
         endcase
     endfunction
 
