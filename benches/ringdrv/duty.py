@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# duty.py: pad duty, frequency and swing from ringdrv records
+# ------------------------------------------------------------------------------------------------
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RATES = {"3g2": 3.2e9, "1g6": 1.6e9}
+CYCLES = 4                  # whole cycles measured, the last of the record; even, so the first div2's f/2 pull cancels
+SETTLE = 3.0                # periods from the start-up kick before them: the start-up has died out after 2.5
+SIGNALS = ("vpad", "vbuf", "vring")
+
+
+class RecordError(Exception):
+    pass
+
+
+# ---- records -------------------------------------------------------------------------------------
+def read_record(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record (did the deck's transient run?)")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise RecordError(f"{path}: empty")
+    names = lines[0].split()
+    if names[:1] != ["time"] or not set(SIGNALS) <= set(names):
+        raise RecordError(f"{path}: header {lines[0].strip()!r} lacks time, {', '.join(SIGNALS)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise RecordError(f"{path}: unreadable line ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
+        raise RecordError(f"{path}: {table.shape} values under {len(names)} names")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise RecordError(f"{path}: time not increasing, or a value not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# ---- measures ------------------------------------------------------------------------------------
+def crossings(time, value):
+    """Zero crossings, linearly interpolated: (times, rising flags)."""
+    value = np.asarray(value, dtype=float)
+    sign = value >= 0
+    index = np.nonzero(sign[1:] != sign[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0), v1 > v0
+
+
+def duty(time, value, cycles=CYCLES, settle=SETTLE):
+    """(duty in %, frequency in Hz, peak-to-peak) over the last `cycles` whole cycles, rising
+    crossing to rising crossing, which must start at least `settle` of their periods after t = 0."""
+    times, rising = crossings(time, value)
+    if len(times) and np.any(rising[1:] == rising[:-1]):
+        where = times[1:][rising[1:] == rising[:-1]][0]
+        raise RecordError(f"two crossings the same way at {where:.4g} s: the waveform is not a clean clock")
+    rises = np.nonzero(rising)[0]
+    if len(rises) < cycles + 1:
+        raise RecordError(f"{len(rises)} rising crossings, {cycles + 1} needed")
+    first, last = rises[-cycles - 1], rises[-1]
+    high = times[first + 1:last:2] - times[first:last:2]
+    span = times[last] - times[first]
+    if times[first] - time[0] < settle * span / cycles:
+        raise RecordError(f"the last {cycles} cycles start at {times[first]:.4g} s, within {settle} periods of the start")
+    window = (time >= times[first]) & (time <= times[last])
+    return 100 * high.sum() / span, cycles / span, value[window].max() - value[window].min()
+
+
+def worst(duties):
+    """The duty furthest from 50%."""
+    return max(duties, key=lambda percent: abs(percent - 50))
+
+
+def ngspice_cpu(log):
+    """ngspice's own CPU minutes, as the deck prints them in its log."""
+    log = Path(log)
+    if not log.is_file():
+        raise RecordError(f"{log}: no ngspice log")
+    found = re.findall(r"(?m)^ngspice_cpu_min\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
+    if not found:
+        raise RecordError(f"{log}: no ngspice_cpu_min line")
+    return float(found[-1])
+
+
+# ---- bench ---------------------------------------------------------------------------------------
+def main(folder):
+    folder = Path(folder)
+    figures, pads = [], []
+    for name, target in RATES.items():
+        record = read_record(folder / f"ringdrv_{name}.txt")
+        pad, frequency, swing = duty(record["time"], record["vpad"])
+        if abs(frequency / target - 1) > 0.1:
+            raise RecordError(f"{name}: ran at {frequency / 1e9:.4f} GHz, more than 10% from {target / 1e9:.1f}")
+        buffer = duty(record["time"], record["vbuf"])[0]
+        ring = duty(record["time"], record["vring"])[0]
+        pads.append(pad)
+        figures += [(f"duty_{name}_pct", f"{pad:.3f}"), (f"f_{name}_ghz", f"{frequency / 1e9:.4f}"),
+                    (f"swing_{name}_mvppd", f"{1e3 * swing:.1f}"), (f"duty_buffer_{name}_pct", f"{buffer:.3f}"),
+                    (f"duty_ring_{name}_pct", f"{ring:.3f}")]
+    swings = [float(value) for key, value in figures if key.startswith("swing_")]
+    figures += [("duty_pct", f"{worst(pads):.3f}"), ("swing_mvppd", f"{min(swings):.1f}")]
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures.append(("cpu_min", f"{ngspice_cpu(folder / 'run.log') + (own.ru_utime + own.ru_stime) / 60:.3f}"))
+    for key, value in figures:
+        print(f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    where = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not where:
+        print("duty.py: give the run folder, or run it as the ringdrv bench's post", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(where)
+    except RecordError as error:
+        print(f"ringdrv failed: {error}", file=sys.stderr)
+        sys.exit(1)
