@@ -245,7 +245,7 @@ module ctrl (
     logic [1:0]        gear;
     logic [7:0]        gear_decisions;
     logic [3:0]        gear_changes, run;
-    logic              sign_last, dec_last;
+    logic              sign_last, dec_last, block_changed;
     logic [7:0]        decisions;
     logic [5:0]        ki_settle;
     logic              lock_gear;
@@ -324,10 +324,6 @@ module ctrl (
                                  : clamp(24'(signed'({1'b0, word})) + 24'(signed'({1'b0, kp_half(gear)})));
     assign pll_word_next = early ? clamp(24'(signed'({1'b0, word})) - 24'(signed'({1'b0, ki_gear(gear)})))
                                  : clamp(24'(signed'({1'b0, word})) + 24'(signed'({1'b0, ki_gear(gear)})));
-
-    // repeats of the PLL's sign: 7 is a run of 8 equal signs
-    logic [3:0] run_next;
-    assign run_next = (early != sign_last) ? '0 : ((run == PLL_RUN - 4'd1) ? run : run + 4'd1);
 
     logic [5:0] word_code;
     logic       word_top;
@@ -469,6 +465,7 @@ module ctrl (
             gear_changes   <= '0;
             run            <= '0;
             sign_last      <= 1'b0;
+            block_changed  <= 1'b0;
             dec_last       <= 1'b0;
             decisions      <= '0;
             ki_settle      <= KI_SETTLE;
@@ -513,7 +510,7 @@ module ctrl (
                 pden_q       <= 1'b0;
                 rcbyp_q      <= 1'b1;
                 passes       <= '0;
-                state        <= S_BAND;
+                if (state != S_START) state <= S_BAND;
                 band_kept    <= '0;
                 bit_index    <= 3'd5;
                 B            <= 6'd32;
@@ -558,7 +555,13 @@ module ctrl (
                     // ----------------------------------------------------------------------------
                     S_BAND: begin
                         if (timer == SETTLE) window_start <= count_now;
-                        if (window_done) begin
+                        if (window_done && window_result < PLAUS_LOW) begin
+                            window_count <= window_result;
+                            timer        <= '0;
+                            state        <= S_START;
+                            B            <= MID_BAND;
+                            plausible    <= '0;
+                        end else if (window_done) begin
                             window_count <= window_result;
                             timer        <= '0;
                             band_kept    <= kept;
@@ -649,7 +652,6 @@ module ctrl (
                             word           <= pll_word_next;
                             gear_decisions <= gear_decisions + 8'd1;
                             sign_last      <= early;
-                            run            <= run_next;
                             if (early != sign_last) gear_changes <= gear_changes + 4'd1;
                             if (gear != 2'd2) begin
                                 if (gear_decisions >= GEAR_DECISIONS && gear_changes >= GEAR_CHANGES) begin
@@ -659,7 +661,13 @@ module ctrl (
                                 end
                                 hold <= '0;
                             end else begin
-                                hold <= (run_next == PLL_RUN - 4'd1) ? '0 : hold + 8'd1;
+                                // blocks of 8 decisions, each holding a sign change
+                                run <= (run == PLL_RUN - 4'd1) ? '0 : run + 4'd1;
+                                if (early != sign_last) block_changed <= 1'b1;
+                                if (run == PLL_RUN - 4'd1) begin
+                                    block_changed <= 1'b0;
+                                    hold <= (block_changed || early != sign_last) ? hold + 8'd8 : '0;
+                                end
                                 if (hold == PLL_HOLD) begin
                                     word      <= word;
                                     state     <= S_HANDOVER;
@@ -710,6 +718,7 @@ module ctrl (
                             gear_changes   <= '0;
                             run            <= '0;
                             hold           <= '0;
+                            block_changed  <= 1'b0;
                             sign_last      <= early;
                         end
                     end

@@ -69,9 +69,11 @@ class Harness:
         dut.WDATA.value = 0
         dut.RSTN.value = 0
         await Timer(20000, "ps")
-        self.time_ps = 20000
+        self.time_ps = get_sim_time("ps")
         await self.cycles(3)
         dut.RSTN.value = 1
+        # RSTN's release takes two REF edges to reach the register block
+        await self.cycles(3)
 
     def read(self, name):
         return int(getattr(self.dut, name).value)
@@ -239,6 +241,13 @@ async def cold_start_n28(dut):
 @cocotb.test()
 async def cold_start_n32(dut):
     assert await cold_start(dut, 32)
+
+
+@cocotb.test()
+async def trace_seed(dut):
+    h, lock_us = await locked(dut, n=int(os.environ.get("CTRL_N", "32")),
+                              seed=int(os.environ.get("CTRL_SEED", "11")))
+    assert record("trace_seed", lock_us is not None, {"lock_us": lock_us})
 
 
 # ================================================================================================

@@ -4,11 +4,11 @@
 
 ctrl (rtl/ctrl.sv) brings the loop from reset to lock and watches it there. It runs on two clocks that are asynchronous to each other. REF (10 ns) clocks the state machine, the integral path (rtl/ctrl_integral.sv) and the register block. DIV (3.2 ns at most) clocks only a 10-bit Gray counter of DIV edges and the reference watchdog. The REF domain reads the Gray count through two flops and converts it to binary, so a count read across an increment is off by at most one and the error is taken back at the next read. Every count below is the difference of two such reads.
 
-DIV is sampled by three matched flops clocked straight from the REF, MID and LATE pins, each followed by a two-flop synchroniser in the REF domain. The MID sample gives the early/late sign of the DIV phase lock. The REF and LATE samples frame the lock window: the DIV edge is inside when DIV is low at REF and high at LATE.
+DIV is sampled by three matched flops clocked straight from the REF, MID and LATE pins. Each sampling flop is the first stage of its synchroniser and a REF flop the second: MID and LATE are fixed delays of REF, so a sample has at least 7.6 ns to resolve before REF takes it. The MID sample gives the early/late sign of the DIV phase lock. The REF and LATE samples frame the lock window: the DIV edge is inside when DIV is low at REF and high at LATE.
 
 The DAC code is the top 6 bits of the 20-bit accumulator, and one code is 2^14 accumulator LSB. During acquisition ctrl computes the accumulator value it wants each cycle and steps the accumulator by the difference, so the sigma-delta's remainder carries on undisturbed. From the handover on, the accumulator steps by the gear's KI on each comparator decision (DEC = 1 steps up, more cells, faster ring). A higher code gives a faster ring, and B = 0 is the fastest band.
 
-RSTN is asserted low and asynchronously. Its release is synchronised to REF by two flops and to DIV by two more. While RSTN is low every output holds its reset value, listed in section 4.
+RSTN is asserted low and asynchronously. Its release is synchronised to REF by two flops and to DIV by two more, so a register write within two REF cycles of the release is ignored. While RSTN is low every output holds its reset value, listed in section 5.
 
 ## 2. Acquisition
 
@@ -21,7 +21,7 @@ The sequence runs through the states below in order. Each state's counts, gears 
 | RECOUNT | 2 | B, then its neighbour | mid-code | 1 | 0 | count both bands, 64 cycles each | the nearer count to 64 is kept (a tie keeps B): GAIN |
 | GAIN | 3 | kept | 8, then 56 | 1 | 0 | count 128 cycles at each code, TRIM from the difference | FLL, or a failed pass if the difference is under 3 |
 | FLL | 4 | kept | counter loop | 1 | 0 | counter phase detector through the digital PI | 192 cycles run and the error within one count for the last 128: band check, then PLL |
-| PLL | 5 | kept | phase loop | 1 | 0 | DIV at MID through the geared bang-bang PI | in the last gear, 128 decisions with no run of 8 equal signs: HANDOVER |
+| PLL | 5 | kept | phase loop | 1 | 0 | DIV at MID through the geared bang-bang PI | in the last gear, 16 consecutive blocks of 8 decisions, each with a sign change: HANDOVER |
 | HANDOVER | 6 | kept | DEC | 0 | 1 | integral held for 24 decisions, then the settling gear | lock gear reached, or 128 decisions after the hold: WATCH |
 | WATCH | 7 | kept | DEC | 0 | 1 | lock gear, window, counter and rail watched | LOCK conditions held for 256 cycles: LOCKED |
 | LOCKED | 8 | kept | DEC | 0 | 1 | LOCK high | a loss of lock: FLL |
@@ -39,7 +39,7 @@ TRIM is read from the count difference d = count(56) - count(8) by the table bel
 
 The frequency loop (FLL) keeps a counter error e, the REF edges less the DIV edges counted since FLL began, saturating at +/-4. Its integral word F steps by KF e each cycle, and the accumulator is set to F + KPF e, limited to the DAC's range. At the exit the accumulator is set to F. The band check then compares F's code with mid-code (32): more than 10 codes above steps the band one faster (B - 1), more than 10 below one slower (B + 1). F is reset to mid-code and FLL runs once more. The band check is made once after each GAIN.
 
-The phase loop (PLL) takes a sign s each cycle from DIV sampled at MID: s = +1 (DIV high, its edge early) steps F down by KI2, and s = -1 steps it up. The accumulator is set to F - (KP2 / 2) s, so every sign change moves the ring by KP2 codes. The gear shifts down after at least 16 decisions with at least 4 sign changes in the gear. At the exit the accumulator is set to F.
+The phase loop (PLL) takes a sign s each cycle from DIV sampled at MID: s = +1 (DIV high, its edge early) steps F down by KI2, and s = -1 steps it up. The accumulator is set to F - (KP2 / 2) s, so every sign change moves the ring by KP2 codes. The gear shifts down after at least 16 decisions with at least 4 sign changes in the gear. In the last gear the decisions are taken in blocks of 8, and the exit needs 16 consecutive blocks that each hold a sign change. A sliding test (no run of 8 equal signs) is not used, because the sign reaches the DAC 3 cycles after its sample and the limit cycle's runs are 6 to 8 decisions long. At the exit the accumulator is set to F.
 
 At the handover PDEN rises and RCBYP falls. The integral path is held for 24 decisions while the proportional path pulls the phase in. The accumulator then steps by the settling gear on each DEC, starting at 28 LSB (about 10 kHz at 3.2 GHz) and halved at each change of DEC. The lock gear KI_LOCK takes over when the halved step reaches it, and at the latest 128 decisions after the hold.
 
@@ -66,11 +66,11 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 | FLL_MIN | 192 | cycles | FLL run before its exit |
 | FLL_HOLD | 128 | cycles | error within one count |
 | BAND_CHECK | 10 | code | distance from mid-code that steps the band |
-| KP2 | 131072, 65536, 32768 | LSB | PLL gears 0, 1, 2 (8, 4, 2 codes between the two signs) |
+| KP2 | 262144, 131072, 65536 | LSB | PLL gears 0, 1, 2 (16, 8, 4 codes between the two signs) |
 | KI2 | 4096, 1024, 256 | LSB | PLL gears 0, 1, 2 |
 | GEAR_MIN | 16 decisions, 4 sign changes | | PLL gear shift |
-| PLL_RUN | 8 | decisions | longest run of equal signs allowed |
-| PLL_HOLD | 128 | decisions | PLL exit |
+| PLL_BLOCK | 8 | decisions | a block of the PLL exit |
+| PLL_HOLD | 128 | decisions | PLL exit, 16 blocks |
 | HOLD | 24 | decisions | integral held at the handover |
 | KI_SETTLE | 28 | LSB | first settling step, halved at each change of DEC |
 | SETTLE_MAX | 128 | decisions | settling gear's longest run |
@@ -78,7 +78,7 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 | LOCK_COUNT | 256 | cycles | LOCK |
 | OUT_COUNT | 4 | cycles | edge outside the window: LOL |
 | DRIFT | 2 | edges | counter drift: LOL |
-| RAIL_LOCK | 64 | cycles | code at 0 or 63 in WATCH or LOCKED: LOL and a band step |
+| RAIL_LOCK | 64 | cycles | code at 0 or 63 from HANDOVER on: a band step (and LOL from LOCKED) |
 | RAIL_ACQ | 16 | cycles | F's code at 0 or 63 in FLL or PLL: a band step |
 | C_TIMEOUT | 800 | cycles | FLL and PLL together, from each entry to FLL |
 | BAND_STEPS | 2 | | band steps a pass allows |
@@ -88,13 +88,13 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 
 ## 4. Recovery and special cases
 
-A loss of lock is one of: the DIV edge outside the window for 4 consecutive cycles, e drifting 2 or more from its value at the handover, or the code at a rail for 64 cycles. It drops LOCK, raises LOL and returns to FLL with F taken from the accumulator. LOL stays high until LOCK rises again, a SEL write or RSTN.
+A loss of lock is one of: the DIV edge outside the window for 4 consecutive cycles, e drifting 2 or more from its value at the handover, or the code at a rail for 64 cycles. It drops LOCK, raises LOL and returns to FLL with F taken from the accumulator. The same conditions in HANDOVER and WATCH return to FLL without raising LOL. LOL stays high until LOCK rises again, a SEL write or RSTN.
 
-The code at a rail for 64 cycles in WATCH or LOCKED, or F's code at a rail for 16 cycles in FLL or PLL, steps the band towards the rail's side (top rail: B - 1, bottom rail: B + 1), resets F to mid-code and re-enters FLL. A band step that would leave 0..63, a third band step in a pass, a GAIN difference under 3, or FLL and PLL unfinished 800 cycles after entering FLL ends the pass as failed and returns to BAND. The third failed pass goes to FAIL: LOCK stays low, the band parks at 32 with the DAC at mid-code, and CALFAIL is set. CALFAIL is sticky. It is cleared only by writing 1 to its status bit or by RSTN. The count of failed passes is cleared at LOCK, at a SEL write and at RSTN.
+The code at a rail for 64 cycles from HANDOVER on, or F's code at a rail for 16 cycles in FLL or PLL, steps the band towards the rail's side (top rail: B - 1, bottom rail: B + 1), resets F to mid-code and re-enters FLL. A band step that would leave 0..63, a third band step in a pass, a GAIN difference under 3, or FLL and PLL unfinished 800 cycles after entering FLL ends the pass as failed and returns to BAND. The third failed pass goes to FAIL: LOCK stays low, the band parks at 32 with the DAC at mid-code, and CALFAIL is set. CALFAIL is sticky. It is cleared only by writing 1 to its status bit or by RSTN. The count of failed passes is cleared at LOCK, at a SEL write and at RSTN.
 
 DIV silent for 64 cycles in any state but FAIL returns to START. A ring that never starts therefore holds ctrl in START with LOCK low and CALFAIL clear, and the status register reads state 0.
 
-The reference watchdog runs in the DIV domain. Two 3-bit counters count DIV edges, one cleared asynchronously while REF is high and the other while REF is low, so either reaches 4 only when REF has held one level for 4 DIV cycles. Either at 4 clears LOCK and raises LOL through gates on the output flops, with no REF edge needed, and sets a sticky flag. The REF domain sees the flag when REF returns, restarts at BAND and clears the flag through a handshake.
+The reference watchdog runs in the DIV domain. Two 3-bit counters count DIV edges, one cleared asynchronously while REF is high and the other while REF is low, so either reaches 4 only when REF has held one level for 4 DIV cycles. Either at 4 clears LOCK and raises LOL through gates on the output flops, with no REF edge needed, and sets a sticky flag. The watchdog arms once REF, sampled in the DIV domain, has changed level three times after reset, so both counters have been cleared by a real REF edge before either can flag. The REF domain sees the flag when REF returns, restarts at BAND and clears the flag through a handshake.
 
 A write to SEL drops LOCK and PDEN and restarts at BAND, so the band, the gain and TRIM are measured again. Codes 5 to 7 are written as 4 (N = 32).
 
