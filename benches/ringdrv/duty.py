@@ -58,15 +58,15 @@ def duty(time, value, cycles=CYCLES, settle=SETTLE):
     """(duty in %, frequency in Hz, peak-to-peak) over the last `cycles` whole cycles, rising
     crossing to rising crossing, which must start at least `settle` of their periods after t = 0."""
     times, rising = crossings(time, value)
-    if len(times) and np.any(rising[1:] == rising[:-1]):
-        where = times[1:][rising[1:] == rising[:-1]][0]
-        raise RecordError(f"two crossings the same way at {where:.4g} s: the waveform is not a clean clock")
     rises = np.nonzero(rising)[0]
     if len(rises) < cycles + 1:
         raise RecordError(f"{len(rises)} rising crossings, {cycles + 1} needed")
     first, last = rises[-cycles - 1], rises[-1]
     high = times[first + 1:last:2] - times[first:last:2]
     span = times[last] - times[first]
+    periods = np.diff(times[first:last + 1:2])
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise RecordError(f"periods of {', '.join(f'{p * 1e12:.1f}' for p in periods)} ps: the waveform is not a clean clock")
     if times[first] - time[0] < settle * span / cycles:
         raise RecordError(f"the last {cycles} cycles start at {times[first]:.4g} s, within {settle} periods of the start")
     window = (time >= times[first]) & (time <= times[last])
