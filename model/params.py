@@ -38,7 +38,7 @@ class Params:
     inl_cells:              list            # [64] output at code k is icell (k + inl[k])
     rc_pole_hz:             float
 
-    # ccspd: change of SP - SN per window from zero, against the ring's phase at the window
+    # ccspd at N = 32 (SEL 4): change of SP - SN per window from zero, against the ring's phase
     phase_rad:              list            # rising zero crossing after the window centre: > 0
     step_v:                 list
     leak_tau_s:             float

@@ -183,9 +183,18 @@ class Plant:
         """Ring frequency at a band and a settled DAC code, gmprop at zero input."""
         return self.f_at_current(band, self.dac_i[cells])
 
-    def step_v(self, phase):
+    def window_gain(self, modulus):
+        """Charge per radian against the S-curve's rate (N = 32): (Tring / pi) sin(pi Tw / Tring)."""
+        p = self.params
+        f_ring = modulus * p.f_ref_hz
+        f_curve = RATES[-1] * p.f_ref_hz
+        window = p.window_s[min(self.sel, 4)]
+        return (f_curve / f_ring) * math.sin(math.pi * window * f_ring) / math.sin(
+            math.pi * p.window_s[-1] * f_curve)
+
+    def step_v(self, phase, modulus=32):
         wrapped = (phase + math.pi) % (2 * math.pi) - math.pi
-        return float(np.interp(wrapped, self.s_phase, self.s_step))
+        return float(np.interp(wrapped, self.s_phase, self.s_step)) * self.window_gain(modulus)
 
     # ---------------------------------------------------------------------------------------------
     # one reference cycle
@@ -227,7 +236,7 @@ class Plant:
         phase = -2 * math.pi * nearest
         decay = math.exp(-self.t_ref / p.leak_tau_s)
         if c.pden:
-            self.held = self.held * decay + self.step_v(phase)
+            self.held = self.held * decay + self.step_v(phase, modulus)
             self.theta += p.kick_c * p.kick_rad_per_c / (2 * math.pi)
         else:
             self.held = p.pden_residual_v

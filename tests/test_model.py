@@ -250,3 +250,11 @@ def test_cold_start_locks_on_the_right_harmonic(params):
     result = cold_start(params, 32, 1)
     assert result.lock_us < 20
     assert result.harmonic_off == 0
+
+
+def test_window_gain_scales_with_the_ring_period(params):
+    slow = Plant(params, 16, noise=False)
+    fast = Plant(params, 32, noise=False)
+    assert fast.window_gain(32) == pytest.approx(1.0)
+    # 280 ps at 1.6 GHz and 140 ps at 3.2 GHz are the same share of Tring
+    assert slow.window_gain(16) == pytest.approx(2.0, rel=1e-6)
