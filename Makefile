@@ -1,5 +1,6 @@
 # Tarcs: the build, the tests and the main job.
 #   make build   the logic compiled by Icarus and synthesised by Yosys (a check that it is synthesisable)
+#   make logic   the logic's bench: the Icarus reset test and the cocotb cases around the model's plant
 #   make unit    the tests of the benches' measurements (pytest, tests/)
 #   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
 #   make loop    the main job: the transistor loop at tt, its figures, and doc/plots/lock_tt.png
@@ -7,22 +8,26 @@
 
 PYTHON ?= python3
 BUILD  := build
-RTL    := rtl/ctrl_integral.sv
+RTL    := rtl/ctrl.sv rtl/ctrl_integral.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: build unit test loop ring plots clean
+.PHONY: build unit test loop ring logic plots clean
 
-build: $(BUILD)/rtl/ctrl_integral.vvp $(BUILD)/rtl/ctrl_integral.synth.v
+build: $(BUILD)/rtl/ctrl_integral.vvp $(BUILD)/rtl/ctrl.vvp $(BUILD)/rtl/ctrl.synth.v
 
-$(BUILD)/rtl/ctrl_integral.vvp: $(RTL) benches/cosim/ctrl_cosim.sv
+$(BUILD)/rtl/ctrl_integral.vvp: rtl/ctrl_integral.sv benches/cosim/ctrl_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -DLOW=17 -o $@ -s ctrl_cosim benches/cosim/ctrl_cosim.sv $(RTL)
+	iverilog -g2012 -Wall -DLOW=17 -o $@ -s ctrl_cosim benches/cosim/ctrl_cosim.sv rtl/ctrl_integral.sv
 
-$(BUILD)/rtl/ctrl_integral.synth.v: $(RTL)
+$(BUILD)/rtl/ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL); synth -top ctrl_integral; check -assert; write_verilog -noattr $@"
+	iverilog -g2012 -Wall -o $@ -s ctrl $(RTL)
+
+$(BUILD)/rtl/ctrl.synth.v: $(RTL)
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL); synth -top ctrl; check -assert; write_verilog -noattr $@"
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +39,9 @@ loop:
 	signoff sim signoff/tarcs.toml loop --corner tt
 	$(PYTHON) doc/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/settle/trace.npz doc/plots/lock_tt.png \
 	  "Tarcs loop, tt, N = 32: bench loop, run settle (schematic)"
+
+logic:
+	$(PYTHON) benches/logic/logic.py
 
 ring:
 	signoff sim signoff/tarcs.toml ring --corner tt
