@@ -191,7 +191,7 @@ rt61  t61d  t61  1k
 rt62  t62d  t62  1k
 
 * ---- small-signal current into idac's summing node, for the RC pole ---------------------------
-iac 0 xidac.xcore.x dc 0 ac 1u
+iac 0 xidac.x dc 0 ac 1u
 
 .control
 set num_threads=1
@@ -259,7 +259,8 @@ wrdata dac.txt dcode idac vctrl
 * ---- the RC pole at mid-code, RC in ---------------------------------------------------------------
 alter vcode dc = 32
 ac dec 10 1k 100meg
-let gain = mag(i(vpdac))
+* per microampere injected: $& prints six decimals
+let gain = 1e6*mag(i(vpdac))
 let edge = gain[0]/sqrt(2)
 meas ac f3db when gain=$&edge fall=1
 echo "pole: f3db = $&f3db"
