@@ -44,8 +44,8 @@ FRONT_LONG = 5.5e-9         # the first run: leak, node and the lock-watch delay
 
 # impulse sensitivity
 KICKS = 20
-KICK_SPACING = 3            # whole periods between kicks, plus 1/KICKS
-KICK_CHARGE = 2e-15
+KICK_SPACING = 4            # whole periods between kicks, plus 1/KICKS
+KICK_CHARGE = 10e-15
 SETTLE_PERIODS = 13
 STEPS = 50
 
