@@ -4,7 +4,7 @@ ringdrv: Tarcs ring, output buffer and pad driver, duty at 3.2 and 1.6 GHz
 * ------------------------------------------------------------------------------------------------
 * signoff supplies the corner's models, the blocks and the parameters vdd and vdd25; by hand,
 * include them ahead of this deck. Each rate runs at a band guessed for the corner, and once more a
-* band further on where its frequency is more than 5% off. The last run of each rate writes
+* band further on where its frequency is more than 8% off. The last run of each rate writes
 * ringdrv_3g2.txt and ringdrv_1g6.txt (time, PADP - PADN, BOP - BON, P3 - N3), which
 * benches/ringdrv/duty.py reduces to duty, frequency and swing.
 
@@ -238,11 +238,13 @@ if rail lt 2.45
  compose guess  values 3     34
 end
 if rail gt 2.55
- compose guess  values 15    52
+ compose guess  values 17    56
 end
 let code = 32
 let offset = 22
-let tolerance = 0.05
+* 8%: the duty errors read the same at 1.6 and 3.2 GHz (doc/notes/ringdrv-duty-mismatch.md), so a
+* rerun closer to the rate buys nothing
+let tolerance = 0.08
 
 let k = 0
 while k lt 2
@@ -259,6 +261,13 @@ while k lt 2
   alter vband dc = band
   alter vcode dc = code
   tran $&step $&stop 0 $&step
+
+  * a stopped transient ends the run here: the other rate would only spend time
+  let reached = time[length(time) - 1]
+  if reached lt stop * 0.9999
+   echo "Error: ringdrv: the transient stopped at $&reached s of $&stop s, band $&band"
+   quit 1
+  end
 
   * frequency over three periods after the start-up; the record for duty.py
   let d = v(padp) - v(padn)

@@ -1,0 +1,43 @@
+# ringdrv: duty over mismatch misses 48 to 52%
+
+What failed: the untrimmed duty at the pad holds 50% at every corner without mismatch, but over
+the ten fixed-seed mismatch samples it leaves 48 to 52% at tt (3 of 10) and at ff_cold (2 of 10)
+(bench ringdrv, schematic, signoff sim ... --samples 10, 2026-12-20). The nominal runs are given
+below.
+
+| corner | duty 3.2 GHz | duty 1.6 GHz | f, GHz (band, code 32) | swing, mVppd |
+|---|---|---|---|---|
+| tt | 49.98% | 49.94% | 3.152 (11), 1.591 (44) | 300.6, 305.2 |
+| ff_cold | 50.02% | 50.04% | 3.212 (17), 1.588 (57) | 279.2, 282.4 |
+
+The bench prints the duty of P3 - N3 (the ring), of BOP - BON (the driver's buffer) and of
+PADP - PADN (the pads) from the same cycles, so each sample's error splits into the ring's own,
+the part that cmlbuf adds and the part that drv adds. Their spread over the ten samples is given
+below in points of duty (standard deviation).
+
+| corner, rate | ring | cmlbuf adds | drv adds | pad | pad, lowest and highest |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 0.56 | 0.97 | 0.49 | 1.54 | 47.94, 52.70 |
+| tt, 1.6 GHz | 0.52 | 0.92 | 0.34 | 1.42 | 48.16, 52.44 |
+| ff_cold, 3.2 GHz | 0.49 | 0.84 | 0.38 | 1.33 | 48.28, 52.34 |
+| ff_cold, 1.6 GHz | 0.47 | 0.80 | 0.27 | 1.25 | 48.44, 52.18 |
+
+Cause: device mismatch in the three stages, cmlbuf's most. The errors are the same at 1.6 and
+3.2 GHz, so they are offsets against a near-sine waveform, not delay differences: an offset Vos on
+a sine of amplitude A moves the duty by asin(Vos / A) / pi, and one point of duty on the ring's
+0.3 V amplitude is about 9 mV. The kit draws npn13G2 mismatch as a 10% (one sigma) area factor an
+instance, whatever its Nx, and rppd mismatch as 1.5% of sheet resistance an instance, whatever
+its size. A single 10% area step on cmlbuf's xq1 alone (nominal tt otherwise) moved the duty
+0.55 points at 3.2 GHz and 0.45 at 1.6 GHz; the same step on drv's xqn moved it 0.19 points. The
+pad's spread is larger than the three parts added in quadrature, so they partly add within a sample.
+
+No fix yet. The ring's own 0.5 points (one sigma) already take three quarters of the 2 points
+that the budget allows at 3 sigma, and the ring is outside this bench's reach. Making the
+buffer's devices larger buys nothing under the kit's model (its sigma does not shrink with Nx);
+parallel instances average it, as the square root of their count, but load the ring (each further
+Nx=1 input device adds at least its 2.2 fF of base-emitter junction, the model's cje, to a ring node) and would still leave about 1 point of sigma
+at the pad. The fix that covers the ring too is a slow duty loop: the pads' mean difference,
+filtered well below 1.6 GHz, amplified by a large-area MOS pair (its own offset must stay under
+about 0.3 mV, a tenth of a point) and fed back as a current into the buffer's loads. Note that
+such a loop nulls the mean of PADP - PADN, which is 50% duty only while the two pads swing
+equally.
