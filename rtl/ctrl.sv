@@ -38,8 +38,10 @@ module ctrl (
     localparam logic [5:0]  MID_BAND    = 6'd32;
     localparam logic [9:0]  TARGET      = 10'd64;
     localparam logic [9:0]  PLAUS_LOW   = 10'd16;
-    localparam logic [9:0]  PLAUS_HIGH  = 10'd256;
+    localparam logic [9:0]  START_LOW   = 10'd4;
+    localparam logic [9:0]  START_HIGH  = 10'd64;
     localparam logic [9:0]  SETTLE      = 10'd6;
+    localparam logic [9:0]  WINDOW_S    = 10'd16;
     localparam logic [9:0]  WINDOW_A    = 10'd64;
     localparam logic [9:0]  WINDOW_B    = 10'd128;
     localparam logic [9:0]  D_MIN       = 10'd3;
@@ -245,6 +247,7 @@ module ctrl (
     logic [1:0]        gear;
     logic [7:0]        gear_decisions;
     logic [3:0]        gear_changes, run;
+    logic [ACC_W+6:0]  target_sum;             // PLL targets of the 128 exit decisions
     logic              sign_last, dec_last, block_changed;
     logic [7:0]        decisions;
     logic [5:0]        ki_settle;
@@ -330,13 +333,17 @@ module ctrl (
     assign word_code = word[19:14];
     assign word_top  = word[19];
 
+    logic [6:0] word_round;
+    assign word_round = {1'b0, word_code} + {6'd0, word[13]};
+
     logic word_at_rail, code_at_rail;
     assign word_at_rail = (word_code == 6'd0) || (word_code == 6'd63);
     assign code_at_rail = (code == 6'd0) || (code == 6'd63);
 
     // window of the measuring states
     logic [9:0] window_length;
-    assign window_length = (state == S_GAIN) ? WINDOW_B : WINDOW_A;
+    assign window_length = (state == S_GAIN)  ? WINDOW_B :
+                           (state == S_START) ? WINDOW_S : WINDOW_A;
 
     logic window_done;
     assign window_done = (timer == SETTLE + window_length);
@@ -358,7 +365,9 @@ module ctrl (
     // FLL exit and band steps in FLL and PLL
     logic              fll_done, step, fail, to_pll;
     logic signed [1:0] direction;               // +1 slower band, -1 faster
-    assign fll_done  = (state == S_FLL) && (timer >= FLL_MIN) && (hold == FLL_HOLD);
+    // FLL_MIN resolves F for the band check; a run after the check only has to hand the PLL a
+    // frequency within its pull-in
+    assign fll_done  = (state == S_FLL) && (band_checked || timer >= FLL_MIN) && (hold == FLL_HOLD);
 
     always_comb begin
         step      = 1'b0;
@@ -464,6 +473,7 @@ module ctrl (
             gear_decisions <= '0;
             gear_changes   <= '0;
             run            <= '0;
+            target_sum     <= '0;
             sign_last      <= 1'b0;
             block_changed  <= 1'b0;
             dec_last       <= 1'b0;
@@ -537,7 +547,7 @@ module ctrl (
                         if (window_done) begin
                             window_count <= window_result;
                             timer        <= '0;
-                            if (window_result >= PLAUS_LOW && window_result <= PLAUS_HIGH) begin
+                            if (window_result >= START_LOW && window_result <= START_HIGH) begin
                                 if (plausible == 2'd1) begin
                                     state     <= S_BAND;
                                     band_kept <= '0;
@@ -659,20 +669,29 @@ module ctrl (
                                     gear_decisions <= '0;
                                     gear_changes   <= '0;
                                 end
-                                hold <= '0;
+                                hold       <= '0;
+                                target_sum <= '0;
                             end else begin
                                 // blocks of 8 decisions, each holding a sign change
-                                run <= (run == PLL_RUN - 4'd1) ? '0 : run + 4'd1;
+                                run        <= (run == PLL_RUN - 4'd1) ? '0 : run + 4'd1;
+                                target_sum <= target_sum + (ACC_W+7)'(pll_target);
                                 if (early != sign_last) block_changed <= 1'b1;
                                 if (run == PLL_RUN - 4'd1) begin
                                     block_changed <= 1'b0;
-                                    hold <= (block_changed || early != sign_last) ? hold + 8'd8 : '0;
+                                    if (block_changed || early != sign_last) begin
+                                        hold <= hold + 8'd8;
+                                    end else begin
+                                        hold       <= '0;
+                                        target_sum <= '0;
+                                    end
                                 end
+
+                                // F alone can sit a fraction of the proportional step off while
+                                // the signs still change in every block: hand over the mean target
                                 if (hold == PLL_HOLD) begin
-                                    word      <= word;
+                                    word      <= target_sum[ACC_W+6:7];
                                     state     <= S_HANDOVER;
                                     pden_q    <= 1'b1;
-                                    rcbyp_q   <= 1'b0;
                                     error_ref <= error_next;
                                     decisions <= '0;
                                     ki_settle <= KI_SETTLE;
@@ -730,6 +749,12 @@ module ctrl (
                         rail_run  <= code_at_rail ? ((rail_run == RAIL_LOCK) ? rail_run : rail_run + 7'd1) : '0;
                         out_run   <= in_window ? '0 : ((out_run == OUT_COUNT) ? out_run : out_run + 3'd1);
                         lock_run  <= good ? ((lock_run == LOCK_COUNT) ? lock_run : lock_run + 9'd1) : '0;
+
+                        // The RC takes over once the DAC has run a cycle on the handed-over
+                        // word's nearer code: the RC node starts within half a code of it.
+                        if (state == S_HANDOVER && rcbyp_q && decisions >= 8'd2 &&
+                            ({1'b0, code} == word_round || decisions >= HOLD))
+                            rcbyp_q <= 1'b0;
 
                         // settling gear
                         if (state == S_HANDOVER && decisions >= HOLD) begin

@@ -8,11 +8,11 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.params import Params
-from model.plant import Controls, Plant
+from model.plant import Controls, Plant, rate_of_sel
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = Path(os.environ.get("CTRL_PARAMS", ROOT / "tests/cases/model_params_tt.json"))
@@ -91,7 +91,8 @@ class Harness:
             cycle = self.plant.step(controls)
             self.frequencies.append(cycle.f_ring_hz)
             edges = list(cycle.div_edges)
-            period = self.plant.modulus / max(cycle.f_ring_hz, 1e6)
+            # The divider's modulus follows SEL, so the DIV pulse is half of this cycle's DIV period.
+            period = rate_of_sel(controls.sel) / max(cycle.f_ring_hz, 1e6)
             if self.mode == "offset":
                 edges = [(self.offset_ps + self.rng.normal(0, self.jitter_ps)) * 1e-12]
             return edges, cycle.dec, period
@@ -138,6 +139,9 @@ class Harness:
             self.pending = [e for e in self.pending if e[0] >= end]
             events += [e for e in now if e[0] < end]
             events.sort(key=lambda e: e[0])
+            div = sorted((when, value) for when, pin, value in now + self.pending if pin == "DIV")
+            if any(a[1] == b[1] or a[0] == b[0] for a, b in zip(div, div[1:])):
+                raise RuntimeError(f"harness: a DIV pulse overlaps the next DIV edge at cycle {self.cycle}")
             current = t0 + 1
             for when, pin, value in events:
                 if when > current:
@@ -243,11 +247,14 @@ async def cold_start_n32(dut):
     assert await cold_start(dut, 32)
 
 
+# CTRL_N and CTRL_SEED rerun this case at any rate and seed
 @cocotb.test()
-async def trace_seed(dut):
-    h, lock_us = await locked(dut, n=int(os.environ.get("CTRL_N", "32")),
-                              seed=int(os.environ.get("CTRL_SEED", "11")))
-    assert record("trace_seed", lock_us is not None, {"lock_us": lock_us})
+async def cold_start_seed(dut):
+    n, seed = int(os.environ.get("CTRL_N", "32")), int(os.environ.get("CTRL_SEED", "11"))
+    h, lock_us = await locked(dut, n=n, seed=seed)
+    ok, f = harmonic_ok(h, n)
+    passed = lock_us is not None and lock_us <= LOCK_LIMIT_US and ok
+    assert record("cold_start_seed", passed, {"n": n, "seed": seed, "lock_us": lock_us, "f_ghz": f / 1e9})
 
 
 # ================================================================================================
@@ -280,6 +287,74 @@ async def div_ratio_0p5(dut):
 @cocotb.test()
 async def div_ratio_1p9(dut):
     assert await fixed_ratio(dut, 1.9, 63)
+
+
+# ================================================================================================
+# Gray count read at the increment
+# ================================================================================================
+@cocotb.test()
+async def gray_read_at_increment(dut):
+    # DIV at twice REF, one edge a cycle placed on the REF edge itself, 1 ps after it or 1 ps
+    # before it. Icarus resolves a flop that samples in the increment's own timestep to the whole
+    # old code, so a read can only be whole-old or whole-new here; that every increment of the
+    # RTL's Gray register changes exactly one bit is what bounds a real flop's mix of the two.
+    h = Harness(dut, n=32, seed=9, ring_dead=True)
+    await h.start()
+    edges, steps, reads = [], [], []
+
+    async def watch_gray():
+        last, counting = None, False
+        while True:
+            await RisingEdge(dut.DIV)
+            await ReadOnly()
+            value = int(dut.div_gray.value)
+            if counting:
+                steps.append(bin(value ^ last).count("1"))
+            last, counting = value, int(dut.rst_div_n.value) == 1
+
+    watcher = cocotb.start_soon(watch_gray())
+    placements = {"same": 0, "after": 1, "before": T_REF_PS // 2 - 1}
+    half = T_REF_PS // 2
+    pending, sampled_at = [], None          # placement of the REF edge that a read shows
+    for name, offset in placements.items():
+        for _ in range(200):
+            t0 = h.time_ps
+            events = [(t0, "REF", 1), (t0 + T_MID_PS, "MID", 1), (t0 + T_LATE_PS, "LATE", 1),
+                      (t0 + half, "REF", 0), (t0 + half + T_MID_PS, "MID", 0),
+                      (t0 + half + T_LATE_PS, "LATE", 0)]
+            for rise in (t0 + offset, t0 + offset + half):
+                pending += [(rise, "DIV", 1), (rise + half // 2, "DIV", 0)]
+            events += [e for e in pending if e[0] < t0 + T_REF_PS]
+            pending = [e for e in pending if e[0] >= t0 + T_REF_PS]
+            current = t0
+            for when, pin, value in sorted(events):
+                if when > current:
+                    await Timer(when - current, "ps")
+                    current = when
+                getattr(dut, pin).value = value
+                if pin == "DIV" and value == 1:
+                    edges.append(when)
+                if pin == "MID" and value == 1:
+                    # two DIV edges release the DIV reset; the count starts at the third
+                    seen = max(sum(e <= t0 - T_REF_PS for e in edges) - 2, 0)
+                    reads.append((sampled_at, int(dut.count_now.value), seen % 1024))
+                    sampled_at = name
+            await Timer(t0 + T_REF_PS - current, "ps")
+            h.time_ps = t0 + T_REF_PS
+    watcher.cancel()
+
+    def wrapped(value):
+        return (value + 512) % 1024 - 512
+
+    errors = [(name, wrapped(count - seen)) for name, count, seen in reads[8:]]
+    window = [wrapped((b[1] - a[1]) - (b[2] - a[2])) for a, b in zip(reads[8:], reads[72:])]
+    off = {name: sum(e != 0 for n, e in errors if n == name) for name in placements}
+    worst = max(abs(e) for _, e in errors)
+    passed = worst <= 1 and max(map(abs, window)) <= 1 and set(steps) == {1} and len(steps) >= 1024
+    assert record("gray_read_at_increment", passed,
+                  {"reads": len(errors), "off_by_one": off, "worst": worst,
+                   "window_worst": max(map(abs, window)), "increments": len(steps),
+                   "bits_changed": sorted(set(steps))})
 
 
 # ================================================================================================

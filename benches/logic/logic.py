@@ -1,92 +1,156 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# logic.py: cocotb bench of ctrl around the plant model
+# logic.py: ctrl's reset test and cocotb cases around the plant
 # ------------------------------------------------------------------------------------------------
 import argparse
 import json
 import os
+import re
 import resource
 import shutil
 import subprocess
 import sys
 import tempfile
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl/ctrl.sv", ROOT / "rtl/ctrl_integral.sv"]
 CASES = ROOT / "benches/logic/ctrl_cases.py"
+RESET = ROOT / "benches/logic/reset.py"
+RESET_BENCH = ROOT / "benches/logic/reset_tb.sv"
 PARAMS = ROOT / "tests/cases/model_params_tt.json"
 
 
-def fail(message):
-    print(f"logic: {message}", file=sys.stderr)
-    sys.exit(1)
+class CantRun(Exception):
+    pass
 
 
-def main():
-    parser = argparse.ArgumentParser(description="cocotb bench of ctrl around the plant model")
-    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder holding ctrl.sv and ctrl_integral.sv")
-    parser.add_argument("--params", type=Path, default=PARAMS)
-    parser.add_argument("--cases", default="", help="comma-separated case names (all when empty)")
-    args = parser.parse_args()
+def run(command, **options):
+    try:
+        return subprocess.run(command, capture_output=True, text=True, **options)
+    except OSError as error:
+        raise CantRun(f"{command[0]} did not start: {error}")
 
-    sources = [args.rtl / "ctrl.sv", args.rtl / "ctrl_integral.sv"]
-    for path in sources + [CASES, args.params]:
-        if not path.is_file():
-            fail(f"missing file {path}")
-    for tool in ("iverilog", "vvp", "cocotb-config"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} not found")
 
-    work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
-    work.mkdir(parents=True, exist_ok=True)
+# ================================================================================================
+# Icarus reset test
+# ================================================================================================
+def reset_test(work):
+    """unknown_outputs and samples of the reset test."""
+    env = dict(os.environ, SIGNOFF_DIR=str(work))
+    result = run([sys.executable, str(RESET)], env=env, cwd=ROOT)
+    (work / "reset_bench.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CantRun(f"reset test exited with {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
+    found = dict(re.findall(r"^(samples|unknown_outputs) = (\d+)$", result.stdout, re.M))
+    if set(found) != {"samples", "unknown_outputs"}:
+        raise CantRun("reset test printed no result:\n" + result.stdout[-2000:])
+    for line in result.stdout.splitlines():
+        if line.startswith("unknown output"):
+            print(line)
+    return int(found["unknown_outputs"]), int(found["samples"])
+
+
+# ================================================================================================
+# cocotb cases
+# ================================================================================================
+def cocotb_cases(work, params, selected):
+    """Recorded case rows; a test that ended without recording its case can't be judged."""
     results = work / "ctrl_results.jsonl"
-    results.unlink(missing_ok=True)
+    xml = work / "results.xml"
+    for stale in (results, xml):
+        stale.unlink(missing_ok=True)
 
-    libs = subprocess.run(["cocotb-config", "--lib-dir"], capture_output=True, text=True).stdout.strip()
-    vpi = subprocess.run(["cocotb-config", "--lib-name-path", "vpi", "icarus"],
-                         capture_output=True, text=True).stdout.strip()
+    libs = run(["cocotb-config", "--lib-dir"]).stdout.strip()
+    vpi = run(["cocotb-config", "--lib-name-path", "vpi", "icarus"]).stdout.strip()
     if not libs or not vpi:
-        fail("cocotb-config gave no library path")
+        raise CantRun("cocotb-config gave no library path")
 
     vvp = work / "ctrl.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "ctrl", *map(str, sources)],
-                           capture_output=True, text=True)
+    build = run(["iverilog", "-g2012", "-o", str(vvp), "-s", "ctrl", *map(str, SOURCES)])
     if build.returncode != 0:
-        fail("iverilog failed:\n" + build.stdout + build.stderr)
+        raise CantRun("iverilog failed:\n" + build.stdout + build.stderr)
 
     env = dict(os.environ)
     env.update({"COCOTB_TEST_MODULES": "ctrl_cases", "TOPLEVEL": "ctrl", "COCOTB_TOPLEVEL": "ctrl",
                 "TOPLEVEL_LANG": "verilog", "COCOTB_RANDOM_SEED": "1",
                 "PYTHONPATH": os.pathsep.join([str(ROOT / "benches/logic"), str(ROOT),
                                                env.get("PYTHONPATH", "")]),
-                "CTRL_PARAMS": str(args.params), "CTRL_RESULTS": str(results),
-                "COCOTB_RESULTS_FILE": str(work / "results.xml"),
+                "CTRL_PARAMS": str(params), "CTRL_RESULTS": str(results),
+                "COCOTB_RESULTS_FILE": str(xml),
                 "COCOTB_LOG_LEVEL": "WARNING", "PYGPI_PYTHON_BIN": sys.executable})
-    if args.cases:
-        env["COCOTB_TEST_FILTER"] = r"\.(" + "|".join(args.cases.split(",")) + ")$"
-    run = subprocess.run(["vvp", "-M", str(Path(vpi).parent), "-m", Path(vpi).name, str(vvp)], env=env, capture_output=True, text=True, cwd=work)
-    (work / "cocotb.log").write_text(run.stdout + run.stderr)
+    if selected:
+        env["COCOTB_TEST_FILTER"] = r"\.(" + "|".join(selected) + ")$"
+    simulation = run(["vvp", "-M", str(Path(vpi).parent), "-m", Path(vpi).name, str(vvp)],
+                     env=env, cwd=work)
+    log = simulation.stdout + simulation.stderr
+    (work / "cocotb.log").write_text(log)
+    if simulation.returncode != 0:
+        raise CantRun(f"vvp exited with {simulation.returncode}:\n{log[-3000:]}")
 
-    if not results.is_file():
-        fail("no case ran:\n" + (run.stdout + run.stderr)[-3000:])
-    rows = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    # every test of the module, or of the selection, ran and ended
+    expected = re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", CASES.read_text(), re.M)
+    if selected:
+        expected = [name for name in expected if name in selected]
+    if not expected:
+        raise CantRun("no test selected")
+    if not xml.is_file():
+        raise CantRun("cocotb wrote no results:\n" + log[-3000:])
+    tests = {case.get("name"): case.find("failure") for case in ElementTree.parse(xml).iter("testcase")}
+    missing = [name for name in expected if name not in tests]
+    if missing:
+        raise CantRun(f"tests that did not run: {', '.join(missing)}\n" + log[-3000:])
+
+    # A case fails by its assertion after recording itself; any other ending is a crash.
+    rows = [json.loads(line) for line in results.read_text().splitlines() if line.strip()] \
+        if results.is_file() else []
+    failed = {name: failure for name, failure in tests.items() if failure is not None}
+    crashed = [name for name, failure in failed.items() if failure.get("error_type") != "AssertionError"]
+    if crashed:
+        raise CantRun(f"tests that crashed: {', '.join(crashed)}\n" + log[-3000:])
+    if sum(not row["passed"] for row in rows) < len(failed):
+        raise CantRun("a test failed without recording a failing case\n" + log[-3000:])
     if not rows:
-        fail("no case ran:\n" + (run.stdout + run.stderr)[-3000:])
+        raise CantRun("no case recorded")
+    return rows
+
+
+# ================================================================================================
+# main
+# ================================================================================================
+def main():
+    parser = argparse.ArgumentParser(description="ctrl's reset test and cocotb cases around the plant")
+    parser.add_argument("--params", type=Path, default=PARAMS, help="plant parameters (JSON)")
+    parser.add_argument("--cases", default="", help="comma-separated cocotb tests (all when empty)")
+    args = parser.parse_args()
+    selected = [name for name in args.cases.split(",") if name]
+
+    try:
+        for path in SOURCES + [CASES, RESET, RESET_BENCH, args.params]:
+            if not path.is_file():
+                raise CantRun(f"missing file {path}")
+        for tool in ("iverilog", "vvp", "cocotb-config"):
+            if shutil.which(tool) is None:
+                raise CantRun(f"{tool} not found")
+
+        work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+        (work / "reset").mkdir(parents=True, exist_ok=True)
+        unknown, samples = reset_test(work / "reset")
+        rows = cocotb_cases(work, args.params, selected)
+    except CantRun as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
+
     for row in rows:
         print(f"{row['case']:<28} {'pass' if row['passed'] else 'FAIL'}  {json.dumps(row['detail'])}")
 
-    # a test that ended without recording its case counts as failed
-    xml = (work / "results.xml").read_text() if (work / "results.xml").is_file() else ""
-    crashed = xml.count("<failure") + xml.count("<error")
-    recorded_failures = sum(not row["passed"] for row in rows)
-    tests_failed = {row["case"] for row in rows if not row["passed"]}
-    failures = max(recorded_failures, crashed) if tests_failed or crashed else 0
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"samples = {samples}")
     print(f"cases = {len(rows)}")
-    print(f"failures = {failures}")
-    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3f}")
+    print(f"failures = {sum(not row['passed'] for row in rows)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.3f}")
 
 
 if __name__ == "__main__":
