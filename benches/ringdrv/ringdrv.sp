@@ -262,10 +262,11 @@ while k lt 2
   alter vcode dc = code
   tran $&step $&stop 0 $&step
 
-  * a stopped transient ends the run here: the other rate would only spend time
+  * a stopped transient ends the run here, with its CPU time: the other rate would only spend more
   let reached = time[length(time) - 1]
   if reached lt stop * 0.9999
    echo "Error: ringdrv: the transient stopped at $&reached s of $&stop s, band $&band"
+   shell python3 -c "import os; p=[os.getppid()]; [p.append(int(open('/proc/%d/stat'%p[-1]).read().split()[3])) for k in range(3)]; n=[q for q in p if open('/proc/%d/comm'%q).read().strip()=='ngspice'][0]; f=open('/proc/%d/stat'%n).read().split(); print(); print('cpu_min','=','%.3f'%((int(f[13])+int(f[14]))/os.sysconf('SC_CLK_TCK')/60))"
    quit 1
   end
 

@@ -1,14 +1,17 @@
 # ringdrv: duty over mismatch misses 48 to 52%
 
 What failed: the untrimmed duty at the pad holds 50% at every corner without mismatch, but over
-the ten fixed-seed mismatch samples it leaves 48 to 52% at tt (3 of 10) and at ff_cold (2 of 10)
-(bench ringdrv, schematic, signoff sim ... --samples 10, 2026-12-20). The nominal runs are given
+the ten fixed-seed mismatch samples it leaves 48 to 52% at tt (3 of 10), ff_cold (2 of 10) and
+ss_hot (1 of the 9 that ran) (bench ringdrv, schematic, signoff sim ... --samples 10, 2026-12-20).
+The tt and ff_cold samples ran with the bias block before its Vbe / R unit for the 2.5 V CML
+blocks, ss_hot after it; the nominal tt run reads the same with both. The nominal runs are given
 below.
 
 | corner | duty 3.2 GHz | duty 1.6 GHz | f, GHz (band, code 32) | swing, mVppd |
 |---|---|---|---|---|
 | tt | 49.98% | 49.94% | 3.152 (11), 1.591 (44) | 300.6, 305.2 |
 | ff_cold | 50.02% | 50.04% | 3.212 (17), 1.588 (57) | 279.2, 282.4 |
+| ss_hot | 49.93% | 50.02% | 3.416 (3), 1.636 (34) | 353.2, 363.9 |
 
 The bench prints the duty of P3 - N3 (the ring), of BOP - BON (the driver's buffer) and of
 PADP - PADN (the pads) from the same cycles, so each sample's error splits into the ring's own,
@@ -21,6 +24,8 @@ below in points of duty (standard deviation).
 | tt, 1.6 GHz | 0.52 | 0.92 | 0.34 | 1.42 | 48.16, 52.44 |
 | ff_cold, 3.2 GHz | 0.49 | 0.84 | 0.38 | 1.33 | 48.28, 52.34 |
 | ff_cold, 1.6 GHz | 0.47 | 0.80 | 0.27 | 1.25 | 48.44, 52.18 |
+| ss_hot, 3.2 GHz (9 samples) | 0.76 | 0.91 | 0.72 | 1.33 | 48.60, 53.08 |
+| ss_hot, 1.6 GHz (9 samples) | 0.79 | 0.93 | 0.46 | 1.21 | 48.70, 52.71 |
 
 Cause: device mismatch in the three stages, cmlbuf's most. The errors are the same at 1.6 and
 3.2 GHz, so they are offsets against a near-sine waveform, not delay differences: an offset Vos on
@@ -31,13 +36,21 @@ its size. A single 10% area step on cmlbuf's xq1 alone (nominal tt otherwise) mo
 0.55 points at 3.2 GHz and 0.45 at 1.6 GHz; the same step on drv's xqn moved it 0.19 points. The
 pad's spread is larger than the three parts added in quadrature, so they partly add within a sample.
 
-No fix yet. The ring's own 0.5 points (one sigma) already take three quarters of the 2 points
-that the budget allows at 3 sigma, and the ring is outside this bench's reach. Making the
-buffer's devices larger buys nothing under the kit's model (its sigma does not shrink with Nx);
-parallel instances average it, as the square root of their count, but load the ring (each further
-Nx=1 input device adds at least its 2.2 fF of base-emitter junction, the model's cje, to a ring node) and would still leave about 1 point of sigma
-at the pad. The fix that covers the ring too is a slow duty loop: the pads' mean difference,
-filtered well below 1.6 GHz, amplified by a large-area MOS pair (its own offset must stay under
-about 0.3 mV, a tenth of a point) and fed back as a current into the buffer's loads. Note that
-such a loop nulls the mean of PADP - PADN, which is 50% duty only while the two pads swing
-equally.
+Attempt 1 (scratch copy, not kept): cmlbuf's input pair as two Nx=1 instances a side in place of
+one, the same 1 mA tail. Over ten tt samples (nine ran; the extra instances change the draws, so
+the samples are not the same ones) the pad's spread at 3.2 GHz fell from 1.54 to about 0.86 points
+and every sample that ran held 48.8 to 51.4%. The ring ran 2% slower at band 11, code 32 (3.089
+against 3.152 GHz), and the nominal tt run and one sample stopped in xring.xqst at 1.6 GHz
+(doc/notes/ringdrv-step.md). The change is not kept: it costs ring range (band 0 reaches 3.73 GHz
+at ss_hot against the range budget's 3.55) and it was not run through the ring bench.
+
+The ring's own 0.5 points (one sigma) already take three quarters of the 2 points that the budget
+allows at 3 sigma, and the ring is outside this bench's reach. Making the buffer's devices larger
+buys nothing under the kit's model (its sigma does not shrink with Nx). Parallel instances average
+it as the square root of their count, but each further Nx=1 input device adds at least its 2.2 fF
+of base-emitter junction (the model's cje) to a ring node, and attempt 1 still leaves about 0.9
+points of sigma at the pad. The fix that covers the ring too is a slow duty loop: the pads' mean
+difference, filtered well below 1.6 GHz, amplified by a large-area MOS pair (its own offset must
+stay under about 0.3 mV, a tenth of a point) and fed back as a current into the buffer's loads.
+Note that such a loop nulls the mean of PADP - PADN, which is 50% duty only while the two pads
+swing equally.

@@ -14,3 +14,15 @@ Fix: the deck's step is a fiftieth of the period and at most 10 ps, as in the ri
 1.6 GHz run takes 62.5 steps a cycle. That costs about 3 CPU-seconds a run. A stop under signoff
 voids the run, since signoff reads 'Timestep too small' in the log as an error, so the deck can't
 retry a stopped run on a finer step the way the ring bench does.
+
+## ss_hot
+
+With the bias block as it stood before its Vbe / R unit for the 2.5 V CML blocks, every ss_hot run
+stopped (bench ringdrv, schematic, 2026-12-20): the nominal run at 1.384 ns of the 3.2 GHz rate
+(band 3, 6.25 ps) in xring.xqst and at 1.172 ns of the 1.6 GHz rate (band 34, 10 ps) in
+xring.xs1.xq1, and the first four mismatch samples in both rates, between 0.33 and 2.28 ns, in
+xring.xqst, the ring pairs and once in the first div2's tail. These are the ring's 125 C stops
+(doc/notes/ring-ss-hot-stop.md). With the bias block's Vbe / R unit in place the nominal ss_hot run
+went through, and so did nine of ten samples; sample 8 found no operating point ('Transient op
+failed, timestep too small'). The deck ends a run at its first stopped transient, with its CPU
+time, in place of running the other rate for nothing.
