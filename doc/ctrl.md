@@ -16,20 +16,20 @@ The sequence runs through the states below in order. Each state's counts, gears 
 
 | state | code | B | DAC | RCBYP | PDEN | action | exit |
 |---|---|---|---|---|---|---|---|
-| START | 0 | 32 | mid-code | 1 | 0 | count DIV in windows of 64 cycles | two consecutive windows with 16 to 256 edges: BAND |
+| START | 0 | 32 | mid-code | 1 | 0 | count DIV in windows of 16 cycles | two consecutive windows with 4 to 64 edges: BAND |
 | BAND | 1 | trial | mid-code | 1 | 0 | binary search from bit 5 to bit 0, one window of 64 cycles a bit | after bit 0: RECOUNT |
 | RECOUNT | 2 | B, then its neighbour | mid-code | 1 | 0 | count both bands, 64 cycles each | the nearer count to 64 is kept (a tie keeps B): GAIN |
 | GAIN | 3 | kept | 8, then 56 | 1 | 0 | count 128 cycles at each code, TRIM from the difference | FLL, or a failed pass if the difference is under 3 |
-| FLL | 4 | kept | counter loop | 1 | 0 | counter phase detector through the digital PI | 192 cycles run and the error within one count for the last 128: band check, then PLL |
+| FLL | 4 | kept | counter loop | 1 | 0 | counter phase detector through the digital PI | the error within one count for 128 cycles, and 192 cycles run before the band check: band check, then PLL |
 | PLL | 5 | kept | phase loop | 1 | 0 | DIV at MID through the geared bang-bang PI | in the last gear, 16 consecutive blocks of 8 decisions, each with a sign change: HANDOVER |
-| HANDOVER | 6 | kept | DEC | 0 | 1 | integral held for 24 decisions, then the settling gear | lock gear reached, or 128 decisions after the hold: WATCH |
+| HANDOVER | 6 | kept | DEC | 1, then 0 | 1 | integral held for 24 decisions, then the settling gear | lock gear reached, or 128 decisions after the hold: WATCH |
 | WATCH | 7 | kept | DEC | 0 | 1 | lock gear, window, counter and rail watched | LOCK conditions held for 256 cycles: LOCKED |
 | LOCKED | 8 | kept | DEC | 0 | 1 | LOCK high | a loss of lock: FLL |
 | FAIL | 9 | 32 | mid-code | 1 | 0 | CALFAIL set, LOCK low | a SEL write or RSTN |
 
-Each window starts 6 cycles after the band or code is set: the ring settles within a few ns with the RC bypassed, and the Gray read lags DIV by 2 to 3 cycles.
+START's windows are short because they only show that the bias, the ring and the dividers run. Each window starts 6 cycles after the band or code is set: the ring settles within a few ns with the RC bypassed, and the Gray read lags DIV by 2 to 3 cycles.
 
-Band search is a successive approximation. For each bit from 5 down to 0 the bit is set on the band kept so far and the band is counted. A count above 64 means the trial band is too fast, so the bit stays set. Otherwise it is cleared. The neighbour counted in RECOUNT is B + 1, or 62 when B = 63.
+Band search is a successive approximation. For each bit from 5 down to 0 the bit is set on the band kept so far and the band is counted. A count above 64 means the trial band is too fast, so the bit stays set. Otherwise it is cleared. A count under 16 returns to START. The neighbour counted in RECOUNT is B + 1, or 62 when B = 63.
 
 TRIM is read from the count difference d = count(56) - count(8) by the table below, which is TRIM = 7 - round(ln(d / 11.4) / ln 1.1) limited to 0..15. The nominal difference, 11.4 counts, is 128 cycles times the DAC's span of 11.7% of f over 48 codes of 63. A larger difference (more Hz per code) gives a lower TRIM.
 
@@ -37,11 +37,11 @@ TRIM is read from the count difference d = count(56) - count(8) by the table bel
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | TRIM | 15 | 14 | 12 | 11 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
 
-The frequency loop (FLL) keeps a counter error e, the REF edges less the DIV edges counted since FLL began, saturating at +/-4. Its integral word F steps by KF e each cycle, and the accumulator is set to F + KPF e, limited to the DAC's range. At the exit the accumulator is set to F. The band check then compares F's code with mid-code (32): more than 10 codes above steps the band one faster (B - 1), more than 10 below one slower (B + 1). F is reset to mid-code and FLL runs once more. The band check is made once after each GAIN.
+The frequency loop (FLL) keeps a counter error e, the REF edges less the DIV edges counted since FLL began, saturating at +/-4. Its integral word F steps by KF e each cycle, and the accumulator is set to F + KPF e, limited to the DAC's range. At the exit the accumulator is set to F. The exit needs 192 cycles in FLL so that F resolves the band check, and a run after the check exits after its 128 cycles. The band check compares F's code with mid-code (32): more than 10 codes above steps the band one faster (B - 1), more than 10 below one slower (B + 1). F is reset to mid-code and FLL runs once more. The band check is made once after each GAIN.
 
-The phase loop (PLL) takes a sign s each cycle from DIV sampled at MID: s = +1 (DIV high, its edge early) steps F down by KI2, and s = -1 steps it up. The accumulator is set to F - (KP2 / 2) s, so every sign change moves the ring by KP2 codes. The gear shifts down after at least 16 decisions with at least 4 sign changes in the gear. In the last gear the decisions are taken in blocks of 8, and the exit needs 16 consecutive blocks that each hold a sign change. A sliding test (no run of 8 equal signs) is not used, because the sign reaches the DAC 3 cycles after its sample and the limit cycle's runs are 6 to 8 decisions long. At the exit the accumulator is set to F.
+The phase loop (PLL) takes a sign s each cycle from DIV sampled at MID: s = +1 (DIV high, its edge early) steps F down by KI2, and s = -1 steps it up. The accumulator is set to F - (KP2 / 2) s, so every sign change moves the ring by KP2 codes. The gear shifts down after at least 16 decisions with at least 4 sign changes in the gear. In the last gear the decisions are taken in blocks of 8, and the exit needs 16 consecutive blocks that each hold a sign change. A sliding test (no run of 8 equal signs) is not used, because the sign reaches the DAC 3 cycles after its sample and the limit cycle's runs are 6 to 8 decisions long. At the exit the accumulator is set to the mean of the 128 targets of the exit blocks, not to F. F alone can be part of a code off while the signs still change in every block, because the proportional path then carries the offset in the duty of the sign.
 
-At the handover PDEN rises and RCBYP falls. The integral path is held for 24 decisions while the proportional path pulls the phase in. The accumulator then steps by the settling gear on each DEC, starting at 28 LSB (about 10 kHz at 3.2 GHz) and halved at each change of DEC. The lock gear KI_LOCK takes over when the halved step reaches it, and at the latest 128 decisions after the hold.
+At the handover PDEN rises. RCBYP stays high until the DAC has run one cycle on the code nearest the handed-over word (from the third cycle of HANDOVER, and at the latest after 24 decisions), so the RC starts within half a code of it. Released at once, the RC would start from the PLL's last target, two codes off. The integral path is held for 24 decisions while the proportional path pulls the phase in. The accumulator then steps by the settling gear on each DEC, starting at 28 LSB (about 10 kHz at 3.2 GHz) and halved at each change of DEC. The lock gear KI_LOCK takes over when the halved step reaches it, and at the latest 128 decisions after the hold.
 
 LOCK rises after 256 consecutive cycles in which the DIV edge is inside the window, e equals its value at the start of the handover and the code is off its rails (1 to 62), counted from the start of the handover. The handover must also be over.
 
@@ -53,9 +53,11 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 |---|---|---|---|
 | MID_CODE | 32 | code | start, band search, reset and recovery code |
 | TARGET | 64 | edges | DIV edges over 64 REF cycles (any N) |
-| PLAUSIBLE | 16 to 256 | edges | START window, 0.25 to 4 times TARGET |
+| START_COUNT | 4 to 64 | edges | plausible START window, 0.25 to 4 times its length |
+| PLAUSIBLE | 16 | edges | lowest BAND count, under which BAND returns to START |
 | SETTLE | 6 | cycles | before each window |
-| WINDOW_A | 64 | cycles | START, BAND and RECOUNT windows |
+| WINDOW_S | 16 | cycles | START windows |
+| WINDOW_A | 64 | cycles | BAND and RECOUNT windows |
 | WINDOW_B | 128 | cycles | GAIN windows |
 | GAIN_CODES | 8, 56 | code | GAIN |
 | D_NOM | 11.4 | edges | TRIM = 7 |
@@ -63,14 +65,14 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 | E_SAT | 4 | edges | counter error limit |
 | KF | 8192 | LSB per edge | FLL integral, each cycle |
 | KPF | 262144 | LSB per edge | FLL proportional (16 codes) |
-| FLL_MIN | 192 | cycles | FLL run before its exit |
+| FLL_MIN | 192 | cycles | FLL run before the band check |
 | FLL_HOLD | 128 | cycles | error within one count |
 | BAND_CHECK | 10 | code | distance from mid-code that steps the band |
 | KP2 | 262144, 131072, 65536 | LSB | PLL gears 0, 1, 2 (16, 8, 4 codes between the two signs) |
 | KI2 | 4096, 1024, 256 | LSB | PLL gears 0, 1, 2 |
 | GEAR_MIN | 16 decisions, 4 sign changes | | PLL gear shift |
 | PLL_BLOCK | 8 | decisions | a block of the PLL exit |
-| PLL_HOLD | 128 | decisions | PLL exit, 16 blocks |
+| PLL_HOLD | 128 | decisions | PLL exit, 16 blocks, and the targets averaged for the handover |
 | HOLD | 24 | decisions | integral held at the handover |
 | KI_SETTLE | 28 | LSB | first settling step, halved at each change of DEC |
 | SETTLE_MAX | 128 | decisions | settling gear's longest run |
@@ -138,3 +140,22 @@ The register block is read and written in the REF domain. A write takes effect a
 | 5 | COUNT | [7:0] | read | last window count, low bits |
 | 6 | COUNTH | [1:0] count high bits, [5:4] failed passes | read | |
 | 7 | | | read | reads 0 |
+
+## 7. Verification
+
+The logic bench (benches/logic/logic.py, make logic) runs the Icarus reset test and the cocotb cases of ctrl around the model's plant with the tt parameters (tests/cases/model_params_tt.json). Its figures from the run of 2026-12-20 (model plant) are listed below.
+
+| figure | value | limit |
+|---|---|---|
+| cases | 43 | at least 6 |
+| failures | 0 | 0 |
+| unknown_outputs | 0 | 0 |
+| cpu_min | 0.87 | |
+
+The cold starts of that run, from RSTN's release to LOCK, are listed below. The slowest path steps the band at the band check, which reruns FLL (band_edge_1, N = 32, 17.14 us).
+
+| N | 16 | 20 | 24 | 28 | 32 |
+|---|---|---|---|---|---|
+| lock (us) | 15.96 | 15.99 | 17.18 | 15.69 | 16.03 |
+
+The case gray_read_at_increment drives DIV's rising edge in the same timestep as REF's, 1 ps after it and 1 ps before it, for 200 cycles each. Every read in the same timestep is one count low, every other read is exact, and no count over 64 cycles is off by more than one. Icarus resolves a flop that samples in the increment's own timestep to the whole old code, so it can't show a metastable bit or a mix of old and new bits. The case shows instead that each of the 1198 increments of the RTL's Gray register, the wrap included, changes exactly one bit, so any mix that a real flop captures decodes to one of the two counts.
