@@ -43,12 +43,17 @@ def reset_test(work):
     (work / "reset_bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CantRun(f"reset test exited with {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
-    found = dict(re.findall(r"^(samples|unknown_outputs) = (\d+)$", result.stdout, re.M))
-    if set(found) != {"samples", "unknown_outputs"}:
-        raise CantRun("reset test printed no result:\n" + result.stdout[-2000:])
     for line in result.stdout.splitlines():
         if line.startswith("unknown output"):
             print(line)
+    return reset_result(result.stdout)
+
+
+def reset_result(text):
+    """unknown_outputs and samples from the reset test's output."""
+    found = dict(re.findall(r"^(samples|unknown_outputs) = (\d+)$", text, re.M))
+    if set(found) != {"samples", "unknown_outputs"} or int(found["samples"]) == 0:
+        raise CantRun("reset test printed no result:\n" + text[-2000:])
     return int(found["unknown_outputs"]), int(found["samples"])
 
 
@@ -93,24 +98,36 @@ def cocotb_cases(work, params, selected):
     expected = re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", CASES.read_text(), re.M)
     if selected:
         expected = [name for name in expected if name in selected]
-    if not expected:
-        raise CantRun("no test selected")
     if not xml.is_file():
         raise CantRun("cocotb wrote no results:\n" + log[-3000:])
-    tests = {case.get("name"): case.find("failure") for case in ElementTree.parse(xml).iter("testcase")}
+    try:
+        return judge(expected, xml.read_text(), results.read_text() if results.is_file() else "")
+    except CantRun as error:
+        raise CantRun(f"{error}\n{log[-3000:]}")
+
+
+def judge(expected, xml_text, rows_text):
+    """Case rows, once every expected test has ended by passing or by its own assertion."""
+    if not expected:
+        raise CantRun("no test selected")
+    try:
+        tests = {case.get("name"): case.find("failure")
+                 for case in ElementTree.fromstring(xml_text).iter("testcase")}
+        rows = [json.loads(line) for line in rows_text.splitlines() if line.strip()]
+        failing = sum(not row["passed"] for row in rows)
+    except (ElementTree.ParseError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CantRun(f"results unreadable: {error}")
     missing = [name for name in expected if name not in tests]
     if missing:
-        raise CantRun(f"tests that did not run: {', '.join(missing)}\n" + log[-3000:])
+        raise CantRun(f"tests that did not run: {', '.join(missing)}")
 
     # A case fails by its assertion after recording itself; any other ending is a crash.
-    rows = [json.loads(line) for line in results.read_text().splitlines() if line.strip()] \
-        if results.is_file() else []
     failed = {name: failure for name, failure in tests.items() if failure is not None}
     crashed = [name for name, failure in failed.items() if failure.get("error_type") != "AssertionError"]
     if crashed:
-        raise CantRun(f"tests that crashed: {', '.join(crashed)}\n" + log[-3000:])
-    if sum(not row["passed"] for row in rows) < len(failed):
-        raise CantRun("a test failed without recording a failing case\n" + log[-3000:])
+        raise CantRun(f"tests that crashed: {', '.join(crashed)}")
+    if failing < len(failed):
+        raise CantRun("a test failed without recording a failing case")
     if not rows:
         raise CantRun("no case recorded")
     return rows
