@@ -27,6 +27,17 @@ ring deck outside signoff with the corner's models (band, code and step as given
 | 13. ring loads 300 to 250 ohm (scratch copy) | stop at 0.87 ns, xring.xs2.xq1 |
 | 14. xcfp and xcfn 110 to 80 fF, single runs | band 0, code 63 reads 3.7337 GHz at a 4.83 ps step and 3.7345 GHz at 4.23 ps, and stops at 5.74, 6.04 and 6.64 ps; band 0, code 0 reads 3.4290 GHz at 6.14 ps; band 1, code 0 and band 63, code 0 stop at their first step |
 | 15. whole bench with fix 14 | 8 points of the first 40 ran; stops at 72 ps (xring.xqdb, and once at a band-bank capacitor's internal node) and between 0.36 and 4.5 ns in the ring pairs and xqst. A session whose last point stopped made ngspice exit with 1 and the batch complaint "incomplete or empty netlist", which the bench took for a failed session and ended on; it now judges those points one by one |
+| 16. five points by hand (bands 0, 0, 1, 32, 63 at codes 0, 63, 0, 0, 0), the bench's nodeset and step | all five stopped (1.24, 0.73, 2.00, 1.88 and 4.53 ns), each in a ring pair |
+| 17. band 1, code 0 with itl4 = 40, and with bypass = 0 | the same stop at the same time and device (2.00366 ns, xring.xs3.xq4); the last step is delmin / 8 in every stop, so Newton fails at every step from 7 ps down to 7e-23 s and more iterations do not help: it diverges, it is not slow |
+| 18. the same with ngspice's debug output (set ngdebug) | no NaN node reported |
+| 19. scratch copies of the kit's HBT card, npn13G2 only (diagnosis, never in a block): gamm = 0 (no quasi-saturation), isp = 0 (no parasitic pnp), avc1 = 0 (no avalanche); bands 0, 1, 32 at code 0 | every variant stopped 3 of 3; with gamm = 0 the message names band-bank cap_cmim internal nodes instead of an npn13G2. The instance in the message is the first one that limited in the last iteration, not a cause |
+| 20. one npn13G2 at 125 C, wcs, Vbe 0.75 V, Vbc swept -0.25 to 1.0 V | charges, capacitances and currents smooth; the depletion charge is continuous in C and dC/dV at fc pc (0.30 V at 125 C), as in the VBIC source |
+| 21. node states at two stops of band 1, code 0 | at 0.215 ns (start-up, clock near balance) the first div2's latch tails sit at 0.65 V of forward Vbc: their collectors are two Vbe below VDD25 less half the clock swing, their bases a Vbe plus 0.27 V above VSS. At 2.0 ns its latch devices reach 0.74 V of internal forward Vbc, the driver's buffer 0.53 V, the ring pairs 0.48 V |
+| 22. the npn13G2 of one block at 27 C in the 125 C deck (dtemp = -98), bands 0, 1, 32 at code 0 | div2: 1 of 3 stopped; cmlbuf: 2 of 3; ring: 2 of 3 |
+| 23. every 2.5 V sink of bias at 0.8 and at 0.7 of its current (xm5 narrowed), bands 0, 1, 32, 63 at code 0 | 0.8: 3 of 4 stopped (the same with IBRING kept at full current); 0.7: 1 of 4 (band 32 at 0.45 ns, where no junction was beyond 0.47 V forward) |
+| 24. ideal 1.05 mA tails in div2, with bias as is and at 0.7 | 3 of 4 stopped; at 0.7, 1 of 4 (band 32 at 2.40 ns) |
+| 25. replay of the stop at 0.452 ns: every one of the 86 npn13G2 alone, its terminals driven by the recorded waveforms extended 10 ps past the stop | all ran through: no device fails by itself at the bias where the deck fails, so the divergence is one of the whole circuit's Newton iteration |
+| 26. bias with a Vbe / R unit for IBBUFD, IBBUFO, IBDV1, IBDV2 (doc/notes/bias-ptat-2v5.md), the five points of run 16 | 4 of 5 ran at the bench's step: band 0 code 0 3.4363 GHz, band 0 code 63 3.7398 GHz, band 1 code 0 3.3625 GHz, band 63 code 0 0.9658 GHz; band 32 code 0 stopped at 0.362 ns (start-up) |
 
 ## Cause
 
@@ -55,13 +66,44 @@ needs 125 C and moves but stays with smaller swings in the divider or the ring.
 Note that with KLU a .nodeset on a node that a cut deck no longer holds ends the run with "out of
 memory", so a cut needs the nodeset filtered (runs 10 to 13 did).
 
+Runs 16 to 26 narrow the second cause. The stop is a divergence of the whole circuit's Newton
+iteration, not slow convergence and not one device's model: more iterations, no bypass and the
+debug output change nothing (runs 17, 18), no single npn13G2 fails at the recorded bias (run 25),
+and the model's charges are smooth there (run 20). Removing the quasi-saturation, parasitic pnp or
+avalanche terms of the card does not clear it (run 19); the instance in the message is only the
+first that limited in the last iteration, which is why it moves from run to run. What does lower
+the rate is less forward bias on the base-collector junctions at 125 C: 0.7 of the 2.5 V currents
+cleared 3 of 4 points (run 23), and the Vbe / R unit for the divider chain cleared 4 of 5 (run 26).
+Two circuit faults are found on the way. The bias's PTAT current (doc/notes/bias-ptat-2v5.md) is
+fixed. The first div2's latch tails saturate whenever the clock sits near balance (start-up),
+because a two-level latch with a follower-shifted clock needs about 3 Vbe plus the degeneration
+plus half the swing, more than 2.375 V at 125 C; it is open, and ideal tails alone did not clear
+the stops (run 24).
+
 ## Fix and state
 
 xcbb (1 pF cap_cmim from NBB to VSS) is in blocks/ring.sp. The fixed capacitance on each ring node
 is 80 fF (xcfp, xcfn), so band 0 reaches 3.73 GHz at code 63 at ss_hot in single runs (run 14),
-above the 3.55 GHz of the range budget. range_high, band_overlap and headroom still have no figure
-at ss_hot. The stops come only at 125 C, move with the step and pass on a finer one (run 14), so
-the bench now reruns a stopped point at 0.7, 0.5 and 0.35 of its step in place of 0.9 to 1.1.
-That is a cost, not a fix. The cause is still open. The next steps are to give div2 a swing that
-stays below about 0.45 V at ss_hot (its loads, or a less PTAT tail for the 2.5 V domain from the
-bias block), and to find the bias at which xqdb and the ring pairs fail at a zero step.
+above the 3.55 GHz of the range budget. The bench reruns a stopped point at 0.7, 0.5 and 0.35 of its
+step; that is a cost, not a fix. bias now feeds IBBUFD, IBBUFO, IBDV1 and IBDV2 from a Vbe / R unit
+(run 26). Single points of the ring deck with it (schematic, 2026-12-20) are listed below.
+
+| corner  | point              | before (GHz) | after (GHz) |
+|---------|--------------------|-------------:|------------:|
+| tt      | band 63, code 0    | 1.11966      | 1.11971     |
+| tt      | band 0, code 63    | 4.52657      | 4.52670     |
+| ff_cold | band 63, code 0    | 1.33918      | 1.33797     |
+| ff_cold | band 0, code 63    | 5.53591      | 5.52663     |
+| ss_hot  | band 0, code 0     | stop         | 3.43629     |
+| ss_hot  | band 0, code 63    | stop         | 3.73982     |
+| ss_hot  | band 1, code 0     | stop         | 3.36245     |
+| ss_hot  | band 32, code 0    | stop         | stop        |
+| ss_hot  | band 63, code 0    | stop         | 0.96580     |
+
+The whole bench at ss_hot with the fix (signoff sim signoff/tarcs.toml ring --corner ss_hot, three
+workers, 2026-12-20) still stopped at 58 of its first 92 runs, 41 of them in the first nanosecond,
+the start-up, where the ring's amplitude is still small and the dividers' clocks sit near balance.
+range_high, band_overlap and headroom still have no figure at ss_hot. The next steps are the first
+div2's tail headroom (a tail that works at 0.3 V, or a clock shifted by less than a Vbe) and the
+ring pairs' 0.43 V of forward Vbc, then a start-up of the bench's ring from a larger kick so that
+the dividers leave balance at once.
