@@ -4,8 +4,10 @@ What failed: the untrimmed duty at the pad holds 50% at every corner without mis
 the ten fixed-seed mismatch samples it leaves 48 to 52% at tt (3 of 10), ff_cold (2 of 10) and
 ss_hot (1 of the 9 that ran) (bench ringdrv, schematic, signoff sim ... --samples 10, 2026-12-20).
 The tt and ff_cold samples ran with the bias block before its Vbe / R unit for the 2.5 V CML
-blocks, ss_hot after it; the nominal tt run reads the same with both. The nominal runs are given
-below.
+blocks, ss_hot after it; the nominal tt run reads the same with both. Run again after it, ff_cold
+held every sample (48.56 to 51.99%, sigma 0.99 points at 3.2 GHz, nominal 50.05%), the highest
+0.01 points inside the limit; the bias block's new devices change the draws, so these are other
+samples. The nominal runs are given below.
 
 | corner | duty 3.2 GHz | duty 1.6 GHz | f, GHz (band, code 32) | swing, mVppd |
 |---|---|---|---|---|
