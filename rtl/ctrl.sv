@@ -365,8 +365,8 @@ module ctrl (
     // FLL exit and band steps in FLL and PLL
     logic              fll_done, step, fail, to_pll;
     logic signed [1:0] direction;               // +1 slower band, -1 faster
-    // FLL_MIN resolves F for the band check; a run after the check only has to hand the PLL a
-    // frequency within its pull-in
+    // FLL_MIN lets F resolve the band check. A run after the check only has to reach the PLL's
+    // pull-in.
     assign fll_done  = (state == S_FLL) && (band_checked || timer >= FLL_MIN) && (hold == FLL_HOLD);
 
     always_comb begin
@@ -686,8 +686,9 @@ module ctrl (
                                     end
                                 end
 
-                                // F alone can sit a fraction of the proportional step off while
-                                // the signs still change in every block: hand over the mean target
+                                // Hand over the mean of the exit blocks' targets, not F. F alone
+                                // can sit part of a code off while the signs still change in
+                                // every block.
                                 if (hold == PLL_HOLD) begin
                                     word      <= target_sum[ACC_W+6:7];
                                     state     <= S_HANDOVER;
@@ -750,8 +751,8 @@ module ctrl (
                         out_run   <= in_window ? '0 : ((out_run == OUT_COUNT) ? out_run : out_run + 3'd1);
                         lock_run  <= good ? ((lock_run == LOCK_COUNT) ? lock_run : lock_run + 9'd1) : '0;
 
-                        // The RC takes over once the DAC has run a cycle on the handed-over
-                        // word's nearer code: the RC node starts within half a code of it.
+                        // RCBYP falls once the DAC has run a cycle on the code nearest the
+                        // word, so the RC starts within half a code of it.
                         if (state == S_HANDOVER && rcbyp_q && decisions >= 8'd2 &&
                             ({1'b0, code} == word_round || decisions >= HOLD))
                             rcbyp_q <= 1'b0;

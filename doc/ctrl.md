@@ -143,14 +143,14 @@ The register block is read and written in the REF domain. A write takes effect a
 
 ## 7. Verification
 
-The logic bench (benches/logic/logic.py, make logic) runs the Icarus reset test and the cocotb cases of ctrl around the model's plant with the tt parameters (tests/cases/model_params_tt.json). Its figures from the run of 2026-12-20 (model plant) are listed below.
+The logic bench (benches/logic/logic.py, make logic) runs the Icarus reset test and the cocotb cases of ctrl around the model's plant with the tt parameters (tests/cases/model_params_tt.json). Its figures from one run through signoff sim on 2026-12-20 (model plant) are listed below.
 
 | figure | value | limit |
 |---|---|---|
 | cases | 43 | at least 6 |
 | failures | 0 | 0 |
 | unknown_outputs | 0 | 0 |
-| cpu_min | 0.87 | |
+| cpu_min | 1.22 | |
 
 The cold starts of that run, from RSTN's release to LOCK, are listed below. The slowest path steps the band at the band check, which reruns FLL (band_edge_1, N = 32, 17.14 us).
 
