@@ -101,9 +101,12 @@ step; that is a cost, not a fix. bias now feeds IBBUFD, IBBUFO, IBDV1 and IBDV2 
 | ss_hot  | band 63, code 0    | stop         | 0.96580     |
 
 The whole bench at ss_hot with the fix (signoff sim signoff/tarcs.toml ring --corner ss_hot, three
-workers, 2026-12-20) still stopped at 58 of its first 92 runs, 41 of them in the first nanosecond,
-the start-up, where the ring's amplitude is still small and the dividers' clocks sit near balance.
-range_high, band_overlap and headroom still have no figure at ss_hot. The next steps are the first
-div2's tail headroom (a tail that works at 0.3 V, or a clock shifted by less than a Vbe) and the
-ring pairs' 0.43 V of forward Vbc, then a start-up of the bench's ring from a larger kick so that
-the dividers leave balance at once.
+workers, 2026-12-20) was stopped by hand before its retry rounds ended, so it gave no figure. Of
+its first 118 runs, 34 ran and 84 stopped, 41 of the first 58 stops in the first nanosecond. The
+stops follow the step more than the band: every run at 9 ps or less ran (bands 0 to 8 at codes 0
+and 63, 18 of 18, and five anchor points of bands 21, 42 and 63 on their retry at 0.7 of the
+step), bands 9 to 16 (9 to 10 ps) ran 9 of 16, and the points at the bench's 10 ps ceiling (bands
+17 and up) nearly all stopped. range_high,
+band_overlap and headroom still have no figure at ss_hot. The next steps are a bench ceiling of
+7 ps at ss_hot (benches/ring.py, STEP_MAX), the first div2's tail headroom (a tail that works at
+0.3 V, or a clock shifted by less than a Vbe) and the ring pairs' 0.43 V of forward Vbc.
