@@ -28,6 +28,9 @@ LOOP_RATE = 3.2e9
 # time base of a point, in ring cycles of the estimated period
 STEPS = 50                  # time steps a cycle, and at most
 STEP_MAX = 10e-12           # 10 ps: the divider's and driver's edges (a longer step costs more Newton iterations)
+# At 125 C the whole deck's Newton iteration diverges at steps near 10 ps (every point at 9 ps or less
+# ran, bands 17 and up at 10 ps nearly all stopped: doc/notes/ring-ss-hot-stop.md), so 7 ps there.
+STEP_MAX_CORNER = {"ss_hot": 7e-12}
 SETTLE = 1.6                # start-up: the kick and the first two crossings (the third comes at 2.3 to 2.5)
 PERIODS = 3                 # whole periods measured
 SLACK = 1.2                 # the run lasts as if the ring were this much slower than estimated
@@ -113,7 +116,7 @@ def time_base(band, code, where, scale=1.0, slack=None):
     period, measured = period_estimate(band, code, where)
     if slack is None:
         slack = SLACK_MEASURED if measured else SLACK
-    step = scale * min(period / STEPS, STEP_MAX)
+    step = scale * min(period / STEPS, STEP_MAX_CORNER.get(where["name"], STEP_MAX))
     settle = SETTLE * period
     return step, settle + (PERIODS + 1) * period * slack, settle
 
