@@ -138,7 +138,7 @@ def test_div_edges_every_n_ring_periods(params):
 def test_sigma_delta_mean():
     logic = Sequencer(32, 1e-8, 1.2e-9, 2.3e-9)
     logic.acc = (20 << FRAC_W) + CODE_LSB * 3 // 8
-    cells = [logic.controls().cells for _ in range(800)]
+    cells = [logic.modulate() for _ in range(800)]
     assert np.mean(cells) == pytest.approx(20.375, abs=1e-3)
     assert set(cells) == {20, 21}
 
