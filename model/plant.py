@@ -50,6 +50,7 @@ class Cycle:
     held_v:        float                # SP - SN just after the window
     dac_a:         float                # DAC current into CTRL, cycle mean
     prop_a:        float                # gmprop current change, cycle mean
+    div_moduli:    np.ndarray = None    # ring periods from each DIV edge to the next
 
 
 # ------------------------------------------------------------------------------------------------
@@ -168,9 +169,9 @@ class Plant:
         self.held = 0.0
         self.dac_node = float(self.dac_i[CODES // 2])
         self.f_last = 0.0
-        self.pending = []                # DIV edges, absolute seconds
+        self.pending = []                # DIV edges, absolute seconds, and the modulus each loaded
         self.edges = np.zeros(MAX_EDGES)
-        self.modulus = rate_of_sel(self.sel)
+        self.modulus = rate_of_sel(self.sel)    # count in flight, loaded at the last terminal count
 
     # ---------------------------------------------------------------------------------------------
     # figures without the loop
@@ -209,8 +210,9 @@ class Plant:
         if not 0 <= c.trim < TRIMS:
             raise ValueError(f"TRIM {c.trim!r} outside 0 .. {TRIMS - 1}")
         if c.sel is not None:
+            rate_of_sel(c.sel)
             self.sel = c.sel
-        modulus = rate_of_sel(self.sel)
+        modulus = rate_of_sel(self.sel)         # loaded at the next terminal count
 
         t_edge = self.cycle * self.t_ref + c.ref_shift_s
         if self.noise:
@@ -222,10 +224,11 @@ class Plant:
             self.started = True
             self.theta = self.rng.random()
             self.next_div = float(math.floor(self.theta) + 1 + int(self.rng.integers(modulus)))
+            self.modulus = modulus
             self.window_last = t_window
         if not self.started:
             self.cycle += 1
-            return Cycle(np.zeros(0), 0, 0.0, 0.0, 0.0, 0.0, 0.0)
+            return Cycle(np.zeros(0), 0, 0.0, 0.0, 0.0, 0.0, 0.0, np.zeros(0, dtype=int))
 
         # ring from the last horizon to this window
         self.theta += self.f_last * (t_window - self.window_last - self.t_ref)
@@ -279,12 +282,15 @@ class Plant:
         f_mean = (self.theta - theta_start) / self.t_ref
         self.f_last = f_mean
 
-        # DIV edges of this cycle, after the divider's delay
-        self.pending.extend(self.edges[:count] + p.div_delay_s)
+        # DIV edges of this cycle, after the divider's delay; each reloads the count from SEL
+        if count:
+            self.modulus = modulus
+        self.pending.extend((t + p.div_delay_s, modulus) for t in self.edges[:count])
         end = t_edge + self.t_ref
-        due = [t for t in self.pending if t < end]
-        self.pending = [t for t in self.pending if t >= end]
-        div_edges = np.maximum(np.asarray(due) - t_edge, 0.0)
+        due = [edge for edge in self.pending if edge[0] < end]
+        self.pending = [edge for edge in self.pending if edge[0] >= end]
+        div_edges = np.maximum(np.asarray([t for t, _ in due]) - t_edge, 0.0)
+        div_moduli = np.asarray([m for _, m in due], dtype=int)
 
         self.cycle += 1
-        return Cycle(div_edges, dec, f_mean, phase, self.held, dac_a, prop_a)
+        return Cycle(div_edges, dec, f_mean, phase, self.held, dac_a, prop_a, div_moduli)

@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.params import Params
-from model.plant import Controls, Plant, rate_of_sel
+from model.plant import Controls, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = Path(os.environ.get("CTRL_PARAMS", ROOT / "tests/cases/model_params_tt.json"))
@@ -91,11 +91,11 @@ class Harness:
             cycle = self.plant.step(controls)
             self.frequencies.append(cycle.f_ring_hz)
             edges = list(cycle.div_edges)
-            # The divider's modulus follows SEL, so the DIV pulse is half of this cycle's DIV period.
-            period = rate_of_sel(controls.sel) / max(cycle.f_ring_hz, 1e6)
+            periods = [int(m) / max(cycle.f_ring_hz, 1e6) for m in cycle.div_moduli]
             if self.mode == "offset":
                 edges = [(self.offset_ps + self.rng.normal(0, self.jitter_ps)) * 1e-12]
-            return edges, cycle.dec, period
+                periods = [self.plant.modulus / max(cycle.f_ring_hz, 1e6)]
+            return edges, cycle.dec, periods
         if self.mode == "ratio":
             step = self.ratio
         else:
@@ -111,7 +111,7 @@ class Harness:
             dec = 1 if (self.div_phase % 1.0) > 0.5 else 0
         else:
             dec = int(self.rng.integers(2))
-        return edges, dec, 1e-8 / step
+        return edges, dec, [1e-8 / step] * len(edges)
 
     async def cycles(self, count, stop=None):
         """Drive count reference cycles; stop(self) ends early when true. Returns cycles run."""
@@ -124,14 +124,15 @@ class Harness:
             sel = self.read("SEL")
             controls = Controls(band=self.read("B"), cells=self.cells(), rcbyp=bool(self.read("RCBYP")),
                                 trim=self.read("TRIM"), pden=bool(self.read("PDEN")), sel=sel)
-            edges, dec, period = self.div_edges(controls)
+            edges, dec, periods = self.div_edges(controls)
             events = [(t0 + T_DEC_PS, "DEC", dec)]
             if self.ref_on:
                 events += [(t0 + T_MID_PS, "MID", 1), (t0 + T_LATE_PS, "LATE", 1),
                            (t0 + T_REF_PS // 2, "REF", 0), (t0 + T_REF_PS // 2 + T_MID_PS, "MID", 0),
                            (t0 + T_REF_PS // 2 + T_LATE_PS, "LATE", 0)]
-            half = max(int(round(period * 0.5e12)), 200)
-            for edge in edges:
+            # each DIV pulse lasts half the count that its edge loaded
+            for edge, period in zip(edges, periods):
+                half = max(int(round(period * 0.5e12)), 200)
                 rise = t0 + max(int(round(edge * 1e12)), 2)
                 self.pending += [(rise, "DIV", 1), (rise + half, "DIV", 0)]
             end = t0 + T_REF_PS
