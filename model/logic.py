@@ -25,7 +25,7 @@ WINDOW_S       = 16
 WINDOW_A       = 64
 WINDOW_B       = 128
 GAIN_CODES     = (8, 56)
-D_NOM          = 11.4
+D_NOM          = 16.0
 D_MIN          = 3
 TRIM_STEP      = 1.1
 
@@ -47,7 +47,7 @@ PLL_HOLD       = 128
 HOLD           = 24
 KI_SETTLE      = 28
 SETTLE_MAX     = 128
-KI_LOCK        = (1,) * 12 + (2,) * 4
+KI_LOCK        = (1,) * 15 + (2,)
 
 LOCK_COUNT     = 256
 OUT_COUNT      = 4

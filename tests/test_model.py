@@ -170,8 +170,25 @@ def test_dead_ring_gives_no_div(params):
 
 
 def test_trim_table():
-    assert [trim_of_difference(d) for d in (3, 6, 7, 8, 9, 10, 11, 12, 14, 15, 16, 18, 20, 22)] == \
-        [15, 14, 12, 11, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    # beta 0.185 at TRIM 7 for d = 16 counts: 0.185 x 6144 Icell / (2 pi 32 Kpd Gm7)
+    assert [trim_of_difference(d) for d in (3, 7, 8, 9, 10, 11, 12, 13, 14, 16, 17, 19, 21, 23, 25, 28, 30)] == \
+        [15, 15, 14, 13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+
+
+def test_trim_nominal_from_the_loop(params):
+    kpd = params.kpd_v_per_rad()
+    nominal = 0.185 * 6144 * params.icell_a / (2 * math.pi * 32 * kpd * params.gm_a_per_v[7])
+    assert nominal == pytest.approx(16.0, abs=0.1)
+    assert trim_of_difference(round(nominal)) == 7
+    # beta at the typical part's difference and its TRIM, every rate
+    for n in (16, 24, 32):
+        plant = Plant(params, n, noise=False)
+        band = rows.nearest_band(plant, n)
+        difference = 128 * (plant.f_free(band, 56) - plant.f_free(band, 8)) / (n * params.f_ref_hz)
+        trim = trim_of_difference(round(difference))
+        kring = (plant.f_free(band, 33) - plant.f_free(band, 31)) / (plant.dac_i[33] - plant.dac_i[31])
+        beta = kpd * plant.window_gain(n) * params.gm_a_per_v[trim] * kring * 2 * math.pi * params.t_ref_s
+        assert 0.15 < beta < 0.23
 
 
 # ------------------------------------------------------------------------------------------------
@@ -258,3 +275,27 @@ def test_window_gain_scales_with_the_ring_period(params):
     assert fast.window_gain(32) == pytest.approx(1.0)
     # 280 ps at 1.6 GHz and 140 ps at 3.2 GHz are the same share of Tring
     assert slow.window_gain(16) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_sel_reloads_the_modulus_at_the_terminal_count(params):
+    plant = quiet(params, 32)
+    f = plant.f_free(11, 37)
+    edges, moduli = [], []
+    for k in range(40):
+        sel = 4 if k < 20 else 0
+        cycle = plant.step(Controls(band=11, cells=37, sel=sel))
+        edges.extend(cycle.div_edges + k * params.t_ref_s)
+        moduli.extend(cycle.div_moduli)
+        if k == 19:
+            before = len(edges)
+            assert plant.modulus == 32
+    spacing = np.round(np.diff(edges) * f).astype(int)
+    # the count in flight at the write finishes at 32, every later count is 16
+    changed = spacing.tolist().index(16)
+    assert set(spacing[:changed]) == {32}
+    assert set(spacing[changed:]) == {16}
+    assert before - 1 <= changed <= before
+    assert plant.modulus == 16
+    assert moduli[changed] == 16 and moduli[changed - 1] == 32
+    with pytest.raises(ValueError, match="SEL"):
+        plant.step(Controls(band=11, cells=37, sel=8))

@@ -46,8 +46,8 @@ def datasheet_value(name, cell):
     """A table cell as the model writes the constant."""
     if name == "KI_LOCK":
         table = [None] * 16
-        for ki, low, high in re.findall(r"(\d+) for TRIM (\d+) to (\d+)", cell):
-            for trim in range(int(low), int(high) + 1):
+        for ki, low, high in re.findall(r"(\d+) for TRIM (\d+)(?: to (\d+))?", cell):
+            for trim in range(int(low), int(high or low) + 1):
                 table[trim] = int(ki)
         if None in table:
             raise ValueError(f"datasheet: KI_LOCK does not cover every TRIM: {cell!r}")
@@ -135,11 +135,11 @@ def rtl_ki_lock(text):
 # ------------------------------------------------------------------------------------------------
 def test_readers_on_known_text():
     sheet = ("## 3. Constants\n\n| name | value | unit | use |\n|---|---|---|---|\n"
-             "| KP2 | 4, 2 | LSB | x |\n| KI_LOCK | 1 for TRIM 0 to 13, 2 for TRIM 14 to 15 | LSB | y |\n"
+             "| KP2 | 4, 2 | LSB | x |\n| KI_LOCK | 1 for TRIM 0 to 13, 2 for TRIM 14, 3 for TRIM 15 | LSB | y |\n"
              "| D_NOM | 15.9 | edges | z |\n\n## 4. Next\n")
     rows = datasheet_constants(sheet)
     assert datasheet_value("KP2", rows["KP2"]) == (4, 2)
-    assert datasheet_value("KI_LOCK", rows["KI_LOCK"]) == (1,) * 14 + (2, 2)
+    assert datasheet_value("KI_LOCK", rows["KI_LOCK"]) == (1,) * 14 + (2, 3)
     assert datasheet_value("D_NOM", rows["D_NOM"]) == 15.9
     with pytest.raises(ValueError, match="cover every TRIM"):
         datasheet_value("KI_LOCK", "1 for TRIM 0 to 11")
