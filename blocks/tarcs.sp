@@ -4,6 +4,7 @@
 * REFIN -> refrx -> pulse -> ccspd -> gmprop -> CTRL (ring) ; ccspd -> cmp -> DEC (to ctrl)
 * ctrl -> T62..T0 -> idac -> CTRL ; B5..B0 -> lshv -> bandcap on every ring stage
 * ring stage 2 -> cmlbuf -> div2 -> div2 -> cml2cmos -> div48 -> DIV ; ring stage 3 -> cmlbuf -> drv
+* PADP, PADN -> dcc -> the driver's buffer's loads (duty loop)
 *
 * Wire loads: nets that run between blocks carry an estimate each (Cw_...), marked as such; the
 * blocks carry their own inside.
@@ -52,6 +53,7 @@ xdiv48 VDD12 VSS D4 SEL2 SEL1 SEL0 DIV div48
 * output path
 xbufo VDD25 VSS P3 N3 BOP BON IBBUFO cmlbuf
 xdrv VDD25 VSS BOP BON PADP PADN IBDRV drv
+xdcc VDD25 VSS PADP PADN BOP BON dcc
 
 * wire-load estimates between blocks (Metal2/Metal3 at 0.1 fF/um)
 Cw_ctrl CTRL VSS 15f    $ wire-load estimate: 150 um from gmprop and idac to the ring

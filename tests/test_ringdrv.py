@@ -117,6 +117,46 @@ def test_window_inside_the_start_up_fails():
 
 
 # ------------------------------------------------------------------------------------------------
+# the duty loop's drift and residual offset
+# ------------------------------------------------------------------------------------------------
+
+def settling(before, after, cycles=17):
+    """A +-1 V clock high for `before` of each period up to cycle 11 and `after` from cycle 12, the
+    first of the last four whole cycles; its rising edges stay put."""
+    period = 1 / RATE
+    centres = []
+    for cycle in range(cycles):
+        high = before if cycle < 12 else after
+        centres += [(cycle + 0.25) * period, (cycle + 0.25 + high) * period]
+    return trapezoid(centres, cycles=cycles)
+
+
+@pytest.mark.parametrize("before, after", [(0.52, 0.5), (0.5, 0.52), (0.49, 0.505)])
+def test_drift_reads_the_last_step(before, after):
+    assert duty.drift(*settling(before, after)) == pytest.approx(100 * (after - before), abs=0.02)
+
+
+def test_settled_clock_has_no_drift():
+    assert duty.drift(*settling(0.51, 0.51)) == pytest.approx(0, abs=0.02)
+
+
+def test_drift_of_too_short_a_record_fails():
+    with pytest.raises(duty.RecordError, match="needed for the drift"):
+        duty.drift(*clock(cycles=7))
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.004])
+def test_mean_reads_the_offset(offset):
+    # the whole cycles of a sine average to zero: the mean is the offset, in volts
+    assert duty.mean(*clock(offset=offset)) == pytest.approx(offset, abs=2e-5)
+
+
+def test_mean_follows_the_last_cycles():
+    # +-1 V high for 0.52 of each period: 0.04 V, after 0.45 (-0.1 V) before
+    assert duty.mean(*settling(0.45, 0.52)) == pytest.approx(0.04, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------------------------
 # worst of the two rates
 # ------------------------------------------------------------------------------------------------
 
@@ -131,8 +171,8 @@ def test_worst_is_furthest_from_fifty(pair, answer):
 # ------------------------------------------------------------------------------------------------
 
 def run_folder(tmp_path, offset_3g2=0.0, offset_1g6=0.0, log="ngspice_cpu_min = 2.000\n"):
-    write(tmp_path / "ringdrv_3g2.txt", *clock(offset=offset_3g2))
-    write(tmp_path / "ringdrv_1g6.txt", *clock(offset=offset_1g6, rate=1.6e9, steps=62))
+    write(tmp_path / "ringdrv_3g2.txt", *clock(offset=offset_3g2, cycles=20))
+    write(tmp_path / "ringdrv_1g6.txt", *clock(offset=offset_1g6, rate=1.6e9, steps=62, cycles=12))
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     return tmp_path
@@ -152,6 +192,9 @@ def test_bench_prints_the_worst_rate(tmp_path, capsys):
     assert found["f_3g2_ghz"] == pytest.approx(3.2, rel=1e-3)
     assert found["f_1g6_ghz"] == pytest.approx(1.6, rel=1e-3)
     assert found["swing_mvppd"] == pytest.approx(300, rel=0.01)
+    assert found["pad_mean_3g2_mv"] == pytest.approx(4.0, abs=0.02)
+    assert found["pad_mean_1g6_mv"] == pytest.approx(-9.0, abs=0.02)
+    assert found["duty_drift_3g2_pct"] == pytest.approx(0, abs=0.02)
     assert found["cpu_min"] == pytest.approx(2.0, abs=0.1)
 
 

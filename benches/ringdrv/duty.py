@@ -73,6 +73,30 @@ def duty(time, value, cycles=CYCLES, settle=SETTLE):
     return 100 * high.sum() / span, cycles / span, value[window].max() - value[window].min()
 
 
+def drift(time, value, cycles=CYCLES, settle=SETTLE):
+    """Duty over the last `cycles` whole cycles less that over the `cycles` before them, in points:
+    how far the duty loop still moves the duty."""
+    times, rising = crossings(time, value)
+    rises = np.nonzero(rising)[0]
+    if len(rises) < 2 * cycles + 1:
+        raise RecordError(f"{len(rises)} rising crossings, {2 * cycles + 1} needed for the drift")
+    end = times[rises[-cycles - 1]]
+    period = (times[rises[-1]] - end) / cycles
+    early = time <= end + period / 4
+    return duty(time, value, cycles, settle)[0] - duty(time[early], value[early], cycles, settle)[0]
+
+
+def mean(time, value, cycles=CYCLES):
+    """Time average over the last `cycles` whole cycles, rising crossing to rising crossing: the
+    offset that the duty loop leaves at the pads."""
+    times, rising = crossings(time, value)
+    rises = np.nonzero(rising)[0]
+    if len(rises) < cycles + 1:
+        raise RecordError(f"{len(rises)} rising crossings, {cycles + 1} needed")
+    grid = np.linspace(times[rises[-cycles - 1]], times[rises[-1]], 400 * cycles + 1)
+    return float(np.mean(np.interp(grid, time, value)[:-1]))
+
+
 def worst(duties):
     """The duty furthest from 50%."""
     return max(duties, key=lambda percent: abs(percent - 50))
@@ -100,10 +124,13 @@ def main(folder):
             raise RecordError(f"{name}: ran at {frequency / 1e9:.4f} GHz, more than 10% from {target / 1e9:.1f}")
         buffer = duty(record["time"], record["vbuf"])[0]
         ring = duty(record["time"], record["vring"])[0]
+        moving = drift(record["time"], record["vpad"])
+        offset = mean(record["time"], record["vpad"])
         pads.append(pad)
         figures += [(f"duty_{name}_pct", f"{pad:.3f}"), (f"f_{name}_ghz", f"{frequency / 1e9:.4f}"),
                     (f"swing_{name}_mvppd", f"{1e3 * swing:.1f}"), (f"duty_buffer_{name}_pct", f"{buffer:.3f}"),
-                    (f"duty_ring_{name}_pct", f"{ring:.3f}")]
+                    (f"duty_ring_{name}_pct", f"{ring:.3f}"), (f"duty_drift_{name}_pct", f"{moving:.3f}"),
+                    (f"pad_mean_{name}_mv", f"{1e3 * offset:.3f}")]
     swings = [float(value) for key, value in figures if key.startswith("swing_")]
     figures += [("duty_pct", f"{worst(pads):.3f}"), ("swing_mvppd", f"{min(swings):.1f}")]
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -3,8 +3,9 @@ ringdrv: Tarcs ring, output buffer and pad driver, duty at 3.2 and 1.6 GHz
 * ringdrv.sp  ring to pads at both ends of the range
 * ------------------------------------------------------------------------------------------------
 * signoff supplies the corner's models, the blocks and the parameters vdd and vdd25; by hand,
-* include them ahead of this deck. Each rate runs at a band guessed for the corner, and once more a
-* band further on where its frequency is more than 8% off. The last run of each rate writes
+* include them ahead of this deck. Each rate runs 15 ns, for the duty loop to settle, at a band
+* guessed for the corner, and once more a band further on where its frequency is more than 8% off.
+* The last run of each rate writes
 * ringdrv_3g2.txt and ringdrv_1g6.txt (time, PADP - PADN, BOP - BON, P3 - N3), which
 * benches/ringdrv/duty.py reduces to duty, frequency and swing.
 
@@ -195,6 +196,8 @@ Cdv2n q1n 0 20f
 * stage 3: the driver's buffer, the driver with its bondpads, 100 ohm and 1 pF a side off chip
 xbufo vdd25 0 p3 n3 bop bon ibbufo cmlbuf
 xdrv vdd25 0 bop bon padp padn ibdrv drv
+* the duty loop: the pads' mean difference back onto the buffer's loads
+xdcc vdd25 0 padp padn bop bon dcc
 rload  padp padn 100
 cpadp  padp 0    1p
 cpadn  padn 0    1p
@@ -230,7 +233,7 @@ save padp padn bop bon p3 n3
 * Guesses from the ring's tuning curves at each corner, told apart by the 2.5 V rail. The period is
 * about linear in the band, T = k (band + 22), which sets the one correction.
 compose target  values 3.2e9 1.6e9
-compose cycles  values 9     9
+compose cycles  values 48    24
 compose settle  values 4     4
 let rail = @vdd25[dc]
 compose guess   values 11    44

@@ -56,3 +56,46 @@ difference, filtered well below 1.6 GHz, amplified by a large-area MOS pair (its
 stay under about 0.3 mV, a tenth of a point) and fed back as a current into the buffer's loads.
 Note that such a loop nulls the mean of PADP - PADN, which is 50% duty only while the two pads
 swing equally.
+
+## Attempt 2: a duty loop (blocks/dcc.sp)
+
+The duty loop senses the pads through 1.3 kohm rppd into the gates of an sg13_hv NMOS pair (40/4 um,
+160 um^2 a device), integrates on its PMOS mirror's output node, and a second hv NMOS pair
+(60/0.45 um, 240 uA tail) compares that node with the mirror's diode and sinks the difference from
+the driver's buffer's loads (BOP, BON). The loop nulls the pads' mean difference. It takes 0.39 mA
+from VDD25 (1 mW) and adds six MOS devices to the loop deck. It settles to 1% of the start-up kick
+within 15 ns, so the bench now runs each rate 15 ns (48 and 24 cycles) and prints the duty's drift
+(the last four cycles against the four before them) and the pads' mean over the last four cycles,
+which is the loop's own residual offset.
+
+Over ten tt samples (bench ringdrv, schematic, signoff sim ... --samples 10, 2026-12-20) nine ran and
+every one held 48 to 52%. Sample 2 stopped at 4.92 ns of the 3.2 GHz run in xring.xqst, the ring's
+step stop (doc/notes/ringdrv-step.md); the new devices change the draws, so these are other samples
+than attempt 1's. The figures are given below (points of duty, nine samples).
+
+| figure, tt | 3.2 GHz | 1.6 GHz |
+|---|---|---|
+| pad duty, lowest and highest | 48.20, 50.81 | 48.41, 50.67 |
+| pad duty, sigma | 0.74 | 0.65 |
+| ring duty, sigma | 0.73 | |
+| buffer duty after correction, sigma | 0.96 | |
+| pads' mean, sigma (mV) | 2.16 | 1.99 |
+| drift, highest magnitude | 0.06 | 0.28 |
+| swing, lowest (mVppd) | 277.8 | |
+
+The nominal tt run read 50.00% and 49.93% at 294.2 mVppd (300.6 before), 3.170 GHz at band 11,
+code 32. The frequency is taken over the last four of 48 cycles; the ring's period still beats by
+about 1% over the first 30 cycles of the run, and 3.152 GHz was a three-cycle reading early in a
+9-cycle run, so the two are not the same measure. The pad's duty follows the pads' mean at about
+0.35 points a millivolt: what is left is the loop's own offset, 2.2 mV (one sigma) against the
+1.2 mV that the first stage's area gives (sample 3, -5.2 mV, sets the lowest duty). Its cause is not
+isolated: the second pair's offset reaching through a first-stage gain lower than the 100 of the
+operating point (its output carries 50 mV of ripple from the buffer's swing through the second
+pair's gate-drain capacitance) is the first suspect.
+
+## Attempt 3
+
+Not made in this round. The step would be the residual offset: a first stage whose gain holds under
+the ripple (a smaller second pair, or a capacitor from OA to ND that takes the ripple off the
+difference), checked by running sample 3 with the loop's outputs cut (same draws) to split the
+offset between the stages.
