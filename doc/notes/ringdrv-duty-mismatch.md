@@ -84,7 +84,15 @@ than attempt 1's. The figures are given below (points of duty, nine samples).
 | swing, lowest (mVppd) | 277.8 | |
 
 The nominal tt run read 50.00% and 49.93% at 294.2 mVppd (300.6 before), 3.170 GHz at band 11,
-code 32. The frequency is taken over the last four of 48 cycles; the ring's period still beats by
+code 32. The nominal runs at the other corners are given below; their samples were not run.
+
+| corner | duty 3.2 GHz | duty 1.6 GHz | f, GHz (band, code 32) | swing, mVppd | CPU, minutes |
+|---|---|---|---|---|---|
+| tt | 50.00% | 49.93% | 3.170 (11), 1.591 (44) | 294.2 | 1.44 |
+| ss_hot | 49.99% | 49.96% | 3.396 (3), 1.638 (34) | 341.1 | 1.92 |
+| ff_cold | 50.00% | 49.95% | 3.217 (17), 1.608 (56) | 273.6 | 2.66 |
+
+The frequency is taken over the last four of 48 cycles; the ring's period still beats by
 about 1% over the first 30 cycles of the run, and 3.152 GHz was a three-cycle reading early in a
 9-cycle run, so the two are not the same measure. The pad's duty follows the pads' mean at about
 0.35 points a millivolt: what is left is the loop's own offset, 2.2 mV (one sigma) against the
