@@ -44,9 +44,10 @@ GEAR_MIN       = (16, 4)           # decisions, sign changes
 PLL_BLOCK      = 8
 PLL_HOLD       = 128
 
-HOLD           = 24
-KI_SETTLE      = 28
-SETTLE_MAX     = 128
+RC_LATEST      = 24
+HOLD           = 96
+KI_SETTLE      = 14
+SETTLE_MAX     = 160
 KI_LOCK        = (1,) * 15 + (2,)
 
 LOCK_COUNT     = 256
@@ -465,7 +466,7 @@ class Sequencer:
         state = self.state
 
         self.error = self.error_next
-        self.decisions = min(255, decisions + 1)
+        self.decisions = min(511, decisions + 1)
         self.rail_run = min(RAIL_LOCK, self.rail_run + 1) if code_at_rail else 0
         self.out_run = 0 if self.in_window else min(OUT_COUNT, self.out_run + 1)
         self.lock_run = min(LOCK_COUNT, lock_run + 1) if good else 0
@@ -473,7 +474,7 @@ class Sequencer:
         # RC released once the DAC has run a cycle on the word's nearer code
         if state == "HANDOVER" and self.rcbyp and decisions >= 2:
             nearest = (self.word >> FRAC_W) + ((self.word >> (FRAC_W - 1)) & 1)
-            if code == nearest or decisions >= HOLD:
+            if code == nearest or decisions >= RC_LATEST:
                 self.rcbyp = False
 
         # settling gear, halved at each change of DEC

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------------------------
 # loop.py: closed loop of plant and sequencer
 # ------------------------------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from .logic import CODE_LSB, FRAC_W, Observation, Sequencer
+from .logic import CODE_LSB, Observation, Sequencer
+from .params import CODES, RATES
 from .plant import Plant
 
 
@@ -16,7 +18,8 @@ class ColdStart:
     f_scale:         float
     lock_us:         float             # reset release to LOCK; inf if never
     harmonic_off:    int               # mean ring frequency off the target, in reference frequencies
-    handover_err_hz: float             # accumulator's error at the switch to the lock gear
+    handover_err_hz: float             # accumulator's error at the switch to the lock gear, from
+                                       # the value that balances the locked loop
     band:            int
     code:            float
     trim:            int
@@ -31,6 +34,21 @@ def acc_frequency(plant, band, acc):
     fraction = code - low
     current = plant.dac_i[low] + fraction * (plant.dac_i[low + 1] - plant.dac_i[low])
     return plant.f_at_current(band, current)
+
+
+def lock_frequency(plant, band, trim):
+    """Accumulator frequency at which the locked loop's DEC balances, PDEN high.
+
+    The detector's kick advances the ring each cycle, and the offsets of gmprop and the comparator
+    leave a steady proportional current; the accumulator must cancel both.
+    """
+    p = plant.params
+    target = RATES[min(plant.sel, 4)] * p.f_ref_hz
+    kick_hz = p.kick_c * p.kick_rad_per_c / (2 * math.pi * p.t_ref_s)
+    held_v = p.cmp_offset_v * math.exp((p.strobe_delay_s - p.window_delay_s) / p.leak_tau_s)
+    mean = p.leak_tau_s / p.t_ref_s * (1 - math.exp(-p.t_ref_s / p.leak_tau_s))
+    prop_a = p.gm_a_per_v[trim] * (held_v + p.gm_offset_v) * mean
+    return target - kick_hz - plant.kring_hz_per_a(band, CODES // 2) * prop_a
 
 
 def cold_start(params, n, seed, f_scale=1.0, cycles=3000, after_lock=300, trace=False):
@@ -50,7 +68,8 @@ def cold_start(params, n, seed, f_scale=1.0, cycles=3000, after_lock=300, trace=
                          cycle.phase_err_rad, cycle.held_v, logic.acc / CODE_LSB))
         controls = logic.step(Observation(cycle.div_edges, cycle.dec))
         if handover_err is None and logic.handover_acc is not None and logic.state != "HANDOVER":
-            handover_err = acc_frequency(plant, logic.band, logic.handover_acc) - target
+            handover_err = (acc_frequency(plant, logic.band, logic.handover_acc)
+                            - lock_frequency(plant, logic.band, logic.trim))
         if logic.lock and lock_cycle is None:
             lock_cycle = k + 1
         if lock_cycle is not None:

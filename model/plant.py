@@ -180,6 +180,11 @@ class Plant:
         return (_ring_f(float(current_a), self.ring_i, self.ring_f[band]) * self.f_scale * self.drift
                 + self.f_offset_hz)
 
+    def kring_hz_per_a(self, band, cells):
+        """Ring gain at a band and a settled DAC code."""
+        current = self.dac_i[cells]
+        return (self.f_at_current(band, current + 1e-7) - self.f_at_current(band, current - 1e-7)) / 2e-7
+
     def f_free(self, band, cells):
         """Ring frequency at a band and a settled DAC code, gmprop at zero input."""
         return self.f_at_current(band, self.dac_i[cells])

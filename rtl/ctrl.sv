@@ -59,9 +59,10 @@ module ctrl (
     localparam logic [3:0]  PLL_RUN        = 4'd8;
     localparam logic [7:0]  PLL_HOLD       = 8'd128;
 
-    localparam logic [7:0]  HOLD        = 8'd24;
-    localparam logic [5:0]  KI_SETTLE   = 6'd28;
-    localparam logic [7:0]  SETTLE_MAX  = 8'd128;
+    localparam logic [8:0]  RC_LATEST   = 9'd24;
+    localparam logic [8:0]  HOLD        = 9'd96;
+    localparam logic [5:0]  KI_SETTLE   = 6'd14;
+    localparam logic [8:0]  SETTLE_MAX  = 9'd160;
     localparam logic [8:0]  LOCK_COUNT  = 9'd256;
     localparam logic [2:0]  OUT_COUNT   = 3'd4;
     localparam logic [6:0]  RAIL_LOCK   = 7'd64;
@@ -249,7 +250,7 @@ module ctrl (
     logic [3:0]        gear_changes, run;
     logic [ACC_W+6:0]  target_sum;             // PLL targets of the 128 exit decisions
     logic              sign_last, dec_last, block_changed;
-    logic [7:0]        decisions;
+    logic [8:0]        decisions;
     logic [5:0]        ki_settle;
     logic              lock_gear;
     logic [8:0]        lock_run;
@@ -749,18 +750,20 @@ module ctrl (
                     // ----------------------------------------------------------------------------
                     S_HANDOVER, S_WATCH, S_LOCKED: begin
                         error     <= error_next;
-                        decisions <= (decisions == 8'hff) ? decisions : decisions + 8'd1;
+                        decisions <= (decisions == 9'h1ff) ? decisions : decisions + 9'd1;
                         rail_run  <= code_at_rail ? ((rail_run == RAIL_LOCK) ? rail_run : rail_run + 7'd1) : '0;
                         out_run   <= in_window ? '0 : ((out_run == OUT_COUNT) ? out_run : out_run + 3'd1);
                         lock_run  <= good ? ((lock_run == LOCK_COUNT) ? lock_run : lock_run + 9'd1) : '0;
 
                         // RCBYP falls once the DAC has run a cycle on the code nearest the
                         // word, so the RC starts within half a code of it.
-                        if (state == S_HANDOVER && rcbyp_q && decisions >= 8'd2 &&
-                            ({1'b0, code} == word_round || decisions >= HOLD))
+                        if (state == S_HANDOVER && rcbyp_q && decisions >= 9'd2 &&
+                            ({1'b0, code} == word_round || decisions >= RC_LATEST))
                             rcbyp_q <= 1'b0;
 
-                        // settling gear
+                        // Settling gear. The RC starts up to half a code from the word and settles
+                        // with a time constant of 16 to 32 cycles, so the integral path waits three
+                        // of the slowest before it follows DEC; earlier it would chase that transient.
                         if (state == S_HANDOVER && decisions >= HOLD) begin
                             if (DEC != dec_last && !lock_gear) begin
                                 if ((ki_settle >> 1) <= ki_lock) lock_gear <= 1'b1;

@@ -299,3 +299,27 @@ def test_sel_reloads_the_modulus_at_the_terminal_count(params):
     assert moduli[changed] == 16 and moduli[changed - 1] == 32
     with pytest.raises(ValueError, match="SEL"):
         plant.step(Controls(band=11, cells=37, sel=8))
+
+
+def test_lock_frequency_takes_out_the_kick(params):
+    from model.loop import lock_frequency
+    plant = quiet(params, 32)
+    kick_hz = params.kick_c * params.kick_rad_per_c / (2 * math.pi * params.t_ref_s)
+    assert kick_hz == pytest.approx(155.2e3, rel=1e-3)
+    assert lock_frequency(plant, 11, 11) == pytest.approx(3.2e9 - kick_hz, abs=1.0)
+    # a kick that delays the ring asks for a faster accumulator
+    delayed = Params.from_dict({**params.to_dict(), "kick_rad_per_c": -params.kick_rad_per_c})
+    assert lock_frequency(quiet(delayed, 32), 11, 11) == pytest.approx(3.2e9 + kick_hz, abs=1.0)
+    # gmprop's offset leaves a steady current that the accumulator must cancel
+    offset = Params.from_dict({**params.to_dict(), "gm_offset_v": 0.01})
+    shifted = lock_frequency(quiet(offset, 32), 11, 11) - lock_frequency(plant, 11, 11)
+    kring = plant.kring_hz_per_a(11, 32)
+    mean = params.leak_tau_s / params.t_ref_s * (1 - math.exp(-params.t_ref_s / params.leak_tau_s))
+    assert shifted == pytest.approx(-kring * params.gm_a_per_v[11] * 0.01 * mean, rel=1e-6)
+
+
+def test_cold_start_hands_over_near_the_lock_value(params):
+    from model.loop import cold_start
+    result = cold_start(params, 28, 5)
+    assert abs(result.handover_err_hz) < 0.25e6
+    assert any(name == "handover word" for _, name, _ in result.events)

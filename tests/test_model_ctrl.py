@@ -182,7 +182,7 @@ def test_model_constants_match_the_rtl():
         "E_SAT": logic.E_SAT, "KF": logic.KF, "KPF": logic.KPF, "FLL_MIN": logic.FLL_MIN,
         "FLL_HOLD": logic.FLL_HOLD, "CHECK_HIGH": logic.CHECK_HIGH, "CHECK_LOW": logic.CHECK_LOW,
         "GEAR_DECISIONS": logic.GEAR_MIN[0], "GEAR_CHANGES": logic.GEAR_MIN[1],
-        "PLL_RUN": logic.PLL_BLOCK, "PLL_HOLD": logic.PLL_HOLD, "HOLD": logic.HOLD,
+        "PLL_RUN": logic.PLL_BLOCK, "PLL_HOLD": logic.PLL_HOLD, "HOLD": logic.HOLD, "RC_LATEST": logic.RC_LATEST,
         "KI_SETTLE": logic.KI_SETTLE, "SETTLE_MAX": logic.SETTLE_MAX, "LOCK_COUNT": logic.LOCK_COUNT,
         "OUT_COUNT": logic.OUT_COUNT, "RAIL_LOCK": logic.RAIL_LOCK, "RAIL_ACQ": logic.RAIL_ACQ,
         "C_TIMEOUT": logic.C_TIMEOUT, "BAND_STEPS": logic.BAND_STEPS, "PASSES": logic.PASSES,
@@ -201,3 +201,61 @@ def test_model_gears_and_tables_match_the_rtl():
     assert rtl_ki_lock(text) == logic.KI_LOCK
     rtl = rtl_trim_table(text)
     assert rtl == {d: logic.trim_of_difference(d) for d in rtl}
+
+
+# ------------------------------------------------------------------------------------------------
+# PLL exit: the mean of the last 128 targets
+# ------------------------------------------------------------------------------------------------
+def pll_in_last_gear(word):
+    sequencer = logic.Sequencer(32, 10e-9, 1.2e-9, 2.3e-9)
+    sequencer.state = "PLL"
+    sequencer.gear = 2
+    sequencer.word = word
+    sequencer.band_checked = True
+    return sequencer
+
+
+def early_edges(early):
+    """One DIV edge a cycle: before MID reads early, after it late."""
+    return [1.0e-9] if early else [1.5e-9]
+
+
+def test_pll_hands_over_the_mean_of_its_targets():
+    word = 30 << logic.FRAC_W
+    sequencer = pll_in_last_gear(word)
+    # a run of 9 equal signs, then blocks that each hold a change, in a pattern that leaves F off
+    # the mean: 5 early and 3 late decisions a block
+    signs = [True] * 9 + ([True] * 5 + [False] * 3) * 40
+    words, targets, seen = [], [], []
+    for early in signs:
+        sequencer.step(logic.Observation(early_edges(early), 0))
+        if sequencer.state != "PLL":
+            break
+        seen.append(sequencer.early)
+    handed = sequencer.handover_word
+    assert sequencer.state == "HANDOVER" and handed is not None
+
+    # replay: F steps by KI2 against the sign, each target is F -/+ KP2 / 2 before the step
+    f = word
+    for early in seen:
+        targets.append(f - logic.KP2[2] // 2 if early else f + logic.KP2[2] // 2)
+        words.append(f)
+        f = f - logic.KI2[2] if early else f + logic.KI2[2]
+    expected = sum(targets[-128:]) // 128
+    assert handed == expected
+    # the pattern drifts F by 2 KI2 a block, so F alone would hand over a different word
+    assert abs(words[-1] - expected) > 4 * logic.KI2[2]
+
+
+def test_a_block_without_a_change_restarts_the_sum():
+    word = 30 << logic.FRAC_W
+    sequencer = pll_in_last_gear(word)
+    pattern = [True, False] * 4
+    signs = pattern * 10 + [True] * 16 + pattern * 20
+    for count, early in enumerate(signs):
+        sequencer.step(logic.Observation(early_edges(early), 0))
+        if sequencer.state == "HANDOVER":
+            break
+    # The sign reaches the sequencer one cycle late, so the block of decisions 88 to 95 holds no
+    # change; the 16 blocks counted start at decision 96, and the exit comes one decision later.
+    assert count == 96 + 128

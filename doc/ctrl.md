@@ -22,7 +22,7 @@ The sequence runs through the states below in order. Each state's counts, gears 
 | GAIN | 3 | kept | 8, then 56 | 1 | 0 | count 128 cycles at each code, TRIM from the difference | FLL, or a failed pass if the difference is under 3 |
 | FLL | 4 | kept | counter loop | 1 | 0 | counter phase detector through the digital PI | the error within one count for 128 cycles, and 192 cycles run before the band check: band check, then PLL |
 | PLL | 5 | kept | phase loop | 1 | 0 | DIV at MID through the geared bang-bang PI | in the last gear, 16 consecutive blocks of 8 decisions, each with a sign change: HANDOVER |
-| HANDOVER | 6 | kept | DEC | 1, then 0 | 1 | integral held for 24 decisions, then the settling gear | lock gear reached, or 128 decisions after the hold: WATCH |
+| HANDOVER | 6 | kept | DEC | 1, then 0 | 1 | integral held for 96 decisions, then the settling gear | lock gear reached, or 160 decisions after the hold: WATCH |
 | WATCH | 7 | kept | DEC | 0 | 1 | lock gear, window, counter and rail watched | LOCK conditions held for 256 cycles: LOCKED |
 | LOCKED | 8 | kept | DEC | 0 | 1 | LOCK high | a loss of lock: FLL |
 | FAIL | 9 | 32 | mid-code | 1 | 0 | CALFAIL set, LOCK low | a SEL write or RSTN |
@@ -43,7 +43,7 @@ The frequency loop (FLL) keeps a counter error e, the REF edges less the DIV edg
 
 The phase loop (PLL) takes a sign s each cycle from DIV sampled at MID: s = +1 (DIV high, its edge early) steps F down by KI2, and s = -1 steps it up. The accumulator is set to F - (KP2 / 2) s, so every sign change moves the ring by KP2 codes. The gear shifts down after at least 16 decisions with at least 4 sign changes in the gear. In the last gear the decisions are taken in blocks of 8, and the exit needs 16 consecutive blocks that each hold a sign change. A sliding test (no run of 8 equal signs) is not used, because the sign reaches the DAC 3 cycles after its sample and the limit cycle's runs are 6 to 8 decisions long. At the exit the accumulator is set to the mean of the 128 targets of the exit blocks, not to F. F alone can be part of a code off while the signs still change in every block, because the proportional path then carries the offset in the duty of the sign.
 
-At the handover PDEN rises. RCBYP stays high until the DAC has run one cycle on the code nearest the handed-over word (from the third cycle of HANDOVER, and at the latest after 24 decisions), so the RC starts within half a code of it. Released at once, the RC would start from the PLL's last target, two codes off. The integral path is held for 24 decisions while the proportional path pulls the phase in. The accumulator then steps by the settling gear on each DEC, starting at 28 LSB (about 10 kHz at 3.2 GHz) and halved at each change of DEC. The lock gear KI_LOCK takes over when the halved step reaches it, and at the latest 128 decisions after the hold.
+At the handover PDEN rises. RCBYP stays high until the DAC has run one cycle on the code nearest the handed-over word (from the third cycle of HANDOVER, and at the latest after 24 decisions), so the RC starts within half a code of it. Released at once, the RC would start from the PLL's last target, two codes off. The integral path is held for 96 decisions while the proportional path pulls the phase in and holds the RC's transient. The RC still starts up to half a code from the word and settles with a time constant of 16 to 32 cycles (pole 0.5 to 1 MHz), and 96 decisions are three time constants at the slowest pole. A settling gear that followed DEC during the transient would integrate it and hand the lock gear an accumulator off by the transient's area. The accumulator then steps by the settling gear on each DEC, starting at 14 LSB (about 5 kHz at 3.2 GHz) and halved at each change of DEC. The lock gear KI_LOCK takes over when the halved step reaches it, and at the latest 160 decisions after the hold, so the handover ends within the 256 cycles that LOCK needs.
 
 LOCK rises after 256 consecutive cycles in which the DIV edge is inside the window, e equals its value at the start of the handover and the code is off its rails (1 to 62), counted from the start of the handover. The handover must also be over.
 
@@ -75,9 +75,10 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 | GEAR_MIN | 16 decisions, 4 sign changes | | PLL gear shift |
 | PLL_BLOCK | 8 | decisions | a block of the PLL exit |
 | PLL_HOLD | 128 | decisions | PLL exit, 16 blocks, and the targets averaged for the handover |
-| HOLD | 24 | decisions | integral held at the handover |
-| KI_SETTLE | 28 | LSB | first settling step, halved at each change of DEC |
-| SETTLE_MAX | 128 | decisions | settling gear's longest run |
+| RC_LATEST | 24 | decisions | latest release of RCBYP in HANDOVER |
+| HOLD | 96 | decisions | integral held at the handover |
+| KI_SETTLE | 14 | LSB | first settling step, halved at each change of DEC |
+| SETTLE_MAX | 160 | decisions | settling gear's longest run |
 | KI_LOCK | 1 for TRIM 0 to 14, 2 for TRIM 15 | LSB | lock gear |
 | LOCK_COUNT | 256 | cycles | LOCK |
 | OUT_COUNT | 4 | cycles | edge outside the window: LOL |
