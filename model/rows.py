@@ -131,7 +131,11 @@ def jitter_ps(params, seed, state=None):
 # hold range, PDEN step, drift
 # ------------------------------------------------------------------------------------------------
 def holds(params, state, offset_hz):
-    """True when the proportional path alone holds a frequency offset."""
+    """True when the proportional path alone holds a frequency offset: no ring cycle slips.
+
+    Judged on the phase that the ring gains on N reference periods over the run's second half; a
+    loop that slips now and then can still average close to the target frequency.
+    """
     plant, logic, controls = copy.deepcopy(state)
     plant.noise = False
     plant.f_offset_hz = offset_hz
@@ -144,7 +148,8 @@ def holds(params, state, offset_hz):
         cycle = plant.step(frozen)
         if k >= HOLD_CYCLES // 2:
             frequencies.append(cycle.f_ring_hz)
-    return abs(np.mean(frequencies) - target) < 0.01 * params.f_ref_hz
+    gained = np.sum(np.asarray(frequencies) - target) * params.t_ref_s
+    return abs(gained) < 0.5
 
 
 def hold_mhz(params, state):

@@ -323,3 +323,14 @@ def test_cold_start_hands_over_near_the_lock_value(params):
     result = cold_start(params, 28, 5)
     assert abs(result.handover_err_hz) < 0.25e6
     assert any(name == "handover word" for _, name, _ in result.events)
+
+
+def test_hold_is_judged_by_slips(params):
+    state = rows.locked(params, 32, 33)
+    assert state is not None
+    # gmprop saturates at 2 uA: about 2 MHz at 3.2 GHz
+    assert rows.holds(params, state, 1.5e6)
+    assert rows.holds(params, state, -1.5e6)
+    # slipping now and then: the mean frequency is still within 1 MHz, but the loop is not held
+    assert not rows.holds(params, state, 2.5e6)
+    assert not rows.holds(params, state, -2.5e6)

@@ -146,19 +146,19 @@ The register block is read and written in the REF domain. A write takes effect a
 
 ## 7. Verification
 
-The logic bench (benches/logic/logic.py, make logic) runs the Icarus reset test and the cocotb cases of ctrl around the model's plant with the tt parameters (tests/cases/model_params_tt.json). Its figures from one run through signoff sim on 2026-12-20 (model plant) are listed below.
+The logic bench (benches/logic/logic.py, make logic) runs the Icarus reset test and the cocotb cases of ctrl around the model's plant with the tt parameters (tests/cases/model_params_tt.json). Its figures from one run of the bench on 2026-12-20 (python3 benches/logic/logic.py, model plant) are listed below.
 
 | figure | value | limit |
 |---|---|---|
 | cases | 43 | at least 6 |
 | failures | 0 | 0 |
 | unknown_outputs | 0 | 0 |
-| cpu_min | 1.22 | |
+| cpu_min | 1.10 | |
 
 The cold starts of that run, from RSTN's release to LOCK, are listed below. The slowest path steps the band at the band check, which reruns FLL (band_edge_1, N = 32, 17.14 us).
 
 | N | 16 | 20 | 24 | 28 | 32 |
 |---|---|---|---|---|---|
-| lock (us) | 15.96 | 15.99 | 17.18 | 15.69 | 16.03 |
+| lock (us) | 15.96 | 15.99 | 17.18 | 15.69 | 16.66 |
 
 The case gray_read_at_increment drives DIV's rising edge in the same timestep as REF's, 1 ps after it and 1 ps before it, for 200 cycles each. Every read in the same timestep is one count low, every other read is exact, and no count over 64 cycles is off by more than one. Icarus resolves a flop that samples in the increment's own timestep to the whole old code, so it can't show a metastable bit or a mix of old and new bits. The case shows instead that each of the 1198 increments of the RTL's Gray register, the wrap included, changes exactly one bit, so any mix that a real flop captures decodes to one of the two counts.
