@@ -1,15 +1,15 @@
 * gmprop: proportional-path transconductor of Tarcs.
 * Sinks Iout = Iq + Gm (V(SP) - V(SN)) from CTRL (the ring's 2.5 V current-summing node).
-*   Iq = 16 uA (1.6 x IB); Gm = 0.91 / (4 Rs), about 5 uA/V at TRIM = 7 (Rs = 45.6 k), geometric steps
-*   of 1.1 per code: x0.515 at TRIM = 0 to x2.12 at TRIM = 15 (1.1^-7, 1.1^8; gmprop_tb, tt).
+*   Iq = 16 uA (1.6 x IB); Gm = 0.91 / (2 Rs), about 7.3 uA/V at TRIM = 7 (Rs = 62.3 k), geometric
+*   steps of 1.1 per code: x0.515 at TRIM = 0 to x2.13 at TRIM = 15 (1.1^-7, 1.1^8; gmprop_tb, tt).
 * Topology: a resistor-defined V-I converter. Two small OTAs force the ends of a kit rppd string to
-* V(SP) and V(SN) through PMOS followers M1A/M1B (each fed by an 8 uA cascoded PMOS tail), so the
+* V(SP) and V(SN) through PMOS followers M1A/M1B (each fed by a 16 uA cascoded PMOS tail), so the
 * string carries i = (V(SP) - V(SN)) / Rs exactly (no 2/gm term: D5, Gm tracks the rppd reference).
-* The follower currents 8 uA -/+ i land on NMOS diodes; a 1/4 copy of side B (8 uA + i) goes to
-* the output node NX, which also carries 14 uA from IB: Iout = 16 uA + i/4.
+* The follower currents 16 uA -/+ i land on NMOS diodes; a 1/2 copy of side B (16 uA + i) goes to
+* the output node NX, which also carries 6 uA from IB: Iout = 16 uA + i/2 (rest currents measured).
 * The OTA inputs are PMOS with the well tied to their own (common-mode following) source, so SP/SN
-* see little gate capacitance while the loop follows (7.5 fF at 10 MHz; 29 fF at 100 MHz, where the
-* 41 MHz loop no longer bootstraps the gate-source capacitance).
+* see little gate capacitance while the loop follows (7.1 fF at 10 MHz; 30 fF at 100 MHz, where the
+* 61 MHz loop no longer bootstraps the gate-source capacitance).
 * TRIM picks one of 16 taps of the string through a 4-level NMOS switch tree (no decoder); a twin
 * sense tree takes the tap's voltage to OTA B (Kelvin), so the ratios are the string's alone.
 * The output NMOS sits under an sg13_hv_nmos cascode whose gate CG comes from a stacked replica in
@@ -44,14 +44,15 @@ xmoloa GA QA VSS VSS sg13_lv_nmos w=5u l=4u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u p
 * loop's unity gain below the follower pole at A
 xcca GA VSS cap_cmim w=4.5u l=4.5u
 * follower: 8 fingers of w/l = 8u/0.5u (fingers above ~10u are off the model's width range) keep
-* Vsg ~0.36 V at 8 uA so GA stays ~0.24 V above VSS; well on A (no body effect)
+* Vsg ~0.39 V at 16 uA so GA stays ~0.21 V above VSS; well on A (no body effect)
 xm1a DA GA A A sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* tail: 8 uA (4 PMOS units) under a PMOS cascode (A moves with SP: the cascode keeps the tail
-* current from following it, which would add a parallel path to Rs)
-xmta CA VPB VDD12 VDD12 sg13_lv_pmos w=4u l=1u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtca A VPC CA VDD12 sg13_lv_pmos w=4u l=0.5u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* load diode: 4 NMOS units (2 uA each at rest, the density of the IB diode, so DA ~ NX)
-xmda DA DA VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail: 16 uA (8 PMOS units), above the string's 12.8 uA at 0.8 V and TRIM 7 so that neither
+* follower starves; under a PMOS cascode (A moves with SP: the cascode keeps the tail current from
+* following it, which would add a parallel path to Rs)
+xmta CA VPB VDD12 VDD12 sg13_lv_pmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtca A VPC CA VDD12 sg13_lv_pmos w=4u l=0.5u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* load diode: 8 NMOS units (2 uA each at rest, the density of the IB diode, so DA ~ NX)
+xmda DA DA VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- side B (SN): the same
 xmotb TB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -61,17 +62,18 @@ xmoldb QB QB VSS VSS sg13_lv_nmos w=5u l=4u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u p
 xmolob GB QB VSS VSS sg13_lv_nmos w=5u l=4u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xccb GB VSS cap_cmim w=4.5u l=4.5u
 xm1b DB GB B B sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmtb CB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=1u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtcb B VPC CB VDD12 sg13_lv_pmos w=4u l=0.5u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmdb DB DB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtb CB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtcb B VPC CB VDD12 sg13_lv_pmos w=4u l=0.5u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdb DB DB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- output: NX = Iq' + (8 u + i)/4 = 14 u + 2 u + i/4 (side B only: a second, mirrored copy of
+* ---- output: NX = Iq' + (16 u + i)/2 = 6 u + 10 u + i/2 (side B only: a second, mirrored copy of
 * side A would add a Vds-dependent ratio error that bends the curve; side A's diode stays as the
 * twin load)
-* 1/4 copy of side B: one unit on DB's four; its drain (NX) sits at the replica's ~0.29 V, DB ~0.27 V
-xmnc2 NX DB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Iq': 7 NMOS units from IB = 14 uA (plus 2 uA of the copy's rest current = Iq 16 uA)
-xmn4 NX IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=7 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1/2 copy of side B: four units on DB's eight; its drain (NX) sits at the replica's ~0.30 V, DB ~0.28 V;
+* the half share (a quarter before) doubles the output's current range at the same follower current
+xmnc2 NX DB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Iq': 3 NMOS units from IB = 6 uA (plus the copy's rest current, 9.8 uA measured = Iq 15.8 uA)
+xmn4 NX IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * hv cascode to CTRL: min l, 4 x w=5u keeps Vgs ~0.65 V at 16 uA
 xmh CTRL CG NX VSS sg13_hv_nmos w=5u l=0.45u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * its gate: 2 uA through an hv diode at the same current density (w/8) on an NMOS unit diode, so
@@ -91,25 +93,25 @@ xi0p T0B TRIM0 VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xi0n T0B TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- degeneration string from A: segment k runs from tap K(k+1) to tap Kk (K16 = A); the
-* resistance from A to tap Kk is Rs(k) = 45.6 k * 1.1^(7-k) (0.91 x the ideal 1/(4 Gm): OTA gain and
+* resistance from A to tap Kk is Rs(k) = 62.3 k * 1.1^(7-k) (0.91 x the ideal 1/(2 Gm): OTA gain and
 * the copy's Vds make up the rest, measured at tt) (both ends sensed: A by OTA A, the tap
 * by OTA B through the sense tree). rppd w=0.5u: 507.8 ohm/um + 140 ohm of heads (fitted at tt).
-xs15 A K15 VSS rppd w=0.5u l=41.62u
-xs14 K15 K14 VSS rppd w=0.5u l=3.91u
-xs13 K14 K13 VSS rppd w=0.5u l=4.33u
-xs12 K13 K12 VSS rppd w=0.5u l=4.79u
-xs11 K12 K11 VSS rppd w=0.5u l=5.3u
-xs10 K11 K10 VSS rppd w=0.5u l=5.86u
-xs9 K10 K9 VSS rppd w=0.5u l=6.47u
-xs8 K9 K8 VSS rppd w=0.5u l=7.15u
-xs7 K8 K7 VSS rppd w=0.5u l=7.89u
-xs6 K7 K6 VSS rppd w=0.5u l=8.7u
-xs5 K6 K5 VSS rppd w=0.5u l=9.6u
-xs4 K5 K4 VSS rppd w=0.5u l=10.59u
-xs3 K4 K3 VSS rppd w=0.5u l=11.68u
-xs2 K3 K2 VSS rppd w=0.5u l=12.87u
-xs1 K2 K1 VSS rppd w=0.5u l=14.19u
-xs0 K1 K0 VSS rppd w=0.5u l=15.63u
+xs15 A K15 VSS rppd w=0.5u l=56.98u
+xs14 K15 K14 VSS rppd w=0.5u l=5.45u
+xs13 K14 K13 VSS rppd w=0.5u l=6.02u
+xs12 K13 K12 VSS rppd w=0.5u l=6.65u
+xs11 K12 K11 VSS rppd w=0.5u l=7.35u
+xs10 K11 K10 VSS rppd w=0.5u l=8.11u
+xs9 K10 K9 VSS rppd w=0.5u l=8.95u
+xs8 K9 K8 VSS rppd w=0.5u l=9.87u
+xs7 K8 K7 VSS rppd w=0.5u l=10.88u
+xs6 K7 K6 VSS rppd w=0.5u l=12u
+xs5 K6 K5 VSS rppd w=0.5u l=13.23u
+xs4 K5 K4 VSS rppd w=0.5u l=14.58u
+xs3 K4 K3 VSS rppd w=0.5u l=16.06u
+xs2 K3 K2 VSS rppd w=0.5u l=17.7u
+xs1 K2 K1 VSS rppd w=0.5u l=19.49u
+xs0 K1 K0 VSS rppd w=0.5u l=21.47u
 
 * ---- force tree from B: levels TRIM3, TRIM2, TRIM1, TRIM0; node Qxyz = bits decided so far.
 * NMOS 2 x w=5u l=0.13u: only weakly on (0.6 V channel); it sits inside follower B's loop

@@ -1,4 +1,4 @@
-gmprop dev bench: Gm per TRIM, Iq, linear range, offset, input capacitance, supply current
+gmprop dev bench: Gm per TRIM, Iq, linear range, large signal, offset, input capacitance, supply current
 * SP/SN from the detector stand-in: 0.6 V common mode +/- vdiff/2, each through 10 kohm.
 * CTRL held at 2.1 V by a 2.5 V-rail source (dev stand-in for the ring's summing node).
 * IB: 10 uA sourced into the pin (stand-in for bias's PMOS output), fed from its own rail so that
@@ -185,6 +185,58 @@ alter vt3 dc = 0
 alter vt2 dc = vddv
 alter vt1 dc = vddv
 alter vt0 dc = vddv
+
+* --- large signal at TRIM 7: vdiff from -2 to +2 V about the 0.6 V common mode
+dc vdn -2 2 0.01
+let iw = -i(vctrl) - iq0[7]
+let vw = v(vdn)
+wrdata gmprop_curve_trim7.txt iw
+* linear range: the first |vdiff| on each side where the current leaves Gm vdiff by 10%
+let linpos = 2
+let n = 201
+while n < 401
+  let ideal = gm[7]*vw[n]
+  if abs(iw[n] - ideal) > 0.1*abs(ideal)
+    if vw[n] < linpos
+      let linpos = vw[n]
+    end
+  end
+  let n = n + 1
+end
+let linneg = 2
+let n = 199
+while n >= 0
+  let ideal = gm[7]*vw[n]
+  if abs(iw[n] - ideal) > 0.1*abs(ideal)
+    if abs(vw[n]) < linneg
+      let linneg = abs(vw[n])
+    end
+  end
+  let n = n - 1
+end
+let linposmv = linpos*1000
+let linnegmv = linneg*1000
+let linwide = linpos
+if linneg < linpos
+  let linwide = linneg
+end
+let linwidemv = linwide*1000
+echo "linear_range_pos_mv_trim7 = $&linposmv"
+echo "linear_range_neg_mv_trim7 = $&linnegmv"
+echo "linear_range_wide_mv_trim7 = $&linwidemv"
+* current above Iq at +/-0.8 V and +/-2 V (index = (vdiff + 2) / 0.01)
+let ip08 = iw[280]*1e6
+let in08 = iw[120]*1e6
+let ip2 = iw[400]*1e6
+let in2 = iw[0]*1e6
+echo "iout_p0v8_ua = $&ip08"
+echo "iout_n0v8_ua = $&in08"
+echo "iout_p2v_ua = $&ip2"
+echo "iout_n2v_ua = $&in2"
+let imax = vecmax(iw)*1e6
+let imin = vecmin(iw)*1e6
+echo "iout_max_ua = $&imax"
+echo "iout_min_ua = $&imin"
 
 * --- Iq against the CTRL voltage (1.8 to 2.4 V), zero input
 dc vctrl 1.8 2.4 0.1
