@@ -43,7 +43,7 @@ track (D5).
 | refrx | VDD12 VSS REFIN REF REFB | AC-coupled self-biased inverter; REFIN from a 50 ohm source, 200 ps edges, 0.6 to 1.2 Vpp; REF, REFB full-swing 1.2 V |
 | pulse | VDD12 VSS REF SEL2 SEL1 SEL0 SMP SMPB STB MID LATE | at REF's rising edge a window SMP (SMPB its complement) of 140, 160, 190, 225, 280 ps for SEL = 4, 3, 2, 1, 0 (N = 32 .. 16); SMP/SMPB skew < 10 ps; STB rises 0.3 ns after the window ends; MID >= 0.7 ns after REF, LATE >= 0.7 ns after MID |
 | ccspd | VDD12 VSS RP RN SMP SMPB PDEN VCM SP SN | RP/RN from ring stage 1, AC-coupled inside (cap_cmim, rppd to VCM); complementary NMOS+PMOS transconductors gated by SMP/SMPB, integrating onto Cs (30 fF a side), sample node <= 90 fF with its loads; rppd leak to VCM with tau 3 to 5 ns; switch off-current 20x below the leak; PDEN low holds SP = SN = VCM within 5 mV (enables in series with the switches); kick into the ring < 0.5 fC |
-| gmprop | VDD12 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL | sinks Iq + Gm (SP - SN) from CTRL through an sg13_hv cascode; Iq about 16 uA; Gm about 5 uA/V at TRIM = 7, x1.1 a step, x0.5 at 0 to x2.1 at 15; linear over +/-100 mV; offset < 5 mV; 0.3 mA |
+| gmprop | VDD12 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL | sinks Iq + Gm (SP - SN) from CTRL through an sg13_hv cascode; Iq about 16 uA; Gm about 7.3 uA/V at TRIM = 7, x1.1 a step, x0.5 at 0 to x2.1 at 15; linear over +/-0.8 V with at least 6 uA there at TRIM 7 (not met: +0.44 / -0.22 V at tt, doc/notes/gmprop-hold-range.md); offset < 5 mV; 0.3 mA |
 | cmp | VDD12 VSS IB SP SN STB DEC | preamp then StrongARM, clocked by STB's rising edge; DEC held (SR latch) until the next STB; kickback on SP/SN < 0.5 mV; offset < 25 mV (3 sigma) |
 | idac | VDD12 VSS IB RCBYP CTRL T62 .. T0 | 63 thermometer cells of Icell = 4 uA sunk from CTRL through sg13_hv cascodes (0 to 252 uA); current-steering cells: an always-on PMOS source steered to the summing or the dump diode by T and its complement (a kit inverter, the logic's output driver); rppd/cap_cmim RC in the output mirror, pole 0.5 to 1 MHz, bypassed when RCBYP = 1 |
 | ring | VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 | 3-stage interpolating CML, npn13G2 pairs, rppd loads, 6 mA at 2.5 V; CTRL is a current-summing node inside (rppd to VDD25) whose voltage steers each stage's tail between its fast and delayed pair; sink 16 to 268 uA moves f by about 12%; dummy taps so that each stage sees the same load (stage 1: ccspd + dummy cmlbuf input; 2 and 3: cmlbuf + dummy ccspd tap with the detector's two gate devices) |
