@@ -25,7 +25,7 @@ WINDOW_S       = 16
 WINDOW_A       = 64
 WINDOW_B       = 128
 GAIN_CODES     = (8, 56)
-D_NOM          = 16.0
+D_NOM          = 10.9
 D_MIN          = 3
 TRIM_STEP      = 1.1
 

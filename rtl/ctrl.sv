@@ -271,23 +271,21 @@ module ctrl (
         else                                        return value[ACC_W-1:0];
     endfunction
 
-    // TRIM = 7 - round(ln(d / 16) / ln 1.1): d = 16 gives beta 0.185 at TRIM 7
+    // TRIM = 7 - round(ln(d / 10.9) / ln 1.1): d = 11 gives beta 0.185 at TRIM 7
     function automatic logic [3:0] trim_of(input logic [9:0] d);
-        if      (d >= 10'd30) return 4'd0;
-        else if (d >= 10'd28) return 4'd1;
-        else if (d >= 10'd25) return 4'd2;
-        else if (d >= 10'd23) return 4'd3;
-        else if (d >= 10'd21) return 4'd4;
-        else if (d >= 10'd19) return 4'd5;
-        else if (d >= 10'd17) return 4'd6;
-        else if (d >= 10'd16) return 4'd7;
-        else if (d >= 10'd14) return 4'd8;
-        else if (d >= 10'd13) return 4'd9;
-        else if (d >= 10'd12) return 4'd10;
-        else if (d >= 10'd11) return 4'd11;
-        else if (d >= 10'd10) return 4'd12;
-        else if (d >= 10'd9)  return 4'd13;
-        else if (d >= 10'd8)  return 4'd14;
+        if      (d >= 10'd21) return 4'd0;
+        else if (d >= 10'd19) return 4'd1;
+        else if (d >= 10'd17) return 4'd2;
+        else if (d >= 10'd16) return 4'd3;
+        else if (d >= 10'd14) return 4'd4;
+        else if (d >= 10'd13) return 4'd5;
+        else if (d >= 10'd12) return 4'd6;
+        else if (d >= 10'd11) return 4'd7;
+        else if (d >= 10'd10) return 4'd8;
+        else if (d >= 10'd9)  return 4'd9;
+        else if (d >= 10'd8)  return 4'd10;
+        else if (d >= 10'd7)  return 4'd12;
+        else if (d >= 10'd6)  return 4'd13;
         else                  return 4'd15;
     endfunction
 

@@ -170,15 +170,15 @@ def test_dead_ring_gives_no_div(params):
 
 
 def test_trim_table():
-    # beta 0.185 at TRIM 7 for d = 16 counts: 0.185 x 6144 Icell / (2 pi 32 Kpd Gm7)
-    assert [trim_of_difference(d) for d in (3, 7, 8, 9, 10, 11, 12, 13, 14, 16, 17, 19, 21, 23, 25, 28, 30)] == \
-        [15, 15, 14, 13, 12, 11, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    # beta 0.185 at TRIM 7 for d = 10.9 counts: 0.185 x 6144 Icell / (2 pi 32 Kpd Gm7)
+    assert [trim_of_difference(d) for d in (3, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 19, 21, 30)] == \
+        [15, 15, 13, 12, 10, 9, 8, 7, 6, 5, 4, 4, 3, 2, 1, 0, 0]
 
 
 def test_trim_nominal_from_the_loop(params):
     kpd = params.kpd_v_per_rad()
     nominal = 0.185 * 6144 * params.icell_a / (2 * math.pi * 32 * kpd * params.gm_a_per_v[7])
-    assert nominal == pytest.approx(16.0, abs=0.1)
+    assert nominal == pytest.approx(10.9, abs=0.1)
     assert trim_of_difference(round(nominal)) == 7
     # beta at the typical part's difference and its TRIM, every rate
     for n in (16, 24, 32):
@@ -328,9 +328,9 @@ def test_cold_start_hands_over_near_the_lock_value(params):
 def test_hold_is_judged_by_slips(params):
     state = rows.locked(params, 32, 33)
     assert state is not None
-    # gmprop saturates at 2 uA: about 2 MHz at 3.2 GHz
-    assert rows.holds(params, state, 1.5e6)
-    assert rows.holds(params, state, -1.5e6)
-    # slipping now and then: the mean frequency is still within 1 MHz, but the loop is not held
-    assert not rows.holds(params, state, 2.5e6)
-    assert not rows.holds(params, state, -2.5e6)
+    # gmprop's measured curve at 3.2 GHz: held to about 2.8 MHz below and 9 MHz above
+    assert rows.holds(params, state, 2.0e6)
+    assert rows.holds(params, state, -2.0e6)
+    # just past the hold range: slipping now and then, so the loop is not held
+    assert not rows.holds(params, state, 10e6)
+    assert not rows.holds(params, state, -3.0e6)

@@ -31,13 +31,13 @@ START's windows are short because they only show that the bias, the ring and the
 
 Band search is a successive approximation. For each bit from 5 down to 0 the bit is set on the band kept so far and the band is counted. A count above 64 means the trial band is too fast, so the bit stays set. Otherwise it is cleared. A count under 16 returns to START. The neighbour counted in RECOUNT is B + 1, or 62 when B = 63.
 
-TRIM is read from the count difference d = count(56) - count(8) by the table below, which is TRIM = 7 - round(ln(d / 16) / ln 1.1) limited to 0..15. A larger difference (more Hz per code) gives a lower TRIM.
+TRIM is read from the count difference d = count(56) - count(8) by the table below, which is TRIM = 7 - round(ln(d / 10.9) / ln 1.1) limited to 0..15. A larger difference (more Hz per code) gives a lower TRIM. One count is about 9% of the nominal difference, close to one TRIM step, so TRIM 11 and 14 are never chosen.
 
-| d (counts) | 3 to 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14, 15 | 16 | 17, 18 | 19, 20 | 21, 22 | 23, 24 | 25 to 27 | 28, 29 | 30 and up |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| TRIM | 15 | 14 | 13 | 12 | 11 | 10 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+| d (counts) | 3 to 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14, 15 | 16 | 17, 18 | 19, 20 | 21 and up |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| TRIM | 15 | 13 | 12 | 10 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
 
-The nominal difference D_NOM is the one at which TRIM 7 gives the loop gain beta = Kpd Gm Kring 2 pi Tref = 0.185. The difference counts 48 codes over 128 cycles at N, so Kring = d N f_ref / (6144 Icell), and the detector's charge per radian scales as 32 / N, which cancels N. Hence D_NOM = 0.185 x 6144 Icell / (2 pi x 32 Kpd Gm7), with Kpd the detector's held volts per radian at N = 32 and Gm7 gmprop's transconductance at TRIM 7. The model's tt parameters (tests/cases/model_params_tt.json, 2026-12-20: Kpd 0.282 V/rad, Gm7 5 uA/V, Icell 4 uA) give 16.0. The DAC's span of 11.7% of f over 48 codes gives d of about 10.7 at every rate, so a typical part trims to 11 or 12.
+The nominal difference D_NOM is the one at which TRIM 7 gives the loop gain beta = Kpd Gm Kring 2 pi Tref = 0.185. The difference counts 48 codes over 128 cycles at N, so Kring = d N f_ref / (6144 Icell), and the detector's charge per radian scales as 32 / N, which cancels N. Hence D_NOM = 0.185 x 6144 Icell / (2 pi x 32 Kpd Gm7), with Kpd the detector's held volts per radian at N = 32 and Gm7 gmprop's transconductance at TRIM 7. The model's tt parameters (tests/cases/model_params_tt.json, 2026-12-20: Kpd 0.282 V/rad, Gm7 7.35 uA/V from gmprop_tb at tt, Icell 4 uA) give 10.9. The DAC's span of 11.7% of f over 48 codes gives d of about 10.7 at every rate, so a typical part trims to 7 or 8.
 
 The frequency loop (FLL) keeps a counter error e, the REF edges less the DIV edges counted since FLL began, saturating at +/-4. Its integral word F steps by KF e each cycle, and the accumulator is set to F + KPF e, limited to the DAC's range. At the exit the accumulator is set to F. The exit needs 192 cycles in FLL so that F resolves the band check, and a run after the check exits after its 128 cycles. The band check compares F's code with mid-code (32): more than 10 codes above steps the band one faster (B - 1), more than 10 below one slower (B + 1). F is reset to mid-code and FLL runs once more. The band check is made once after each GAIN.
 
@@ -62,7 +62,7 @@ The model mirrors these constants. Accumulator values are in LSB of the 20-bit a
 | WINDOW_A | 64 | cycles | BAND and RECOUNT windows |
 | WINDOW_B | 128 | cycles | GAIN windows |
 | GAIN_CODES | 8, 56 | code | GAIN |
-| D_NOM | 16.0 | edges | TRIM = 7 |
+| D_NOM | 10.9 | edges | TRIM = 7 |
 | D_MIN | 3 | edges | smallest plausible difference |
 | E_SAT | 4 | edges | counter error limit |
 | KF | 8192 | LSB per edge | FLL integral, each cycle |
