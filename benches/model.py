@@ -28,26 +28,42 @@ WORKERS = 2                 # ngspice runs at once, one thread each
 F_REF = 100e6
 LOOP_RATE = 3.2e9
 
-# ring points: the period is fitted as a cubic in the band at each code
-RING_BANDS = (0, 7, 21, 42, 63)
+# ring points: a cubic in the band at mid-code, mapped to two bands at each end code
 RING_CODES = (0, 32, 63)
+SHAPE_CODE = 32
+SHAPE_BANDS = (0, 7, 21, 42, 63)
+END_BANDS = (0, 63)
 RING_SETTLE = 3.0           # periods before the measured ones (the ring bench's 1.6 reads 0.5 to 1% high)
+RING_PERIODS = 2            # periods measured a point (the ring bench's 3)
 DRIFT_CODE = 32
 TEMP_COLD = -40
 TEMP_HOT = 125
 
 # detector
-FRONT_PHASES = 16           # source phases over one ring period
-FRONT_PDEN_PHASES = (0, 90, 270)
+FRONT_PHASES = 10           # source phases over one ring period
+FRONT_PDEN_PHASES = (0, 180)
 FRONT_SHORT = 2.9e-9        # one window
 FRONT_LONG = 5.5e-9         # the first run: leak, node and the lock-watch delays
 
-# impulse sensitivity
+# impulse sensitivity: a free run and a kicked run on the same time base
 KICKS = 20
-KICK_SPACING = 4            # whole periods between kicks, plus 1/KICKS
-KICK_CHARGE = 10e-15
-SETTLE_PERIODS = 13
+KICK_SPACING = 2            # whole periods between kicks, plus 1/KICKS
+KICK_CHARGE = 2e-15         # 25 mV across stage 1's 160 fF pair, 8% of its swing
+SETTLE_PERIODS = 4
+RECOVER = 1.0               # periods from a kick to the first crossing read after it
 STEPS = 50
+
+# start-up: rails ramped in either order, DIV at N = 16
+START_RAMP = 3e-9           # each rail
+START_ARM = 6e-9            # the ring's run ends at the first DIV edge after this
+START_STOP = 24e-9          # or here: the counter starts within 10 D4 periods
+START_DIVIDE = 4            # ring periods a D4 period
+START_STEPS = 40            # time steps a ring period: at 20 and 14 the ring's steering tail stops the run at tt
+BIAS = ("common", "control", "tail", "divider", "converter", "driver")   # VCM, CTRL and bias outputs
+BIAS_STEP = 2e-9
+BIAS_STOP = 400e-9
+BIAS_TOLERANCE = 0.02       # of each output's operating point
+STEP_SCALES = (1.0, 0.7, 0.5, 0.35)     # a transient stopped by 'timestep too small' runs again finer
 
 
 class BenchError(Exception):
@@ -71,19 +87,34 @@ BAD_LINE = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|simulat
 
 def run_deck(name, place, files, where):
     """Runs benches/model/NAME.sp in place with setup.sp and the given files; returns its output.
-    Any error line, failed measure or non-zero exit fails the bench."""
+    Any error line, failed measure or non-zero exit fails the bench. `files` may be a function of
+    the step scale: a run stopped by 'timestep too small' then runs again on finer steps, as the
+    ring bench does (doc/notes/ring-ss-hot-stop.md)."""
+    if not callable(files):
+        return run_once(name, place, files, where)
+    for number, scale in enumerate(STEP_SCALES):
+        try:
+            return run_once(name, place, files(scale), where, f"{name}.{number}" if number else name)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or number == len(STEP_SCALES) - 1:
+                raise
+            print(f"{name}: timestep too small, again at {STEP_SCALES[number + 1]} of the step")
+
+
+def run_once(name, place, files, where, log_name=None):
     place.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECKS / f"{name}.sp", place / f"{name}.sp")
     (place / "setup.sp").write_text(setup_text(where))
     for file, text in files.items():
         (place / file).write_text(text)
-    log = place / f"{name}.log"
+    log = place / f"{log_name or name}.log"
     with open(log, "w") as out:
         child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(child.pid, 0)
     CPU.add(usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    bad = [line for line in BAD_LINE.findall(text) if "vmax" not in line]
+    bad = [found.group(0) for found in BAD_LINE.finditer(text) if "vmax" not in found.group(0)]
+    bad.sort(key=lambda line: "timestep too small" not in line.lower())
     code = os.waitstatus_to_exitcode(status)
     if code != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(code)}); see {log}")
@@ -110,7 +141,8 @@ def params_text(**values):
 # ---- measurements --------------------------------------------------------------------------------
 def ring_points(where, folder):
     ringbench.SETTLE = RING_SETTLE
-    points = [(band, code) for code in RING_CODES for band in RING_BANDS]
+    ringbench.PERIODS = RING_PERIODS
+    points = [(band, code) for code in RING_CODES for band in (SHAPE_BANDS if code == SHAPE_CODE else END_BANDS)]
     found = ringbench.run_points(points, folder / "ring", WORKERS, where)
     frequency = {point: f for point, (f, _, _) in zip(points, found)}
     vctrl = {point: v for point, (_, _, v) in zip(points, found)}
@@ -123,8 +155,8 @@ def drift(where, folder, band, temp):
     place.mkdir(parents=True, exist_ok=True)
     header = place / "header.sp"
     header.write_text(f'.include "{where["header"]}"\n.temp {temp}\n')
+    # the corner's nodeset serves as a first guess at the other temperature
     local = dict(where, header=str(header), measured={})
-    local.pop("nodeset", None)
     (f, _, _), = ringbench.run_points([(band, DRIFT_CODE)], place, 1, local)
     return f
 
@@ -133,17 +165,58 @@ def isf(where, folder, band, code, f_estimate):
     period = 1 / f_estimate
     train = SETTLE_PERIODS * period
     space = (KICK_SPACING + 1 / KICKS) * period
-    values = dict(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
-                  tspace=space, tstep=period / STEPS, tstop=train + KICKS * space + period)
+    stop = train + KICKS * space + (RECOVER + 2.5) * period
+
+    def files(scale):
+        return {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
+                                       tspace=space, tstep=scale * period / STEPS, tstop=stop)}
+
     place = folder / "isf"
-    run_deck("isf", place, {"isf.par": params_text(**values)}, where)
+    run_deck("isf", place, files, where)
     t, vp, vn = modelfit.table(place / "isf.txt", ["time", "vp", "vn"])
+    t0, vp0, vn0 = modelfit.table(place / "free.txt", ["time", "vp", "vn"])
     kicks = train + np.arange(KICKS) * space
-    phases, steps, measured = modelfit.isf_steps(t, vp - vn, kicks, period)
-    settled = t > train
+    phases, steps, measured = modelfit.isf_steps(t, vp - vn, t0, vp0 - vn0, kicks, period, RECOVER)
+    settled = t0 > train
     return {"phases": phases, "steps": steps, "period": measured,
-            "tapcm": float((vp[settled].max() + vp[settled].min()) / 2),
-            "tapamp": float((vp[settled].max() - vp[settled].min()) / 2)}
+            "tapcm": float((vp0[settled].max() + vp0[settled].min()) / 2),
+            "tapamp": float((vp0[settled].max() - vp0[settled].min()) / 2)}
+
+
+def start(where, folder, band, code, f_estimate):
+    """(start-up time in s: the bias settling after the later rail, worst of both rail orders, plus
+    the ring's and dividers' start to the first clocked DIV edge; ring-to-DIV delay in s)."""
+    period = 1 / f_estimate
+    columns = ["time", "rail12", "rail25", "ring", "buffer", "first", "second", "clock", "divided"] + list(BIAS)
+
+    def run(name, oscillate, order, arm, step, stop):
+        def files(scale):
+            return {"start.par": params_text(band=band, code=code, oscillate=oscillate, order=order,
+                                             ramp=START_RAMP, arm=arm, tstep=scale * step, tstop=stop)}
+        run_deck("start", folder / name, files, where)
+        return dict(zip(columns, modelfit.table(folder / name / "start.txt", columns)))
+
+    # the ring and dividers from the settled bias
+    w = run("start_ring", 1, 0, START_ARM, period / START_STEPS, START_STOP)
+    half = where["vdd"] / 2
+    ring_start, edges = modelfit.start_time(0.0, modelfit.crossings(w["time"], w["clock"] - half),
+                                            modelfit.crossings(w["time"], w["divided"] - half), START_DIVIDE * period)
+    stages = [modelfit.crossings_both(w["time"], w["clock"], half), modelfit.crossings_both(w["time"], w["second"]),
+              modelfit.crossings_both(w["time"], w["first"]), modelfit.crossings_both(w["time"], w["buffer"]),
+              modelfit.crossings_both(w["time"], w["ring"])]
+    rising = modelfit.crossings(w["time"], w["ring"])
+    delay = float(np.median([modelfit.chain_delay(edge, stages, rising) for edge in edges]))
+    targets = [float(w[name][0]) for name in BIAS]
+    print(f"start_ring_ns = {ring_start * 1e9:.2f}")
+
+    # the bias after the rails, in either order
+    settle = []
+    for order in (0, 1):
+        w = run(f"start_rails{order}", 0, order, 1.0, BIAS_STEP, BIAS_STOP)
+        up = 2 * START_RAMP
+        settle.append(modelfit.settle_time(w["time"], [w[name] for name in BIAS], targets, BIAS_TOLERANCE) - up)
+        print(f"start_bias{order}_ns = {settle[-1] * 1e9:.1f}")
+    return modelfit.worst(settle) + ring_start, delay
 
 
 def front(where, folder, tap, fring, vctrl):
@@ -152,9 +225,10 @@ def front(where, folder, tap, fring, vctrl):
                 tshort=FRONT_SHORT, tlong=FRONT_LONG)
 
     def run(place, pden, sources):
-        files = {"front.par": params_text(pden=pden, **base),
-                 "front.run": f"let count = {len(sources)}\ncompose phases values "
-                              + " ".join(f"{p:.4f}" for p in list(sources) + [0, 0][:max(0, 2 - len(sources))]) + "\n"}
+        def files(scale):
+            return {"front.par": params_text(pden=pden, stepscale=scale, **base),
+                    "front.run": f"let count = {len(sources)}\ncompose phases values "
+                                 + " ".join(f"{p:.4f}" for p in list(sources) + [0, 0][:max(0, 2 - len(sources))]) + "\n"}
         return run_deck("front", place, files, where)
 
     text = run(folder / "front", 1, phases)
@@ -222,7 +296,7 @@ def noise(where, folder, tap, vctrl):
 # ---- bench ----------------------------------------------------------------------------------------
 def measure(where, folder, values, errors):
     frequency, vctrl = ring_points(where, folder)
-    table = modelfit.ring_table(frequency, list(RING_CODES))
+    table = modelfit.ring_table(frequency, list(RING_CODES), SHAPE_CODE)
     values["ring_codes"] = list(RING_CODES)
     values["ring_f_hz"] = table
     print(f"ring_fit_err_pct = {100 * modelfit.fit_error(frequency, list(RING_CODES), table):.3f}")
@@ -230,7 +304,7 @@ def measure(where, folder, values, errors):
     # the loop's band at mid-code, and the measured band nearest it for the drift
     middle = RING_CODES.index(DRIFT_CODE)
     band = int(np.argmin([abs(row[middle] - LOOP_RATE) for row in table]))
-    near = min(RING_BANDS, key=lambda b: abs(b - band))
+    near = min(SHAPE_BANDS, key=lambda b: abs(b - band))
     print(f"band_loop = {band}")
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -240,6 +314,7 @@ def measure(where, folder, values, errors):
             "cmp": pool.submit(comparator, where, folder),
             "cold": pool.submit(drift, where, folder, near, TEMP_COLD),
             "hot": pool.submit(drift, where, folder, near, TEMP_HOT),
+            "start": pool.submit(start, where, folder, band, DRIFT_CODE, table[band][middle]),
         }
 
         def front_job():
@@ -267,6 +342,9 @@ def measure(where, folder, values, errors):
         values.update(results["ctrl"])
     if "cmp" in results:
         values["cmp_offset_v"] = results["cmp"]
+    if "start" in results:
+        values["startup_us"] = results["start"][0] * 1e6
+        values["div_delay_s"] = results["start"][1]
     if "isf" in results:
         tap = results["isf"]
         per_c = modelfit.kick_at_crossing(tap["phases"], tap["steps"], KICK_CHARGE)
@@ -289,8 +367,11 @@ def measure(where, folder, values, errors):
         runs, first, residual = results["front"]
         phase = [runs[k]["phase"] for k in sorted(runs)]
         values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, [runs[k]["dv"] for k in sorted(runs)])
+        lock = modelfit.lock_phase(phase, [runs[k]["dv"] for k in sorted(runs)])
+        print(f"s_curve_zero_deg = {lock:.2f}")
         kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in sorted(runs)],
-                                        [runs[k]["kickn"] for k in sorted(runs)])
+                                        [runs[k]["kickn"] for k in sorted(runs)], lock)
+        print(f"kick_lock_fc = {kick * 1e15:.3f}")
         values["kick_c"] = abs(kick)
         if "kick_rad_per_c" in values:
             # the field holds the size; the sign of the ring's response goes with the sensitivity
@@ -344,7 +425,7 @@ def main():
     params.save(folder / "params.json")
 
     # the model on the fitted parameters
-    child = subprocess.run([sys.executable, "-m", "model", str(folder / "params.json")], cwd=ROOT,
+    child = subprocess.run([sys.executable, "-m", "model", str(folder / "params.json"), "--seed", "1"], cwd=ROOT,
                            capture_output=True, text=True)
     model_cpu = 0.0
     for line in child.stdout.splitlines():

@@ -62,22 +62,40 @@ def table(path, columns):
 
 
 # ---- ring ------------------------------------------------------------------------------------------
-def ring_table(points, codes):
-    """f of all 64 bands at each code, from measured (band, code) -> Hz. At each code the period
-    is fitted as a cubic in the band code over the measured bands (at least four)."""
+def ring_table(points, codes, shape_code):
+    """f of all 64 bands at each code, from measured (band, code) -> Hz. At shape_code the period
+    is fitted as a cubic in the band code over at least four measured bands; at every other code
+    it is an affine map of that curve (a + k T), fitted to at least two measured bands. The period
+    is not linear in the band code, but its shape barely moves with the code."""
+    if shape_code not in codes:
+        raise FitError(f"the shape code {shape_code} is not among the codes {codes}")
+
+    def measured(code):
+        found = sorted((band, f) for (band, c), f in points.items() if c == code)
+        return np.array([b for b, _ in found], dtype=float), 1 / np.array([f for _, f in found])
+
+    bands, period = measured(shape_code)
+    if len(bands) < 4:
+        raise FitError(f"code {shape_code}: {len(bands)} bands measured, 4 are needed")
+    if np.any(np.diff(period) <= 0):
+        raise FitError(f"code {shape_code}: the period does not rise with the band code")
+    shape = np.polyval(np.polyfit(bands, period, 3), np.arange(BANDS))
+    if np.any(np.diff(shape) <= 0) or np.any(shape <= 0):
+        raise FitError(f"code {shape_code}: the fitted period is not monotonic over the bands")
     rows = np.zeros((BANDS, len(codes)))
     for column, code in enumerate(codes):
-        measured = sorted((band, f) for (band, c), f in points.items() if c == code)
-        if len(measured) < 4:
-            raise FitError(f"code {code}: {len(measured)} bands measured, 4 are needed")
-        bands = np.array([b for b, _ in measured], dtype=float)
-        period = 1 / np.array([f for _, f in measured])
+        if code == shape_code:
+            rows[:, column] = 1 / shape
+            continue
+        bands, period = measured(code)
+        if len(bands) < 2:
+            raise FitError(f"code {code}: {len(bands)} bands measured, 2 are needed")
         if np.any(np.diff(period) <= 0):
             raise FitError(f"code {code}: the period does not rise with the band code")
-        fit = np.polyfit(bands, period, 3)
-        modelled = np.polyval(fit, np.arange(BANDS))
-        if np.any(np.diff(modelled) <= 0) or np.any(modelled <= 0):
-            raise FitError(f"code {code}: the fitted period is not monotonic over the bands")
+        scale, offset = np.polyfit(shape[bands.astype(int)], period, 1)
+        modelled = offset + scale * shape
+        if not scale > 0 or np.any(modelled <= 0):
+            raise FitError(f"code {code}: the period does not follow the shape of code {shape_code}")
         rows[:, column] = 1 / modelled
     for band in range(BANDS):
         if np.any(np.diff(rows[band]) <= 0):
@@ -101,40 +119,41 @@ def crossings(time, signal):
     return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
 
 
-def isf_steps(time, diff, kick_times, period_hint, recover=1.0):
-    """(kick phase after the last rising crossing in rad, phase step in rad, period) a kick. The
-    crossings on either side of a kick (those before it back to the last kick's recovery, those
-    after its own recovery of `recover` periods up to the next kick) are fitted by two lines of
-    one slope; the step is the change of intercept at the kick, positive when the crossings come
-    earlier (phase advanced)."""
+def isf_steps(time, diff, free_time, free_diff, kick_times, period_hint, recover=1.0):
+    """(kick phase after the last rising crossing in rad, phase step in rad, period) a kick,
+    positive when the crossings come earlier (phase advanced). Every rising crossing of the kicked
+    run is referred to the same crossing of the free run, which carries the ring's own settling and
+    the dividers' pattern; a kick's step is the change of that shift's mean from the interval
+    before it (back to the last kick's recovery) to the interval after its own recovery of
+    `recover` periods."""
     edges = crossings(time, diff)
-    if len(edges) < 8:
-        raise FitError(f"{len(edges)} rising crossings: the ring did not run")
+    free = crossings(free_time, free_diff)
     kick_times = np.asarray(kick_times, dtype=float)
-    if len(edges[edges < kick_times[0]]) < 4:
-        raise FitError("fewer than four crossings before the first kick")
-    ends = np.r_[kick_times[1:], time[-1]]
-    starts = np.r_[kick_times[0] - 3 * period_hint, kick_times[:-1] + recover * period_hint]
-    phases, steps, periods = [], [], []
-    for k, kick in enumerate(kick_times):
-        before = edges[(edges > starts[k]) & (edges < kick)]
-        after = edges[(edges > kick + recover * period_hint) & (edges < ends[k])]
-        if len(before) < 1 or len(after) < 1 or len(before) + len(after) < 3:
-            raise FitError(f"kick {k}: too few crossings around it")
-        # one slope (the period), two intercepts, cycles counted from the last crossing before
-        origin = before[-1]
-        n_before = np.round((before - origin) / period_hint)
-        n_after = np.round((after - origin) / period_hint)
-        rows = np.r_[n_before, n_after]
-        design = np.column_stack([rows, np.r_[np.ones(len(before)), np.zeros(len(after))],
-                                  np.r_[np.zeros(len(before)), np.ones(len(after))]])
-        (period, t_before, t_after), *_ = np.linalg.lstsq(design, np.r_[before, after], rcond=None)
-        if not 0.5 < period / period_hint < 2:
-            raise FitError(f"kick {k}: period {period:.4g} s is far from the estimate {period_hint:.4g} s")
-        phases.append(2 * math.pi * ((kick - origin) / period % 1.0))
-        steps.append(-2 * math.pi * (t_after - t_before) / period)
-        periods.append(period)
-    return np.array(phases), np.array(steps), float(np.median(periods))
+    for name, found in (("kicked", edges), ("free", free)):
+        if len(found[found < kick_times[0]]) < 4 or found[-1] < kick_times[-1] + (recover + 1) * period_hint:
+            raise FitError(f"the {name} run: too few rising crossings, the ring did not run")
+    period = float(np.median(np.diff(free[free > kick_times[0]])))
+    if not 0.5 < period / period_hint < 2:
+        raise FitError(f"period {period:.4g} s is far from the estimate {period_hint:.4g} s")
+
+    # each kicked crossing against the nearest free one, a shift under half a period
+    nearest = np.clip(np.searchsorted(free, edges), 1, len(free) - 1)
+    nearest -= (edges - free[nearest - 1]) < (free[nearest] - edges)
+    shift = edges - free[nearest]
+    if np.any(np.abs(shift) > period / 2) or len(np.unique(nearest)) != len(nearest):
+        raise FitError("the kicked run's crossings do not pair with the free run's")
+
+    starts = np.r_[kick_times[0] - 3 * period, kick_times + recover * period]
+    ends = np.r_[kick_times, kick_times[-1] + (recover + 3) * period]
+    means = []
+    for k, (start, end) in enumerate(zip(starts, ends)):
+        inside = (edges > start) & (edges < end)
+        if not np.any(inside):
+            raise FitError(f"kick {max(k - 1, 0)}: no crossing between its recovery and the next kick")
+        means.append(shift[inside].mean())
+    steps = -2 * math.pi * np.diff(means) / period
+    phases = [2 * math.pi * ((kick - edges[edges < kick][-1]) / period % 1.0) for kick in kick_times]
+    return np.array(phases), steps, period
 
 
 def kick_at_crossing(phases, steps, charge):
@@ -172,13 +191,28 @@ def s_curve(phase_deg, step_v):
     return phase.tolist(), step.tolist()
 
 
-def kick_per_window(phase_deg, kick_p, kick_n):
-    """Differential charge into the ring per window at lock (phase 0), from the tap currents
-    (positive out of the ring into the detector)."""
+def lock_phase(phase_deg, step_v):
+    """Phase in degrees where the step crosses zero rising (the loop's lock point), the crossing
+    nearest zero phase."""
+    phase = wrap_deg(np.asarray(phase_deg, dtype=float))
+    order = np.argsort(phase)
+    phase, step = phase[order], np.asarray(step_v, dtype=float)[order]
+    phase = np.r_[phase, phase[0] + 360.0]
+    step = np.r_[step, step[0]]
+    found = [phase[k] - step[k] * (phase[k + 1] - phase[k]) / (step[k + 1] - step[k])
+             for k in range(len(step) - 1) if step[k] < 0 <= step[k + 1]]
+    if not found:
+        raise FitError("S-curve: no rising zero crossing")
+    return float(wrap_deg(min(found, key=lambda x: abs(wrap_deg(x)))))
+
+
+def kick_per_window(phase_deg, kick_p, kick_n, at_deg=0.0):
+    """Differential charge into the ring per window at a phase (the lock point), from the tap
+    currents (positive out of the ring into the detector)."""
     phase = wrap_deg(np.asarray(phase_deg, dtype=float))
     differential = -(np.asarray(kick_p) - np.asarray(kick_n)) / 2
     order = np.argsort(phase)
-    return float(np.interp(0.0, phase[order], differential[order]))
+    return float(np.interp(at_deg, phase[order], differential[order]))
 
 
 # ---- gmprop ----------------------------------------------------------------------------------------
@@ -258,6 +292,63 @@ def first_steady_edge(edges, period, count=3, tolerance=0.05):
         if np.all(np.abs(gaps / period - 1) < tolerance):
             return float(edges[k])
     raise FitError(f"no {count} steady periods of {period:.3g} s among {len(edges)} edges")
+
+
+def crossings_both(time, signal, level=0.0):
+    """Crossings of a level in either direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    index = np.nonzero(np.sign(signal[:-1]) * np.sign(signal[1:]) < 0)[0]
+    return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def chain_delay(edge, stages, ring_rising):
+    """Delay from the ring's rising crossing to `edge`, back through the stages (each an array of
+    its output's edges, from the last stage to the ring's own crossings of either sign): at each
+    stage the latest edge before the one it caused. Each stage's delay must be under half its
+    input's period, as in every divider here."""
+    t = edge
+    for number, stage in enumerate(stages):
+        before = np.asarray(stage)[np.asarray(stage) < t]
+        if len(before) == 0:
+            raise FitError(f"chain: no edge of stage {number} before {t:.4g} s")
+        t = before[-1]
+    rising = np.asarray(ring_rising)[np.asarray(ring_rising) <= t + 1e-15]
+    if len(rising) == 0:
+        raise FitError(f"chain: no rising ring crossing before {t:.4g} s")
+    return float(edge - rising[-1])
+
+
+def start_time(rails_up, clock_rising, div_rising, clock_period):
+    """(first DIV rising edge clocked by a steady D4, less the time both rails were up; every such
+    DIV edge). A DIV edge counts when it follows a D4 rising edge by under half a D4 period and
+    that edge ends three D4 periods each within 5% of clock_period: an edge that the rising rail
+    or a counter still starting gives is left out."""
+    clock = np.asarray(clock_rising, dtype=float)
+    found = []
+    for edge in np.asarray(div_rising, dtype=float):
+        before = clock[clock < edge]
+        if len(before) < 4 or edge - before[-1] > clock_period / 2:
+            continue
+        if np.all(np.abs(np.diff(before[-4:]) / clock_period - 1) < 0.05):
+            found.append(edge)
+    if not found:
+        raise FitError(f"start-up: no DIV edge clocked by a steady D4 among {len(div_rising)} DIV edges")
+    return float(found[0] - rails_up), np.array(found)
+
+
+def settle_time(time, signals, targets, tolerance=0.02):
+    """First time after which every signal stays within a share `tolerance` of its target to the
+    end of the run; the run must end inside."""
+    time = np.asarray(time, dtype=float)
+    outside = np.zeros(len(time), dtype=bool)
+    for signal, target in zip(signals, targets):
+        outside |= np.abs(np.asarray(signal, dtype=float) - target) > tolerance * abs(target)
+    if outside[-1]:
+        raise FitError(f"settling: a signal is still {100 * tolerance:g}% from its target at the end of the run")
+    if not outside.any():
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1] + 1])
 
 
 # ---- noise -------------------------------------------------------------------------------------------

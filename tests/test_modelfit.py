@@ -20,7 +20,7 @@ def ring_points(bands=(0, 7, 21, 42, 63), codes=(0, 32, 63)):
 
 
 def test_ring_table_interpolates_every_band():
-    rows = modelfit.ring_table(ring_points(), [0, 32, 63])
+    rows = modelfit.ring_table(ring_points(), [0, 32, 63], 32)
     assert len(rows) == 64 and all(len(row) == 3 for row in rows)
     assert rows[30][0] == pytest.approx(1 / 340e-12, rel=1e-9)
     assert rows[30][2] == pytest.approx(1.1 / 340e-12, rel=1e-9)
@@ -29,38 +29,86 @@ def test_ring_table_interpolates_every_band():
 def test_ring_table_needs_four_bands():
     points = ring_points(bands=(0, 21, 63))
     with pytest.raises(FitError, match="4 are needed"):
-        modelfit.ring_table(points, [0, 32, 63])
+        modelfit.ring_table(points, [0, 32, 63], 32)
+
+
+def test_ring_table_maps_the_shape_to_two_bands():
+    # the period bows over the bands; at codes 0 and 63 only bands 0 and 63 are measured, and there
+    # the period is an affine map of the shape at code 32
+    def period(band, code):
+        shape = 250e-12 + 3e-12 * band + 0.02e-12 * band ** 2 - 0.0002e-12 * band ** 3
+        return (shape + 4e-12 * code / 63) / (1 + 0.1 * code / 63)
+    points = {(b, 32): 1 / period(b, 32) for b in (0, 7, 21, 42, 63)}
+    points.update({(b, c): 1 / period(b, c) for b in (0, 63) for c in (0, 63)})
+    rows = modelfit.ring_table(points, [0, 32, 63], 32)
+    for band in (10, 42):
+        assert rows[band][0] == pytest.approx(1 / period(band, 0), rel=1e-9)
+        assert rows[band][2] == pytest.approx(1 / period(band, 63), rel=1e-9)
+
+
+def test_ring_table_needs_two_bands_off_the_shape_code():
+    points = ring_points(codes=(32,))
+    points[(0, 0)] = 3e9
+    with pytest.raises(FitError, match="code 0: 1 bands measured"):
+        modelfit.ring_table(points, [0, 32], 32)
 
 
 def test_ring_table_rejects_swapped_bands():
     points = ring_points()
-    points[(7, 0)], points[(21, 0)] = points[(21, 0)], points[(7, 0)]
+    points[(7, 32)], points[(21, 32)] = points[(21, 32)], points[(7, 32)]
     with pytest.raises(FitError, match="does not rise"):
-        modelfit.ring_table(points, [0, 32, 63])
+        modelfit.ring_table(points, [0, 32, 63], 32)
+    points = ring_points()
+    points[(0, 63)], points[(63, 63)] = points[(63, 63)], points[(0, 63)]
+    with pytest.raises(FitError, match="code 63: the period does not rise"):
+        modelfit.ring_table(points, [0, 32, 63], 32)
 
 
 # ---- impulse sensitivity -------------------------------------------------------------------------
+def ring_runs(period, kicks, steps, settle=None, pattern=(0, 0, 0, 0), points=200001):
+    """(time, free run, kicked run): sines whose phase each kick advances by its step, and whose
+    crossings a four-period pattern and a slow settling move alike in both runs."""
+    time = np.linspace(0, kicks[-1] + 4 * period, points)
+    free = 2 * math.pi * time / period
+    if settle:
+        free += 0.5 * np.exp(-time / settle)
+    cycle = np.floor(free / (2 * math.pi) + 0.25).astype(int)     # moves at the peaks, clear of the crossings
+    free += 2 * math.pi * np.asarray(pattern)[cycle % 4] / period
+    kicked = free.copy()
+    for kick, step in zip(kicks, steps):
+        kicked += step * (time >= kick)
+    return time, np.sin(free), np.sin(kicked)
+
+
 def test_isf_steps_known_answer():
     period = 312.5e-12
-    kicks = 4e-9 + np.arange(10) * 3.1 * period
+    kicks = 2e-9 + np.arange(10) * 2.1 * period
     step_true = 0.02 * np.cos(2 * math.pi * 0.1 * np.arange(10))
-    time = np.linspace(0, kicks[-1] + 4 * period, 200001)
-    # phase advanced by each kick's step from its time on
-    phase = 2 * math.pi * time / period
-    for kick, step in zip(kicks, step_true):
-        phase += step * (time >= kick)
-    phases, steps, measured = modelfit.isf_steps(time, np.sin(phase), kicks, period)
+    time, free, kicked = ring_runs(period, kicks, step_true)
+    phases, steps, measured = modelfit.isf_steps(time, kicked, time, free, kicks, period)
     assert measured == pytest.approx(period, rel=1e-4)
     assert steps == pytest.approx(step_true, abs=2e-4)
     assert phases[0] == pytest.approx(2 * math.pi * ((kicks[0] / period) % 1), abs=1e-3)
 
 
+def test_isf_steps_keeps_the_mean_under_settling_and_the_dividers_pattern():
+    # a ring still settling and crossings moved by a four-period pattern, kicks two periods apart,
+    # steps with a mean of their own (a period fitted across the kicks would take it away)
+    period = 312.5e-12
+    kicks = 2e-9 + np.arange(12) * (2 + 1 / 12) * period
+    step_true = 0.03 + 0.05 * np.cos(2 * math.pi * np.arange(12) / 12)
+    time, free, kicked = ring_runs(period, kicks, step_true, settle=4e-9,
+                                   pattern=(3e-12, -1e-12, -3e-12, 1e-12), points=300001)
+    _, steps, _ = modelfit.isf_steps(time, kicked, time, free, kicks, period)
+    assert steps == pytest.approx(step_true, abs=1e-3)
+    assert np.mean(steps) == pytest.approx(0.03, abs=5e-4)
+
+
 def test_isf_steps_sign_of_a_late_ring():
     period = 312.5e-12
-    kicks = 4e-9 + np.arange(6) * 3.1 * period
-    time = np.linspace(0, kicks[-1] + 4 * period, 100001)
-    phase = 2 * math.pi * time / period - 0.05 * (time >= kicks[2])
-    _, steps, _ = modelfit.isf_steps(time, np.sin(phase), kicks, period)
+    kicks = 2e-9 + np.arange(6) * 3.1 * period
+    time, free, kicked = ring_runs(period, kicks, [0, 0, -0.05, 0, 0, 0], points=100001)
+    _, steps, _ = modelfit.isf_steps(time, kicked, time, free, kicks, period)
     assert steps[2] == pytest.approx(-0.05, abs=1e-3)
     assert abs(steps[1]) < 1e-3
 
@@ -68,7 +116,15 @@ def test_isf_steps_sign_of_a_late_ring():
 def test_isf_steps_fails_on_a_dead_ring():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(FitError, match="did not run"):
-        modelfit.isf_steps(time, np.full_like(time, 0.1), [5e-9], 312.5e-12)
+        modelfit.isf_steps(time, np.full_like(time, 0.1), time, np.sin(time / 50e-12), [5e-9], 312.5e-12)
+
+
+def test_isf_steps_fails_on_runs_that_do_not_pair():
+    period = 312.5e-12
+    time = np.linspace(0, 10e-9, 20001)
+    with pytest.raises(FitError, match="do not pair"):
+        modelfit.isf_steps(time, np.sin(2 * math.pi * time / (0.8 * period)), time,
+                           np.sin(2 * math.pi * time / period), [3e-9, 4e-9], period)
 
 
 def test_kick_at_crossing_wraps():
@@ -102,6 +158,22 @@ def test_s_curve_rejects_a_gap():
 def test_kick_per_window_at_lock():
     phase = [-30, 0, 30]
     assert modelfit.kick_per_window(phase, [1e-15, 2e-15, 3e-15], [0, -1e-15, 0]) == pytest.approx(-1.5e-15)
+
+
+def test_lock_phase_rising_crossing():
+    phase = list(range(0, 360, 30))
+    step = [math.sin(math.radians(p + 8)) for p in phase]
+    assert modelfit.lock_phase(phase, step) == pytest.approx(-8, abs=0.5)
+    assert modelfit.lock_phase(phase[::-1], step[::-1]) == pytest.approx(-8, abs=0.5)
+    assert modelfit.lock_phase(phase, [-x for x in step]) == pytest.approx(172, abs=0.5)
+    with pytest.raises(FitError, match="no rising"):
+        modelfit.lock_phase(phase, [1.0] * 12)
+
+
+def test_kick_per_window_at_the_lock_point():
+    phase = [-30, 0, 30]
+    assert modelfit.kick_per_window(phase, [1e-15, 2e-15, 3e-15], [0, -1e-15, 0], at_deg=-15) == pytest.approx(
+        -1.25e-15)
 
 
 def test_fields_rejects_garbled_line():
@@ -210,6 +282,51 @@ def test_first_steady_edge():
 
 
 # ---- noise ---------------------------------------------------------------------------------------
+def test_crossings_both_directions():
+    time = np.linspace(0, 1, 1001)
+    found = modelfit.crossings_both(time, np.sin(2 * math.pi * 2 * time + 0.1))
+    assert len(found) == 4
+    assert found[0] == pytest.approx((math.pi - 0.1) / (4 * math.pi), abs=1e-4)
+
+
+def test_chain_delay_walks_back_through_the_stages():
+    # ring 300 ps, its crossings of either sign; a divide by 2 30 ps after each ring crossing
+    # (either edge of the ring clocks it here), then DIV 200 ps after a rising edge of that
+    ring_rising = np.arange(20) * 300e-12
+    ring_both = np.sort(np.r_[ring_rising, ring_rising + 150e-12])
+    half = ring_rising[::2] + 150e-12 + 30e-12
+    div = half[5] + 200e-12
+    assert modelfit.chain_delay(div, [half, ring_both], ring_rising) == pytest.approx(380e-12)
+    with pytest.raises(FitError, match="stage 0"):
+        modelfit.chain_delay(100e-12, [half, ring_both], ring_rising)
+
+
+def test_start_time_takes_the_first_clocked_edge():
+    # D4 at 1.25 ns from 2 ns after a ragged start; DIV once as the rail rises, then 0.15 ns after
+    # a D4 edge every 4 D4 periods
+    clock = np.r_[0.8e-9, 1.3e-9, 2e-9 + np.arange(20) * 1.25e-9]
+    div = np.r_[1.0e-9, 2e-9 + 1.25e-9 * np.array([1, 5, 9]) + 0.15e-9]
+    startup, edges = modelfit.start_time(0.5e-9, clock, div, 1.25e-9)
+    assert startup == pytest.approx(2e-9 + 5 * 1.25e-9 + 0.15e-9 - 0.5e-9)
+    assert len(edges) == 2
+    with pytest.raises(FitError, match="no DIV edge"):
+        modelfit.start_time(0.5e-9, clock, div[:2], 1.25e-9)
+    with pytest.raises(FitError, match="no DIV edge"):
+        modelfit.start_time(0.5e-9, clock[:8], [clock[7] + 0.7e-9], 1.25e-9)
+
+
+def test_settle_time_waits_for_the_slowest():
+    time = np.linspace(0, 100e-9, 1001)
+    fast = 1.0 - np.exp(-time / 5e-9)
+    slow = 2.0 - np.exp(-time / 20e-9)
+    for order in ((fast, slow), (slow, fast)):
+        targets = [1.0, 2.0] if order[0] is fast else [2.0, 1.0]
+        settled = modelfit.settle_time(time, order, targets, 0.01)
+        assert settled == pytest.approx(20e-9 * math.log(1 / 0.02), abs=0.2e-9)
+    with pytest.raises(FitError, match="at the end"):
+        modelfit.settle_time(time[:300], [fast[:300], slow[:300]], [1.0, 2.0], 0.01)
+
+
 def test_ring_phase_noise_known_answer():
     k = np.full(16, 1e13)               # rad/C, flat: the corner equals the device's
     level, corner = modelfit.ring_phase_noise(k, 1e-22, 1e-22 * 1e5, 3)

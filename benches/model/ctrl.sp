@@ -18,10 +18,12 @@ vdd12  vdd12 0 {vdd}
 vdd25  vdd25 0 {vdd25}
 ven    en    0 {vdd}
 vrcbyp rcbyp 0 0
-vtr3 tr3s 0 0
-vtr2 tr2s 0 {vdd}
-vtr1 tr1s 0 {vdd}
-vtr0 tr0s 0 {vdd}
+* TRIM from one code source, so that one nested sweep covers every code
+vtcode tcode 0 7
+btr3 tr3s 0 v = {vdd} * (floor(v(tcode) / 8 + 0.01) - 2 * floor(v(tcode) / 16 + 0.01))
+btr2 tr2s 0 v = {vdd} * (floor(v(tcode) / 4 + 0.01) - 2 * floor(v(tcode) / 8 + 0.01))
+btr1 tr1s 0 v = {vdd} * (floor(v(tcode) / 2 + 0.01) - 2 * floor(v(tcode) / 4 + 0.01))
+btr0 tr0s 0 v = {vdd} * (floor(v(tcode) + 0.01) - 2 * floor(v(tcode) / 2 + 0.01))
 rtr3 tr3s trim3 1k
 rtr2 tr2s trim2 1k
 rtr1 tr1s trim1 1k
@@ -200,50 +202,31 @@ set wr_vecnames
 * KLU finds gmprop's string singular at the operating point here; the default solver does not
 option sparse
 
-* ---- Gm per TRIM: SP - SN at -10, 0, +10 mV -----------------------------------------------------
+* ---- Gm per TRIM: SP - SN at -10, 0, +10 mV, one nested sweep ---------------------------------
+dc vdn -0.01 0.01 0.01 vtcode 0 15 1
+let isink = i(vpgm)
 let code = 0
 while code < 16
- let b3 = floor(code/8)
- let b2 = floor(code/4) - 2*b3
- let b1 = floor(code/2) - 4*b3 - 2*b2
- let b0 = code - 8*b3 - 4*b2 - 2*b1
- let v3 = b3*vdd
- let v2 = b2*vdd
- let v1 = b1*vdd
- let v0 = b0*vdd
- alter vtr3 dc = v3
- alter vtr2 dc = v2
- alter vtr1 dc = v1
- alter vtr0 dc = v0
- dc vdn -0.01 0.01 0.01
- let isink = i(vpgm)
- let g = (isink[2] - isink[0])/0.02
+ let first = 3*code
+ let last = first + 2
+ let g = (isink[$&last] - isink[$&first])/0.02
  echo "trim $&code: gm = $&g"
- destroy all
  let code = code + 1
 end
+destroy all
 
 * ---- offset: TRIM 0 and 15 near zero input; the curve at TRIM 7 -------------------------------
-alter vtr3 dc = 0
-alter vtr2 dc = 0
-alter vtr1 dc = 0
-alter vtr0 dc = 0
+alter vtcode dc = 0
 dc vdn -0.03 0.03 0.002
 let vdiff = v(vdn)
 let isink = i(vpgm)
 wrdata trim0.txt vdiff isink
-alter vtr3 dc = vdd
-alter vtr2 dc = vdd
-alter vtr1 dc = vdd
-alter vtr0 dc = vdd
+alter vtcode dc = 15
 dc vdn -0.03 0.03 0.002
 let vdiff = v(vdn)
 let isink = i(vpgm)
 wrdata trim15.txt vdiff isink
-alter vtr3 dc = 0
-alter vtr2 dc = vdd
-alter vtr1 dc = vdd
-alter vtr0 dc = vdd
+alter vtcode dc = 7
 dc vdn -0.4 0.4 0.01
 let vdiff = v(vdn)
 let isink = i(vpgm)

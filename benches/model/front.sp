@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------------------------
 * front.sp: the detector's S-curve and the window at SEL 4
 * ------------------------------------------------------------------------------------------------
-* Runs from a folder holding setup.sp (models, blocks, rails), front.par (tap swing and times) and
+* Runs from a folder holding setup.sp (models, blocks, rails), front.par (tap swing, times, step) and
 * front.run (the source phases); benches/model.py writes all three. By hand: ngspice -b front.sp
 * beside them.
 *
@@ -10,8 +10,11 @@
 * ring is replaced by a sine of the ring's measured swing and common mode behind its stage load
 * (300 ohm rppd a side), so the tap's phase at the window can be set. Each run is one window, the
 * first sampling edge after a clean start: REFIN sits at its mean, falls at 0.3 ns, rises at 1.5 ns;
-* PDEN rises at 1 ns, so the sample nodes start at VCM. Source phases are given in 0 to 360 degrees:
-* alter reads a negative entry as a subtraction.
+* PDEN rises at 1 ns, so the sample nodes start at VCM. The tap's phase is set by the sine's delay,
+* never by its phase: the sine must start at its mean, or the operating point leaves the
+* detector's coupling capacitors charged to the start value, an offset at the gates that decays
+* over 5 ns and shifted the S-curve by about 20 degrees. Source phases are given in 0 to 360
+* degrees.
 * Ring phase: RP - RN's rising zero crossing less the window centre (SMP at half VDD12, mean of its
 * rise and fall), in degrees of the tap; positive means the ring is late.
 
@@ -89,17 +92,23 @@ iinjn sn 0  pulse(0 20u 5n 10p 10p 90p 1)
 set num_threads=1
 option klu
 let tring = 1/fring
-let tstep = tring/50
+let tstep = stepscale*tring/50
 let vh = vdd/2
 .include "front.run"
 let k = 0
 while k < count
- let src = phases[k]
- let srn = src + 180
- alter @vrp[sin] = [ $&tapcm $&tapamp $&fring 0 0 $&src ]
- alter @vrn[sin] = [ $&tapcm $&tapamp $&fring 0 0 $&srn ]
- let stop = tshort
+ let tdel = tring*(1 - phases[k]/360)
+ alter @vrp[sin] = [ $&tapcm $&tapamp $&fring $&tdel 0 0 ]
+ alter @vrn[sin] = [ $&tapcm $&tapamp $&fring $&tdel 0 180 ]
+ * the first run with PDEN high also gives the window, leak, node and receiver
+ let first = 0
  if k = 0
+  if pden > 0.5
+   let first = 1
+  end
+ end
+ let stop = tshort
+ if first > 0.5
   let stop = tlong
  end
  tran $&tstep $&stop 0 $&tstep
@@ -126,13 +135,18 @@ while k < count
  let vdm = abs(vdif)
  meas tran held max vdm from=$&tpk to=$&stop
  echo "run $&k: phase = $&phase dv = $&dv kickp = $&kickp kickn = $&kickn held = $&held"
- if k = 0
+ if first > 0.5
   * window, strobe, MID and LATE at SEL 4, from REFIN's rising edge at half swing
   meas tran tin when v(refin)=vh rise=1 td=1.2n
   meas tran tstb when v(stb)=vh rise=1 td=1.2n
   meas tran tmid when v(mid)=vh rise=1 td=1.2n
   meas tran tlate when v(late)=vh rise=1 td=1.2n
-  meas tran slope deriv v(xrx.n1) when v(xrx.n1)=vh fall=1 td=1.2n
+ * the receiver's first stage at its threshold: 50 mV either side of half VDD12
+ let vup = vh + 0.05
+ let vdn = vh - 0.05
+ meas tran tn1 when v(xrx.n1)=vup fall=1 td=1.2n
+ meas tran tn2 when v(xrx.n1)=vdn fall=1 td=1.2n
+ let slope = (vdn - vup)/(tn2 - tn1)
   let window = tf1 - tr1
   let dwin = tc - tin
   let dstb = tstb - tin

@@ -3,8 +3,10 @@
 * isf.sp: phase steps of the loaded ring after charge kicks across its cycle
 * ------------------------------------------------------------------------------------------------
 * Runs from a folder holding setup.sp (models, blocks, rails) and isf.par (band, code, kick train,
-* time base); benches/model.py writes both. By hand: ngspice -b isf.sp beside them. Writes isf.txt
-* (P1 and N1 against time) for the script, which finds each kick's phase step from the crossings.
+* time base); benches/model.py writes both. By hand: ngspice -b isf.sp beside them. Writes P1 and
+* N1 against time without the train (free.txt) and with it (isf.txt); the script finds each kick's
+* phase step from the shift of the crossings between the two runs, which cancels the ring's own
+* settling and the few ps by which the dividers' loads move single crossings.
 *
 * The ring with its bands, idac at the code, gmprop at zero input and the bias, loaded by its real
 * taps as in the ring bench: the detector (off), the divider's buffer with both div2, the driver's
@@ -227,6 +229,15 @@ set wr_singlescale
 set wr_vecnames
 option klu vntol=1e-5 abstol=1e-10
 save p1 n1
+let amp = kick/kickw
+let width = kickw - 1p
+alter @itrain[pulse] = [ 0 0 $&ttrain 1p 1p $&width $&tspace ]
+tran $&tstep $&tstop 0 $&tstep
+let vp = v(p1)
+let vn = v(n1)
+wrdata free.txt vp vn
+destroy all
+alter @itrain[pulse] = [ 0 $&amp $&ttrain 1p 1p $&width $&tspace ]
 tran $&tstep $&tstop 0 $&tstep
 let vp = v(p1)
 let vn = v(n1)
