@@ -21,6 +21,6 @@ The figures below were measured by benches/blocks/gmprop_tb.sp (schematic, 2026-
 | Gm bandwidth (MHz) | 61 | 38 | 89 |
 | VDD12 current, IB excluded (uA) | 52.9 | 51.5 | 55.5 |
 
-Still failing: the linear range, +/-0.8 V wanted. Cause: the limit is headroom on each side, no longer current. For +/-0.8 V about the detector's 0.6 V common mode each string end must follow its input from 0.2 to 1.0 V. A PMOS follower reaches down only to its own Vsg (about 0.41 V, with its gate at VSS), which bends the positive side near 0.44 V. On side B the string's tap is reached through NMOS force and sense trees whose gates sit at VDD12. Above about 0.7 V on the tap they stop conducting, B runs to the rail, side B's follower turns off, and the output falls to Iq' alone. That is the step to about -9.5 uA just past -0.2 V, a current of the right sign but far from linear. The model with this curve holds about 2.8 MHz below and 9 MHz above 3.2 GHz (tests/test_model.py).
+Still failing: the linear range, +/-0.8 V wanted. Cause: the limit is headroom on each side, no longer current. For +/-0.8 V about the detector's 0.6 V common mode each string end must follow its input from 0.2 to 1.0 V. A PMOS follower reaches down only to its own Vsg (about 0.41 V, with its gate at VSS), which bends the positive side near 0.44 V. On side B the string's tap is reached through NMOS force and sense trees whose gates sit at VDD12. Above about 0.7 V on the tap they stop conducting, B runs to the rail, side B's follower turns off, and the output falls to Iq' alone. That is the step to about -9.5 uA just past -0.2 V, a current of the right sign but far from linear. With this curve and Gm per TRIM in the typical parameters (tests/cases/model_params_tt.json), the model (`python3 -m model tests/cases/model_params_tt.json --seed 1`, 2026-12-20) reads hold_mhz = 2.07, bw_min_mhz = 3.20, bw_max_mhz = 4.05 and peaking_db = 0.20, and the typical part now trims to 7 or 8. The hold figure rests on the positive side's 4.6 uA. At ss_hot that side gives only 3.7 uA, so the hold range at the slow corner is not yet shown.
 
 Next attempts, not made here: CMOS switches in both trees (about 60 more devices), force devices that reach close to VSS with complementary OTA inputs, or D5's own route, the detector's swing halved with Gm doubled at the present linear range, which keeps beta.
