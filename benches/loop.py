@@ -14,8 +14,12 @@ in d_cosim and the DAC cells it drives). The runs:
   node         the sample node's capacitance and leak time constant (AC at the operating point)
   settle       ring and dividers behavioural, fitted to the preset run, every other block on
                transistors: from a phase error of at least 45 degrees and 0.5 MHz off to lock
-  transistors  every block on transistors, started in lock with a 20 degree error, 10 cycles
-  spur         every block on transistors, started in lock, 4 cycles at 200 steps (tt, ss_hot)
+  transistors  every block on transistors, 10 cycles from 20 degrees off the window's centre
+  spur         every block on transistors, from the window's centre, 3 cycles at 200 steps (tt, ss_hot)
+
+The transistor runs start from the sampling window's centre, taken from the preset run: the
+detector's zero lay 2.9 degrees from it at tt in a fitted loop with the integral path held (loop
+bench, run lockpoint, 2026-12-20), so that run was dropped for its 10 CPU-minutes.
 
 The last three run side by side. --behavioural NAMES takes those blocks from their stand-ins in
 every run: a design aid, never a row's run.
@@ -50,10 +54,11 @@ FREF = 100e6
 TREF = 1 / FREF
 N = 32
 FTARGET = N * FREF
-TRIM = 9                    # beta about 0.18 with the detector's measured gain and the ring's
+TRIM = 5                    # beta about 0.18 with the detector's measured gain and the ring's
 FRAC = 1 << 14              # the accumulator's fraction: one DAC cell
 KI_LOCK = 1                 # lock gear: about 0.4 kHz a decision at 3.2 GHz
 STEPS = 50                  # time steps a ring cycle; 200 in the spur run
+STOP_RETRY = 1.13           # a run stopped by a numerical stop runs once more at this many times the steps
 T_HOLD = 1e-9               # start state held by gates until the logic's preset is known
 T_REF0 = 2e-9               # first reference edge; the detector samples from the second on
 T_PDEN = 5e-9               # PDEN rises this long after the first reference edge
@@ -62,7 +67,6 @@ PRESET_MEASURE = 5e-9       # the last 5 ns of each code, whole periods; the sta
 OFFSET_HZ = 0.5e6           # the settling run's frequency offset
 START_DEG = 75.0            # the settling run's phase error at the first sampling edge
 LOCK_ERROR_DEG = 20.0       # the transistor run's
-LOCKPOINT_CYCLES = 12       # the lock-point run: the detector's zero, with the integral path held
 SETTLE_CYCLES = 35          # 15 to settle, 20 judged
 WANDER_CYCLES = 20
 PULL_DECISIONS = 16
@@ -104,6 +108,14 @@ class Cpu:
 CPU = Cpu()
 
 
+class NumericalStop(BenchError):
+    """ngspice stopped with 'timestep too small'; cpu holds the seconds it had run."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
 def run_ngspice(folder, deck, minutes):
     """Runs deck in folder; returns (output, CPU seconds). Fails on any error or failed measure."""
     log = folder / (Path(deck).stem + ".log")
@@ -122,11 +134,34 @@ def run_ngspice(folder, deck, minutes):
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
     if code != 0 or bad:
-        raise BenchError(f"ngspice in {folder.name} failed ({bad[0] if bad else 'exit ' + str(code)}); see {log}")
+        message = f"ngspice in {folder.name} failed ({bad[0] if bad else 'exit ' + str(code)}); see {log}"
+        if any("Timestep too small" in line for line in bad):
+            raise NumericalStop(message, cpu)
+        raise BenchError(message)
     failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", text) + re.findall(r"(?i)error: measure\s+(\S+)", text)
     if failed:
         raise BenchError(f"ngspice in {folder.name}: the measure {failed[0]} failed; see {log}")
     return text, cpu
+
+
+def run_loop(folder, minutes, notes):
+    """loop.sp in folder; a run that the kit's HBT stops with 'timestep too small' runs once more
+    with its step divided by STOP_RETRY (the stop is numerical and moves with the step:
+    doc/notes/ring-ss-hot-stop.md), and notes say so."""
+    try:
+        return run_ngspice(folder, "loop.sp", minutes)
+    except NumericalStop as stop:
+        params = folder / "params.sp"
+        text = params.read_text()
+        found = re.search(r"(?m)^\.param tstep = (\S+)$", text)
+        if not found:
+            raise BenchError(f"{stop}; and params.sp holds no tstep to rerun with") from stop
+        step = float(found.group(1)) / STOP_RETRY
+        params.write_text(text.replace(found.group(0), f".param tstep = {step:.12g}"))
+        (folder / "loop.log").replace(folder / "loop.stopped.log")
+        notes.append(f"run {folder.name}: {str(stop).split(';')[0]}; run again at a {step * 1e12:.3f} ps step")
+        out, cpu = run_ngspice(folder, "loop.sp", minutes)
+        return out, cpu + stop.cpu
 
 
 COLUMNS = ["t", "refin", "ref", "ring", "div", "dec", "sdiff", "pad", "isink", "ctrl", "vrc", "smp",
@@ -349,7 +384,7 @@ class Loop:
         # the first code from the operating point, each further one loaded at a reference edge
         loads = [(0.0, codes[0] * FRAC)] + [(end - 1e-9, c * FRAC) for end, c in zip(ends, codes[1:])]
         self.write_logic(path, self.window_low(codes[1]), loads, ki=0)
-        _, cpu = run_ngspice(path, "loop.sp", 30)
+        _, cpu = run_loop(path, 30, self.notes)
         w = read_run(path)
         self.per_ns = cpu / (stop * 1e9)
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
@@ -425,7 +460,10 @@ class Loop:
         stop = T_REF0 + TREF + self.refrx_delay + 2.5 * self.tring
         self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=vrc, tpden=T_REF0 + T_PDEN)
         self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=ki)
-        _, cpu = run_ngspice(path, "loop.sp", 15)
+        if ring_fit:
+            _, cpu = run_ngspice(path, "loop.sp", 15)
+        else:
+            _, cpu = run_loop(path, 15, self.notes)
         w = read_run(path)
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
         late = phase_deg / 360.0 * self.tring
@@ -453,29 +491,14 @@ class Loop:
             cpu += more
         return path, delay, f_free, cpu
 
-    def lockpoint(self):
-        """The ring's phase at REF where the detector's output is zero: the fitted loop at 3.2 GHz,
-        integral path held, from the window's centre. The transistor runs start from it."""
-        path, delay, _, cpu = self.fitted_run("lockpoint", 0.0, self.centre_deg, ki=0)
-        t_first = delay + TREF + self.refrx_delay
-        stop = t_first + LOCKPOINT_CYCLES * TREF + 1e-9
-        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = run_ngspice(path, "loop.sp", 30)
-        w = read_run(path)
-        self.check_window(w, "lockpoint")
-        _, _, _, phase = self.edges(w, t_first, stop)
-        self.lock_deg = float(loopfig.wrap(phase[-3:].mean()))
-        self.figures["lock_phase_deg"] = round(self.lock_deg, 2)
-        self.figures["lock_phase_step_deg"] = round(float(phase[-1] - phase[-2]), 2)
-        self.figures["lockpoint_cpu_min"] = round((cpu + run_cpu) / 60, 2)
-
     def settle(self):
         sign = -1.0 if self.corner == "ss_hot" else 1.0    # fast at tt and ff_cold, slow at ss_hot
-        path, delay, f_free, cpu = self.fitted_run("settle", sign * OFFSET_HZ, self.lock_deg + START_DEG, KI_LOCK)
+        path, delay, f_free, cpu = self.fitted_run("settle", sign * OFFSET_HZ, self.centre_deg + START_DEG, KI_LOCK)
         self.figures["settle_free_ghz"] = round(f_free / 1e9, 6)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + SETTLE_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
+        # no rerun at another step here: the stand-in ring's frequency is fitted at STEPS
         _, run_cpu = run_ngspice(path, "loop.sp", 45)
         w = read_run(path)
         self.check_window(w, "settle")
@@ -493,11 +516,11 @@ class Loop:
 
     def transistors(self):
         path = self.folder("transistors")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.lock_deg + LOCK_ERROR_DEG, vrc=self.vrc)
+        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg + LOCK_ERROR_DEG, vrc=self.vrc)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + TRANSISTOR_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = run_ngspice(path, "loop.sp", 45)
+        _, run_cpu = run_loop(path, 45, self.notes)
         w = read_run(path)
         self.check_window(w, "transistors")
         figures = self.start_check(w, t_first)
@@ -522,14 +545,14 @@ class Loop:
 
     def spur(self):
         path = self.folder("spur")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.lock_deg, vrc=self.vrc)
+        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg, vrc=self.vrc)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + SPUR_CYCLES * TREF + 1e-9
         # 200 steps a ring cycle from t = 0: breakpoints that refine only the last cycles drop trap
         # to backward Euler at each one, which damps the ring. The slice ran at 50 steps, so the
         # ring comes to the first edge a few degrees off the lock point.
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc, steps=SPUR_STEPS)
-        _, run_cpu = run_ngspice(path, "loop.sp", 75)
+        _, run_cpu = run_loop(path, 75, self.notes)
         w = read_run(path)
         self.check_window(w, "spur")
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
@@ -584,7 +607,6 @@ class Loop:
         self.node()
         if self.args.until == "node":
             return
-        self.lockpoint()
         whole = self.per_ns * (T_REF0 + 60 * TREF + 3 * 30 * TREF) * 1e9
         self.figures["projected_run_min"] = round(whole / 60, 1)
         jobs = {"settle": self.settle, "transistors": self.transistors}
