@@ -48,6 +48,10 @@ NODE_DECK = ROOT / "benches" / "loop" / "node.sp"
 BLOCKS = ["bias", "refrx", "pulse", "ccspd", "gmprop", "cmp", "idac", "ring", "bandcap", "lshv",
           "cmlbuf", "div2", "cml2cmos", "div48", "drv"]
 RING_SIDE = ["ring", "bandcap", "lshv", "cmlbuf", "div2", "cml2cmos", "div48", "drv"]
+# instances whose operating point the ring bench's deck shares with the loop deck (same cells, same
+# rails; band, code and trim differ, so the banks, level shifters, DAC and gmprop are left out)
+NODESET_FROM_RING = {"xbias": "bias", "xring": "ring", "xccspd": "ccspd", "xbufd": "cmlbuf", "xdv1": "div2",
+                     "xdv2": "div2", "xbufo": "cmlbuf", "xdrv": "drv"}
 
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
@@ -144,6 +148,22 @@ def run_ngspice(folder, deck, minutes):
     return text, cpu
 
 
+def nodeset_from_ring(path):
+    """The ring bench's operating-point nodeset, renamed into the top level, for the instances that
+    both decks share. Without it the whole deck's operating point at ss_hot fails (gmin and source
+    stepping both give up at the bias's Vbe / R unit)."""
+    if not path.is_file():
+        raise BenchError(f"the ring bench left no nodeset at {path}")
+    lines = []
+    for found in re.finditer(r"(?m)^\.nodeset v\((x\w+)(\.[^)]*)\) = (\S+)$", path.read_text()):
+        if found.group(1) in NODESET_FROM_RING:
+            lines.append((NODESET_FROM_RING[found.group(1)],
+                          f".nodeset v(xtop.{found.group(1)}{found.group(2)}) = {found.group(3)}"))
+    if not lines:
+        raise BenchError(f"{path} holds no node of {', '.join(NODESET_FROM_RING)}")
+    return lines
+
+
 def run_loop(folder, minutes, notes):
     """loop.sp in folder; a run that the kit's HBT stops with 'timestep too small' runs once more
     with its step divided by STOP_RETRY (the stop is numerical and moves with the step:
@@ -190,6 +210,7 @@ class Loop:
         self.corner = env("SIGNOFF_CORNER")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vdd25 = float(os.environ.get("SIGNOFF_VDD25", "2.5"))
+        self.nodeset = []
         self.behavioural = set(BLOCKS if args.behavioural == "all" else
                                [b for b in (args.behavioural or "").split(",") if b])
         unknown = self.behavioural - set(BLOCKS)
@@ -224,6 +245,11 @@ class Loop:
             lines.append(f'.include "{ROOT}/benches/behavioural/blocks_bhv.sp"')
         lines.append('.include "top.sp"')
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
+        # a stand-in has none of its cell's inner nodes, and a nodeset on a missing node can end a
+        # KLU run with 'out of memory'
+        (path / "nodeset.sp").write_text("* nodeset from the ring bench's operating point at this corner\n"
+                                         + "".join(line + "\n" for block, line in self.nodeset
+                                                   if block not in stand_ins))
 
     def write_params(self, path, tref0, tstop, band, pden, rcbyp, steps=STEPS, vrc=None, tpden=None):
         values = {"vdd": self.vdd, "vdd25": self.vdd25, "tref": TREF, "tref0": tref0, "tstop": tstop,
@@ -321,6 +347,7 @@ class Loop:
         else:
             self.band, guess, curves = ringbench.lock_point(FTARGET, self.dir / "preset_ring", workers=2)
             CPU.add(ringbench.run_points.cpu_s)
+            self.nodeset = nodeset_from_ring(self.dir / "preset_ring" / "nodeset.sp")
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
         took = 0.0

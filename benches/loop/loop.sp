@@ -2,14 +2,16 @@
 * ------------------------------------------------------------------------------------------------
 * loop.sp: the whole loop, one run of the loop bench
 * ------------------------------------------------------------------------------------------------
-* benches/loop.py writes the three includes into the run folder; with them there, the deck runs by
+* benches/loop.py writes the four includes into the run folder; with them there, the deck runs by
 * hand (ngspice -b loop.sp). setup.sp holds the corner's models, the blocks and the top level (with
 * the stand-ins that the settling run names), params.sp the run's numbers, logic.sp the integral
-* path in d_cosim, its bridges, its start-state hold and the DAC cells it drives.
+* path in d_cosim, its bridges, its start-state hold and the DAC cells it drives, nodeset.sp the
+* ring bench's operating point for the blocks that both decks share.
 
 .include setup.sp
 .include params.sp
 .include logic.sp
+.include nodeset.sp
 
 * supplies
 vdd12 vdd12 0 {vdd}
