@@ -60,8 +60,8 @@ START_STOP = 24e-9          # or here: the counter starts within 10 D4 periods
 START_DIVIDE = 4            # ring periods a D4 period
 START_STEPS = 40            # time steps a ring period: at 20 and 14 the ring's steering tail stops the run at tt
 BIAS = ("common", "control", "tail", "divider", "converter", "driver")   # VCM, CTRL and bias outputs
-BIAS_STEP = 2e-9
-BIAS_STOP = 400e-9
+BIAS_STEP = 4e-9
+BIAS_STOP = 800e-9         # the slow corner settles in about 0.5 us
 BIAS_TOLERANCE = 0.02       # of each output's operating point
 STEP_SCALES = (1.0, 0.7, 0.5, 0.35)     # a transient stopped by 'timestep too small' runs again finer
 
