@@ -92,8 +92,9 @@
 
 ## Cause
 
-8. The noise source put a breakpoint every 10 ps. The bias block's outputs settle over about
-   350 ns (VCM's divider alone has a 25 ns time constant, and CTRL follows idac's bias), and
+8. The noise source put a breakpoint every 10 ps. The bias block's outputs settle within 2% in
+   about 350 ns at tt and 510 ns at ss_hot (model bench, schematic, 2026-12-20; VCM's divider
+   alone has a 25 ns time constant, and CTRL follows idac's bias), and
    while they are far off, CTRL sits near 1.89 V, where the ring has too little gain to run.
 9. A balanced ring at rest is an unstable point: round-off starts it after a few hundred ns, and
    the 2 ns steps that the settling allows cannot follow a 3 GHz oscillation. The steering
@@ -108,4 +109,6 @@
    DIV edge after 6 ns. The start-up time is the slower order's settling plus the ring run's
    first DIV edge clocked by a steady D4, which bounds the start from above.
 9. The ring run uses 40 steps a ring period; every transient of the bench is run again at 0.7,
-   0.5 and 0.35 of its step when it stops.
+   0.5 and 0.35 of its step when it stops. The rails runs use gear, since their steps of a few
+   ns pass nodes of a few ps (a gate behind 1 kohm), where trap rings and stopped them in div48's
+   SEL input, and last 0.8 us.
