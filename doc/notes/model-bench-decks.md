@@ -65,8 +65,8 @@
 5. Every run starts its sine at the common mode and sets the tap's phase by the sine's delay
    (a 3.2 GHz sine switched on at its mean leaves a transient of 1% of its swing). The S-curve's
    zero now lies at -8 degrees (model bench, tt, schematic, 2026-12-20). The detector's kick at
-   lock, about -6 fC, delays the ring by about 10 degrees in the window, so the loop's crossing
-   sits near +2 degrees, in line with the loop's own 2.9 degrees.
+   that point, -4.9 fC at 17 mrad/fC, delays the ring by about 5 degrees in the window, so the
+   ring's crossing sits about 3 degrees from the window's centre, as the loop found (2.9).
 6. The deck runs the ring twice on the same time base, once free and once with the train, and
    each kicked crossing is referred to the same crossing of the free run, which cancels the
    settling and the dividers' pattern alike. Kicks are 2 fC (8% of the swing), two periods
