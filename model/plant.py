@@ -45,7 +45,7 @@ class Controls:
 class Cycle:
     div_edges:     np.ndarray           # DIV rising edges after this REF edge, inside the cycle
     dec:           int                  # comparator decision at this cycle's strobe
-    f_ring_hz:     float                # mean ring frequency over the cycle
+    f_ring_hz:     float                # mean ring frequency over the cycle, the kick's step included
     phase_err_rad: float                # ring's rising crossing after the window centre
     held_v:        float                # SP - SN just after the window
     dac_a:         float                # DAC current into CTRL, cycle mean
@@ -243,6 +243,7 @@ class Plant:
         nearest = self.theta - round(self.theta)
         phase = -2 * math.pi * nearest
         decay = math.exp(-self.t_ref / p.leak_tau_s)
+        theta_window = self.theta
         if c.pden:
             self.held = self.held * decay + self.step_v(phase, modulus)
             self.theta += p.kick_c * p.kick_rad_per_c / (2 * math.pi)
@@ -284,8 +285,11 @@ class Plant:
             self.ring_f[c.band], scale, f_noise, self.next_div, float(modulus), self.edges)
         if count >= MAX_EDGES:
             raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
-        f_mean = (self.theta - theta_start) / self.t_ref
-        self.f_last = f_mean
+        self.f_last = (self.theta - theta_start) / self.t_ref
+
+        # the kick's phase step is part of the cycle's mean frequency, so a hold or harmonic check
+        # that reads it sees the loop's real gain, not the ring's own rate between windows
+        f_mean = (self.theta - theta_window) / self.t_ref
 
         # DIV edges of this cycle, after the divider's delay; each reloads the count from SEL
         if count:

@@ -334,3 +334,25 @@ def test_hold_is_judged_by_slips(params):
     # just past the hold range: slipping now and then, so the loop is not held
     assert not rows.holds(params, state, 10e6)
     assert not rows.holds(params, state, -3.0e6)
+
+
+def test_cycle_frequency_carries_the_kick(params):
+    kick_hz = params.kick_c * params.kick_rad_per_c / (2 * math.pi * params.t_ref_s)
+    for sign in (1, -1):
+        kicked = Params.from_dict({**params.to_dict(), "kick_rad_per_c": sign * params.kick_rad_per_c})
+        plant = quiet(kicked)
+        plant.step(Controls(band=11, cells=37, pden=True))
+        plant.theta = float(round(plant.theta))
+        plant.held = 0.0
+        cycle = plant.step(Controls(band=11, cells=37, pden=True))
+        assert cycle.f_ring_hz - plant.f_free(11, 37) == pytest.approx(sign * kick_hz, rel=0.05)
+
+
+def test_hold_with_a_large_kick(params):
+    # a kick of 84 mrad a window, which the accumulator cancels in lock, is no slip
+    kicked = Params.from_dict({**params.to_dict(), "kick_c": 4.92e-15, "kick_rad_per_c": -1.71e13})
+    state = rows.locked(kicked, 32, 33)
+    assert state is not None
+    assert rows.holds(kicked, state, 0.0)
+    assert rows.holds(kicked, state, 1.0e6)
+    assert not rows.holds(kicked, state, 10e6)
