@@ -42,7 +42,7 @@ TEMP_HOT = 125
 # detector
 FRONT_PHASES = 10           # source phases over one ring period
 FRONT_PDEN_PHASES = (0, 180)
-FRONT_SHORT = 2.9e-9        # one window
+FRONT_SHORT = 3.4e-9        # one window, and the kick's reference two ring periods after it
 FRONT_LONG = 5.5e-9         # the first run: leak, node and the lock-watch delays
 
 # impulse sensitivity: a free run and a kicked run on the same time base

@@ -345,3 +345,16 @@ def test_density_at_log_log():
 def test_ring_phase_noise_fails_without_noise():
     with pytest.raises(FitError):
         modelfit.ring_phase_noise(np.ones(16), 0.0, 0.0, 3)
+
+
+def test_front_short_run_holds_the_kick_reference():
+    import importlib.util
+    place = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", place)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    # REFIN rises at 1.5 ns; the window closes by 1 ns after it; the reference lies two periods on
+    last_window_end = 1.5e-9 + 1.0e-9
+    assert bench.FRONT_SHORT >= last_window_end + 20e-12 + 2 / 3.0e9
+    deck = (Path(bench.DECKS) / "front.sp").read_text()
+    assert "if tk4 > stop" in deck and "error: run" in deck

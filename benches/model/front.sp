@@ -126,6 +126,10 @@ while k < count
  let tk2 = tf1 + 20p
  let tk3 = tk1 + 2*tring
  let tk4 = tk2 + 2*tring
+ * the reference interval must end inside the run: integ past the end reads short, not void
+ if tk4 > stop
+  echo "error: run $&k: the kick's reference interval ends after the run"
+ end
  meas tran qp1 integ i(vmrp) from=$&tk1 to=$&tk2
  meas tran qn1 integ i(vmrn) from=$&tk1 to=$&tk2
  meas tran qp2 integ i(vmrp) from=$&tk3 to=$&tk4
