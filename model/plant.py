@@ -287,8 +287,7 @@ class Plant:
             raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
         self.f_last = (self.theta - theta_start) / self.t_ref
 
-        # the kick's phase step is part of the cycle's mean frequency, so a hold or harmonic check
-        # that reads it sees the loop's real gain, not the ring's own rate between windows
+        # the kick's step counts in the cycle's mean, or a locked loop with a kick reads as slipping
         f_mean = (self.theta - theta_window) / self.t_ref
 
         # DIV edges of this cycle, after the divider's delay; each reloads the count from SEL
