@@ -28,7 +28,10 @@ names its bench and run; all come from the schematic.
        handover waits for it, so the mean frequency error at handover is zero.
      - The model's cold starts (at least 100 a corner, every rate) printing the error at
        handover; the logic bench's cold starts.
-     - pending: sequencer, model, cocotb-bench
+     - Built in ctrl (PLL state, doc/ctrl.md) and mirrored in the model. Cold starts lock at all
+       five rates in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures). The model's cold starts on the typical tt parameters lock in
+       100 of 100 (python3 -m model tests/cases/model_params_tt.json, 2026-12-20); the fitted
+       rows at each corner stand pending (tarcs:spec:lock_time, harmonic).
    * - R2
      - N = 32 or 28, about a third of targets. The band search returns a band whose centre is 0.75
        of a DAC span from the target, and the DAC stays pinned at a rail.
@@ -37,7 +40,9 @@ names its bench and run; all come from the schematic.
        steps the band. Three failed passes set CALFAIL.
      - The logic bench with a target at a band edge and one that no band reaches; the model's
        cold starts across band edges.
-     - pending: sequencer, model, cocotb-bench
+     - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): seven band-edge targets lock with codes within 10 of mid-code, and a
+       target no band reaches sets CALFAIL with the band parked. The model's fitted cold starts
+       stand pending (tarcs:spec:lock_time, harmonic).
    * - R3
      - f_high at ss_hot, f_low at ff_cold. Sixteen binary bands with a 12% DAC span cover at most
        2.65:1, against about 4.3:1 needed over corners.
@@ -64,7 +69,8 @@ names its bench and run; all come from the schematic.
      - The lock watch samples DIV at REF and LATE around MID. LOCK needs 256 cycles inside the
        window, a constant count and the DAC off its rails.
      - Logic bench cases "clean lock flags LOCK" and "5 MHz beat must not flag LOCK".
-     - pending: sequencer, cocotb-bench
+     - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): every cold start flags LOCK, and a 5 MHz beat drops it within 72 cycles
+       and never raises it in 2000.
    * - R6
      - A 45-degree reference step is four whole ring periods, or drives gmprop far past its
        range, and an rms over 60 cycles lets a model with beta doubled score 8.7%.
@@ -107,7 +113,10 @@ names its bench and run; all come from the schematic.
        input delay on DEC.
      - Logic bench cases with DIV at 0.5 and 1.9 times REF and the DIV edge swept through REF;
        the flow's slack rows with both clocks.
-     - pending: sequencer, cocotb-bench, flow
+     - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): DIV at 0.5 and 1.9 times REF reads 32 and 121 edges, the edge swept
+       through the window in 10 ps steps with jitter gives no LOL, and a read in the Gray
+       counter's increment step is off by one at most (Icarus can't show a metastable bit:
+       doc/ctrl.md). The flow's slack rows stand pending (flow).
    * - R11
      - At N = 32 a neighbouring harmonic gives 20.625 DIV edges in 20 reference cycles, counted
        as 20 in 37.5% of alignments.
@@ -124,7 +133,8 @@ names its bench and run; all come from the schematic.
      - A driver budget of 300 mVppd (at least 250) at 6 mA.
      - The ringdrv bench's swing beside the duty; the loop bench's power row.
      - Shown at tt: 303.4 mVppd beside 51.75 mW (loop bench, transistors run, 2026-12-20). The
-       ringdrv bench is not built (pending: ringdrv-bench).
+       ringdrv bench prints the pad swing beside the duty: 294.2 mVppd at tt with the duty loop
+       (bench ringdrv, 2026-12-20).
    * - R13
      - Lock at -40 C, then warming to 125 C. rppd moves the ring 2 to 3% at a fixed code, and some
        lock codes sit only 1 to 1.5% of f from a rail.
@@ -141,7 +151,9 @@ names its bench and run; all come from the schematic.
        8 us, and CALFAIL after three failed passes.
      - The model's start-up with the rails ramped in both orders; logic bench cases for a ring
        that never starts and a target no band reaches.
-     - pending: sequencer, model, cocotb-bench
+     - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): a ring that never starts holds ctrl in its start state, a target no band
+       reaches sets CALFAIL after three passes. The model bench measures the start-up with the
+       rails in both orders (benches/model/start.sp); its fitted rows stand pending (model).
    * - R15
      - REFIN stops in lock. Every flop of ctrl is clocked by REF, so LOCK stays high while the ring
        drifts.
@@ -149,7 +161,8 @@ names its bench and run; all come from the schematic.
      - A REF watchdog in the DIV-clocked part: 4 DIV cycles with no REF edge clear LOCK and raise
        LOL.
      - A logic bench case with REF stopped for 2 us and restarted.
-     - pending: sequencer, cocotb-bench
+     - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): LOCK low 31 ns after the first missing edge, LOL raised, relock in
+       15.1 us.
    * - R16
      - SEL written from N = 32 to 16 in lock. The recovery keeps the old band, and SEL changing
        mid-count gives div48 a mixed modulus.
@@ -158,7 +171,9 @@ names its bench and run; all come from the schematic.
        flops and loads at terminal count.
      - Logic bench cases with SEL written in each step and in lock; the div48 bench with SEL
        changed mid-count.
-     - pending: sequencer, cocotb-bench
+     - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): SEL written in each step and in lock (32 to 16, 16 to 32 and adjacent
+       pairs) relocks in 14.8 to 16.8 us with TRIM measured again. The div48 bench with SEL changed
+       mid-count is not run.
    * - S1
      - Binary band capacitors step the fastest bands by several % of f against a DAC span of
        about 12%, so a 3.2 GHz lock code sits under 4% of f from a rail and temperature drift puts
@@ -185,7 +200,8 @@ names its bench and run; all come from the schematic.
      - DIV sampled by three matched flops clocked straight from the REF, MID and LATE pins ahead
        of any clock tree; MID and LATE defined as clocks in the flow.
      - The flow's routed skew against the window's margin at both corners.
-     - pending: lock-window-flops (comes with the sequencer and the flow)
+     - Built in ctrl: DIV is sampled by three flops clocked straight from the REF, MID and LATE
+       pins. The flow's clocks and routed skew stand pending (lock-window-flops, flow).
    * - L1
      - idac with bias at tt, 14 cells off for 4.5 ns and back: each cell's driver dumps about
        80 fC into the shared VPB line, which rose 90 mV, and the output fell from 129.2 to
@@ -216,7 +232,11 @@ names its bench and run; all come from the schematic.
      - A hold range of at least 2 MHz at every corner, and the handover's PDEN step under
        0.5 MHz.
      - hold_mhz from the model bench at every corner, a project row.
-     - pending: model
+     - gmprop redesigned for current range (half copy of the string current, 16 uA follower
+       tails, Gm 7.35 uA/V at TRIM 7): the model reads 2.07 MHz on the typical tt parameters with
+       the measured curve, but gmprop's input is linear to +0.44 / -0.22 V only, short of the
+       +/-0.8 V asked (doc/notes/gmprop-hold-range.md, attempt 1). The fitted rows stand pending
+       (tarcs:spec:hold).
    * - L4
      - CI took 85 minutes on 8 cores and about 300 CPU-minutes for two benches; the ring bench
        at ff_cold passed its time limit.
@@ -248,8 +268,9 @@ names its bench and run; all come from the schematic.
      - minor
      - Dummies with the detector's gate load.
      - The ring and ringdrv benches.
-     - Built: stages 2 and 3 carry the detector's two gate devices on a 0.6 V node. The stage delays
-       are not measured yet (pending: ringdrv-bench).
+     - Built: stages 2 and 3 carry the detector's two gate devices on a 0.6 V node. The ringdrv
+       bench reads the ring's own duty (P3 - N3) at 49.9 to 50.1% at every corner without
+       mismatch (bench ringdrv, 2026-12-20).
    * - L8
      - The sample node measured 88 fF at tt against 65 fF, while the loop gain is set by the
        measured Kpd and tau, not by the node.
@@ -307,7 +328,11 @@ names its bench and run; all come from the schematic.
      - The integral path held for 24 decisions, then about 10 kHz a decision, halved at each sign
        change, with an error at the switch under 0.25 MHz.
      - The model's cold starts printing handover_err_mhz; the logic bench's cold starts.
-     - pending: sequencer, model, cocotb-bench
+     - Built in ctrl and the model: the PLL hands over the mean of its last 128 targets, the
+       integral path is held 96 decisions (three RC time constants at the slowest pole), then a
+       14 LSB gear halved at each sign change for up to 160 decisions. handover_err_mhz 0.13 on
+       the typical tt parameters (model, 100 cold starts, 2026-12-20); cold starts lock in the
+       logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures). The fitted rows stand pending (tarcs:spec:handover).
    * - V2
      - N = 32 at ss_hot. In about 15% of cold starts the band recount ties and keeps the wrong
        band, leaving the lock code 3.1 to 3.6% of f from a rail.
@@ -315,8 +340,8 @@ names its bench and run; all come from the schematic.
      - A band check from the accumulator's code: more than 2% of f from mid-code steps the band.
        headroom_pct applies the same rule.
      - The ring bench's headroom_pct; the logic bench across band edges; the model's cold starts.
-     - Built into the ring bench's headroom_pct (the band check applied to the measured curves); the
-       logic's band check comes with the sequencer.
+     - Built into the ring bench's headroom_pct (the band check applied to the measured curves) and
+       into ctrl; the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures) locks seven band-edge targets with codes within 10 of mid-code.
    * - V3
      - The preset k + F with F = 0.6: the dither reaches the ring only through the RC, so the
        ring starts about 4 MHz low and the settling run measures the RC.

@@ -64,9 +64,11 @@
    either side of half VDD12.
 5. Every run starts its sine at the common mode and sets the tap's phase by the sine's delay
    (a 3.2 GHz sine switched on at its mean leaves a transient of 1% of its swing). The S-curve's
-   zero now lies at -8 degrees (model bench, tt, schematic, 2026-12-20). The detector's kick at
-   that point, -4.9 fC at 17 mrad/fC, delays the ring by about 5 degrees in the window, so the
-   ring's crossing sits about 3 degrees from the window's centre, as the loop found (2.9).
+   zero now lies at -8 degrees (model bench, tt, schematic, 2026-12-20). The kick of -4.9 fC
+   first read at that point was a measurement fault (doc/notes/model-fit-readings.md); read
+   again it is -0.90 fC, about 0.9 degrees of ring phase at 17 mrad/fC, so the kick alone does
+   not account for the 8 degrees between the S-curve's zero and the window's centre, nor for the
+   loop's 2.9; that difference is not explained yet.
 6. The deck runs the ring twice on the same time base, once free and once with the train, and
    each kicked crossing is referred to the same crossing of the free run, which cancels the
    settling and the dividers' pattern alike. Kicks are 2 fC (8% of the swing), two periods
