@@ -2,10 +2,12 @@
 # test_ringdrv.py: tests of the ringdrv duty measure
 # ------------------------------------------------------------------------------------------------
 import math
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -195,7 +197,9 @@ def test_bench_prints_the_worst_rate(tmp_path, capsys):
     assert found["pad_mean_3g2_mv"] == pytest.approx(4.0, abs=0.02)
     assert found["pad_mean_1g6_mv"] == pytest.approx(-9.0, abs=0.02)
     assert found["duty_drift_3g2_pct"] == pytest.approx(0, abs=0.02)
-    assert found["cpu_min"] == pytest.approx(2.0, abs=0.1)
+    # ngspice's 2 minutes plus this process's own CPU so far (the whole test session's)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    assert 2.0 <= found["cpu_min"] <= 2.0 + (own.ru_utime + own.ru_stime) / 60 + 0.001
 
 
 def test_missing_record_fails(tmp_path):
