@@ -1,14 +1,17 @@
 # Tarcs
 
 Tarcs is transistor-level clocking IP on open process kits. This macro is the clock multiplier for
-the transmit side of a die-to-die link on IHP SG13G2: it multiplies a 100 MHz reference to a
+the transmit side of a die-to-die link on IHP SG13G2. It multiplies a 100 MHz reference to a
 forwarded clock of 1.6 to 3.2 GHz in 400 MHz steps (N = 16 to 32), for lanes of 3.2 to 6.4 Gb/s at
 double data rate. Its phase detector is a complementary charge-sampling detector with a defined
-leak, sampling an HBT CML ring oscillator directly at each reference edge; the loop is hybrid, with
+leak, which samples an HBT CML ring oscillator directly at each reference edge. The loop is hybrid:
 an analog proportional path (a MOS transconductor into the ring's control node) and a bang-bang
 digital integral path (comparator, 20-bit accumulator, first-order sigma-delta, 63-cell thermometer
-current DAC). Every analog block is a hand-written SPICE subcircuit on the kit's devices; the logic
-is synthesisable SystemVerilog.
+current DAC). A sequencer in SystemVerilog (ctrl) finds the band, measures the ring's gain and sets
+the trim, locks frequency and then the divider's phase, and hands over to the detector. A slow duty
+loop (dcc) holds the pad's duty at 50%. Every analog block is a hand-written SPICE subcircuit on the
+kit's devices. An edge-by-edge Python model, fitted to block runs at each corner, carries cold
+starts, bandwidth, jitter and the hold range.
 
 ## Block diagram
 
@@ -20,7 +23,7 @@ REFIN ─50Ω─► refrx ─REF─► pulse ─SMP/SMPB (window)─► ccspd �
              │  B[5:0] ► lshv ► bandcap (every ring stage)                  ▲             │  ─► ccspd (AC-coupled taps)
              │  T[62:0], RCBYP ► idac ─IINT─────────────────────────────────┘             └─► cmlbuf ► div2 ► div2 ► cml2cmos ► div48 ─DIV─► ctrl
              │  TRIM[3:0] ► gmprop,  SEL[2:0] ► div48 and pulse,  PDEN ► ccspd
-bias ─► every block's reference current, and VCM for the detector
+bias ─► every block's reference current, and VCM for the detector        PADP/PADN ─► dcc ─► the driver's buffer's loads
 ```
 
 ## Results
@@ -89,11 +92,11 @@ settle at tt).
 ## Commands
 
 The project needs `signoff`, the project's tested sign-off command (installed on this machine;
-`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF
+`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot doc/plots/lock_tt.png):
+plot doc/plots/lock_tt.png); the loop takes about 50 minutes of wall time and 75 CPU-minutes:
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
 
@@ -102,20 +105,31 @@ Pass the tests (signoff run, whole, on each configuration in signoff/; CI runs t
 
     make test
 
-Other targets: `make ring` (the ring bench at tt and doc/plots/tuning_tt.png), `make unit` (pytest
-tests of the benches' measurements, with the recorded harmonic cases).
+Other targets are listed below.
+
+| target | what it runs |
+|---|---|
+| make ring | the ring bench at tt, and doc/plots/tuning_tt.png |
+| make logic | the logic's bench: the Icarus reset test and the cocotb cases of ctrl around the model's plant (about 3 minutes) |
+| make unit | pytest tests of the measurements, the fit, the model and the logic bench's reading |
 
 ## Layout of the repository
 
 - blocks/: one leaf block a file (blocks/NAME.sp), and blocks/tarcs.sp, the top level that
   instantiates them (not a listed cell). doc/blocks.md is the contract: ports, signs, currents.
-- rtl/: the logic (ctrl_integral.sv: the integral path, the first module of ctrl).
-- benches/: ring.py and loop.py (the rows' benches, command benches run by signoff) with their
-  plain decks in ring/ and loop/, loopfig.py and ringfig.py (their figures, tested in tests/), cosim/ (the logic's wrapper for ngspice's d_cosim), blocks/ (block
-  design benches, `signoff sim benches/blocks/NAME.toml NAME`), behavioural/ (stand-ins for the
-  settling run's ring and dividers, and for design runs).
+- rtl/: the logic. ctrl.sv is the sequencer and register block (doc/ctrl.md), ctrl_integral.sv the
+  integral path that it instantiates.
+- model/: the edge-by-edge loop model (parameters, plant, the sequencer's algorithm, loop, rows;
+  `python3 -m model PARAMS.json --seed 1`).
+- benches/: the command benches that signoff runs, each with its plain decks: ring.py (ring/),
+  loop.py (loop/), model.py with modelfit.py (model/), logic/ (reset test and cocotb bench),
+  ringdrv/ (a deck with its post script). loopfig.py and ringfig.py hold the figures' reductions.
+  cosim/ holds the logic's wrapper for ngspice's d_cosim, blocks/ the block design benches
+  (`signoff sim benches/blocks/NAME.toml NAME`, crossings.toml for the corner crossings), and
+  behavioural/ the stand-ins of the settling run.
 - signoff/: tarcs.limits.toml (the locked rows, an equal copy of the specification's lock),
   tarcs.toml (the configuration), pending (what is not met or not built, with reasons).
-- tests/: cases/ (inputs the project writes), fixtures/ (inputs taken from elsewhere), faults/.
-- doc/: design_review.rst (the design review's findings, their fixes and their tests), notes/ (each design failure, its
-  cause and fix), plots/ (the plots and the scripts that make them).
+- tests/: the pytest tests, cases/ (inputs the project writes), faults/ (the planted faults).
+- doc/: ctrl.md (the sequencer), blocks.md, design_review.rst (the design review's findings, their
+  fixes and their tests), notes/ (each design failure, its cause and fix), plots/ (the plots and
+  the scripts that make them).
