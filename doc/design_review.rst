@@ -49,9 +49,8 @@ names its bench and run; all come from the schematic.
      - critical
      - 32 bands (B[4:0], lshv and bandcap widened), since taken to 64 by S1.
      - The ring bench at every corner (rows range_low, range_high, band_overlap).
-     - Met with 32 bands at tt (1.137 to 4.475 GHz, overlap 50.4%) and ss_hot (0.973 to
-       3.651 GHz, 50.1%), ring bench, 2026-12-20. ff_cold gave no figure within the bench's time
-       limit (pending: tarcs:spec:range_low, range_high, band_overlap).
+     - Met with 64 bands at every corner: tt 1.119 to 4.526 GHz, overlap 71.7%; ss_hot 0.965 to
+       3.739 GHz, 68.7%; ff_cold 1.338 to 5.526 GHz, 74.8% (ring bench, clean-clone signoff run, 2026-12-20).
    * - R4
      - bw_max at N = 16, bw_min at N = 32. A fixed window, an off-centre beta, coarse trim steps
        and the wrong held quantity spread the bandwidth about 2.65x.
@@ -182,8 +181,8 @@ names its bench and run; all come from the schematic.
      - major
      - 64 bands (B[5:0]), and the ring bench's headroom_pct computed with the logic's band rule.
      - headroom_pct, a project row with min 4 (as L6).
-     - Built: 64 bands (B[5:0]) and headroom_pct by the logic's band rule, 5.84% at tt (ring bench,
-       2026-12-20); ss_hot gives no figure (pending: ring-ss-hot-stop).
+     - Built: 64 bands (B[5:0]) and headroom_pct by the logic's band rule: 5.81% at tt, 6.23% at
+       ff_cold, but 2.32% at ss_hot at 3.2 GHz (ring bench, clean-clone signoff run, 2026-12-20; pending: tarcs:spec:headroom).
    * - S2
      - The transistor loop starts at the right code with only a phase error, so it passes every
        row with its integral path dead or inverted.
@@ -243,25 +242,27 @@ names its bench and run; all come from the schematic.
      - major
      - A CI budget with a split per bench and corner, and every bench printing its CPU time.
      - CI's printed sum and wall time.
-     - Each bench prints cpu_min and .ci/run prints the sum. Not met: the clean-clone run of
-       2026-12-20 took 63.7 minutes and 373.8 CPU-minutes (pending: ci-budget, ring-bench-cpu).
+     - Each bench prints cpu_min and .ci/run prints the sum. Not met: the clean-clone signoff run, 2026-12-20 took 98.8 minutes
+       and 602.3 CPU-minutes with every corner running (pending: ci-budget, ring-bench-cpu).
    * - L5
      - The loop's slice at ss_hot stopped at 1.84 ns, timestep too small in the ring's npn13G2
        (self-heating node).
      - major
      - The ring with selft=0, and the Vbe that it leaves out noted.
      - The loop bench at ss_hot.
-     - Not fixed: selft=0 on every npn13G2 of the ring and the driver and 1 pF on the ring's fixed
-       reference cleared two causes, but transients at 125 C still stop
-       (doc/notes/ring-ss-hot-stop.md, fifteen recorded attempts). pending: ring-ss-hot-stop.
+     - The ring and loop benches run at ss_hot (clean-clone signoff run, 2026-12-20): a Vbe / R unit for the 2.5 V CML blocks
+       in bias, a 7 ps step ceiling in the ring bench, the ring bench's operating point as the loop
+       deck's nodeset. The loop locks there (wander 16.07 deg). The stop's cause is still open
+       and still ends one mismatch sample a corner (doc/notes/ring-ss-hot-stop.md, 26 attempts;
+       pending: ring-ss-hot-stop).
    * - L6
      - 32 binary bands (S1 measured): a 3.2 GHz lock code sits at best 2.9% of f from a rail,
        while the overlap row (50%) passes.
      - major
      - 64 bands (B[5:0]).
      - The ring bench's headroom_pct at every corner, a project row (min 4).
-     - Built: 64 bands; headroom_pct 5.84% at tt (ring bench, 2026-12-20); ss_hot gives no figure
-       (pending: ring-ss-hot-stop).
+     - Built: 64 bands; headroom_pct 5.81% at tt and 6.23% at ff_cold, 2.32% at ss_hot (ring
+       bench, clean-clone signoff run, 2026-12-20; pending: tarcs:spec:headroom).
    * - L7
      - The dummy taps load ring stages 2 and 3 with 5 fF of gates against the detector's 40 fF on
        stage 1, so the stage delays differ.
@@ -366,6 +367,7 @@ names its bench and run; all come from the schematic.
      - Budgets re-derived from the measured costs, the transistor runs in parallel with the
        settling run, and the spur from four transistor cycles at tt and ss_hot.
      - Each bench's printed CPU time and CI's sum.
-     - Built: the transistor and spur runs beside the settling run, the spur from 4 cycles; each
-       bench prints cpu_min and .ci/run the sum. The ring bench took 33.0 CPU-minutes at tt against
-       30 (pending: ring-bench-cpu).
+     - Built: the transistor and spur runs beside the settling run, the spur from 3 cycles, the
+       lock-point run dropped; each bench prints cpu_min and .ci/run the sum. The clean-clone signoff run, 2026-12-20 took
+       98.8 minutes and 602.3 CPU-minutes: ring 45.5, 59.2 and 40.5 at tt, ss_hot and ff_cold,
+       loop 105.0, 102.5 and 72.2, model 17.5, 16.1 and 16.6 (pending: ci-budget, ring-bench-cpu).

@@ -28,66 +28,77 @@ bias ─► every block's reference current, and VCM for the detector        PAD
 
 ## Results
 
-The table gives each row's figure with the bench, run and corner that made it, and whether it comes
-from the model, the schematic or an extracted layout. `schematic` is the transistor netlist with
-junction areas and estimated wire loads; nothing is drawn or extracted yet, and there is no model
-yet. The figures come from `signoff run signoff/tarcs.toml` through .ci/run on a clean clone with
-an empty HOME (2026-12-20; SIGNOFF OPEN, 63.7 minutes on 8 cores, 373.8 CPU-minutes of
-simulation). Rows not met stand in signoff/pending with their reason.
+The table gives each row's figure at each corner with the bench and run that made it, and whether
+it comes from the model, the schematic or an extracted layout. `schematic` is the transistor
+netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
+is the edge-by-edge model on parameters fitted at the same corner by the model bench. The figures
+come from `signoff run signoff/tarcs.toml` through .ci/run on a clean clone with an empty HOME
+(2026-12-20; SIGNOFF FAIL, 98.8 minutes on 8 cores, 602.3 CPU-minutes of simulation with the faults; the spec items that failed there and the model fault now stand in signoff/pending). Rows not met stand in signoff/pending with their reason.
 
-| row | figure | limit | tt | ff_cold | bench, run | from | status |
+| row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
-| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.120 | 1.339 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
-| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.527 | 5.536 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
-| 1 band overlap | ring.overlap_pct | >= 10 % | 71.6 | 74.7 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
-| headroom (own row) | ring.headroom_pct | >= 4 % | 5.84 | 6.37 | ring | schematic | met at tt, ff_cold; ss_hot no figure |
-| lock: start error | loop.start_err_deg | >= 45 deg | 84.9 | 86.4 | loop, run settle | schematic, ring and dividers behavioural (fitted) | met at tt, ff_cold |
-| lock at tt | loop.wander_deg | <= 20 deg | 9.76 | 7.63 | loop, run settle | schematic, ring and dividers behavioural (fitted) | met |
-| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) | met at tt, ff_cold |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0008 | 0.0014 | loop, run transistors (10 cycles) | schematic, every block | met at tt, ff_cold |
-| correction sign | loop.correction_deg | > 0 | 8.95 | 16.19 | loop, run transistors | schematic, every block | printed (no row) |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | 0.043, 0 | 0.025, 0 | loop, run transistors | schematic, every block | met at tt, ff_cold |
-| 7 power | loop.power_mw | <= 70 mW | 52.01 (1.35 at 1.2 V, 50.67 at 2.5 V) | - | loop, run transistors | schematic, every block | met |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -54.52 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block | met at tt; ss_hot no figure |
-| pad swing (R12) | loop.pad_swing_mvppd | >= 250 mVppd (plan) | 300.0 | 279.1 | loop, run transistors | schematic, every block | printed (no row) |
-| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | met | met | idac, idac_dither | schematic | met at all three corners |
-| sample node | loop.sample_node_ff, leak_tau_ns | <= 90 fF, 3..5 ns (plan) | 81.0, 4.65 | 78.8, 3.88 | loop, run node | schematic | met at tt, ff_cold |
-| neighbour harmonic (R11) | count_err on tests/cases/neighbour_harmonic.csv | reads 0.625, fails | 0.6258 | - | make unit | edges recorded from the behavioural loop | shown |
-| 2 lock time, harmonic | model.lock_us, model.wrong_harmonic | <= 20 us, 0 | - | - | model | model | pending: model not built |
-| 3 bandwidth, peaking | model.bw_*_mhz, peaking_db | 2..6 MHz, <= 2 dB | - | - | model | model | pending: model not built |
-| 4 jitter | model.jitter_ps | <= 8 ps | - | - | model | model | pending: model not built |
-| 6 duty | ringdrv.duty_pct | 48..52 % | - | - | ringdrv | schematic | pending: bench not built |
-| agreement | agree.step_err_pct | <= 20 % | - | - | agree | model and schematic | pending: not built |
-| logic and flow | logic.*, flow.* | see the lock | - | - | logic, flow | - | pending: not built |
+| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.119 | 0.965 | 1.338 | ring | schematic |
+| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.526 | 3.739 | 5.526 | ring | schematic |
+| 1 band overlap | ring.overlap_pct | >= 10 % | 71.7 | 68.7 | 74.8 | ring | schematic |
+| headroom (own row) | ring.headroom_pct | >= 4 % | 5.81 | **2.32** | 6.23 | ring | schematic |
+| 2 lock time | model.lock_us | <= 20 us | 17.86 | 18.44 | 17.51 | model, 100 cold starts | model |
+| 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 2.14 | **1.05** | **0.65** | model | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 2.93 | 2.06 | 3.25 | model | model |
+| 3 peaking | model.peaking_db | <= 2 dB | 1.02 | **2.68** | **2.04** | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **9.19** | **12.27** | **10.60** | model (noise from .noise and impulse sensitivity) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | **1.84** | **0.84** | 2.42 | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **1.14** | **1.63** | **1.08** | model, 100 cold starts | model |
+| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.26 | 0.28 | 0.16 | model | model |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -58.92 | -50.01 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 6 duty | ringdrv.duty_pct | 48..52 % | 50.04 | 49.94 | 50.04 | ringdrv | schematic |
+| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.30..50.58 (9 of 10 ran) | 49.40..51.01 (9 of 10) | 49.26..50.54 (9 of 10) | ringdrv, samples | schematic |
+| 7 power | loop.power_mw | <= 70 mW | 52.94 | - | - | loop, run transistors | schematic, every block |
+| lock: start error | loop.start_err_deg | >= 45 deg | 90.16 | 60.67 | 92.96 (printed; the bench then failed) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 10.45 | 16.07 | 6.82 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0007 | -0.0037 | no figure | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | +10.12 | **-45.78** | no figure | loop, run transistors | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | 0.028, 0 | -0.043, 0 | **-0.086** (bench stopped), - | loop, run transistors | schematic, every block |
+| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.001, 10.2, -0.009 | 0.002, 15.2, -0.006 | -0.002, 7.5, -0.011 | idac, idac_dither | schematic |
+| agreement | agree.step_err_pct | <= 20 % | - | - | - | agree (not built) | - |
+| logic bench | logic.cases, failures, unknown_outputs | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
+| flow | flow.* | see the lock | - | | | flow (not built) | - |
 
-The slow-hot corner gives no loop or ring figure: transients of the ring with its real loads stop
-with "timestep too small" at 125 C (doc/notes/ring-ss-hot-stop.md).
+Figures in bold miss their limit. At ff_cold the loop bench printed the settling run's figures and then
+failed on the transistor run's start check (the DAC at t = 0 was 0.086 cell from the start code), so
+signoff takes no loop figure there. At ss_hot the transistor run's ring moves 45.8 degrees away from
+its start over ten cycles while the count holds: it ran 1.1 MHz slow over its last cycles, and the
+cause is not found. The model's misses follow from the fitted ring noise (L(1 MHz) -76.1 dBc/Hz at
+tt), gmprop's linear range (+0.44 / -0.22 V against the +/-0.8 V that the detector swings to at
+N = 16), and the trim's nominal, which rests on tt's gains; signoff/pending gives each with its
+figures.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
-(benches/loop/loop.sp and node.sp) in run folders of their own, which the script fills with three
+(benches/loop/loop.sp and node.sp) in run folders of their own, which the script fills with four
 small includes; each folder can be rerun by hand. In order:
 
 1. `preset`: the band and a first code from the ring bench's deck by the logic's band rule, then
-   the whole transistor deck (PDEN low, RCBYP high) at three codes around it, which gives the two
-   codes around 3.2 GHz, the DAC's RC voltage at each, and the fit of the behavioural ring.
+   the whole transistor deck (PDEN low, RCBYP high) at three codes around it (four more where
+   3.2 GHz lies outside them), which gives the two codes around 3.2 GHz, the DAC's RC voltage at
+   each, the sampling window's centre and the fit of the behavioural ring.
 2. `node`: the sample node's capacitance and leak from an AC run.
-3. `lockpoint`: the fitted loop with the integral path held, which gives the ring's phase at REF
-   where the detector's output is zero.
-4. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
+3. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
    transistors; 0.5 MHz off and at least 45 degrees out of phase: start_err_deg, wander_deg,
    integral_pull_pct), `transistors` (every block on transistors, 10 cycles from 20 degrees off
-   lock: count_err, the correction, power_mw, the pad swing and the start check) and, at tt and
-   ss_hot, `spur` (every block on transistors, 3 cycles from lock at 200 steps a ring cycle, the
-   spur over the last two: spur_dbc).
+   the window's centre: count_err, the correction, power_mw, the pad swing and the start check)
+   and, at tt and ss_hot, `spur` (every block on transistors, 3 cycles from the window's centre at
+   200 steps a ring cycle, the spur over the last two: spur_dbc).
 
 Every run starts from the start code held in the DAC's cells from the operating point, with the
-RC node preset to the fractional code (doc/notes/loop-start-state.md). Every bench prints its CPU
-time (cpu_min) at each corner, and .ci/run prints the sum.
+RC node preset to the fractional code (doc/notes/loop-start-state.md), and from the ring bench's
+operating point as a nodeset (doc/notes/loop-numerical-stop.md). Every bench prints its CPU time
+(cpu_min) at each corner, and .ci/run prints the sum.
 
-Plots, from the same clean-clone run: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and
-doc/plots/lock_tt.png (ring phase at the reference edges, SP - SN and the DAC code, loop bench run
-settle at tt).
+Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
+phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
+the same clean-clone run.
 
 ## Commands
 
