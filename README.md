@@ -107,7 +107,7 @@ The project needs `signoff`, the project's tested sign-off command (installed on
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot doc/plots/lock_tt.png); the loop takes about 50 minutes of wall time and 75 CPU-minutes:
+plot doc/plots/lock_tt.png); the loop takes about 50 minutes of wall time and 90 CPU-minutes (loop bench, tt, 2026-12-20):
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
 
