@@ -59,8 +59,10 @@ names its bench and run; all come from the schematic.
        Kpd Gm / Icell held by deriving all four from one rppd reference.
      - The model's bw_min and bw_max at every corner and rate; the window at each SEL from the
        model bench.
-     - In part: pulse's windows and gmprop's trim steps are measured on their block benches.
-       The rows need the model (pending: model).
+     - Pulse's windows and gmprop's trim steps are measured on their block benches. The model on
+       the fitted parameters reads 2.14 to 2.93 MHz at tt, 1.05 to 2.06 at ss_hot and 0.65 to 3.25
+       at ff_cold (model bench, clean-clone signoff run, 2026-12-20): bw_max is met, bw_min is not
+       at ss_hot and ff_cold (pending: tarcs:spec:bw_min).
    * - R5
      - In lock the bang-bang path limit-cycles over 67 to 93 cycles, so "a sign change every 16
        decisions" never holds, while a 3 to 12 MHz beat satisfies it.
@@ -85,8 +87,9 @@ names its bench and run; all come from the schematic.
      - A 20-bit accumulator with 14 bits of sigma-delta (0.4 kHz a step), and the lock gear KI
        taken from a table indexed by TRIM.
      - The model's peaking row with the bang-bang element and modelled noise.
-     - In part: the accumulator and modulator are built (rtl/ctrl_integral.sv) and run in the
-       transistor loop. The row needs the model (pending: model).
+     - The accumulator and modulator are built (rtl/ctrl_integral.sv) and run in the transistor
+       loop. Peaking on the fitted parameters: 1.02 dB at tt, 2.68 at ss_hot, 2.04 at ff_cold
+       (model bench, clean-clone signoff run, 2026-12-20; pending: tarcs:spec:peaking).
    * - R8
      - About 550 devices at 150 to 300 points a ring period: 40 to 80 minutes a corner, twice
        with the agreement run.
@@ -103,7 +106,7 @@ names its bench and run; all come from the schematic.
      - Node within 65 fF with Cs about 50 fF and tau 3 to 5 ns; comparator offset budget 25 mV.
      - The loop bench's node run (sample_node_ff, leak_tau_ns).
      - Measured at tt: 87.7 fF, tau 4.71 ns (loop bench, node run, 2026-12-20). The node is over
-       65 fF, a budget that L8 has since replaced (pending: sample-node-65ff).
+       65 fF, a budget that L8 has since replaced (pending: sample-node-ss-hot).
    * - R10
      - Every cold start. DIV sampled by REF aliases near 100 MHz, a binary count read across a
        carry is off by about 8, and the flow never times DIV.
@@ -141,7 +144,10 @@ names its bench and run; all come from the schematic.
      - Headroom from every lock code to either rail of at least the drift plus 1% (about 4% of f).
      - The model bench's drift at a fixed code from -40 to 125 C; a model case holding lock
        through the slide.
-     - pending: model, band-step-headroom
+     - The ring bench's headroom by the logic's band rule: 5.81% at tt, 6.23% at ff_cold, 2.32%
+       at ss_hot (clean-clone signoff run, 2026-12-20; pending: tarcs:spec:headroom). The model
+       bench measures the drift (f at -40 C 0.976 and at 125 C 1.032 of f at 27 C, tt), but its
+       slide outruns the lock gear's slew and drops LOCK (pending: model-drift-lock).
    * - R14
      - The 2.5 V rail rises 5 us late, or the ring never starts. The search reads zero edges and
        winds the DAC to a rail with no flag.
@@ -152,7 +158,8 @@ names its bench and run; all come from the schematic.
        that never starts and a target no band reaches.
      - Shown in the logic bench (signoff sim signoff/tarcs.toml logic, 2026-12-20: 43 cases, 0 failures): a ring that never starts holds ctrl in its start state, a target no band
        reaches sets CALFAIL after three passes. The model bench measures the start-up with the
-       rails in both orders (benches/model/start.sp); its fitted rows stand pending (model).
+       rails in both orders (benches/model/start.sp): bias settles in 349 and 357 ns for the two
+       orders at tt (model bench, clean-clone signoff run, 2026-12-20).
    * - R15
      - REFIN stops in lock. Every flop of ctrl is clocked by REF, so LOCK stays high while the ring
        drifts.
@@ -278,8 +285,9 @@ names its bench and run; all come from the schematic.
      - minor
      - Node within 90 fF, with tau 3 to 5 ns at every corner as the binding target.
      - The loop bench's node run at every corner.
-     - Met at tt: 81.0 fF, tau 4.65 ns (loop bench, node run, 2026-12-20); the other corners are not
-       recorded yet.
+     - Met at tt and ff_cold: 81.7 fF, tau 4.69 ns at tt and 79.6 fF, 3.91 ns at ff_cold; ss_hot
+       reads 85.6 fF with tau 5.12 ns (loop bench, node run, clean-clone signoff run, 2026-12-20;
+       pending: sample-node-ss-hot).
    * - L9
      - PDEN low leaves 40 mV of SP - SN (about 0.4 MHz through gmprop), and each window kicks
        2 fC into the ring against 0.5 fC.
@@ -288,7 +296,8 @@ names its bench and run; all come from the schematic.
      - The detector's block bench; the model's PDEN step.
      - PDEN-low residual fixed with enables in series with the switches: 0.008 mV at tt, 0.12 at
        ss_hot, 0.002 at ff_cold (det bench, 2026-12-20, doc/notes/ccspd-pden-residual.md). The kick
-       stays at 1.95 fC (pending: ccspd-kick); the PDEN step is a model figure (pending: model).
+       stays at 1.95 fC (pending: ccspd-kick). The model's PDEN step is 0.26, 0.28 and 0.16 MHz
+       at tt, ss_hot and ff_cold (model bench, clean-clone signoff run, 2026-12-20), met.
    * - L10
      - The README, the pending list and the notes cited runs and documents by names that mean
        nothing outside the project, and pending keys carried numbers instead of contents.
