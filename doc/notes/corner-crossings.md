@@ -35,11 +35,11 @@ reaches only those three.
 | idac | benches/blocks/idac_tb.sp | idac, bias | 52 to 82 |
 | div | benches/blocks/div_tb.sp | cmlbuf, div2, cml2cmos, div48 | 500 to 800 |
 | ringdrv | benches/ringdrv/ringdrv.sp | bias, gmprop, idac, ring, bandcap, lshv, cmlbuf, div2, drv, dcc | 90 to 215 |
-| ring | benches/blocks/ring_tb.sp | ring, bandcap, lshv | does not run (section 5) |
+| ring | benches/ring.py (signoff) | ring, bandcap, lshv, idac, gmprop, bias, taps | not run at the crossings |
 
-The ring has no block bench that runs (section 5), and dcc has none in benches/blocks. Both are
-covered by ringdrv, the shortest deck that holds them, which is listed in crossings.toml for that
-reason. The idac's dither bench was not run, because idac_tb is the shorter of its two benches.
+The ring's bench is the signoff ring bench, which sweeps all 64 bands at 30 to 60 CPU-minutes a
+corner, and dcc has none in benches/blocks. Both are covered by ringdrv, the shortest deck that
+holds them, which is listed in crossings.toml for that reason. The idac's dither bench was not run, because idac_tb is the shorter of its two benches.
 
 ## 3. Results by block
 
@@ -284,9 +284,9 @@ dither bench was not run.
    for each uA of IBDRV in every run, and at a 50 uA nominal no mix of the two references reaches 42
    uA at slow_cold and 43 uA at ss_hot together. The driver needs a flatter reference or more
    nominal current (with its power), which is a change to the bias plan rather than a local fix.
-2. **ring_tb.sp does not run.** The deck predates the 64-band bank. It needs B5 and BH5 on its lshv
-   and bandcap instances (a sixth band source behind 1 kohm) and a sweep over 64 bands, after which
-   it should be run at the four crossings.
+2. **ring_tb.sp did not run.** The dev deck predated the 64-band bank and the detector's gate load
+   on the taps, so it was removed. The ring bench (benches/ring.py) is the ring's block bench; at
+   the crossings ringdrv stands in, and range, overlap and headroom there are not run.
 3. **ringdrv stops at fast_hot_low.** The same numerical stop in xring.xqst as at ss_hot
    (doc/notes/ring-ss-hot-stop.md), now with ff devices and IBRING at 87 uA. The cause is not
    isolated, and no fix is proposed here.
