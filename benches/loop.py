@@ -8,12 +8,15 @@ Every run is benches/loop/loop.sp in a run folder of its own, with three include
 setup.sp (models, blocks, top level), params.sp (the run's numbers) and logic.sp (the integral path
 in d_cosim and the DAC cells it drives). The runs:
 
-  preset       every block on transistors, PDEN low, RCBYP high, the code stepped over three codes
-               around the ring bench's estimate: the ring's frequency, CTRL's sink and the DAC's RC
-               voltage at each, the window's delay after REF, and the cost of a simulated ns
+  preset       every block on transistors, PDEN low, RCBYP high, one run a code from the operating
+               point, two codes around the ring bench's estimate side by side (and a second pair
+               where 3.2 GHz lies outside): the ring's frequency, CTRL's sink in the operating point
+               and running, the DAC's RC voltage, the window's delay after REF, the cost of a ns
   node         the sample node's capacitance and leak time constant (AC at the operating point)
   settle       ring and dividers behavioural, fitted to the preset run, every other block on
                transistors: from a phase error of at least 45 degrees and 0.5 MHz off to lock
+  slice        every block on transistors from the start code with no reference edge: the ring's
+               crossings, from which the next two runs take their reference delay
   transistors  every block on transistors, 10 cycles from 20 degrees off the window's centre
   spur         every block on transistors, from the window's centre, 3 cycles at 200 steps (tt, ss_hot)
 
@@ -66,8 +69,9 @@ STOP_RETRY = 1.13           # a run stopped by a numerical stop runs once more a
 T_HOLD = 1e-9               # start state held by gates until the logic's preset is known
 T_REF0 = 2e-9               # first reference edge; the detector samples from the second on
 T_PDEN = 5e-9               # PDEN rises this long after the first reference edge
-PRESET_DWELL = 20e-9        # a loaded code's time in the preset run: the DAC settles in about 10 ns
-PRESET_MEASURE = 5e-9       # the last 5 ns of each code, whole periods; the start-up is over by 8 ns
+PRESET_MEASURE = 5e-9       # the 5 ns before the second reference edge, whole periods; the start-up is over by 8 ns
+PRESET_TAIL = 1.5e-9        # a preset run's stop after the second reference edge, past its window (which closes 0.84 ns after the source's edge at tt)
+PRESET_WORKERS = 2          # preset runs side by side
 OFFSET_HZ = 0.5e6           # the settling run's frequency offset
 START_DEG = 75.0            # the settling run's phase error at the first sampling edge
 LOCK_ERROR_DEG = 20.0       # the transistor run's
@@ -200,6 +204,83 @@ def read_run(folder):
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
+# ---- the preset's figures ------------------------------------------------------------------------
+def preset_point(w, code, vdd, name):
+    """One preset run at one code from its operating point: the ring's frequency over whole multiples
+    of four periods in the PRESET_MEASURE before the second reference edge, CTRL's sink and CTRL
+    there and at t = 0, the DAC's RC voltage, the receiver's delay at the second edge and the
+    sampling window after it."""
+    ring = loopfig.crossings(w["t"], w["ring"], 0.0)
+    ref = loopfig.crossings(w["t"], w["ref"], vdd / 2)
+    smp_up = loopfig.crossings(w["t"], w["smp"], vdd / 2)
+    smp_down = loopfig.crossings(w["t"], w["smp"], vdd / 2, rising=False)
+    edge = T_REF0 + TREF
+    if len(ref) < 2 or not (ref[1] > edge).all():
+        raise BenchError(f"{name}: the reference path gave {len(ref)} REF edges")
+    up = smp_up[smp_up > ref[1]]
+    if not len(up):
+        raise BenchError(f"{name}: no sampling window after the second REF edge")
+    down = smp_down[smp_down > up[0]]
+    if not len(down):
+        raise BenchError(f"{name}: the sampling window after the second REF edge does not close")
+    seg = (edge - PRESET_MEASURE, edge)
+    e = ring[(ring >= seg[0]) & (ring <= seg[1])]
+    if len(e) < 10:
+        raise BenchError(f"{name}: only {len(e)} ring crossings at code {code}")
+    # whole multiples of four periods: the dividers' loads repeat every two and four ring periods
+    # and bias an odd count by about 0.1%
+    e = e[:1 + 4 * ((len(e) - 1) // 4)]
+    inside = (w["t"] >= seg[0]) & (w["t"] <= seg[1])
+    point = {"code": code, "f": (len(e) - 1) / (e[-1] - e[0]),
+             "isink": float(w["isink"][inside].mean()), "isink_op": float(w["isink"][0]),
+             "ctrl": float(w["ctrl"][inside].mean()), "vrc": float(w["vrc"][inside].mean()),
+             "amp": float(np.ptp(w["p1"][inside]) / 2), "cells": float(w["code"][inside].mean()),
+             "refrx_delay": float(ref[1] - edge), "centre_s": float(0.5 * (up[0] + down[0]) - ref[1]),
+             "window_s": float(down[0] - up[0])}
+    if abs(point["cells"] - code) > 0.05:
+        raise BenchError(f"{name}: the cells read {point['cells']:.2f} where code {code} was loaded")
+    return point
+
+
+def bracket(freqs, target):
+    """The lower of two neighbouring measured codes whose frequencies enclose target, or None."""
+    for low in sorted(freqs):
+        if low + 1 in freqs and freqs[low] <= target <= freqs[low + 1]:
+            return low
+    return None
+
+
+def next_codes(freqs, target):
+    """The two codes around the point where the measured codes' slope reaches target."""
+    codes = sorted(freqs)
+    if len(codes) < 2:
+        raise BenchError("a slope needs two measured codes")
+    slope = (freqs[codes[-1]] - freqs[codes[0]]) / (codes[-1] - codes[0])
+    if not slope > 0:
+        raise BenchError(f"the ring's frequency does not rise with the code ({slope / 1e6:.3f} MHz a code)")
+    near = min(codes, key=lambda c: abs(freqs[c] - target))
+    low = min(max(int(math.floor(near + (target - freqs[near]) / slope)), 0), 62)
+    return [low, low + 1]
+
+
+def nearest_pair(freqs, target):
+    """(low code, codes from it to target) along the neighbouring pair nearest to target."""
+    pairs = [c for c in sorted(freqs) if c + 1 in freqs]
+    if not pairs:
+        raise BenchError(f"no two neighbouring codes among {sorted(freqs)}")
+    low = min(pairs, key=lambda c: min(abs(freqs[c] - target), abs(freqs[c + 1] - target)))
+    return low, (target - freqs[low]) / (freqs[low + 1] - freqs[low])
+
+
+def start_reference(low_op, high_op, frac):
+    """CTRL's sink at the start code k + F and one cell, from the operating-point sinks at k and k + 1."""
+    cell = high_op - low_op
+    if not cell > 0:
+        raise BenchError(f"the operating-point sink does not rise from code k to k + 1 ({cell * 1e6:.3f} uA)")
+    return low_op + frac * cell, cell
+
+
+
 # ---- the bench ----------------------------------------------------------------------------------
 class Loop:
     def __init__(self, args):
@@ -211,6 +292,12 @@ class Loop:
         self.vdd = float(env("SIGNOFF_VDD"))
         self.vdd25 = float(os.environ.get("SIGNOFF_VDD25", "2.5"))
         self.nodeset = []
+        self.slice = None
+        self.workers = getattr(args, "workers", None) or PRESET_WORKERS
+        self.runs = [r for r in (getattr(args, "runs", None) or "settle,transistors,spur").split(",") if r]
+        if set(self.runs) - {"settle", "transistors", "spur"}:
+            raise BenchError(f"--runs names no run {sorted(set(self.runs) - {'settle', 'transistors', 'spur'})}")
+        self.slice_lock = threading.Lock()
         self.behavioural = set(BLOCKS if args.behavioural == "all" else
                                [b for b in (args.behavioural or "").split(",") if b])
         unknown = self.behavioural - set(BLOCKS)
@@ -341,119 +428,99 @@ class Loop:
     # ---- 1. the preset run
     def preset(self):
         """Band and codes for 3.2 GHz: the band and a first code from the ring bench's deck, then the
-        whole transistor deck (PDEN low, RCBYP high) stepped over three codes around it."""
+        whole transistor deck (PDEN low, RCBYP high) at the two codes around it, each from its own
+        operating point, where the DAC is settled from t = 0."""
         if self.args.band is not None:
             self.band, guess, curves = self.args.band, self.args.code, None
         else:
-            self.band, guess, curves = ringbench.lock_point(FTARGET, self.dir / "preset_ring", workers=2)
+            self.band, guess, curves = ringbench.lock_point(FTARGET, self.dir / "preset_ring", workers=self.workers)
             CPU.add(ringbench.run_points.cpu_s)
             self.nodeset = nodeset_from_ring(self.dir / "preset_ring" / "nodeset.sp")
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
-        took = 0.0
-        # three codes around the ring bench's estimate; where 3.2 GHz lies outside them, four codes
-        # around the point that the loop deck's own slope gives. A target still just outside the
-        # measured codes (within one code) is reached along the nearest pair's slope.
-        first = min(max(int(round(guess)) - 1, 0), 60)
-        codes = [first, first + 1, first + 2]
+
+        # two codes around the ring bench's estimate; where 3.2 GHz lies outside them, the two codes
+        # that their slope points at. A target still just outside the measured codes (within one
+        # code) is reached along the nearest pair's slope.
+        first = min(max(int(math.floor(guess)), 0), 62)
+        codes = [first, first + 1]
+        measured, took = {}, 0.0
         for attempt in range(2):
-            points, cpu = self.preset_run(codes, f"preset{attempt}")
+            points, cpu = self.preset_run([c for c in codes if c not in measured], f"preset{attempt}")
             took += cpu
-            f = [p["f"] for p in points]
-            pair = next((k for k in range(len(codes) - 1) if f[k] <= FTARGET <= f[k + 1]), None)
-            if pair is not None or attempt == 1:
+            measured.update({p["code"]: p for p in points})
+            freqs = {c: p["f"] for c, p in measured.items()}
+            k = bracket(freqs, FTARGET)
+            if k is not None or attempt == 1:
                 break
-            slope = (f[-1] - f[0]) / (codes[-1] - codes[0])
-            low = min(max(int(math.floor(codes[0] + (FTARGET - f[0]) / slope)) - 1, 0), 60)
-            measured = dict(zip(codes, f))
-            codes = [c for c in range(low, low + 4) if c <= 63]
-        if pair is None:
-            pair = 0 if FTARGET < f[0] else len(codes) - 2
-            reach = (FTARGET - f[pair]) / (f[pair + 1] - f[pair])
+            codes = next_codes(freqs, FTARGET)
+            if all(c in measured for c in codes):
+                break
+        if k is None:
+            k, reach = nearest_pair(freqs, FTARGET)
             if not -1.0 <= reach <= 2.0:
-                raise BenchError(f"band {self.band}: 3.2 GHz lies {reach:.2f} codes from code {codes[pair]} of the "
-                                 f"loop deck ({f[0] / 1e9:.5f} to {f[-1] / 1e9:.5f} GHz over codes {codes[0]} to "
-                                 f"{codes[-1]}), past one code outside them, after two preset runs; earlier: "
-                                 + ", ".join(f"{c}: {v / 1e9:.5f}" for c, v in measured.items()))
-            self.notes.append(f"preset: 3.2 GHz reached {reach:.2f} codes along codes {codes[pair]} and "
-                              f"{codes[pair + 1]}, just outside the codes measured")
-        lo, hi = points[pair], points[pair + 1]
-        k = codes[pair]
+                raise BenchError(f"band {self.band}: 3.2 GHz lies {reach:.2f} codes from code {k} of the loop "
+                                 "deck, past one code outside the codes measured in two preset runs: "
+                                 + ", ".join(f"{c}: {f / 1e9:.5f}" for c, f in sorted(freqs.items())))
+            self.notes.append(f"preset: 3.2 GHz reached {reach:.2f} codes along codes {k} and {k + 1}, "
+                              "just outside the codes measured")
+        lo, hi = measured[k], measured[k + 1]
         frac = (FTARGET - lo["f"]) / (hi["f"] - lo["f"])
         self.k, self.frac = k, frac
         self.start = int(round((k + frac) * FRAC))
         self.lo, self.hi = lo, hi
         self.vrc = lo["vrc"] + frac * (hi["vrc"] - lo["vrc"])
         self.cell = hi["isink"] - lo["isink"]
-        # CTRL's sink in the operating point at the start code, from the preset run's own operating
-        # point at its first code: the ring's start-up moves CTRL, and the sink with it
-        self.i_start = self.isink_op + (k + frac - codes[0]) * self.cell
+        # The start check's reference is the two codes' operating points, the state of the transistor
+        # run at t = 0. The running sinks also carry the ring's start-up and, at ff_cold, read a cell
+        # 10% off (doc/notes/loop-ff-cold-start-check.md).
+        self.isink_op = lo["isink_op"]
+        self.i_start, self.cell_op = start_reference(lo["isink_op"], hi["isink_op"], frac)
+        nearest = lo if abs(lo["f"] - FTARGET) <= abs(hi["f"] - FTARGET) else hi
+        self.tring = 1 / nearest["f"]
+        self.centre_deg = float(loopfig.wrap(360.0 * nearest["centre_s"] / self.tring))
+        self.figures["window_ps"] = round(nearest["window_s"] * 1e12, 1)
+        self.figures["window_centre_deg"] = round(self.centre_deg, 2)
         self.figures["preset_code"] = round(k + frac, 4)
         self.figures["cell_mhz"] = round((hi["f"] - lo["f"]) / 1e6, 3)
+        self.figures["cell_ua"] = round(self.cell * 1e6, 3)
+        self.figures["cell_op_ua"] = round(self.cell_op * 1e6, 3)
         self.figures["kring_mhz_per_ua"] = round((hi["f"] - lo["f"]) / self.cell / 1e12, 4)
         if curves is not None and k in curves.get(self.band, {}):
             # the ring bench's deck and the loop deck at the same band and code
             self.figures["ring_bench_ghz_at_code"] = round(curves[self.band][k] / 1e9, 5)
         self.figures["loop_deck_ghz_at_code"] = round(lo["f"] / 1e9, 5)
-        self.figures["preset_cpu_min"] = round(took / 60, 2)
+        ring_cpu = ringbench.run_points.cpu_s if curves is not None else 0.0
+        self.figures["preset_ring_cpu_min"] = round(ring_cpu / 60, 2)
+        self.figures["preset_cpu_min"] = round((took + ring_cpu) / 60, 2)
         # the behavioural ring's fit: f = fa + kr (Isink - ia), CTRL at vc, taps of amplitude amp
         self.fit = {"fa": lo["f"], "ia": lo["isink"], "kr": (hi["f"] - lo["f"]) / self.cell,
                     "vc": lo["ctrl"], "amp": lo["amp"]}
 
     def preset_run(self, codes, name):
-        path = self.folder(name)
-        # the first code from the operating point to the second reference edge, then one code each
-        # PRESET_DWELL, loaded at a reference edge
-        ends = [T_REF0 + TREF + n * PRESET_DWELL for n in range(len(codes))]
-        stop = ends[-1] + 0.2e-9
-        self.write_setup(path, self.behavioural)
-        self.write_params(path, T_REF0, stop, self.band, pden=0, rcbyp=1)
-        # the first code from the operating point, each further one loaded at a reference edge
-        loads = [(0.0, codes[0] * FRAC)] + [(end - 1e-9, c * FRAC) for end, c in zip(ends, codes[1:])]
-        self.write_logic(path, self.window_low(codes[1]), loads, ki=0)
-        _, cpu = run_loop(path, 30, self.notes)
-        w = read_run(path)
-        self.per_ns = cpu / (stop * 1e9)
-        ring = loopfig.crossings(w["t"], w["ring"], 0.0)
-        ref = loopfig.crossings(w["t"], w["ref"], self.vdd / 2)
-        refin = loopfig.crossings(w["t"], w["refin"], self.vdd / 2)
-        smp_up = loopfig.crossings(w["t"], w["smp"], self.vdd / 2)
-        smp_down = loopfig.crossings(w["t"], w["smp"], self.vdd / 2, rising=False)
-        if len(ref) < 3 or len(refin) < 3 or len(smp_up) < 3:
-            raise BenchError(f"{name}: the reference path gave {len(ref)} REF edges and {len(smp_up)} windows")
-        # the receiver's delay from the source's edge, at every edge from the second on (the first
-        # starts from the source's mean and comes later)
-        delays = ref[1:] - (T_REF0 + TREF * np.arange(1, len(ref)))
+        """The whole transistor deck at each code, a run a code side by side, each from its own
+        operating point to just past the second reference edge's window; returns (points, CPU s)."""
+        stop = T_REF0 + TREF + PRESET_TAIL
+
+        def one(code):
+            path = self.folder(f"{name}_code{code}")
+            self.write_setup(path, self.behavioural)
+            self.write_params(path, T_REF0, stop, self.band, pden=0, rcbyp=1)
+            self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
+            _, cpu = run_loop(path, 30, self.notes)
+            return preset_point(read_run(path), code, self.vdd, path.name), cpu
+
+        if not codes:
+            raise BenchError(f"{name}: no code to run")
+        with ThreadPoolExecutor(min(len(codes), self.workers)) as pool:
+            done = list(pool.map(one, codes))
+        points = [point for point, _ in done]
+        cpu = sum(seconds for _, seconds in done)
+        self.per_ns = cpu / len(codes) / (stop * 1e9)
+        delays = [p["refrx_delay"] for p in points]
         self.refrx_delay = float(np.median(delays))
         self.figures["refrx_delay_ps"] = round(self.refrx_delay * 1e12, 1)
         self.figures["refrx_delay_spread_ps"] = round(float(np.ptp(delays)) * 1e12, 2)
-        up = smp_up[smp_up > ref[1]][0]
-        down = smp_down[smp_down > up][0]
-        points = []
-        for n, code in enumerate(codes):
-            # code n holds from the reference edge that loaded it to the next load
-            seg_end = ends[n]
-            seg = (seg_end - PRESET_MEASURE, seg_end)
-            e = ring[(ring >= seg[0]) & (ring <= seg[1])]
-            if len(e) < 10:
-                raise BenchError(f"{name}: only {len(e)} ring crossings at code {code}")
-            inside = (w["t"] >= seg[0]) & (w["t"] <= seg[1])
-            # whole multiples of four periods: the dividers' loads repeat every two and four ring
-            # periods and bias an odd count by about 0.1%
-            e = e[:1 + 4 * ((len(e) - 1) // 4)]
-            points.append({"code": code, "f": (len(e) - 1) / (e[-1] - e[0]),
-                           "isink": float(w["isink"][inside].mean()),
-                           "ctrl": float(w["ctrl"][inside].mean()),
-                           "vrc": float(w["vrc"][inside].mean()),
-                           "amp": float(np.ptp(w["p1"][inside]) / 2),
-                           "cells": float(w["code"][inside].mean())})
-            if abs(points[-1]["cells"] - code) > 0.05:
-                raise BenchError(f"{name}: the cells read {points[-1]['cells']:.2f} where code {code} was loaded")
-        self.tring = 1 / points[1]["f"]
-        self.centre_deg = float(loopfig.wrap(360.0 * (0.5 * (up + down) - ref[1]) / self.tring))
-        self.isink_op = float(w["isink"][0])
-        self.figures["window_ps"] = round((down - up) * 1e12, 1)
-        self.figures["window_centre_deg"] = round(self.centre_deg, 2)
         for p in points:
             self.figures[f"preset_ghz_code{p['code']}"] = round(p["f"] / 1e9, 5)
         return points, cpu
@@ -483,6 +550,12 @@ class Loop:
         A slice of the run's own deck with no reference edge gives the ring's crossings: the ring's
         path up to the first sampling edge does not depend on when it comes (the first edge's window
         kicks the taps by about 2 fC, a few degrees)."""
+        ring, f_free, cpu = self.slice_run(path, stand_ins, ring_fit, vrc, ki)
+        return self.delay_from(ring, phase_deg, path.name), f_free, cpu
+
+    def slice_run(self, path, stand_ins, ring_fit=None, vrc=None, ki=KI_LOCK):
+        """The slice: (ring crossings, free-running frequency after 8 ns over whole multiples of four
+        periods, CPU seconds)."""
         self.write_setup(path, stand_ins, ring_fit)
         stop = T_REF0 + TREF + self.refrx_delay + 2.5 * self.tring
         self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=vrc, tpden=T_REF0 + T_PDEN)
@@ -493,14 +566,34 @@ class Loop:
             _, cpu = run_loop(path, 15, self.notes)
         w = read_run(path)
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
+        e = ring[(ring > 8e-9) & (ring < stop)]
+        e = e[:1 + 4 * ((len(e) - 1) // 4)] if len(e) > 4 else e
+        f_free = (len(e) - 1) / (e[-1] - e[0]) if len(e) > 4 else math.nan
+        return ring, f_free, cpu
+
+    def delay_from(self, ring, phase_deg, name):
         late = phase_deg / 360.0 * self.tring
         candidates = ring - late - self.refrx_delay - TREF
         chosen = candidates[candidates >= T_REF0]
         if not len(chosen):
-            raise BenchError(f"{path.name}: no ring crossing after {T_REF0 * 1e9:.1f} ns in the slice")
-        e = ring[(ring > 8e-9) & (ring < stop)]
-        f_free = (len(e) - 1) / (e[-1] - e[0]) if len(e) > 4 else math.nan
-        return float(chosen[0]), f_free, cpu
+            raise BenchError(f"{name}: no ring crossing after {T_REF0 * 1e9:.1f} ns in the slice")
+        return float(chosen[0])
+
+    def start_slice(self):
+        """The slice of the whole transistor deck that the transistor and spur runs share (their decks
+        are the same up to the first reference edge); the first caller runs it, the other waits.
+        Returns (ring crossings, CPU seconds of the slice)."""
+        with self.slice_lock:
+            if self.slice is not None:
+                return self.slice
+            path = self.folder("slice")
+            ring, f_free, cpu = self.slice_run(path, self.behavioural, vrc=self.vrc)
+            self.slice = (ring, cpu)
+            # no reference edge in the slice, so the dither cell stays off and the RC node drifts
+            # towards k cells (0.2 us): a reading of the start code a few tenths of a MHz low
+            self.figures["slice_start_ghz"] = round(f_free / 1e9, 5)
+            self.figures["slice_cpu_min"] = round(cpu / 60, 2)
+            return ring, cpu
 
     def fitted_run(self, name, offset_hz, phase_deg, ki):
         """A run folder with the ring and dividers behavioural, the ring fitted to the preset run and
@@ -542,8 +635,11 @@ class Loop:
         return figures
 
     def transistors(self):
+        ring, cpu = self.start_slice()
         path = self.folder("transistors")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg + LOCK_ERROR_DEG, vrc=self.vrc)
+        delay = self.delay_from(ring, self.centre_deg + LOCK_ERROR_DEG, "slice")
+        self.write_setup(path, self.behavioural)
+        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + TRANSISTOR_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
@@ -571,8 +667,13 @@ class Loop:
         return figures
 
     def spur(self):
+        # the slice's CPU is the transistor run's
+        ring, _ = self.start_slice()
+        cpu = 0.0
         path = self.folder("spur")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg, vrc=self.vrc)
+        delay = self.delay_from(ring, self.centre_deg, "slice")
+        self.write_setup(path, self.behavioural)
+        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + SPUR_CYCLES * TREF + 1e-9
         # 200 steps a ring cycle from t = 0: breakpoints that refine only the last cycles drop trap
@@ -593,10 +694,11 @@ class Loop:
             raise BenchError(f"{name}: the integral code left the deck's window of cells at {t * 1e9:.1f} ns")
 
     def start_check(self, w, t_first):
-        """The DAC at t = 0 within 0.05 cell of the start code, and no cell but the dither cell off
-        the start code before the first decision (the logic's first clock)."""
+        """The DAC at t = 0 within 0.05 cell of the start code, against the operating points at k and
+        k + 1, and no cell but the dither cell off the start code before the first decision (the
+        logic's first clock)."""
         i0 = float(w["isink"][0])
-        error = (i0 - self.i_start) / self.cell
+        error = (i0 - self.i_start) / self.cell_op
         ref = loopfig.crossings(w["t"], w["ref"], self.vdd / 2)
         before = w["t"] < ref[0] + 2e-9
         moved = float(w["startdev"][before].max())
@@ -639,6 +741,7 @@ class Loop:
         jobs = {"settle": self.settle, "transistors": self.transistors}
         if self.corner in SPUR_CORNERS:
             jobs["spur"] = self.spur
+        jobs = {name: job for name, job in jobs.items() if name in self.runs}
         with ThreadPoolExecutor(len(jobs)) as pool:
             futures = {name: pool.submit(job) for name, job in jobs.items()}
             errors = []
@@ -651,10 +754,12 @@ class Loop:
         self.figures["wall_min"] = round((time.time() - start) / 60, 2)
         if errors:
             raise BenchError("; ".join(errors))
-        self.notes.append("start_err_deg, wander_deg, integral_pull_pct: run settle (ring and dividers behavioural, "
-                          f"fitted to the preset run at {self.corner}; every other block on transistors)")
-        self.notes.append("count_err, correction_deg, power_mw, pad_swing_mvppd: run transistors (every block on "
-                          f"transistors, {TRANSISTOR_CYCLES} reference cycles from lock)")
+        if "settle" in jobs:
+            self.notes.append("start_err_deg, wander_deg, integral_pull_pct: run settle (ring and dividers behavioural, "
+                              f"fitted to the preset run at {self.corner}; every other block on transistors)")
+        if "transistors" in jobs:
+            self.notes.append("count_err, correction_deg, power_mw, pad_swing_mvppd: run transistors (every block on "
+                              f"transistors, {TRANSISTOR_CYCLES} reference cycles from lock)")
         if "spur" in jobs:
             self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at {SPUR_STEPS} steps a ring cycle)")
 
@@ -665,6 +770,8 @@ def main():
     parser.add_argument("--band", type=int, help="design aid: this band, with --code, in place of the ring bench's choice")
     parser.add_argument("--code", type=float, help="design aid: the first code estimate for --band")
     parser.add_argument("--until", choices=["preset", "node"], help="design aid: stop after this run")
+    parser.add_argument("--runs", help="design aid: only these of settle,transistors,spur")
+    parser.add_argument("--workers", type=int, help="design aid: preset runs side by side (default 2)")
     args = parser.parse_args()
     bench = None
     try:

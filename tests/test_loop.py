@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------------------------
+# test_loop.py: tests of the loop bench's preset and start check
+# ------------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+VDD = 1.2
+
+
+# ---- synthetic runs
+def preset_trace(f_ring=3.2e9, refrx=0.27e-9, window=(0.3e-9, 0.4e-9), isink_op=146e-6, isink_run=147e-6,
+                 cells=29.0, step=2e-12, stop=None):
+    """A preset run's columns: the ring at f_ring from t = 0, REF edges refrx after the source's edges
+    at T_REF0 and T_REF0 + TREF, a sampling window after each REF edge, CTRL's sink isink_op at t = 0
+    and isink_run after it."""
+    stop = stop if stop is not None else loop.T_REF0 + loop.TREF + loop.PRESET_TAIL
+    t = np.arange(0.0, stop, step)
+    w = {name: np.zeros_like(t) for name in loop.COLUMNS}
+    w["t"] = t
+    w["ring"] = np.sin(2 * np.pi * f_ring * t - 0.3)
+    w["p1"] = 0.13 * w["ring"]
+    for edge in (loop.T_REF0, loop.T_REF0 + loop.TREF):
+        rise = edge + refrx
+        w["ref"] += np.where((t >= rise) & (t < rise + 5e-9), VDD, 0.0)
+        w["smp"] += np.where((t >= rise + window[0]) & (t < rise + window[1]), VDD, 0.0)
+    w["isink"] = np.full_like(t, isink_run)
+    w["isink"][0] = isink_op
+    w["ctrl"] = np.full_like(t, 1.52)
+    w["vrc"] = np.full_like(t, 0.347)
+    w["code"] = np.full_like(t, cells)
+    return w
+
+
+def test_preset_point_known_answer():
+    p = loop.preset_point(preset_trace(), 29, VDD, "case")
+    assert p["f"] == pytest.approx(3.2e9, rel=2e-5)
+    assert p["refrx_delay"] == pytest.approx(0.27e-9, abs=3e-12)
+    assert p["centre_s"] == pytest.approx(0.35e-9, abs=3e-12)
+    assert p["window_s"] == pytest.approx(0.1e-9, abs=3e-12)
+    assert p["isink_op"] == pytest.approx(146e-6)
+    assert p["isink"] == pytest.approx(147e-6)
+
+
+def test_preset_point_frequency_scales():
+    slow = loop.preset_point(preset_trace(f_ring=2.8e9), 29, VDD, "case")
+    assert slow["f"] == pytest.approx(2.8e9, rel=2e-5)
+
+
+def test_preset_point_wrong_cells_fails():
+    with pytest.raises(loop.BenchError, match="cells read"):
+        loop.preset_point(preset_trace(cells=30.0), 29, VDD, "case")
+
+
+def test_preset_point_without_second_edge_fails():
+    w = preset_trace(stop=loop.T_REF0 + loop.TREF - 1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.preset_point(w, 29, VDD, "case")
+
+
+def test_preset_point_open_window_fails():
+    w = preset_trace(window=(0.3e-9, 2e-9))
+    with pytest.raises(loop.BenchError, match="does not close"):
+        loop.preset_point(w, 29, VDD, "case")
+
+
+# ---- the code's search
+def test_bracket():
+    assert loop.bracket({29: 3.19e9, 30: 3.201e9}, 3.2e9) == 29
+    assert loop.bracket({30: 3.201e9, 29: 3.19e9}, 3.2e9) == 29
+    assert loop.bracket({29: 3.19e9, 30: 3.199e9}, 3.2e9) is None
+    assert loop.bracket({29: 3.19e9, 31: 3.21e9}, 3.2e9) is None     # not neighbours
+    assert loop.bracket({36: 3.1916e9, 37: 3.1997e9, 38: 3.2080e9}, 3.2e9) == 37
+
+
+def test_next_codes_follows_the_slope():
+    # 10 MHz a code, 3.2 GHz 4.5 codes above code 33
+    freqs = {32: 3.145e9, 33: 3.155e9}
+    assert loop.next_codes(freqs, 3.2e9) == [37, 38]
+    assert loop.next_codes({33: 3.155e9, 32: 3.145e9}, 3.2e9) == [37, 38]
+    assert loop.next_codes({40: 3.245e9, 41: 3.255e9}, 3.2e9) == [35, 36]
+
+
+def test_next_codes_needs_a_rising_slope():
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        loop.next_codes({32: 3.155e9, 33: 3.145e9}, 3.2e9)
+    with pytest.raises(loop.BenchError):
+        loop.next_codes({32: 3.155e9}, 3.2e9)
+
+
+def test_nearest_pair():
+    low, reach = loop.nearest_pair({36: 3.1916e9, 37: 3.1997e9}, 3.2e9)
+    assert low == 36 and reach == pytest.approx((3.2e9 - 3.1916e9) / 8.1e6)
+    low, reach = loop.nearest_pair({30: 3.17e9, 31: 3.18e9, 36: 3.19e9, 37: 3.199e9}, 3.2e9)
+    assert low == 36
+    with pytest.raises(loop.BenchError):
+        loop.nearest_pair({30: 3.17e9, 32: 3.19e9}, 3.2e9)
+
+
+# ---- the start check
+def test_start_reference_known_answer():
+    # the ff_cold case: operating-point sinks at codes 29 and 30, F = 0.952
+    i_start, cell = loop.start_reference(146.379e-6, 150.6e-6, 0.952)
+    assert cell == pytest.approx(4.221e-6)
+    assert i_start == pytest.approx(146.379e-6 + 0.952 * 4.221e-6)
+
+
+def test_start_reference_swapped_codes_fail():
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        loop.start_reference(150.6e-6, 146.379e-6, 0.952)
+
+
+def checker(i_start=150.397e-6, cell_op=4.221e-6):
+    bench = loop.Loop.__new__(loop.Loop)
+    bench.i_start, bench.cell_op, bench.k, bench.frac, bench.vdd = i_start, cell_op, 29, 0.952, VDD
+    return bench
+
+
+def start_trace(i0, moved_at=None):
+    t = np.arange(0.0, 20e-9, 10e-12)
+    w = {"t": t, "isink": np.full_like(t, i0), "ref": np.where(t > 5e-9, VDD, 0.0),
+         "startdev": np.zeros_like(t)}
+    if moved_at is not None:
+        w["startdev"][t >= moved_at] = VDD
+    return w
+
+
+def test_start_check_passes_at_the_reference():
+    figures = checker().start_check(start_trace(150.397e-6 + 0.02 * 4.221e-6), 10e-9)
+    assert figures["start_dac_err_cells"] == pytest.approx(0.02, abs=1e-4)
+    assert figures["start_cells_moved"] == 0
+
+
+@pytest.mark.parametrize("cells", [0.086, -0.086])
+def test_start_check_fails_a_tenth_of_a_cell_either_way(cells):
+    with pytest.raises(loop.BenchError, match="start check"):
+        checker().start_check(start_trace(150.397e-6 + cells * 4.221e-6), 10e-9)
+
+
+def test_start_check_fails_a_cell_that_moves():
+    with pytest.raises(loop.BenchError, match="left the start code"):
+        checker().start_check(start_trace(150.397e-6, moved_at=3e-9), 10e-9)
+
+
+# ---- the run's output
+def test_read_run_missing_file(tmp_path):
+    with pytest.raises(loop.BenchError, match="not written"):
+        loop.read_run(tmp_path)
+
+
+def test_read_run_wrong_columns(tmp_path):
+    (tmp_path / "loop.dat").write_text("t a b\n0 1 2\n1 2 3\n")
+    with pytest.raises(loop.BenchError, match="columns"):
+        loop.read_run(tmp_path)
+
+
+def test_read_run_garbled(tmp_path):
+    (tmp_path / "loop.dat").write_text(" ".join(loop.COLUMNS) + "\n" + "0 " * (len(loop.COLUMNS) - 1) + "x\n")
+    with pytest.raises(ValueError):
+        loop.read_run(tmp_path)
