@@ -22,6 +22,7 @@ DECK = ROOT / "benches" / "ring" / "ring.sp"
 CELLS = ["bias", "gmprop", "idac", "ring", "bandcap", "lshv", "ccspd", "cmlbuf", "div2", "drv"]
 
 WORKERS = 3                 # parallel ngspice runs: CI runs three corners of this bench beside the loop bench
+WORKERS_SETTING = "RING_WORKERS"    # environment override of WORKERS for runs on a shared machine
 RATES = (1.6e9, 2.0e9, 2.4e9, 2.8e9, 3.2e9)
 LOOP_RATE = 3.2e9
 
@@ -46,6 +47,13 @@ PERIOD_SLOW = 0.95e-9
 CODE_SPAN = 0.13
 CORNER_SPEED = {"tt": 1.0, "ss_hot": 0.85, "ff_cold": 1.15}
 ANCHORS = (0, 21, 42, 63)   # bands measured first, at codes 0 and 63, to calibrate the estimate
+
+# Operating points for the nodesets, at band 32: one a DAC code group. A point's own code group
+# sets every node, the band bank's and the level shifters' included, so its operating point takes
+# about 20 Newton iterations in place of 60 (a band bank in the wrong state costs a few; a DAC in
+# the wrong state sends it into gmin stepping, and free level shifters cost about 40).
+REFERENCE_BAND = ringfig.BANDS // 2
+REFERENCE_CODES = (0, ringfig.MID, ringfig.TOP)
 
 
 LOCK = threading.Lock()
@@ -121,9 +129,9 @@ def time_base(band, code, where, scale=1.0, slack=None):
     return step, settle + (PERIODS + 1) * period * slack, settle
 
 
-def setup_text(where, band=ringfig.BANDS // 2, code=ringfig.MID, nodes=False):
-    """The include that ring.sp reads: models, blocks, rails and the start values of the band and
-    code sources."""
+def setup_text(where, band=REFERENCE_BAND, code=ringfig.MID, nodes=False, nodeset=None):
+    """The include that ring.sp reads: models, blocks, rails, the start values of the band and
+    code sources and, unless this is an operating-point run, the nodeset file given."""
     return "\n".join([
         f"* ring bench, corner {where['name']}",
         f'.include "{where["header"]}"',
@@ -132,7 +140,7 @@ def setup_text(where, band=ringfig.BANDS // 2, code=ringfig.MID, nodes=False):
         f".param band = {band} code = {code} periods = {PERIODS}",
         f".param kick = {KICK}",
         f".param nodes = {1 if nodes else 0}",
-        f'.include "{where["nodeset"]}"' if "nodeset" in where and not nodes else "",
+        f'.include "{nodeset}"' if nodeset and not nodes else "",
         ""])
 
 
@@ -165,12 +173,12 @@ def numbers(text):
 POINT_LINE = re.compile(r"(?m)^point (\d+): (.*)$")
 
 
-def run_session(folder, runs, where, name):
+def run_session(folder, runs, where, name, nodeset=None):
     """One ngspice session over runs [(band, code, step, stop, settle)] in a worker's folder.
     Returns, a run, either a dict with f_hz, isink_a and vctrl_v or the reason it gave no figure
     ("stopped": 'timestep too small' before the stop time; "short": fewer than PERIODS + 1
     crossings after the start-up), and the session's CPU seconds."""
-    (folder / "setup.sp").write_text(setup_text(where))
+    (folder / "setup.sp").write_text(setup_text(where, nodeset=nodeset))
     (folder / "points.sp").write_text(points_text(runs))
     log = folder / f"{name}.log"
     text, returncode, cpu = ngspice(folder, log)
@@ -198,27 +206,79 @@ def run_session(folder, runs, where, name):
     return outcome, cpu
 
 
-def write_nodeset(folder, where):
-    """The operating point at mid-band and mid-code, as .nodeset lines for every point's operating
-    point (about 60 Newton iterations in place of 570 with gmin stepping)."""
-    place = folder / "nodes"
+def reference_code(code):
+    """The reference code whose operating point serves as the nodeset at this code: the nearest."""
+    return min(REFERENCE_CODES, key=lambda reference: (abs(reference - code), reference))
+
+
+# the band and code sources' own nodes: KLU holds no diagonal entry for them, and a nodeset there
+# ends the run with "out of memory"
+SOURCE_NODES = re.compile(r"(?i)v\((bandv|codev)\)")
+# nodes that differ from band to band and code to code, left free in nodeset.sp
+DIFFERS = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]d?\)|bh[0-5]\)|t[0-9]+d?\))")
+
+
+def nodeset_lines(text, leave=SOURCE_NODES):
+    """The .ic lines of a wrnodev file as .nodeset lines, without the nodes that leave matches."""
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in text.splitlines()
+             if line.startswith(".ic ") and not leave.search(line)]
+    if not lines:
+        raise BenchError("the operating point saved no node voltage")
+    return lines
+
+
+def operating_point(folder, where, code):
+    """The operating point at band 32 and the given code, in folder/nodes_c<code>: (its wrnodev
+    text, CPU seconds)."""
+    place = folder / f"nodes_c{code}"
     place.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECK, place / "ring.sp")
-    (place / "setup.sp").write_text(setup_text(where, nodes=True))
+    (place / "setup.sp").write_text(setup_text(where, REFERENCE_BAND, code, nodes=True))
     (place / "points.sp").write_text(points_text([]))
     text, returncode, cpu = ngspice(place, place / "ring.log")
-    run_points.cpu_s += cpu
     saved = place / "nodes.txt"
     if returncode != 0 or not saved.exists():
-        raise BenchError(f"no operating point for the nodeset; see {place / 'ring.log'}")
-    # the band bank, its level shifters, the DAC cells and the decoders differ from point to
-    # point: left free
-    differs = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]d?\)|bh[0-5]\)|t[0-9]+d?\))")
-    lines = [line.replace(".ic ", ".nodeset ", 1) for line in saved.read_text().splitlines()
-             if line.startswith(".ic ") and not differs.search(line)]
-    (folder / "nodeset.sp").write_text("* ring bench: nodeset from the operating point at band 32, code 32\n"
-                                       + "\n".join(lines) + "\n")
-    where["nodeset"] = str(folder / "nodeset.sp")
+        raise BenchError(f"no operating point at band {REFERENCE_BAND}, code {code}; see {place / 'ring.log'}")
+    return saved.read_text(), cpu
+
+
+def write_nodesets(folder, where, codes, workers=WORKERS):
+    """The nodeset of each reference code that codes need and where does not hold yet, the
+    operating points run in parallel: nodeset_c<code>.sp, whole, for the points of that group, and
+    nodeset.sp from code 32 with the band bank, level shifters and DAC left free, which the loop
+    bench reads. Paths go in where["nodesets"]."""
+    held = where.setdefault("nodesets", {})
+    wanted = sorted(({reference_code(code) for code in codes} | {ringfig.MID}) - set(held))
+    if not wanted:
+        return
+    found, errors = {}, []
+
+    def run(code):
+        try:
+            found[code] = operating_point(folder, where, code)
+        except BenchError as error:
+            errors.append(error)
+
+    for first in range(0, len(wanted), max(1, workers)):
+        threads = [threading.Thread(target=run, args=(code,)) for code in wanted[first:first + max(1, workers)]]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+    run_points.cpu_s += sum(cpu for _, cpu in found.values())
+    if errors:
+        raise errors[0]
+
+    for code in wanted:
+        text = found[code][0]
+        path = folder / f"nodeset_c{code}.sp"
+        path.write_text(f"* ring bench: nodeset from the operating point at band {REFERENCE_BAND}, code {code}\n"
+                        + "\n".join(nodeset_lines(text)) + "\n")
+        held[code] = str(path)
+        if code == ringfig.MID:
+            (folder / "nodeset.sp").write_text(
+                f"* ring bench: nodeset from the operating point at band {REFERENCE_BAND}, code {code}\n"
+                + "\n".join(nodeset_lines(text, DIFFERS)) + "\n")
 
 
 SCALES = (1.0, 0.7, 0.5, 0.35)      # a stopped point is run again on a finer step (doc/notes/ring-ss-hot-stop.md)
@@ -228,7 +288,8 @@ SESSIONS = itertools.count()      # log names, unique over the bench
 def run_points(points, folder, workers=WORKERS, where=None):
     """Runs (band, code) points of the ring deck (benches/ring/ring.sp) at the corner that signoff
     names, as `workers` parallel ngspice sessions of one thread each, each in its own folder under
-    `folder` (w0, w1, ...), BATCH points a session. Returns one (f in Hz, CTRL's sink current in A,
+    `folder` (w0, w1, ...), BATCH points a session, every session's points of one reference code
+    and started from its nodeset. Returns one (f in Hz, CTRL's sink current in A,
     CTRL's voltage in V) a point, in the order given. A point that stops with 'timestep too small'
     is run again at 0.7, 0.5 and 0.35 of its step (doc/notes/ring-ss-hot-stop.md); one
     that ends before its last crossing, again with the first estimate's slack. The CPU seconds of
@@ -239,8 +300,7 @@ def run_points(points, folder, workers=WORKERS, where=None):
     folder = Path(folder)
     for band, code in points:
         check_point(band, code)
-    if "nodeset" not in where:
-        write_nodeset(folder, where)
+    write_nodesets(folder, where, [code for _, code in points], workers)
     results = [None] * len(points)
     attempt = [0] * len(points)
     slack = [None] * len(points)
@@ -248,15 +308,17 @@ def run_points(points, folder, workers=WORKERS, where=None):
     last_error = {}
 
     while pending:
-        # this round's runs, cut into sessions of at most BATCH points
-        runs = []
+        # this round's runs, cut into sessions of at most BATCH points of one reference code
+        groups = {}
         for index in pending:
             band, code = points[index]
-            runs.append((index, (band, code) + time_base(band, code, where, SCALES[attempt[index]], slack[index])))
-        size = max(1, min(BATCH, math.ceil(len(runs) / max(1, workers))))
+            run = (band, code) + time_base(band, code, where, SCALES[attempt[index]], slack[index])
+            groups.setdefault(reference_code(code), []).append((index, run))
         todo = queue.Queue()
-        for first in range(0, len(runs), size):
-            todo.put(runs[first:first + size])
+        for reference, runs in sorted(groups.items()):
+            size = max(1, min(BATCH, math.ceil(len(runs) / max(1, workers))))
+            for first in range(0, len(runs), size):
+                todo.put((where["nodesets"][reference], runs[first:first + size]))
         errors = []
         retry = []
 
@@ -266,13 +328,13 @@ def run_points(points, folder, workers=WORKERS, where=None):
             shutil.copy(DECK, place / "ring.sp")
             while not errors:
                 try:
-                    batch = todo.get_nowait()
+                    nodeset, batch = todo.get_nowait()
                 except queue.Empty:
                     return
                 with LOCK:
                     name = f"s{next(SESSIONS)}"
                 try:
-                    outcome, cpu = run_session(place, [run for _, run in batch], where, name)
+                    outcome, cpu = run_session(place, [run for _, run in batch], where, name, nodeset)
                 except BenchError as error:
                     errors.append(error)
                     return
@@ -373,6 +435,16 @@ def lock_point(target, folder, workers=WORKERS, curves=None, where=None, extra=N
 
 
 # ---- bench ----------------------------------------------------------------------------------------
+def worker_count():
+    """WORKERS, or the count that $RING_WORKERS sets (1 to 16)."""
+    value = os.environ.get(WORKERS_SETTING)
+    if value is None:
+        return WORKERS
+    if not re.fullmatch(r"\s*[0-9]+\s*", value) or not 1 <= int(value) <= 16:
+        raise BenchError(f"${WORKERS_SETTING} = {value!r} is not a worker count from 1 to 16")
+    return int(value)
+
+
 def rate_name(rate):
     return f"{rate / 1e9:.1f}".replace(".", "g")
 
@@ -380,14 +452,15 @@ def rate_name(rate):
 def main():
     start = time.time()
     try:
+        workers = worker_count()
         where = corner()
         folder = Path(where["dir"])
         curves, extra = {}, {}
 
         # every band at both ends of the DAC, the anchors first: they calibrate the others' time base
         ends = [(band, code) for band in range(ringfig.BANDS) for code in (0, ringfig.TOP)]
-        measure(curves, [(band, code) for band, code in ends if band in ANCHORS], folder, WORKERS, where, extra)
-        measure(curves, ends, folder, WORKERS, where, extra)
+        measure(curves, [(band, code) for band, code in ends if band in ANCHORS], folder, workers, where, extra)
+        measure(curves, ends, folder, workers, where, extra)
 
         # mid-code wherever the band rule can look, under every reading of its counts
         def rule(held, wanted):
@@ -398,10 +471,10 @@ def main():
                     except ringfig.Missing as missing:
                         wanted.add((missing.band, missing.code))
 
-        fill(curves, rule, folder, WORKERS, where, extra)
+        fill(curves, rule, folder, workers, where, extra)
 
         # the loop's rate: the nominal choice and the codes around its lock code
-        band_loop, code_loop, _ = lock_point(LOOP_RATE, folder, WORKERS, curves, where, extra)
+        band_loop, code_loop, _ = lock_point(LOOP_RATE, folder, workers, curves, where, extra)
 
         overlap, overlap_band = ringfig.worst_overlap(curves)
         worst, each = ringfig.worst_headroom(curves, RATES)
