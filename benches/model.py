@@ -38,6 +38,8 @@ RING_PERIODS = 2            # periods measured a point (the ring bench's 3)
 DRIFT_CODE = 32
 TEMP_COLD = -40
 TEMP_HOT = 125
+# At 125 C the whole ring deck stopped at 10 ps steps at tt and at 10, 7 and once 5 ps at ff_cold
+HOT_STEP_MAX = 5e-12
 
 # detector
 FRONT_PHASES = 10           # source phases over one ring period
@@ -58,7 +60,8 @@ START_RAMP = 3e-9           # each rail
 START_ARM = 6e-9            # the ring's run ends at the first DIV edge after this
 START_STOP = 24e-9          # or here: the counter starts within 10 D4 periods
 START_DIVIDE = 4            # ring periods a D4 period
-START_STEPS = 40            # time steps a ring period: at 20 and 14 the ring's steering tail stops the run at tt
+START_STEPS = 57            # time steps a ring period: at 40 the ring's steering tail stopped the run at tt and
+                            # ss_hot, and the run again at 57 passed
 BIAS = ("common", "control", "tail", "divider", "converter", "driver")   # VCM, CTRL and bias outputs
 BIAS_STEP = 4e-9
 BIAS_STOP = 800e-9         # the slow corner settles in about 0.5 us
@@ -75,10 +78,12 @@ class Cpu:
     def __init__(self):
         self.lock = threading.Lock()
         self.seconds = 0.0
+        self.decks = {}
 
-    def add(self, seconds):
+    def add(self, seconds, deck="other"):
         with self.lock:
             self.seconds += seconds
+            self.decks[deck] = self.decks.get(deck, 0.0) + seconds
 
 
 CPU = Cpu()
@@ -108,16 +113,19 @@ def run_once(name, place, files, where, log_name=None):
     for file, text in files.items():
         (place / file).write_text(text)
     log = place / f"{log_name or name}.log"
-    with open(log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=out, stderr=subprocess.STDOUT)
+    notes = place / f"{log_name or name}.err"
+    # stderr goes to its own file: ngspice writes it unbuffered, and a gmin-stepping note landing
+    # there in the middle of a buffered echo line split gmprop's 'trim 4: gm' line in two
+    with open(log, "w") as out, open(notes, "w") as err:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=out, stderr=err)
         _, status, usage = os.wait4(child.pid, 0)
-    CPU.add(usage.ru_utime + usage.ru_stime)
-    text = log.read_text(errors="replace")
+    CPU.add(usage.ru_utime + usage.ru_stime, place.name)
+    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
     bad = [found.group(0) for found in BAD_LINE.finditer(text) if "vmax" not in found.group(0)]
     bad.sort(key=lambda line: "timestep too small" not in line.lower())
     code = os.waitstatus_to_exitcode(status)
     if code != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(code)}); see {log}")
+        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(code)}); see {log} and {notes.name}")
     return text
 
 
@@ -157,8 +165,18 @@ def drift(where, folder, band, temp):
     header.write_text(f'.include "{where["header"]}"\n.temp {temp}\n')
     # the corner's nodeset serves as a first guess at the other temperature
     local = dict(where, header=str(header), measured={})
+    if temp >= TEMP_HOT:
+        # a corner name of its own carries the finer step limit into the ring bench's time base
+        local["name"] = f"{where['name']}_hot"
+        ringbench.STEP_MAX_CORNER[local["name"]] = HOT_STEP_MAX
+        ringbench.CORNER_SPEED[local["name"]] = ringbench.CORNER_SPEED.get(where["name"], 1.0)
     (f, _, _), = ringbench.run_points([(band, DRIFT_CODE)], place, 1, local)
     return f
+
+
+def drift_ends(temp):
+    """The drift's ends to run: the one at the corner's own temperature is its measured point."""
+    return [(side, end) for side, end in (("cold", TEMP_COLD), ("hot", TEMP_HOT)) if end != temp]
 
 
 def isf(where, folder, band, code, f_estimate):
@@ -312,8 +330,7 @@ def measure(where, folder, values, errors):
             "isf": pool.submit(isf, where, folder, band, DRIFT_CODE, table[band][middle]),
             "ctrl": pool.submit(ctrl, where, folder),
             "cmp": pool.submit(comparator, where, folder),
-            "cold": pool.submit(drift, where, folder, near, TEMP_COLD),
-            "hot": pool.submit(drift, where, folder, near, TEMP_HOT),
+            **{side: pool.submit(drift, where, folder, near, temp) for side, temp in drift_ends(where["temp"])},
             "start": pool.submit(start, where, folder, band, DRIFT_CODE, table[band][middle]),
         }
 
@@ -334,10 +351,11 @@ def measure(where, folder, values, errors):
                 errors.append(f"{name}: {error}")
 
     here = frequency[(near, DRIFT_CODE)]
-    if "cold" in results:
-        values["drift_cold_ratio"] = results["cold"] / here
-    if "hot" in results:
-        values["drift_hot_ratio"] = results["hot"] / here
+    for side in ("cold", "hot"):
+        if side not in dict(drift_ends(where["temp"])):
+            values[f"drift_{side}_ratio"] = 1.0
+        elif side in results:
+            values[f"drift_{side}_ratio"] = results[side] / here
     if "ctrl" in results:
         values.update(results["ctrl"])
     if "cmp" in results:
@@ -397,6 +415,7 @@ def main():
     except (ringbench.BenchError, BenchError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
+    where["temp"] = temp
     folder = Path(where["dir"])
     values = {"source": f"model bench, {where['name']}, schematic, {time.strftime('%Y-%m-%d')}",
               "corner": where["name"], "temp_c": temp, "f_ref_hz": F_REF}
@@ -413,6 +432,8 @@ def main():
         except ParamsError as error:
             errors.append(str(error))
     ring_cpu = ringbench.run_points.cpu_s
+    shares = sorted(CPU.decks.items(), key=lambda item: -item[1])
+    print("deck cpu_s: " + ", ".join(f"{deck} {seconds:.1f}" for deck, seconds in [("ring", ring_cpu)] + shares))
     print(f"sim_cpu_min = {(CPU.seconds + ring_cpu) / 60:.2f}")
     if errors or missing:
         for error in errors:

@@ -159,6 +159,14 @@ while k < count
   * leak: the held difference 0.5 ns and 2.5 ns after the window
   let ta = tf1 + 0.5n
   let tb = tf1 + 2.5n
+  * At ss_hot the window closes at 2.63 ns, so 2.5 ns later falls inside the 5 ns node step and
+  * read the leak as 2.9 ns (or negative) in place of 7.3 ns: the interval ends before that step.
+  if tb > 5n - tring/3
+   let tb = 5n - tring/3
+  end
+  if tb < ta + 1n
+   echo "error: the leak's interval is under 1 ns"
+  end
   meas tran va find vdif at=$&ta
   meas tran vb find vdif at=$&tb
   let tau = (tb - ta)/ln(va/vb)

@@ -1,0 +1,61 @@
+# Model bench: CPU over its share
+
+## What failed
+
+The model bench took 17.5, 16.1 and 16.6 CPU-minutes at tt, ss_hot and ff_cold in the clean-clone
+signoff run (2026-12-20), against a share of 13 a corner.
+
+## Cause
+
+The bench now prints each deck's CPU (`deck cpu_s:`). The table below compares two ss_hot runs of
+the model bench (schematic, 2026-12-20): the faulted netlist with the bench as it was, and the
+clean netlist with the changes below. The impulse-sensitivity deck did the same work in both, so
+its rise from 130 to 178 s shows how much more loaded the machine was during the second run.
+The faulted fit stopped before the model ran, so the model's time before is the clean-clone
+run's.
+
+| Deck                                  | Before, CPU s | After, CPU s |
+|---------------------------------------|--------------:|-------------:|
+| ring points and drift (ring bench)    |           233 |          360 |
+| impulse sensitivity (isf)             |           130 |          178 |
+| ring start-up (start_ring)            |           125 |           77 |
+| detector (front, front_pden)          |            86 |           84 |
+| bias after the rails (start_rails)    |            85 |           34 |
+| gmprop and idac (ctrl)                |            57 |           74 |
+| noise, comparator                     |            35 |           37 |
+| the model itself (Python)             |           112 |          109 |
+
+Three things were spent for nothing.
+
+1. A transient stopped by 'timestep too small' runs again on a finer step, and the stopped run
+   costs about as much as the one that passes. The ring's start-up run stopped at 40 steps a ring
+   period at tt and ss_hot in the clean-clone run and passed at 57. At tt the stopped run spent
+   188 s (wall, under CI's load) on 5.8 ns and the run at 57 steps 187 s on 11.1 ns.
+2. The drift run at 125 C stopped at the ring bench's 10 ps step at tt, and at 10 and 7 ps at
+   ff_cold, before it passed at 7 and 5 ps.
+3. The drift runs one end at the corner's own temperature (125 C at ss_hot, -40 C at ff_cold).
+   That run repeats the ring point already measured, and its ratio read exactly 1.000.
+
+The bias runs after the rails stopped at 4 ns steps only on the faulted netlist (the "before"
+column). A 2 ns step from the start gave no clear saving on the clean netlist, so the 4 ns step
+stays.
+
+## Fix
+
+1. The ring's start-up run starts at 57 steps a ring period.
+2. The drift run at 125 C starts at a 5 ps step. It still stopped once at 5 ps at ff_cold (faulted
+   netlist) and passed at 3.5 ps, so these stops are not settled by the step alone.
+3. The end at the corner's own temperature is not run, and its ratio is 1.
+
+## Result
+
+The clean ss_hot run above took 14.07 CPU-minutes of simulation and 15.88 with the model, against
+16.1 in the clean-clone run, on a machine loaded about as heavily. The ring bench's code was being
+changed in the same tree at the time: with its per-code nodesets the model bench's nine ring
+points took 273 to 282 CPU-s of sessions in place of 183 at ss_hot for the same stop times. The
+share of 13 CPU-minutes is not met at ss_hot, and tt and ff_cold were not run again with the
+clean netlist. The largest shares left are the ring points, the impulse sensitivity (two runs of
+48 ring periods, free and kicked) and the model's temperature slide (about half of the model's
+time). Two cuts were tried and dropped: nodesets from one operating point made the control deck
+three times slower (195 against 59 CPU-s), and separate or reordered Gm sweeps did not avoid the
+gmin stepping at each trim change, which takes 41 of the deck's 59 s.
