@@ -33,11 +33,12 @@ STEP_MAX = 10e-12           # 10 ps: the divider's and driver's edges (a longer 
 # ran, bands 17 and up at 10 ps nearly all stopped: doc/notes/ring-ss-hot-stop.md), so 7 ps there.
 STEP_MAX_CORNER = {"ss_hot": 7e-12}
 SETTLE = 1.6                # start-up: the kick and the first two crossings (the third comes at 2.3 to 2.5)
-PERIODS = 3                 # whole periods measured
+PERIODS = 3                 # whole periods measured (two alias the dividers' load pattern)
 SLACK = 1.2                 # the run lasts as if the ring were this much slower than estimated
 SLACK_MEASURED = 1.04       # the same, where the estimate rests on measured points of this corner
 KICK = "200u"               # 20 fC from N1 into P1 over 100 ps
 BATCH = 16                  # points a ngspice session at most (one parse for them all)
+SESSION_MIN = 4             # a round's points are not spread thinner than this over the workers
 
 # period estimate before any point of the corner is measured: tt, code 0, linear in the band
 # capacitance; a higher code and a faster corner shorten it (only the step and the run length
@@ -315,8 +316,8 @@ def run_points(points, folder, workers=WORKERS, where=None):
             run = (band, code) + time_base(band, code, where, SCALES[attempt[index]], slack[index])
             groups.setdefault(reference_code(code), []).append((index, run))
         todo = queue.Queue()
+        size = min(BATCH, max(SESSION_MIN, math.ceil(len(pending) / max(1, workers))))
         for reference, runs in sorted(groups.items()):
-            size = max(1, min(BATCH, math.ceil(len(runs) / max(1, workers))))
             for first in range(0, len(runs), size):
                 todo.put((where["nodesets"][reference], runs[first:first + size]))
         errors = []

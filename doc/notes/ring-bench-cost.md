@@ -49,3 +49,78 @@ step (at ss_hot the stops pass on a finer step, doc/notes/ring-ss-hot-stop.md). 
 points with the loop bench sharing the machine (bench ring, schematic, 2026-12-20) cost 33.00
 CPU-minutes and 9.91 minutes of wall time, with 6 retries under the old ladder. That is still above
 the 30 CPU-minutes a corner of the budget.
+
+## Operating points from a nodeset of the point's own code group
+
+What failed: the clean-clone signoff run of 2026-12-20 (schematic, three workers beside the other
+benches) took 45.45 CPU-minutes at tt, 59.16 at ss_hot and 40.45 at ff_cold, against 30 a corner.
+
+Cause: one session of four tt points (bench deck by hand, schematic, 2026-12-20, machine lightly
+loaded, old nodeset) shows where a point's time goes. The operating point of every point costs
+about 40 ms a Newton iteration against under 6 ms in the transient, and it took 31 to 78 iterations,
+a quarter of the point's time in the fast bands. The measurements are listed below.
+
+| point            | op iterations | op (s) | steps | transient iterations | transient (s) |
+|------------------|--------------:|-------:|------:|---------------------:|--------------:|
+| band 0, code 0   | 61            | 2.46   | 319   | 1221                 | 6.76          |
+| band 0, code 63  | 78            | 3.86   | 319   | 1197                 | 7.01          |
+| band 63, code 0  | 31            | 1.26   | 560   | 2216                 | 12.72         |
+| band 32, code 32 | 57            | 2.92   | 360   | 2232                 | 12.93         |
+
+The shared nodeset left the band bank, the level shifters and the DAC free. Operating points of
+band 0, code 0 with other nodesets show which nodes cost the iterations, as listed below.
+
+| nodeset                                                      | op iterations |
+|--------------------------------------------------------------|--------------:|
+| shared (band bank, level shifters, DAC free)                 | 61            |
+| the point's own operating point, whole                       | 11            |
+| the same with the band bank free                             | 26            |
+| the same with one level shifter bit free                     | 57            |
+| operating point at band 32, code 0, whole                    | 20            |
+| operating point at band 0, code 63, whole                    | 522           |
+
+A free level shifter costs about 40 iterations, a band bank in the wrong state only a few, and a DAC
+in the wrong state sends the iteration into gmin stepping.
+
+Fix: the bench takes operating points at band 32 and codes 0, 32 and 63, and runs every point in a
+session of its nearest code, with that operating point whole as its nodeset (the band and code
+sources' own nodes excepted, which KLU cannot hold). A point's operating point then takes 20 to 26
+iterations (25 at band 11, code 33 and 85 at band 5, code 26, both from code 32). nodeset.sp, which
+the loop bench reads, is written as before from the code-32 operating point. A round's points are
+not split into sessions of fewer than four, which saves parses in the band rule's small rounds.
+
+The figures stay as they were, because the nodeset only starts the Newton iteration. The tt run
+below gave the clean-clone figures exactly, and its 154 frequencies differ from the clean clone's
+by 0.01% rms and 0.06% at most, the effect of a slightly different step where the period estimate
+differed.
+
+## Two measured periods: rejected
+
+A tt run with two periods measured in place of three cost 31.17 CPU-minutes, but moved the figures
+more than their spread. f_high_ghz fell from 4.5255 to 4.5051 and headroom_pct from 5.81 to 5.44,
+and the headroom at 2.4 GHz alone from 7.47 to 5.97. The frequencies moved by 0.44% rms, and those
+of bands 16 to 31 by 0.55% on average. The dividers load the ring in a pattern that repeats every
+four periods, so a two-period window reads whichever half of it follows the start-up. Three periods
+stay.
+
+## A longer step at ss_hot: rejected
+
+The 7 ps ceiling at ss_hot makes the slow bands run at up to 148 steps a cycle. Eight points of
+bands 12 to 63 at ss_hot (outside signoff, the bench's time base, 2026-12-20) were run at a 10 ps
+ceiling, and 6 of 8 stopped with 'timestep too small'. Eight more at 8.5 ps gave 7 stops, some
+again on the finer retry. The ceiling stays at 7 ps (doc/notes/ring-ss-hot-stop.md).
+
+## Results
+
+The runs below are bench ring through signoff, schematic, 2026-12-20: the clean clone's with three
+workers, the others with two (RING_WORKERS=2) while three to six ngspice runs of other benches
+shared the eight cores. A point's CPU time grows with that load, so the figures compare only
+roughly. Retries count stopped points run again on a finer step.
+
+| run                                   | corner | points | retries | CPU-minutes | wall (min) |
+|---------------------------------------|--------|-------:|--------:|------------:|-----------:|
+| clean clone, shared nodeset           | tt     | 154    | 3       | 45.45       | 31.40      |
+| clean clone, shared nodeset           | ss_hot | 155    | 1       | 59.16       | 37.60      |
+| clean clone, shared nodeset           | ff_cold| 150    | 0       | 40.45       | 29.41      |
+| code-group nodesets                   | tt     | 154    | 3       | 38.46       | 20.11      |
+| code-group nodesets, two periods      | tt     | 154    | 5       | 31.17       | 17.74      |
