@@ -50,12 +50,15 @@ stays.
 ## Result
 
 The clean ss_hot run above took 14.07 CPU-minutes of simulation and 15.88 with the model, against
-16.1 in the clean-clone run, on a machine loaded about as heavily. The ring bench's code was being
-changed in the same tree at the time: with its per-code nodesets the model bench's nine ring
-points took 273 to 282 CPU-s of sessions in place of 183 at ss_hot for the same stop times. The
-share of 13 CPU-minutes is not met at ss_hot, and tt and ff_cold were not run again with the
-clean netlist. The largest shares left are the ring points, the impulse sensitivity (two runs of
-48 ring periods, free and kicked) and the model's temperature slide (about half of the model's
-time). Two cuts were tried and dropped: nodesets from one operating point made the control deck
-three times slower (195 against 59 CPU-s), and separate or reordered Gm sweeps did not avoid the
-gmin stepping at each trim change, which takes 41 of the deck's 59 s.
+16.1 in the clean-clone run. A clean tt run (model bench, schematic, 2026-12-20) took 12.08 and
+13.85 (ring points 205 s, isf 173, front 97, start_ring 89, ctrl 63), against 17.5, with no stopped
+run left at tt. The ring bench's code was being changed in the same tree at the time: with its
+per-code nodesets the model bench's nine ring points took 273 to 282 CPU-s of sessions in place of
+183 at ss_hot for the same stop times. The share of 13 CPU-minutes is still missed at tt and
+ss_hot, and ff_cold was run only on the faulted netlist (14.04). The largest shares left are the
+ring points, the impulse sensitivity (two runs of 48 ring periods, free and kicked) and the
+model's temperature slide (about half of the model's time).
+
+Two cuts were tried and dropped. Nodesets from one operating point made the control deck three
+times slower (195 against 59 CPU-s), and separate or reordered Gm sweeps did not avoid the gmin
+stepping at each trim change, which takes 41 of the deck's 59 s.
