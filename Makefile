@@ -5,6 +5,7 @@
 #   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
 #   make loop    the main job: the transistor loop at tt, its figures, and doc/plots/lock_tt.png
 #   make ring    the ring bench at tt, and doc/plots/tuning_tt.png
+#   make agree   the model against the transistor loop under a reference step, at tt
 
 PYTHON ?= python3
 BUILD  := build
@@ -13,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: build unit test loop ring logic plots clean
+.PHONY: build unit test loop ring agree logic plots clean
 
 build: $(BUILD)/rtl/ctrl_integral.vvp $(BUILD)/rtl/ctrl.vvp $(BUILD)/rtl/ctrl.synth.v
 
@@ -47,6 +48,8 @@ ring:
 	signoff sim signoff/tarcs.toml ring --corner tt
 	$(PYTHON) doc/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv doc/plots/tuning_tt.png
 
+agree:
+	signoff sim signoff/tarcs.toml agree --corner tt
 
 clean:
 	rm -rf $(BUILD)

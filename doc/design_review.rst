@@ -79,7 +79,10 @@ names its bench and run; all come from the schematic.
      - A step of 10 degrees of ring phase (8.7 ps at 3.2 GHz), with step_err_pct over the first
        15 cycles.
      - The agree bench at each corner; a planted circuit fault that moves beta.
-     - pending: model, fault-circuit-model
+     - The agree bench runs at each corner: 42.06% at tt (agree bench, tt, 2026-12-21, schematic;
+       pending: tarcs:spec:agreement, doc/notes/agree-step.md). The planted fault gmprop_copy_ratio
+       (beta doubled) moves bw_max to 8.86, 7.48 and 8.41 MHz at tt, ss_hot and ff_cold (model
+       bench, 2026-12-20 and 2026-12-21).
    * - R7
      - Lock at the low-bandwidth end at ff_cold. At 6 kHz a step the integral crossover reaches
        0.5 to 2 MHz and peaking 5.6 dB.
