@@ -24,8 +24,9 @@ The transistor runs start from the sampling window's centre, taken from the pres
 detector's zero lay 2.9 degrees from it at tt in a fitted loop with the integral path held (loop
 bench, run lockpoint, 2026-12-20), so that run was dropped for its 10 CPU-minutes.
 
-The last three run side by side. --behavioural NAMES takes those blocks from their stand-ins in
-every run: a design aid, never a row's run.
+The settling, transistor and spur runs go side by side; the slice comes first in the transistor
+run's thread, and the spur run waits for it. --behavioural NAMES takes those blocks from their
+stand-ins in every run: a design aid, never a row's run.
 """
 import argparse
 import math

@@ -32,3 +32,33 @@ on the whole transistor deck (about 9 CPU-s a simulated ns at tt) gives the code
 behavioural ring's fit, a short lock-point run finds the detector's zero, and then the settling run
 (about 3.5 CPU-s a ns), the transistor run and the spur run go side by side
 (doc/notes/loop-spur-steps.md).
+
+## Cost by run, after the preset change (2026-12-20)
+
+At tt the bench had taken 105 CPU-minutes (preset 22.67, settle 30.64, transistors 24.05, spur
+24.2) in 72 minutes of wall time. The preset had stepped three codes through one run of the whole
+deck, 20 ns each, and run again where 3.2 GHz fell outside. The transistor and spur runs each ran
+their own slice, the same deck to the same point.
+
+Now each preset code runs from its own operating point to just past the second reference edge's
+window (13.5 ns), two codes side by side, and the transistor and spur runs share one slice. The
+table below gives the CPU-minutes of each part (loop bench, schematic, 2026-12-20, on a machine
+shared with other runs). The tt figures come from two runs, one with the transistor run alone and
+one with the settling and spur runs.
+
+| part | plan | tt | ff_cold |
+|---|---|---|---|
+| preset: ring bench's lock point | | 2.98 | 2.81 |
+| preset: code runs | | 11.68 (four codes, two rounds) | 6.92 (two codes) |
+| preset, whole | 5 | 14.66 | 9.73 |
+| settle | 23 | 30.86 | 31.36 |
+| slice | | 2.9 | 2.33 |
+| transistors, with the slice | 20 | 39.31 (a numerical stop at 77.5 ns and the rerun at 5.53 ps) | 28.42 |
+| spur, without the slice | 22 | 19.92 | not run |
+| bench, cpu_min and wall_min | 70 | not run whole | 69.53 and 38.03 |
+
+The preset is still about three times its share. The ring bench's lock point alone takes about
+3 CPU-minutes, and at tt the ring bench reads about four codes low, so a second pair of codes runs.
+The settling run is 35 reference cycles of a deck that costs about 5 CPU-seconds a ns, and at
+ff_cold the phase took 19 of them to settle from 87 degrees, so it was not shortened. The
+transistor run's ten cycles cost about 21 CPU-minutes at tt without a numerical stop.
