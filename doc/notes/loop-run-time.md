@@ -61,4 +61,5 @@ The preset is still about three times its share. The ring bench's lock point alo
 3 CPU-minutes, and at tt the ring bench reads about four codes low, so a second pair of codes runs.
 The settling run is 35 reference cycles of a deck that costs about 5 CPU-seconds a ns, and at
 ff_cold the phase took 19 of them to settle from 87 degrees, so it was not shortened. The
-transistor run's ten cycles cost about 21 CPU-minutes at tt without a numerical stop.
+transistor run's ten cycles took about 21.7 CPU-minutes at tt in the earlier run without a
+numerical stop (24.05 with its slice), so it stays near its share only when no stop reruns it.
