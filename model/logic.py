@@ -157,7 +157,11 @@ class Sequencer:
 
     def div_level(self, t, edges):
         """DIV at time t after this REF edge; high for half a reference cycle after an edge."""
-        return int(any(edge <= t < edge + self.t_ref / 2 for edge in edges))
+        half = self.t_ref / 2
+        for edge in edges:
+            if edge <= t < edge + half:
+                return 1
+        return 0
 
     def code(self):
         return self.acc >> FRAC_W
@@ -194,10 +198,11 @@ class Sequencer:
     # one REF edge
     # ---------------------------------------------------------------------------------------------
     def step(self, obs):
-        edges = list(obs.div_edges)
-        both = edges + [e - self.t_ref for e in self.previous_edges]
-        sample = (self.div_level(0.0, [e - self.t_ref for e in self.previous_edges]),
-                  self.div_level(self.mid_s, both), self.div_level(self.late_s, both))
+        edges = obs.div_edges.tolist() if hasattr(obs.div_edges, "tolist") else list(obs.div_edges)
+        earlier = [e - self.t_ref for e in self.previous_edges]
+        both = edges + earlier
+        sample = (self.div_level(0.0, earlier), self.div_level(self.mid_s, both),
+                  self.div_level(self.late_s, both))
         self.previous_edges = edges
         self.counts.append(len(edges))
         self.samples.append(sample)
@@ -264,7 +269,7 @@ class Sequencer:
             self.plausible = 0
             self.word = MID_VALUE
             return
-        getattr(self, "edge_" + self.state.lower())(t, count, dec)
+        EDGES[self.state](self, t, count, dec)
 
     def windowed(self, t, count, length):
         """Window result once full: edges summed after SETTLE cycles, or None."""
@@ -541,3 +546,6 @@ class Sequencer:
     def controls(self):
         return Controls(band=self.B, cells=self.cells, rcbyp=self.rcbyp, trim=self.trim,
                         pden=self.pden, sel=self.sel)
+
+
+EDGES = {state: getattr(Sequencer, "edge_" + state.lower()) for state in STATES}

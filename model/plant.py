@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # plant.py: analog loop, one reference cycle a step
 # ------------------------------------------------------------------------------------------------
+import bisect
 import math
 from dataclasses import dataclass
 from typing import Optional
@@ -14,6 +15,7 @@ SUBSTEPS = 24                       # ring integration steps a reference cycle
 MAX_EDGES = 64                      # DIV edges a cycle, at most
 TRIM_CURVE = 7                      # TRIM of gmprop's large-signal curve
 FLICKER_POLES_HZ = 1e3 * np.sqrt(10.0) ** np.arange(9)   # 1 kHz .. 10 MHz, half a decade apart
+NORMAL_BLOCK = 4096                 # normal draws taken from the generator at once
 
 
 def rate_of_sel(sel):
@@ -74,7 +76,7 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
     for k in range(SUBSTEPS + 1):
         t = k * dt
         v = held * math.exp(-t / tau)
-        prop = np.interp((v + gm_offset) * gm_scale, curve_v, curve_i)
+        prop = _interp((v + gm_offset) * gm_scale, curve_v, curve_i)
         if rc_tau > 0.0:
             dac = dac_target + (dac_start - dac_target) * math.exp(-t / rc_tau)
         else:
@@ -108,7 +110,26 @@ def _ring_f(current, ring_i, ring_f):
     if current >= ring_i[last]:
         slope = (ring_f[last] - ring_f[last - 1]) / (ring_i[last] - ring_i[last - 1])
         return ring_f[last] + slope * (current - ring_i[last])
-    return np.interp(current, ring_i, ring_f)
+    return _interp(current, ring_i, ring_f)
+
+
+@numba.njit(cache=False)
+def _interp(x, xp, fp):
+    """np.interp on one value, to its last bit, without the array it would build here."""
+    last = xp.shape[0] - 1
+    if x < xp[0]:
+        return fp[0]
+    if x >= xp[last]:
+        return fp[last]
+    low = 0
+    high = last
+    while high - low > 1:
+        middle = (low + high) >> 1
+        if xp[middle] <= x:
+            low = middle
+        else:
+            high = middle
+    return (fp[low + 1] - fp[low]) / (xp[low + 1] - xp[low]) * (x - xp[low]) + fp[low]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -156,10 +177,25 @@ class Plant:
         variance = amplitude * FLICKER_POLES_HZ * math.pi / 2
         self.flicker_a = np.exp(-2 * math.pi * FLICKER_POLES_HZ * self.t_ref)
         self.flicker_b = np.sqrt(variance * (1 - self.flicker_a ** 2))
-        self.flicker = self.rng.standard_normal(len(FLICKER_POLES_HZ)) * np.sqrt(variance)
+        self.flicker = (self.rng.standard_normal(len(FLICKER_POLES_HZ)) * np.sqrt(variance)).tolist()
+        self.flicker_a_list = self.flicker_a.tolist()
+        self.flicker_b_list = self.flicker_b.tolist()
+        self.white_sigma_hz = math.sqrt(self.s_nu_white / (2 * self.t_ref))
         self.det_sigma_a = math.sqrt(p.det_noise_a2_per_hz / (2 * self.t_ref))
         self.dac_sigma_a = math.sqrt(p.dac_noise_a2_per_hz / (2 * self.t_ref))
         self.noise_gain = {"ring": 1.0, "det": 1.0, "dac": 1.0, "refrx": 1.0}
+        self.normals = []
+        self.drawn = 0
+
+        # scalar copies for the per-cycle path
+        self.s_phase_list = self.s_phase.tolist()
+        self.s_step_list = self.s_step.tolist()
+        self.gm_list = self.gm.tolist()
+        self.dac_list = self.dac_i.tolist()
+        self.gains = {}
+        self.ring_f_rows = list(self.ring_f)
+        self.decay = math.exp(-self.t_ref / p.leak_tau_s)
+        self.strobe_decay = math.exp(-(p.strobe_delay_s - p.window_delay_s) / p.leak_tau_s)
 
         # state
         self.cycle = 0
@@ -200,7 +236,28 @@ class Plant:
 
     def step_v(self, phase, modulus=32):
         wrapped = (phase + math.pi) % (2 * math.pi) - math.pi
-        return float(np.interp(wrapped, self.s_phase, self.s_step)) * self.window_gain(modulus)
+        key = (self.sel, modulus)
+        gain = self.gains.get(key)
+        if gain is None:
+            gain = self.gains[key] = self.window_gain(modulus)
+        return interp(wrapped, self.s_phase_list, self.s_step_list) * gain
+
+    def normals_next(self, count):
+        """The generator's next normal draws, taken in blocks once the ring has started.
+
+        A block holds exactly the values that single draws would give, in the same order, so a run
+        is unchanged by it. Before start-up the draws stay single because start-up itself draws.
+        """
+        if not self.started:
+            return self.rng.standard_normal(count).tolist()
+        end = self.drawn + count
+        if end > len(self.normals):
+            self.normals = self.normals[self.drawn:] + self.rng.standard_normal(NORMAL_BLOCK).tolist()
+            self.drawn = 0
+            end = count
+        values = self.normals[self.drawn:end]
+        self.drawn = end
+        return values
 
     # ---------------------------------------------------------------------------------------------
     # one reference cycle
@@ -214,14 +271,18 @@ class Plant:
             raise ValueError(f"cells {c.cells!r} outside 0 .. {CODES - 1}")
         if not 0 <= c.trim < TRIMS:
             raise ValueError(f"TRIM {c.trim!r} outside 0 .. {TRIMS - 1}")
-        if c.sel is not None:
+        if c.sel is not None and c.sel is not self.sel:
             rate_of_sel(c.sel)
             self.sel = c.sel
-        modulus = rate_of_sel(self.sel)         # loaded at the next terminal count
+        modulus = RATES[min(self.sel, 4)]       # loaded at the next terminal count
+        noise = self.noise
+        gain = self.noise_gain
 
+        # draws in order: REF, DAC, flicker sections, white FM, detector
         t_edge = self.cycle * self.t_ref + c.ref_shift_s
-        if self.noise:
-            t_edge += self.rng.standard_normal() * p.refrx_jitter_s * self.noise_gain["refrx"]
+        if noise:
+            draws = self.normals_next(1 if not self.started else 1 + 3 + len(self.flicker))
+            t_edge += draws[0] * p.refrx_jitter_s * gain["refrx"]
         t_window = t_edge + p.window_delay_s
 
         # start-up
@@ -231,6 +292,8 @@ class Plant:
             self.next_div = float(math.floor(self.theta) + 1 + int(self.rng.integers(modulus)))
             self.modulus = modulus
             self.window_last = t_window
+            if noise:
+                draws += self.normals_next(3 + len(self.flicker))
         if not self.started:
             self.cycle += 1
             return Cycle(np.zeros(0), 0, 0.0, 0.0, 0.0, 0.0, 0.0, np.zeros(0, dtype=int))
@@ -242,47 +305,48 @@ class Plant:
         # detector
         nearest = self.theta - round(self.theta)
         phase = -2 * math.pi * nearest
-        decay = math.exp(-self.t_ref / p.leak_tau_s)
         theta_window = self.theta
         if c.pden:
-            self.held = self.held * decay + self.step_v(phase, modulus)
+            self.held = self.held * self.decay + self.step_v(phase, modulus)
             self.theta += p.kick_c * p.kick_rad_per_c / (2 * math.pi)
         else:
             self.held = p.pden_residual_v
 
         # comparator
-        strobe_v = self.held * math.exp(-(p.strobe_delay_s - p.window_delay_s) / p.leak_tau_s)
+        strobe_v = self.held * self.strobe_decay
         dec = 1 if strobe_v > p.cmp_offset_v else 0
 
         # DAC target and its RC
+        dac = self.dac_list
         if c.fraction is not None:
-            low = self.dac_i[c.cells]
-            high = self.dac_i[min(c.cells + 1, CODES - 1)]
+            low = dac[c.cells]
+            high = dac[min(c.cells + 1, CODES - 1)]
             target = low + c.fraction * (high - low)
         else:
-            target = self.dac_i[c.cells]
-        if self.noise:
-            target += self.rng.standard_normal() * self.dac_sigma_a * self.noise_gain["dac"]
+            target = dac[c.cells]
+        if noise:
+            target += draws[1] * self.dac_sigma_a * gain["dac"]
         rc_tau = 0.0 if c.rcbyp else self.rc_tau
 
         # noise as a frequency offset over the cycle
         f_noise = self.f_offset_hz
         scale = self.f_scale * self.drift
-        if self.noise:
+        gm = self.gm_list
+        if noise:
             carrier = max(self.f_last, 1.0) / p.ring_noise_carrier_hz
-            self.flicker = self.flicker * self.flicker_a + self.flicker_b * self.rng.standard_normal(
-                len(self.flicker))
-            white = self.rng.standard_normal() * math.sqrt(self.s_nu_white / (2 * self.t_ref))
-            f_noise += (white + self.flicker.sum()) * carrier * self.noise_gain["ring"]
-            det_a = self.rng.standard_normal() * self.det_sigma_a * self.gm[c.trim] / self.gm[TRIM_CURVE]
-            target += det_a * self.noise_gain["det"]
+            flicker = self.flicker = [x * a + b * n for x, a, b, n in
+                                      zip(self.flicker, self.flicker_a_list, self.flicker_b_list, draws[2:-2])]
+            white = draws[-2] * self.white_sigma_hz
+            f_noise += (white + flicker_sum(flicker)) * carrier * gain["ring"]
+            det_a = draws[-1] * self.det_sigma_a * gm[c.trim] / gm[TRIM_CURVE]
+            target += det_a * gain["det"]
 
-        gm_scale = self.gm[c.trim] / self.gm[TRIM_CURVE]
+        gm_scale = gm[c.trim] / gm[TRIM_CURVE]
         theta_start = self.theta
         self.theta, self.next_div, count, prop_a, dac_a, self.dac_node = advance_ring(
             self.theta, t_window, self.t_ref, self.held, p.leak_tau_s, gm_scale, p.gm_offset_v,
             self.curve_v, self.curve_i, target, self.dac_node, rc_tau, self.ring_i,
-            self.ring_f[c.band], scale, f_noise, self.next_div, float(modulus), self.edges)
+            self.ring_f_rows[c.band], scale, f_noise, self.next_div, float(modulus), self.edges)
         if count >= MAX_EDGES:
             raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
         self.f_last = (self.theta - theta_start) / self.t_ref
@@ -291,14 +355,34 @@ class Plant:
         f_mean = (self.theta - theta_window) / self.t_ref
 
         # DIV edges of this cycle, after the divider's delay; each reloads the count from SEL
+        pending = self.pending
         if count:
             self.modulus = modulus
-        self.pending.extend((t + p.div_delay_s, modulus) for t in self.edges[:count])
+            pending.extend((t + p.div_delay_s, modulus) for t in self.edges[:count].tolist())
         end = t_edge + self.t_ref
-        due = [edge for edge in self.pending if edge[0] < end]
-        self.pending = [edge for edge in self.pending if edge[0] >= end]
-        div_edges = np.maximum(np.asarray([t for t, _ in due]) - t_edge, 0.0)
-        div_moduli = np.asarray([m for _, m in due], dtype=int)
+        due = [edge for edge in pending if edge[0] < end]
+        self.pending = [edge for edge in pending if edge[0] >= end]
+        div_edges = np.array([max(t - t_edge, 0.0) for t, _ in due], dtype=float)
+        div_moduli = np.array([m for _, m in due], dtype=int)
 
         self.cycle += 1
         return Cycle(div_edges, dec, f_mean, phase, self.held, dac_a, prop_a, div_moduli)
+
+
+def flicker_sum(values):
+    """Sum of the nine flicker sections, added in NumPy's pairwise order to keep runs bit-exact."""
+    total = (((values[0] + values[1]) + (values[2] + values[3]))
+             + ((values[4] + values[5]) + (values[6] + values[7])))
+    for value in values[8:]:
+        total += value
+    return total
+
+
+def interp(x, xp, fp):
+    """np.interp on one value, to its last bit, without NumPy's call overhead."""
+    if x < xp[0]:
+        return fp[0]
+    if x >= xp[-1]:
+        return fp[-1]
+    j = bisect.bisect_right(xp, x) - 1
+    return (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j]) * (x - xp[j]) + fp[j]

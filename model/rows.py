@@ -23,7 +23,8 @@ JITTER_CYCLES   = 1 << 16
 JITTER_SEGMENT  = 1 << 14
 JITTER_BAND_HZ  = (10e3, 50e6)
 HOLD_CYCLES     = 600
-DRIFT_CYCLES    = 400_000          # each way; the lock gear slews about 36 MHz/ms
+DRIFT_SPAN_C    = (-40.0, 125.0)   # the ring's cold and hot fits
+DRIFT_C_PER_MS  = 12.0             # under half the lock gear's slew, below
 SOURCES         = ("ring", "det", "dac", "refrx")
 
 
@@ -182,25 +183,49 @@ def nearest_band(plant, n):
     return int(np.argmin([abs(plant.f_free(band, 32) - target) for band in range(64)]))
 
 
-def drift_lock(params, seed):
-    """Lock at 3.2 GHz held while the ring slides from its cold fit to its hot fit and back."""
+def drift_ramp(params, span=DRIFT_SPAN_C, rate_c_per_ms=DRIFT_C_PER_MS):
+    """The ring's f multiplier at each REF edge: corner temperature to cold, to hot, and back.
+
+    The multiplier is linear in temperature between the cold fit, the corner's own fit and the hot
+    fit. At tt the lock gear moves one 2^-14 cell a decision, and the DAC's smallest step in the
+    slide's codes is 4.9 MHz, so it slews 31 MHz/ms or 27 C/ms at 1.15 MHz/C. The ramp of 12 C/ms
+    stays under half of that.
+    """
+    cold, hot = span
+    if not cold <= params.temp_c <= hot:
+        raise ValueError(f"drift: corner at {params.temp_c} C outside the slide {cold} .. {hot} C")
+    if rate_c_per_ms <= 0:
+        raise ValueError(f"drift: rate {rate_c_per_ms!r} C/ms must be positive")
+    points = {DRIFT_SPAN_C[0]: params.drift_cold_ratio, params.temp_c: 1.0,
+              DRIFT_SPAN_C[1]: params.drift_hot_ratio}
+    fit_c = sorted(points)
+    fit_ratio = [points[c] for c in fit_c]
+    cycles_per_c = 1e-3 / rate_c_per_ms * params.f_ref_hz
+    legs = []
+    for start, stop in ((params.temp_c, cold), (cold, hot), (hot, params.temp_c)):
+        cycles = int(round(abs(stop - start) * cycles_per_c))
+        if cycles:
+            legs.append(np.linspace(start, stop, cycles))
+    return np.interp(np.concatenate(legs), fit_c, fit_ratio)
+
+
+def drift_lock(params, seed, span=DRIFT_SPAN_C, rate_c_per_ms=DRIFT_C_PER_MS):
+    """Lock at 3.2 GHz held while the ring slides over the temperature span and back."""
+    ramp = drift_ramp(params, span, rate_c_per_ms)
     state = locked(params, 32, seed)
     if state is None:
         return 0, float("nan"), float("nan")
     plant, logic, controls = state
-    ramp = np.concatenate([np.linspace(1.0, params.drift_cold_ratio, DRIFT_CYCLES // 4),
-                           np.linspace(params.drift_cold_ratio, params.drift_hot_ratio, DRIFT_CYCLES),
-                           np.linspace(params.drift_hot_ratio, 1.0, DRIFT_CYCLES // 2)])
-    codes = []
+    low = high = logic.acc
     held = True
-    for ratio in ramp:
+    for ratio in ramp.tolist():
         plant.drift = ratio
         cycle = plant.step(controls)
         controls = logic.step(Observation(cycle.div_edges, cycle.dec))
-        codes.append(logic.acc)
+        low = min(low, logic.acc)
+        high = max(high, logic.acc)
         held = held and logic.lock
-    codes = np.asarray(codes) / CODE_LSB
-    return int(held), float(codes.min()), float(codes.max())
+    return int(held), low / CODE_LSB, high / CODE_LSB
 
 
 # ------------------------------------------------------------------------------------------------

@@ -356,3 +356,49 @@ def test_hold_with_a_large_kick(params):
     assert rows.holds(kicked, state, 0.0)
     assert rows.holds(kicked, state, 1.0e6)
     assert not rows.holds(kicked, state, 10e6)
+
+
+# ------------------------------------------------------------------------------------------------
+# temperature slide
+# ------------------------------------------------------------------------------------------------
+def test_drift_ramp_legs_and_ends(params):
+    ramp = rows.drift_ramp(params, (-40.0, 125.0), 12.0)
+    span_c = (params.temp_c + 40) + 165 + (125 - params.temp_c)
+    assert len(ramp) == pytest.approx(span_c / 12.0 * 1e-3 * params.f_ref_hz, abs=3)
+    assert ramp[0] == pytest.approx(1.0)
+    assert ramp[-1] == pytest.approx(1.0)
+    assert ramp.min() == pytest.approx(min(params.drift_cold_ratio, params.drift_hot_ratio))
+    assert ramp.max() == pytest.approx(max(params.drift_cold_ratio, params.drift_hot_ratio))
+
+    # cold end reached before the hot end
+    assert abs(ramp[np.argmin(np.abs(ramp - params.drift_cold_ratio))] - params.drift_cold_ratio) < 1e-9
+    assert np.argmin(np.abs(ramp - params.drift_cold_ratio)) < np.argmin(np.abs(ramp - params.drift_hot_ratio))
+
+    # twice the rate, half the cycles
+    assert len(rows.drift_ramp(params, (-40.0, 125.0), 24.0)) == pytest.approx(len(ramp) / 2, abs=3)
+
+
+def test_drift_ramp_rejects_bad_input(params):
+    with pytest.raises(ValueError):
+        rows.drift_ramp(params, (30.0, 60.0), 12.0)
+    with pytest.raises(ValueError):
+        rows.drift_ramp(params, (-40.0, 125.0), 0.0)
+
+
+def test_slow_slide_holds_lock(params):
+    ok, low, high = rows.drift_lock(params, 1, span=(22.0, 32.0), rate_c_per_ms=12.0)
+    assert ok == 1
+
+    # the accumulator follows the ring: the codes that the DAC table gives at both ends
+    plant = Plant(params, 32, noise=False)
+    band = rows.nearest_band(plant, 32)
+    free = np.asarray([plant.f_free(band, code) for code in range(64)])
+    ratio = np.interp([22.0, 32.0], [-40.0, params.temp_c, 125.0],
+                      [params.drift_cold_ratio, 1.0, params.drift_hot_ratio])
+    need = np.interp(32 * params.f_ref_hz / ratio, free, np.arange(64))
+    assert 0.5 < (high - low) / abs(need[0] - need[1]) < 2.0
+
+
+def test_fast_slide_drops_lock(params):
+    ok, _, _ = rows.drift_lock(params, 1, span=(-13.0, 67.0), rate_c_per_ms=400.0)
+    assert ok == 0
