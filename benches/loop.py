@@ -128,8 +128,10 @@ class NumericalStop(BenchError):
 def run_ngspice(folder, deck, minutes):
     """Runs deck in folder; returns (output, CPU seconds). Fails on any error or failed measure."""
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    err = log.with_suffix(".err")
+    # stderr apart: its unbuffered notes can land inside a buffered echo line
+    with open(log, "w") as out, open(err, "w") as notes:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=notes)
         timer = threading.Timer(minutes * 60, proc.kill)
         timer.start()
         _, status, usage = os.wait4(proc.pid, 0)
@@ -140,14 +142,15 @@ def run_ngspice(folder, deck, minutes):
     code = os.waitstatus_to_exitcode(status)
     if code < 0:
         raise BenchError(f"ngspice in {folder.name} was stopped after {minutes} minutes; see {log}")
-    bad = [line for line in text.splitlines()
+    both = text + "\n" + err.read_text(errors="replace")
+    bad = [line for line in both.splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
     if code != 0 or bad:
         message = f"ngspice in {folder.name} failed ({bad[0] if bad else 'exit ' + str(code)}); see {log}"
         if any("Timestep too small" in line for line in bad):
             raise NumericalStop(message, cpu)
         raise BenchError(message)
-    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", text) + re.findall(r"(?i)error: measure\s+(\S+)", text)
+    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", both) + re.findall(r"(?i)error: measure\s+(\S+)", both)
     if failed:
         raise BenchError(f"ngspice in {folder.name}: the measure {failed[0]} failed; see {log}")
     return text, cpu
