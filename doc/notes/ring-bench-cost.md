@@ -124,3 +124,14 @@ roughly. Retries count stopped points run again on a finer step.
 | clean clone, shared nodeset           | ff_cold| 150    | 0       | 40.45       | 29.41      |
 | code-group nodesets                   | tt     | 154    | 3       | 38.46       | 20.11      |
 | code-group nodesets, two periods      | tt     | 154    | 5       | 31.17       | 17.74      |
+| code-group nodesets                   | ss_hot | 155    | 2       | 75.82       | 43.29      |
+
+The ss_hot run gave the clean clone's figures exactly (its frequencies differ by 0.004% rms), but
+cost more CPU time than the clean clone. Both ran about 82,000 to 83,000 time steps in all, at 43 ms
+of CPU a step in the clean clone and 55 ms here, so the machine's load, not the bench's work, set
+the difference. The nodesets save about 2 s a point, under a tenth of an ss_hot point, whose 7 ps
+ceiling makes it run about 530 steps.
+
+The bench is still above 30 CPU-minutes at tt and ss_hot. Every cut that is left changes the
+measurement: the window (which two periods alias), the step ceiling (which stops at ss_hot) or the
+set of points (the overlap needs both ends of every band).
