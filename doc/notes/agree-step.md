@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first run of the agree bench at tt (schematic, 2026-12-20) read step_err_pct = 42.06 % against
+The first run of the agree bench at tt (schematic, 2026-12-21) read step_err_pct = 42.06 % against
 the row's 20 %. Both loops took a 10-degree late reference step (8.68 ps) at the fourth reference
 edge, from the preset code 36.73 in band 11 at TRIM 5. The table gives the ring's phase in degrees
 against its value at the edge before the step.

@@ -40,7 +40,7 @@ At ff_cold the settling run had locked (wander 6.82 deg, start error 92.96 deg, 
 - The start check: the preset runs each code from its own operating point, where the DAC is
   settled from t = 0, two codes side by side (doc/notes/loop-run-time.md). The check's reference
   is the operating-point sink at k and k + 1 (cell_op_ua), the same state as the transistor run
-  at t = 0, and the error is counted in that cell. At ff_cold (loop bench, schematic, 2026-12-20)
+  at t = 0, and the error is counted in that cell. At ff_cold (loop bench, schematic, 2026-12-21)
   the preset read codes 30 and 31 at 3.19899 and 3.20654 GHz (preset_code 30.133, cell_op_ua
   4.217), and the transistor run's start check read -0.0012 cell (start_dac_err_cells), with no
   cell moved. At tt it read +0.0002 cell (preset_code 37.0014, cell_op_ua 4.116). The old stepped

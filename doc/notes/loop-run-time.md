@@ -33,7 +33,7 @@ behavioural ring's fit, a short lock-point run finds the detector's zero, and th
 (about 3.5 CPU-s a ns), the transistor run and the spur run go side by side
 (doc/notes/loop-spur-steps.md).
 
-## Cost by run, after the preset change (2026-12-20)
+## Cost by run, after the preset change (2026-12-21)
 
 At tt the bench had taken 105 CPU-minutes (preset 22.67, settle 30.64, transistors 24.05, spur
 24.2) in 72 minutes of wall time. The preset had stepped three codes through one run of the whole
@@ -42,7 +42,7 @@ their own slice, the same deck to the same point.
 
 Now each preset code runs from its own operating point to just past the second reference edge's
 window (13.5 ns), two codes side by side, and the transistor and spur runs share one slice. The
-table below gives the CPU-minutes of each part (loop bench, schematic, 2026-12-20, on a machine
+table below gives the CPU-minutes of each part (loop bench, schematic, 2026-12-21, on a machine
 shared with other runs). The tt figures come from two runs, one with the transistor run alone and
 one with the settling and spur runs.
 

@@ -6,7 +6,7 @@ The transistor run at ss_hot moved the ring's phase 45.8 degrees away from its s
 cycles while the count held, and the ring ran 1.1 MHz slow over the last 8 cycles (f_lock_ghz
 3.19888), though the preset had put it at 3.2000 GHz (loop bench, ss_hot, schematic,
 2026-12-20). The same offset appears with the other sign at tt and ff_cold after the preset
-change in doc/notes/loop-ff-cold-start-check.md (loop bench, schematic, 2026-12-20).
+change in doc/notes/loop-ff-cold-start-check.md (loop bench, schematic, 2026-12-21).
 
 | corner | preset_code | slice_start_ghz | f_lock_ghz | correction_deg |
 |---|---|---|---|---|

@@ -8,7 +8,7 @@ signoff run (2026-12-20), against a share of 13 a corner.
 ## Cause
 
 The bench now prints each deck's CPU (`deck cpu_s:`). The table below compares two ss_hot runs of
-the model bench (schematic, 2026-12-20): the faulted netlist with the bench as it was, and the
+the model bench (schematic, 2026-12-21): the faulted netlist with the bench as it was, and the
 clean netlist with the changes below. The impulse-sensitivity deck did the same work in both, so
 its rise from 130 to 178 s shows how much more loaded the machine was during the second run.
 The faulted fit stopped before the model ran, so the model's time before is the clean-clone
@@ -50,7 +50,7 @@ stays.
 ## Result
 
 The clean ss_hot run above took 14.07 CPU-minutes of simulation and 15.88 with the model, against
-16.1 in the clean-clone run. A clean tt run (model bench, schematic, 2026-12-20) took 12.08 and
+16.1 in the clean-clone run. A clean tt run (model bench, schematic, 2026-12-21) took 12.08 and
 13.85 (ring points 205 s, isf 173, front 97, start_ring 89, ctrl 63), against 17.5, with no stopped
 run left at tt. The ring bench's code was being changed in the same tree at the time: with its
 per-code nodesets the model bench's nine ring points took 273 to 282 CPU-s of sessions in place of

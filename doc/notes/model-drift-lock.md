@@ -44,7 +44,7 @@ cycle now costs about 25 us (plant 17, sequencer 8) in place of 93.
 ## Result
 
 The table below gives the slide's figures from `python3 -m model` on the model bench's parameter
-files of 2026-12-20 (schematic) with seed 1, and the model's whole CPU time.
+files of the clean-clone signoff run of 2026-12-20 (schematic), run on 2026-12-21 with seed 1, and the model's whole CPU time.
 
 | Corner  | drift_lock_ok | drift_code_min | drift_code_max | CPU before, min | CPU after, min |
 |---------|--------------:|---------------:|---------------:|----------------:|---------------:|

@@ -33,13 +33,13 @@ was mended, the same faulted run at ss_hot stopped on a negative leak time const
    reported as an error. At tt and ff_cold nothing changes.
 
 The first front run alone, at ss_hot with the fault's tap settings (3.153 GHz, schematic,
-2026-12-20), now reads 7.32 ns on the real and the faulted netlist alike, where it read -126 ns.
+2026-12-21), now reads 7.32 ns on the real and the faulted netlist alike, where it read -126 ns.
 The node capacitance, which takes the leak's decay out of its step, falls from 99 to 85 fF.
 
 ## Result
 
 Under the fault the model bench now runs to its figures at ss_hot and ff_cold (model bench,
-schematic, 2026-12-20), and bw_max is over its 6 MHz limit at every corner. The tt figure is from
+schematic, 2026-12-21), and bw_max is over its 6 MHz limit at every corner. The tt figure is from
 the clean-clone signoff run, where the bench already ran at tt.
 
 | Corner  | bw_max under the fault (MHz) | Leak (ns) |

@@ -55,7 +55,7 @@ the 30 CPU-minutes a corner of the budget.
 What failed: the clean-clone signoff run of 2026-12-20 (schematic, three workers beside the other
 benches) took 45.45 CPU-minutes at tt, 59.16 at ss_hot and 40.45 at ff_cold, against 30 a corner.
 
-Cause: one session of four tt points (bench deck by hand, schematic, 2026-12-20, machine lightly
+Cause: one session of four tt points (bench deck by hand, schematic, 2026-12-21, machine lightly
 loaded, old nodeset) shows where a point's time goes. The operating point of every point costs
 about 40 ms a Newton iteration against under 6 ms in the transient, and it took 31 to 78 iterations,
 a quarter of the point's time in the fast bands. The measurements are listed below.
@@ -106,14 +106,14 @@ stay.
 ## A longer step at ss_hot: rejected
 
 The 7 ps ceiling at ss_hot makes the slow bands run at up to 148 steps a cycle. Eight points of
-bands 12 to 63 at ss_hot (outside signoff, the bench's time base, 2026-12-20) were run at a 10 ps
+bands 12 to 63 at ss_hot (outside signoff, the bench's time base, 2026-12-21) were run at a 10 ps
 ceiling, and 6 of 8 stopped with 'timestep too small'. Eight more at 8.5 ps gave 7 stops, some
 again on the finer retry. The ceiling stays at 7 ps (doc/notes/ring-ss-hot-stop.md).
 
 ## Results
 
-The runs below are bench ring through signoff, schematic, 2026-12-20: the clean clone's with three
-workers, the others with two (RING_WORKERS=2) while three to six ngspice runs of other benches
+The runs below are bench ring through signoff, schematic: the clean clone's (2026-12-20) with three
+workers, the others (2026-12-21) with two (RING_WORKERS=2) while three to six ngspice runs of other benches
 shared the eight cores. A point's CPU time grows with that load, so the figures compare only
 roughly. Retries count stopped points run again on a finer step.
 
