@@ -80,16 +80,25 @@ to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
 small includes; each folder can be rerun by hand. In order:
 
 1. `preset`: the band and a first code from the ring bench's deck by the logic's band rule, then
-   the whole transistor deck (PDEN low, RCBYP high) at three codes around it (four more where
-   3.2 GHz lies outside them), which gives the two codes around 3.2 GHz, the DAC's RC voltage at
-   each, the sampling window's centre and the fit of the behavioural ring.
+   the whole transistor deck (PDEN low, RCBYP high) at the two codes around it, each from its own
+   operating point and side by side (a second pair where 3.2 GHz lies outside the first). This
+   gives the two codes around 3.2 GHz, the DAC's sink and RC voltage at each (the start check's
+   reference), the sampling window's centre and the fit of the behavioural ring.
 2. `node`: the sample node's capacitance and leak from an AC run.
 3. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
    transistors; 0.5 MHz off and at least 45 degrees out of phase: start_err_deg, wander_deg,
    integral_pull_pct), `transistors` (every block on transistors, 10 cycles from 20 degrees off
    the window's centre: count_err, the correction, power_mw, the pad swing and the start check)
    and, at tt and ss_hot, `spur` (every block on transistors, 3 cycles from the window's centre at
-   200 steps a ring cycle, the spur over the last two: spur_dbc).
+   200 steps a ring cycle, the spur over the last two: spur_dbc). The transistor and spur runs
+   share one short `slice` of the whole deck, which places their first reference edge.
+
+The agree bench (benches/agree.py, deck benches/agree/agree.sp) runs the loop bench's preset, then
+the whole transistor deck from lock for 18 reference cycles with every edge from the fourth on 10
+degrees of ring phase late. Beside it, the model bench's decks give the model what the step
+response reads (the detector's S-curve, leak and kick, gmprop's Gm at each trim, the comparator's
+offset, the ring's kick sensitivity), and the model takes the same step from the same code.
+step_err_pct is rms(model - transistors) over rms(transistors), over the 15 edges after the step.
 
 Every run starts from the start code held in the DAC's cells from the operating point, with the
 RC node preset to the fractional code (doc/notes/loop-start-state.md), and from the ring bench's
@@ -121,6 +130,7 @@ Other targets are listed below.
 | target | what it runs |
 |---|---|
 | make ring | the ring bench at tt, and doc/plots/tuning_tt.png |
+| make agree | the agree bench at tt: the model against the transistor loop under a 10-degree reference step |
 | make logic | the logic's bench: the Icarus reset test and the cocotb cases of ctrl around the model's plant (about 3 minutes) |
 | make unit | pytest tests of the measurements, the fit, the model and the logic bench's reading |
 
@@ -133,8 +143,8 @@ Other targets are listed below.
 - model/: the edge-by-edge loop model (parameters, plant, the sequencer's algorithm, loop, rows;
   `python3 -m model PARAMS.json --seed 1`).
 - benches/: the command benches that signoff runs, each with its plain decks: ring.py (ring/),
-  loop.py (loop/), model.py with modelfit.py (model/), logic/ (reset test and cocotb bench),
-  ringdrv/ (a deck with its post script). loopfig.py and ringfig.py hold the figures' reductions.
+  loop.py (loop/), model.py with modelfit.py (model/), agree.py (agree/), logic/ (reset test and
+  cocotb bench), ringdrv/ (a deck with its post script). loopfig.py and ringfig.py hold the figures' reductions.
   cosim/ holds the logic's wrapper for ngspice's d_cosim, blocks/ the block design benches
   (`signoff sim benches/blocks/NAME.toml NAME`, crossings.toml for the corner crossings), and
   behavioural/ the stand-ins of the settling run.
