@@ -215,7 +215,7 @@ class Agree(loopbench.Loop):
         t_first = delay + loopbench.TREF + self.refrx_delay
         stop = t_first + (SAMPLED - 1) * loopbench.TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = loopbench.run_loop(path, 90, self.notes)
+        _, run_cpu = loopbench.run_loop(path, self.notes)
         w = loopbench.read_run(path)
         self.check_window(w, "step")
         figures = self.start_check(w, t_first)

@@ -125,23 +125,24 @@ class NumericalStop(BenchError):
         self.cpu = cpu
 
 
-def run_ngspice(folder, deck, minutes):
-    """Runs deck in folder; returns (output, CPU seconds). Fails on any error or failed measure."""
+def run_ngspice(folder, deck):
+    """Runs deck in folder; returns (output, CPU seconds). Fails on any error or failed measure.
+
+    No clock stops it: every deck's length is its stop time at a step ceiling, and signoff's
+    time-out for the bench guards against a hang. A wall-clock limit here failed a healthy run on a
+    loaded machine."""
     log = folder / (Path(deck).stem + ".log")
     err = log.with_suffix(".err")
     # stderr apart: its unbuffered notes can land inside a buffered echo line
     with open(log, "w") as out, open(err, "w") as notes:
         proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=notes)
-        timer = threading.Timer(minutes * 60, proc.kill)
-        timer.start()
         _, status, usage = os.wait4(proc.pid, 0)
-        timer.cancel()
     cpu = usage.ru_utime + usage.ru_stime
     CPU.add(cpu)
     text = log.read_text(errors="replace")
     code = os.waitstatus_to_exitcode(status)
     if code < 0:
-        raise BenchError(f"ngspice in {folder.name} was stopped after {minutes} minutes; see {log}")
+        raise BenchError(f"ngspice in {folder.name} was killed by signal {-code}; see {log}")
     both = text + "\n" + err.read_text(errors="replace")
     bad = [line for line in both.splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
@@ -172,12 +173,12 @@ def nodeset_from_ring(path):
     return lines
 
 
-def run_loop(folder, minutes, notes):
+def run_loop(folder, notes):
     """loop.sp in folder; a run that the kit's HBT stops with 'timestep too small' runs once more
     with its step divided by STOP_RETRY (the stop is numerical and moves with the step:
     doc/notes/ring-ss-hot-stop.md), and notes say so."""
     try:
-        return run_ngspice(folder, "loop.sp", minutes)
+        return run_ngspice(folder, "loop.sp")
     except NumericalStop as stop:
         params = folder / "params.sp"
         text = params.read_text()
@@ -188,7 +189,7 @@ def run_loop(folder, minutes, notes):
         params.write_text(text.replace(found.group(0), f".param tstep = {step:.12g}"))
         (folder / "loop.log").replace(folder / "loop.stopped.log")
         notes.append(f"run {folder.name}: {str(stop).split(';')[0]}; run again at a {step * 1e12:.3f} ps step")
-        out, cpu = run_ngspice(folder, "loop.sp", minutes)
+        out, cpu = run_ngspice(folder, "loop.sp")
         return out, cpu + stop.cpu
 
 
@@ -511,7 +512,7 @@ class Loop:
             self.write_setup(path, self.behavioural)
             self.write_params(path, T_REF0, stop, self.band, pden=0, rcbyp=1)
             self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
-            _, cpu = run_loop(path, 30, self.notes)
+            _, cpu = run_loop(path, self.notes)
             return preset_point(read_run(path), code, self.vdd, path.name), cpu
 
         if not codes:
@@ -538,7 +539,7 @@ class Loop:
         self.write_setup(path, set())
         (path / "params.sp").write_text(f".param vdd = {self.vdd}\n.param vdd25 = {self.vdd25}\n"
                                         + "".join(f".param trim{i} = {b}\n" for i, b in enumerate(bits(TRIM, 4))))
-        text, _ = run_ngspice(path, "node.sp", 5)
+        text, _ = run_ngspice(path, "node.sp")
         found = dict(re.findall(r"(?m)^\s*(cnode|gnode)\s*=\s*([-+0-9.eE]+)", text))
         if set(found) != {"cnode", "gnode"}:
             raise BenchError(f"node run printed {sorted(found)}, not cnode and gnode")
@@ -565,9 +566,9 @@ class Loop:
         self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=vrc, tpden=T_REF0 + T_PDEN)
         self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=ki)
         if ring_fit:
-            _, cpu = run_ngspice(path, "loop.sp", 15)
+            _, cpu = run_ngspice(path, "loop.sp")
         else:
-            _, cpu = run_loop(path, 15, self.notes)
+            _, cpu = run_loop(path, self.notes)
         w = read_run(path)
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
         e = ring[(ring > 8e-9) & (ring < stop)]
@@ -623,7 +624,7 @@ class Loop:
         stop = t_first + SETTLE_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
         # no rerun at another step here: the stand-in ring's frequency is fitted at STEPS
-        _, run_cpu = run_ngspice(path, "loop.sp", 45)
+        _, run_cpu = run_ngspice(path, "loop.sp")
         w = read_run(path)
         self.check_window(w, "settle")
         sampling, ring, div, phase = self.edges(w, t_first, stop)
@@ -647,7 +648,7 @@ class Loop:
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + TRANSISTOR_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = run_loop(path, 45, self.notes)
+        _, run_cpu = run_loop(path, self.notes)
         w = read_run(path)
         self.check_window(w, "transistors")
         figures = self.start_check(w, t_first)
@@ -684,7 +685,7 @@ class Loop:
         # to backward Euler at each one, which damps the ring. The slice ran at 50 steps, so the
         # ring comes to the first edge a few degrees off the lock point.
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc, steps=SPUR_STEPS)
-        _, run_cpu = run_loop(path, 75, self.notes)
+        _, run_cpu = run_loop(path, self.notes)
         w = read_run(path)
         self.check_window(w, "spur")
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
