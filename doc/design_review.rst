@@ -79,8 +79,9 @@ names its bench and run; all come from the schematic.
      - A step of 10 degrees of ring phase (8.7 ps at 3.2 GHz), with step_err_pct over the first
        15 cycles.
      - The agree bench at each corner; a planted circuit fault that moves beta.
-     - The agree bench runs at each corner: 42.06% at tt (agree bench, tt, 2026-12-21, schematic;
-       pending: tarcs:spec:agreement, doc/notes/agree-step.md). The planted fault gmprop_copy_ratio
+     - The agree bench runs at each corner: 118.6% at tt, 50.59% at ss_hot and 91.09% at ff_cold
+       (agree bench, clean-clone signoff run, 2026-12-21, schematic; pending: tarcs:spec:agreement,
+       doc/notes/agree-step.md). The planted fault gmprop_copy_ratio
        (beta doubled) moves bw_max to 8.86, 7.48 and 8.41 MHz at tt, ss_hot and ff_cold (model
        bench, 2026-12-20 and 2026-12-21).
    * - R7

@@ -47,6 +47,26 @@ The fit read the detector's leak time constant as 6.02 ns, where the loop bench'
 4.69 ns at tt. The model bench's leak reading has been changed since this run, and the run was not
 repeated with it.
 
+## Every corner
+
+The clean-clone signoff run of 2026-12-21 (schematic) ran the bench at every corner with the loop
+bench's later preset (each code from its own operating point).
+
+| corner | step_err_pct | transistors, cycle 1 / 5 / 15 (deg) | model, cycle 1 / 5 / 15 (deg) | cpu_min |
+|---|---|---|---|---|
+| tt | 118.6 | -22.70 / -27.66 / -44.66 | -5.21 / +3.52 / +10.35 | 64.02 |
+| ss_hot | 50.59 | -13.48 / -6.17 / -4.98 | -8.17 / -3.87 / -1.61 | 53.13 |
+| ff_cold | 91.09 | -18.37 / -18.31 / -21.40 | -8.46 / -1.94 / -0.14 | 51.56 |
+
+At tt the step run stopped once ('timestep too small') and ran again at a 5.53 ps step; the
+transistor loop's phase walks on through the 15 cycles (-22.7 to -44.7 degrees), so it is not
+holding its offset at all, and the model walks the other way. At ss_hot
+the transistor response settles to about -5 degrees and stays there, where the model returns
+towards zero: the transistor loop holds a standing phase for a frequency offset that the model does
+not carry. The loop bench's transistor runs show the same offsets (f_lock 3.20099 GHz at tt,
+3.20036 at ss_hot and 3.2006 at ff_cold), which come from the preset reading the ring before its
+start-up creep ends (doc/notes/loop-ss-hot-correction.md).
+
 ## Fix
 
 Not yet made. The next attempt should start the transistor run about eight reference cycles before
