@@ -33,46 +33,54 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. The figures
 come from `signoff run signoff/tarcs.toml` through .ci/run on a clean clone with an empty HOME
-(2026-12-20; SIGNOFF FAIL, 98.8 minutes on 8 cores, 602.3 CPU-minutes of simulation with the faults; the spec items that failed there and the model fault now stand in signoff/pending). Rows not met stand in signoff/pending with their reason.
+(commit e6f2c1f, 2026-12-21), unless the cell names another run. That run ended SIGNOFF FAIL on
+two wall-clock limits, not on a figure: the loop bench's settling run at tt was killed by the
+bench's own 45-minute limit for one ngspice run, and the ring bench at ss_hot by signoff's 60-minute
+time-out, with the machine's load at 13 to 20 on eight cores (doc/notes/ci-wall-clock-limits.md).
+Both limits were removed or raised after that run, which was not repeated. Rows not met stand in
+signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
-| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.119 | 0.965 | 1.338 | ring | schematic |
-| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.526 | 3.739 | 5.526 | ring | schematic |
-| 1 band overlap | ring.overlap_pct | >= 10 % | 71.7 | 68.7 | 74.8 | ring | schematic |
-| headroom (own row) | ring.headroom_pct | >= 4 % | 5.81 | **2.32** | 6.23 | ring | schematic |
-| 2 lock time | model.lock_us | <= 20 us | 17.86 | 18.44 | 17.51 | model, 100 cold starts | model |
+| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.119 | 0.965 (a) | 1.338 | ring | schematic |
+| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.526 | 3.739 (a) | 5.526 | ring | schematic |
+| 1 band overlap | ring.overlap_pct | >= 10 % | 71.7 | 68.7 (a) | 74.8 | ring | schematic |
+| headroom (own row) | ring.headroom_pct | >= 4 % | 5.81 | **2.32** (a) | 6.23 | ring | schematic |
+| 2 lock time | model.lock_us | <= 20 us | 17.86 | 18.18 | 17.51 | model, 100 cold starts | model |
 | 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
-| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 2.14 | **1.05** | **0.65** | model | model |
-| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 2.93 | 2.06 | 3.25 | model | model |
-| 3 peaking | model.peaking_db | <= 2 dB | 1.02 | **2.68** | **2.04** | model | model |
-| 4 jitter | model.jitter_ps | <= 8 ps | **9.19** | **12.27** | **10.60** | model (noise from .noise and impulse sensitivity) | model |
-| hold range (own row) | model.hold_mhz | >= 2 MHz | **1.84** | **0.84** | 2.42 | model | model |
-| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **1.14** | **1.63** | **1.08** | model, 100 cold starts | model |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 2.32 | 2.28 | **0.63** | model | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.67 | 3.02 | 3.25 | model | model |
+| 3 peaking | model.peaking_db | <= 2 dB | 1.34 | 1.39 | **2.13** | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **8.31** | **8.01** | **10.61** | model (noise from .noise and impulse sensitivity) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | **1.82** | **1.62** | 2.42 | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **1.07** | **1.27** | **1.10** | model, 100 cold starts | model |
 | PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.26 | 0.28 | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -58.92 | -50.01 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| temperature slide | model.drift_lock_ok (no row) | 1 | 1 | **0** | 1 | model, 12 C/ms from -40 to 125 C and back | model |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -60.63 | -49.45 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
 | 6 duty | ringdrv.duty_pct | 48..52 % | 50.04 | 49.94 | 50.04 | ringdrv | schematic |
 | 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.30..50.58 (9 of 10 ran) | 49.40..51.01 (9 of 10) | 49.26..50.54 (9 of 10) | ringdrv, samples | schematic |
 | 7 power | loop.power_mw | <= 70 mW | 52.94 | - | - | loop, run transistors | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 90.16 | 60.67 | 92.96 (printed; the bench then failed) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 10.45 | 16.07 | 6.82 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0007 | -0.0037 | no figure | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | +10.12 | **-45.78** | no figure | loop, run transistors | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | 0.028, 0 | -0.043, 0 | **-0.086** (bench stopped), - | loop, run transistors | schematic, every block |
+| lock: start error | loop.start_err_deg | >= 45 deg | 90.15 (b) | 68.39 | 86.91 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 7.73 (b) | 18.53 | 7.78 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 (b) | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0038 | 0.0012 | 0.0026 | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | +50.91 | +10.60 | +41.40 | loop, run transistors | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | 0.0002, 0 | 0.0003, 0 | -0.0012, 0 | loop, run transistors | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.001, 10.2, -0.009 | 0.002, 15.2, -0.006 | -0.002, 7.5, -0.011 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | - | - | - | agree (not built) | - |
+| agreement | agree.step_err_pct | <= 20 % | **118.6** | **50.6** | **91.1** | agree | model against schematic, every block |
 | logic bench | logic.cases, failures, unknown_outputs | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
-Figures in bold miss their limit. At ff_cold the loop bench printed the settling run's figures and then
-failed on the transistor run's start check (the DAC at t = 0 was 0.086 cell from the start code), so
-signoff takes no loop figure there. At ss_hot the transistor run's ring moves 45.8 degrees away from
-its start over ten cycles while the count holds: it ran 1.1 MHz slow over its last cycles, and the
-cause is not found. The model's misses follow from the fitted ring noise (L(1 MHz) -76.1 dBc/Hz at
-tt), gmprop's linear range (+0.44 / -0.22 V against the +/-0.8 V that the detector swings to at
-N = 16), and the trim's nominal, which rests on tt's gains; signoff/pending gives each with its
-figures.
+Figures in bold miss their limit. (a) The ring bench at ss_hot from a run of the same bench with two
+workers (ring bench, ss_hot, 2026-12-21), its figures equal to the clean-clone run of 2026-12-20.
+(b) The settling run at tt from a run of the settling and spur runs alone (loop bench, tt,
+2026-12-21, the same preset code 37.0014). The transistor runs sit 0.4 to 1 MHz off 3.2 GHz,
+because the preset reads the ring before its start-up creep ends, so the correction keeps one sign
+at every corner and the agree bench's transistor loop has not settled when the step comes
+(doc/notes/loop-ss-hot-correction.md, doc/notes/agree-step.md). The model's misses follow from the
+fitted ring noise, gmprop's linear range (+0.44 / -0.22 V against the +/-0.8 V that the detector
+swings to at N = 16) and the trim's nominal, which rests on tt's gains; signoff/pending gives each
+with its figures.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
@@ -116,7 +124,7 @@ The project needs `signoff`, the project's tested sign-off command (installed on
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot doc/plots/lock_tt.png); the loop takes about 50 minutes of wall time and 90 CPU-minutes (loop bench, tt, 2026-12-20):
+plot doc/plots/lock_tt.png); the loop takes about 50 minutes of wall time and 90 to 100 CPU-minutes on a quiet machine (loop bench, tt, 2026-12-21):
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
 
