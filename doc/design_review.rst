@@ -233,8 +233,10 @@ names its bench and run; all come from the schematic.
      - The loop bench fails if a cell leaves the start code before the first decision.
      - Fixed: RST_N falls after the operating point, d_cosim's output delay is 10 ps (its 1 ns
        default held the preset back), gates hold the start code until 1 ns
-       (doc/notes/loop-start-state.md). At tt no cell moved and the DAC started -0.017 cell from k +
-       F (run transistors, 2026-12-20).
+       (doc/notes/loop-start-state.md). The check's reference is the DAC's sink at t = 0 at codes k
+       and k + 1, each from its own operating point (doc/notes/loop-ff-cold-start-check.md): the
+       DAC started 0.0002, 0.0003 and -0.0012 cell from k + F at tt, ss_hot and ff_cold and no
+       cell moved (loop bench, run transistors, clean-clone signoff run, 2026-12-21).
    * - L3
      - gmprop saturates at about 0.3 V of the detector's 0.75 V swing and holds about 2.8 MHz at
        tt, and no figure shows the hold range at the corners.
