@@ -255,8 +255,10 @@ names its bench and run; all come from the schematic.
      - major
      - A CI budget with a split per bench and corner, and every bench printing its CPU time.
      - CI's printed sum and wall time.
-     - Each bench prints cpu_min and .ci/run prints the sum. Not met: the clean-clone signoff run, 2026-12-20 took 98.8 minutes
-       and 602.3 CPU-minutes with every corner running (pending: ci-budget, ring-bench-cpu).
+     - Each bench prints cpu_min and .ci/run prints the sum. Not met: the clean-clone signoff run
+       of 2026-12-21, with the agree bench at every corner, took about 132 minutes and 675.7
+       CPU-minutes, two benches cut short by wall-clock limits on the loaded machine (pending:
+       ci-budget, ring-bench-cpu, agree-bench-cpu; doc/notes/ci-wall-clock-limits.md).
    * - L5
      - The loop's slice at ss_hot stopped at 1.84 ns, timestep too small in the ring's npn13G2
        (self-heating node).
@@ -383,6 +385,9 @@ names its bench and run; all come from the schematic.
        settling run, and the spur from four transistor cycles at tt and ss_hot.
      - Each bench's printed CPU time and CI's sum.
      - Built: the transistor and spur runs beside the settling run, the spur from 3 cycles, the
-       lock-point run dropped; each bench prints cpu_min and .ci/run the sum. The clean-clone signoff run, 2026-12-20 took
-       98.8 minutes and 602.3 CPU-minutes: ring 45.5, 59.2 and 40.5 at tt, ss_hot and ff_cold,
-       loop 105.0, 102.5 and 72.2, model 17.5, 16.1 and 16.6 (pending: ci-budget, ring-bench-cpu).
+       lock-point run dropped, the preset's codes from their own operating points side by side, one
+       slice shared by the transistor and spur runs; each bench prints cpu_min and .ci/run the sum.
+       The clean-clone signoff run of 2026-12-21 took 675.7 CPU-minutes: loop 102.6 (without its
+       settling run), 90.1 and 62.1 at tt, ss_hot and ff_cold, agree 64.0, 53.1 and 51.6, ring
+       40.8 and 36.7 (tt, ff_cold), model 15.6, 16.7 and 15.8 (pending: ci-budget, ring-bench-cpu,
+       agree-bench-cpu).
