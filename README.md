@@ -74,7 +74,10 @@ signoff/pending with their reason.
 Figures in bold miss their limit. (a) The ring bench at ss_hot from a run of the same bench with two
 workers (ring bench, ss_hot, 2026-12-21), its figures equal to the clean-clone run of 2026-12-20.
 (b) The settling run at tt from a run of the settling and spur runs alone (loop bench, tt,
-2026-12-21, the same preset code 37.0014). The transistor runs sit 0.4 to 1 MHz off 3.2 GHz,
+2026-12-21, the same preset code 37.0014), equal to a later run of the whole bench. At tt the
+transistor run stops numerically at 50 steps a ring cycle and runs through at 5.53 ps; the bench
+prints the stop, so signoff counts none of the loop's figures at tt, and those rows stand in
+signoff/pending. The transistor runs sit 0.4 to 1 MHz off 3.2 GHz,
 because the preset reads the ring before its start-up creep ends, so the correction keeps one sign
 at every corner and the agree bench's transistor loop has not settled when the step comes
 (doc/notes/loop-ss-hot-correction.md, doc/notes/agree-step.md). The model's misses follow from the
