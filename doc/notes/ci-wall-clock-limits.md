@@ -26,4 +26,7 @@ ss_hot about 60 to 76, which both passed their wall-clock limits at that speed.
   minutes, the model bench at 90.
 
 The fix was not rerun through a whole clean-clone run: it landed after that run, and a whole run
-takes over two hours on this machine with every corner and the agree bench.
+takes over two hours on this machine with every corner and the agree bench. Each bench was rerun
+alone after the change, with one other bench sharing the machine: the loop bench at tt ran through
+in 45.8 minutes of wall time (97.4 CPU-minutes), and the ring bench at ss_hot with two workers in
+42.3 (73.1 CPU-minutes, figures equal to the earlier runs) (2026-12-21, schematic).
