@@ -186,15 +186,7 @@ def fit(where, folder, band, code, vctrl):
     values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, steps)
     lock = modelfit.lock_phase(phase, steps)
     kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in order], [runs[k]["kickn"] for k in order], lock)
-    values["kick_c"] = abs(kick)
-    values["kick_rad_per_c"] = math.copysign(values["kick_rad_per_c"], values["kick_rad_per_c"] * kick)
-    values["leak_tau_s"] = first["tau"]
-    values["pden_residual_v"] = residual
-    values["window_s"] = modelfit.windows(first["window"])
-    values["window_delay_s"] = first["centre"]
-    values["strobe_delay_s"] = first["strobe"]
-    values["mid_delay_s"] = first["mid"]
-    values["late_delay_s"] = first["late"]
+    modelfit.front_fields(values, first, residual, kick)
     figures = {"fit_s_curve_zero_deg": round(lock, 2), "fit_kick_fc": round(kick * 1e15, 3),
                "fit_leak_tau_ns": round(first["tau"] * 1e9, 3), "fit_gm_trim_ua_per_v": round(
                    values["gm_a_per_v"][TRIM] * 1e6, 3)}

@@ -390,17 +390,7 @@ def measure(where, folder, values, errors):
         kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in sorted(runs)],
                                         [runs[k]["kickn"] for k in sorted(runs)], lock)
         print(f"kick_lock_fc = {kick * 1e15:.3f}")
-        values["kick_c"] = abs(kick)
-        if "kick_rad_per_c" in values:
-            # the field holds the size; the sign of the ring's response goes with the sensitivity
-            values["kick_rad_per_c"] = math.copysign(values["kick_rad_per_c"], values["kick_rad_per_c"] * kick)
-        values["leak_tau_s"] = first["tau"]
-        values["pden_residual_v"] = residual
-        values["window_s"] = modelfit.windows(first["window"])
-        values["window_delay_s"] = first["centre"]
-        values["strobe_delay_s"] = first["strobe"]
-        values["mid_delay_s"] = first["mid"]
-        values["late_delay_s"] = first["late"]
+        modelfit.front_fields(values, first, residual, kick)
         print(f"node_ff = {1e15 * first['cnode']:.2f}")
 
 

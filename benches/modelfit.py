@@ -216,6 +216,22 @@ def kick_per_window(phase_deg, kick_p, kick_n, at_deg=0.0):
 
 
 # ---- gmprop ----------------------------------------------------------------------------------------
+def front_fields(values, first, residual, kick):
+    """The model's detector fields from the first front run (leak, window, strobe and taps), the
+    PDEN-low residual and the kick a window. The kick field holds the size; the sign of the ring's
+    response goes with the impulse sensitivity, where one was measured."""
+    values["kick_c"] = abs(kick)
+    if "kick_rad_per_c" in values:
+        values["kick_rad_per_c"] = math.copysign(values["kick_rad_per_c"], values["kick_rad_per_c"] * kick)
+    values["leak_tau_s"] = first["tau"]
+    values["pden_residual_v"] = residual
+    values["window_s"] = windows(first["window"])
+    values["window_delay_s"] = first["centre"]
+    values["strobe_delay_s"] = first["strobe"]
+    values["mid_delay_s"] = first["mid"]
+    values["late_delay_s"] = first["late"]
+
+
 def gm_offset(vdiff_low, isink_low, vdiff_high, isink_high):
     """Input offset: the input where the TRIM 0 and TRIM 15 curves cross (there the current does
     not depend on Gm), negated: Iout = Iq + Gm (vdiff + offset)."""

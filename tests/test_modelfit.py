@@ -358,3 +358,24 @@ def test_front_short_run_holds_the_kick_reference():
     assert bench.FRONT_SHORT >= last_window_end + 20e-12 + 2 / 3.0e9
     deck = (Path(bench.DECKS) / "front.sp").read_text()
     assert "if tk4 > stop" in deck and "error: run" in deck
+
+
+def test_front_fields_sign_and_copies():
+    first = {"tau": 4.7e-9, "window": 1.4e-10,
+             "centre": 2e-10, "strobe": 3e-10, "mid": 4e-10, "late": 5e-10}
+    values = {"kick_rad_per_c": 2.0e13}
+    modelfit.front_fields(values, first, -2e-3, -1.5e-15)
+    assert values["kick_c"] == 1.5e-15
+    assert values["kick_rad_per_c"] == -2.0e13
+    assert values["leak_tau_s"] == 4.7e-9 and values["pden_residual_v"] == -2e-3
+    assert values["window_s"] == modelfit.windows(1.4e-10)
+    assert (values["window_delay_s"], values["strobe_delay_s"], values["mid_delay_s"], values["late_delay_s"]) == \
+        (2e-10, 3e-10, 4e-10, 5e-10)
+    values = {"kick_rad_per_c": -2.0e13}
+    modelfit.front_fields(values, first, 0.0, 1.5e-15)
+    assert values["kick_rad_per_c"] == -2.0e13
+
+
+def test_front_fields_missing_input_fails():
+    with pytest.raises(KeyError):
+        modelfit.front_fields({}, {"tau": 1e-9}, 0.0, 1e-15)
