@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------------------------
+# test_spice.py: the shared ngspice runner's readings
+# ------------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spice  # noqa: E402
+
+
+def test_stop_names_device_and_time():
+    text = ('doAnalyses: TRAN:  Timestep too small; time = 7.75187e-08, timestep = 1.25e-19: '
+            'trouble with node "xtop.xring.xqst.ci"\nrun simulation(s) aborted')
+    assert spice.stop_of(text) == ("xtop.xring.xqst.ci", pytest.approx(7.75187e-08))
+
+
+def test_stop_instance_form():
+    text = "Timestep too small; time = 1.84e-09, timestep = 7.8e-24: trouble with xring.xqdb"
+    device, when = spice.stop_of(text)
+    assert device == "xring.xqdb" and when == pytest.approx(1.84e-9)
+
+
+def test_no_stop():
+    assert spice.stop_of("Total analysis time (seconds) = 1.2\ntime = 3e-9\n") is None
+
+
+def test_numbers_keep_sign_and_exponent():
+    found = spice.numbers("f_hz = 3.2e9\nvctrl_v = -1.25e-1\nnot a line = 2 3\n")
+    assert found == {"f_hz": 3.2e9, "vctrl_v": -0.125}
+
+
+def test_workers_setting(monkeypatch):
+    monkeypatch.setenv(spice.WORKERS_SETTING, "1")
+    assert spice.workers() == 1
+    monkeypatch.setenv(spice.WORKERS_SETTING, "0")
+    with pytest.raises(spice.BenchError):
+        spice.workers()
+    monkeypatch.setenv(spice.WORKERS_SETTING, "two")
+    with pytest.raises(spice.BenchError):
+        spice.workers()
+
+
+def test_corner_missing_setting(monkeypatch):
+    for name in spice.CORNER_SETTINGS.values():
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spice.BenchError, match="SIGNOFF_DIR"):
+        spice.corner("the ring bench")
+
+
+def test_stopped_run_fails(tmp_path):
+    deck = tmp_path / "stop.sp"
+    deck.write_text("* a deck that only echoes a stop line\nv1 a 0 1\nr1 a 0 1k\n.control\n"
+                    "echo Timestep too small, time = 2e-9: trouble with xq1\n.endc\n.end\n")
+    with pytest.raises(spice.NumericalStop) as caught:
+        spice.run(tmp_path, "stop.sp")
+    assert caught.value.device == "xq1" and caught.value.time_s == pytest.approx(2e-9)
