@@ -9,6 +9,12 @@
 
 PYTHON ?= python3
 BUILD  := build
+
+# ngspice processes: signoff's -j bench corners at once, each running at most TARCS_WORKERS
+# ngspice processes, so that their product stays within nproc
+NPROC   := $(shell nproc)
+WORKERS ?= $(if $(filter 1,$(NPROC)),1,2)
+JOBS    ?= $(shell expr $(NPROC) / $(WORKERS))
 RTL    := rtl/ctrl.sv rtl/ctrl_integral.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
@@ -34,10 +40,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test:
-	@for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c -j 8 || exit 1; done
+	@for c in $(RUNS); do \
+	  echo "== signoff run $$c -j $(JOBS), $(WORKERS) ngspice processes a bench corner, nproc $(NPROC)"; \
+	  TARCS_WORKERS=$(WORKERS) signoff run $$c -j $(JOBS) || exit 1; \
+	done
 
 loop:
-	signoff sim signoff/tarcs.toml loop --corner tt
+	TARCS_WORKERS=$(NPROC) signoff sim signoff/tarcs.toml loop --corner tt
 	$(PYTHON) doc/plots/plot_lock.py build/signoff/tarcs.sim.loop/spec/loop/tt/settle/trace.npz doc/plots/lock_tt.png \
 	  "Tarcs loop, tt, N = 32: bench loop, run settle (schematic)"
 
@@ -45,11 +54,11 @@ logic:
 	$(PYTHON) benches/logic/logic.py
 
 ring:
-	signoff sim signoff/tarcs.toml ring --corner tt
+	TARCS_WORKERS=$(NPROC) signoff sim signoff/tarcs.toml ring --corner tt
 	$(PYTHON) doc/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv doc/plots/tuning_tt.png
 
 agree:
-	signoff sim signoff/tarcs.toml agree --corner tt
+	TARCS_WORKERS=$(NPROC) signoff sim signoff/tarcs.toml agree --corner tt
 
 clean:
 	rm -rf $(BUILD)
