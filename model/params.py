@@ -32,6 +32,7 @@ class Params:
     drift_hot_ratio:        float           # f at 125 C over f at temp_c
     startup_us:             float           # reset release to the first steady DIV edges
     kick_rad_per_c:         float           # ring phase step per charge at a rising zero crossing
+    ctrl_pole_hz:           float           # current into CTRL to the ring's frequency, one pole
 
     # idac
     icell_a:                float           # one cell
@@ -106,7 +107,7 @@ class Params:
         for name in ("temp_c", "drift_cold_ratio", "drift_hot_ratio", "kick_rad_per_c",
                      "gm_offset_v", "cmp_offset_v", "pden_residual_v", "ring_l1m_dbc_hz"):
             number(name)
-        for name in ("f_ref_hz", "startup_us", "icell_a", "rc_pole_hz", "leak_tau_s",
+        for name in ("f_ref_hz", "startup_us", "icell_a", "rc_pole_hz", "ctrl_pole_hz", "leak_tau_s",
                      "div_delay_s", "window_delay_s", "strobe_delay_s", "mid_delay_s",
                      "late_delay_s", "ring_noise_carrier_hz", "ring_flicker_corner_hz"):
             number(name, positive=True)

@@ -60,17 +60,20 @@ class Cycle:
 # ------------------------------------------------------------------------------------------------
 @numba.njit(cache=False)
 def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v, curve_i,
-                 dac_target, dac_start, rc_tau, ring_i, ring_f, scale, f_noise, next_div, modulus,
-                 edges):
+                 dac_target, dac_start, rc_tau, ctrl_i, ctrl_tau, ring_i, ring_f, scale, f_noise,
+                 next_div, modulus, edges):
     """Integrate the ring's phase (cycles) over one reference cycle from the window.
 
     The held voltage decays with the leak, gmprop follows it through its large-signal curve, and the
-    DAC's output settles through its RC (rc_tau = 0: bypassed). A DIV edge is recorded each time
-    theta passes next_div, which then moves on by the divider's modulus.
+    DAC's output settles through its RC (rc_tau = 0: bypassed). The ring answers the sum of both
+    through CTRL's pole (ctrl_i its state in A, NaN to start settled). A DIV edge is recorded each
+    time theta passes next_div, which then moves on by the divider's modulus.
     """
     count = 0
     dt = t_ref / SUBSTEPS
+    ctrl_decay = math.exp(-dt / ctrl_tau)
     f_prev = 0.0
+    current_prev = 0.0
     prop_sum = 0.0
     dac_sum = 0.0
     for k in range(SUBSTEPS + 1):
@@ -82,7 +85,15 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
         else:
             dac = dac_target
         current = dac + prop
-        f = _ring_f(current, ring_i, ring_f) * scale + f_noise
+
+        # CTRL's pole, driven by the substep's mean current
+        if math.isnan(ctrl_i):
+            ctrl_i = current
+        elif k > 0:
+            drive = 0.5 * (current + current_prev)
+            ctrl_i = drive + (ctrl_i - drive) * ctrl_decay
+        current_prev = current
+        f = _ring_f(ctrl_i, ring_i, ring_f) * scale + f_noise
         if k > 0:
             step = 0.5 * (f + f_prev) * dt
             while theta + step >= next_div and count < edges.shape[0]:
@@ -97,7 +108,7 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
         prop_sum += weight * prop
         dac_sum += weight * dac
         f_prev = f
-    return theta, next_div, count, prop_sum / SUBSTEPS, dac_sum / SUBSTEPS, dac
+    return theta, next_div, count, prop_sum / SUBSTEPS, dac_sum / SUBSTEPS, dac, ctrl_i
 
 
 @numba.njit(cache=False)
@@ -168,6 +179,7 @@ class Plant:
         self.s_step = np.asarray(p.step_v, dtype=float)
         self.gm = np.asarray(p.gm_a_per_v, dtype=float)
         self.rc_tau = 1 / (2 * math.pi * p.rc_pole_hz)
+        self.ctrl_tau = 1 / (2 * math.pi * p.ctrl_pole_hz)
 
         # noise: white FM per cycle, flicker FM from first-order sections, white currents
         l_lin = 10 ** (p.ring_l1m_dbc_hz / 10)
@@ -204,6 +216,7 @@ class Plant:
         self.next_div = 0.0
         self.held = 0.0
         self.dac_node = float(self.dac_i[CODES // 2])
+        self.ctrl_i = math.nan           # the ring's current after CTRL's pole; NaN starts it settled
         self.f_last = 0.0
         self.pending = []                # DIV edges, absolute seconds, and the modulus each loaded
         self.edges = np.zeros(MAX_EDGES)
@@ -343,10 +356,11 @@ class Plant:
 
         gm_scale = gm[c.trim] / gm[TRIM_CURVE]
         theta_start = self.theta
-        self.theta, self.next_div, count, prop_a, dac_a, self.dac_node = advance_ring(
+        self.theta, self.next_div, count, prop_a, dac_a, self.dac_node, self.ctrl_i = advance_ring(
             self.theta, t_window, self.t_ref, self.held, p.leak_tau_s, gm_scale, p.gm_offset_v,
-            self.curve_v, self.curve_i, target, self.dac_node, rc_tau, self.ring_i,
-            self.ring_f_rows[c.band], scale, f_noise, self.next_div, float(modulus), self.edges)
+            self.curve_v, self.curve_i, target, self.dac_node, rc_tau, self.ctrl_i, self.ctrl_tau,
+            self.ring_i, self.ring_f_rows[c.band], scale, f_noise, self.next_div, float(modulus),
+            self.edges)
         if count >= MAX_EDGES:
             raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
         self.f_last = (self.theta - theta_start) / self.t_ref

@@ -230,7 +230,13 @@ def test_linear_bandwidth_closed_form():
     assert linear_bandwidth_mhz(0.185) == pytest.approx(3.27, abs=0.05)
 
 
+def without_ctrl_pole(params):
+    return Params.from_dict({**params.to_dict(), "ctrl_pole_hz": 1e15})
+
+
 def test_model_bandwidth_against_closed_form(params):
+    # the closed form has no pole on CTRL
+    params = without_ctrl_pole(params)
     plant = quiet(params)
     trim = 10
     beta = beta_of(params, plant, 11, trim)
@@ -344,6 +350,7 @@ def test_cycle_frequency_carries_the_kick(params):
         plant.step(Controls(band=11, cells=37, pden=True))
         plant.theta = float(round(plant.theta))
         plant.held = 0.0
+        plant.ctrl_i = math.nan
         cycle = plant.step(Controls(band=11, cells=37, pden=True))
         assert cycle.f_ring_hz - plant.f_free(11, 37) == pytest.approx(sign * kick_hz, rel=0.05)
 
@@ -402,3 +409,54 @@ def test_slow_slide_holds_lock(params):
 def test_fast_slide_drops_lock(params):
     ok, _, _ = rows.drift_lock(params, 1, span=(-13.0, 67.0), rate_c_per_ms=400.0)
     assert ok == 0
+
+
+# ------------------------------------------------------------------------------------------------
+# CTRL's pole
+# ------------------------------------------------------------------------------------------------
+def code_step_cycles(params, low=30, high=40, after=3):
+    """Mean ring frequency of the cycles after a DAC step from low to high cells, RC bypassed and
+    PDEN low, and the settled frequency at high."""
+    plant = quiet(params)
+    controls = Controls(band=11, cells=low, pden=False, rcbyp=True, trim=7)
+    for _ in range(5):
+        plant.step(controls)
+    controls.cells = high
+    cycles = [plant.step(controls).f_ring_hz for _ in range(after)]
+    for _ in range(20):
+        settled = plant.step(controls).f_ring_hz
+    return np.array(cycles), settled, plant.f_free(11, low)
+
+
+def step_lag(params, low, high):
+    cycles, settled, before = code_step_cycles(params, low, high)
+    return (settled - cycles[0]) / (settled - before), (settled - cycles[-1]) / (settled - before)
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.0, 4.0])
+def test_ctrl_pole_delays_a_current_step(params, scale):
+    pole = params.ctrl_pole_hz * scale
+    moved = Params.from_dict({**params.to_dict(), "ctrl_pole_hz": pole})
+    tau = 1 / (2 * math.pi * pole)
+    t_ref = params.t_ref_s
+    # the first cycle's mean lags the step by tau (1 - exp(-Tref / tau)) / Tref of its size
+    expected = tau * (1 - math.exp(-t_ref / tau)) / t_ref
+    third_expected = tau * (math.exp(-2 * t_ref / tau) - math.exp(-3 * t_ref / tau)) / t_ref
+    for low, high in ((30, 40), (40, 30)):
+        first, third = step_lag(moved, low, high)
+        assert first == pytest.approx(expected, rel=0.03)
+        assert third == pytest.approx(third_expected, rel=0.05, abs=1e-4)
+
+
+def test_ctrl_pole_lag_grows_with_tau(params):
+    slow = Params.from_dict({**params.to_dict(), "ctrl_pole_hz": params.ctrl_pole_hz / 2})
+    assert step_lag(slow, 30, 40)[0] > 1.4 * step_lag(params, 30, 40)[0]
+
+
+def test_ctrl_pole_missing_fails(params):
+    data = params.to_dict()
+    del data["ctrl_pole_hz"]
+    with pytest.raises(ParamsError, match="ctrl_pole_hz"):
+        Params.from_dict(data)
+    with pytest.raises(ParamsError, match="ctrl_pole_hz"):
+        Params.from_dict({**params.to_dict(), "ctrl_pole_hz": 0.0})
