@@ -3,12 +3,10 @@
 # model.py: Tarcs block measurements, fit and loop model at a corner
 # ------------------------------------------------------------------------------------------------
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,14 +15,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modelfit  # noqa: E402
-import ring as ringbench  # noqa: E402
+import ringpoints  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 sys.path.insert(0, str(ROOT))
 from model.params import Params, ParamsError  # noqa: E402
 
-WORKERS = 2                 # ngspice runs at once, one thread each
 F_REF = 100e6
 LOOP_RATE = 3.2e9
 
@@ -38,8 +36,30 @@ RING_PERIODS = 2            # periods measured a point (the ring bench's 3)
 DRIFT_CODE = 32
 TEMP_COLD = -40
 TEMP_HOT = 125
-# At 125 C the whole ring deck stopped at 10 ps steps at tt and at 10, 7 and once 5 ps at ff_cold
-HOT_STEP_MAX = 5e-12
+
+# ---- maximum step of each transient, by deck and corner ------------------------------------------
+# Fixed in advance at no more than 0.8 of the smallest step at which the deck has stopped at that
+# corner (doc/notes/model-step-choice.md). A stop fails the bench: no run is ever run again. The
+# ring points take the ring deck's own steps (benches/ringpoints.py).
+#
+#   deck                 tt        ss_hot    ff_cold      smallest step stopped at
+DECK_STEP = {
+    "drift_cold":  {"tt": 10e-12, "ss_hot": 6.4e-12},            # none seen; ss_hot takes the ring deck's
+    "drift_hot":   {"tt": 8e-12,                "ff_cold": 4e-12},   # 10 ps at tt, 5 ps at ff_cold
+    "isf":         {"tt": 6e-12,  "ss_hot": 6e-12,  "ff_cold": 6e-12},   # none seen at 6.25 ps (50 a cycle)
+    "start_ring":  {"tt": 5.5e-12, "ss_hot": 5.5e-12, "ff_cold": 5.5e-12},   # 7.8 ps (40 a cycle) at tt, ss_hot
+    "start_rails": {"tt": 3.2e-9, "ss_hot": 3.2e-9, "ff_cold": 3.2e-9},  # 4 ns, faulted netlist, ss_hot
+    "front":       {"tt": 6e-12,  "ss_hot": 6e-12,  "ff_cold": 6e-12},   # none seen at 6.25 ps
+}
+# cmp.sp runs at its own fixed 20 ps (no HBT); ctrl.sp and noise.sp run no transient
+
+
+def deck_step(deck, where):
+    steps = DECK_STEP[deck]
+    if where["name"] not in steps:
+        raise BenchError(f"{deck}: no fixed step for corner {where['name']!r} (known: {', '.join(sorted(steps))})")
+    return steps[where["name"]]
+
 
 # detector
 FRONT_PHASES = 10           # source phases over one ring period
@@ -53,80 +73,50 @@ KICK_SPACING = 2            # whole periods between kicks, plus 1/KICKS
 KICK_CHARGE = 2e-15         # 25 mV across stage 1's 160 fF pair, 8% of its swing
 SETTLE_PERIODS = 4
 RECOVER = 1.0               # periods from a kick to the first crossing read after it
-STEPS = 50
+
+# CTRL's pole: the free run goes on past the kicked run with a current step into CTRL
+CTRL_STEP_A = 16e-6         # about four DAC cells: 28 MHz at tt, so the pole's lag (6 ps) stands over the
+                            # dividers' 1 ps pattern; the ring's gain is linear over it
+CTRL_DELAY = 0.2e-9         # the step after the kicked run's end
+CTRL_WINDOW = 5e-9          # run after the step: the pole read 243 MHz at tt (0.66 ns)
+CTRL_BASELINE = 8e-9        # crossings before the step that the baseline is fitted to
 
 # start-up: rails ramped in either order, DIV at N = 16
 START_RAMP = 3e-9           # each rail
 START_ARM = 6e-9            # the ring's run ends at the first DIV edge after this
 START_STOP = 24e-9          # or here: the counter starts within 10 D4 periods
 START_DIVIDE = 4            # ring periods a D4 period
-START_STEPS = 57            # time steps a ring period: at 40 the ring's steering tail stopped the run at tt and
-                            # ss_hot, and the run again at 57 passed
 BIAS = ("common", "control", "tail", "divider", "converter", "driver")   # VCM, CTRL and bias outputs
-BIAS_STEP = 4e-9
 BIAS_STOP = 800e-9         # the slow corner settles in about 0.5 us
 BIAS_TOLERANCE = 0.02       # of each output's operating point
-STEP_SCALES = (1.0, 0.7, 0.5, 0.35)     # a transient stopped by 'timestep too small' runs again finer
 
-
-class BenchError(Exception):
-    pass
+BenchError = spice.BenchError
 
 
 # ---- ngspice -------------------------------------------------------------------------------------
-class Cpu:
-    def __init__(self):
-        self.lock = threading.Lock()
-        self.seconds = 0.0
-        self.decks = {}
-
-    def add(self, seconds, deck="other"):
-        with self.lock:
-            self.seconds += seconds
-            self.decks[deck] = self.decks.get(deck, 0.0) + seconds
-
-
-CPU = Cpu()
-BAD_LINE = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
+# benign: the kit's rppd card sets no vmax, so r3_cmc compares with its own default
+ALLOW = (r"(?i)vmax",)
+NO_VECTOR = re.compile(r"(?im)^.*no such vector.*$")
 
 
 def run_deck(name, place, files, where):
     """Runs benches/model/NAME.sp in place with setup.sp and the given files; returns its output.
-    Any error line, failed measure or non-zero exit fails the bench. `files` may be a function of
-    the step scale: a run stopped by 'timestep too small' then runs again on finer steps, as the
-    ring bench does (doc/notes/ring-ss-hot-stop.md)."""
-    if not callable(files):
-        return run_once(name, place, files, where)
-    for number, scale in enumerate(STEP_SCALES):
-        try:
-            return run_once(name, place, files(scale), where, f"{name}.{number}" if number else name)
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or number == len(STEP_SCALES) - 1:
-                raise
-            print(f"{name}: timestep too small, again at {STEP_SCALES[number + 1]} of the step")
-
-
-def run_once(name, place, files, where, log_name=None):
+    Any error line, failed measure, missing vector or non-zero exit fails the bench, and a
+    'timestep too small' fails it with the device and time (spice.NumericalStop)."""
     place.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECKS / f"{name}.sp", place / f"{name}.sp")
     (place / "setup.sp").write_text(setup_text(where))
     for file, text in files.items():
         (place / file).write_text(text)
-    log = place / f"{log_name or name}.log"
-    notes = place / f"{log_name or name}.err"
-    # stderr goes to its own file: ngspice writes it unbuffered, and a gmin-stepping note landing
-    # there in the middle of a buffered echo line split gmprop's 'trim 4: gm' line in two
-    with open(log, "w") as out, open(notes, "w") as err:
-        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=out, stderr=err)
-        _, status, usage = os.wait4(child.pid, 0)
-    CPU.add(usage.ru_utime + usage.ru_stime, place.name)
-    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
-    bad = [found.group(0) for found in BAD_LINE.finditer(text) if "vmax" not in found.group(0)]
-    bad.sort(key=lambda line: "timestep too small" not in line.lower())
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(code)}); see {log} and {notes.name}")
-    return text
+    try:
+        text, _ = spice.run(place, f"{name}.sp", label=place.name, allow=ALLOW)
+    except spice.NumericalStop as stop:
+        raise spice.NumericalStop(f"{name}: {stop}", stop.device, stop.time_s) from None
+    both = text + "\n" + (place / f"{name}.err").read_text(errors="replace")
+    missing = NO_VECTOR.search(both)
+    if missing:
+        raise BenchError(f"{name}: {missing.group(0).strip()}; see {place / (name + '.log')}")
+    return both
 
 
 def setup_text(where):
@@ -148,10 +138,10 @@ def params_text(**values):
 
 # ---- measurements --------------------------------------------------------------------------------
 def ring_points(where, folder):
-    ringbench.SETTLE = RING_SETTLE
-    ringbench.PERIODS = RING_PERIODS
+    ringpoints.SETTLE = RING_SETTLE
+    ringpoints.PERIODS = RING_PERIODS
     points = [(band, code) for code in RING_CODES for band in (SHAPE_BANDS if code == SHAPE_CODE else END_BANDS)]
-    found = ringbench.run_points(points, folder / "ring", WORKERS, where)
+    found = ringpoints.run_points(points, folder / "ring", spice.workers(), where)
     frequency = {point: f for point, (f, _, _) in zip(points, found)}
     vctrl = {point: v for point, (_, _, v) in zip(points, found)}
     return frequency, vctrl
@@ -159,18 +149,17 @@ def ring_points(where, folder):
 
 def drift(where, folder, band, temp):
     """f at another temperature, the corner's process and rails, one band and code."""
+    side = "hot" if temp >= TEMP_HOT else "cold"
     place = folder / f"drift_{'m' if temp < 0 else ''}{abs(temp)}"
     place.mkdir(parents=True, exist_ok=True)
     header = place / "header.sp"
     header.write_text(f'.include "{where["header"]}"\n.temp {temp}\n')
-    # the corner's nodeset serves as a first guess at the other temperature
-    local = dict(where, header=str(header), measured={})
-    if temp >= TEMP_HOT:
-        # a corner name of its own carries the finer step limit into the ring bench's time base
-        local["name"] = f"{where['name']}_hot"
-        ringbench.STEP_MAX_CORNER[local["name"]] = HOT_STEP_MAX
-        ringbench.CORNER_SPEED[local["name"]] = ringbench.CORNER_SPEED.get(where["name"], 1.0)
-    (f, _, _), = ringbench.run_points([(band, DRIFT_CODE)], place, 1, local)
+    # a corner name of its own carries this deck's fixed step into the ring deck's time base; the
+    # corner's nodeset serves as a first guess at the other temperature
+    local = dict(where, header=str(header), measured={}, name=f"{where['name']}_{side}")
+    ringpoints.STEP_MAX_CORNER[local["name"]] = deck_step(f"drift_{side}", where)
+    ringpoints.CORNER_SPEED[local["name"]] = ringpoints.CORNER_SPEED.get(where["name"], 1.0)
+    (f, _, _), = ringpoints.run_points([(band, DRIFT_CODE)], place, 1, local)
     return f
 
 
@@ -180,25 +169,30 @@ def drift_ends(temp):
 
 
 def isf(where, folder, band, code, f_estimate):
+    """The kick sensitivity across the cycle, the tap's swing and common mode, and CTRL's pole."""
     period = 1 / f_estimate
     train = SETTLE_PERIODS * period
     space = (KICK_SPACING + 1 / KICKS) * period
     stop = train + KICKS * space + (RECOVER + 2.5) * period
-
-    def files(scale):
-        return {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
-                                       tspace=space, tstep=scale * period / STEPS, tstop=stop)}
-
+    t_ctrl = stop + CTRL_DELAY
+    files = {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
+                                    tspace=space, tstep=deck_step("isf", where), tstop=stop, tctrl=t_ctrl,
+                                    ictrl=CTRL_STEP_A, tfree=t_ctrl + CTRL_WINDOW)}
     place = folder / "isf"
     run_deck("isf", place, files, where)
     t, vp, vn = modelfit.table(place / "isf.txt", ["time", "vp", "vn"])
     t0, vp0, vn0 = modelfit.table(place / "free.txt", ["time", "vp", "vn"])
+    free = t0 <= stop
     kicks = train + np.arange(KICKS) * space
-    phases, steps, measured = modelfit.isf_steps(t, vp - vn, t0, vp0 - vn0, kicks, period, RECOVER)
-    settled = t0 > train
+    phases, steps, measured = modelfit.isf_steps(t, vp - vn, t0[free], (vp0 - vn0)[free], kicks, period, RECOVER)
+    settled = (t0 > train) & free
+    after, advance = modelfit.ctrl_step_phase(t0, vp0 - vn0, t_ctrl, CTRL_BASELINE)
+    pole, df = modelfit.ctrl_pole(after, advance)
     return {"phases": phases, "steps": steps, "period": measured,
             "tapcm": float((vp0[settled].max() + vp0[settled].min()) / 2),
-            "tapamp": float((vp0[settled].max() - vp0[settled].min()) / 2)}
+            "tapamp": float((vp0[settled].max() - vp0[settled].min()) / 2),
+            "ctrl_pole_hz": pole, "ctrl_step_hz": df,
+            "creep_hz_per_s": modelfit.creep(t0, vp0 - vn0, train, t_ctrl)}
 
 
 def start(where, folder, band, code, f_estimate):
@@ -208,14 +202,13 @@ def start(where, folder, band, code, f_estimate):
     columns = ["time", "rail12", "rail25", "ring", "buffer", "first", "second", "clock", "divided"] + list(BIAS)
 
     def run(name, oscillate, order, arm, step, stop):
-        def files(scale):
-            return {"start.par": params_text(band=band, code=code, oscillate=oscillate, order=order,
-                                             ramp=START_RAMP, arm=arm, tstep=scale * step, tstop=stop)}
+        files = {"start.par": params_text(band=band, code=code, oscillate=oscillate, order=order,
+                                          ramp=START_RAMP, arm=arm, tstep=step, tstop=stop)}
         run_deck("start", folder / name, files, where)
         return dict(zip(columns, modelfit.table(folder / name / "start.txt", columns)))
 
     # the ring and dividers from the settled bias
-    w = run("start_ring", 1, 0, START_ARM, period / START_STEPS, START_STOP)
+    w = run("start_ring", 1, 0, START_ARM, deck_step("start_ring", where), START_STOP)
     half = where["vdd"] / 2
     ring_start, edges = modelfit.start_time(0.0, modelfit.crossings(w["time"], w["clock"] - half),
                                             modelfit.crossings(w["time"], w["divided"] - half), START_DIVIDE * period)
@@ -230,23 +223,24 @@ def start(where, folder, band, code, f_estimate):
     # the bias after the rails, in either order
     settle = []
     for order in (0, 1):
-        w = run(f"start_rails{order}", 0, order, 1.0, BIAS_STEP, BIAS_STOP)
+        w = run(f"start_rails{order}", 0, order, 1.0, deck_step("start_rails", where), BIAS_STOP)
         up = 2 * START_RAMP
         settle.append(modelfit.settle_time(w["time"], [w[name] for name in BIAS], targets, BIAS_TOLERANCE) - up)
         print(f"start_bias{order}_ns = {settle[-1] * 1e9:.1f}")
     return modelfit.worst(settle) + ring_start, delay
 
 
-def front(where, folder, tap, fring, vctrl):
+def front(where, folder, tap, fring, vctrl, pden_low=True):
+    """The detector's runs: (runs by phase, the first run's fields, the PDEN-low residual, or None
+    without the PDEN-low runs)."""
     phases = [360.0 * k / FRONT_PHASES for k in range(FRONT_PHASES)]
     base = dict(tapcm=tap["tapcm"], tapamp=tap["tapamp"], fring=fring, vctrl=vctrl,
-                tshort=FRONT_SHORT, tlong=FRONT_LONG)
+                tshort=FRONT_SHORT, tlong=FRONT_LONG, tstep=deck_step("front", where))
 
     def run(place, pden, sources):
-        def files(scale):
-            return {"front.par": params_text(pden=pden, stepscale=scale, **base),
-                    "front.run": f"let count = {len(sources)}\ncompose phases values "
-                                 + " ".join(f"{p:.4f}" for p in list(sources) + [0, 0][:max(0, 2 - len(sources))]) + "\n"}
+        files = {"front.par": params_text(pden=pden, **base),
+                 "front.run": f"let count = {len(sources)}\ncompose phases values "
+                              + " ".join(f"{p:.4f}" for p in list(sources) + [0, 0][:max(0, 2 - len(sources))]) + "\n"}
         return run_deck("front", place, files, where)
 
     text = run(folder / "front", 1, phases)
@@ -257,6 +251,8 @@ def front(where, folder, tap, fring, vctrl):
     if not first:
         raise BenchError("front: no line for the first run")
     first = modelfit.fields(first.group(1))
+    if not pden_low:
+        return runs, first, None
     low = run(folder / "front_pden", 0, FRONT_PDEN_PHASES)
     held = modelfit.tagged(low, "run", ["dv", "held"])
     worst = max(held.values(), key=lambda r: r["held"])
@@ -325,7 +321,7 @@ def measure(where, folder, values, errors):
     near = min(SHAPE_BANDS, key=lambda b: abs(b - band))
     print(f"band_loop = {band}")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(spice.workers()) as pool:
         jobs = {
             "isf": pool.submit(isf, where, folder, band, DRIFT_CODE, table[band][middle]),
             "ctrl": pool.submit(ctrl, where, folder),
@@ -347,7 +343,7 @@ def measure(where, folder, values, errors):
         for name, job in jobs.items():
             try:
                 results[name] = job.result()
-            except (BenchError, modelfit.FitError, ringbench.BenchError, OSError) as error:
+            except (BenchError, modelfit.FitError, OSError) as error:
                 errors.append(f"{name}: {error}")
 
     here = frequency[(near, DRIFT_CODE)]
@@ -367,6 +363,10 @@ def measure(where, folder, values, errors):
         tap = results["isf"]
         per_c = modelfit.kick_at_crossing(tap["phases"], tap["steps"], KICK_CHARGE)
         values["kick_rad_per_c"] = per_c
+        values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
+        print(f"ctrl_pole_mhz = {tap['ctrl_pole_hz'] / 1e6:.2f}")
+        print(f"ring_creep_mhz_per_10ns = {tap['creep_hz_per_s'] * 1e-14:.4f}")
+        print(f"ctrl_step_mhz_per_ua = {tap['ctrl_step_hz'] / CTRL_STEP_A * 1e-12:.3f}")
         print(f"tap_swing_v = {2 * tap['tapamp']:.4f}")
         print(f"isf_rms_rad_per_fc = {1e-15 * math.sqrt(np.mean((tap['steps'] / KICK_CHARGE) ** 2)):.4g}")
     if "noise" in results and "isf" in results:
@@ -394,24 +394,25 @@ def measure(where, folder, values, errors):
         print(f"node_ff = {1e15 * first['cnode']:.2f}")
 
 
+def cpu_shares():
+    shares = sorted(spice.CPU.by_label.items(), key=lambda item: -item[1])
+    return "deck cpu_s: " + ", ".join(f"{deck} {seconds:.1f}" for deck, seconds in shares)
+
+
 def main():
     start = time.time()
     errors = []
     try:
-        where = ringbench.corner()
-        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-        if not math.isfinite(temp):
-            raise BenchError("$SIGNOFF_TEMP is not set: run this bench through signoff")
-    except (ringbench.BenchError, BenchError, ValueError) as error:
+        where = spice.corner("the model bench")
+    except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    where["temp"] = temp
     folder = Path(where["dir"])
     values = {"source": f"model bench, {where['name']}, schematic, {time.strftime('%Y-%m-%d')}",
-              "corner": where["name"], "temp_c": temp, "f_ref_hz": F_REF}
+              "corner": where["name"], "temp_c": where["temp"], "f_ref_hz": F_REF}
     try:
         measure(where, folder, values, errors)
-    except (BenchError, modelfit.FitError, ringbench.BenchError, OSError) as error:
+    except (BenchError, modelfit.FitError, OSError) as error:
         errors.append(str(error))
 
     missing = [name for name in Params.names() if name not in values]
@@ -421,17 +422,15 @@ def main():
             params = Params.from_dict(values)
         except ParamsError as error:
             errors.append(str(error))
-    ring_cpu = ringbench.run_points.cpu_s
-    shares = sorted(CPU.decks.items(), key=lambda item: -item[1])
-    print("deck cpu_s: " + ", ".join(f"{deck} {seconds:.1f}" for deck, seconds in [("ring", ring_cpu)] + shares))
-    print(f"sim_cpu_min = {(CPU.seconds + ring_cpu) / 60:.2f}")
+    print(cpu_shares())
+    print(f"sim_cpu_min = {spice.CPU.seconds / 60:.2f}")
     if errors or missing:
         for error in errors:
             print(f"model bench: {error}", file=sys.stderr)
         if missing:
             print(f"model bench: no measurement for {', '.join(missing)}", file=sys.stderr)
         (folder / "params_partial.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
-        print(f"cpu_min = {(CPU.seconds + ring_cpu) / 60:.2f}")
+        print(f"cpu_min = {spice.CPU.seconds / 60:.2f}")
         return 1
     params.save(folder / "params.json")
 
@@ -444,7 +443,8 @@ def main():
             model_cpu = float(line.split("=")[1])
         else:
             print(line)
-    print(f"cpu_min = {(CPU.seconds + ring_cpu) / 60 + model_cpu:.2f}")
+    print(f"model_cpu_min = {model_cpu:.2f}")
+    print(f"cpu_min = {spice.CPU.seconds / 60 + model_cpu:.2f}")
     print(f"wall_min = {(time.time() - start) / 60:.2f}")
     if child.returncode != 0:
         print(f"model bench: the model failed: {child.stderr.strip()}", file=sys.stderr)

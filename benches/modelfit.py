@@ -156,6 +156,77 @@ def isf_steps(time, diff, free_time, free_diff, kick_times, period_hint, recover
     return np.array(phases), steps, period
 
 
+def creep(time, diff, start, stop):
+    """The free-running ring's frequency slope in Hz/s between start and stop: the frequency over
+    whole multiples of four periods in each half, over the time between the halves' middles."""
+    edges = crossings(time, diff)
+    edges = edges[(edges > start) & (edges < stop)]
+    middle = (start + stop) / 2
+    found = []
+    for half in (edges[edges < middle], edges[edges >= middle]):
+        half = half[:1 + 4 * ((len(half) - 1) // 4)]
+        if len(half) < 5:
+            raise FitError(f"creep: {len(half)} crossings in a half, at least 5 are needed")
+        found.append(((len(half) - 1) / (half[-1] - half[0]), (half[0] + half[-1]) / 2))
+    (f_early, t_early), (f_late, t_late) = found
+    return (f_late - f_early) / (t_late - t_early)
+
+
+def ctrl_step_phase(time, diff, t_step, baseline):
+    """(time from the step, ring phase advance in cycles) of each rising crossing after a current
+    step into CTRL at t_step, against a line in the crossing count fitted to the crossings over
+    `baseline` seconds before it; whole multiples of four periods keep the dividers' load pattern
+    out of the fit. A quadratic, meant to carry the ring's slow creep, extrapolated the pattern's
+    residue into errors of 10% in the step."""
+    edges = crossings(time, diff)
+    before = edges[(edges > t_step - baseline) & (edges < t_step)]
+    if len(before) < 9:
+        raise FitError(f"CTRL step: {len(before)} crossings before the step, at least 9 are needed")
+    before = before[len(before) - 1 - 4 * ((len(before) - 1) // 4):]
+    first = int(np.nonzero(edges == before[0])[0][0])
+    after = edges[edges > t_step]
+    if len(after) < 8:
+        raise FitError(f"CTRL step: {len(after)} crossings after the step, at least 8 are needed")
+    count = np.arange(len(before))
+    period, start = np.polyfit(count, before, 1)
+    later = np.arange(len(before), len(before) + len(after))
+    if not np.allclose(edges[first + later], after):
+        raise FitError("CTRL step: the crossings after the step do not follow on from those before it")
+    return after - t_step, (start + period * later - after) / period
+
+
+CTRL_STEP_LEAST = 0.02      # cycles: the dividers' load pattern moves single crossings by about 0.003
+
+
+def ctrl_pole_response(t, df_hz, tau_s):
+    """Phase advance in cycles of a ring whose frequency steps by df_hz through one pole at t = 0."""
+    t = np.asarray(t, dtype=float)
+    return df_hz * (t - tau_s * (1 - np.exp(-t / tau_s)))
+
+
+def ctrl_pole(t, advance):
+    """(pole in Hz, frequency step in Hz) from the phase advance after a current step into CTRL,
+    by least squares on ctrl_pole_response."""
+    from scipy.optimize import curve_fit
+    t = np.asarray(t, dtype=float)
+    advance = np.asarray(advance, dtype=float)
+    if len(t) < 8 or len(t) != len(advance) or not np.isfinite(advance).all():
+        raise FitError("CTRL pole: too few or bad points")
+    late = t > t[-1] / 2
+    slope = float(np.polyfit(t[late], advance[late], 1)[0])
+    if abs(slope) * t[-1] < CTRL_STEP_LEAST:
+        raise FitError(f"CTRL pole: the ring moved {slope * t[-1]:+.4f} cycles after the step, too little to read")
+    try:
+        (df, tau), _ = curve_fit(ctrl_pole_response, t, advance, p0=(slope, t[-1] / 10),
+                                 bounds=((-np.inf, 1e-12), (np.inf, t[-1])))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"CTRL pole: no fit ({error})") from None
+    if not tau < t[-1] / 3:
+        raise FitError(f"CTRL pole: a time constant of {tau * 1e9:.2f} ns does not settle inside the "
+                       f"{t[-1] * 1e9:.1f} ns after the step")
+    return 1 / (2 * math.pi * tau), float(df)
+
+
 def kick_at_crossing(phases, steps, charge):
     """Phase step per coulomb for a kick at the rising crossing (periodic interpolation)."""
     order = np.argsort(phases)

@@ -379,3 +379,66 @@ def test_front_fields_sign_and_copies():
 def test_front_fields_missing_input_fails():
     with pytest.raises(KeyError):
         modelfit.front_fields({}, {"tau": 1e-9}, 0.0, 1e-15)
+
+
+# ---- CTRL's pole ------------------------------------------------------------------------------------
+def stepped_ring(df_hz, tau_s, t_step=20e-9, stop=34e-9, f0=3.2e9, creep_hz_per_s=10e3 / 1e-9,
+                 pattern_s=(0.6e-12, -0.4e-12, 0.3e-12, -0.5e-12)):
+    """A ring's differential output whose frequency creeps and steps by df_hz through one pole at
+    t_step, its crossings moved by a four-period load pattern."""
+    t = np.linspace(0, stop, 400001)
+    after = np.clip(t - t_step, 0, None)
+    phase = f0 * t + 0.5 * creep_hz_per_s * t ** 2 + modelfit.ctrl_pole_response(after, df_hz, tau_s)
+    # the pattern moves at the peaks, away from the crossings
+    whole = np.floor(phase - 0.25).astype(int)
+    phase = phase + np.array(pattern_s)[whole % 4] * f0
+    return t, np.sin(2 * math.pi * phase)
+
+
+@pytest.mark.parametrize("df_hz, tau_s", [(10e6, 4e-9), (10e6, 1e-9), (-10e6, 2.5e-9)])
+def test_ctrl_pole_known_answer(df_hz, tau_s):
+    t, diff = stepped_ring(df_hz, tau_s)
+    after, advance = modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9)
+    pole, df = modelfit.ctrl_pole(after, advance)
+    assert 1 / (2 * math.pi * pole) == pytest.approx(tau_s, rel=0.1)
+    assert df == pytest.approx(df_hz, rel=0.04)
+
+
+def test_ctrl_pole_tells_a_slow_pole_from_a_fast_one():
+    found = []
+    for tau_s in (1e-9, 4e-9):
+        t, diff = stepped_ring(10e6, tau_s)
+        found.append(modelfit.ctrl_pole(*modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9))[0])
+    assert found[0] > 3 * found[1]
+
+
+def test_ctrl_pole_fails_without_a_step():
+    t, diff = stepped_ring(0.0, 4e-9)
+    with pytest.raises(FitError):
+        modelfit.ctrl_pole(*modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9))
+
+
+def test_ctrl_pole_fails_on_a_pole_that_does_not_settle():
+    t, diff = stepped_ring(10e6, 40e-9)
+    with pytest.raises(FitError, match="does not settle"):
+        modelfit.ctrl_pole(*modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9))
+
+
+def test_ctrl_step_phase_needs_crossings_either_side():
+    t, diff = stepped_ring(10e6, 4e-9)
+    with pytest.raises(FitError, match="before the step"):
+        modelfit.ctrl_step_phase(t, diff, 1e-9, 8e-9)
+    with pytest.raises(FitError, match="after the step"):
+        modelfit.ctrl_step_phase(t, diff, 33.9e-9, 8e-9)
+
+
+def test_creep_known_answer():
+    for slope in (20e3 / 1e-9, -20e3 / 1e-9):
+        t, diff = stepped_ring(0.0, 4e-9, creep_hz_per_s=slope)
+        assert modelfit.creep(t, diff, 2e-9, 20e-9) == pytest.approx(slope, rel=0.1)
+
+
+def test_creep_needs_crossings():
+    t, diff = stepped_ring(0.0, 4e-9)
+    with pytest.raises(FitError, match="creep"):
+        modelfit.creep(t, diff, 2e-9, 3e-9)

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------------------------
 * front.sp: the detector's S-curve and the window at SEL 4
 * ------------------------------------------------------------------------------------------------
-* Runs from a folder holding setup.sp (models, blocks, rails), front.par (tap swing, times, step) and
+* Runs from a folder holding setup.sp (models, blocks, rails), front.par (tap swing, times, fixed step) and
 * front.run (the source phases); benches/model.py writes all three. By hand: ngspice -b front.sp
 * beside them.
 *
@@ -92,7 +92,6 @@ iinjn sn 0  pulse(0 20u 5n 10p 10p 90p 1)
 set num_threads=1
 option klu
 let tring = 1/fring
-let tstep = stepscale*tring/50
 let vh = vdd/2
 .include "front.run"
 let k = 0

@@ -12,7 +12,9 @@
 * taps as in the ring bench: the detector (off), the divider's buffer with both div2, the driver's
 * buffer with the driver, its pads and 100 ohm. After the start-up kick and a settling time, a
 * train of differential kicks (charge into P1, the same out of N1) walks across the cycle: one
-* kick every (spacing + 1/kicks) estimated periods.
+* kick every (spacing + 1/kicks) estimated periods. The free run goes on past the kicked run's end,
+* where a current step into CTRL (sunk, so the ring speeds up) gives CTRL's pole; the kicked run
+* stops before that step.
 
 .include "setup.sp"
 .include "isf.par"
@@ -222,6 +224,7 @@ ikick  n1  p1  pulse(0 200u 10p 10p 10p 100p 1)
 ikick1 0   q1p pulse(0 50u 50p 10p 10p 80p 1)
 ikick2 0   q2p pulse(0 50u 50p 10p 10p 80p 1)
 itrain n1  p1  pulse(0 {kick/kickw} {ttrain} 1p 1p {kickw - 1p} {tspace})
+ictrl  ctrl 0   pwl(0 0 {tctrl} 0 {tctrl + 10p} {ictrl})
 
 .control
 set num_threads=1
@@ -232,7 +235,7 @@ save p1 n1
 let amp = kick/kickw
 let width = kickw - 1p
 alter @itrain[pulse] = [ 0 0 $&ttrain 1p 1p $&width $&tspace ]
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tfree 0 $&tstep
 let vp = v(p1)
 let vn = v(n1)
 wrdata free.txt vp vn
