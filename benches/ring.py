@@ -12,10 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringfig  # noqa: E402
 import ringpoints  # noqa: E402
 import spice  # noqa: E402
-from ringpoints import BenchError, fill, lock_point, measure  # noqa: E402
+from ringpoints import BenchError, fill, measure  # noqa: E402
 
 RATES = (1.6e9, 2.0e9, 2.4e9, 2.8e9, 3.2e9)
-LOOP_RATE = 3.2e9
 ANCHORS = (0, 21, 42, 63)   # bands measured first, at codes 0 and 63, to calibrate the period estimate
 
 
@@ -48,9 +47,6 @@ def main():
 
         fill(curves, rule, folder, workers, where, extra)
 
-        # the loop's rate: the nominal choice and the codes around its lock code
-        band_loop, code_loop, _ = lock_point(LOOP_RATE, folder, workers, curves, where, extra)
-
         overlap, overlap_band = ringfig.worst_overlap(curves)
         worst, each = ringfig.worst_headroom(curves, RATES)
     except (BenchError, ringfig.Missing, ValueError, OSError) as error:
@@ -65,8 +61,6 @@ def main():
                 out.write(f"{band},{code},{curves[band][code]:.6e},{isink:.4e},{vctrl:.4f}\n")
 
     f = lambda band, code: curves[band][code]  # noqa: E731
-    low_code = max([c for c in curves[band_loop] if c <= code_loop and c < ringfig.TOP], default=0)
-    high_code = min(c for c in curves[band_loop] if c > low_code)
     print(f"f_low_ghz = {f(ringfig.BANDS - 1, 0) / 1e9:.4f}")
     print(f"f_high_ghz = {f(0, ringfig.TOP) / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
@@ -82,12 +76,6 @@ def main():
         print(f"band_{name} = {nominal_band}")
         print(f"code_{name} = {nominal_code:.2f}")
         print(f"band_{name}_worst = {band}")
-    print(f"band_loop = {band_loop}")
-    print(f"code_loop = {code_loop:.3f}")
-    print(f"code_loop_low = {low_code}")
-    print(f"f_loop_low_ghz = {f(band_loop, low_code) / 1e9:.5f}")
-    print(f"code_loop_high = {high_code}")
-    print(f"f_loop_high_ghz = {f(band_loop, high_code) / 1e9:.5f}")
     sinks = [extra[p][0] for p in extra]
     print(f"isink_min_ua = {1e6 * min(sinks):.2f}")
     print(f"isink_max_ua = {1e6 * max(sinks):.2f}")
@@ -95,6 +83,8 @@ def main():
     print(f"vctrl_max_v = {max(v for _, v in extra.values()):.4f}")
     print(f"points = {sum(len(c) for c in curves.values())}")
     print(f"steps_min = {ringpoints.run_points.steps_min:.1f}")
+    print(f"step_max_ps = {ringpoints.step_max(where) * 1e12:.2f}")
+    print(f"workers = {workers}")
     print(f"cpu_min = {ringpoints.run_points.cpu_s / 60:.2f}")
     print(f"wall_min = {(time.time() - start) / 60:.2f}")
     return 0

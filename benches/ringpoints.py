@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------------------------
 # ringpoints.py: runs (band, code) points of the ring deck
 # ------------------------------------------------------------------------------------------------
+import argparse
 import itertools
 import math
 import queue
@@ -38,8 +39,9 @@ STEPS = 50                  # steps a ring cycle, at most
 # time base of a point, in ring cycles of the estimated period
 SETTLE = 1.6                # start-up: the kick and the first two crossings (the third comes at 2.3 to 2.5)
 PERIODS = 3                 # whole periods measured (two alias the dividers' load pattern)
-SLACK = 1.2                 # the run lasts as if the ring were this much slower than estimated
-SLACK_MEASURED = 1.04       # the same, where the estimate rests on measured points of this corner
+# The run lasts as if the ring were this much slower than estimated, by the estimate's source: the
+# point's own band measured at this corner, neighbouring bands measured, or the table below.
+SLACK = {"band": 1.04, "bands": 1.05, "table": 1.2}
 KICK = "200u"               # 20 fC from N1 into P1 over 100 ps
 BATCH = 16                  # points a ngspice session at most (one parse for them all)
 SESSION_MIN = 4             # a round's points are not spread thinner than this over the workers
@@ -88,42 +90,43 @@ def code_factor(code):
 
 
 def period_estimate(band, code, where):
-    """(period in s, measured): from this corner's measured points where it can, else from the
-    table. A band with two measured codes is interpolated (or extrapolated) linearly in f; a band
-    with one is scaled by the code span; otherwise the code-0 periods of the nearest measured bands
-    either side are interpolated linearly in the band."""
+    """(period in s, source): from this corner's measured points where it can, else from the
+    table. A band with two measured codes is interpolated (or extrapolated) linearly in f ("band");
+    a band with one is scaled by the code span ("band"). Otherwise the periods at this code (else
+    at code 0, scaled by the code span) of the nearest measured bands either side are interpolated
+    linearly in the band ("bands"). The table's estimate is "table"."""
     measured = where.get("measured", {})
     codes = sorted(c for (b, c) in measured if b == band)
     if code in codes:
-        return 1 / measured[(band, code)], True
+        return 1 / measured[(band, code)], "band"
     if len(codes) >= 2:
         below = [c for c in codes if c < code]
         above = [c for c in codes if c > code]
         c0, c1 = (below[-1], above[0]) if below and above else (codes[:2] if not below else codes[-2:])
         f0, f1 = measured[(band, c0)], measured[(band, c1)]
-        return 1 / (f0 + (f1 - f0) * (code - c0) / (c1 - c0)), True
+        return 1 / (f0 + (f1 - f0) * (code - c0) / (c1 - c0)), "band"
     if codes:
-        return code_factor(codes[0]) / measured[(band, codes[0])] / code_factor(code), True
-    zero = {b: 1 / f for (b, c), f in measured.items() if c == 0}
-    below = [b for b in zero if b < band]
-    above = [b for b in zero if b > band]
-    if below and above:
-        b0, b1 = max(below), min(above)
-        period = zero[b0] + (zero[b1] - zero[b0]) * (band - b0) / (b1 - b0)
-        return period / code_factor(code), True
+        return code_factor(codes[0]) / measured[(band, codes[0])] / code_factor(code), "band"
+    for reference, factor in ((code, 1.0), (0, code_factor(code))):
+        periods = {b: 1 / f for (b, c), f in measured.items() if c == reference}
+        below = [b for b in periods if b < band]
+        above = [b for b in periods if b > band]
+        if below and above:
+            b0, b1 = max(below), min(above)
+            period = periods[b0] + (periods[b1] - periods[b0]) * (band - b0) / (b1 - b0)
+            return period / factor, "bands"
     period = PERIOD_FAST + (PERIOD_SLOW - PERIOD_FAST) * band / (ringfig.BANDS - 1)
-    return period / code_factor(code) / CORNER_SPEED.get(where["name"], 1.0), False
+    return period / code_factor(code) / CORNER_SPEED.get(where["name"], 1.0), "table"
 
 
-def time_base(band, code, where, slack=None):
+def time_base(band, code, where):
     """(step, stop, settle) of a point: a fiftieth of the period and at most the corner's step, a
-    start-up of SETTLE periods, then room for PERIODS + 1 of them."""
-    period, measured = period_estimate(band, code, where)
-    if slack is None:
-        slack = SLACK_MEASURED if measured else SLACK
+    start-up of SETTLE periods, then room for the first crossing and PERIODS whole periods after it,
+    with the slack of its estimate's source."""
+    period, source = period_estimate(band, code, where)
     step = min(period / STEPS, step_max(where))
     settle = SETTLE * period
-    return step, settle + (PERIODS + 1) * period * slack, settle
+    return step, settle + (PERIODS + 0.5) * period * SLACK[source], settle
 
 
 # ---- deck inputs --------------------------------------------------------------------------------
@@ -451,3 +454,129 @@ def lock_point(target, folder, workers=None, curves=None, where=None, extra=None
         measure(curves, [(band, low), (band, low + 1)], folder, workers, where, extra)
     band, code = ringfig.choose_band(curves, target)
     return band, code, curves
+
+
+# ---- stop rate ------------------------------------------------------------------------------------
+def read_points(text, source):
+    """(band, code) pairs from text: 'band,code' a line, or a ring bench tuning.csv (its first two
+    columns); # starts a comment."""
+    points = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) < 2 or not all(re.fullmatch(r"[0-9]+", field) for field in fields[:2]):
+            raise BenchError(f"{source}, line {number}: {line!r} is not 'band,code'")
+        point = (int(fields[0]), int(fields[1]))
+        check_point(*point)
+        points.append(point)
+    if not points:
+        raise BenchError(f"{source} holds no point")
+    return points
+
+
+def stop_rate(points, folder, workers=None, where=None):
+    """Every point run through to its end, stopped or not: (lines a point, points run, stops)."""
+    where = where or corner()
+    outcomes = run_outcomes(points, folder, workers, where, keep_going=True)
+    lines, stops = [], 0
+    for (band, code), (outcome, run, log) in zip(points, outcomes):
+        step = run[2] * 1e12
+        if isinstance(outcome, dict):
+            lines.append(f"{band},{code},{step:.2f},ran,{outcome['f_hz']:.6e}")
+        elif outcome[0] == "stopped":
+            stops += 1
+            lines.append(f"{band},{code},{step:.2f},stopped,{outcome[1]},{outcome[2]:.4e},{log}")
+        else:
+            lines.append(f"{band},{code},{step:.2f},short,,,{log}")
+    return lines, len(points), stops
+
+
+def session_runs(text, source):
+    """The runs [(band, code, step, stop, settle)] of a points.sp that points_text wrote."""
+    count = re.search(r"(?m)^let count = ([0-9]+)$", text)
+    columns = dict(re.findall(r"(?m)^compose (\w+) values (.*)$", text))
+    names = ("pband", "pcode", "pstep", "pstop", "psettle")
+    if not count or set(columns) != set(names):
+        raise BenchError(f"{source} is not a points file of the ring deck")
+    try:
+        values = [[float(v) for v in columns[name].split()][:int(count.group(1))] for name in names]
+    except ValueError:
+        raise BenchError(f"{source}: a value is not a number") from None
+    return [(int(b), int(c), h, t, s) for b, c, h, t, s in zip(*values)]
+
+
+def tally(folders):
+    """Outcomes of the sessions already run in folders (a bench's run folder or a stop-rate run):
+    (lines a point as stop_rate gives them, points run, stops)."""
+    lines, count, stops = [], 0, 0
+    for folder in folders:
+        sessions = sorted(Path(folder).glob("s[0-9][0-9][0-9]"))
+        if not sessions:
+            raise BenchError(f"no ring deck session in {folder}")
+        for place in sessions:
+            runs = session_runs((place / "points.sp").read_text(), place / "points.sp")
+            text = (place / "ring.log").read_text(errors="replace")
+            notes = (place / "ring.err").read_text(errors="replace") if (place / "ring.err").exists() else ""
+            for run, outcome in zip(runs, read_session(text, notes, runs, place / "ring.log")):
+                band, code, step = run[:3]
+                count += 1
+                if isinstance(outcome, dict):
+                    lines.append(f"{band},{code},{step * 1e12:.2f},ran,{outcome['f_hz']:.6e}")
+                elif outcome[0] == "stopped":
+                    stops += 1
+                    lines.append(f"{band},{code},{step * 1e12:.2f},stopped,{outcome[1]},{outcome[2]:.4e},"
+                                 f"{place / 'ring.log'}")
+                else:
+                    lines.append(f"{band},{code},{step * 1e12:.2f},short,,,{place / 'ring.log'}")
+    return lines, count, stops
+
+
+def main(argv=None):
+    """Stop rate of the ring deck at the corner that signoff's environment names, over the points in
+    the files given."""
+    parser = argparse.ArgumentParser(description="stop rate of the ring deck over given points")
+    parser.add_argument("points", nargs="*", help="files of band,code lines or tuning.csv")
+    parser.add_argument("--folder", required=True, help="run folder")
+    parser.add_argument("--tally", nargs="+", metavar="RUN", help="read the sessions of runs already made")
+    args = parser.parse_args(argv)
+    if args.tally:
+        try:
+            lines, count, stops = tally(args.tally)
+        except (BenchError, OSError) as error:
+            print(f"ring deck tally failed: {type(error).__name__}: {error}", file=sys.stderr)
+            return 1
+        Path(args.folder).mkdir(parents=True, exist_ok=True)
+        (Path(args.folder) / "stops.csv").write_text("\n".join(lines) + "\n")
+        print(f"points = {count}")
+        print(f"stops = {stops}")
+        return 0
+    if not args.points:
+        parser.error("give a points file or --tally")
+    try:
+        where = corner()
+        points = []
+        for name in args.points:
+            path = Path(name)
+            if not path.is_file():
+                raise BenchError(f"no points file {name}")
+            points += [p for p in read_points(path.read_text(), name) if p not in points]
+        folder = Path(args.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        lines, count, stops = stop_rate(points, folder, where=where)
+    except (BenchError, OSError) as error:
+        print(f"ring deck stop rate failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    (folder / "stops.csv").write_text(f"# ring deck, {where['name']}: band, code, step (ps), outcome, "
+                                      "f (Hz) or device, time (s), log\n" + "\n".join(lines) + "\n")
+    print(f"corner = {where['name']}")
+    print(f"step_max_ps = {step_max(where) * 1e12:.2f}")
+    print(f"points = {count}")
+    print(f"stops = {stops}")
+    print(f"cpu_min = {run_points.cpu_s / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

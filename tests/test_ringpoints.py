@@ -133,8 +133,42 @@ def test_step_is_a_fiftieth_of_the_period_under_the_corner_step(tmp_path):
     step, stop, settle = ring.time_base(0, 0, where)
     assert step == pytest.approx(0.25e-9 / 50)
     assert settle == pytest.approx(ring.SETTLE * 0.25e-9)
-    assert stop == pytest.approx(settle + (ring.PERIODS + 1) * 0.25e-9 * ring.SLACK_MEASURED)
+    # the first crossing within half a period of the start-up, then three whole periods
+    assert stop == pytest.approx(settle + 3.5 * 0.25e-9 * ring.SLACK["band"])
     assert ring.time_base(63, 0, where)[0] == ring.STEP_MAX_CORNER["tt"]
+
+
+@pytest.mark.parametrize("low, high", [(0, 21), (21, 0)])
+def test_period_between_measured_bands_at_the_same_code(tmp_path, low, high):
+    where = corner_stub(tmp_path)
+    where["measured"] = {(low, 63): 1 / 0.2e-9, (high, 63): 1 / 0.5e-9, (low, 0): 1 / 0.25e-9}
+    period, source = ring.period_estimate(7, 63, where)
+    share = (7 - low) / (high - low)
+    assert period == pytest.approx(0.2e-9 + 0.3e-9 * share if low == 0 else 0.5e-9 - 0.3e-9 * (1 - share))
+    assert source == "bands"
+
+
+def test_period_from_code_zero_scales_by_the_code_span(tmp_path):
+    where = corner_stub(tmp_path)
+    where["measured"] = {(0, 0): 1 / 0.2e-9, (21, 0): 1 / 0.5e-9}
+    period, source = ring.period_estimate(7, 63, where)
+    assert period == pytest.approx(0.3e-9 / (1 + ring.CODE_SPAN))
+    assert source == "bands"
+
+
+def test_period_within_a_band_is_linear_in_f(tmp_path):
+    where = corner_stub(tmp_path)
+    where["measured"] = {(5, 0): 2e9, (5, 63): 2.6e9}
+    period, source = ring.period_estimate(5, 21, where)
+    assert period == pytest.approx(1 / 2.2e9)
+    assert source == "band"
+
+
+def test_period_from_the_table_before_any_point(tmp_path):
+    where = corner_stub(tmp_path)
+    assert ring.period_estimate(0, 0, where) == (pytest.approx(ring.PERIOD_FAST), "table")
+    slow = dict(where, name="ss_hot")
+    assert ring.period_estimate(63, 0, slow)[0] == pytest.approx(ring.PERIOD_SLOW / ring.CORNER_SPEED["ss_hot"])
 
 
 def test_unknown_corner_has_no_step(tmp_path):

@@ -5,8 +5,9 @@
 * points.sp sets count and composes one vector a column, one entry a point: pband, pcode, pstep,
 * pstop, psettle.
 * One parse serves every point: the control loop sets the band and code sources, runs the
-* transient and prints f_hz (whole periods of P1 - N1 after the start-up), isink_a (the current
-* sunk from CTRL by idac and gmprop) and vctrl_v, averaged over the same periods.
+* transient and prints f_hz (whole periods of P1 - N1 from its first crossing after the start-up,
+* of either sign), isink_a (the current sunk from CTRL by idac and gmprop) and vctrl_v, averaged
+* over the same periods.
 * By hand: write both files beside a copy of this deck and run ngspice -b ring.sp.
 
 .include "setup.sp"
@@ -229,9 +230,9 @@ ikick2 0   q2p pulse(0 50u 50p 10p 10p 80p 1)
 
 .control
 set num_threads=1
-* vntol 10 uV and abstol 100 pA: fewer Newton iterations a step, far below the 0.3 V swing
+* vntol 10 uV and abstol 1 nA: fewer Newton iterations a step, far below the 0.3 V swing
 * and the 4 uA cell (doc/notes/ring-bench-cost.md)
-option klu vntol=1e-5 abstol=1e-10
+option klu vntol=1e-5 abstol=1e-9
 save p1 n1 i(vmeas) ctrlr
 * nodes = 1: only the operating point, saved for the other points' .nodeset
 if nodes > 0
@@ -242,7 +243,8 @@ end
 
 * ---- one transient a point ---------------------------------------------------------------------
 .include "points.sp"
-let last = periods + 1
+* crossings 1 and 2 periods + 1 after the start-up are the same edge, whole periods apart
+let last = 2 * periods + 1
 let k = 0
 while k < count
  let band = pband[k]
@@ -259,8 +261,8 @@ while k < count
  let tb = 0
  let d = v(p1) - v(n1)
  if t_end > stop * 0.9999
-  meas tran ta when d=0 rise=1 td=$&settle
-  meas tran tb when d=0 rise=$&last td=$&settle
+  meas tran ta when d=0 cross=1 td=$&settle
+  meas tran tb when d=0 cross=$&last td=$&settle
  end
  if tb > ta
   let f_hz = periods / (tb - ta)
