@@ -1,48 +1,54 @@
 *-------------------------------------------------------------------------------------------------
 * idac.sp  63-cell current-steering DAC of the integral path
 *-------------------------------------------------------------------------------------------------
-* Each cell's PMOS source is always on, its gate on the bias line VPB, and a pair of NMOS switches
-* steers its 4 uA either onto the summing node X (T = 1) or onto the dump node DUMP (T = 0). VPB
-* carries only the static gates, so switching never loads it. DUMP is an NMOS diode of the same
-* drawing as X's, so X and DUMP sit within a few tens of mV near mid-code: a cell's common node S
-* then barely moves when it switches, and an off cell's X switch holds little drain-source voltage
-* to leak through at 125 C. X's diode is mirrored to the output through an rppd/cap_cmim RC (pole
-* near 0.7 MHz, bypassed by RCBYP = 1) and an sg13_hv cascode to CTRL.
-* The earlier gate-switched cell kicked VPB with every turn-on (doc/notes/idac-bias-kick.md).
+* Each cell's PMOS source is always on, its gate on the bias line VPB, and a PMOS pair steers its
+* 4 uA either onto the summing node X (T = 1) or to VSS (T = 0). T alone drives the pair: the X
+* switch's gate sits at the static reference VR (about 0.32 V) and T swings the dump switch's gate
+* about it, so the cell needs no complement. X's NMOS diode is mirrored to the output through an
+* rppd/cap_cmim RC (pole near 0.7 MHz, bypassed by RCBYP = 1) and an sg13_hv cascode to CTRL.
+* The gate-switched cell kicked VPB with every turn-on (doc/notes/idac-bias-kick.md); the cell with
+* its own inverter cost two devices more (doc/notes/idac-cell-cost.md).
 
-* ---- cell: 4 uA to X while T = 1, to DUMP while T = 0
-.subckt idac_cell VDD12 VSS VPB X DUMP T
-* the logic's output driver, kit inv_1 size
-xinp TB T VDD12 VDD12 sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xinn TB T VSS   VSS   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* ---- cell: 4 uA to X while T = 1, to VSS while T = 0
+.subckt idac_cell VDD12 VSS VPB VR X T
 * source: w*l = 16 um2 for about 0.5% of 4 uA (1 sigma); l = 4u for ro
 xmcs S VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* steering pair: minimum l; w = 1u keeps the drop under 60 mV at full scale at ss_hot (X at 0.5 V,
-* 0.65 V of gate drive), where w = 0.5u let S rise 0.3 V and starved the source. Its channel charge
-* (about 0.5 fF x 1.2 V) is small beside X's 0.5 pF and cancels over an on-off pair.
-xmsx S T  X    VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd S TB DUMP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw_TB TB VSS 0.3f
-* wire-load estimate: 3 um of Metal1 at 0.1 fF/um (inverter to the dump switch)
-Cw_S  S  VSS 0.3f
-* wire-load estimate: 3 um of Metal1 at 0.1 fF/um (source to the steering pair)
+* X switch: its gate on VR, so S sits near VR + 0.42 V (about 0.74 V) while T = 1 and the source
+* keeps 0.4 V of Vsd at ss_hot; w = 4u and the well on S keep that Vsg low
+xmsx X VR S S sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dump switch: T = 0 puts S at its Vsg (about 0.45 V), low enough that an off cell leaks under 1%
+* of a cell into X at 125 C. w = 2.5u is less gate than the inverter and switch that T drove
+* before. Well on S
+xmsd VSS T S S sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Cw_S  S  VSS 8f
+* wire-load estimate: 3 um of Metal1 at 0.1 fF/um, and the pair's n-well (about 25 um2) to substrate
 .ends idac_cell
 
-* ---- shared part: reference, bias line, summing and dump diodes, output mirror, RC, cascode
-.subckt idac_core VDD12 VSS IB RCBYP CTRL VPB X DUMP
+* ---- shared part: reference, bias line, switch reference, summing diode, output mirror, RC, cascode
+.subckt idac_core VDD12 VSS IB RCBYP CTRL VPB VR X
 * reference: IB (20 uA) into 10 NMOS units, w=4u l=2u, 2 uA each
 xmnb IB IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cell bias: 20 uA into 5 PMOS units of the cell's source drawing, so the cells copy 4 uA 1:1
-xmnp VPB IB  VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpb VPB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 m=5  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* No decoupling on VPB: the 63 source gates put about 10 pF on it, mostly to VDD12.
+* cell bias: 160 uA into 40 PMOS units of the cell's source drawing, so the cells copy 4 uA 1:1.
+* A switching cell's S moves about 0.3 V, and its source's gate-drain overlap kicks VPB (about 0.5 mV
+* for 14 cells). At 20 uA VPB took over 60 ns to recover; 160 uA brings the bypassed 14-cell step
+* within 0.1 cell in 19.5 ns at ss_hot.
+xmnp VPB IB  VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 m=80 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb VPB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* No decoupling on VPB: the 63 source gates put about 10 pF on it, mostly to VDD12, and more C
+* would only slow its recovery.
+
+* switch reference VR: four source units (16 uA) into four NMOS units at twice the reference's
+* density, 0.30 to 0.32 V at every corner; the current is for speed, since the X switches' gate
+* charge kicks VR and S follows it
+xmpr VR VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnr VR VR  VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1 pF (cap_cmim 26u x 26u) holds VR to about 7 mV when 14 cells turn on
+xcr VR VSS cap_cmim w=26u l=26u
 
 * summing mirror: M1 (diode at X) and M2, 8 x w=5u l=1u each, Vgs about 0.45 V at 252 uA; equal
 * sizes for a 1:1 copy
 xm1 X  X  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm2 Z  G2 VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* dump diode: M1's drawing, so that DUMP meets X at mid-code
-xmd DUMP DUMP VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * RC: 105 k (rppd w=0.5u, 507.8 ohm/um + 140 ohm) and 1.5 pF (cap_cmim 32u x 32u at about
 * 1.5 fF/um2) with M2's gate (0.4 pF): 1/(2 pi R C) near 0.7 MHz, inside 0.5 to 1 MHz with the kit's
@@ -64,8 +70,8 @@ xmn3  NR NR  VSS   VSS   sg13_lv_nmos w=5u l=1u ng=1 m=1 as=1.7p ad=1.7p ps=10.6
 * wire loads
 Cw_X X VSS 30f
 * wire-load estimate: 300 um of Metal2 at 0.1 fF/um (summing bus along 63 cells)
-Cw_DUMP DUMP VSS 30f
-* wire-load estimate: 300 um of Metal2 at 0.1 fF/um (dump bus along 63 cells)
+Cw_VR VR VSS 30f
+* wire-load estimate: 300 um of Metal2 at 0.1 fF/um (switch reference bus along 63 cells)
 Cw_VPB VPB VSS 30f
 * wire-load estimate: 300 um of Metal2 at 0.1 fF/um (cell bias bus)
 Cw_CTRL CTRL VSS 10f
@@ -77,70 +83,70 @@ Cw_RCBYP RCBYP VSS 5f
 .ends idac_core
 
 .subckt idac VDD12 VSS IB RCBYP CTRL T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
-xcore VDD12 VSS IB RCBYP CTRL VPB X DUMP idac_core
+xcore VDD12 VSS IB RCBYP CTRL VPB VR X idac_core
 
 * ---- 63 cells
-xc0  VDD12 VSS VPB X DUMP T0  idac_cell
-xc1  VDD12 VSS VPB X DUMP T1  idac_cell
-xc2  VDD12 VSS VPB X DUMP T2  idac_cell
-xc3  VDD12 VSS VPB X DUMP T3  idac_cell
-xc4  VDD12 VSS VPB X DUMP T4  idac_cell
-xc5  VDD12 VSS VPB X DUMP T5  idac_cell
-xc6  VDD12 VSS VPB X DUMP T6  idac_cell
-xc7  VDD12 VSS VPB X DUMP T7  idac_cell
-xc8  VDD12 VSS VPB X DUMP T8  idac_cell
-xc9  VDD12 VSS VPB X DUMP T9  idac_cell
-xc10 VDD12 VSS VPB X DUMP T10 idac_cell
-xc11 VDD12 VSS VPB X DUMP T11 idac_cell
-xc12 VDD12 VSS VPB X DUMP T12 idac_cell
-xc13 VDD12 VSS VPB X DUMP T13 idac_cell
-xc14 VDD12 VSS VPB X DUMP T14 idac_cell
-xc15 VDD12 VSS VPB X DUMP T15 idac_cell
-xc16 VDD12 VSS VPB X DUMP T16 idac_cell
-xc17 VDD12 VSS VPB X DUMP T17 idac_cell
-xc18 VDD12 VSS VPB X DUMP T18 idac_cell
-xc19 VDD12 VSS VPB X DUMP T19 idac_cell
-xc20 VDD12 VSS VPB X DUMP T20 idac_cell
-xc21 VDD12 VSS VPB X DUMP T21 idac_cell
-xc22 VDD12 VSS VPB X DUMP T22 idac_cell
-xc23 VDD12 VSS VPB X DUMP T23 idac_cell
-xc24 VDD12 VSS VPB X DUMP T24 idac_cell
-xc25 VDD12 VSS VPB X DUMP T25 idac_cell
-xc26 VDD12 VSS VPB X DUMP T26 idac_cell
-xc27 VDD12 VSS VPB X DUMP T27 idac_cell
-xc28 VDD12 VSS VPB X DUMP T28 idac_cell
-xc29 VDD12 VSS VPB X DUMP T29 idac_cell
-xc30 VDD12 VSS VPB X DUMP T30 idac_cell
-xc31 VDD12 VSS VPB X DUMP T31 idac_cell
-xc32 VDD12 VSS VPB X DUMP T32 idac_cell
-xc33 VDD12 VSS VPB X DUMP T33 idac_cell
-xc34 VDD12 VSS VPB X DUMP T34 idac_cell
-xc35 VDD12 VSS VPB X DUMP T35 idac_cell
-xc36 VDD12 VSS VPB X DUMP T36 idac_cell
-xc37 VDD12 VSS VPB X DUMP T37 idac_cell
-xc38 VDD12 VSS VPB X DUMP T38 idac_cell
-xc39 VDD12 VSS VPB X DUMP T39 idac_cell
-xc40 VDD12 VSS VPB X DUMP T40 idac_cell
-xc41 VDD12 VSS VPB X DUMP T41 idac_cell
-xc42 VDD12 VSS VPB X DUMP T42 idac_cell
-xc43 VDD12 VSS VPB X DUMP T43 idac_cell
-xc44 VDD12 VSS VPB X DUMP T44 idac_cell
-xc45 VDD12 VSS VPB X DUMP T45 idac_cell
-xc46 VDD12 VSS VPB X DUMP T46 idac_cell
-xc47 VDD12 VSS VPB X DUMP T47 idac_cell
-xc48 VDD12 VSS VPB X DUMP T48 idac_cell
-xc49 VDD12 VSS VPB X DUMP T49 idac_cell
-xc50 VDD12 VSS VPB X DUMP T50 idac_cell
-xc51 VDD12 VSS VPB X DUMP T51 idac_cell
-xc52 VDD12 VSS VPB X DUMP T52 idac_cell
-xc53 VDD12 VSS VPB X DUMP T53 idac_cell
-xc54 VDD12 VSS VPB X DUMP T54 idac_cell
-xc55 VDD12 VSS VPB X DUMP T55 idac_cell
-xc56 VDD12 VSS VPB X DUMP T56 idac_cell
-xc57 VDD12 VSS VPB X DUMP T57 idac_cell
-xc58 VDD12 VSS VPB X DUMP T58 idac_cell
-xc59 VDD12 VSS VPB X DUMP T59 idac_cell
-xc60 VDD12 VSS VPB X DUMP T60 idac_cell
-xc61 VDD12 VSS VPB X DUMP T61 idac_cell
-xc62 VDD12 VSS VPB X DUMP T62 idac_cell
+xc0  VDD12 VSS VPB VR X T0  idac_cell
+xc1  VDD12 VSS VPB VR X T1  idac_cell
+xc2  VDD12 VSS VPB VR X T2  idac_cell
+xc3  VDD12 VSS VPB VR X T3  idac_cell
+xc4  VDD12 VSS VPB VR X T4  idac_cell
+xc5  VDD12 VSS VPB VR X T5  idac_cell
+xc6  VDD12 VSS VPB VR X T6  idac_cell
+xc7  VDD12 VSS VPB VR X T7  idac_cell
+xc8  VDD12 VSS VPB VR X T8  idac_cell
+xc9  VDD12 VSS VPB VR X T9  idac_cell
+xc10 VDD12 VSS VPB VR X T10 idac_cell
+xc11 VDD12 VSS VPB VR X T11 idac_cell
+xc12 VDD12 VSS VPB VR X T12 idac_cell
+xc13 VDD12 VSS VPB VR X T13 idac_cell
+xc14 VDD12 VSS VPB VR X T14 idac_cell
+xc15 VDD12 VSS VPB VR X T15 idac_cell
+xc16 VDD12 VSS VPB VR X T16 idac_cell
+xc17 VDD12 VSS VPB VR X T17 idac_cell
+xc18 VDD12 VSS VPB VR X T18 idac_cell
+xc19 VDD12 VSS VPB VR X T19 idac_cell
+xc20 VDD12 VSS VPB VR X T20 idac_cell
+xc21 VDD12 VSS VPB VR X T21 idac_cell
+xc22 VDD12 VSS VPB VR X T22 idac_cell
+xc23 VDD12 VSS VPB VR X T23 idac_cell
+xc24 VDD12 VSS VPB VR X T24 idac_cell
+xc25 VDD12 VSS VPB VR X T25 idac_cell
+xc26 VDD12 VSS VPB VR X T26 idac_cell
+xc27 VDD12 VSS VPB VR X T27 idac_cell
+xc28 VDD12 VSS VPB VR X T28 idac_cell
+xc29 VDD12 VSS VPB VR X T29 idac_cell
+xc30 VDD12 VSS VPB VR X T30 idac_cell
+xc31 VDD12 VSS VPB VR X T31 idac_cell
+xc32 VDD12 VSS VPB VR X T32 idac_cell
+xc33 VDD12 VSS VPB VR X T33 idac_cell
+xc34 VDD12 VSS VPB VR X T34 idac_cell
+xc35 VDD12 VSS VPB VR X T35 idac_cell
+xc36 VDD12 VSS VPB VR X T36 idac_cell
+xc37 VDD12 VSS VPB VR X T37 idac_cell
+xc38 VDD12 VSS VPB VR X T38 idac_cell
+xc39 VDD12 VSS VPB VR X T39 idac_cell
+xc40 VDD12 VSS VPB VR X T40 idac_cell
+xc41 VDD12 VSS VPB VR X T41 idac_cell
+xc42 VDD12 VSS VPB VR X T42 idac_cell
+xc43 VDD12 VSS VPB VR X T43 idac_cell
+xc44 VDD12 VSS VPB VR X T44 idac_cell
+xc45 VDD12 VSS VPB VR X T45 idac_cell
+xc46 VDD12 VSS VPB VR X T46 idac_cell
+xc47 VDD12 VSS VPB VR X T47 idac_cell
+xc48 VDD12 VSS VPB VR X T48 idac_cell
+xc49 VDD12 VSS VPB VR X T49 idac_cell
+xc50 VDD12 VSS VPB VR X T50 idac_cell
+xc51 VDD12 VSS VPB VR X T51 idac_cell
+xc52 VDD12 VSS VPB VR X T52 idac_cell
+xc53 VDD12 VSS VPB VR X T53 idac_cell
+xc54 VDD12 VSS VPB VR X T54 idac_cell
+xc55 VDD12 VSS VPB VR X T55 idac_cell
+xc56 VDD12 VSS VPB VR X T56 idac_cell
+xc57 VDD12 VSS VPB VR X T57 idac_cell
+xc58 VDD12 VSS VPB VR X T58 idac_cell
+xc59 VDD12 VSS VPB VR X T59 idac_cell
+xc60 VDD12 VSS VPB VR X T60 idac_cell
+xc61 VDD12 VSS VPB VR X T61 idac_cell
+xc62 VDD12 VSS VPB VR X T62 idac_cell
 .ends idac

@@ -4,7 +4,7 @@ idac dither bench: mean output under first-order sigma-delta dither of one cell,
 *-------------------------------------------------------------------------------------------------
 * idac is idac_core and 63 idac_cell. Here the 29 cells held on and the 33 held off are one
 * instance each (m = 29, m = 33), which simulates exactly as the separate cells do without mismatch,
-* and cell 29 alone switches: 15 MOS in place of 315, so that 1000 reference cycles stay cheap.
+* and cell 29 alone switches: 9 MOS in place of 189, so that 1000 reference cycles stay cheap.
 * A 100 ps time step gives the mean of a 20 ps step within 0.001 cell (first 2 us, tt).
 * A first-order sigma-delta on a constant fraction F = 1/q gives a periodic pattern, one high cycle
 * in every q, so the dithered bit is a pulse: 10 ns high in every 20 ns (F = 0.5) or 40 ns (F = 0.25),
@@ -53,10 +53,10 @@ vbyp rcbyp 0 0
 
 * ---- idac, cells grouped
 .include ../../blocks/idac.sp
-xcore vdd12d 0 ibdac rcbyp ctrl vpb x dump idac_core
-xon   vdd12d 0 vpb x dump ton  idac_cell m=29
-xdith vdd12d 0 vpb x dump td   idac_cell
-xoff  vdd12d 0 vpb x dump toff idac_cell m=33
+xcore vdd12d 0 ibdac rcbyp ctrl vpb vr x idac_core
+xon   vdd12d 0 vpb vr x ton  idac_cell m=29
+xdith vdd12d 0 vpb vr x td   idac_cell
+xoff  vdd12d 0 vpb vr x toff idac_cell m=33
 
 .csparam vddc = {vdd}
 .csparam cellc = {cell}
