@@ -30,7 +30,7 @@ NumericalStop = spice.NumericalStop
 #
 #   corner      step        smallest step stopped at
 STEP_MAX_CORNER = {
-    "tt":       10e-12,     # none seen at 10 ps
+    "tt":       8e-12,      # 10 ps
     "ss_hot":   6.4e-12,    # 8 ps
     "ff_cold":  10e-12,     # none seen at 10 ps
 }
@@ -121,12 +121,12 @@ def period_estimate(band, code, where):
 
 def time_base(band, code, where):
     """(step, stop, settle) of a point: a fiftieth of the period and at most the corner's step, a
-    start-up of SETTLE periods, then room for the first crossing and PERIODS whole periods after it,
-    with the slack of its estimate's source."""
+    start-up of SETTLE periods, then room for PERIODS + 1 of them, with the slack of its estimate's
+    source."""
     period, source = period_estimate(band, code, where)
     step = min(period / STEPS, step_max(where))
     settle = SETTLE * period
-    return step, settle + (PERIODS + 0.5) * period * SLACK[source], settle
+    return step, settle + (PERIODS + 1) * period * SLACK[source], settle
 
 
 # ---- deck inputs --------------------------------------------------------------------------------

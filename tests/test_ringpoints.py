@@ -133,8 +133,7 @@ def test_step_is_a_fiftieth_of_the_period_under_the_corner_step(tmp_path):
     step, stop, settle = ring.time_base(0, 0, where)
     assert step == pytest.approx(0.25e-9 / 50)
     assert settle == pytest.approx(ring.SETTLE * 0.25e-9)
-    # the first crossing within half a period of the start-up, then three whole periods
-    assert stop == pytest.approx(settle + 3.5 * 0.25e-9 * ring.SLACK["band"])
+    assert stop == pytest.approx(settle + (ring.PERIODS + 1) * 0.25e-9 * ring.SLACK["band"])
     assert ring.time_base(63, 0, where)[0] == ring.STEP_MAX_CORNER["tt"]
 
 
@@ -222,3 +221,52 @@ def test_garbled_value_fails():
 def test_point_without_its_sink_fails():
     with pytest.raises(ring.BenchError, match="no isink_a"):
         ring.read_session(LOG.replace(" isink_a = 1.57582E-05", ""), NOTES, RUNS, "s0/ring.log")
+
+
+# ------------------------------------------------------------------------------------------------
+# points files and session folders
+# ------------------------------------------------------------------------------------------------
+
+def test_points_file_and_tuning_csv():
+    text = "# held out\n3,9\n62,44  # slow band\n\n1,63,4.5e9,1e-5,1.2\n"
+    assert ring.read_points(text, "p.csv") == [(3, 9), (62, 44), (1, 63)]
+
+
+@pytest.mark.parametrize("text", ["3;9\n", "3\n", "3,x\n", "64,0\n", "0,64\n", "-1,0\n", "# nothing\n"])
+def test_bad_points_file_fails(text):
+    with pytest.raises(ring.BenchError):
+        ring.read_points(text, "p.csv")
+
+
+def test_session_runs_read_back_what_points_text_wrote():
+    runs = [(0, 0, 5e-12, 1.4e-9, 4e-10), (63, 63, 8e-12, 5.1e-9, 1.4e-9)]
+    back = ring.session_runs(ring.points_text(runs), "points.sp")
+    assert [(b, c) for b, c, *_ in back] == [(0, 0), (63, 63)]
+    assert [r[2:] for r in back] == [pytest.approx(r[2:]) for r in runs]
+
+
+def test_one_run_session_reads_back_one_run():
+    back = ring.session_runs(ring.points_text([(5, 7, 6.4e-12, 3e-9, 1e-9)]), "points.sp")
+    assert [(b, c) for b, c, *_ in back] == [(5, 7)]
+
+
+def test_garbled_points_sp_fails():
+    text = ring.points_text([(0, 0, 5e-12, 1.4e-9, 4e-10)]).replace("compose pstop", "compose pstp")
+    with pytest.raises(ring.BenchError):
+        ring.session_runs(text, "points.sp")
+
+
+def test_tally_counts_stops(tmp_path):
+    place = tmp_path / "run" / "s000"
+    place.mkdir(parents=True)
+    (place / "points.sp").write_text(ring.points_text(RUNS))
+    (place / "ring.log").write_text(LOG)
+    (place / "ring.err").write_text(NOTES)
+    lines, count, stops = ring.tally([tmp_path / "run"])
+    assert (count, stops) == (4, 2)
+    assert lines[1].startswith("63,0,10.00,stopped,xring.xqst,")
+
+
+def test_tally_of_an_empty_folder_fails(tmp_path):
+    with pytest.raises(ring.BenchError):
+        ring.tally([tmp_path])

@@ -1,14 +1,16 @@
 * ring: tuning points of the Tarcs ring (band, DAC code) with its real loads
 *
-* Runs from a folder that holds setup.sp and points.sp (benches/ring.py writes both). setup.sp
+* Runs from a folder that holds setup.sp and points.sp (benches/ringpoints.py writes both). setup.sp
 * includes the corner's models and the blocks and sets .param vdd vdd25 band code kick nodes.
 * points.sp sets count and composes one vector a column, one entry a point: pband, pcode, pstep,
 * pstop, psettle.
 * One parse serves every point: the control loop sets the band and code sources, runs the
-* transient and prints f_hz (whole periods of P1 - N1 from its first crossing after the start-up,
-* of either sign), isink_a (the current sunk from CTRL by idac and gmprop) and vctrl_v, averaged
-* over the same periods.
+* transient and prints f_hz (whole periods of P1 - N1 after the start-up), isink_a (the current
+* sunk from CTRL by idac and gmprop) and vctrl_v, averaged over the same periods.
 * By hand: write both files beside a copy of this deck and run ngspice -b ring.sp.
+* Maximum step, fixed in advance by corner from stop rates (doc/notes/ring-step-choice.md):
+*   tt 8 ps, ss_hot 6.4 ps, ff_cold 10 ps; a point runs at a fiftieth of its period where smaller.
+* A transient that stops with 'timestep too small' fails the bench; none is run again.
 
 .include "setup.sp"
 
@@ -243,8 +245,7 @@ end
 
 * ---- one transient a point ---------------------------------------------------------------------
 .include "points.sp"
-* crossings 1 and 2 periods + 1 after the start-up are the same edge, whole periods apart
-let last = 2 * periods + 1
+let last = periods + 1
 let k = 0
 while k < count
  let band = pband[k]
@@ -261,8 +262,8 @@ while k < count
  let tb = 0
  let d = v(p1) - v(n1)
  if t_end > stop * 0.9999
-  meas tran ta when d=0 cross=1 td=$&settle
-  meas tran tb when d=0 cross=$&last td=$&settle
+  meas tran ta when d=0 rise=1 td=$&settle
+  meas tran tb when d=0 rise=$&last td=$&settle
  end
  if tb > ta
   let f_hz = periods / (tb - ta)
