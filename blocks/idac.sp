@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------------------------
 * Each cell's PMOS source is always on, its gate on the bias line VPB, and a PMOS pair steers its
 * 4 uA either onto the summing node X (T = 1) or to VSS (T = 0). T alone drives the pair: the X
-* switch's gate sits at the static reference VR (about 0.32 V) and T swings the dump switch's gate
+* switch's gate sits at the static reference VR (about 0.27 V) and T swings the dump switch's gate
 * about it, so the cell needs no complement. X's NMOS diode is mirrored to the output through an
 * rppd/cap_cmim RC (pole near 0.7 MHz, bypassed by RCBYP = 1) and an sg13_hv cascode to CTRL.
 * The gate-switched cell kicked VPB with every turn-on (doc/notes/idac-bias-kick.md); the cell with
@@ -13,15 +13,15 @@
 .subckt idac_cell VDD12 VSS VPB VR X T
 * source: w*l = 16 um2 for about 0.5% of 4 uA (1 sigma); l = 4u for ro
 xmcs S VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* X switch: its gate on VR, so S sits near VR + 0.42 V (about 0.74 V) while T = 1 and the source
-* keeps 0.4 V of Vsd at ss_hot; w = 4u and the well on S keep that Vsg low
-xmsx X VR S S sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* dump switch: T = 0 puts S at its Vsg (about 0.45 V), low enough that an off cell leaks under 1%
+* X switch: its gate on VR, so S sits near VR + 0.49 V (0.77 V at ss_hot) while T = 1, which
+* leaves the source 0.37 V of Vsd; w = 4u keeps that Vsg low
+xmsx X VR S VDD12 sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dump switch: T = 0 puts S at its Vsg (about 0.54 V), low enough that an off cell leaks under 1%
 * of a cell into X at 125 C. w = 2.5u is less gate than the inverter and switch that T drove
-* before. Well on S
-xmsd VSS T S S sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-Cw_S  S  VSS 8f
-* wire-load estimate: 3 um of Metal1 at 0.1 fF/um, and the pair's n-well (about 25 um2) to substrate
+* before. Both wells sit on VDD12: a well on S added its capacitance to every swing of S.
+xmsd VSS T S VDD12 sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Cw_S  S  VSS 0.3f
+* wire-load estimate: 3 um of Metal1 at 0.1 fF/um (source to the steering pair)
 .ends idac_cell
 
 * ---- shared part: reference, bias line, switch reference, summing diode, output mirror, RC, cascode
@@ -29,19 +29,19 @@ Cw_S  S  VSS 8f
 * reference: IB (20 uA) into 10 NMOS units, w=4u l=2u, 2 uA each
 xmnb IB IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * cell bias: 160 uA into 40 PMOS units of the cell's source drawing, so the cells copy 4 uA 1:1.
-* A switching cell's S moves about 0.3 V, and its source's gate-drain overlap kicks VPB (about 0.5 mV
-* for 14 cells). At 20 uA VPB took over 60 ns to recover; 160 uA brings the bypassed 14-cell step
-* within 0.1 cell in 19.5 ns at ss_hot.
+* A switching cell's S moves about 0.23 V, and its source's gate-drain capacitance kicks VPB (about
+* 1 mV for 14 cells at ss_hot). At 20 uA VPB took over 60 ns to recover; at 160 uA the bypassed
+* 14-cell step settles within 0.1 cell in 19 ns at ss_hot.
 xmnp VPB IB  VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 m=80 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb VPB VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * No decoupling on VPB: the 63 source gates put about 10 pF on it, mostly to VDD12, and more C
 * would only slow its recovery.
 
-* switch reference VR: four source units (16 uA) into four NMOS units at twice the reference's
-* density, 0.30 to 0.32 V at every corner; the current is for speed, since the X switches' gate
-* charge kicks VR and S follows it
+* switch reference VR: four source units (16 uA) into eight NMOS units at the reference's density,
+* 0.27 to 0.28 V at every corner; the current is for speed, since the X switches' gate charge kicks
+* VR and S follows it
 xmpr VR VPB VDD12 VDD12 sg13_lv_pmos w=4u l=4u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnr VR VR  VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnr VR VR  VSS   VSS   sg13_lv_nmos w=4u l=2u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 1 pF (cap_cmim 26u x 26u) holds VR to about 7 mV when 14 cells turn on
 xcr VR VSS cap_cmim w=26u l=26u
 
