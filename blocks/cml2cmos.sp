@@ -1,5 +1,5 @@
 * cml2cmos: CML at 2.5 V (second div2 output) to a full-swing 1.2 V CMOS clock D4, to 1.3 GHz.
-* In:  IP/IN, CML top at VDD25, 0.2 to 0.45 V single-ended swing. D4 is in phase with IP - IN.
+* In:  IP/IN, CML top at VDD25, 0.15 to 0.45 V single-ended swing. D4 is in phase with IP - IN.
 * Path: npn emitter followers (2.5 V) -> rppd level shift with cap_cmim speed-up -> sg13_hv NMOS
 *       pair (gates near 1.1 V) -> thin-oxide symmetric OTA mirrors at 1.2 V -> two inverters -> D4.
 *       Every node that can exceed 1.2 V (followers, shift, pair gates, tail, bias) is on npn, sg13_hv
@@ -22,6 +22,10 @@ xmpd IB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=3.4p ps=20.68
 xmpm nbn IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * hv NMOS unit 10u/0.5u at 50 uA: low Vov so the tail works with 0.25 V across it
 xmnd nbn nbn VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* decoupling of the PSP mirror's output node, 26u x 26u (1 pF): the sinks' drains swing with the
+* clock and kick nbn through Cgd, and a PSP-driven bias node without it stopped the divider branch's
+* transients at ss_hot (6 of 42 runs, 0 of 42 with 1 pF on cmlbuf's and div2's)
+xcnb nbn VSS cap_cmim w=26u l=26u
 * --- emitter followers and level shift ---
 * followers Nx=1 at 0.2 mA: small load on the div2 latch; emitters near 1.55 V
 xqe1 VDD25 IP ep VSS npn13G2 Nx=1 selft=0

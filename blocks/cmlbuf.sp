@@ -20,6 +20,10 @@
 xmpd IB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * hv PMOS 1:2 copy (100 uA) into the npn diode (drain at 2 Vbe + 0.3 V, about 1.85 V: Vsd 0.65 V, saturated)
 xmpm nd IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* decoupling of the PSP mirror's output node, 26u x 26u (1 pF): the divider branch at ss_hot stopped
+* 6 of 42 runs without it and 0 of 42 with it. It is also the helper loop's dominant pole: with the
+* 340 fF on nb alone, a current into nd peaked 5 dB at 0.63 GHz on nb at ss_hot; with it, none
+xcnd nd VSS cap_cmim w=26u l=26u
 * npn diode: 100 uA in Nx=1 (100 uA per Nx, as the tail)
 xqd nd nb ed VSS npn13G2 Nx=1 selft=0
 * diode degeneration: 0.3 V at 100 uA, 3 kohm (10 x the tail's)

@@ -1,6 +1,8 @@
-* ring: 3-stage CML ring oscillator on npn13G2, rppd loads, 2.5 V, about 6 mA.
+* ring: 3-stage CML ring oscillator on npn13G2, rppd loads, 2.5 V, about 5.8 mA.
 * Ring bench (benches/ring.py, tt, schematic, 2026-12-20), with 3 bandcap and its real taps: band 0
-* 4.07 to 4.53 GHz, band 63 1.12 to 1.30 GHz, over a 16.6..284 uA sink; 6.4 mA from VDD25.
+* 4.07 to 4.53 GHz, band 63 1.12 to 1.30 GHz, over a 16.6..284 uA sink; 6.4 mA from VDD25. That was
+* before the tails were cut 12% (doc/notes/ring-cross-coupled-vbc.md); single points at code 32
+* moved 2.0 to 2.5% lower at tt and ss_hot after the cut, and the ring bench was not run again.
 *
 * Each stage holds a fast pair (input: the previous stage) and a delayed pair whose input is the
 * previous stage's signal one stage delay later, i.e. this stage's own output (the pair is
@@ -14,16 +16,16 @@
 * gmprop and idac sink 16 to 268 uA from it. A replica (npn diode, 3 Rc, 50 uA from the bias) gives
 * REFS, equal to CTRL at a 150 uA sink. A degenerated npn pair compares CTRL with REFS and splits
 * 40 uA; sg13_hv PMOS folds return a fifth of each side: the CTRL side (more current when less is
-* sunk) adds to an 11 uA floor in the delayed-pair reference, the REFS side to an 81 uA floor in the
+* sunk) adds to a 9.6 uA floor in the delayed-pair reference, the REFS side to a 70 uA floor in the
 * fast-pair reference (delayed share 0.19 at a 16 uA sink, 0.12 at 268 uA). Each reference is an
 * npn diode with rppd degeneration and a beta helper; every stage's fast and delayed tails mirror it
-* 16:1. The two tails of a stage always add to 16 x 100 uA = 1.6 mA: constant swing and supply.
+* 16:1. The two tails of a stage always add to 16 x 88 uA = 1.41 mA: constant swing and supply.
 * More current sunk from CTRL -> CTRL lower -> less delayed-pair current -> higher frequency.
-* The 11 uA floor keeps every stage partly regenerative, which makes up for the band bank's loss.
+* The delayed floor keeps every stage partly regenerative, which makes up for the band bank's loss.
 *
 * Bias: 50 uA sunk from IB by the bias block through its cascode; an sg13_hv PMOS diode mirrors it
-* from VDD25 (PMOS mirrors: 50 uA fixed npn reference, 81 uA fast floor, 11 uA delayed floor).
-* Supply: 3 x 1.6 mA stages, 1 mA dummy cmlbuf tail, about 0.6 mA of bias: 6.4 mA from VDD25.
+* from VDD25 (PMOS mirrors: 50 uA fixed npn reference, 70 uA fast floor, 9.6 uA delayed floor).
+* Supply: 3 x 1.41 mA stages, 1 mA dummy cmlbuf tail, about 0.6 mA of bias: 5.8 mA from VDD25.
 *
 * Stage k: inputs P(k-1)/N(k-1), outputs Pk/Nk (inverting: input P high pulls Pk low).
 * Loads for equal timing: stage 1 drives ccspd (outside) and a dummy cmlbuf input (inside); stages 2
@@ -51,10 +53,10 @@ xrtl TL VSS VSS rppd w=4u l=1.7u                             $ as xrtf
 
 .subckt ring VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3
 * ---- reference current from IB -----------------------------------------------------------------
-xmp0 IB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u     $ diode for the 50 uA sunk by bias: |Vgs| 1.2 V leaves the bias cascode 1.3 V; l=1u for mirror accuracy
-xmp1 NBB IB VDD25 VDD25 sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 1:1, 50 uA into the fixed npn reference
-xmpf0 NVF IB VDD25 VDD25 sg13_hv_pmos w=16.2u l=1u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ 1.62:1, 81 uA floor of the fast reference
-xmpl0 NVL IB VDD25 VDD25 sg13_hv_pmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ 0.22:1, 11 uA floor of the delayed reference: always some regeneration
+xmp0 IB IB VDD25 VDD25 sg13_hv_pmos w=11.5u l=1u ng=1 as=3.91p ad=3.91p ps=23.68u pd=23.68u  $ diode for the 50 uA sunk by bias, l=1u for mirror accuracy; 11.5u puts the floors 13% under IB's ratios, so the cross-coupled pairs' forward Vbc (the swing) stays under 0.4 V at ss_hot
+xmp1 NBB IB VDD25 VDD25 sg13_hv_pmos w=11.5u l=1u ng=1 as=3.91p ad=3.91p ps=23.68u pd=23.68u $ 1:1, 50 uA into the fixed npn reference: REFS and the 40 uA steering stay where they were
+xmpf0 NVF IB VDD25 VDD25 sg13_hv_pmos w=16.2u l=1u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ 70 uA floor of the fast reference
+xmpl0 NVL IB VDD25 VDD25 sg13_hv_pmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ 9.6 uA floor of the delayed reference: always some regeneration
 xqdb NBB NBB EBB VSS npn13G2 Nx=1 selft=0                    $ fixed npn reference diode, 50 uA
 xrdb EBB VSS VSS rppd w=0.5u l=7.6u                          $ 4 kohm, 0.2 V degeneration
 xcbb NBB VSS cap_cmim w=26u l=26u                            $ 1 pF: the dummy tail's Cbc put 0.1 V of 2f ripple on NBB (4 kohm node), which drove xqst into saturation at ss_hot
@@ -87,6 +89,8 @@ xrdl EDL VSS VSS rppd w=0.5u l=3.8u                          $ as xrdf
 xqhl VDD25 NVL VBL VSS npn13G2 Nx=1 selft=0                  $ beta helper, as xqhf
 xrhl VBL VSS VSS rppd w=0.5u l=77u                           $ as xrhf
 xcbl VBL VSS cap_cmim w=26u l=26u                            $ as xcbf
+xcnf NVF VSS cap_cmim w=18.4u l=18.4u                        $ 0.5 pF on the PSP mirrors' output: without it a current into NVF peaked 10 dB on VBF at ss_hot (helper loop near oscillation); 0.5 dB and a 118 MHz pole with it
+xcnl NVL VSS cap_cmim w=18.4u l=18.4u                        $ as xcnf: 17.6 dB of peaking on VBL without it, 0.8 dB and 66 MHz with it (1 pF: 36 MHz, too slow for the tuning path)
 * ---- the three stages (each inverting: three inversions close the loop) ----------------------
 xs1 VDD25 VSS P3 N3 P1 N1 VBF VBL ring_stage
 xs2 VDD25 VSS P1 N1 P2 N2 VBF VBL ring_stage

@@ -5,7 +5,8 @@ div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first 
 * A second div48 (xt, own 1.2 V source so it stays out of the chain's currents) checks every code
 * at 1.3 GHz from a kit-inverter clock driver, SEL stepped 0, 1, 2, 3, 4, 7 through 1 kohm.
 * Bias currents: ideal sinks from each IB pin stand in for the bias block's hv cascodes.
-* Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 42 ns, the chain at 3.2 GHz;
+* Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 42 ns, the chain at 3.2 GHz, with
+* the worst forward Vbc of each div2's latch devices from the operating point on;
 * 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0, 8.0 GHz (first div2's division); 4. tran 139 ns,
 * the chain held static, xt at 1.3 GHz through the codes.
 * Deterministic start: each div2's DC point is the balanced (metastable) state, and .ic on a latch
@@ -198,6 +199,34 @@ echo "swing_div2a_mv = $&swing_div2a_mv"
 echo "swing_div2b_mv = $&swing_div2b_mv"
 echo "d4_high_v = $&d4_high_v"
 echo "d4_low_v = $&d4_low_v"
+* worst forward Vbc of each div2's latch devices (clock, tracking and hold pairs) over the whole
+* run, start-up included
+let vbc_a = vecmax(v(xd1.ckp1)-v(xd1.mt))
+let vbc_a = max(vbc_a, vecmax(v(xd1.ckn1)-v(xd1.mh)))
+let vbc_a = max(vbc_a, vecmax(v(xd1.ckn1)-v(xd1.st)))
+let vbc_a = max(vbc_a, vecmax(v(xd1.ckp1)-v(xd1.sh)))
+let vbc_a = max(vbc_a, vecmax(v(q1p)-v(xd1.mp)))
+let vbc_a = max(vbc_a, vecmax(v(q1n)-v(xd1.mn)))
+let vbc_a = max(vbc_a, vecmax(v(xd1.mp)-v(q1n)))
+let vbc_a = max(vbc_a, vecmax(v(xd1.mn)-v(q1p)))
+let vbc_a = max(vbc_a, vecmax(abs(v(xd1.mp)-v(xd1.mn))))
+let vbc_a = max(vbc_a, vecmax(abs(v(q1p)-v(q1n))))
+let vbc_b = vecmax(v(xd2.ckp1)-v(xd2.mt))
+let vbc_b = max(vbc_b, vecmax(v(xd2.ckn1)-v(xd2.mh)))
+let vbc_b = max(vbc_b, vecmax(v(xd2.ckn1)-v(xd2.st)))
+let vbc_b = max(vbc_b, vecmax(v(xd2.ckp1)-v(xd2.sh)))
+let vbc_b = max(vbc_b, vecmax(v(q2p)-v(xd2.mp)))
+let vbc_b = max(vbc_b, vecmax(v(q2n)-v(xd2.mn)))
+let vbc_b = max(vbc_b, vecmax(v(xd2.mp)-v(q2n)))
+let vbc_b = max(vbc_b, vecmax(v(xd2.mn)-v(q2p)))
+let vbc_b = max(vbc_b, vecmax(abs(v(xd2.mp)-v(xd2.mn))))
+let vbc_b = max(vbc_b, vecmax(abs(v(q2p)-v(q2n))))
+let vbc_div2a_mv = 1e3*vbc_a
+let vbc_div2b_mv = 1e3*vbc_b
+let vbc_max_mv = 1e3*max(vbc_a, vbc_b)
+echo "vbc_div2a_mv = $&vbc_div2a_mv"
+echo "vbc_div2b_mv = $&vbc_div2b_mv"
+echo "vbc_max_mv = $&vbc_max_mv"
 * supply currents over two whole DIV periods
 let i25 = 0
 let i12 = 0
