@@ -274,6 +274,8 @@ while k < count
  else
   echo "point $&k: t_end = $&t_end f_hz = 0"
  end
+* the session's running totals, for the cost of each point
+ rusage traniter tranpoints trantime
  setplot const
  destroy all
  let k = k + 1
