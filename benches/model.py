@@ -50,6 +50,7 @@ DECK_STEP = {
     "start_ring":  {"tt": 5.5e-12, "ss_hot": 5.5e-12, "ff_cold": 5.5e-12},   # 7.8 ps (40 a cycle) at tt, ss_hot
     "start_rails": {"tt": 3.2e-9, "ss_hot": 3.2e-9, "ff_cold": 3.2e-9},  # 4 ns, faulted netlist, ss_hot
     "front":       {"tt": 6e-12,  "ss_hot": 6e-12,  "ff_cold": 6e-12},   # none seen at 6.25 ps
+    "gmstep":      {"tt": 25e-12, "ss_hot": 25e-12, "ff_cold": 25e-12},     # none seen (MOS and the CTRL diode)
 }
 # cmp.sp runs at its own fixed 20 ps (no HBT); ctrl.sp and noise.sp run no transient
 
@@ -75,11 +76,18 @@ SETTLE_PERIODS = 4
 RECOVER = 1.0               # periods from a kick to the first crossing read after it
 
 # CTRL's pole: the free run goes on past the kicked run with a current step into CTRL
-CTRL_STEP_A = 16e-6         # about four DAC cells: 28 MHz at tt, so the pole's lag (6 ps) stands over the
-                            # dividers' 1 ps pattern; the ring's gain is linear over it
+CTRL_STEP_A = 16e-6         # about four DAC cells, 34 MHz at tt: the pole's lag stands well over the
+                            # dividers' 1 ps pattern, and the ring's gain is linear over it
 CTRL_DELAY = 0.2e-9         # the step after the kicked run's end
-CTRL_WINDOW = 5e-9          # run after the step: the pole read 243 MHz at tt (0.66 ns)
+CTRL_WINDOW = 15e-9         # run after the step: three times a 5 ns pole (4 ns at tt with the
+                            # ring's 0.5 pF on NVF and NVL)
 CTRL_BASELINE = 8e-9        # crossings before the step that the baseline is fitted to
+
+# gmprop's step response: SP - SN stepped by GM_STEP_V, read over GM_HORIZON
+GM_STEP_V = 0.02            # inside the linear range at every trim
+GM_JUMP = 2e-9
+GM_HORIZON = 100e-9         # it rings for about 60 ns at tt (TRIM 5)
+GM_STEP_TRIM = 7            # the model bench's: the curve's TRIM
 
 # start-up: rails ramped in either order, DIV at N = 16
 START_RAMP = 3e-9           # each rail
@@ -191,8 +199,7 @@ def isf(where, folder, band, code, f_estimate):
     return {"phases": phases, "steps": steps, "period": measured,
             "tapcm": float((vp0[settled].max() + vp0[settled].min()) / 2),
             "tapamp": float((vp0[settled].max() - vp0[settled].min()) / 2),
-            "ctrl_pole_hz": pole, "ctrl_step_hz": df,
-            "creep_hz_per_s": modelfit.creep(t0, vp0 - vn0, train, t_ctrl)}
+            "ctrl_pole_hz": pole, "ctrl_step_hz": df}
 
 
 def start(where, folder, band, code, f_estimate):
@@ -280,6 +287,18 @@ def ctrl(where, folder):
             "rc_pole_hz": float(pole.group(1))}
 
 
+def gm_step(where, folder, trim=GM_STEP_TRIM):
+    """gmprop's step response into CTRL at a TRIM: (times, output over its settled change)."""
+    bits = {f"trim{i}": (trim >> i) & 1 for i in range(4)}
+    files = {"gmstep.par": params_text(vstep=GM_STEP_V, tjump=GM_JUMP, tstep=deck_step("gmstep", where),
+                                       tstop=GM_JUMP + GM_HORIZON * 1.1, **bits)}
+    place = folder / "gmstep"
+    run_deck("gmstep", place, files, where)
+    t, isink = modelfit.table(place / "gmstep.txt", ["time", "isink"])
+    grid, step = modelfit.gm_step(t, isink, GM_JUMP, GM_HORIZON)
+    return {"gm_step_s": grid.tolist(), "gm_step": step.tolist()}
+
+
 def comparator(where, folder):
     text = run_deck("cmp", folder / "cmp", {}, where)
     cycles = modelfit.tagged(text, "cycle", ["dv", "dec"])
@@ -326,6 +345,7 @@ def measure(where, folder, values, errors):
             "isf": pool.submit(isf, where, folder, band, DRIFT_CODE, table[band][middle]),
             "ctrl": pool.submit(ctrl, where, folder),
             "cmp": pool.submit(comparator, where, folder),
+            "gmstep": pool.submit(gm_step, where, folder),
             **{side: pool.submit(drift, where, folder, near, temp) for side, temp in drift_ends(where["temp"])},
             "start": pool.submit(start, where, folder, band, DRIFT_CODE, table[band][middle]),
         }
@@ -356,6 +376,12 @@ def measure(where, folder, values, errors):
         values.update(results["ctrl"])
     if "cmp" in results:
         values["cmp_offset_v"] = results["cmp"]
+    if "gmstep" in results:
+        values.update(results["gmstep"])
+        step = np.asarray(values["gm_step"])
+        grid = np.asarray(values["gm_step_s"])
+        print(f"gm_step_half_ns = {grid[np.argmax(step >= 0.5)] * 1e9:.2f}")
+        print(f"gm_step_peak = {step.max():.3f}")
     if "start" in results:
         values["startup_us"] = results["start"][0] * 1e6
         values["div_delay_s"] = results["start"][1]
@@ -365,7 +391,6 @@ def measure(where, folder, values, errors):
         values["kick_rad_per_c"] = per_c
         values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
         print(f"ctrl_pole_mhz = {tap['ctrl_pole_hz'] / 1e6:.2f}")
-        print(f"ring_creep_mhz_per_10ns = {tap['creep_hz_per_s'] * 1e-14:.4f}")
         print(f"ctrl_step_mhz_per_ua = {tap['ctrl_step_hz'] / CTRL_STEP_A * 1e-12:.3f}")
         print(f"tap_swing_v = {2 * tap['tapamp']:.4f}")
         print(f"isf_rms_rad_per_fc = {1e-15 * math.sqrt(np.mean((tap['steps'] / KICK_CHARGE) ** 2)):.4g}")

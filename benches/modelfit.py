@@ -156,22 +156,6 @@ def isf_steps(time, diff, free_time, free_diff, kick_times, period_hint, recover
     return np.array(phases), steps, period
 
 
-def creep(time, diff, start, stop):
-    """The free-running ring's frequency slope in Hz/s between start and stop: the frequency over
-    whole multiples of four periods in each half, over the time between the halves' middles."""
-    edges = crossings(time, diff)
-    edges = edges[(edges > start) & (edges < stop)]
-    middle = (start + stop) / 2
-    found = []
-    for half in (edges[edges < middle], edges[edges >= middle]):
-        half = half[:1 + 4 * ((len(half) - 1) // 4)]
-        if len(half) < 5:
-            raise FitError(f"creep: {len(half)} crossings in a half, at least 5 are needed")
-        found.append(((len(half) - 1) / (half[-1] - half[0]), (half[0] + half[-1]) / 2))
-    (f_early, t_early), (f_late, t_late) = found
-    return (f_late - f_early) / (t_late - t_early)
-
-
 def ctrl_step_phase(time, diff, t_step, baseline):
     """(time from the step, ring phase advance in cycles) of each rising crossing after a current
     step into CTRL at t_step, against a line in the crossing count fitted to the crossings over
@@ -331,6 +315,31 @@ def gm_curve(vdiff, isink, offset):
 
 
 # ---- idac --------------------------------------------------------------------------------------------
+GM_STEP_GRID = 0.25e-9     # s between the stored points of gmprop's step response
+
+
+def gm_step(time, isink, t_jump, horizon):
+    """(times from the input's step, output over its settled change) of gmprop on a grid of
+    GM_STEP_GRID to `horizon`, from its sink current against time with the input stepped at
+    t_jump. The settled change is the mean over the run's last quarter, which must hold within 5%
+    of the change."""
+    time = np.asarray(time, dtype=float)
+    isink = np.asarray(isink, dtype=float)
+    before = (time > t_jump - 1e-9) & (time < t_jump)
+    end = time[-1]
+    if not before.any() or end < t_jump + horizon:
+        raise FitError(f"gmprop step: the run ends at {end * 1e9:.1f} ns, before the step's {horizon * 1e9:.0f} ns")
+    last = time > end - (end - t_jump) / 4
+    start, settled = float(isink[before].mean()), float(isink[last].mean())
+    change = settled - start
+    if not abs(change) > 1e-12:
+        raise FitError("gmprop step: the output did not move")
+    if np.abs(isink[last] - settled).max() > 0.05 * abs(change):
+        raise FitError("gmprop step: the output has not settled over the run's last quarter")
+    grid = np.arange(0.0, horizon + GM_STEP_GRID / 2, GM_STEP_GRID)
+    return grid, (np.interp(t_jump + grid, time, isink) - start) / change
+
+
 def dac_fit(code, isink):
     """(cell current, INL in cells a code) from the endpoints."""
     code = np.asarray(code, dtype=float)

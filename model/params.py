@@ -51,6 +51,8 @@ class Params:
     gm_vdiff_v:             list            # large-signal curve at TRIM 7
     gm_iout_a:              list
     gm_offset_v:            float           # input-referred
+    gm_step_s:              list            # times after a step of SP - SN, from 0, rising
+    gm_step:                list            # gmprop's output there over its settled change
 
     # cmp, divider, pulse
     cmp_offset_v:           float           # input-referred, DEC = 1 above it
@@ -135,6 +137,12 @@ class Params:
         numbers("gm_a_per_v", length=TRIMS)
         if min(self.gm_a_per_v) <= 0:
             fail("gm_a_per_v must be positive")
+        numbers("gm_step_s", least=2, rising=True)
+        numbers("gm_step", length=len(self.gm_step_s))
+        if self.gm_step_s[0] != 0:
+            fail("gm_step_s must start at 0")
+        if abs(self.gm_step[-1] - 1) > 0.1:
+            fail(f"gm_step must end settled near 1, not {self.gm_step[-1]!r}")
         numbers("gm_vdiff_v", least=3, rising=True)
         numbers("gm_iout_a", length=len(self.gm_vdiff_v))
         numbers("window_s", length=len(RATES))

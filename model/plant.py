@@ -59,19 +59,23 @@ class Cycle:
 # ring over one cycle
 # ------------------------------------------------------------------------------------------------
 @numba.njit(cache=False)
-def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v, curve_i,
-                 dac_target, dac_start, rc_tau, ctrl_i, ctrl_tau, ring_i, ring_f, scale, f_noise,
-                 next_div, modulus, edges):
+def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v, curve_i, gm_kernel,
+                 gm_history, gm_head, dac_target, dac_start, rc_tau, ctrl_i, ctrl_tau, ring_i, ring_f,
+                 scale, f_noise, next_div, modulus, edges):
     """Integrate the ring's phase (cycles) over one reference cycle from the window.
 
-    The held voltage decays with the leak, gmprop follows it through its large-signal curve, and the
-    DAC's output settles through its RC (rc_tau = 0: bypassed). The ring answers the sum of both
-    through CTRL's pole (ctrl_i its state in A, NaN to start settled). A DIV edge is recorded each
-    time theta passes next_div, which then moves on by the divider's modulus.
+    The held voltage decays with the leak. gmprop sees it through its own step response (gm_kernel,
+    one weight a substep, oldest first) over gm_history, a ring buffer of its input held twice over
+    so that the newest `taps` entries lie in one run ending at gm_head[0] + taps (a negative head
+    starts it settled), and through its large-signal curve. The DAC's output
+    settles through its RC (rc_tau = 0: bypassed). The ring answers the sum of both through CTRL's
+    pole (ctrl_i its state in A, NaN to start settled). A DIV edge is recorded each time theta
+    passes next_div, which then moves on by the divider's modulus.
     """
     count = 0
     dt = t_ref / SUBSTEPS
     ctrl_decay = math.exp(-dt / ctrl_tau)
+    taps = gm_kernel.shape[0]
     f_prev = 0.0
     current_prev = 0.0
     prop_sum = 0.0
@@ -79,7 +83,26 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
     for k in range(SUBSTEPS + 1):
         t = k * dt
         v = held * math.exp(-t / tau)
-        prop = _interp((v + gm_offset) * gm_scale, curve_v, curve_i)
+
+        # gmprop's input history. The window's instant holds the last cycle's final sample; it is
+        # read as the new value now and kept as the mean of the two, so that a later tap takes the
+        # jump as the trapezoid does.
+        before = v
+        if gm_head[0] < 0:
+            for j in range(2 * taps):
+                gm_history[j] = v
+            gm_head[0] = 0
+        elif k == 0:
+            before = gm_history[gm_head[0]]
+        else:
+            gm_head[0] = (gm_head[0] + 1) % taps
+        head = gm_head[0]
+        gm_history[head] = v
+        gm_history[head + taps] = v
+        seen = _dot(gm_kernel, gm_history, head + 1)
+        gm_history[head] = 0.5 * (before + v)
+        gm_history[head + taps] = gm_history[head]
+        prop = _interp((seen + gm_offset) * gm_scale, curve_v, curve_i)
         if rc_tau > 0.0:
             dac = dac_target + (dac_start - dac_target) * math.exp(-t / rc_tau)
         else:
@@ -109,6 +132,25 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
         dac_sum += weight * dac
         f_prev = f
     return theta, next_div, count, prop_sum / SUBSTEPS, dac_sum / SUBSTEPS, dac, ctrl_i
+
+
+def gm_kernel(step_s, step, dt):
+    """gmprop's weights on its input's samples dt apart, newest first, from its step response.
+    They sum to exactly 1, so the settled gain stays the DC curve's."""
+    taps = max(1, int(math.ceil(step_s[-1] / dt)))
+    response = np.interp(np.arange(taps) * dt, step_s, step)
+    weights = np.diff(np.r_[0.0, response])
+    weights[-1] += 1.0 - response[-1]
+    return weights
+
+
+@numba.njit(cache=False, fastmath=True)
+def _dot(weights, values, start):
+    """weights against values[start:start + len(weights)], summed in any order."""
+    total = 0.0
+    for j in range(weights.shape[0]):
+        total += weights[j] * values[start + j]
+    return total
 
 
 @numba.njit(cache=False)
@@ -180,6 +222,8 @@ class Plant:
         self.gm = np.asarray(p.gm_a_per_v, dtype=float)
         self.rc_tau = 1 / (2 * math.pi * p.rc_pole_hz)
         self.ctrl_tau = 1 / (2 * math.pi * p.ctrl_pole_hz)
+        self.gm_kernel = gm_kernel(p.gm_step_s, p.gm_step, self.t_ref / SUBSTEPS)
+        self.gm_oldest_first = np.ascontiguousarray(self.gm_kernel[::-1])
 
         # noise: white FM per cycle, flicker FM from first-order sections, white currents
         l_lin = 10 ** (p.ring_l1m_dbc_hz / 10)
@@ -217,6 +261,8 @@ class Plant:
         self.held = 0.0
         self.dac_node = float(self.dac_i[CODES // 2])
         self.ctrl_i = math.nan           # the ring's current after CTRL's pole; NaN starts it settled
+        self.gm_history = np.zeros(2 * len(self.gm_kernel)) # gmprop's input, a substep apart, twice
+        self.gm_head = np.array([-1], dtype=np.int64)       # its newest entry; -1 starts it settled
         self.f_last = 0.0
         self.pending = []                # DIV edges, absolute seconds, and the modulus each loaded
         self.edges = np.zeros(MAX_EDGES)
@@ -254,6 +300,16 @@ class Plant:
         if gain is None:
             gain = self.gains[key] = self.window_gain(modulus)
         return interp(wrapped, self.s_phase_list, self.s_step_list) * gain
+
+    def set_gm_history(self, newest_first):
+        """gmprop's input over the substeps before the next window, newest first."""
+        taps = len(self.gm_kernel)
+        values = np.asarray(newest_first, dtype=float)
+        if values.shape != (taps,) or not np.isfinite(values).all():
+            raise ValueError(f"gmprop's input history: {taps} finite samples needed, not {values.shape}")
+        self.gm_history[:taps] = values[::-1]
+        self.gm_history[taps:] = values[::-1]
+        self.gm_head[0] = taps - 1
 
     def normals_next(self, count):
         """The generator's next normal draws, taken in blocks once the ring has started.
@@ -358,9 +414,9 @@ class Plant:
         theta_start = self.theta
         self.theta, self.next_div, count, prop_a, dac_a, self.dac_node, self.ctrl_i = advance_ring(
             self.theta, t_window, self.t_ref, self.held, p.leak_tau_s, gm_scale, p.gm_offset_v,
-            self.curve_v, self.curve_i, target, self.dac_node, rc_tau, self.ctrl_i, self.ctrl_tau,
-            self.ring_i, self.ring_f_rows[c.band], scale, f_noise, self.next_div, float(modulus),
-            self.edges)
+            self.curve_v, self.curve_i, self.gm_oldest_first, self.gm_history, self.gm_head, target,
+            self.dac_node, rc_tau, self.ctrl_i, self.ctrl_tau, self.ring_i, self.ring_f_rows[c.band],
+            scale, f_noise, self.next_div, float(modulus), self.edges)
         if count >= MAX_EDGES:
             raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
         self.f_last = (self.theta - theta_start) / self.t_ref

@@ -16,7 +16,7 @@ from .plant import Controls, Plant
 COLD_STARTS     = 100              # over seeds, the five rates and targets across band edges
 SCALE_SPAN      = 0.04             # target swept over more than one band step
 LOCK_BOUND      = 3000             # cycles a cold start may take
-RESPONSE_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0)
+RESPONSE_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0, 18.0, 25.0)
 RESPONSE_CYCLES = 2000
 RESPONSE_RAD    = 0.1              # reference modulation, ring radians
 JITTER_CYCLES   = 1 << 16

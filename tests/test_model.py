@@ -460,3 +460,62 @@ def test_ctrl_pole_missing_fails(params):
         Params.from_dict(data)
     with pytest.raises(ParamsError, match="ctrl_pole_hz"):
         Params.from_dict({**params.to_dict(), "ctrl_pole_hz": 0.0})
+
+
+# ------------------------------------------------------------------------------------------------
+# gmprop's step response
+# ------------------------------------------------------------------------------------------------
+def test_gm_kernel_sums_to_one():
+    from model.plant import gm_kernel
+    assert gm_kernel([0.0, 1e-12], [1.0, 1.0], 1e-9).tolist() == [1.0]
+    # a response that overshoots twice its settled value still settles to the DC gain
+    weights = gm_kernel([0.0, 5e-9, 20e-9, 40e-9, 80e-9], [0.0, 0.2, 2.1, 0.6, 1.0], 0.4e-9)
+    assert weights.sum() == pytest.approx(1.0, abs=1e-12)
+    assert weights[:5].sum() < 0.1
+
+
+def prop_cycles(params, cycles=3):
+    plant = quiet(params)
+    controls = Controls(band=11, cells=37, pden=False, rcbyp=True, trim=7)
+    return [plant.step(controls).prop_a for _ in range(cycles)]
+
+
+def test_gm_delay_of_half_a_cycle(params):
+    residual = Params.from_dict({**params.to_dict(), "pden_residual_v": 0.05})
+    delayed = Params.from_dict({**residual.to_dict(), "gm_step_s": [0.0, 4.999e-9, 5e-9, 10e-9],
+                                "gm_step": [0.0, 0.0, 1.0, 1.0]})
+    instant = prop_cycles(residual)
+    late = prop_cycles(delayed)
+    # from a settled start the first half cycle still sees the residual undecayed
+    tau = params.leak_tau_s
+    first = (5e-9 + tau * (1 - math.exp(-5e-9 / tau))) / (tau * (1 - math.exp(-10e-9 / tau)))
+    assert late[0] / instant[0] == pytest.approx(first, rel=0.03)
+    # then each cycle's mean is the instant one's: the decay repeats every cycle
+    assert late[1] == pytest.approx(instant[0], rel=2e-3)
+    assert late[2] == pytest.approx(instant[0], rel=2e-3)
+    # the opposite residual, the opposite sign
+    negative = Params.from_dict({**delayed.to_dict(), "pden_residual_v": -0.05})
+    assert prop_cycles(negative)[0] == pytest.approx(-late[0], rel=0.05)
+
+
+def test_gm_step_must_settle(params):
+    with pytest.raises(ParamsError, match="gm_step"):
+        Params.from_dict({**params.to_dict(), "gm_step_s": [0.0, 1e-9], "gm_step": [0.0, 0.5]})
+    with pytest.raises(ParamsError, match="gm_step_s"):
+        Params.from_dict({**params.to_dict(), "gm_step_s": [1e-9, 2e-9], "gm_step": [0.0, 1.0]})
+
+
+def test_gm_history_set_from_outside(params):
+    residual = Params.from_dict({**params.to_dict(), "pden_residual_v": 0.05,
+                                 "gm_step_s": [0.0, 4.999e-9, 5e-9, 10e-9], "gm_step": [0.0, 0.0, 1.0, 1.0]})
+    controls = Controls(band=11, cells=37, pden=False, rcbyp=True, trim=7)
+    means = []
+    for before in (0.05, 0.0, -0.05):
+        plant = quiet(residual)
+        plant.set_gm_history(np.full(len(plant.gm_kernel), before))
+        means.append(plant.step(controls).prop_a)
+    # the first half cycle sees the history, the second the residual's decay
+    assert means[0] - means[1] == pytest.approx(means[1] - means[2], rel=0.05)
+    assert means[0] > means[1] > means[2]
+    with pytest.raises(ValueError):
+        quiet(residual).set_gm_history(np.zeros(3))

@@ -432,13 +432,32 @@ def test_ctrl_step_phase_needs_crossings_either_side():
         modelfit.ctrl_step_phase(t, diff, 33.9e-9, 8e-9)
 
 
-def test_creep_known_answer():
-    for slope in (20e3 / 1e-9, -20e3 / 1e-9):
-        t, diff = stepped_ring(0.0, 4e-9, creep_hz_per_s=slope)
-        assert modelfit.creep(t, diff, 2e-9, 20e-9) == pytest.approx(slope, rel=0.1)
+# ---- gmprop's step response ---------------------------------------------------------------------------
+def gm_run(tau_s, change_a=-0.12e-6, jump=2e-9, stop=112e-9, ring=0.0):
+    t = np.linspace(0, stop, 20001)
+    after = np.clip(t - jump, 0, None)
+    shape = 1 - np.exp(-after / tau_s) * np.cos(2 * math.pi * ring * after)
+    return t, 15.6e-6 + change_a * shape
 
 
-def test_creep_needs_crossings():
-    t, diff = stepped_ring(0.0, 4e-9)
-    with pytest.raises(FitError, match="creep"):
-        modelfit.creep(t, diff, 2e-9, 3e-9)
+@pytest.mark.parametrize("change_a", [-0.12e-6, 0.12e-6])
+def test_gm_step_known_answer(change_a):
+    grid, step = modelfit.gm_step(*gm_run(5e-9, change_a), 2e-9, 100e-9)
+    assert grid[0] == 0 and grid[-1] == pytest.approx(100e-9)
+    assert np.diff(grid) == pytest.approx(modelfit.GM_STEP_GRID)
+    assert step[np.searchsorted(grid, 5e-9)] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert step[-1] == pytest.approx(1.0, abs=0.01)
+
+
+def test_gm_step_keeps_an_overshoot():
+    grid, step = modelfit.gm_step(*gm_run(20e-9, ring=20e6), 2e-9, 100e-9)
+    assert step.max() > 1.3
+
+
+def test_gm_step_fails_unsettled_or_flat():
+    with pytest.raises(FitError, match="settled"):
+        modelfit.gm_step(*gm_run(80e-9), 2e-9, 100e-9)
+    with pytest.raises(FitError, match="did not move"):
+        modelfit.gm_step(*gm_run(5e-9, 0.0), 2e-9, 100e-9)
+    with pytest.raises(FitError, match="ends"):
+        modelfit.gm_step(*gm_run(5e-9), 2e-9, 120e-9)

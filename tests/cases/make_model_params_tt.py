@@ -57,7 +57,8 @@ def main(path):
                "gmprop's Gm per TRIM and large-signal curve from gmprop_tb at tt, "
                "schematic); ring curves a three-term fit through the ring bench's end points and "
                "3.2 GHz at band 11 code 37; noise terms, the kick's phase per charge, the divider "
-               "and pulse delays are estimates; written by tests/cases/make_model_params_tt.py",
+               "and pulse delays and CTRL's pole are estimates, and gmprop answers at once (its "
+               "step response is left out); written by tests/cases/make_model_params_tt.py",
         corner="tt",
         temp_c=27.0,
         f_ref_hz=100e6,
@@ -80,6 +81,8 @@ def main(path):
         gm_vdiff_v=vdiff,
         gm_iout_a=[current * 1e-6 for current in GM_CURVE_UA],
         gm_offset_v=0.0,
+        gm_step_s=[0.0, 1e-12],
+        gm_step=[1.0, 1.0],
         cmp_offset_v=0.0,
         div_delay_s=0.9e-9,
         window_s=[280e-12, 225e-12, 190e-12, 160e-12, 140e-12],
