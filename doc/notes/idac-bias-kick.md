@@ -82,3 +82,8 @@ do, and it runs 1000 reference cycles in about 3 CPU-minutes.
 The bow in the static points (70.0 uA at code 15, 267 uA at full scale, INL 1.5 LSB at tt and
 5.7 LSB at ss_hot) is the output mirror's copy error, which is described in idac-copy.md. The
 gate-switched cell gives the same bow on this bench.
+
+## 5. Later
+
+The five-device cell gave way to a three-device cell whose PMOS pair is steered by T alone against
+a static reference, with a faster VPB line in place of a quiet S (doc/notes/idac-cell-cost.md).

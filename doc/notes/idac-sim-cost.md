@@ -16,3 +16,7 @@ the summing node X. VPB gets 2 pF of decoupling for the drivers' kicks. 189 devi
 Later: the gate-switched cell kicked the shared bias line VPB at every turn-on and made the DAC's
 output walk, which kept the loop from locking. It gave way to a five-device current-steering cell
 (315 cell devices in place of 189); see doc/notes/idac-bias-kick.md.
+
+Later still: the five-device cell's inverter was removed. The three-device cell (source and a PMOS
+steering pair, steered by T against a static reference) leaves idac with 201 PSP devices where it
+had 326; see doc/notes/idac-cell-cost.md.
