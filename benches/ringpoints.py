@@ -540,6 +540,7 @@ def main(argv=None):
     parser.add_argument("points", nargs="*", help="files of band,code lines or tuning.csv")
     parser.add_argument("--folder", required=True, help="run folder")
     parser.add_argument("--tally", nargs="+", metavar="RUN", help="read the sessions of runs already made")
+    parser.add_argument("--step-ps", type=float, help="a trial maximum step in place of the corner's")
     args = parser.parse_args(argv)
     if args.tally:
         try:
@@ -556,6 +557,10 @@ def main(argv=None):
         parser.error("give a points file or --tally")
     try:
         where = corner()
+        if args.step_ps is not None:
+            if not 0.5 <= args.step_ps <= 50:
+                raise BenchError(f"a trial step of {args.step_ps} ps is outside 0.5 to 50 ps")
+            STEP_MAX_CORNER[where["name"]] = args.step_ps * 1e-12
         points = []
         for name in args.points:
             path = Path(name)

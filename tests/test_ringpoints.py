@@ -270,3 +270,27 @@ def test_tally_counts_stops(tmp_path):
 def test_tally_of_an_empty_folder_fails(tmp_path):
     with pytest.raises(ring.BenchError):
         ring.tally([tmp_path])
+
+
+# ------------------------------------------------------------------------------------------------
+# stop-rate runs from the command line
+# ------------------------------------------------------------------------------------------------
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDD25": "2.5",
+                        "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_missing_points_file_fails(signoff_env):
+    assert ring.main([str(signoff_env / "none.csv"), "--folder", str(signoff_env / "run")]) == 1
+
+
+@pytest.mark.parametrize("step", ["0.1", "80"])
+def test_trial_step_out_of_range_fails(signoff_env, step):
+    points = signoff_env / "p.csv"
+    points.write_text("3,9\n")
+    assert ring.main([str(points), "--folder", str(signoff_env / "run"), "--step-ps", step]) == 1
