@@ -78,10 +78,9 @@ RECOVER = 1.0               # periods from a kick to the first crossing read aft
 # CTRL's pole: the free run goes on past the kicked run with a current step into CTRL
 CTRL_STEP_A = 16e-6         # about four DAC cells, 34 MHz at tt: the pole's lag stands well over the
                             # dividers' 1 ps pattern, and the ring's gain is linear over it
-CTRL_DELAY = 0.2e-9         # the step after the kicked run's end
-CTRL_WINDOW = 15e-9         # run after the step: three times a 5 ns pole (4 ns at tt with the
+CTRL_DELAY = 0.2e-9         # the step after the kick train's last reading
+CTRL_WINDOW = 12e-9         # run after the step: 2.5 times a 4.8 ns pole (4 ns at tt with the
                             # ring's 0.5 pF on NVF and NVL)
-CTRL_BASELINE = 8e-9        # crossings before the step that the baseline is fitted to
 
 # gmprop's step response: SP - SN stepped by GM_STEP_V, read over GM_HORIZON
 GM_STEP_V = 0.02            # inside the linear range at every trim
@@ -184,17 +183,18 @@ def isf(where, folder, band, code, f_estimate):
     stop = train + KICKS * space + (RECOVER + 2.5) * period
     t_ctrl = stop + CTRL_DELAY
     files = {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
-                                    tspace=space, tstep=deck_step("isf", where), tstop=stop, tctrl=t_ctrl,
-                                    ictrl=CTRL_STEP_A, tfree=t_ctrl + CTRL_WINDOW)}
+                                    tspace=space, tstep=deck_step("isf", where), tctrl=t_ctrl,
+                                    ictrl=CTRL_STEP_A, tend=t_ctrl + CTRL_WINDOW)}
     place = folder / "isf"
     run_deck("isf", place, files, where)
     t, vp, vn = modelfit.table(place / "isf.txt", ["time", "vp", "vn"])
     t0, vp0, vn0 = modelfit.table(place / "free.txt", ["time", "vp", "vn"])
-    free = t0 <= stop
+    kicked, free = t <= t_ctrl, t0 <= t_ctrl
     kicks = train + np.arange(KICKS) * space
-    phases, steps, measured = modelfit.isf_steps(t, vp - vn, t0[free], (vp0 - vn0)[free], kicks, period, RECOVER)
+    phases, steps, measured = modelfit.isf_steps(t[kicked], (vp - vn)[kicked], t0[free], (vp0 - vn0)[free], kicks,
+                                                 period, RECOVER)
     settled = (t0 > train) & free
-    after, advance = modelfit.ctrl_step_phase(t0, vp0 - vn0, t_ctrl, CTRL_BASELINE)
+    after, advance = modelfit.ctrl_step_phase(t, vp - vn, t0, vp0 - vn0, t_ctrl, measured)
     pole, df = modelfit.ctrl_pole(after, advance)
     return {"phases": phases, "steps": steps, "period": measured,
             "tapcm": float((vp0[settled].max() + vp0[settled].min()) / 2),

@@ -156,27 +156,33 @@ def isf_steps(time, diff, free_time, free_diff, kick_times, period_hint, recover
     return np.array(phases), steps, period
 
 
-def ctrl_step_phase(time, diff, t_step, baseline):
+def ctrl_step_phase(time, diff, free_time, free_diff, t_step, period_hint):
     """(time from the step, ring phase advance in cycles) of each rising crossing after a current
-    step into CTRL at t_step, against a line in the crossing count fitted to the crossings over
-    `baseline` seconds before it; whole multiples of four periods keep the dividers' load pattern
-    out of the fit. A quadratic, meant to carry the ring's slow creep, extrapolated the pattern's
-    residue into errors of 10% in the step."""
+    step into CTRL at t_step in one run, against the same crossing of a run on the same time base
+    without the step. The run without the step carries the ring's own settling and the dividers'
+    load pattern, so both cancel; the runs' standing shift over the two periods before the step
+    (the kick train's, in the impulse-sensitivity deck) is taken off. Crossings after the step pair
+    in order, as the stepped ring may gain more than half a cycle."""
     edges = crossings(time, diff)
-    before = edges[(edges > t_step - baseline) & (edges < t_step)]
-    if len(before) < 9:
-        raise FitError(f"CTRL step: {len(before)} crossings before the step, at least 9 are needed")
-    before = before[len(before) - 1 - 4 * ((len(before) - 1) // 4):]
-    first = int(np.nonzero(edges == before[0])[0][0])
+    free = crossings(free_time, free_diff)
+    before = edges[(edges > t_step - 2 * period_hint) & (edges < t_step)]
+    if len(before) < 2:
+        raise FitError(f"CTRL step: {len(before)} crossings in the two periods before the step")
+    nearest = np.clip(np.searchsorted(free, before), 1, len(free) - 1)
+    nearest -= (before - free[nearest - 1]) < (free[nearest] - before)
+    shift = before - free[nearest]
+    if np.any(np.abs(shift) > period_hint / 2):
+        raise FitError("CTRL step: the two runs' crossings do not pair before the step")
+    first = int(nearest[-1]) + 1
     after = edges[edges > t_step]
-    if len(after) < 8:
-        raise FitError(f"CTRL step: {len(after)} crossings after the step, at least 8 are needed")
-    count = np.arange(len(before))
-    period, start = np.polyfit(count, before, 1)
-    later = np.arange(len(before), len(before) + len(after))
-    if not np.allclose(edges[first + later], after):
-        raise FitError("CTRL step: the crossings after the step do not follow on from those before it")
-    return after - t_step, (start + period * later - after) / period
+    count = min(len(after), len(free) - first)
+    if count < 8:
+        raise FitError(f"CTRL step: {count} crossings after the step, at least 8 are needed")
+    after = after[:count]
+    period = float(np.median(np.diff(free[first - 8:first + count])))
+    if not 0.5 < period / period_hint < 2:
+        raise FitError(f"CTRL step: period {period:.4g} s is far from the estimate {period_hint:.4g} s")
+    return after - t_step, -(after - free[first:first + count] - shift.mean()) / period
 
 
 CTRL_STEP_LEAST = 0.02      # cycles: the dividers' load pattern moves single crossings by about 0.003
@@ -200,12 +206,14 @@ def ctrl_pole(t, advance):
     slope = float(np.polyfit(t[late], advance[late], 1)[0])
     if abs(slope) * t[-1] < CTRL_STEP_LEAST:
         raise FitError(f"CTRL pole: the ring moved {slope * t[-1]:+.4f} cycles after the step, too little to read")
+    # in MHz and ns: the solver's steps and tolerances need parameters near unity
     try:
-        (df, tau), _ = curve_fit(ctrl_pole_response, t, advance, p0=(slope, t[-1] / 10),
-                                 bounds=((-np.inf, 1e-12), (np.inf, t[-1])))
+        (df_mhz, tau_ns), _ = curve_fit(lambda u, df, tau: ctrl_pole_response(u, df, tau) * 1e-3, t * 1e9, advance,
+                                        p0=(slope * 1e-6, t[-1] * 1e8), bounds=((-np.inf, 1e-3), (np.inf, t[-1] * 1e9)))
     except (RuntimeError, ValueError) as error:
         raise FitError(f"CTRL pole: no fit ({error})") from None
-    if not tau < t[-1] / 3:
+    df, tau = df_mhz * 1e6, tau_ns * 1e-9
+    if not tau < t[-1] / 2.5:
         raise FitError(f"CTRL pole: a time constant of {tau * 1e9:.2f} ns does not settle inside the "
                        f"{t[-1] * 1e9:.1f} ns after the step")
     return 1 / (2 * math.pi * tau), float(df)

@@ -382,54 +382,54 @@ def test_front_fields_missing_input_fails():
 
 
 # ---- CTRL's pole ------------------------------------------------------------------------------------
-def stepped_ring(df_hz, tau_s, t_step=20e-9, stop=34e-9, f0=3.2e9, creep_hz_per_s=10e3 / 1e-9,
-                 pattern_s=(0.6e-12, -0.4e-12, 0.3e-12, -0.5e-12)):
-    """A ring's differential output whose frequency creeps and steps by df_hz through one pole at
-    t_step, its crossings moved by a four-period load pattern."""
+def stepped_ring(df_hz, tau_s, t_step=15e-9, stop=27e-9, f0=3.2e9, creep_hz_per_s=300e3 / 1e-9,
+                 pattern_s=(0.6e-12, -0.4e-12, 0.3e-12, -0.5e-12), shift_s=0.0):
+    """A ring's differential output whose frequency settles fast and steps by df_hz through one pole
+    at t_step, its crossings moved by a four-period load pattern and, from the start, by shift_s."""
     t = np.linspace(0, stop, 400001)
     after = np.clip(t - t_step, 0, None)
-    phase = f0 * t + 0.5 * creep_hz_per_s * t ** 2 + modelfit.ctrl_pole_response(after, df_hz, tau_s)
+    phase = (f0 * (t - shift_s) + 0.5 * creep_hz_per_s * t ** 2 * np.exp(-t / 10e-9)
+             + modelfit.ctrl_pole_response(after, df_hz, tau_s))
     # the pattern moves at the peaks, away from the crossings
     whole = np.floor(phase - 0.25).astype(int)
     phase = phase + np.array(pattern_s)[whole % 4] * f0
     return t, np.sin(2 * math.pi * phase)
 
 
-@pytest.mark.parametrize("df_hz, tau_s", [(10e6, 4e-9), (10e6, 1e-9), (-10e6, 2.5e-9)])
+def pole_of(df_hz, tau_s, **ring):
+    free = stepped_ring(0.0, tau_s, **ring)
+    kicked = stepped_ring(df_hz, tau_s, shift_s=40e-12, **ring)
+    return modelfit.ctrl_pole(*modelfit.ctrl_step_phase(*kicked, *free, 15e-9, 1 / 3.2e9))
+
+
+@pytest.mark.parametrize("df_hz, tau_s", [(34e6, 4e-9), (34e6, 1e-9), (-34e6, 2.5e-9)])
 def test_ctrl_pole_known_answer(df_hz, tau_s):
-    t, diff = stepped_ring(df_hz, tau_s)
-    after, advance = modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9)
-    pole, df = modelfit.ctrl_pole(after, advance)
-    assert 1 / (2 * math.pi * pole) == pytest.approx(tau_s, rel=0.1)
-    assert df == pytest.approx(df_hz, rel=0.04)
+    pole, df = pole_of(df_hz, tau_s)
+    assert 1 / (2 * math.pi * pole) == pytest.approx(tau_s, rel=0.03)
+    assert df == pytest.approx(df_hz, rel=0.02)
 
 
 def test_ctrl_pole_tells_a_slow_pole_from_a_fast_one():
-    found = []
-    for tau_s in (1e-9, 4e-9):
-        t, diff = stepped_ring(10e6, tau_s)
-        found.append(modelfit.ctrl_pole(*modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9))[0])
-    assert found[0] > 3 * found[1]
+    assert pole_of(34e6, 1e-9)[0] > 3 * pole_of(34e6, 4e-9)[0]
 
 
 def test_ctrl_pole_fails_without_a_step():
-    t, diff = stepped_ring(0.0, 4e-9)
     with pytest.raises(FitError):
-        modelfit.ctrl_pole(*modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9))
+        pole_of(0.0, 4e-9)
 
 
 def test_ctrl_pole_fails_on_a_pole_that_does_not_settle():
-    t, diff = stepped_ring(10e6, 40e-9)
     with pytest.raises(FitError, match="does not settle"):
-        modelfit.ctrl_pole(*modelfit.ctrl_step_phase(t, diff, 20e-9, 8e-9))
+        pole_of(34e6, 40e-9)
 
 
 def test_ctrl_step_phase_needs_crossings_either_side():
-    t, diff = stepped_ring(10e6, 4e-9)
-    with pytest.raises(FitError, match="before the step"):
-        modelfit.ctrl_step_phase(t, diff, 1e-9, 8e-9)
+    free = stepped_ring(0.0, 4e-9)
+    kicked = stepped_ring(34e6, 4e-9)
     with pytest.raises(FitError, match="after the step"):
-        modelfit.ctrl_step_phase(t, diff, 33.9e-9, 8e-9)
+        modelfit.ctrl_step_phase(*kicked, *free, 26.5e-9, 1 / 3.2e9)
+    with pytest.raises(FitError, match="before the step"):
+        modelfit.ctrl_step_phase(*kicked, *free, 0.2e-9, 1 / 3.2e9)
 
 
 # ---- gmprop's step response ---------------------------------------------------------------------------

@@ -12,9 +12,9 @@
 * taps as in the ring bench: the detector (off), the divider's buffer with both div2, the driver's
 * buffer with the driver, its pads and 100 ohm. After the start-up kick and a settling time, a
 * train of differential kicks (charge into P1, the same out of N1) walks across the cycle: one
-* kick every (spacing + 1/kicks) estimated periods. The free run goes on past the kicked run's end,
-* where a current step into CTRL (sunk, so the ring speeds up) gives CTRL's pole; the kicked run
-* stops before that step.
+* kick every (spacing + 1/kicks) estimated periods. After the train, the kicked run alone takes a
+* current step into CTRL (sunk, so the ring speeds up), which gives CTRL's pole against the free
+* run's crossings.
 
 .include "setup.sp"
 .include "isf.par"
@@ -224,7 +224,8 @@ ikick  n1  p1  pulse(0 200u 10p 10p 10p 100p 1)
 ikick1 0   q1p pulse(0 50u 50p 10p 10p 80p 1)
 ikick2 0   q2p pulse(0 50u 50p 10p 10p 80p 1)
 itrain n1  p1  pulse(0 {kick/kickw} {ttrain} 1p 1p {kickw - 1p} {tspace})
-ictrl  ctrl 0   pwl(0 0 {tctrl} 0 {tctrl + 10p} {ictrl})
+vctrlon ctrlon 0 0
+bctrl  ctrl 0   i = v(ctrlon) * {ictrl} * min(max((time - {tctrl}) / 10p, 0), 1)
 
 .control
 set num_threads=1
@@ -235,13 +236,14 @@ save p1 n1
 let amp = kick/kickw
 let width = kickw - 1p
 alter @itrain[pulse] = [ 0 0 $&ttrain 1p 1p $&width $&tspace ]
-tran $&tstep $&tfree 0 $&tstep
+tran $&tstep $&tend 0 $&tstep
 let vp = v(p1)
 let vn = v(n1)
 wrdata free.txt vp vn
 destroy all
 alter @itrain[pulse] = [ 0 $&amp $&ttrain 1p 1p $&width $&tspace ]
-tran $&tstep $&tstop 0 $&tstep
+alter vctrlon dc = 1
+tran $&tstep $&tend 0 $&tstep
 let vp = v(p1)
 let vn = v(n1)
 wrdata isf.txt vp vn
