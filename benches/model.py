@@ -79,8 +79,7 @@ RECOVER = 1.0               # periods from a kick to the first crossing read aft
 CTRL_STEP_A = 16e-6         # about four DAC cells, 34 MHz at tt: the pole's lag stands well over the
                             # dividers' 1 ps pattern, and the ring's gain is linear over it
 CTRL_DELAY = 0.2e-9         # the step after the kick train's last reading
-CTRL_WINDOW = 12e-9         # run after the step: 2.5 times a 4.8 ns pole (4 ns at tt with the
-                            # ring's 0.5 pF on NVF and NVL)
+CTRL_WINDOW = 6e-9          # run after the step: 2.5 times a 2.4 ns pole (0.63 ns at tt)
 
 # gmprop's step response: SP - SN stepped by GM_STEP_V, read over GM_HORIZON
 GM_STEP_V = 0.02            # inside the linear range at every trim

@@ -21,16 +21,19 @@ both (schematic, tt, 2026-12-21, blocks as in the tree that day).
    l = 2 um, 8 and 4 units at 2 uA a unit) set these times. In a 10 ns reference cycle the
    proportional path therefore acts about half a cycle late, and over the next few cycles with
    about twice its DC gain.
-2. CTRL's pole. A 16 uA step into CTRL, in the impulse-sensitivity deck's free run (the ring with
-   its bands, idac, gmprop and its real taps), moves the ring's frequency with a time constant of
-   3.97 ns (40 MHz, 34 MHz of step) once the ring has 0.5 pF on its PSP mirrors' outputs NVF and
-   NVL. Before those capacitors the same measurement read 0.66 ns (243 MHz).
+2. CTRL's pole. A 16 uA step into CTRL after the impulse-sensitivity deck's kick train (the ring
+   with its bands, idac, gmprop and its real taps), read against the same deck's run without kicks
+   or step, moves the ring's frequency by 23 MHz with a time constant of 0.63 ns (254 MHz), with
+   the ring's 0.5 pF on its PSP mirrors' outputs NVF and NVL. The first reading took its reference
+   from a line through the stepped run's own crossings before the step and gave 3.97 ns and 34 MHz:
+   the ring was still settling from its start, about 0.7 ps a period over the 7 ns before the step,
+   and a line carried that on. Against the run without the step, the settling cancels.
 
 ## Fix
 
 The model carries both. ctrl_pole_hz is a single pole between the current into CTRL and the
-ring's frequency, fitted to the phase that the ring gains after the current step (benches/model.py,
-isf). gm_step_s and gm_step hold gmprop's step response over 100 ns, normalised to its settled
+ring's frequency, fitted to the phase that the ring gains after the current step against the
+unstepped run (benches/model.py, isf). gm_step_s and gm_step hold gmprop's step response over 100 ns, normalised to its settled
 change; the plant turns it into one weight a substep (its sum is exactly 1, so the DC curve's gain
 stays) and passes the sample node's voltage through it before gmprop's large-signal curve. The
 model bench measures the response at TRIM 7, the agree bench at the loop's TRIM 5.
