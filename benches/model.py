@@ -174,12 +174,12 @@ def drift_ends(temp):
     return [(side, end) for side, end in (("cold", TEMP_COLD), ("hot", TEMP_HOT)) if end != temp]
 
 
-def isf(where, folder, band, code, f_estimate):
+def isf(where, folder, band, code, f_estimate, kicks=KICKS):
     """The kick sensitivity across the cycle, the tap's swing and common mode, and CTRL's pole."""
     period = 1 / f_estimate
     train = SETTLE_PERIODS * period
-    space = (KICK_SPACING + 1 / KICKS) * period
-    stop = train + KICKS * space + (RECOVER + 2.5) * period
+    space = (KICK_SPACING + 1 / kicks) * period
+    stop = train + kicks * space + (RECOVER + 2.5) * period
     t_ctrl = stop + CTRL_DELAY
     files = {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
                                     tspace=space, tstep=deck_step("isf", where), tctrl=t_ctrl,
@@ -189,8 +189,8 @@ def isf(where, folder, band, code, f_estimate):
     t, vp, vn = modelfit.table(place / "isf.txt", ["time", "vp", "vn"])
     t0, vp0, vn0 = modelfit.table(place / "free.txt", ["time", "vp", "vn"])
     kicked, free = t <= t_ctrl, t0 <= t_ctrl
-    kicks = train + np.arange(KICKS) * space
-    phases, steps, measured = modelfit.isf_steps(t[kicked], (vp - vn)[kicked], t0[free], (vp0 - vn0)[free], kicks,
+    times = train + np.arange(kicks) * space
+    phases, steps, measured = modelfit.isf_steps(t[kicked], (vp - vn)[kicked], t0[free], (vp0 - vn0)[free], times,
                                                  period, RECOVER)
     settled = (t0 > train) & free
     after, advance = modelfit.ctrl_step_phase(t, vp - vn, t0, vp0 - vn0, t_ctrl, measured)
