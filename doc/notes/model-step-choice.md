@@ -25,6 +25,7 @@ benches/ringpoints.py.
 | start_ring (ring and dividers) | 5.5 ps | 5.5 ps | 5.5 ps | 40 steps a cycle (7.8 ps) at tt and ss_hot |
 | start_rails (bias after the rails) | 3.2 ns | 3.2 ns | 3.2 ns | 4 ns at ss_hot on the gmprop_copy_ratio fault's netlist |
 | front (detector, sine stand-in) | 6 ps | 6 ps | 6 ps | none recorded at 50 steps a cycle |
+| gmstep (gmprop's step response) | 25 ps | 25 ps | 25 ps | none recorded (MOS and the CTRL diode) |
 
 The comparator deck keeps its own 20 ps step, with no HBT in it and no stop recorded. The control
 and noise decks run no transient. A drift end at the corner's own temperature is not run, so the
