@@ -45,7 +45,7 @@ track (D5).
 | ccspd | VDD12 VSS RP RN SMP SMPB PDEN VCM SP SN | RP/RN from ring stage 1, AC-coupled inside (cap_cmim, rppd to VCM); complementary NMOS+PMOS transconductors gated by SMP/SMPB, integrating onto Cs (30 fF a side), sample node <= 90 fF with its loads; rppd leak to VCM with tau 3 to 5 ns; switch off-current 20x below the leak; PDEN low holds SP = SN = VCM within 5 mV (enables in series with the switches); kick into the ring < 0.5 fC |
 | gmprop | VDD12 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL | sinks Iq + Gm (SP - SN) from CTRL through an sg13_hv cascode; Iq about 16 uA; Gm about 7.3 uA/V at TRIM = 7, x1.1 a step, x0.5 at 0 to x2.1 at 15; linear over +/-0.8 V with at least 6 uA there at TRIM 7 (not met: +0.44 / -0.22 V at tt, doc/notes/gmprop-hold-range.md); offset < 5 mV; 0.3 mA |
 | cmp | VDD12 VSS IB SP SN STB DEC | preamp then StrongARM, clocked by STB's rising edge; DEC held (SR latch) until the next STB; kickback on SP/SN < 0.5 mV; offset < 25 mV (3 sigma) |
-| idac | VDD12 VSS IB RCBYP CTRL T62 .. T0 | 63 thermometer cells of Icell = 4 uA sunk from CTRL through sg13_hv cascodes (0 to 252 uA); current-steering cells: an always-on PMOS source steered to the summing or the dump diode by T and its complement (a kit inverter, the logic's output driver); rppd/cap_cmim RC in the output mirror, pole 0.5 to 1 MHz, bypassed when RCBYP = 1 |
+| idac | VDD12 VSS IB RCBYP CTRL T62 .. T0 | 63 thermometer cells of Icell = 4 uA sunk from CTRL through sg13_hv cascodes (0 to 252 uA); current-steering cells of three devices: an always-on PMOS source and a PMOS steering pair, its summing-side switch on a static reference VR from the core and its dump switch driven by T alone, to VSS; rppd/cap_cmim RC in the output mirror, pole 0.5 to 1 MHz, bypassed when RCBYP = 1 |
 | ring | VDD25 VSS CTRL IB P1 N1 P2 N2 P3 N3 | 3-stage interpolating CML, npn13G2 pairs, rppd loads, 6 mA at 2.5 V; CTRL is a current-summing node inside (rppd to VDD25) whose voltage steers each stage's tail between its fast and delayed pair; sink 16 to 268 uA moves f by about 12%; dummy taps so that each stage sees the same load (stage 1: ccspd + dummy cmlbuf input; 2 and 3: cmlbuf + dummy ccspd tap with the detector's two gate devices) |
 | bandcap | VDD25 VSS P N BH5 BH4 BH3 BH2 BH1 BH0 | 6-bit binary cap_cmim (unit 8.3 fF, 63 units) on sg13_hv switches, one instance on each ring stage (3 in all), placed by tarcs.sp |
 | lshv | VDD12 VDD25 VSS B5 B4 B3 B2 B1 B0 BH5 BH4 BH3 BH2 BH1 BH0 | six static 1.2 V to 2.5 V level shifters |
