@@ -4,31 +4,33 @@
 # ------------------------------------------------------------------------------------------------
 """The whole Tarcs loop at N = 32 (3.2 GHz) in ngspice, at the corner that signoff names.
 
-Every run is benches/loop/loop.sp in a run folder of its own, with three includes written here:
-setup.sp (models, blocks, top level), params.sp (the run's numbers) and logic.sp (the integral path
-in d_cosim and the DAC cells it drives). The runs:
+Every run is benches/loop/loop.sp in a run folder of its own, with its includes written here. The
+runs, in order:
 
-  preset       every block on transistors, PDEN low, RCBYP high, one run a code from the operating
-               point, two codes around the ring bench's estimate side by side (and a second pair
-               where 3.2 GHz lies outside): the ring's frequency, CTRL's sink in the operating point
-               and running, the DAC's RC voltage, the window's delay after REF, the cost of a ns
+  slow         the whole deck with the blocks that hold no slow node taken from their stand-ins,
+               PDEN low, RCBYP high, at the ring deck's code: the slow nodes' oscillating state
+  preset       every block on transistors, PDEN low, RCBYP high, one run a code from its operating
+               point with the slow nodes started settled, two codes around the ring deck's estimate
+               (and a second pair where 3.2 GHz lies outside): the ring's frequency, CTRL's sink,
+               the DAC's RC voltage, the window's delay after REF, every slow node's final value
   node         the sample node's capacitance and leak time constant (AC at the operating point)
   settle       ring and dividers behavioural, fitted to the preset run, every other block on
                transistors: from a phase error of at least 45 degrees and 0.5 MHz off to lock
   slice        every block on transistors from the start code with no reference edge: the ring's
                crossings, from which the next two runs take their reference delay
-  transistors  every block on transistors, 10 cycles from 20 degrees off the window's centre
+  transistors  every block on transistors, from 20 degrees off the window's centre
   spur         every block on transistors, from the window's centre, 3 cycles at 200 steps (tt, ss_hot)
 
-The transistor runs start from the sampling window's centre, taken from the preset run: the
-detector's zero lay 2.9 degrees from it at tt in a fitted loop with the integral path held (loop
-bench, run lockpoint, 2026-12-20), so that run was dropped for its 10 CPU-minutes.
-
-The settling, transistor and spur runs go side by side; the slice comes first in the transistor
-run's thread, and the spur run waits for it. --behavioural NAMES takes those blocks from their
-stand-ins in every run: a design aid, never a row's run.
+Every run after the preset starts its slow nodes, the sample nodes and the DAC's RC at the preset's
+final values at the start code, and fails if one is off at t = 0. The transistor and settling runs
+go side by side, then the spur run, never more ngspice processes than spice.workers(). The
+transistor runs start from the sampling window's centre, taken from the preset run: the detector's
+zero lay 2.9 degrees from it at tt in a fitted loop with the integral path held (loop bench, run
+lockpoint, 2026-12-20). --behavioural NAMES takes those blocks from their stand-ins in every run: a
+design aid, never a row's run.
 """
 import argparse
+import json
 import math
 import os
 import re
@@ -44,7 +46,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopfig  # noqa: E402
-import ring as ringbench  # noqa: E402
+import ringpoints  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop" / "loop.sp"
@@ -57,6 +60,20 @@ RING_SIDE = ["ring", "bandcap", "lshv", "cmlbuf", "div2", "cml2cmos", "div48", "
 NODESET_FROM_RING = {"xbias": "bias", "xring": "ring", "xccspd": "ccspd", "xbufd": "cmlbuf", "xdv1": "div2",
                      "xdv2": "div2", "xbufo": "cmlbuf", "xdrv": "drv"}
 
+# ---- maximum step by deck and corner -----------------------------------------------------------
+# Every transient runs at the step below, fixed in advance for its deck and corner at no more than
+# 0.8 of the smallest step at which that deck has stopped there (doc/notes/loop-step-choice.md).
+# A stop fails the bench with its device and time; no run is ever run again.
+#
+#   deck        blocks on transistors            tt         ss_hot     ff_cold
+STEP = {
+    "whole":    {"tt": 5e-12,      "ss_hot": 5e-12,      "ff_cold": 5e-12},        # every block
+    "fitted":   {"tt": 6.25e-12,   "ss_hot": 6.25e-12,   "ff_cold": 6.25e-12},     # ring side behavioural
+    "spur":     {"tt": 1.5625e-12, "ss_hot": 1.5625e-12, "ff_cold": 1.5625e-12},   # every block, 200 steps a cycle
+}
+# smallest step stopped at: whole 6.25 ps at tt (three runs: xring.xqst at 77.5 and 107.6 ns, xdv1
+# at 50.2 ns), and the ring with its loads 8 ps at ss_hot; fitted and spur none
+
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
 TREF = 1 / FREF
@@ -65,14 +82,11 @@ FTARGET = N * FREF
 TRIM = 5                    # beta about 0.18 with the detector's measured gain and the ring's
 FRAC = 1 << 14              # the accumulator's fraction: one DAC cell
 KI_LOCK = 1                 # lock gear: about 0.4 kHz a decision at 3.2 GHz
-STEPS = 50                  # time steps a ring cycle; 200 in the spur run
-STOP_RETRY = 1.13           # a run stopped by a numerical stop runs once more at this many times the steps
 T_HOLD = 1e-9               # start state held by gates until the logic's preset is known
 T_REF0 = 2e-9               # first reference edge; the detector samples from the second on
 T_PDEN = 5e-9               # PDEN rises this long after the first reference edge
-PRESET_MEASURE = 5e-9       # the 5 ns before the second reference edge, whole periods; the start-up is over by 8 ns
+PRESET_MEASURE = 5e-9       # the 5 ns before the second reference edge, whole periods
 PRESET_TAIL = 1.5e-9        # a preset run's stop after the second reference edge, past its window (which closes 0.84 ns after the source's edge at tt)
-PRESET_WORKERS = 2          # preset runs side by side
 OFFSET_HZ = 0.5e6           # the settling run's frequency offset
 START_DEG = 75.0            # the settling run's phase error at the first sampling edge
 LOCK_ERROR_DEG = 20.0       # the transistor run's
@@ -81,20 +95,39 @@ WANDER_CYCLES = 20
 PULL_DECISIONS = 16
 TRANSISTOR_CYCLES = 10
 SPUR_CYCLES = 3             # spur taken over the last two
-SPUR_STEPS = 200
 SPUR_CORNERS = ("tt", "ss_hot")
 WINDOW = 29                 # DAC cells that d_cosim brings out
 
+# ---- slow nodes ---------------------------------------------------------------------------------
+# Nodes that settle for ns to tens of ns after the ring starts. The slow run gives their
+# oscillating-state voltages, and every whole-deck run checks them at t = 0. Those that float behind
+# large resistors are held there by .ic: the band banks' switch nodes, which the ring's swing pumps
+# through the junctions against their 100 kohm-class pulls, the detector's and the dummy taps'
+# AC-coupled gates, the detector's switch nodes, which float while PDEN is low (40 to 50 mV of drift
+# over 30 ns at tt, through the transconductors' capacitance onto ring stage 1), and VCM. The references that followers drive (the ring's VBF, VBL, NBB, NVD,
+# NVC; the duty loop's nodes) sit within 0.6 mV of their operating point once the ring runs, and a
+# hold there started the ring at ff_cold in a mode near 4.5 GHz with VBL collapsed, so they are
+# only checked.
+HELD_NODES = ([("bandcap", f"xtop.xband{stage}.xb{bit}.{side}") for stage in (1, 2, 3) for bit in range(6)
+               for side in "ab"]
+              + [("ring", f"xtop.xring.{node}") for node in ("g2p", "g2n", "g3p", "g3n")]
+              + [("bias", "xtop.vcm")]
+              + [("ccspd", f"xtop.xccspd.{node}") for node in ("gp", "gn", "xpp", "xpn", "xnp", "xnn")])
+CHECKED_NODES = ([("ring", f"xtop.xring.{node}") for node in ("vbf", "vbl", "nbb", "nvd", "nvc")]
+                 + [("dcc", f"xtop.xdcc.{node}") for node in ("oa", "nd")])
+SLOW_NODES = HELD_NODES + CHECKED_NODES
+SAMPLE_NODES = [("ccspd", "xtop.sp"), ("ccspd", "xtop.sn")]
+# the slow run: the whole deck with the blocks that hold no slow node taken from their stand-ins
+SLOW_STAND_INS = {"refrx", "pulse", "cmp", "cml2cmos", "div48"}
+SLOW_RUN = 30e-9            # the ring with ideal sinks settles within about 1 kHz by 27 ns (tt)
+SLOW_AVERAGE = 4e-9         # a node's value: its mean over the run's last 4 ns
+HELD_TOLERANCE = 1e-3       # a held node at t = 0 within 1 mV of its start value
+CHECKED_TOLERANCE = 3e-3    # a checked node within 3 mV (about two DAC codes of VBL at tt)
 
-class BenchError(Exception):
-    pass
 
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff (signoff sim ... loop)")
-    return value
+BenchError = spice.BenchError
+NumericalStop = spice.NumericalStop
+CPU = spice.CPU
 
 
 def bits(value, width):
@@ -102,67 +135,18 @@ def bits(value, width):
 
 
 # ---- ngspice ------------------------------------------------------------------------------------
-class Cpu:
-    """CPU seconds of every ngspice run of the bench, summed across threads."""
-
-    def __init__(self):
-        self.lock = threading.Lock()
-        self.seconds = 0.0
-
-    def add(self, seconds):
-        with self.lock:
-            self.seconds += seconds
-
-
-CPU = Cpu()
-
-
-class NumericalStop(BenchError):
-    """ngspice stopped with 'timestep too small'; cpu holds the seconds it had run."""
-
-    def __init__(self, message, cpu):
-        super().__init__(message)
-        self.cpu = cpu
-
-
-def run_ngspice(folder, deck):
-    """Runs deck in folder; returns (output, CPU seconds). Fails on any error or failed measure.
-
-    No clock stops it: every deck's length is its stop time at a step ceiling, and signoff's
-    time-out for the bench guards against a hang. A wall-clock limit here failed a healthy run on a
-    loaded machine."""
-    log = folder / (Path(deck).stem + ".log")
-    err = log.with_suffix(".err")
-    # stderr apart: its unbuffered notes can land inside a buffered echo line
-    with open(log, "w") as out, open(err, "w") as notes:
-        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=notes)
-        _, status, usage = os.wait4(proc.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    CPU.add(cpu)
-    text = log.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
-    if code < 0:
-        raise BenchError(f"ngspice in {folder.name} was killed by signal {-code}; see {log}")
-    both = text + "\n" + err.read_text(errors="replace")
-    bad = [line for line in both.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if code != 0 or bad:
-        message = f"ngspice in {folder.name} failed ({bad[0] if bad else 'exit ' + str(code)}); see {log}"
-        if any("Timestep too small" in line for line in bad):
-            raise NumericalStop(message, cpu)
-        raise BenchError(message)
-    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", both) + re.findall(r"(?i)error: measure\s+(\S+)", both)
-    if failed:
-        raise BenchError(f"ngspice in {folder.name}: the measure {failed[0]} failed; see {log}")
-    return text, cpu
+def run_loop(folder, notes=None, label=None):
+    """loop.sp in folder through spice.run: (output, CPU seconds). A numerical stop fails with the
+    device and time; no run is ever run again. notes is not used (kept for callers)."""
+    return spice.run(folder, "loop.sp", label=label or Path(folder).name)
 
 
 def nodeset_from_ring(path):
-    """The ring bench's operating-point nodeset, renamed into the top level, for the instances that
+    """The ring deck's operating-point nodeset, renamed into the top level, for the instances that
     both decks share. Without it the whole deck's operating point at ss_hot fails (gmin and source
     stepping both give up at the bias's Vbe / R unit)."""
     if not path.is_file():
-        raise BenchError(f"the ring bench left no nodeset at {path}")
+        raise BenchError(f"the ring deck's points left no nodeset at {path}")
     lines = []
     for found in re.finditer(r"(?m)^\.nodeset v\((x\w+)(\.[^)]*)\) = (\S+)$", path.read_text()):
         if found.group(1) in NODESET_FROM_RING:
@@ -173,31 +157,13 @@ def nodeset_from_ring(path):
     return lines
 
 
-def run_loop(folder, notes):
-    """loop.sp in folder; a run that the kit's HBT stops with 'timestep too small' runs once more
-    with its step divided by STOP_RETRY (the stop is numerical and moves with the step:
-    doc/notes/ring-ss-hot-stop.md), and notes say so."""
-    try:
-        return run_ngspice(folder, "loop.sp")
-    except NumericalStop as stop:
-        params = folder / "params.sp"
-        text = params.read_text()
-        found = re.search(r"(?m)^\.param tstep = (\S+)$", text)
-        if not found:
-            raise BenchError(f"{stop}; and params.sp holds no tstep to rerun with") from stop
-        step = float(found.group(1)) / STOP_RETRY
-        params.write_text(text.replace(found.group(0), f".param tstep = {step:.12g}"))
-        (folder / "loop.log").replace(folder / "loop.stopped.log")
-        notes.append(f"run {folder.name}: {str(stop).split(';')[0]}; run again at a {step * 1e12:.3f} ps step")
-        out, cpu = run_ngspice(folder, "loop.sp")
-        return out, cpu + stop.cpu
-
-
 COLUMNS = ["t", "refin", "ref", "ring", "div", "dec", "sdiff", "pad", "isink", "ctrl", "vrc", "smp",
            "p1", "i12", "i25", "code", "outside", "startdev"]
 
 
 def read_run(folder):
+    """The run's columns; fails on a missing or garbled file, and where the run started its slow
+    nodes at given values, on a node more than START_TOLERANCE off at t = 0."""
     path = folder / "loop.dat"
     if not path.exists():
         raise BenchError(f"{path} was not written")
@@ -206,7 +172,69 @@ def read_run(folder):
         raise BenchError(f"{path} has shape {data.shape}, not {len(COLUMNS)} columns")
     if not np.isfinite(data).all():
         raise BenchError(f"{path} holds a value that is not a number")
+    check_state(folder)
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+
+
+# ---- start state ---------------------------------------------------------------------------------
+MEASURE_LINE = re.compile(r"(?m)^\s*(begin|end)(\d+)\s*=\s*([-+0-9.eE]+)")
+
+
+def write_state(path, stand_ins, start):
+    """state.sp: an .ic for each held or sample node of start (node -> V) outside the stand-ins, and
+    for every slow and sample node on transistors its value at t = 0 (begin<k>) and its mean over
+    the run's last SLOW_AVERAGE (end<k>); state.json: the probes' order and the start values."""
+    probes = [node for block, node in SLOW_NODES + SAMPLE_NODES if block not in stand_ins]
+    start = {node: float(start[node]) for node in probes if node in start}
+    holds = {node for _, node in HELD_NODES + SAMPLE_NODES}
+    lines = ["* start state and slow-node probes (written by benches/loop.py)"]
+    lines += [f".ic v({node}) = {value:.6f}" for node, value in start.items() if node in holds]
+    for k, node in enumerate(probes):
+        lines.append(f".meas tran begin{k} find v({node}) at=0")
+        lines.append(f".meas tran end{k} avg v({node}) from={{tstop - {SLOW_AVERAGE:g}}} to={{tstop}}")
+    (path / "state.sp").write_text("\n".join(lines) + "\n")
+    (path / "state.json").write_text(json.dumps({"probes": probes, "start": start}, indent=1) + "\n")
+
+
+def read_state(folder):
+    """{node: (value at t = 0, mean over the run's last SLOW_AVERAGE)} from the run's log."""
+    folder = Path(folder)
+    try:
+        probes = json.loads((folder / "state.json").read_text())["probes"]
+        text = (folder / "loop.log").read_text(errors="replace")
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"{folder.name}: no readable start state ({error})") from None
+    found = {}
+    for kind, index, value in MEASURE_LINE.findall(text):
+        found.setdefault(int(index), {})[kind] = float(value)
+    missing = [probes[k] for k in range(len(probes)) if set(found.get(k, {})) != {"begin", "end"}]
+    if missing:
+        raise BenchError(f"{folder.name}: the log gives no value of {', '.join(missing[:3])}")
+    return {node: (found[k]["begin"], found[k]["end"]) for k, node in enumerate(probes)}
+
+
+def check_state(folder):
+    """Every node of the run's start state at t = 0 within its tolerance of its start value (a held
+    node HELD_TOLERANCE, a checked one CHECKED_TOLERANCE); returns the largest difference of each
+    kind in V (0 where the run started none)."""
+    path = Path(folder) / "state.json"
+    start = json.loads(path.read_text())["start"] if path.exists() else {}
+    if not start:
+        return 0.0, 0.0
+    state = read_state(folder)
+    holds = {node for _, node in HELD_NODES + SAMPLE_NODES}
+    worst = {True: (0.0, None), False: (0.0, None)}
+    for node, value in start.items():
+        off = abs(state[node][0] - value)
+        if off >= worst[node in holds][0]:
+            worst[node in holds] = (off, node)
+    for held, tolerance in ((True, HELD_TOLERANCE), (False, CHECKED_TOLERANCE)):
+        off, node = worst[held]
+        if off > tolerance:
+            raise BenchError(f"start check: {node} reads {state[node][0]:.4f} V at t = 0, "
+                             f"{off * 1e3:.1f} mV from its start value {start[node]:.4f} V "
+                             f"({'held' if held else 'checked'}, within {tolerance * 1e3:g} mV)")
+    return worst[True][0], worst[False][0]
 
 
 # ---- the preset's figures ------------------------------------------------------------------------
@@ -290,15 +318,21 @@ def start_reference(low_op, high_op, frac):
 class Loop:
     def __init__(self, args):
         self.args = args
-        self.dir = Path(env("SIGNOFF_DIR"))
-        self.header = env("SIGNOFF_HEADER")
-        self.netlist = env("SIGNOFF_NETLIST")
-        self.corner = env("SIGNOFF_CORNER")
-        self.vdd = float(env("SIGNOFF_VDD"))
-        self.vdd25 = float(os.environ.get("SIGNOFF_VDD25", "2.5"))
+        where = spice.corner("the loop bench")
+        self.where = where
+        self.dir = Path(where["dir"])
+        self.header = where["header"]
+        self.netlist = where["netlist"]
+        self.corner = where["name"]
+        self.vdd = where["vdd"]
+        self.vdd25 = where["vdd25"]
+        if self.corner not in STEP["whole"]:
+            raise BenchError(f"the loop bench has no fixed step for corner {self.corner!r} "
+                             f"(known: {', '.join(sorted(STEP['whole']))})")
         self.nodeset = []
+        self.start_state = {}
         self.slice = None
-        self.workers = getattr(args, "workers", None) or PRESET_WORKERS
+        self.workers = getattr(args, "workers", None) or spice.workers()
         self.runs = [r for r in (getattr(args, "runs", None) or "settle,transistors,spur").split(",") if r]
         if set(self.runs) - {"settle", "transistors", "spur"}:
             raise BenchError(f"--runs names no run {sorted(set(self.runs) - {'settle', 'transistors', 'spur'})}")
@@ -312,6 +346,9 @@ class Loop:
         self.notes = []
         self.tring = 1 / FTARGET
 
+    def step(self, deck):
+        return STEP[deck][self.corner]
+
     # ---- run folders and their includes
     def folder(self, name):
         path = self.dir / name
@@ -321,8 +358,10 @@ class Loop:
         shutil.copy(DECK, path / "loop.sp")
         return path
 
-    def write_setup(self, path, stand_ins, ring_fit=None):
-        """setup.sp: models, blocks, stand-ins and the top level with the stand-ins swapped in."""
+    def write_setup(self, path, stand_ins, ring_fit=None, start=None):
+        """setup.sp: models, blocks, stand-ins and the top level with the stand-ins swapped in;
+        nodeset.sp; state.sp: the start state (self.start_state unless start is given) and the
+        slow nodes' probes."""
         text = (ROOT / "blocks" / "tarcs.sp").read_text()
         for block in stand_ins:
             extra = ""
@@ -339,13 +378,15 @@ class Loop:
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
         # a stand-in has none of its cell's inner nodes, and a nodeset on a missing node can end a
         # KLU run with 'out of memory'
-        (path / "nodeset.sp").write_text("* nodeset from the ring bench's operating point at this corner\n"
+        (path / "nodeset.sp").write_text("* nodeset from the ring deck's operating point at this corner\n"
                                          + "".join(line + "\n" for block, line in self.nodeset
                                                    if block not in stand_ins))
+        write_state(path, stand_ins, self.start_state if start is None else start)
 
-    def write_params(self, path, tref0, tstop, band, pden, rcbyp, steps=STEPS, vrc=None, tpden=None):
+    def write_params(self, path, tref0, tstop, band, pden, rcbyp, deck="whole", vrc=None, tpden=None):
+        """params.sp: the run's numbers at the fixed step of its deck (STEP)."""
         values = {"vdd": self.vdd, "vdd25": self.vdd25, "tref": TREF, "tref0": tref0, "tstop": tstop,
-                  "tstep": self.tring / steps, "pden": pden, "rcbyp": rcbyp,
+                  "tstep": self.step(deck), "pden": pden, "rcbyp": rcbyp,
                   "tpden": tpden if tpden is not None else tref0 + T_PDEN}
         values.update({f"trim{i}": b for i, b in enumerate(bits(TRIM, 4))})
         values.update({f"band{i}": b for i, b in enumerate(bits(band, 6))})
@@ -432,27 +473,27 @@ class Loop:
 
     # ---- 1. the preset run
     def preset(self):
-        """Band and codes for 3.2 GHz: the band and a first code from the ring bench's deck, then the
-        whole transistor deck (PDEN low, RCBYP high) at the two codes around it, each from its own
-        operating point, where the DAC is settled from t = 0."""
+        """Band and codes for 3.2 GHz: the band and a first code from the ring deck's points, the slow
+        run at that code, then the whole transistor deck (PDEN low, RCBYP high) at the two codes
+        around it, each from its own operating point with the slow nodes started settled."""
         if self.args.band is not None:
             self.band, guess, curves = self.args.band, self.args.code, None
         else:
-            self.band, guess, curves = ringbench.lock_point(FTARGET, self.dir / "preset_ring", workers=self.workers)
-            CPU.add(ringbench.run_points.cpu_s)
+            self.band, guess, curves = ringpoints.lock_point(FTARGET, self.dir / "preset_ring", workers=self.workers,
+                                                             where=self.where)
             self.nodeset = nodeset_from_ring(self.dir / "preset_ring" / "nodeset.sp")
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
+        first = min(max(int(math.floor(guess)), 0), 62)
+        self.slow_run(first)
 
-        # two codes around the ring bench's estimate; where 3.2 GHz lies outside them, the two codes
+        # two codes around the ring deck's estimate; where 3.2 GHz lies outside them, the two codes
         # that their slope points at. A target still just outside the measured codes (within one
         # code) is reached along the nearest pair's slope.
-        first = min(max(int(math.floor(guess)), 0), 62)
         codes = [first, first + 1]
-        measured, took = {}, 0.0
+        measured = {}
         for attempt in range(2):
-            points, cpu = self.preset_run([c for c in codes if c not in measured], f"preset{attempt}")
-            took += cpu
+            points = self.preset_run([c for c in codes if c not in measured], f"preset{attempt}", measured)
             measured.update({p["code"]: p for p in points})
             freqs = {c: p["f"] for c, p in measured.items()}
             k = bracket(freqs, FTARGET)
@@ -476,6 +517,9 @@ class Loop:
         self.lo, self.hi = lo, hi
         self.vrc = lo["vrc"] + frac * (hi["vrc"] - lo["vrc"])
         self.cell = hi["isink"] - lo["isink"]
+        # every later run starts its slow and sample nodes at the preset's final values at k + F
+        self.start_state = {node: lo["state"][node] + frac * (hi["state"][node] - lo["state"][node])
+                            for node in lo["state"]}
         # The start check's reference is the two codes' operating points, the state of the transistor
         # run at t = 0. The running sinks also carry the ring's start-up and, at ff_cold, read a cell
         # 10% off (doc/notes/loop-ff-cold-start-check.md).
@@ -492,28 +536,58 @@ class Loop:
         self.figures["cell_op_ua"] = round(self.cell_op * 1e6, 3)
         self.figures["kring_mhz_per_ua"] = round((hi["f"] - lo["f"]) / self.cell / 1e12, 4)
         if curves is not None and k in curves.get(self.band, {}):
-            # the ring bench's deck and the loop deck at the same band and code
+            # the ring deck and the loop deck at the same band and code
             self.figures["ring_bench_ghz_at_code"] = round(curves[self.band][k] / 1e9, 5)
         self.figures["loop_deck_ghz_at_code"] = round(lo["f"] / 1e9, 5)
-        ring_cpu = ringbench.run_points.cpu_s if curves is not None else 0.0
-        self.figures["preset_ring_cpu_min"] = round(ring_cpu / 60, 2)
-        self.figures["preset_cpu_min"] = round((took + ring_cpu) / 60, 2)
+        self.figures["preset_ring_cpu_min"] = round(CPU.by_label.get("ring", 0.0) / 60, 2)
+        self.figures["preset_cpu_min"] = round(sum(CPU.by_label.get(label, 0.0) for label in ("ring", "slow", "preset"))
+                                               / 60, 2)
         # the behavioural ring's fit: f = fa + kr (Isink - ia), CTRL at vc, taps of amplitude amp
         self.fit = {"fa": lo["f"], "ia": lo["isink"], "kr": (hi["f"] - lo["f"]) / self.cell,
                     "vc": lo["ctrl"], "amp": lo["amp"]}
 
-    def preset_run(self, codes, name):
-        """The whole transistor deck at each code, a run a code side by side, each from its own
-        operating point to just past the second reference edge's window; returns (points, CPU s)."""
+    def state_at(self, code, measured):
+        """The start state of a preset run at code: the slow run's, or along the first two measured
+        codes' final values where there are two (the references move about 1.2 mV a code)."""
+        if len(measured) < 2:
+            return self.start_state
+        low, high = sorted(measured)[:2]
+        reach = (code - low) / (high - low)
+        return {node: measured[low]["state"][node] + reach * (measured[high]["state"][node] - measured[low]["state"][node])
+                for node in self.start_state}
+
+    def slow_run(self, code):
+        """The slow nodes' oscillating-state voltages at the preset's first code: the whole deck with
+        SLOW_STAND_INS, PDEN low and RCBYP high, from its operating point for SLOW_RUN; each node's
+        mean over the last SLOW_AVERAGE becomes the start state of the preset runs."""
+        path = self.folder("slow")
+        stand_ins = set(self.behavioural) | SLOW_STAND_INS
+        self.write_setup(path, stand_ins, start={})
+        self.write_params(path, T_REF0, SLOW_RUN, self.band, pden=0, rcbyp=1)
+        self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
+        _, cpu = run_loop(path, label="slow")
+        state = read_state(path)
+        self.start_state = {node: end for (block, node) in SLOW_NODES if block not in stand_ins
+                            for end in [state[node][1]]}
+        moved = max(abs(end - begin) for begin, end in state.values())
+        self.figures["slow_moved_mv"] = round(moved * 1e3, 2)
+        self.figures["slow_cpu_min"] = round(cpu / 60, 2)
+
+    def preset_run(self, codes, name, measured=None):
+        """The whole transistor deck at each code, side by side, each from its own operating point
+        with the slow nodes at the slow run's values, to just past the second reference edge's
+        window; returns the points, each with its slow and sample nodes' final values."""
         stop = T_REF0 + TREF + PRESET_TAIL
 
         def one(code):
             path = self.folder(f"{name}_code{code}")
-            self.write_setup(path, self.behavioural)
+            self.write_setup(path, self.behavioural, start=self.state_at(code, measured or {}))
             self.write_params(path, T_REF0, stop, self.band, pden=0, rcbyp=1)
             self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
-            _, cpu = run_loop(path, self.notes)
-            return preset_point(read_run(path), code, self.vdd, path.name), cpu
+            _, cpu = run_loop(path, label="preset")
+            point = preset_point(read_run(path), code, self.vdd, path.name)
+            point["state"] = {node: end for node, (_, end) in read_state(path).items()}
+            return point, cpu
 
         if not codes:
             raise BenchError(f"{name}: no code to run")
@@ -528,7 +602,7 @@ class Loop:
         self.figures["refrx_delay_spread_ps"] = round(float(np.ptp(delays)) * 1e12, 2)
         for p in points:
             self.figures[f"preset_ghz_code{p['code']}"] = round(p["f"] / 1e9, 5)
-        return points, cpu
+        return points
 
     # ---- 2. the sample node
     def node(self):
@@ -539,7 +613,7 @@ class Loop:
         self.write_setup(path, set())
         (path / "params.sp").write_text(f".param vdd = {self.vdd}\n.param vdd25 = {self.vdd25}\n"
                                         + "".join(f".param trim{i} = {b}\n" for i, b in enumerate(bits(TRIM, 4))))
-        text, _ = run_ngspice(path, "node.sp")
+        text, _ = spice.run(path, "node.sp", label="node")
         found = dict(re.findall(r"(?m)^\s*(cnode|gnode)\s*=\s*([-+0-9.eE]+)", text))
         if set(found) != {"cnode", "gnode"}:
             raise BenchError(f"node run printed {sorted(found)}, not cnode and gnode")
@@ -563,12 +637,10 @@ class Loop:
         periods, CPU seconds)."""
         self.write_setup(path, stand_ins, ring_fit)
         stop = T_REF0 + TREF + self.refrx_delay + 2.5 * self.tring
-        self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=vrc, tpden=T_REF0 + T_PDEN)
+        deck = "fitted" if ring_fit else "whole"
+        self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, deck=deck, vrc=vrc, tpden=T_REF0 + T_PDEN)
         self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=ki)
-        if ring_fit:
-            _, cpu = run_ngspice(path, "loop.sp")
-        else:
-            _, cpu = run_loop(path, self.notes)
+        _, cpu = run_loop(path, label="settle" if ring_fit else "slice")
         w = read_run(path)
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
         e = ring[(ring > 8e-9) & (ring < stop)]
@@ -605,7 +677,7 @@ class Loop:
         moved offset_hz; returns (folder, reference delay, free-running frequency, CPU seconds)."""
         stand_ins = set(self.behavioural) | set(RING_SIDE)
         fit = dict(self.fit)
-        fit["tf"] = 1 / (1 - (2 * math.pi * FTARGET * self.tring / STEPS) ** 2 / 12)
+        fit["tf"] = 1 / (1 - (2 * math.pi * FTARGET * self.step("fitted")) ** 2 / 12)
         fit["fa"] = self.fit["fa"] + offset_hz
         path = self.folder(name)
         delay, f_free, cpu = self.delay_for(path, stand_ins, phase_deg, fit, self.vrc, ki)
@@ -622,9 +694,8 @@ class Loop:
         self.figures["settle_free_ghz"] = round(f_free / 1e9, 6)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + SETTLE_CYCLES * TREF + 1e-9
-        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        # no rerun at another step here: the stand-in ring's frequency is fitted at STEPS
-        _, run_cpu = run_ngspice(path, "loop.sp")
+        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, deck="fitted", vrc=self.vrc)
+        _, run_cpu = run_loop(path, label="settle")
         w = read_run(path)
         self.check_window(w, "settle")
         sampling, ring, div, phase = self.edges(w, t_first, stop)
@@ -648,10 +719,12 @@ class Loop:
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + TRANSISTOR_CYCLES * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = run_loop(path, self.notes)
+        _, run_cpu = run_loop(path, label="transistors")
         w = read_run(path)
         self.check_window(w, "transistors")
         figures = self.start_check(w, t_first)
+        held, checked = check_state(path)
+        figures.update({"start_held_mv": round(held * 1e3, 3), "start_checked_mv": round(checked * 1e3, 3)})
         sampling, ring, div, phase = self.edges(w, t_first, stop)
         cycles = len(sampling) - 1
         figures.update({"count_err": round(float(loopfig.count_error(sampling, div, cycles)), 4),
@@ -684,8 +757,8 @@ class Loop:
         # 200 steps a ring cycle from t = 0: breakpoints that refine only the last cycles drop trap
         # to backward Euler at each one, which damps the ring. The slice ran at 50 steps, so the
         # ring comes to the first edge a few degrees off the lock point.
-        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc, steps=SPUR_STEPS)
-        _, run_cpu = run_loop(path, self.notes)
+        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, deck="spur", vrc=self.vrc)
+        _, run_cpu = run_loop(path, label="spur")
         w = read_run(path)
         self.check_window(w, "spur")
         ring = loopfig.crossings(w["t"], w["ring"], 0.0)
@@ -733,6 +806,11 @@ class Loop:
         return (level > self.vdd / 2).astype(int)
 
     # ---- the whole bench
+    def cpu_figures(self):
+        for label, seconds in sorted(CPU.by_label.items()):
+            self.figures[f"cpu_{label}_min"] = round(seconds / 60, 2)
+        self.figures["cpu_min"] = round(CPU.seconds / 60, 2)
+
     def run(self):
         start = time.time()
         self.preset()
@@ -743,19 +821,20 @@ class Loop:
             return
         whole = self.per_ns * (T_REF0 + 60 * TREF + 3 * 30 * TREF) * 1e9
         self.figures["projected_run_min"] = round(whole / 60, 1)
-        jobs = {"settle": self.settle, "transistors": self.transistors}
+        # the transistor run first, so that the slice it runs is ready when the spur run starts
+        jobs = {"transistors": self.transistors, "settle": self.settle}
         if self.corner in SPUR_CORNERS:
             jobs["spur"] = self.spur
         jobs = {name: job for name, job in jobs.items() if name in self.runs}
-        with ThreadPoolExecutor(len(jobs)) as pool:
+        with ThreadPoolExecutor(min(len(jobs), self.workers)) as pool:
             futures = {name: pool.submit(job) for name, job in jobs.items()}
             errors = []
             for name, future in futures.items():
                 try:
                     self.figures.update(future.result())
-                except (BenchError, ringbench.BenchError, ValueError, IndexError, KeyError, OSError) as error:
+                except (BenchError, ValueError, IndexError, KeyError, OSError) as error:
                     errors.append(f"run {name}: {error}")
-        self.figures["cpu_min"] = round(CPU.seconds / 60, 2)
+        self.cpu_figures()
         self.figures["wall_min"] = round((time.time() - start) / 60, 2)
         if errors:
             raise BenchError("; ".join(errors))
@@ -766,7 +845,8 @@ class Loop:
             self.notes.append("count_err, correction_deg, power_mw, pad_swing_mvppd: run transistors (every block on "
                               f"transistors, {TRANSISTOR_CYCLES} reference cycles from lock)")
         if "spur" in jobs:
-            self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at {SPUR_STEPS} steps a ring cycle)")
+            self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at a "
+                              f"{self.step('spur') * 1e12:g} ps step)")
 
 
 def main():
@@ -776,15 +856,15 @@ def main():
     parser.add_argument("--code", type=float, help="design aid: the first code estimate for --band")
     parser.add_argument("--until", choices=["preset", "node"], help="design aid: stop after this run")
     parser.add_argument("--runs", help="design aid: only these of settle,transistors,spur")
-    parser.add_argument("--workers", type=int, help="design aid: preset runs side by side (default 2)")
+    parser.add_argument("--workers", type=int, help="design aid: ngspice runs at once (default $TARCS_WORKERS)")
     args = parser.parse_args()
     bench = None
     try:
         bench = Loop(args)
         bench.run()
-    except (BenchError, ringbench.BenchError, KeyError, ValueError, IndexError, OSError) as error:
+    except (BenchError, KeyError, ValueError, IndexError, OSError) as error:
         if bench is not None:
-            bench.figures["cpu_min"] = round(CPU.seconds / 60, 2)
+            bench.cpu_figures()
             for name, value in bench.figures.items():
                 print(f"{name} = {value}")
         print(f"loop bench failed: {type(error).__name__}: {error}", file=sys.stderr)

@@ -164,3 +164,155 @@ def test_read_run_garbled(tmp_path):
     (tmp_path / "loop.dat").write_text(" ".join(loop.COLUMNS) + "\n" + "0 " * (len(loop.COLUMNS) - 1) + "x\n")
     with pytest.raises(ValueError):
         loop.read_run(tmp_path)
+
+
+# ---- the start state
+def state_folder(tmp_path, start, begin, end=None, stand_ins=()):
+    loop.write_state(tmp_path, set(stand_ins), start)
+    probes = [node for block, node in loop.SLOW_NODES + loop.SAMPLE_NODES if block not in stand_ins]
+    lines = []
+    for k, node in enumerate(probes):
+        lines.append(f"begin{k}              =  {begin.get(node, 0.5):.6e}")
+        lines.append(f"end{k}                =  {(end or {}).get(node, 0.6):.6e} from=  1.0e-08 to=  1.4e-08")
+    (tmp_path / "loop.log").write_text("\n".join(lines) + "\n")
+    return probes
+
+
+def test_write_state_holds_and_probes(tmp_path):
+    loop.write_state(tmp_path, set(), {"xtop.xband2.xb5.a": 2.4978, "xtop.xring.vbl": 0.7691})
+    text = (tmp_path / "state.sp").read_text()
+    assert ".ic v(xtop.xband2.xb5.a) = 2.497800" in text
+    assert "vbl) =" not in text         # checked, never held
+    assert text.count(".ic ") == 1
+    assert "find v(xtop.xring.vbl) at=0" in text
+    assert "avg v(xtop.sn) from={tstop - 4e-09} to={tstop}" in text
+
+
+def test_write_state_leaves_out_stand_ins(tmp_path):
+    loop.write_state(tmp_path, {"ring", "bandcap"}, {"xtop.xring.vbf": 0.96, "xtop.vcm": 0.6})
+    text = (tmp_path / "state.sp").read_text()
+    assert "xring" not in text and "xband" not in text
+    assert ".ic v(xtop.vcm) = 0.600000" in text
+
+
+def test_read_state_known_answer(tmp_path):
+    probes = state_folder(tmp_path, {}, {"xtop.vcm": 0.6001}, {"xtop.vcm": 0.6006})
+    state = loop.read_state(tmp_path)
+    assert set(state) == set(probes)
+    assert state["xtop.vcm"] == (pytest.approx(0.6001), pytest.approx(0.6006))
+
+
+def test_read_state_missing_measure_fails(tmp_path):
+    state_folder(tmp_path, {}, {})
+    text = (tmp_path / "loop.log").read_text().replace("end3 ", "xend3 ")
+    (tmp_path / "loop.log").write_text(text)
+    with pytest.raises(loop.BenchError, match="no value"):
+        loop.read_state(tmp_path)
+
+
+def test_read_state_without_files_fails(tmp_path):
+    with pytest.raises(loop.BenchError, match="no readable start state"):
+        loop.read_state(tmp_path)
+
+
+def test_check_state_passes_within_tolerance(tmp_path):
+    state_folder(tmp_path, {"xtop.vcm": 0.6, "xtop.xring.vbl": 0.77}, {"xtop.vcm": 0.6004, "xtop.xring.vbl": 0.7725})
+    held, checked = loop.check_state(tmp_path)
+    assert held == pytest.approx(0.4e-3)
+    assert checked == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("off", [2e-3, -2e-3])
+def test_check_state_fails_a_held_node_off_either_way(tmp_path, off):
+    state_folder(tmp_path, {"xtop.vcm": 0.6, "xtop.xring.vbl": 0.77}, {"xtop.vcm": 0.6 + off, "xtop.xring.vbl": 0.77})
+    with pytest.raises(loop.BenchError, match=r"xtop.vcm reads .*\(held, within 1 mV\)"):
+        loop.check_state(tmp_path)
+
+
+@pytest.mark.parametrize("off", [4e-3, -4e-3])
+def test_check_state_fails_a_checked_node_off_either_way(tmp_path, off):
+    state_folder(tmp_path, {"xtop.vcm": 0.6, "xtop.xring.vbl": 0.77}, {"xtop.vcm": 0.6, "xtop.xring.vbl": 0.77 + off})
+    with pytest.raises(loop.BenchError, match=r"xring.vbl reads .*\(checked, within 3 mV\)"):
+        loop.check_state(tmp_path)
+
+
+def test_check_state_names_the_worst_node(tmp_path):
+    state_folder(tmp_path, {"xtop.vcm": 0.6, "xtop.xccspd.gp": 0.6}, {"xtop.vcm": 0.605, "xtop.xccspd.gp": 0.602})
+    with pytest.raises(loop.BenchError, match="xtop.vcm reads 0.6050"):
+        loop.check_state(tmp_path)
+    state_folder(tmp_path, {"xtop.vcm": 0.6, "xtop.xccspd.gp": 0.6}, {"xtop.vcm": 0.602, "xtop.xccspd.gp": 0.605})
+    with pytest.raises(loop.BenchError, match="xtop.xccspd.gp reads 0.6050"):
+        loop.check_state(tmp_path)
+
+
+def test_check_state_without_start_is_zero(tmp_path):
+    state_folder(tmp_path, {}, {})
+    assert loop.check_state(tmp_path) == (0.0, 0.0)
+
+
+def state_bench(start):
+    bench = loop.Loop.__new__(loop.Loop)
+    bench.start_state = start
+    return bench
+
+
+def test_state_at_follows_the_measured_codes():
+    bench = state_bench({"xtop.xring.vbl": 0.77, "xtop.vcm": 0.6})
+    measured = {33: {"state": {"xtop.xring.vbl": 0.770, "xtop.vcm": 0.6}},
+                34: {"state": {"xtop.xring.vbl": 0.768, "xtop.vcm": 0.6}}}
+    assert bench.state_at(37, measured)["xtop.xring.vbl"] == pytest.approx(0.762)
+    assert bench.state_at(31, {34: measured[34], 33: measured[33]})["xtop.xring.vbl"] == pytest.approx(0.774)
+    assert bench.state_at(37, {}) == bench.start_state
+
+
+# ---- steps and corners
+def test_steps_within_the_stops():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert loop.STEP["whole"][corner] <= 0.8 * 6.25e-12
+        assert loop.STEP["spur"][corner] == pytest.approx(1 / (200 * loop.FTARGET))
+    assert loop.STEP["whole"]["ss_hot"] <= 0.8 * 8e-12
+
+
+def corner_env(monkeypatch, tmp_path, name):
+    for key, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice",
+                       "SIGNOFF_CORNER": name, "SIGNOFF_VDD": "1.2", "SIGNOFF_VDD25": "2.5",
+                       "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(key, value)
+
+
+def bench_args(**extra):
+    import argparse
+    return argparse.Namespace(behavioural="", band=None, code=None, until=None, **extra)
+
+
+def test_loop_takes_its_step_from_the_corner(monkeypatch, tmp_path):
+    corner_env(monkeypatch, tmp_path, "ss_hot")
+    monkeypatch.setenv("TARCS_WORKERS", "2")
+    bench = loop.Loop(bench_args())
+    assert bench.step("whole") == 5e-12
+    assert bench.step("fitted") == 6.25e-12
+    assert bench.workers == 2
+
+
+def test_loop_unknown_corner_fails(monkeypatch, tmp_path):
+    corner_env(monkeypatch, tmp_path, "nokit")
+    with pytest.raises(loop.BenchError, match="no fixed step for corner 'nokit'"):
+        loop.Loop(bench_args())
+
+
+def test_loop_without_signoff_fails(monkeypatch, tmp_path):
+    corner_env(monkeypatch, tmp_path, "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(loop.BenchError, match="SIGNOFF_HEADER"):
+        loop.Loop(bench_args())
+
+
+def test_write_params_uses_the_deck_step(monkeypatch, tmp_path):
+    corner_env(monkeypatch, tmp_path, "tt")
+    bench = loop.Loop(bench_args())
+    bench.write_params(tmp_path, 2e-9, 20e-9, 11, pden=0, rcbyp=1)
+    assert ".param tstep = 5e-12" in (tmp_path / "params.sp").read_text()
+    bench.write_params(tmp_path, 2e-9, 20e-9, 11, pden=0, rcbyp=1, deck="spur")
+    assert ".param tstep = 1.5625e-12" in (tmp_path / "params.sp").read_text()
+    with pytest.raises(KeyError):
+        bench.write_params(tmp_path, 2e-9, 20e-9, 11, pden=0, rcbyp=1, deck="nodeck")

@@ -2,16 +2,25 @@
 * ------------------------------------------------------------------------------------------------
 * loop.sp: the whole loop, one run of the loop bench
 * ------------------------------------------------------------------------------------------------
-* benches/loop.py writes the four includes into the run folder; with them there, the deck runs by
+* benches/loop.py writes the five includes into the run folder; with them there, the deck runs by
 * hand (ngspice -b loop.sp). setup.sp holds the corner's models, the blocks and the top level (with
-* the stand-ins that the settling run names), params.sp the run's numbers, logic.sp the integral
-* path in d_cosim, its bridges, its start-state hold and the DAC cells it drives, nodeset.sp the
-* ring bench's operating point for the blocks that both decks share.
+* the stand-ins that the run names), params.sp the run's numbers, logic.sp the integral path in
+* d_cosim, its bridges, its start-state hold and the DAC cells it drives, nodeset.sp the ring deck's
+* operating point for the blocks that both decks share, and state.sp the slow nodes' start values
+* (.ic) with a measure of each at t = 0 and over the run's last 4 ns.
+*
+* Maximum step (tstep in params.sp), fixed by deck and corner; a stop fails the run:
+*   run                            tt        ss_hot    ff_cold   smallest step stopped at
+*   slow, preset, slice,
+*   transistors (every block)      5 ps      5 ps      5 ps      6.25 ps at tt
+*   settle (ring side fitted)      6.25 ps   6.25 ps   6.25 ps   none seen
+*   spur (every block)             1.5625 ps 1.5625 ps 1.5625 ps none seen
 
 .include setup.sp
 .include params.sp
 .include logic.sp
 .include nodeset.sp
+.include state.sp
 
 * supplies
 vdd12 vdd12 0 {vdd}
@@ -71,6 +80,8 @@ let isink = -i(v.xtop.vsink)
 let i12 = -i(vdd12)
 let i25 = -i(vdd25)
 wrdata loop.dat v(refin) v(ref) ring v(div) v(dec) sdiff pad isink v(xtop.ctrl) v(xtop.xidac.xcore.g2) v(xtop.smp) v(xtop.p1) i12 i25 v(code) v(outside) v(startdev)
+* state.sp's measures would make batch mode run the transient again after this block
+quit
 .endc
 
 .end

@@ -1,0 +1,49 @@
+# Loop bench: a fixed step for each deck and corner, and no rerun
+
+## What failed
+
+The loop bench ran its whole-deck runs at 50 steps a ring cycle (6.25 ps at 3.2 GHz) and ran a
+run that stopped with 'timestep too small' once more at a step 1.13 times finer. Signoff takes no
+value from a corner whose bench reports an ngspice stop, so at tt, where the transistor run
+stopped at 77.5 ns in xring.xqst and ran through at 5.53 ps, no loop row was counted, and
+`make loop` ended in a make error with no plot (loop bench, tt, 2026-12-21).
+
+## Cause
+
+The stops are those of doc/notes/ring-ss-hot-stop.md: once one step fails to converge at a div2
+clock crossing, no smaller step recovers, and where the first failure comes depends on the step
+and on the smallest change of the circuit. A rerun at another step only hides it.
+
+## Fix
+
+Every transient of the bench runs at a maximum step fixed in advance for its deck and corner
+(STEP in benches/loop.py, the same table beside benches/loop/loop.sp), at most 0.8 of the smallest
+step at which that deck has stopped at that corner. A stop fails the bench with the device and the
+time (benches/spice.py's run raises NumericalStop), and no run is ever run again. The retry
+(STOP_RETRY) is gone.
+
+The table below gives each deck's step and its evidence.
+
+| deck | blocks on transistors | tt | ss_hot | ff_cold | smallest step stopped at |
+|---|---|---|---|---|---|
+| slow, preset, slice, transistors | every block (slow: all but refrx, pulse, cmp, cml2cmos, div48) | 5 ps | 5 ps | 5 ps | 6.25 ps at tt |
+| settle | ring side behavioural | 6.25 ps | 6.25 ps | 6.25 ps | none seen |
+| spur | every block | 1.5625 ps | 1.5625 ps | 1.5625 ps | none seen |
+
+The whole deck at 6.25 ps stopped three times at tt: the preset with 1 kohm behind the static
+controls at 50.2 ns in xdv1.xqhm2 (2026-12-20), the transistor run at 107.6 ns in xring.xqst
+(2026-12-20) and at 77.5 ns in xring.xqst (2026-12-21). So 0.8 x 6.25 = 5 ps. At ss_hot the
+whole deck has not been seen to stop at 6.25 ps, but the ring with its loads, which the whole deck
+contains, stopped 7 of 12 points at 8 ps (ring bench, ss_hot, 2026-12-21), which allows 6.4 ps. At
+ff_cold no stop has been seen. One step at every corner keeps the cost of a simulated ns the same
+across corners and leaves margin at ss_hot. The settling run carries no HBT on the ring side and
+has never stopped, and its stand-in ring's trap correction is taken at its own step. The spur run
+already ran at 200 steps a cycle.
+
+The step is chosen again whenever an HBT block changes. The stop rate over held-out ring points
+at each corner's step belongs to the ring deck (doc/notes/ring-step-choice.md).
+
+## Runs at the fixed steps
+
+Each whole-deck run of the bench counts as one point. The runs made at these steps are listed
+with the bench's figures in doc/notes/loop-slow-nodes.md.
