@@ -102,35 +102,6 @@ def worst(duties):
     return max(duties, key=lambda percent: abs(percent - 50))
 
 
-def switch_time(log):
-    """The time at which the deck moves the ring from the 3.2 GHz band to the 1.6 GHz band."""
-    log = Path(log)
-    if not log.is_file():
-        raise RecordError(f"{log}: no ngspice log")
-    found = re.findall(r"(?m)^ringdrv_switch_s\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
-    if not found:
-        raise RecordError(f"{log}: no ringdrv_switch_s line")
-    return float(found[-1])
-
-
-def split(record, switch):
-    """The record before and after the band switch: {rate name: record}."""
-    time = record["time"]
-    if not time[0] < switch < time[-1]:
-        raise RecordError(f"the switch at {switch:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
-    before, after = time < switch, time >= switch
-    return {"3g2": {name: values[before] for name, values in record.items()},
-            "1g6": {name: values[after] for name, values in record.items()}}
-
-
-def records(folder):
-    """One record a rate: the deck's single record split at its switch time, or one file a rate."""
-    single = folder / "ringdrv.txt"
-    if single.is_file():
-        return split(read_record(single), switch_time(folder / "run.log"))
-    return {name: read_record(folder / f"ringdrv_{name}.txt") for name in RATES}
-
-
 def ngspice_cpu(log):
     """ngspice's own CPU minutes, as the deck prints them in its log."""
     log = Path(log)
@@ -146,9 +117,8 @@ def ngspice_cpu(log):
 def main(folder):
     folder = Path(folder)
     figures, pads = [], []
-    split_records = records(folder)
     for name, target in RATES.items():
-        record = split_records[name]
+        record = read_record(folder / f"ringdrv_{name}.txt")
         pad, frequency, swing = duty(record["time"], record["vpad"])
         if abs(frequency / target - 1) > 0.1:
             raise RecordError(f"{name}: ran at {frequency / 1e9:.4f} GHz, more than 10% from {target / 1e9:.1f}")

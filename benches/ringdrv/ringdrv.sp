@@ -3,183 +3,69 @@ ringdrv: Tarcs ring, output buffer and pad driver, duty at 3.2 and 1.6 GHz
 * ringdrv.sp  ring to pads at both ends of the range
 * ------------------------------------------------------------------------------------------------
 * signoff supplies the corner's models, the blocks and the parameters vdd and vdd25; by hand,
-* include them ahead of this deck. Each rate runs 15 ns, for the duty loop to settle, at a band
-* guessed for the corner, and once more a band further on where its frequency is more than 8% off.
-* The last run of each rate writes
-* ringdrv_3g2.txt and ringdrv_1g6.txt (time, PADP - PADN, BOP - BON, P3 - N3), which
-* benches/ringdrv/duty.py reduces to duty, frequency and swing.
+* include them ahead of this deck. Each rate runs 10 ns from its own operating point, at a band
+* chosen for the corner and code 32, and writes ringdrv_3g2.txt and ringdrv_1g6.txt (time,
+* PADP - PADN, BOP - BON, P3 - N3), which benches/ringdrv/duty.py reduces to duty, frequency and
+* swing. A stopped transient fails the bench; no run is repeated.
+*
+* Maximum step of each transient, fixed in advance (doc/notes/ringdrv-fixed-step.md):
+*
+*   corner    3.2 GHz   1.6 GHz   smallest step at which a ringdrv or ring deck stopped there
+*   tt        5 ps      10 ps     6.25 ps at 3.2 GHz, 12.5 ps at 1.6 GHz (this deck)
+*   ss_hot    5 ps      6 ps      6.25 ps at 3.2 GHz (this deck), 8 ps (the ring with its loads)
+*   ff_cold   5 ps      8 ps      none seen at 6.25 and 10 ps; the tt and ss_hot steps' middle
+*
+* The corner is told by the 2.5 V rail (below 2.45 V: ss_hot's steps, above 2.55 V: ff_cold's).
 
 * ---- rails and static controls ------------------------------------------------------------------
 vdd12  vdd12  0 {vdd}
 vdd25  vdd25  0 {vdd25}
 ven    en     0 {vdd}
-vrcbyp rcbyp  0 {vdd}
 vpden  pden   0 0
 vsmp   smp    0 0
 vsmpb  smpb   0 {vdd}
-vtrim3 trim3  0 {vdd}
-vtrim2 trim2  0 0
-vtrim1 trim1  0 0
-vtrim0 trim0  0 {vdd}
 
-* ---- band and DAC code, decoded to logic levels behind the logic's 1 kohm ----------------------
+* ---- band: lshv stands in as its output inverters (about 1 kohm) to VDD25 or VSS ----------------
 vband  bandv  0 11
-vcode  codev  0 32
-bb5    b5d    0 v = {vdd} * (floor(v(bandv) / 32 + 0.01) - 2 * floor(v(bandv) / 64 + 0.01))
-bb4    b4d    0 v = {vdd} * (floor(v(bandv) / 16 + 0.01) - 2 * floor(v(bandv) / 32 + 0.01))
-bb3    b3d    0 v = {vdd} * (floor(v(bandv) / 8 + 0.01) - 2 * floor(v(bandv) / 16 + 0.01))
-bb2    b2d    0 v = {vdd} * (floor(v(bandv) / 4 + 0.01) - 2 * floor(v(bandv) / 8 + 0.01))
-bb1    b1d    0 v = {vdd} * (floor(v(bandv) / 2 + 0.01) - 2 * floor(v(bandv) / 4 + 0.01))
-bb0    b0d    0 v = {vdd} * (floor(v(bandv) + 0.01) - 2 * floor(v(bandv) / 2 + 0.01))
-rb5    b5d    b5    1k
-rb4    b4d    b4    1k
-rb3    b3d    b3    1k
-rb2    b2d    b2    1k
-rb1    b1d    b1    1k
-rb0    b0d    b0    1k
+bb5    b5d    0 v = {vdd25} * (floor(v(bandv) / 32 + 0.01) - 2 * floor(v(bandv) / 64 + 0.01))
+bb4    b4d    0 v = {vdd25} * (floor(v(bandv) / 16 + 0.01) - 2 * floor(v(bandv) / 32 + 0.01))
+bb3    b3d    0 v = {vdd25} * (floor(v(bandv) / 8 + 0.01) - 2 * floor(v(bandv) / 16 + 0.01))
+bb2    b2d    0 v = {vdd25} * (floor(v(bandv) / 4 + 0.01) - 2 * floor(v(bandv) / 8 + 0.01))
+bb1    b1d    0 v = {vdd25} * (floor(v(bandv) / 2 + 0.01) - 2 * floor(v(bandv) / 4 + 0.01))
+bb0    b0d    0 v = {vdd25} * (floor(v(bandv) + 0.01) - 2 * floor(v(bandv) / 2 + 0.01))
+rb5    b5d    bh5   1k
+rb4    b4d    bh4   1k
+rb3    b3d    bh3   1k
+rb2    b2d    bh2   1k
+rb1    b1d    bh1   1k
+rb0    b0d    bh0   1k
+* wire-load estimate: 200 um of Metal2 at 0.1 fF/um (BH to the three bandcap instances), as in lshv
+Cw_bh5 bh5   0     20f
+Cw_bh4 bh4   0     20f
+Cw_bh3 bh3   0     20f
+Cw_bh2 bh2   0     20f
+Cw_bh1 bh1   0     20f
+Cw_bh0 bh0   0     20f
 
 * ---- bias; pins of blocks not in this deck held at their own levels ----------------------------
 xbias vdd12 vdd25 0 en vcm ibgm ibdac ibcmp ibring ibbufd ibbufo ibdv1 ibdv2 ibc2c ibdrv bias
+vibgm  ibgm   0 0.6
 vibcmp ibcmp  0 0.6
 vibdv2 ibdv2  0 {vdd25 - 1.2}
 vibc2c ibc2c  0 {vdd25 - 1.2}
 
-* ---- control path: gmprop at zero input, idac at the code ---------------------------------------
-xgm vdd12 0 vcm vcm trim3 trim2 trim1 trim0 ibgm ctrl gmprop
-xidac vdd12 0 ibdac rcbyp ctrl
-+ t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48 t47 t46 t45 t44 t43 t42 t41 t40
-+ t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17
-+ t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 idac
-bt0   t0d  0 v = {vdd} * (v(codev) > 0.5)
-bt1   t1d  0 v = {vdd} * (v(codev) > 1.5)
-bt2   t2d  0 v = {vdd} * (v(codev) > 2.5)
-bt3   t3d  0 v = {vdd} * (v(codev) > 3.5)
-bt4   t4d  0 v = {vdd} * (v(codev) > 4.5)
-bt5   t5d  0 v = {vdd} * (v(codev) > 5.5)
-bt6   t6d  0 v = {vdd} * (v(codev) > 6.5)
-bt7   t7d  0 v = {vdd} * (v(codev) > 7.5)
-bt8   t8d  0 v = {vdd} * (v(codev) > 8.5)
-bt9   t9d  0 v = {vdd} * (v(codev) > 9.5)
-bt10  t10d 0 v = {vdd} * (v(codev) > 10.5)
-bt11  t11d 0 v = {vdd} * (v(codev) > 11.5)
-bt12  t12d 0 v = {vdd} * (v(codev) > 12.5)
-bt13  t13d 0 v = {vdd} * (v(codev) > 13.5)
-bt14  t14d 0 v = {vdd} * (v(codev) > 14.5)
-bt15  t15d 0 v = {vdd} * (v(codev) > 15.5)
-bt16  t16d 0 v = {vdd} * (v(codev) > 16.5)
-bt17  t17d 0 v = {vdd} * (v(codev) > 17.5)
-bt18  t18d 0 v = {vdd} * (v(codev) > 18.5)
-bt19  t19d 0 v = {vdd} * (v(codev) > 19.5)
-bt20  t20d 0 v = {vdd} * (v(codev) > 20.5)
-bt21  t21d 0 v = {vdd} * (v(codev) > 21.5)
-bt22  t22d 0 v = {vdd} * (v(codev) > 22.5)
-bt23  t23d 0 v = {vdd} * (v(codev) > 23.5)
-bt24  t24d 0 v = {vdd} * (v(codev) > 24.5)
-bt25  t25d 0 v = {vdd} * (v(codev) > 25.5)
-bt26  t26d 0 v = {vdd} * (v(codev) > 26.5)
-bt27  t27d 0 v = {vdd} * (v(codev) > 27.5)
-bt28  t28d 0 v = {vdd} * (v(codev) > 28.5)
-bt29  t29d 0 v = {vdd} * (v(codev) > 29.5)
-bt30  t30d 0 v = {vdd} * (v(codev) > 30.5)
-bt31  t31d 0 v = {vdd} * (v(codev) > 31.5)
-bt32  t32d 0 v = {vdd} * (v(codev) > 32.5)
-bt33  t33d 0 v = {vdd} * (v(codev) > 33.5)
-bt34  t34d 0 v = {vdd} * (v(codev) > 34.5)
-bt35  t35d 0 v = {vdd} * (v(codev) > 35.5)
-bt36  t36d 0 v = {vdd} * (v(codev) > 36.5)
-bt37  t37d 0 v = {vdd} * (v(codev) > 37.5)
-bt38  t38d 0 v = {vdd} * (v(codev) > 38.5)
-bt39  t39d 0 v = {vdd} * (v(codev) > 39.5)
-bt40  t40d 0 v = {vdd} * (v(codev) > 40.5)
-bt41  t41d 0 v = {vdd} * (v(codev) > 41.5)
-bt42  t42d 0 v = {vdd} * (v(codev) > 42.5)
-bt43  t43d 0 v = {vdd} * (v(codev) > 43.5)
-bt44  t44d 0 v = {vdd} * (v(codev) > 44.5)
-bt45  t45d 0 v = {vdd} * (v(codev) > 45.5)
-bt46  t46d 0 v = {vdd} * (v(codev) > 46.5)
-bt47  t47d 0 v = {vdd} * (v(codev) > 47.5)
-bt48  t48d 0 v = {vdd} * (v(codev) > 48.5)
-bt49  t49d 0 v = {vdd} * (v(codev) > 49.5)
-bt50  t50d 0 v = {vdd} * (v(codev) > 50.5)
-bt51  t51d 0 v = {vdd} * (v(codev) > 51.5)
-bt52  t52d 0 v = {vdd} * (v(codev) > 52.5)
-bt53  t53d 0 v = {vdd} * (v(codev) > 53.5)
-bt54  t54d 0 v = {vdd} * (v(codev) > 54.5)
-bt55  t55d 0 v = {vdd} * (v(codev) > 55.5)
-bt56  t56d 0 v = {vdd} * (v(codev) > 56.5)
-bt57  t57d 0 v = {vdd} * (v(codev) > 57.5)
-bt58  t58d 0 v = {vdd} * (v(codev) > 58.5)
-bt59  t59d 0 v = {vdd} * (v(codev) > 59.5)
-bt60  t60d 0 v = {vdd} * (v(codev) > 60.5)
-bt61  t61d 0 v = {vdd} * (v(codev) > 61.5)
-bt62  t62d 0 v = {vdd} * (v(codev) > 62.5)
-rt0   t0d   t0   1k
-rt1   t1d   t1   1k
-rt2   t2d   t2   1k
-rt3   t3d   t3   1k
-rt4   t4d   t4   1k
-rt5   t5d   t5   1k
-rt6   t6d   t6   1k
-rt7   t7d   t7   1k
-rt8   t8d   t8   1k
-rt9   t9d   t9   1k
-rt10  t10d  t10  1k
-rt11  t11d  t11  1k
-rt12  t12d  t12  1k
-rt13  t13d  t13  1k
-rt14  t14d  t14  1k
-rt15  t15d  t15  1k
-rt16  t16d  t16  1k
-rt17  t17d  t17  1k
-rt18  t18d  t18  1k
-rt19  t19d  t19  1k
-rt20  t20d  t20  1k
-rt21  t21d  t21  1k
-rt22  t22d  t22  1k
-rt23  t23d  t23  1k
-rt24  t24d  t24  1k
-rt25  t25d  t25  1k
-rt26  t26d  t26  1k
-rt27  t27d  t27  1k
-rt28  t28d  t28  1k
-rt29  t29d  t29  1k
-rt30  t30d  t30  1k
-rt31  t31d  t31  1k
-rt32  t32d  t32  1k
-rt33  t33d  t33  1k
-rt34  t34d  t34  1k
-rt35  t35d  t35  1k
-rt36  t36d  t36  1k
-rt37  t37d  t37  1k
-rt38  t38d  t38  1k
-rt39  t39d  t39  1k
-rt40  t40d  t40  1k
-rt41  t41d  t41  1k
-rt42  t42d  t42  1k
-rt43  t43d  t43  1k
-rt44  t44d  t44  1k
-rt45  t45d  t45  1k
-rt46  t46d  t46  1k
-rt47  t47d  t47  1k
-rt48  t48d  t48  1k
-rt49  t49d  t49  1k
-rt50  t50d  t50  1k
-rt51  t51d  t51  1k
-rt52  t52d  t52  1k
-rt53  t53d  t53  1k
-rt54  t54d  t54  1k
-rt55  t55d  t55  1k
-rt56  t56d  t56  1k
-rt57  t57d  t57  1k
-rt58  t58d  t58  1k
-rt59  t59d  t59  1k
-rt60  t60d  t60  1k
-rt61  t61d  t61  1k
-rt62  t62d  t62  1k
+* ---- CTRL: gmprop and idac stand in as one sink ---------------------------------------------------
+* At code 32 with gmprop balanced the two sink 156 uA from CTRL at 1.55 V, with 62 to 70 fF on their
+* outputs from 0.1 to 1 GHz (bias, gmprop and idac alone, tt, schematic, 2026-12-21). The DAC's cells
+* copy IBDAC (20 uA), so the stand-in copies IBDAC, taken into the DAC's own reference diode, 7.8 times.
+vmdac  ibdac  ldac  0
+xldac  ldac   ldac  0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+fctrl  ctrl   0     vmdac 7.8
+Cctrl  ctrl   0     65f
+Cw_ctrl ctrl  0     15f
 
 * ---- ring and its bands ---------------------------------------------------------------------------
 xring vdd25 0 ctrl ibring p1 n1 p2 n2 p3 n3 ring
-xlshv vdd12 vdd25 0 b5 b4 b3 b2 b1 b0 bh5 bh4 bh3 bh2 bh1 bh0 lshv
 xband1 vdd25 0 p1 n1 bh5 bh4 bh3 bh2 bh1 bh0 bandcap
 xband2 vdd25 0 p2 n2 bh5 bh4 bh3 bh2 bh1 bh0 bandcap
 xband3 vdd25 0 p3 n3 bh5 bh4 bh3 bh2 bh1 bh0 bandcap
@@ -188,11 +74,11 @@ xband3 vdd25 0 p3 n3 bh5 bh4 bh3 bh2 bh1 bh0 bandcap
 * stage 1: the detector, off (PDEN low, window closed)
 xccspd vdd12 0 p1 n1 smp smpb pden vcm sp sn ccspd
 * stage 2: the divider's buffer into the first div2, which toggles; the second div2 stands as its
-* clock input's capacitance alone (estimate)
+* clock input's capacitance alone, 15 to 17 fF from 0.8 to 2.4 GHz (AC at a balanced clock, tt)
 xbufd vdd25 0 p2 n2 bdp bdn ibbufd cmlbuf
 xdv1 vdd25 0 bdp bdn q1p q1n ibdv1 div2
-Cdv2p q1p 0 20f
-Cdv2n q1n 0 20f
+Cdv2p q1p 0 16f
+Cdv2n q1n 0 16f
 * stage 3: the driver's buffer, the driver with its bondpads, 100 ohm and 1 pF a side off chip
 xbufo vdd25 0 p3 n3 bop bon ibbufo cmlbuf
 xdrv vdd25 0 bop bon padp padn ibdrv drv
@@ -203,7 +89,6 @@ cpadp  padp 0    1p
 cpadn  padn 0    1p
 
 * ---- wire-load estimates between blocks, as in blocks/tarcs.sp -------------------------------------
-Cw_ctrl ctrl 0 15f
 Cw_vcm  vcm  0 20f
 Cw_p1   p1   0 3f
 Cw_n1   n1   0 3f
@@ -225,95 +110,57 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * vntol 10 uV and abstol 100 pA as in the ring bench; noopiter: plain Newton never finds this
-* operating point, so go straight to gmin stepping (about 100 iterations fewer)
+* operating point, so go straight to gmin stepping
 option klu vntol=1e-5 abstol=1e-10 noopiter
 save padp padn bop bon p3 n3
 
-* ---- rates and first band guesses ------------------------------------------------------------------
-* Guesses from the ring's tuning curves at each corner, told apart by the 2.5 V rail. The period is
-* about linear in the band, T = k (band + 22), which sets the one correction.
+* ---- bands at code 32 and steps, by the corner's 2.5 V rail ---------------------------------------
 compose target  values 3.2e9 1.6e9
-compose cycles  values 48    24
-compose settle  values 4     4
+compose band    values 11    44
+compose step    values 5e-12 10e-12
 let rail = @vdd25[dc]
-compose guess   values 11    44
 if rail lt 2.45
- compose guess  values 3     34
+ compose band   values 3     34
+ compose step   values 5e-12 6e-12
 end
 if rail gt 2.55
- compose guess  values 17    56
+ compose band   values 17    56
+ compose step   values 5e-12 8e-12
 end
-let code = 32
-let offset = 22
-* 8%: the duty errors read the same at 1.6 and 3.2 GHz (doc/notes/ringdrv-duty-mismatch.md), so a
-* rerun closer to the rate buys nothing
-let tolerance = 0.08
+let stop = 10e-9
 
 let k = 0
 while k lt 2
- let band = guess[k]
- let period = 1 / target[k]
- let step = period / 50
- * at most 10 ps: at 12.5 ps band 44 stops in xring.xqst at tt (doc/notes/ringdrv-step.md)
- let step = step - (step - 1e-11) * (step gt 1e-11)
- let stop = cycles[k] * period
- let start = settle[k] * period
- let tries = 0
- let again = 1
- while again gt 0
-  alter vband dc = band
-  alter vcode dc = code
-  tran $&step $&stop 0 $&step
+ let bandk = band[k]
+ let stepk = step[k]
+ alter vband dc = bandk
+ tran $&stepk $&stop 0 $&stepk
 
-  * a stopped transient ends the run here, with its CPU time: the other rate would only spend more
-  let reached = time[length(time) - 1]
-  if reached lt stop * 0.9999
-   echo "Error: ringdrv: the transient stopped at $&reached s of $&stop s, band $&band"
-   shell python3 -c "import os; p=[os.getppid()]; [p.append(int(open('/proc/%d/stat'%p[-1]).read().split()[3])) for k in range(3)]; n=[q for q in p if open('/proc/%d/comm'%q).read().strip()=='ngspice'][0]; f=open('/proc/%d/stat'%n).read().split(); print(); print('cpu_min','=','%.3f'%((int(f[13])+int(f[14]))/os.sysconf('SC_CLK_TCK')/60))"
-   quit 1
-  end
-
-  * frequency over three periods after the start-up; the record for duty.py
-  let d = v(padp) - v(padn)
-  meas tran ta when d=0 rise=1 td=$&start
-  meas tran tb when d=0 rise=4 td=$&start
-  let fnow = 3 / (tb - ta)
-  set fhz = "$&fnow"
-  let vpad = v(padp) - v(padn)
-  let vbuf = v(bop) - v(bon)
-  let vring = v(p3) - v(n3)
-  if k = 0
-   wrdata ringdrv_3g2.txt vpad vbuf vring
-  else
-   wrdata ringdrv_1g6.txt vpad vbuf vring
-  end
-  setplot const
-  destroy all
-
-  * one band correction where the frequency is off by more than the tolerance
-  let f = $fhz
-  echo "ringdrv rate $&k: band $&band code $&code f_hz $&f"
-  let tries = tries + 1
-  let again = 0
-  if abs(f / target[k] - 1) gt tolerance
-   if tries lt 2
-    let band = floor((band + offset) * f / target[k] - offset + 0.5)
-    let band = band * (band gt 0)
-    let band = band - (band - 63) * (band gt 63)
-    let again = 1
-   end
-  end
+ * a stopped transient fails the bench, with its CPU time
+ let reached = time[length(time) - 1]
+ if reached lt stop * 0.9999
+  echo "Error: ringdrv: the transient stopped at $&reached s of $&stop s, band $&bandk"
+  shell python3 -c "import os; p=[os.getppid()]; [p.append(int(open('/proc/%d/stat'%p[-1]).read().split()[3])) for k in range(3)]; n=[q for q in p if open('/proc/%d/comm'%q).read().strip()=='ngspice'][0]; f=open('/proc/%d/stat'%n).read().split(); print(); print('cpu_min','=','%.3f'%((int(f[13])+int(f[14]))/os.sysconf('SC_CLK_TCK')/60))"
+  quit 1
  end
+
+ let vpad = v(padp) - v(padn)
+ let vbuf = v(bop) - v(bon)
+ let vring = v(p3) - v(n3)
  if k = 0
-  let band_3g2 = band
+  wrdata ringdrv_3g2.txt vpad vbuf vring
  else
-  let band_1g6 = band
+  wrdata ringdrv_1g6.txt vpad vbuf vring
  end
+ setplot const
+ destroy all
  let k = k + 1
 end
+let band_3g2 = band[0]
+let band_1g6 = band[1]
 echo "band_3g2 = $&band_3g2"
 echo "band_1g6 = $&band_1g6"
-echo "code = $&code"
+echo "code = 32"
 
 * CPU time of this ngspice process, for duty.py's cpu_min
 shell python3 -c "import os; p=[os.getppid()]; [p.append(int(open('/proc/%d/stat'%p[-1]).read().split()[3])) for k in range(3)]; n=[q for q in p if open('/proc/%d/comm'%q).read().strip()=='ngspice'][0]; f=open('/proc/%d/stat'%n).read().split(); print(); print('ngspice_cpu_min','=','%.3f'%((int(f[13])+int(f[14]))/os.sysconf('SC_CLK_TCK')/60))"
