@@ -5,13 +5,16 @@
 """The loop model against the whole transistor loop at N = 32, on a reference phase step.
 
 The loop bench's preset gives band, start code and the DAC's RC voltage on the whole transistor deck.
-The transistor run (benches/agree/agree.sp, the loop deck with a stepped reference) then starts in
-lock at that code, with the ring at the window's centre at the first sampling edge, and every
-reference edge from the fourth on comes STEP_DEG of ring phase late. Beside it, block runs through
-the model bench's decks give the model what the step response reads: the detector's S-curve, leak
-and kick, gmprop's Gm, curve and offset, the comparator's offset and the ring's kick sensitivity.
-The ring's curve is the preset run's own two codes around 3.2 GHz. The model then starts from the
-same code, trim and first phase and takes the same step.
+The transistor run (benches/agree/agree.sp, the loop deck with a stepped reference) starts in lock at
+that code, with the ring at the window's centre at the first sampling edge, and every reference edge
+from STEP_EDGE on comes STEP_DEG of ring phase late. Beside it, block runs through the model bench's
+decks give the model what the step response reads: the detector's S-curve, leak and kick, gmprop's
+Gm, curve and offset, the comparator's offset, the ring's kick sensitivity and CTRL's pole. The
+ring's curve is the preset run's own two codes around 3.2 GHz.
+
+The model starts from the transistor run's own state at the sampling edge before the step: the
+ring's phase, the held voltage, the accumulator and modulator as the transistor run's decisions
+clocked them, the DAC's RC node and the ring's frequency. Both then take the same step.
 
 The response is the ring's phase at each reference edge (degrees of ring phase), taken relative to
 its value at the last edge before the step; step_err_pct is rms(model - transistors) over
@@ -19,12 +22,13 @@ rms(transistors) across the 15 edges after the step edge.
 """
 import argparse
 import importlib.util
+import json
 import math
-import os
 import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -33,12 +37,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from model.params import CODES, Params, ParamsError  # noqa: E402
-from model.plant import Controls, Plant  # noqa: E402
+from model.plant import SUBSTEPS, TRIM_CURVE, Controls, Plant  # noqa: E402
 
 import loop as loopbench  # noqa: E402
 import loopfig  # noqa: E402
 import modelfit  # noqa: E402
-import ring as ringbench  # noqa: E402
+import spice  # noqa: E402
 
 # benches/model.py under another name: 'model' is the model's package
 _spec = importlib.util.spec_from_file_location("modelbench", ROOT / "benches" / "model.py")
@@ -46,20 +50,39 @@ modelbench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(modelbench)
 
 DECK = ROOT / "benches" / "agree" / "agree.sp"
+BenchError = spice.BenchError
 
 # ---- the step -----------------------------------------------------------------------------------
 STEP_DEG = 10.0             # inside gmprop's linear range at TRIM 5
-STEP_EDGE = 4               # reference edges counted from the first; the detector samples from the second
+STEP_EDGE = 3               # reference edges counted from the first; the detector samples from the second
 CYCLES_AFTER = 15           # edges compared after the step edge
 SAMPLED = STEP_EDGE - 1 + CYCLES_AFTER      # sampling edges in the run, the second edge first
 STEP_INDEX = STEP_EDGE - 2                  # the step edge among them
 KI = loopbench.KI_LOCK
 TRIM = loopbench.TRIM
 FRAC_BITS = 14
+RING_READ = 4e-9            # the ring's frequency before the start edge is read over this, whole periods
+KICKS = 10                  # the kick deck's kicks: the step reads only the sensitivity at the crossing
+
+# ---- maximum step of the whole deck, by corner ----------------------------------------------------
+# Fixed in advance at no more than 0.8 of the smallest step at which the whole transistor deck has
+# stopped (6.25 ps at tt, the loop's transistor run, 2026-12-21); no stop of the whole deck is known
+# at ss_hot or ff_cold, where the ring deck alone stopped at 8 ps (ss_hot) and never at 10 ps
+# (doc/notes/agree-step-choice.md). A stop fails the bench.
+#
+#   corner      step
+DECK_STEP = {
+    "tt":       5e-12,
+    "ss_hot":   5e-12,
+    "ff_cold":  5e-12,
+}
 
 
-class BenchError(Exception):
-    pass
+def deck_step(corner):
+    if corner not in DECK_STEP:
+        raise BenchError(f"the agree deck has no fixed step for corner {corner!r} "
+                         f"(known: {', '.join(sorted(DECK_STEP))})")
+    return DECK_STEP[corner]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -110,30 +133,71 @@ def modulate(acc, sd):
     return code, total & ((1 << FRAC_BITS) - 1)
 
 
-def model_phases(params, acc, rc_cells, phase0_deg, step_s, band=0, edges=SAMPLED, step_index=STEP_INDEX, n=32):
-    """The model's ring phase (degrees, late positive) at each sampling edge, from the second
-    reference edge on.
+def replay(start, decisions):
+    """The integral path from its preset through the given decisions, one a REF edge: (the
+    accumulator and modulator state after the last edge, the code each edge loaded)."""
+    acc, sd, codes = int(start), 0, []
+    for dec in decisions:
+        code, sd = modulate(acc, sd)
+        codes.append(code)
+        acc = acc + KI if dec else acc - KI
+    return acc, sd, codes
 
-    acc is the accumulator's start value (20 bits), rc_cells the DAC's RC node in cells, phase0_deg
-    the ring's phase from the window's centre at the first sampling edge. The logic clocks once
-    before it, at the first reference edge, with PDEN still low."""
-    plant = Plant(params, n, seed=1, noise=False)
+
+@dataclass
+class State:
+    """The loop at a sampling edge, before its window: what the model starts from."""
+    phase_deg:   float          # ring's crossing after the window centre
+    held_v:      float          # SP - SN as the window opens
+    acc:         int            # accumulator after this edge's clock
+    sd:          int            # modulator state after it
+    code:        int            # cells loaded at this edge
+    dac_a:       float          # DAC output on the model's current axis (its RC node)
+    f_hz:        float          # the ring's frequency before the edge
+    f_offset_hz: float = 0.0    # the ring against the model's curve at this state
+    history:     object = None  # gmprop's input a substep apart, newest first; None: settled at held_v
+    at_s:        float = 0.0    # the run's time of the state
+    read_s:      float = 0.0    # the start of the interval that f_hz is read over
+
+
+def prop_current(plant, held_v, trim=TRIM):
+    """gmprop's current change for SP - SN, as the plant takes it."""
+    scale = plant.gm[trim] / plant.gm[TRIM_CURVE]
+    return float(np.interp((held_v + plant.params.gm_offset_v) * scale, plant.curve_v, plant.curve_i))
+
+
+def model_f(params, state, band):
+    """The model's ring frequency at a state: gmprop at what its step response has made of its
+    input's history, or settled at the held voltage."""
+    plant = Plant(params, 32, seed=1, noise=False)
+    seen = state.held_v if state.history is None else float(np.dot(plant.gm_kernel, state.history))
+    return plant.f_at_current(band, state.dac_a + prop_current(plant, seen))
+
+
+def input_history(params, time_s, sdiff, at):
+    """gmprop's input (SP - SN) at `at` and at each substep before it, newest first, as long as
+    the model's step response reaches; before the run's start, its first value."""
+    taps = len(Plant(params, 32, seed=1, noise=False).gm_kernel)
+    return np.interp(at - np.arange(taps) * params.t_ref_s / SUBSTEPS, time_s, sdiff)
+
+
+def model_phases(params, state, step_s, band=0, edges=SAMPLED - (STEP_INDEX - 1), step_index=1, n=32):
+    """The model's ring phase (degrees, late positive) at each sampling edge from the state's edge
+    on; every edge from step_index on comes step_s late."""
+    plant = Plant(params, n, seed=1, noise=False, f_offset_hz=state.f_offset_hz)
     p = params
     plant.started = True
-    plant.theta = -phase0_deg / 360.0
+    plant.theta = -state.phase_deg / 360.0
     plant.next_div = float(math.floor(plant.theta) + 1)
     plant.window_last = p.window_delay_s - p.t_ref_s
-    plant.f_last = n * p.f_ref_hz
-    plant.held = p.pden_residual_v
-    low = int(math.floor(rc_cells))
-    plant.dac_node = float(plant.dac_i[low] + (rc_cells - low) * (plant.dac_i[low + 1] - plant.dac_i[low]))
+    plant.f_last = state.f_hz
+    # the plant decays its held voltage to the next window before it adds the window's step
+    plant.held = state.held_v / plant.decay
+    plant.dac_node = state.dac_a
+    if state.history is not None:
+        plant.set_gm_history(state.history)
 
-    # the first edge: PDEN low, DEC from the residual
-    sd = 0
-    code, sd = modulate(acc, sd)
-    dec = p.pden_residual_v * math.exp(-(p.strobe_delay_s - p.window_delay_s) / p.leak_tau_s) > p.cmp_offset_v
-    acc = acc + KI if dec else acc - KI
-
+    acc, sd, code = state.acc, state.sd, state.code
     phases = []
     for k in range(edges):
         controls = Controls(band=band, cells=code, rcbyp=False, trim=TRIM, pden=True,
@@ -147,18 +211,20 @@ def model_phases(params, acc, rc_cells, phase0_deg, step_s, band=0, edges=SAMPLE
 
 def fitted_params(values, corner, temp, points, cell):
     """Params from the block runs and the preset run's two codes. Fields that the step response does
-    not read (drift, start-up, DIV delay, noise) hold neutral values, and source says so."""
+    not read (drift, start-up, DIV delay, noise, the PDEN-low residual) hold neutral values, and
+    source says so."""
     low, high = points
     values = dict(values)
     values.update({
-        "source": f"agree bench, {corner}, schematic, {time.strftime('%Y-%m-%d')}: detector, gmprop, comparator "
-                  "and kick from block runs, the ring from the loop deck's preset; drift, start-up, DIV delay "
-                  "and noise not measured (neutral values, unread by the step)",
+        "source": f"agree bench, {corner}, schematic, {time.strftime('%Y-%m-%d')}: detector, gmprop, comparator, "
+                  "kick and CTRL's pole from block runs, the ring from the loop deck's preset; drift, start-up, "
+                  "DIV delay, noise and the PDEN-low residual not measured (neutral values, unread by the step)",
         "corner": corner, "temp_c": temp, "f_ref_hz": loopbench.FREF,
         "ring_codes": [low["code"], high["code"]],
         "ring_f_hz": [[low["f"], high["f"]] for _ in range(64)],
         "icell_a": cell, "inl_cells": [0.0] * CODES,
         "drift_cold_ratio": 1.0, "drift_hot_ratio": 1.0, "startup_us": 1e-3, "div_delay_s": 1e-9,
+        "pden_residual_v": 0.0,
         "ring_l1m_dbc_hz": -300.0, "ring_noise_carrier_hz": loopbench.FTARGET, "ring_flicker_corner_hz": 1.0,
         "det_noise_a2_per_hz": 0.0, "dac_noise_a2_per_hz": 0.0, "refrx_jitter_s": 0.0})
     missing = [name for name in Params.names() if name not in values]
@@ -171,13 +237,22 @@ def fitted_params(values, corner, temp, points, cell):
 # Block runs for the model
 # ------------------------------------------------------------------------------------------------
 def fit(where, folder, band, code, vctrl):
-    """The detector, gmprop, comparator and kick fields, from the model bench's decks."""
+    """The detector, gmprop (with its step response at the loop's TRIM), comparator, kick and
+    CTRL-pole fields from the model bench's decks: the kick deck first, whose tap swing the
+    detector's runs take, beside gmprop's and the comparator's."""
     values = {}
-    tap = modelbench.isf(where, folder, band, code, loopbench.FTARGET)
+    with ThreadPoolExecutor(max(1, min(2, spice.workers() - 1))) as pool:
+        tapping = pool.submit(modelbench.isf, where, folder, band, code, loopbench.FTARGET, KICKS)
+        controls = pool.submit(lambda: (modelbench.ctrl(where, folder), modelbench.comparator(where, folder),
+                                        modelbench.gm_step(where, folder, TRIM)))
+        tap = tapping.result()
+        fronting = pool.submit(modelbench.front, where, folder, tap, 1 / tap["period"], vctrl, False)
+        gm, values["cmp_offset_v"], response = controls.result()
+        runs, first, _ = fronting.result()
+    values.update(response)
     values["kick_rad_per_c"] = modelfit.kick_at_crossing(tap["phases"], tap["steps"], modelbench.KICK_CHARGE)
-    values.update(modelbench.ctrl(where, folder))
-    values["cmp_offset_v"] = modelbench.comparator(where, folder)
-    runs, first, residual = modelbench.front(where, folder, tap, 1 / tap["period"], vctrl)
+    values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
+    values.update(gm)
 
     # as the model bench reads them
     order = sorted(runs)
@@ -186,10 +261,17 @@ def fit(where, folder, band, code, vctrl):
     values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, steps)
     lock = modelfit.lock_phase(phase, steps)
     kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in order], [runs[k]["kickn"] for k in order], lock)
-    modelfit.front_fields(values, first, residual, kick)
+    modelfit.front_fields(values, first, 0.0, kick)
     figures = {"fit_s_curve_zero_deg": round(lock, 2), "fit_kick_fc": round(kick * 1e15, 3),
-               "fit_leak_tau_ns": round(first["tau"] * 1e9, 3), "fit_gm_trim_ua_per_v": round(
-                   values["gm_a_per_v"][TRIM] * 1e6, 3)}
+               "fit_leak_tau_ns": round(first["tau"] * 1e9, 3),
+               "fit_gm_trim_ua_per_v": round(values["gm_a_per_v"][TRIM] * 1e6, 3),
+               "fit_gm_offset_mv": round(values["gm_offset_v"] * 1e3, 4),
+               "fit_cmp_offset_mv": round(values["cmp_offset_v"] * 1e3, 4),
+               "fit_ctrl_pole_mhz": round(tap["ctrl_pole_hz"] / 1e6, 2),
+               "fit_gm_step_peak": round(max(response["gm_step"]), 3),
+               "fit_gm_step_half_ns": round(response["gm_step_s"][int(np.argmax(np.asarray(response["gm_step"]) >= 0.5))]
+                                            * 1e9, 2),
+               "fit_ctrl_step_mhz_per_ua": round(tap["ctrl_step_hz"] / modelbench.CTRL_STEP_A * 1e-12, 4)}
     return values, figures
 
 
@@ -197,26 +279,94 @@ def fit(where, folder, band, code, vctrl):
 # The transistor run
 # ------------------------------------------------------------------------------------------------
 class Agree(loopbench.Loop):
+    def whole_deck(self, path, label):
+        """loop.sp in path at this corner's fixed step: (output, CPU seconds). A stop fails the bench."""
+        if not (path / "state.sp").exists():
+            raise BenchError(f"{path.name}: the loop bench wrote no start state (state.sp)")
+        params = path / "params.sp"
+        lines = [line for line in params.read_text().splitlines() if not line.startswith(".param tstep ")]
+        params.write_text("\n".join(lines + [f".param tstep = {deck_step(self.corner):.6e}"]) + "\n")
+        return spice.run(path, "loop.sp", label=label)
+
+    def slice_crossings(self):
+        """The ring's crossings from the start code with no reference edge, as far as the first
+        sampling edge: the deck's path up to that edge does not depend on when it comes."""
+        path = self.folder("slice")
+        self.write_setup(path, self.behavioural)
+        stop = loopbench.T_REF0 + loopbench.TREF + self.refrx_delay + 2.5 * self.tring
+        self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc,
+                          tpden=loopbench.T_REF0 + loopbench.T_PDEN)
+        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI)
+        _, cpu = self.whole_deck(path, "slice")
+        w = loopbench.read_run(path)
+        return loopfig.crossings(w["t"], w["ring"], 0.0), cpu
+
     def step_run(self):
-        """The loop from lock through the step; (sampling edges, ring crossings, figures)."""
-        # the loop bench's run folder with the stepped deck in place of its own
+        """The loop from lock through the step: (the run's waveforms, sampling edges, ring crossings,
+        figures)."""
+        ring, slice_cpu = self.slice_crossings()
+        delay = self.delay_from(ring, self.centre_deg, "slice")
         path = self.folder("step")
         (path / "loop.sp").write_text(DECK.read_text())
-        (path / "step.sp").write_text(f".param dref = {self.step_s:.6e}\n")
-        delay, _, cpu = self.delay_for(path, self.behavioural, self.centre_deg, vrc=self.vrc)
+        (path / "step.sp").write_text(f".param dref = {self.step_s:.6e}\n.param dedge = {STEP_EDGE}\n")
+        self.write_setup(path, self.behavioural)
+        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI)
         t_first = delay + loopbench.TREF + self.refrx_delay
         stop = t_first + (SAMPLED - 1) * loopbench.TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = loopbench.run_loop(path, self.notes)
+        _, run_cpu = self.whole_deck(path, "step")
         w = loopbench.read_run(path)
         self.check_window(w, "step")
         figures = self.start_check(w, t_first)
+        held, checked = loopbench.check_state(path)
+        figures.update({"state_held_mv": round(held * 1e3, 3), "state_checked_mv": round(checked * 1e3, 3)})
         sampling, ring, _, _ = self.edges(w, t_first, stop)
         if len(sampling) != SAMPLED:
             raise BenchError(f"run step: {len(sampling)} sampling edges, {SAMPLED} expected")
-        figures["step_run_cpu_min"] = round((cpu + run_cpu) / 60, 2)
+        figures["slice_cpu_min"] = round(slice_cpu / 60, 2)
+        figures["step_run_cpu_min"] = round(run_cpu / 60, 2)
         np.savez(path / "edges.npz", sampling=sampling, ring=ring)
-        return sampling, ring, figures
+        return w, sampling, ring, figures
+
+    def model_start(self, w, sampling, ring, index):
+        """The transistor loop's State at sampling edge `index`, before its window."""
+        vdd = self.vdd
+        ref = loopfig.crossings(w["t"], w["ref"], vdd / 2)
+        first = ref[ref < sampling[0] - loopbench.TREF / 2]
+        if not len(first) or abs(sampling[0] - first[-1] - loopbench.TREF) > 0.1e-9:
+            raise BenchError("run step: no first reference edge one cycle before the first sampling edge")
+        edges = np.r_[first[-1], sampling[:index + 1]]
+        decisions = self.decisions(w, edges)
+        acc, sd, codes = replay(self.start, decisions)
+
+        # the cells each edge loaded, against the run's own thermometer count
+        for edge, following, code in zip(edges, np.r_[edges[1:], edges[-1] + loopbench.TREF], codes):
+            inside = (w["t"] > edge + 1e-9) & (w["t"] < following - 0.5e-9)
+            cells = float(np.mean(w["code"][inside]))
+            if abs(cells - code) > 0.05:
+                raise BenchError(f"run step: the cells read {cells:.2f} after the edge at {edge * 1e9:.2f} ns "
+                                 f"where the logic's replay loads {code}")
+
+        opens = loopfig.crossings(w["t"], w["smp"], vdd / 2)
+        opens = opens[opens > sampling[index]]
+        if not len(opens):
+            raise BenchError(f"run step: no window after sampling edge {index}")
+        at = opens[0] - 20e-12
+        held = float(np.interp(at, w["t"], w["sdiff"]))
+        vrc = float(np.interp(at, w["t"], w["vrc"]))
+        cells = self.k + (vrc - self.lo["vrc"]) / (self.hi["vrc"] - self.lo["vrc"])
+        read = ring[(ring > at - RING_READ) & (ring < at)]
+        read = read[len(read) - 1 - 4 * ((len(read) - 1) // 4):]
+        if len(read) < 5:
+            raise BenchError(f"run step: {len(read)} ring crossings before sampling edge {index}")
+        phase = float(loopfig.wrap(loopfig.ring_phase(sampling[index:index + 1], ring)[0] - self.centre_deg))
+        return State(phase_deg=phase, held_v=held, acc=acc, sd=sd, code=codes[-1], dac_a=cells * self.cell,
+                     f_hz=(len(read) - 1) / (read[-1] - read[0]), at_s=float(at), read_s=float(read[0]))
+
+    def cells_at(self, w, when):
+        """The DAC's RC node in cells at the given times, from the preset's two codes."""
+        vrc = np.interp(when, w["t"], w["vrc"])
+        return self.k + (vrc - self.lo["vrc"]) / (self.hi["vrc"] - self.lo["vrc"])
 
 
 def cpu_minutes():
@@ -225,24 +375,26 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def run(bench, where, temp):
+def run(bench, where):
     figures = bench.figures
     bench.step_s = STEP_DEG / 360.0 / loopbench.FTARGET
+    deck_step(where["name"])
     bench.preset()
     figures["step_ps"] = round(bench.step_s * 1e12, 3)
 
+    # the step run beside the block runs: one ngspice process for it, the rest for the fit
     fit_dir = bench.dir / "fit"
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(min(2, spice.workers())) as pool:
         fitting = pool.submit(fit, where, fit_dir, bench.band, bench.k, bench.lo["ctrl"])
         stepping = pool.submit(bench.step_run)
         errors = []
         try:
             values, fit_figures = fitting.result()
             figures.update(fit_figures)
-        except (modelbench.BenchError, modelfit.FitError, ringbench.BenchError, OSError, KeyError) as error:
+        except (BenchError, modelfit.FitError, OSError, KeyError) as error:
             errors.append(f"fit: {error}")
         try:
-            sampling, ring, step_figures = stepping.result()
+            w, sampling, ring, step_figures = stepping.result()
             figures.update(step_figures)
         except (loopbench.BenchError, BenchError, ValueError, IndexError, OSError) as error:
             errors.append(f"run step: {error}")
@@ -253,14 +405,35 @@ def run(bench, where, temp):
     phase = loopfig.unwrap_deg(loopfig.ring_phase(sampling, ring))
     step_t, response_t = response_deg(sampling, ring)
 
-    # the model from the same code, trim and first phase
-    params = fitted_params(values, bench.corner, temp, (bench.lo, bench.hi), bench.cell)
+    # the model from the transistor run's state at the edge before the step
+    params = fitted_params(values, bench.corner, where["temp"], (bench.lo, bench.hi), bench.cell)
     params.save(fit_dir / "params.json")
-    phase0 = float(loopfig.wrap(phase[0] - bench.centre_deg))
-    rc_cells = bench.k + bench.frac
-    step_m, response_m = relative(model_phases(params, bench.start, rc_cells, phase0, bench.step_s))
+    state = bench.model_start(w, sampling, ring, STEP_INDEX - 1)
+    state.history = input_history(params, w["t"], w["sdiff"], state.at_s)
 
-    figures["start_phase_deg"] = round(phase0, 2)
+    # the model's ring over the interval that the run's frequency was read over, from the same
+    # inputs, sets the model's offset from the run's own ring
+    read = np.linspace(state.read_s, state.at_s, 9)
+    model_fs = [model_f(params, State(0.0, 0.0, 0, 0, 0, float(cells) * bench.cell, 0.0,
+                                      history=input_history(params, w["t"], w["sdiff"], when)), bench.band)
+                for when, cells in zip(read, bench.cells_at(w, read))]
+    state.f_offset_hz = state.f_hz - float(np.mean(model_fs))
+    step_m, response_m = relative(model_phases(params, state, bench.step_s, band=bench.band))
+
+    # the held voltage that gmprop needs to carry the ring from the DAC's own frequency to its own
+    plant = Plant(params, 32, seed=1, noise=False)
+    kring = plant.kring_hz_per_a(bench.band, bench.k)
+    carried = (state.f_hz - plant.f_at_current(bench.band, state.dac_a)) / kring
+    figures["start_phase_deg"] = round(state.phase_deg, 2)
+    figures["start_sdiff_mv"] = round(state.held_v * 1e3, 2)
+    figures["start_f_off_mhz"] = round((state.f_hz - loopbench.FTARGET) / 1e6, 4)
+    figures["start_rc_cells"] = round(state.dac_a / bench.cell, 4)
+    figures["start_code"] = state.code
+    figures["start_sdiff_for_offset_mv"] = round(carried / params.gm_a_per_v[TRIM] * 1e3, 2)
+    # and the voltage that the detector settles to at the state's phase, window after window
+    settles = plant.step_v(math.radians(state.phase_deg)) / (1 - plant.decay)
+    figures["start_sdiff_for_phase_mv"] = round(settles * 1e3, 2)
+    figures["model_offset_mhz"] = round(state.f_offset_hz / 1e6, 4)
     figures["step_transistors_deg"] = round(step_t, 3)
     figures["step_model_deg"] = round(step_m, 3)
     for k in (1, 5, 10, 15):
@@ -268,6 +441,9 @@ def run(bench, where, temp):
         figures[f"model_cycle{k}_deg"] = round(float(response_m[k - 1]), 3)
     figures["step_err_pct"] = round(step_err_pct(response_m, response_t), 2)
     np.savez(bench.dir / "response.npz", transistors=response_t, model=response_m, phase=phase)
+    (bench.dir / "start.json").write_text(json.dumps({
+        "band": bench.band, "k": bench.k, "frac": bench.frac, "start": bench.start, "cell": bench.cell,
+        "centre_deg": bench.centre_deg, "lo": bench.lo, "hi": bench.hi, "step_s": bench.step_s}, indent=1) + "\n")
 
 
 def main():
@@ -277,14 +453,11 @@ def main():
     bench = None
     status = 0
     try:
-        where = ringbench.corner()
-        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-        if not math.isfinite(temp):
-            raise BenchError("$SIGNOFF_TEMP is not set: run this bench through signoff")
+        where = spice.corner("the agree bench")
         bench = Agree(argparse.Namespace(behavioural="", band=None, code=None, until=None))
-        run(bench, where, temp)
-    except (BenchError, loopbench.BenchError, ringbench.BenchError, modelbench.BenchError, modelfit.FitError,
-            ParamsError, KeyError, ValueError, IndexError, OSError) as error:
+        run(bench, where)
+    except (BenchError, loopbench.BenchError, modelfit.FitError, ParamsError, KeyError, ValueError, IndexError,
+            OSError) as error:
         print(f"agree bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         status = 1
     if bench is not None:

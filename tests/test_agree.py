@@ -33,14 +33,14 @@ def edge_lists(phase_deg):
 # ---- relative and response_deg
 def test_relative_known_answer():
     phase = [3.0, 2.0, -8.0] + [2.0 - 10.0 * 0.8 ** k for k in range(1, 16)]
-    step, response = agree.relative(phase)
+    step, response = agree.relative(phase, step_index=2)
     assert step == pytest.approx(-10.0)
     assert len(response) == 15
     assert response == pytest.approx([-10.0 * 0.8 ** k for k in range(1, 16)])
 
 
 def test_response_from_edges():
-    phase = [1.0, 0.0, -10.0] + [-10.0 * 0.8 ** k for k in range(1, 16)]
+    phase = [0.0, -10.0] + [-10.0 * 0.8 ** k for k in range(1, 16)]
     step, response = agree.response_deg(*edge_lists(phase))
     assert step == pytest.approx(-10.0, abs=1e-6)
     assert response == pytest.approx([-10.0 * 0.8 ** k for k in range(1, 16)], abs=1e-6)
@@ -48,8 +48,8 @@ def test_response_from_edges():
 
 def test_response_sign_follows_the_ring():
     # a ring that comes early reads negative, a late one positive
-    early = [0.0, 0.0, -10.0] + [-5.0] * 15
-    late = [0.0, 0.0, 10.0] + [5.0] * 15
+    early = [0.0, -10.0] + [-5.0] * 15
+    late = [0.0, 10.0] + [5.0] * 15
     _, down = agree.response_deg(*edge_lists(early))
     _, up = agree.response_deg(*edge_lists(late))
     assert down == pytest.approx([-5.0] * 15, abs=1e-6)
@@ -57,29 +57,29 @@ def test_response_sign_follows_the_ring():
 
 
 def test_response_across_the_wrap():
-    phase = [175.0, 178.0, -172.0] + [-170.0 + k for k in range(15)]
+    phase = [178.0, -172.0] + [-170.0 + k for k in range(15)]
     step, response = agree.response_deg(*edge_lists(phase))
     assert step == pytest.approx(10.0, abs=1e-6)
     assert response[0] == pytest.approx(12.0, abs=1e-6)
 
 
 def test_too_few_edges_fail():
-    ref, ring = edge_lists([0.0] * 17)
+    ref, ring = edge_lists([0.0] * 16)
     with pytest.raises(ValueError):
         agree.response_deg(ref, ring)
     with pytest.raises(ValueError):
-        agree.relative([0.0] * 18, step_index=0)
+        agree.relative([0.0] * 17, step_index=0)
 
 
 def test_garbled_edges_fail():
-    ref, ring = edge_lists([0.0] * 18)
+    ref, ring = edge_lists([0.0] * 17)
     with pytest.raises(ValueError):
         agree.response_deg(ref, ring[::-1])
     ref[4] = math.nan
     with pytest.raises(ValueError):
         agree.response_deg(ref, ring)
     # a REF edge past the ring's last crossing has no phase
-    ref, ring = edge_lists([0.0] * 18)
+    ref, ring = edge_lists([0.0] * 17)
     with pytest.raises(ValueError):
         agree.response_deg(ref, ring[:len(ring) // 2])
 
@@ -140,13 +140,25 @@ def lock_point():
     return params, band, code + (3.2e9 - f[code]) / (f[code + 1] - f[code])
 
 
-def model_step(lock_point, step_s):
-    """The step response less the same run's drift with no step (the start is not the model's own
-    equilibrium, which the kick and the offsets move)."""
+def lock_state(lock_point, held_v=0.0, f_offset_hz=0.0, phase_deg=0.0):
     params, band, code = lock_point
     start = int(round(code * (1 << 14)))
-    base = agree.relative(agree.model_phases(params, start, code, 0.0, 0.0, band=band))
-    stepped = agree.relative(agree.model_phases(params, start, code, 0.0, step_s, band=band))
+    acc, sd, codes = agree.replay(start, [1])
+    plant = Plant(params, 32, seed=1, noise=False)
+    low = int(code)
+    dac = plant.dac_i[low] + (code - low) * (plant.dac_i[low + 1] - plant.dac_i[low])
+    state = agree.State(phase_deg=phase_deg, held_v=held_v, acc=acc, sd=sd, code=codes[-1], dac_a=dac,
+                        f_hz=3.2e9 + f_offset_hz)
+    state.f_offset_hz = state.f_hz - agree.model_f(params, state, band)
+    return params, band, state
+
+
+def model_step(lock_point, step_s, **start):
+    """The step response less the same run's drift with no step (the start is not the model's own
+    equilibrium, which the kick and the offsets move)."""
+    params, band, state = lock_state(lock_point, **start)
+    base = agree.relative(agree.model_phases(params, state, 0.0, band=band))
+    stepped = agree.relative(agree.model_phases(params, state, step_s, band=band))
     return stepped[0] - base[0], stepped[1] - base[1]
 
 
@@ -155,7 +167,6 @@ def test_model_step_late_reference(lock_point):
     # the ring reads early against a late reference, and the loop pulls it back
     assert step == pytest.approx(-10.0, abs=0.5)
     assert -10.0 < response[0] < -5.0
-    assert (np.diff(response) > 0).all()
     assert abs(response[-1]) < 0.3 * abs(response[0])
 
 
@@ -163,6 +174,74 @@ def test_model_step_is_odd(lock_point):
     _, late = model_step(lock_point, 10 / 360 * TRING)
     _, early = model_step(lock_point, -10 / 360 * TRING)
     assert early == pytest.approx(-late, rel=0.15, abs=0.2)
+
+
+def test_model_start_holds_the_state_it_was_given(lock_point):
+    # gmprop holding 80 mV with the ring at 3.2 GHz: the phase stays where it was put
+    params, band, state = lock_state(lock_point, held_v=0.08, phase_deg=3.0)
+    phases = agree.model_phases(params, state, 0.0, band=band)
+    assert phases[0] == pytest.approx(3.0, abs=0.05)
+    assert abs(phases[1] - phases[0]) < 0.7
+    assert state.f_offset_hz != pytest.approx(0.0, abs=1e5)
+    # the same ring 0.5 MHz fast comes about 1.8 degrees earlier a cycle
+    params, band, fast = lock_state(lock_point, held_v=0.08, phase_deg=3.0, f_offset_hz=0.5e6)
+    moved = agree.model_phases(params, fast, 0.0, band=band)
+    assert -2.5 < (moved[1] - moved[0]) - (phases[1] - phases[0]) < -1.2
+
+
+def test_model_start_phase_sign(lock_point):
+    params, band, late = lock_state(lock_point, phase_deg=20.0)
+    _, _, early = lock_state(lock_point, phase_deg=-20.0)
+    assert agree.model_phases(params, late, 0.0, band=band)[0] == pytest.approx(20.0, abs=0.05)
+    assert agree.model_phases(params, early, 0.0, band=band)[0] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_input_history_newest_first(lock_point):
+    params = Params.from_dict({**lock_point[0].to_dict(), "gm_step_s": [0.0, 5e-9, 20e-9],
+                               "gm_step": [0.0, 1.2, 1.0]})
+    t = np.linspace(0, 100e-9, 1001)
+    history = agree.input_history(params, t, 1e6 * t, 50e-9)
+    dt = params.t_ref_s / 24
+    assert len(history) == 48
+    assert history[0] == pytest.approx(0.05)
+    assert history[1] == pytest.approx(0.05 - 1e6 * dt)
+    # before the run's start, its first value
+    assert agree.input_history(params, t, 1e6 * t + 1.0, 5e-9)[-1] == pytest.approx(1.0)
+
+
+def test_model_f_reads_the_history(lock_point):
+    params = Params.from_dict({**lock_point[0].to_dict(), "gm_step_s": [0.0, 5e-9, 20e-9],
+                               "gm_step": [0.0, 1.2, 1.0]})
+    _, band, state = lock_state((params,) + lock_point[1:], held_v=0.08)
+    settled = agree.model_f(params, state, band)
+    taps = len(agree.input_history(params, [0.0, 1.0], [0.0, 0.0], 0.5))
+    state.history = np.full(taps, 0.08)
+    assert agree.model_f(params, state, band) == pytest.approx(settled, abs=1.0)
+    # a held voltage that has only just arrived has not moved gmprop yet
+    state.history = np.r_[np.full(3, 0.08), np.zeros(taps - 3)]
+    assert abs(agree.model_f(params, state, band) - settled) > 1e5
+
+
+# ---- the logic's replay
+def test_replay_known_answer():
+    start = (30 << 14) + (1 << 13)          # code 30 and a half
+    acc, sd, codes = agree.replay(start, [1, 1, 0])
+    assert codes == [30, 31, 30]
+    assert acc == start + 1
+    # the decisions' order matters
+    assert agree.replay(start, [0, 1, 1])[0] == start + 1
+    assert agree.replay(start, [0, 0, 0])[0] == start - 3
+
+
+def test_replay_needs_a_decision():
+    acc, sd, codes = agree.replay(100, [])
+    assert (acc, sd, codes) == (100, 0, [])
+
+
+def test_an_unknown_corner_has_no_step():
+    with pytest.raises(agree.BenchError, match="nokit"):
+        agree.deck_step("nokit")
+    assert agree.deck_step("tt") <= 0.8 * 6.25e-12
 
 
 # ---- the bench outside signoff

@@ -2,13 +2,16 @@
 * ------------------------------------------------------------------------------------------------
 * agree.sp: the whole loop under a reference phase step
 * ------------------------------------------------------------------------------------------------
-* benches/agree.py copies this deck into its run folder as loop.sp and writes the loop bench's four
-* includes beside it, with step.sp holding the step's size; the deck then runs by hand.
+* benches/agree.py copies this deck into its run folder as loop.sp and writes the loop bench's five
+* includes beside it (state.sp starts the slow nodes at the preset's final values), with step.sp
+* holding the step's size and first edge; the deck then runs by hand. Its maximum step is fixed by corner in benches/agree.py (DECK_STEP): 5 ps at tt, ss_hot and
+* ff_cold, 0.8 of the 6.25 ps at which the whole deck stopped at tt.
 
 .include setup.sp
 .include params.sp
 .include logic.sp
 .include nodeset.sp
+.include state.sp
 .include step.sp
 
 * supplies
@@ -17,11 +20,12 @@ vdd25 vdd25 0 {vdd25}
 ven   en    0 {vdd}
 
 * reference: 100 MHz from a 50 ohm source, 200 ps 10-90% edges, held at its mean until the first
-* edge as in the loop bench. Every edge from the fourth on comes dref later. The switch from the
-* nominal train to the delayed one falls in the low half of the third cycle, where both are at 0 V.
+* edge as in the loop bench. Every edge from edge dedge on (the first is edge 1) comes dref later.
+* The switch from the nominal train to the delayed one falls in the low half of the cycle before,
+* where both are at 0 V.
 vrefa   refa    0      pulse(0 {vdd} {tref0} 250p 250p {tref/2 - 250p} {tref})
 vrefb   refb    0      pulse(0 {vdd} {tref0 + dref} 250p 250p {tref/2 - 250p} {tref})
-brefsrc refsrc  0      v = time < {tref0 + 2.75 * tref} ? v(refa) : v(refb)
+brefsrc refsrc  0      v = time < {tref0 + (dedge - 1.25) * tref} ? v(refa) : v(refb)
 vrefdc  refsrc2 refsrc pwl(0 {vdd/2} {tref0} {vdd/2} {tref0 + 250p} 0)
 rrefsrc refsrc2 refin  50
 
