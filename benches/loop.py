@@ -103,23 +103,25 @@ WINDOW = 29                 # DAC cells that d_cosim brings out
 # oscillating-state voltages, and every whole-deck run checks them at t = 0. Those that float behind
 # large resistors are held there by .ic: the band banks' switch nodes, which the ring's swing pumps
 # through the junctions against their 100 kohm-class pulls, the detector's and the dummy taps'
-# AC-coupled gates, the detector's switch nodes, which float while PDEN is low (40 to 50 mV of drift
-# over 30 ns at tt, through the transconductors' capacitance onto ring stage 1), and VCM. The references that followers drive (the ring's VBF, VBL, NBB, NVD,
-# NVC; the duty loop's nodes) sit within 0.6 mV of their operating point once the ring runs, and a
-# hold there started the ring at ff_cold in a mode near 4.5 GHz with VBL collapsed, so they are
-# only checked.
+# AC-coupled gates, the detector's switch nodes, which float while PDEN is low and share charge with
+# the sample nodes at every window (20 to 48 mV of drift over 30 ns at tt), and VCM. The references
+# that followers drive (the ring's VBF, VBL, NBB, NVD, NVC; the duty loop's nodes) sit within 0.6 mV
+# of their operating point once the ring runs, and a hold there started the ring at ff_cold in a mode
+# near 4.5 GHz with VBL collapsed, so they are only checked.
 HELD_NODES = ([("bandcap", f"xtop.xband{stage}.xb{bit}.{side}") for stage in (1, 2, 3) for bit in range(6)
                for side in "ab"]
               + [("ring", f"xtop.xring.{node}") for node in ("g2p", "g2n", "g3p", "g3n")]
               + [("bias", "xtop.vcm")]
               + [("ccspd", f"xtop.xccspd.{node}") for node in ("gp", "gn", "xpp", "xpn", "xnp", "xnn")])
+# the duty loop's nodes follow the driver's pads, so they go with drv: with drv's stand-in in the
+# settling run, ND read 5.1 mV off the preset's value at t = 0 (tt)
 CHECKED_NODES = ([("ring", f"xtop.xring.{node}") for node in ("vbf", "vbl", "nbb", "nvd", "nvc")]
-                 + [("dcc", f"xtop.xdcc.{node}") for node in ("oa", "nd")])
+                 + [("drv", f"xtop.xdcc.{node}") for node in ("oa", "nd")])
 SLOW_NODES = HELD_NODES + CHECKED_NODES
 SAMPLE_NODES = [("ccspd", "xtop.sp"), ("ccspd", "xtop.sn")]
 # the slow run: the whole deck with the blocks that hold no slow node taken from their stand-ins
 SLOW_STAND_INS = {"refrx", "pulse", "cmp", "cml2cmos", "div48"}
-SLOW_RUN = 30e-9            # the ring with ideal sinks settles within about 1 kHz by 27 ns (tt)
+SLOW_RUN = 30e-9            # the ring with an ideal sink moves under 0.05 MHz a 5 ns window by 27 ns (tt)
 SLOW_AVERAGE = 4e-9         # a node's value: its mean over the run's last 4 ns
 HELD_TOLERANCE = 1e-3       # a held node at t = 0 within 1 mV of its start value
 CHECKED_TOLERANCE = 3e-3    # a checked node within 3 mV (about two DAC codes of VBL at tt)

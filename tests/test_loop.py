@@ -316,3 +316,10 @@ def test_write_params_uses_the_deck_step(monkeypatch, tmp_path):
     assert ".param tstep = 1.5625e-12" in (tmp_path / "params.sp").read_text()
     with pytest.raises(KeyError):
         bench.write_params(tmp_path, 2e-9, 20e-9, 11, pden=0, rcbyp=1, deck="nodeck")
+
+
+def test_write_state_leaves_the_duty_loop_with_drv(tmp_path):
+    loop.write_state(tmp_path, {"drv"}, {"xtop.xdcc.nd": 1.671, "xtop.vcm": 0.6})
+    text = (tmp_path / "state.sp").read_text()
+    assert "xdcc" not in text
+    assert "xtop.vcm" in text
