@@ -194,3 +194,10 @@ the pad. The design is not changed to catch it. In its place, tests/faults/dcc_s
 crosses the duty loop's sense resistors (PADN into SP, PADP into SN), which turns the loop's
 feedback positive. Its nominal tt run reads 64.08% at 3.2 GHz and 57.97% at 1.6 GHz, so the duty row
 catches it (bench ringdrv, schematic, tt, 2026-12-20). Neither fault was run at ss_hot or ff_cold.
+
+## The bench at a fixed step
+
+The bench was changed for its step and cost (doc/notes/ringdrv-fixed-step.md): a step fixed for
+each corner and rate, 10 ns a rate, idac and gmprop as one sink on CTRL and lshv as its output
+resistance. The devices and their order changed, so its samples are other draws than those above.
+The runs with 10 samples a corner, and their figures, are in that note.

@@ -36,3 +36,12 @@ figures below. No run stopped and every operating point was found.
 | corner | nominal duty, 3.2 / 1.6 GHz | samples, worse rate | f, GHz (band) | swing, lowest | CPU, nominal and 10 samples |
 |---|---|---|---|---|---|
 | tt | 49.88%, 49.76% | 49.06 to 50.28% (sigma 0.31) | 3.091 (11), 1.559 (44) | 267.0 mVppd | 7.5 minutes |
+| ss_hot | 49.90%, 49.80% | 48.70 to 50.30% (sigma 0.45) | 3.348 (3), 1.624 (34) | 315.3 mVppd | 8.6 minutes |
+| ff_cold | 49.95%, 49.81% | 49.34 to 50.31% (sigma 0.25) | 3.115 (17), 1.562 (56) | 246.7 mVppd | 10.9 minutes |
+
+The swing column is the lowest over the samples; the nominal runs read 294.8, 341.7 and
+274.4 mVppd. One ff_cold sample swung 246.7 mVppd at 3.2 GHz. CPU is ngspice's own over the eleven
+runs, with duty.py's few seconds beside it. The cost is met at tt only: ss_hot runs its 1.6 GHz
+rate at 6 ps and ff_cold took about 1.0 CPU-minute a run in place of 0.7, so the three corners
+together take 27 CPU-minutes (65 before) against 24. Not tried: ff_cold's 1.6 GHz rate at 10 ps,
+where the earlier deck ran every sample, which would save about 8% there.
