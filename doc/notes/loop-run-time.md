@@ -63,3 +63,33 @@ The settling run is 35 reference cycles of a deck that costs about 5 CPU-seconds
 ff_cold the phase took 19 of them to settle from 87 degrees, so it was not shortened. The
 transistor run's ten cycles took about 21.7 CPU-minutes at tt in the earlier run without a
 numerical stop (24.05 with its slice), so it stays near its share only when no stop reruns it.
+
+## Cost by block at the fixed 5 ps step (2026-12-21)
+
+The whole transistor deck was timed with ngspice's rusage over a 3 ns slice from its operating point
+(tt, band 11, code 37, PDEN high, RCBYP low, 5 ps), whole and with one block at a time swapped for
+its stand-in. A block's share is the fall in device load time an iteration when it is swapped out.
+The whole deck, after the idac and CML changes of the same day, took 632 time points and 2429
+Newton iterations (3.84 a point), 35.4 s of device load in 46.0 s of transient: 14.6 ms of load an
+iteration and 15.3 CPU-s a simulated ns, against the 4.5 that the CI budget needs.
+
+The table below gives each block's share. The gmprop, pulse, bias and bank rows come from the same
+slice on the netlist of that morning (14.0 ms an iteration, 4.47 iterations a point), before the
+idac and CML changes; they were not run again.
+
+| block swapped out | PSP devices | load an iteration | share of the load |
+|---|---|---|---|
+| div48 | 302 | 10.55 ms (from 14.6) | 28% |
+| gmprop | 97 | 11.35 ms (from 14.0) | 19% |
+| idac (three-device cell) | 201 | 12.71 ms (from 14.6) | 13% |
+| pulse | 158 | 12.47 ms (from 14.0) | 11% (its stand-in's sharper edges added 20% more time points) |
+| bias | 46 | 13.9 ms (from 14.0) | none an iteration, but 11% fewer iterations |
+| lshv and the three band banks | 138 | 14.1 ms (from 14.0) | none |
+| cmp and refrx | 42 | 14.2 ms (from 14.0) | none |
+| the rest: ring (16 PSP, 32 VBIC), dividers, buffers, drv, dcc, ccspd, cml2cmos, the logic | | | about 30% |
+
+Per device, gmprop's PSP cost about 27 us an iteration and div48's about 13 us, so gmprop's switch
+trees and the divider's 302 devices are where a cut pays most. A 4/8 divider of that size, in a deck
+whose only use of DIV is the count, is the largest single cost. At 15.3 CPU-s a ns the transistor
+run's 113 ns cost about 29 CPU-minutes against its share of 12, and the spur run's 43 ns at
+1.5625 ps more than its 10; the bench prints each run's CPU time (cpu_LABEL_min).

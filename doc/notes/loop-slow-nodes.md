@@ -60,3 +60,21 @@ The preset runs, held, ring by +/-8 MHz with a period near 5 ns over their first
 3.203, 3.227, 3.238, 3.233, 3.225, 3.223 GHz in 2 ns windows from 1 ns), and the preset reads the
 last 5 ns of that. Holding the slow nodes does not take out the ring's own start-up, so the start
 code still carries the error of a frequency read before the ring has settled.
+
+## The run at tt after the change
+
+The whole bench at tt (TARCS_WORKERS=2, schematic after the CML and idac changes, 2026-12-21)
+held every slow node within 0.001 mV and checked the references within 0.34 mV at t = 0 in the
+transistor run. The preset put 3.2 GHz at code 24.2751 of band 9 (3.19785 and 3.20566 GHz at codes
+24 and 25, read over 7 to 12 ns), but the ring at code 24 read 3.17407, 3.19857, 3.20789, 3.20208,
+3.19549 and 3.19281 GHz in 2 ns windows from 1 ns: a start-up swing of about 8 MHz with a period
+near 8 ns, which the 5 ns window reads about 2 to 3 MHz high. The transistor run then held the ring
+near 3.199 GHz with SP - SN rising from +96 to +209 mV over ten cycles and the sink 1.2 uA above its
+start: f_lock 3.19898 GHz, correction -43.51 degrees (the phase slid away), count_err -0.0034,
+power 48.45 mW, start DAC -0.0025 cell, no cell moved. The settling run failed its start check on
+the duty loop's ND (5.1 mV, with drv behavioural), which the next change fixed by leaving the duty
+loop's nodes with drv. The spur run was stopped by hand.
+
+So f_lock is still about 1 MHz off at tt, now low. The preset's frequency has to be read on a ring
+that has finished its start-up swing: a longer preset window, or a ring started from a running
+state, is the next attempt. Not run: ss_hot and ff_cold.
