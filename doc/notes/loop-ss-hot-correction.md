@@ -38,7 +38,9 @@ the operating point, but each after a code step whose own drift it also carried.
 
 ## Fix
 
-None yet. To try next: take the preset's frequency in a window after the ring has settled (about
+First attempt (2026-12-21): the slow nodes started from a slow run and checked at t = 0
+(doc/notes/loop-slow-nodes.md). It left f_lock 3.19898 GHz at tt, about 1 MHz low, because the
+preset reads the ring during its own start-up swing. Earlier ideas, still open: take the preset's frequency in a window after the ring has settled (about
 30 to 40 ns from the operating point), which costs about 25 ns more a code run, or start the
 transistor runs from a state that has run as long as the preset's window. The sink's creep at a
 fixed code belongs to idac and bias (the architecture's limit for the DAC's drift is 0.1 cell).

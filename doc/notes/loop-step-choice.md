@@ -48,7 +48,7 @@ at each corner's step belongs to the ring deck (doc/notes/ring-step-choice.md).
 Each whole-deck run of the bench counts as one point. At tt (schematic after the CML and idac
 changes, 2026-12-21) none of the slow run, the four preset runs, the slice and the ten-cycle
 transistor run stopped at 5 ps: 0 of 7 whole-deck runs. The spur run ran 4 CPU-minutes at
-1.5625 ps without a stop before it was stopped by hand. At ff_cold the slow run and three preset
-runs ran through at 5 ps (0 of 4; the preset then was a form since changed). ss_hot was not run at
+1.5625 ps without a stop before it was stopped by hand. At ff_cold the slow run and two preset
+runs ran through at 5 ps (0 of 3, in a form of the bench since changed). ss_hot was not run at
 5 ps. Seven runs bound a stop rate only under about 35%, so the step is held to the 0.8 rule and
 judged again as the corners are run.
