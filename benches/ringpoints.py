@@ -25,14 +25,15 @@ NumericalStop = spice.NumericalStop
 # ---- maximum step by corner ---------------------------------------------------------------------
 # A point runs at a fiftieth of its period and never above its corner's step below. Each step is
 # fixed in advance at no more than 0.8 of the smallest step at which this deck has stopped at that
-# corner, from stop rates over the bench's points and points it never uses
-# (doc/notes/ring-step-choice.md). A stopped point fails the bench: no point is ever run again.
+# corner, and judged by the stop rate over the bench's points and benches/ring/heldout.csv
+# (doc/notes/ring-step-choice.md). Choose again whenever an HBT block changes. A stopped point fails
+# the bench: no point is ever run again.
 #
-#   corner      step        smallest step stopped at
+#   corner      step        smallest step stopped at, points run at this step and their stops
 STEP_MAX_CORNER = {
-    "tt":       8e-12,      # 10 ps
-    "ss_hot":   6.4e-12,    # 8 ps
-    "ff_cold":  10e-12,     # none seen at 10 ps
+    "tt":       8e-12,      # 10 ps; 166 points, 0 stops
+    "ss_hot":   6.4e-12,    # 8 ps; 167 points, 0 stops
+    "ff_cold":  10e-12,     # none; 68 points, 0 stops
 }
 STEPS = 50                  # steps a ring cycle, at most
 

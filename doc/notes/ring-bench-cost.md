@@ -135,3 +135,73 @@ ceiling makes it run about 530 steps.
 The bench is still above 30 CPU-minutes at tt and ss_hot. Every cut that is left changes the
 measurement: the window (which two periods alias), the step ceiling (which stops at ss_hot) or the
 set of points (the overlap needs both ends of every band).
+
+## Fixed steps, no reruns, and where a point's time goes
+
+What failed: with every retry round removed and each corner's step fixed in advance
+(doc/notes/ring-step-choice.md), the bench still costs more than the 25 CPU-minutes a corner of the
+CI budget, and at ss_hot more than twice that.
+
+Cause: one session of four tt points (bands 0, 21, 42 and 63 at code 0, the deck by hand with the
+blocks of that morning, 2026-12-21, ngspice's own counters) shows where the time goes. The transient
+is about 95% of a point, and the matrix load, that is the device evaluations, is 92% of the
+transient. A step takes 4 to 6.5 Newton iterations at 6.6 to 7.3 ms each. The deck holds 522 PSP
+devices, and 392 of them sit in blocks whose inputs do not move during a point: idac 201, gmprop 97,
+lshv 48 and bias 46. At about 13 us a device and iteration they take about 5 ms of every iteration.
+The bench cannot cut them, because the row's deck carries each block as drawn.
+
+At ss_hot a second cost appears with the CML blocks of 11:38 (one-level div2 latches on an
+AC-coupled clock). Every point's operating point falls into dynamic gmin stepping although its
+nodeset comes from the operating point of its own code group, and the reference operating points at
+band 32 report a singular matrix at xdv2.ckp1 or xdv2.nb first. A session's analysis time is then
+about twice its transients' (549 s against 289 s for sixteen points), so the operating points take
+about half of the 72.72 CPU-minutes of that run. The reference operating points at tt fall into gmin
+stepping too.
+
+Fix: the cuts below keep what the figures mean. The effect of each was measured on single points
+(tt, the deck by hand, 2026-12-21).
+
+| change | saving | effect on the figures |
+|---|---|---|
+| abstol 100 pA to 1 nA (a cell is 4 uA) | 27% of the Newton iterations at band 21, 2% at band 63; 12% of the two points' time | f moved 9 ppm at band 21 and not at band 63 |
+| no lock-point rounds at 3.2 GHz (the loop bench finds its own) | 2 to 4 points and two rounds of sessions | none on the four rows |
+| a period estimate from neighbouring bands at the same code, and slack by source (1.04 within a band, 1.05 across bands, 1.2 from the table) | none, a guard: at ss_hot the DAC spans about 10.6% of f against the table's 13%, so a code-63 period scaled from code 0 came out about 2% short | none |
+
+The changes below were tried and rejected.
+
+| change | saving | reason |
+|---|---|---|
+| three periods from the first crossing of either sign (3.5 periods after the start-up in place of 4) | 9% | f moved -0.44% at band 0 and +0.35% at band 42: the window's phase against the dividers' four-period pattern |
+| reltol 2e-3 | 8% | f moved 18 ppm, and a tolerance moves the stop edge: the step rates were run without it |
+| abstol 10 nA | none | more iterations at band 21, f moved 100 ppm |
+
+## Results with fixed steps
+
+The runs below are bench ring through signoff (schematic, 2026-12-21, two workers, with the other
+benches keeping the eight cores busy).
+
+| run                                              | corner  | step (ps) | points | stops      | CPU-minutes | wall (min) |
+|--------------------------------------------------|---------|----------:|-------:|------------|------------:|-----------:|
+| before: code-group nodesets, retry rounds        | tt      | 10        | 154    | 3 rerun    | 38.46       | 20.11      |
+| before: code-group nodesets, retry rounds        | ss_hot  | 7         | 155    | 2 rerun    | 75.82       | 43.29      |
+| either-sign window, blocks of the morning        | tt      | 8         | 150    | 0          | 30.29       | 16.95      |
+| fixed steps                                      | ss_hot  | 6.4       | 151    | 0          | 72.72       | 39.95      |
+| fixed steps                                      | tt      | 8         | 150    | 0          | 37.70       | 20.54      |
+| fixed steps, ended by hand after 68 points       | ff_cold | 10        | 68     | 0          | about 19    | 11         |
+
+The figures of the last runs are listed below.
+
+| corner | f_low_ghz | f_high_ghz | overlap_pct | headroom_pct |
+|--------|----------:|-----------:|------------:|-------------:|
+| tt     | 1.0897    | 4.4046     | 75.32       | 5.52         |
+| ss_hot | 0.9368    | 3.6414     | 72.39       | 3.57         |
+
+The CPU time of a step follows the machine's load, which was heavier in the fixed-step runs than in
+the earlier ones, so the rows compare only roughly. At tt the 8 ps step adds steps in bands 15 to 63
+against the earlier 10 ps.
+
+The bench is above 25 CPU-minutes at tt and ss_hot, and at ff_cold its first 68 points already took
+about 19. The places left to cut are in the blocks and
+the operating point, not in the bench's window or points: the static blocks' PSP count (the DAC's
+cells, gmprop's switch trees) and the gmin stepping of every operating point since the one-level
+div2.

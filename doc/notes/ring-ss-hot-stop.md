@@ -110,3 +110,11 @@ step), bands 9 to 16 (9 to 10 ps) ran 9 of 16, and the points at the bench's 10 
 band_overlap and headroom still have no figure at ss_hot. The next steps are a bench ceiling of
 7 ps at ss_hot (benches/ring.py, STEP_MAX), the first div2's tail headroom (a tail that works at
 0.3 V, or a clock shifted by less than a Vbe) and the ring pairs' 0.43 V of forward Vbc.
+
+## A fixed step in place of reruns
+
+The bench no longer reruns a stopped point. Each corner runs at a maximum step fixed in advance
+from stop rates over the bench's points and held-out ones (doc/notes/ring-step-choice.md), and a
+stop fails the bench with its band, code, device and time. With the CML blocks of 2026-12-21
+(one-level div2 latches, decoupled bias nodes), the whole bench at ss_hot at 6.4 ps ran 151 points
+and 16 held-out points without a stop. The cause of the stop edge itself is still open.
