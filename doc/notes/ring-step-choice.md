@@ -22,7 +22,8 @@ fiftieth of a period, so "at the cap" counts the points that ran at the corner's
 
 No stop has been seen at any corner's step. At ff_cold no ring point has stopped at all, so its
 step stays at the 10 ps that the dividers' and driver's edges need. The ff_cold rate rests on 68
-points only: its bench was ended before its mid-code rounds, and its held-out points were not run.
+points only: its bench was ended by hand after 68 of its 128 band ends, and its held-out points
+were not run.
 Zero stops in about 160 points bounds the rate only to a few percent, so these steps are checked
 again at every landing.
 
@@ -42,7 +43,7 @@ gets them), and `--step-ps` for a trial step. `--tally RUN` reads the sessions o
 | held-out                              | ss_hot  | 6.4       | 16     | 16         | 0     | 10.26       |
 | bench                                 | tt      | 8         | 150    | 107        | 0     | 37.70       |
 | held-out                              | tt      | 8         | 16     | 13         | 0     | 4.26        |
-| bench, ended by hand before its mid-code rounds | ff_cold | 10 | 68 | 32 | 0 | about 19 (68 points) |
+| bench, ended by hand after 68 of its 128 band ends | ff_cold | 10 | 68 | 32 | 0 | about 19 (68 points) |
 
 The stop at 10 ps at tt was band 34, code 0, in xdv1.xqds2 at 1.172 ns, during the first divider's
 start-up.
