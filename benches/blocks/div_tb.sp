@@ -8,7 +8,7 @@ div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first 
 * Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 42 ns, the chain at 3.2 GHz, with
 * the worst forward Vbc of each div2's latch devices from the operating point on;
 * 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0, 8.0 GHz (first div2's division); 4. tran 139 ns,
-* the chain held static, xt at 1.3 GHz through the codes.
+* the chain held static (the div2 unbiased), xt at 1.3 GHz through the codes.
 * Deterministic start: each div2's DC point is the balanced (metastable) state, and .ic on a latch
 * node does not converge in this deck, so a 5 fC kick into each div2's QP at 50 ps breaks the
 * symmetry (noise does it in silicon); every div48 flip-flop gets .ic (slave node high, master
@@ -435,6 +435,10 @@ alterparam ain=0
 alterparam aoff=0.2
 alterparam ack=1
 reset
+* the div2 take their clock through cap_cmim, so the input's offset does not hold them, and with no
+* clock they run free: their bias is cut for this run
+alter Ibd1 dc = 0
+alter Ibd2 dc = 0
 tran 15p 139.3n 0 15p
 let vmt = 0.5*v(vdd12t)[0]
 * code: measurement start (tA) and segment end (cycles at 1.3 GHz)

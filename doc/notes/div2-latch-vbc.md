@@ -49,3 +49,12 @@ reads vbc_div2a_mv = 333.8 and vbc_div2b_mv = 201.5 with its ideal 50 uA, divide
 tested frequency up to 8 GHz (f_div2a_max_ghz = 8), counts 8 through the chain and every div48
 code, and gives 1.75 mA for the first div2 and 1.05 mA for the second. The bench had no Vbc figure
 before this change.
+
+At slow_cold (benches/blocks/crossings.toml, schematic, 2026-12-21, 12.7 CPU-minutes) the bench
+reads vbc_div2a_mv = 391.6 and vbc_div2b_mv = 225.6, under 0.4 V by 8 mV with its ideal 50 uA where
+the bias block gives 43 uA (0.312 V in the scratch deck), and divides to 8 GHz. Its div48 code run
+stopped there ('timestep too small' at 2.7 ns in cmlbuf's xqd, 15 ps): with the clock AC-coupled,
+the input's static offset no longer holds the div2, which ran free at a 15 ps step. The bench now
+cuts the two div2's bias for that run, and at slow_cold it then reads every div48 code right
+(4, 5, 6, 7, 8, 8) with the same Vbc figures (16.9 CPU-minutes). It was not run again at ss_hot
+or tt after that change.
