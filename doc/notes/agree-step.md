@@ -67,9 +67,52 @@ not carry. The loop bench's transistor runs show the same offsets (f_lock 3.2009
 3.20036 at ss_hot and 3.2006 at ff_cold), which come from the preset reading the ring before its
 start-up creep ends (doc/notes/loop-ss-hot-correction.md).
 
-## Fix
+## Attempt 2: the model from the transistor run's state, with gmprop's and CTRL's delays
 
-Not yet made. The next attempt should start the transistor run about eight reference cycles before
-the step so that its start has settled, and add CTRL's pole to the model, fitted from a current
-step into CTRL on the loop deck. The standing held voltage needs its source found in the detector's
-or gmprop's block runs before the model can hold it.
+Block runs at tt (schematic, 2026-12-21) found where the half-cycle lag comes from
+(doc/notes/model-gmprop-step.md). gmprop's output reaches half its settled change 5.3 to 5.5 ns
+after a step of SP - SN and overshoots to 2.15 to 2.26 times it near 15 ns before it settles over
+about 80 ns. CTRL's pole, read against the same deck's run without the current step, lies at
+0.1 to 0.6 ns, too fast to matter in a 10 ns cycle; a first reading of 4 ns had taken the ring's own
+settling after its start for the pole.
+
+The bench was changed in four ways.
+
+1. The model carries gmprop's step response (measured at the loop's TRIM 5 on benches/model/gmstep.sp)
+   and CTRL's pole.
+2. The model starts from the transistor run's own state at the sampling edge before the step: the
+   ring's phase, SP - SN as the window opens and gmprop's input over the 100 ns before it, the
+   accumulator and modulator replayed from the preset through the run's own decisions (checked
+   against the run's thermometer count at every edge), the DAC's RC node in cells, and the ring's
+   frequency over the 4 ns before the edge, which sets the model's frequency offset.
+3. The transistor run starts its slow nodes from the loop bench's start state, checked at t = 0.
+4. The step comes at the third reference edge, one sampled edge after the first, since the model
+   no longer needs the run to have settled before the step.
+
+The bench ran once at tt with these changes (agree bench, tt, 2026-12-21, schematic, the blocks
+of that day after the idac and CML changes). Its block runs read gmprop's response at TRIM 5 as half
+its change at 5.25 ns with a peak of 2.26, and CTRL's step at 15.7 MHz for 16 uA with a pole above
+1 GHz. The preset needed a second pair of codes (24 and 25 after 28 and 29), and the 170 ns step
+run at 5 ps took over 26 CPU-minutes on its own, so the run had not ended when this note was
+written and step_err_pct has no figure from it yet. ss_hot and ff_cold were not run.
+
+## The held voltage in lock
+
+The transistor loop's standing 80 mV on the sample node is not an offset of a block: the
+detector's block runs put its S-curve's zero 8.0 to 8.2 degrees of ring phase before the window's
+centre at tt, gmprop's fitted input offset is under a microvolt and the comparator's is a fraction
+of a millivolt. Two loop effects can hold it, and the bench now prints both beside the run's own
+SP - SN at the model's start (start_sdiff_mv): the voltage that the detector settles to, window
+after window, at the run's phase from the window's centre (start_sdiff_for_phase_mv; about 95 mV
+at 8 degrees with the fitted S-curve and leak), and the voltage that gmprop needs to carry the ring
+from the DAC's own frequency to the one it runs at (start_sdiff_for_offset_mv), which was the
+1 MHz offset of the preset that read the ring before its start-up creep ended. The transistor runs
+start at the window's centre, 8 degrees from the detector's zero, so the first accounts for the
+80 mV wherever the preset's offset is gone. Both are in the model now: it starts from the run's
+own phase, held voltage and frequency.
+
+## Status
+
+Attempt 2 is above; attempt 3 has not been made. The row stays pending with its best figure from
+the clean-clone run of 2026-12-21 (50.6% at ss_hot) until a run of this bench at every corner
+gives one.
