@@ -3,8 +3,8 @@ Tarcs design review
 
 The plan was reviewed by reading, with concrete cases worked through it, at four points: its first
 version (R1 to R16), a second reading of the plan and the specification before the loop ran (S1 to
-S3), the first transistor loop, rerun at tt (L1 to L13), and the plan as revised after that loop
-(V1 to V5). No requirement was eased. The table below gives each finding with its failing case, its
+S3), the first transistor loop, rerun at tt (L1 to L13), the plan as revised after that loop
+(V1 to V5), the corner runs (C1 to C10) and the plan as revised after them (W1 to W5). No requirement was eased. The table below gives each finding with its failing case, its
 severity, the fix, the test or run that must show the fix, and its status. A status of the form
 "pending: KEY" names the part that is not built yet, as listed in signoff/pending. Each figure
 names its bench and run; all come from the schematic.
@@ -391,3 +391,155 @@ names its bench and run; all come from the schematic.
        settling run), 90.1 and 62.1 at tt, ss_hot and ff_cold, agree 64.0, 53.1 and 51.6, ring
        40.8 and 36.7 (tt, ff_cold), model 15.6, 16.7 and 15.8 (pending: ci-budget, ring-bench-cpu,
        agree-bench-cpu).
+   * - C1
+     - The loop bench at tt: the transistor run stopped with 'timestep too small' (xring.xqst,
+       77.5 ns) at 50 steps a ring cycle and was rerun at 5.53 ps, so signoff counted no loop row
+       at tt and `make loop` ended in a make error. Ring points with their loads at ss_hot stopped
+       8 of 8 at 10 ps and 0 of 12 at 7 ps.
+     - critical
+     - Every transient at a maximum step fixed in advance for its deck and corner, at most 0.8 of
+       the smallest step at which that deck has stopped there, and no rerun: a stop fails the bench
+       with the device and time. The 2.5 V CML blocks' bias nodes decoupled. The divider's latches
+       rebuilt on one level (C9).
+     - Every bench at every corner with no stop and no rerun; stop rates over the ring bench's
+       points and held-out points at each corner's step.
+     - Built. benches/spice.py fails a run on any stop and names its device and time; every retry
+       round is gone (ring, loop, agree, the model bench's decks). Steps: the ring deck 8, 6.4 and
+       10 ps at tt, ss_hot and ff_cold (one stop in 84 points at 10 ps at tt); the whole loop deck
+       5 ps at every corner (stopped at 6.25 ps at tt), its settling deck 6.25 ps and its spur deck
+       1.5625 ps; ringdrv 5 to 10 ps by corner and rate; the model bench's decks by deck and corner
+       (doc/notes/ring-step-choice.md, loop-step-choice.md, model-step-choice.md,
+       ringdrv-fixed-step.md). Stop rates at those steps: 0 of 166 ring points at tt and 0 of 167
+       at ss_hot, bench and 16 held-out points each, 0 of 68 at ff_cold (bench points only); 0 of
+       7 whole-loop runs at tt; ringdrv 0 of 33 with its samples (2026-12-21). Decoupling: 1 pF of
+       cap_cmim on the PSP mirrors' output nodes of cmlbuf, div2 and cml2cmos, 0.5 pF on the ring's
+       NVF and NVL helper nodes; the divider branch alone at ss_hot then stopped 0 of 24 runs at the
+       benches' steps against 3 of 24 before. The held-out loop and ff_cold ring rates are thin
+       (pending: ring-ss-hot-stop).
+   * - C2
+     - The clean-clone CI of 2026-12-21 took about 132 minutes on 8 cores and 676 CPU-minutes,
+       with the load at 13 to 20 because signoff ran eight bench corners while ring, loop and agree
+       each ran two or three ngspice processes.
+     - critical
+     - At most 360 CPU-minutes and 60 minutes on 8 cores, 200 as the goal; never more ngspice
+       processes than cores; no reruns; every bench prints cpu_min and .ci/run the sum, the wall
+       time and nproc; PSP devices cut where a block's function allows.
+     - .ci/run on a clean clone.
+     - Partly built. The Makefile sets signoff's -j to nproc / 2 and TARCS_WORKERS, each bench's
+       ngspice processes, to 2, so no more than nproc run; .ci/run prints nproc, the sum and its wall
+       time. idac's cell went from five PSP devices to three (326 to 201 in the block; every idac
+       row still met, doc/notes/idac-cell-cost.md); gmprop's trim trees keep their devices
+       (doc/notes/gmprop-trim-tree-cost.md). The whole deck's load by block at tt: div48 28%, gmprop
+       19%, idac 13%, pulse 11% (doc/notes/loop-run-time.md). The budget is not met (pending:
+       ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
+   * - C3
+     - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from
+       its bias and reference chain.
+     - major
+     - Phase noise by source, then D8's ring bias.
+     - The model bench's jitter_ps and its split at every corner.
+     - Open, with the noise, bandwidth and hold issue (pending: tarcs:spec:jitter).
+   * - C4
+     - bw_min 0.63 MHz and peaking 2.13 dB at ff_cold from one seed; three other seeds read 1.67 to
+       2.28 MHz.
+     - major
+     - The response averaged until its spread over seeds is under 5%.
+     - bw_min, bw_max and peaking at every corner and rate with their spread.
+     - Open, with the noise, bandwidth and hold issue (pending: model-response-seed).
+   * - C5
+     - hold_mhz 1.82 at tt and 1.62 at ss_hot; handover_err_mhz 1.07 to 1.27.
+     - major
+     - gmprop linear over the detector's swing; the settling gear re-derived.
+     - hold_mhz and handover_err_mhz at every corner.
+     - Open, with the noise, bandwidth and hold issue (pending: tarcs:spec:hold, handover).
+   * - C6
+     - agree 118.6% at tt, 50.6 at ss_hot, 91.1 at ff_cold; every transistor run 0.4 to 1 MHz off
+       3.2 GHz after the ring's start-up creep; no pole on CTRL in the model; 80 mV held on the
+       sample node in lock.
+     - major
+     - Slow nodes of every whole-deck run started settled; the model started from the transistor
+       run's own state; CTRL's pole fitted and modelled; the held voltage's source found.
+     - agree.step_err_pct at every corner; the loop bench's f_lock within 0.2 MHz.
+     - Attempt 2 built (doc/notes/agree-step.md): gmprop's measured step response (half its change
+       at 5.3 ns, 2.2 times overshoot) and CTRL's pole (above 250 MHz, so not the lag) in the
+       model, which starts from the transistor run's phase, held voltage, gmprop's input history,
+       replayed accumulator, RC node and frequency. The 80 mV is the detector settling at the
+       window's centre, 8 degrees from its zero. f_lock is still about 1 MHz off at tt (3.19898 GHz,
+       loop bench, tt, 2026-12-21), from the preset read during the ring's start-up swing (pending:
+       tarcs:spec:agreement, loop-ss-hot-correction).
+   * - C7
+     - headroom 2.32% at ss_hot.
+     - own row
+     - A DAC span sized at the slow corner, or a band hop in lock.
+     - headroom_pct and the model's slide at every corner.
+     - Open, with the noise, bandwidth and hold issue; 3.57% at ss_hot after the CML changes (ring
+       bench, ss_hot, 2026-12-21; pending: tarcs:spec:headroom).
+   * - C8
+     - Bias currents 0.62 to 1.73 times tt at the crossings, the pad swing 178.5 mVppd at
+       slow_cold, pulse's window 111.8 to 191.1 ps.
+     - major
+     - References whose spread each block can bear.
+     - Each block's shortest bench at the four crossings.
+     - Open, with the noise, bandwidth and hold issue (pending: corner-crossings).
+   * - C9
+     - The first div2's latch tails reach 0.65 V of forward Vbc at start-up at ss_hot.
+     - major
+     - A clock level shift under a Vbe, or a latch with one level.
+     - The divider's block bench at ss_hot and slow_cold printing the worst forward Vbc.
+     - Done: the clock pair is each latch's current source, its base AC-coupled (400 fF) onto a
+       replica bias, with no tail transistor beneath it. Worst forward Vbc 333.8 mV at ss_hot and
+       391.6 mV at slow_cold (divider bench, ideal 50 uA sinks, 2026-12-21); the ring's
+       cross-coupled pairs 0.380 V at ss_hot after its tails were cut 12%
+       (doc/notes/div2-latch-vbc.md). The margin at slow_cold is 8 mV.
+   * - C10
+     - benches/ring.py was imported by the loop, model and agree benches for its session runner.
+     - house
+     - One small module for ngspice sessions and signoff's header.
+     - Reading benches/.
+     - Done: benches/spice.py runs sessions, reads the corner and the workers' count, counts CPU
+       and names stops; benches/ringpoints.py is the ring deck's point runner that the ring, loop
+       and model benches share; ring.py holds only the ring bench.
+   * - W1
+     - A reference filtered below the loop bandwidth settles for microseconds, past a run's length.
+     - major
+     - The filter bypassed by RCBYP through acquisition; every bench starts the filtered nodes at
+       their oscillating-state voltages and checks them at t = 0.
+     - The model's lock_us with the bypass; the loop bench's start check of the slow nodes.
+     - Partly built: the loop bench's 30 ns slow run gives the slow nodes' oscillating-state
+       voltages, and every whole-deck run holds or checks them at t = 0 (held within 1 mV, checked
+       within 3 mV; doc/notes/loop-slow-nodes.md). D8's filtered reference comes with the ring's
+       noise redesign.
+   * - W2
+     - With only the DAC code and the RC from the preset, the creep keeps the ring 2.3 MHz off; eight
+       settling cycles leave a third of a start error.
+     - major
+     - Every whole-deck run starts its slow nodes at the preset run's final values; agree starts
+       the model from the transistor run's own state at the step.
+     - The loop bench's f_lock within 0.2 MHz; agree.step_err_pct.
+     - Built in the loop and agree benches; f_lock is not yet within 0.2 MHz (pending:
+       loop-ss-hot-correction).
+   * - W3
+     - About 480 CPU-minutes at the plan's run lengths even at 5 CPU-s a ns, 760 at the measured
+       cost, against 360.
+     - major
+     - The cuts together, and a plain statement that 360 lands on 4 cores or more.
+     - .ci/run's sum, wall time and nproc.
+     - Not met (pending: ci-budget); the whole deck costs 15.3 CPU-s a simulated ns at 5 ps at tt
+       (doc/notes/loop-run-time.md).
+   * - W4
+     - 0 stops in 12 points bounds the rate only under 22%; a 1% rate fails a 128-point bench in
+       seven landings of ten.
+     - major
+     - The step at most 0.8 of the smallest stopping step, from the stop rate over every bench
+       point and held-out points, chosen again when an HBT block changes.
+     - The stop rate over held-out ring points at each corner's step.
+     - Built for the ring deck (16 held-out points at tt and ss_hot, benches/ring/heldout.csv, on
+       the CML blocks as they stand); the loop and model decks rest on fewer runs (pending:
+       ring-ss-hot-stop).
+   * - W5
+     - Silencing the ring's reference side gains at most 5.7 dB by the first estimate; the DAC's
+       first-order tone near a whole code passes the RC.
+     - major
+     - The ring's budget from the measured split by device; jitter at fractions near a whole code.
+     - The model bench's jitter by source and at fractions near a whole code.
+     - Open, with the noise, bandwidth and hold issue (pending: tarcs:spec:jitter).
