@@ -79,12 +79,16 @@ RECOVER = 1.0               # periods from a kick to the first crossing read aft
 CTRL_STEP_A = 16e-6         # about four DAC cells, 34 MHz at tt: the pole's lag stands well over the
                             # dividers' 1 ps pattern, and the ring's gain is linear over it
 CTRL_DELAY = 0.2e-9         # the step after the kick train's last reading
-CTRL_WINDOW = 6e-9          # run after the step: 2.5 times a 2.4 ns pole (0.63 ns at tt)
+CTRL_WINDOW = 25e-9         # run after the step: CTRL's step answers with about 4.5 ns of dead time
+                            # and a 7 ns pole at tt since the ring's NVF and NVL decoupling, which
+                            # 6 and 15 ns windows could not resolve; 25 ns reads poles to 10 ns
 
 # gmprop's step response: SP - SN stepped by GM_STEP_V, read over GM_HORIZON
 GM_STEP_V = 0.02            # inside the linear range at every trim
 GM_JUMP = 2e-9
 GM_HORIZON = 100e-9         # it rings for about 60 ns at tt (TRIM 5)
+GM_RUN = 220e-9             # run after the step, whose last quarter gives the settled change: at
+                            # ss_hot the ringing still swings 10% at 100 ns
 GM_STEP_TRIM = 7            # the model bench's: the curve's TRIM
 
 # start-up: rails ramped in either order, DIV at N = 16
@@ -290,7 +294,7 @@ def gm_step(where, folder, trim=GM_STEP_TRIM):
     """gmprop's step response into CTRL at a TRIM: (times, output over its settled change)."""
     bits = {f"trim{i}": (trim >> i) & 1 for i in range(4)}
     files = {"gmstep.par": params_text(vstep=GM_STEP_V, tjump=GM_JUMP, tstep=deck_step("gmstep", where),
-                                       tstop=GM_JUMP + GM_HORIZON * 1.1, **bits)}
+                                       tstop=GM_JUMP + GM_RUN, **bits)}
     place = folder / "gmstep"
     run_deck("gmstep", place, files, where)
     t, isink = modelfit.table(place / "gmstep.txt", ["time", "isink"])
