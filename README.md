@@ -31,72 +31,75 @@ bias ─► every block's reference current, and VCM for the detector        PAD
 The table gives each row's figure at each corner with the bench and run that made it, and whether
 it comes from the model, the schematic or an extracted layout. `schematic` is the transistor
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
-is the edge-by-edge model on parameters fitted at the same corner by the model bench. The figures
-come from `signoff run signoff/tarcs.toml` through .ci/run on a clean clone with an empty HOME
-(commit e6f2c1f, 2026-12-21), unless the cell names another run. That run ended SIGNOFF FAIL on
-two wall-clock limits, not on a figure: the loop bench's settling run at tt was killed by the
-bench's own 45-minute limit for one ngspice run, and the ring bench at ss_hot by signoff's 60-minute
-time-out, with the machine's load at 13 to 20 on eight cores (doc/notes/ci-wall-clock-limits.md).
-Both limits were removed or raised after that run, which was not repeated. Rows not met stand in
-signoff/pending with their reason.
+is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
+cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
+clean clone with an empty HOME (commit 36507e8, 2026-12-21, started 12:57), which had not ended
+when this table was written: the ring, ringdrv and loop (tt) benches had. The model rows come from
+`signoff sim signoff/tarcs.toml model` at each corner after the model bench's repair (commit
+3c0e45f, 2026-12-21), since the model bench of that clean-clone run failed at every corner
+(doc/notes/model-ctrl-step-window.md). Rows not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
-| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.119 | 0.965 (a) | 1.338 | ring | schematic |
-| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.526 | 3.739 (a) | 5.526 | ring | schematic |
-| 1 band overlap | ring.overlap_pct | >= 10 % | 71.7 | 68.7 (a) | 74.8 | ring | schematic |
-| headroom (own row) | ring.headroom_pct | >= 4 % | 5.81 | **2.32** (a) | 6.23 | ring | schematic |
-| 2 lock time | model.lock_us | <= 20 us | 17.86 | 18.18 | 17.51 | model, 100 cold starts | model |
+| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.090 | 0.937 | 1.307 | ring | schematic |
+| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.405 | 3.641 | 5.364 | ring | schematic |
+| 1 band overlap | ring.overlap_pct | >= 10 % | 75.3 | 72.4 | 77.5 | ring | schematic |
+| headroom (own row) | ring.headroom_pct | >= 4 % | 5.52 | **3.57** | 6.60 | ring | schematic |
+| 2 lock time | model.lock_us | <= 20 us | **20.38** | **no lock in 30** | 16.81 | model, 100 cold starts | model |
 | 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
-| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 2.32 | 2.28 | **0.63** | model | model |
-| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.67 | 3.02 | 3.25 | model | model |
-| 3 peaking | model.peaking_db | <= 2 dB | 1.34 | 1.39 | **2.13** | model | model |
-| 4 jitter | model.jitter_ps | <= 8 ps | **8.31** | **8.01** | **10.61** | model (noise from .noise and impulse sensitivity) | model |
-| hold range (own row) | model.hold_mhz | >= 2 MHz | **1.82** | **1.62** | 2.42 | model | model |
-| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **1.07** | **1.27** | **1.10** | model, 100 cold starts | model |
-| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.26 | 0.28 | 0.16 | model | model |
-| temperature slide | model.drift_lock_ok (no row) | 1 | 1 | **0** | 1 | model, 12 C/ms from -40 to 125 C and back | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -60.63 | -49.45 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
-| 6 duty | ringdrv.duty_pct | 48..52 % | 50.04 | 49.94 | 50.04 | ringdrv | schematic |
-| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.30..50.58 (9 of 10 ran) | 49.40..51.01 (9 of 10) | 49.26..50.54 (9 of 10) | ringdrv, samples | schematic |
-| 7 power | loop.power_mw | <= 70 mW | 52.94 | - | - | loop, run transistors | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 90.15 (b) | 68.39 | 86.91 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 7.73 (b) | 18.53 | 7.78 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 (b) | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0038 | 0.0012 | 0.0026 | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | +50.91 | +10.60 | +41.40 | loop, run transistors | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | 0.0002, 0 | 0.0003, 0 | -0.0012, 0 | loop, run transistors | schematic, every block |
-| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.001, 10.2, -0.009 | 0.002, 15.2, -0.006 | -0.002, 7.5, -0.011 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **118.6** | **50.6** | **91.1** | agree | model against schematic, every block |
-| logic bench | logic.cases, failures, unknown_outputs | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 2.59 | **-** | **1.08** | model | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.77 | **-** | 2.91 | model | model |
+| 3 peaking | model.peaking_db | <= 2 dB | 1.51 | **-** | **2.01** | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **9.73** | **-** | **12.50** | model (noise from .noise and impulse sensitivity) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.03 | **-** | 2.05 | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **0.59** | **-** | **1.14** | model, 100 cold starts | model |
+| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | **-** | 0.16 | model | model |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.64 | (c) | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
+| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
+| 7 power | loop.power_mw | <= 70 mW | 48.45 | - | - | loop, run transistors | schematic, every block |
+| lock: start error | loop.start_err_deg | >= 45 deg | 91.55 | (c) | (c) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 8.50 | (c) | (c) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | (c) | (c) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0034 | (c) | (c) | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | **-43.51** | (c) | (c) | loop, run transistors | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19898** | (c) | (c) | loop, run transistors | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0025, 0 | (c) | (c) | loop, run transistors | schematic, every block |
+| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither (signoff sim, 2026-12-21) | schematic |
+| agreement | agree.step_err_pct | <= 20 % | **118.6** | **50.6** | **91.1** | agree, clean-clone run of the morning (attempt 1) | model against schematic, every block |
+| logic bench | logic.cases, failures, unknown_outputs | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner), 2026-12-20 | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
-Figures in bold miss their limit. (a) The ring bench at ss_hot from a run of the same bench with two
-workers (ring bench, ss_hot, 2026-12-21), its figures equal to the clean-clone run of 2026-12-20.
-(b) The settling run at tt from a run of the settling and spur runs alone (loop bench, tt,
-2026-12-21, the same preset code 37.0014), equal to a later run of the whole bench. At tt the
-transistor run stops numerically at 50 steps a ring cycle and runs through at 5.53 ps; the bench
-prints the stop, so signoff counts none of the loop's figures at tt, and those rows stand in
-signoff/pending. The transistor runs sit 0.4 to 1 MHz off 3.2 GHz,
-because the preset reads the ring before its start-up creep ends, so the correction keeps one sign
-at every corner and the agree bench's transistor loop has not settled when the step comes
-(doc/notes/loop-ss-hot-correction.md, doc/notes/agree-step.md). The model's misses follow from the
-fitted ring noise, gmprop's linear range (+0.44 / -0.22 V against the +/-0.8 V that the detector
-swings to at N = 16) and the trim's nominal, which rests on tt's gains; signoff/pending gives each
-with its figures.
+Figures in bold miss their limit; a bold dash is a row with no figure because the model does not
+lock at ss_hot. (c) Not ended when this table was written; the morning's clean-clone run, before the
+fixed steps, met these rows at ss_hot and ff_cold. (d) The ringdrv deck sinks CTRL's current from one
+source set to idac's and gmprop's measured sink (pending: ringdrv-ctrl-sink).
+
+The model's misses have one new cause beside the ring's noise. CTRL now answers a current step
+through a pole of 34 MHz at tt, 18.5 MHz at ss_hot and 185 MHz at ff_cold, with about 4.5 ns of
+dead time, since the ring's NVF and NVL helper nodes were decoupled with 0.5 pF against their
+loops' peaking, and gmprop's output rings for about 80 ns after a step. The model carries both
+now, and at ss_hot it no longer locks (pending: ring-helper-decoupling, gmprop-step-response). The
+transistor run at tt holds 1 MHz below 3.2 GHz, because the preset reads the ring during its own
+start-up swing (pending: loop-ss-hot-correction).
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
-(benches/loop/loop.sp and node.sp) in run folders of their own, which the script fills with four
-small includes; each folder can be rerun by hand. In order:
+(benches/loop/loop.sp and node.sp) in run folders of their own, which the script fills with small
+includes; each folder can be rerun by hand. In order:
 
-1. `preset`: the band and a first code from the ring bench's deck by the logic's band rule, then
+1. `slow`: 30 ns of the whole deck with refrx, pulse, cmp, cml2cmos and div48 as stand-ins, PDEN
+   low and RCBYP high. Its final values of the slow nodes (the references, the band banks' switch
+   nodes, the detector's coupled gates, VCM) become state.sp, which every later whole-deck run
+   holds or checks at t = 0 (doc/notes/loop-slow-nodes.md).
+2. `preset`: the band and a first code from the ring deck's points by the logic's band rule, then
    the whole transistor deck (PDEN low, RCBYP high) at the two codes around it, each from its own
    operating point and side by side (a second pair where 3.2 GHz lies outside the first). This
    gives the two codes around 3.2 GHz, the DAC's sink and RC voltage at each (the start check's
-   reference), the sampling window's centre and the fit of the behavioural ring.
-2. `node`: the sample node's capacitance and leak from an AC run.
-3. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
+   reference), the sampling window's centre, the sample nodes' final values and the fit of the
+   behavioural ring.
+3. `node`: the sample node's capacitance and leak from an AC run.
+4. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
    transistors; 0.5 MHz off and at least 45 degrees out of phase: start_err_deg, wander_deg,
    integral_pull_pct), `transistors` (every block on transistors, 10 cycles from 20 degrees off
    the window's centre: count_err, the correction, power_mw, the pad swing and the start check)
@@ -104,21 +107,37 @@ small includes; each folder can be rerun by hand. In order:
    200 steps a ring cycle, the spur over the last two: spur_dbc). The transistor and spur runs
    share one short `slice` of the whole deck, which places their first reference edge.
 
-The agree bench (benches/agree.py, deck benches/agree/agree.sp) runs the loop bench's preset, then
-the whole transistor deck from lock for 18 reference cycles with every edge from the fourth on 10
-degrees of ring phase late. Beside it, the model bench's decks give the model what the step
-response reads (the detector's S-curve, leak and kick, gmprop's Gm at each trim, the comparator's
-offset, the ring's kick sensitivity), and the model takes the same step from the same code.
-step_err_pct is rms(model - transistors) over rms(transistors), over the 15 edges after the step.
+Every transient runs at a maximum step fixed in advance for its deck and corner, at most 0.8 of the
+smallest step at which that deck has stopped there: the whole loop deck at 5 ps, its settling deck
+at 6.25 ps and its spur deck at 1.5625 ps; the ring deck at 8, 6.4 and 10 ps at tt, ss_hot and
+ff_cold; the other decks as their notes give (doc/notes/loop-step-choice.md,
+ring-step-choice.md, model-step-choice.md, agree-step-choice.md, ringdrv-fixed-step.md). No bench
+reruns a stopped run: ngspice's 'timestep too small' fails the bench, with the device and the time
+named. benches/spice.py runs every bench's ngspice sessions, and benches/ringpoints.py the ring
+deck's points that the ring, loop and model benches share.
 
-Every run starts from the start code held in the DAC's cells from the operating point, with the
-RC node preset to the fractional code (doc/notes/loop-start-state.md), and from the ring bench's
-operating point as a nodeset (doc/notes/loop-numerical-stop.md). Every bench prints its CPU time
-(cpu_min) at each corner, and .ci/run prints the sum.
+The agree bench (benches/agree.py, deck benches/agree/agree.sp) runs the loop bench's slow run and
+preset, then the whole transistor deck from lock for 17 reference cycles with every edge from the
+third on 10 degrees of ring phase late. Beside it, block decks give the model what the step response
+reads (the detector's S-curve, leak and kick, gmprop's Gm and its step response at the loop's trim,
+the comparator's offset, the ring's kick sensitivity and CTRL's pole). The model starts from the
+transistor run's own state at the edge before the step (phase, held voltage and gmprop's input
+history, the accumulator replayed through the run's decisions, the RC node, the ring's frequency)
+and takes the same step. step_err_pct is rms(model - transistors) over rms(transistors), over the
+15 edges after the step.
+
+The ringdrv bench carries the ring, its band banks, the driver's buffer, drv, the bondpads and
+100 ohm on transistors, but sinks CTRL's current from one source set to idac's and gmprop's
+measured sink, with their output capacitance, and drives the band bits through lshv's output
+resistance; that fixture stands on the pending list (ringdrv-ctrl-sink).
+
+Every bench prints its CPU time (cpu_min) at each corner, and .ci/run prints the sum, the wall time
+and nproc. The Makefile runs signoff with -j nproc / 2 and TARCS_WORKERS = 2, so no more ngspice
+processes run at once than the machine has cores.
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
-the same clean-clone run.
+the clean-clone run of 2026-12-21 (commit 36507e8).
 
 ## Commands
 
@@ -127,7 +146,9 @@ The project needs `signoff`, the project's tested sign-off command (installed on
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot doc/plots/lock_tt.png); the loop takes about 50 minutes of wall time and 90 to 100 CPU-minutes on a quiet machine (loop bench, tt, 2026-12-21):
+plot doc/plots/lock_tt.png); the loop bench at tt took 110 CPU-minutes and 84 minutes of wall time with
+two workers beside the rest of CI (clean-clone run, 2026-12-21), less with the eight workers that
+`make loop` gives it:
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
 
