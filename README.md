@@ -35,9 +35,12 @@ is the edge-by-edge model on parameters fitted at the same corner by the model b
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
 clean clone with an empty HOME (commit 36507e8, 2026-12-21, started 12:57), which had not ended
 when this table was written: the ring, ringdrv and loop (tt) benches had. The model rows come from
-`signoff sim signoff/tarcs.toml model` at each corner after the model bench's repair (commit
-3c0e45f, 2026-12-21), since the model bench of that clean-clone run failed at every corner
-(doc/notes/model-ctrl-step-window.md). Rows not met stand in signoff/pending with their reason.
+`signoff sim signoff/tarcs.toml model` at each corner after the model bench's repair
+(2026-12-21), since the model bench of that clean-clone run failed at every corner
+(doc/notes/model-ctrl-step-window.md): tt and ff_cold with CTRL's 25 ns window and gmprop's step
+run over 110 ns, ss_hot with the committed 220 ns (commit 3c0e45f), which the tt and ff_cold
+figures have not been rerun with. The loop figures at ss_hot and ff_cold came in after the table
+was first written and are given here. Rows not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
@@ -54,25 +57,24 @@ when this table was written: the ring, ringdrv and loop (tt) benches had. The mo
 | hold range (own row) | model.hold_mhz | >= 2 MHz | 2.03 | **-** | 2.05 | model | model |
 | handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **0.59** | **-** | **1.14** | model, 100 cold starts | model |
 | PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | **-** | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.64 | (c) | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.64 | -54.20 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
 | 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
 | 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
 | 7 power | loop.power_mw | <= 70 mW | 48.45 | - | - | loop, run transistors | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 91.55 | (c) | (c) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 8.50 | (c) | (c) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | (c) | (c) | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0034 | (c) | (c) | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | **-43.51** | (c) | (c) | loop, run transistors | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19898** | (c) | (c) | loop, run transistors | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0025, 0 | (c) | (c) | loop, run transistors | schematic, every block |
+| lock: start error | loop.start_err_deg | >= 45 deg | 91.55 | 60.08 | 91.98 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 8.50 | 15.90 | 9.52 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0034 | -0.0426 | 0.0034 | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | **-43.51** | **-481.13** | +45.44 | loop, run transistors | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19898** | **3.18662** | **3.20077** | loop, run transistors | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0025, 0 | -0.0016, 0 | -0.0014, 0 | loop, run transistors | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither (signoff sim, 2026-12-21) | schematic |
 | agreement | agree.step_err_pct | <= 20 % | **118.6** | **50.6** | **91.1** | agree, clean-clone run of the morning (attempt 1) | model against schematic, every block |
 | logic bench | logic.cases, failures, unknown_outputs | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner), 2026-12-20 | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
 Figures in bold miss their limit; a bold dash is a row with no figure because the model does not
-lock at ss_hot. (c) Not ended when this table was written; the morning's clean-clone run, before the
-fixed steps, met these rows at ss_hot and ff_cold. (d) The ringdrv deck sinks CTRL's current from one
+lock at ss_hot. (d) The ringdrv deck sinks CTRL's current from one
 source set to idac's and gmprop's measured sink (pending: ringdrv-ctrl-sink).
 
 The model's misses have one new cause beside the ring's noise. CTRL now answers a current step
@@ -80,8 +82,9 @@ through a pole of 34 MHz at tt, 18.5 MHz at ss_hot and 185 MHz at ff_cold, with 
 dead time, since the ring's NVF and NVL helper nodes were decoupled with 0.5 pF against their
 loops' peaking, and gmprop's output rings for about 80 ns after a step. The model carries both
 now, and at ss_hot it no longer locks (pending: ring-helper-decoupling, gmprop-step-response). The
-transistor run at tt holds 1 MHz below 3.2 GHz, because the preset reads the ring during its own
-start-up swing (pending: loop-ss-hot-correction).
+transistor runs start off frequency, because the preset reads the ring during its own start-up
+swing: 1 MHz low at tt, and at ss_hot the ring slips about 13 MHz slow over the ten cycles while
+the count still holds (pending: loop-ss-hot-correction).
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
