@@ -32,7 +32,7 @@ xqdm2 MN QN mt VSS npn13G2 Nx=1 selft=0
 xqhm1 MP MN mh VSS npn13G2 Nx=1 selft=0                      $ hold pair, cross-coupled: loop gain about 6 at tt
 xqhm2 MN MP mh VSS npn13G2 Nx=1 selft=0
 xrlm1 VDD25 MP VSS rppd w=3u l=3.78u                         $ 350 ohm: the hold pair's forward Vbc is the swing, 0.38 V at ff_cold
-xrlm2 VDD25 MN VSS rppd w=3u l=3.78u
+xrlm2 VDD25 MN VSS rppd w=3u l=3.78u                         $ as xrlm1
 
 * ---- slave latch: tracks the master while CKN is high, holds while CKP is high ----
 xrets ts VSS VSS rppd w=2u l=5.46u                           $ as xretm
@@ -43,7 +43,7 @@ xqds2 QP MN st VSS npn13G2 Nx=1 selft=0
 xqhs1 QP QN sh VSS npn13G2 Nx=1 selft=0
 xqhs2 QN QP sh VSS npn13G2 Nx=1 selft=0
 xrls1 VDD25 QP VSS rppd w=3u l=3.78u                         $ as xrlm1
-xrls2 VDD25 QN VSS rppd w=3u l=3.78u
+xrls2 VDD25 QN VSS rppd w=3u l=3.78u                         $ as xrlm1
 
 * ---- wire loads ----
 * wire-load estimate: 20 um of Metal2 at 0.1 fF/um (latch to latch)
