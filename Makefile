@@ -10,11 +10,13 @@
 PYTHON ?= python3
 BUILD  := build
 
-# ngspice processes: signoff's -j bench corners at once, each running at most TARCS_WORKERS
-# ngspice processes, so that their product stays within nproc
+# ngspice processes: signoff's -j bench corners at once, each with one process of its own, and a
+# pool of nproc less -j tokens that a bench's further runs take while they are free, so that the
+# machine never runs more than nproc
 NPROC   := $(shell nproc)
-WORKERS ?= $(if $(filter 1,$(NPROC)),1,2)
-JOBS    ?= $(shell expr $(NPROC) / $(WORKERS))
+JOBS    ?= $(shell expr \( $(NPROC) \* 3 + 3 \) / 4)
+POOL    := $(shell expr $(NPROC) - $(JOBS))
+WORKERS ?= $(shell expr $(POOL) + 1)
 RTL    := rtl/ctrl.sv rtl/ctrl_integral.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
@@ -40,9 +42,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test:
+	rm -rf $(BUILD)/pool
+	mkdir -p $(BUILD)/pool
+	for i in $$(seq 1 $(POOL)); do touch $(BUILD)/pool/token$$i; done
 	@for c in $(RUNS); do \
-	  echo "== signoff run $$c -j $(JOBS), $(WORKERS) ngspice processes a bench corner, nproc $(NPROC)"; \
-	  TARCS_WORKERS=$(WORKERS) signoff run $$c -j $(JOBS) || exit 1; \
+	  echo "== signoff run $$c -j $(JOBS), a pool of $(POOL) more ngspice processes, at most $(WORKERS) a bench corner, nproc $(NPROC)"; \
+	  TARCS_POOL=$(abspath $(BUILD)/pool) TARCS_WORKERS=$(WORKERS) signoff run $$c -j $(JOBS) || exit 1; \
 	done
 
 loop:

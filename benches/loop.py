@@ -9,6 +9,8 @@ runs, in order:
 
   slow         the whole deck with the blocks that hold no slow node taken from their stand-ins,
                PDEN low, RCBYP high, at the ring deck's code: the slow nodes' oscillating state
+  op           every block on transistors at the same code, one step: every node's operating point,
+               the nodeset of every later run
   preset       every block on transistors, PDEN low, RCBYP high, one run a code from its operating
                point with the slow nodes started settled, two codes around the ring deck's estimate
                (and a second pair where 3.2 GHz lies outside): the ring's frequency, CTRL's sink,
@@ -156,6 +158,39 @@ def nodeset_from_ring(path):
                           f".nodeset v(xtop.{found.group(1)}{found.group(2)}) = {found.group(3)}"))
     if not lines:
         raise BenchError(f"{path} holds no node of {', '.join(NODESET_FROM_RING)}")
+    return lines
+
+
+def instance_blocks(top):
+    """{instance: block} of the top level's instances (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(top).read_text())
+    found = {m.group(1).lower(): m.group(2).lower()
+             for m in re.finditer(r"(?m)^(x\w+)\s.*\s(\w+)\s*$", text)}
+    if not found:
+        raise BenchError(f"{top} holds no instance")
+    return found
+
+
+def nodeset_from_op(path, blocks):
+    """Every node of a whole-deck run's state after its first step (wrnodev), as .nodeset lines
+    tagged with the block whose instance holds the node ('' for the top level's own nets), so that
+    later runs find their operating point without gmin stepping."""
+    if not path.is_file():
+        raise BenchError(f"the op run left no node file at {path}")
+    lines = []
+    for found in re.finditer(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", path.read_text()):
+        node, value = found.groups()
+        try:
+            float(value)
+        except ValueError:
+            raise BenchError(f"{path}: the value of {node} is not a number: {value!r}") from None
+        parts = node.lower().split(".")
+        block = blocks.get(parts[1], "") if len(parts) > 2 and parts[0] == "xtop" else ""
+        if len(parts) > 2 and parts[0] == "xtop" and not block:
+            raise BenchError(f"{path}: {node} lies in no instance of the top level")
+        lines.append((block, f".nodeset v({node}) = {value}"))
+    if not lines:
+        raise BenchError(f"{path} holds no node")
     return lines
 
 
@@ -380,7 +415,7 @@ class Loop:
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
         # a stand-in has none of its cell's inner nodes, and a nodeset on a missing node can end a
         # KLU run with 'out of memory'
-        (path / "nodeset.sp").write_text("* nodeset from the ring deck's operating point at this corner\n"
+        (path / "nodeset.sp").write_text("* nodeset from the ring deck's or the op run's operating point at this corner\n"
                                          + "".join(line + "\n" for block, line in self.nodeset
                                                    if block not in stand_ins))
         write_state(path, stand_ins, self.start_state if start is None else start)
@@ -487,7 +522,10 @@ class Loop:
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
         first = min(max(int(math.floor(guess)), 0), 62)
-        self.slow_run(first)
+        with ThreadPoolExecutor(min(2, self.workers)) as pool:
+            runs = [pool.submit(self.slow_run, first), pool.submit(self.op_run, first)]
+            for run in runs:
+                run.result()
 
         # two codes around the ring deck's estimate; where 3.2 GHz lies outside them, the two codes
         # that their slope points at. A target still just outside the measured codes (within one
@@ -542,7 +580,7 @@ class Loop:
             self.figures["ring_bench_ghz_at_code"] = round(curves[self.band][k] / 1e9, 5)
         self.figures["loop_deck_ghz_at_code"] = round(lo["f"] / 1e9, 5)
         self.figures["preset_ring_cpu_min"] = round(CPU.by_label.get("ring", 0.0) / 60, 2)
-        self.figures["preset_cpu_min"] = round(sum(CPU.by_label.get(label, 0.0) for label in ("ring", "slow", "preset"))
+        self.figures["preset_cpu_min"] = round(sum(CPU.by_label.get(label, 0.0) for label in ("ring", "slow", "op", "preset"))
                                                / 60, 2)
         # the behavioural ring's fit: f = fa + kr (Isink - ia), CTRL at vc, taps of amplitude amp
         self.fit = {"fa": lo["f"], "ia": lo["isink"], "kr": (hi["f"] - lo["f"]) / self.cell,
@@ -574,6 +612,18 @@ class Loop:
         moved = max(abs(end - begin) for begin, end in state.values())
         self.figures["slow_moved_mv"] = round(moved * 1e3, 2)
         self.figures["slow_cpu_min"] = round(cpu / 60, 2)
+
+    def op_run(self, code):
+        """The whole deck's operating point at the preset's first code (PDEN low, RCBYP high): one
+        step, whose every node becomes the nodeset of the later runs. Their own operating points
+        then take tens of Newton iterations where gmin stepping took about 700 (48 CPU-s at tt)."""
+        path = self.folder("op")
+        self.write_setup(path, self.behavioural, start={})
+        self.write_params(path, T_REF0, self.step("whole"), self.band, pden=0, rcbyp=1)
+        self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
+        _, cpu = run_loop(path, label="op")
+        self.nodeset = nodeset_from_op(path / "nodes.ic", instance_blocks(ROOT / "blocks" / "tarcs.sp"))
+        self.figures["op_cpu_min"] = round(cpu / 60, 2)
 
     def preset_run(self, codes, name, measured=None):
         """The whole transistor deck at each code, side by side, each from its own operating point

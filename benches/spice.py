@@ -1,13 +1,18 @@
 # ------------------------------------------------------------------------------------------------
 # spice.py: ngspice sessions and signoff's corner for the bench scripts
 # ------------------------------------------------------------------------------------------------
+import fcntl
 import os
 import re
 import subprocess
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 WORKERS_SETTING = "TARCS_WORKERS"
+POOL_SETTING = "TARCS_POOL"
+POLL_S = 0.5
 
 
 class BenchError(Exception):
@@ -59,6 +64,69 @@ def workers():
     return min(count, os.cpu_count() or 1)
 
 
+# ---- process permits ----------------------------------------------------------------------------
+class Permits:
+    """ngspice processes of this bench at once. Without $TARCS_POOL, as many as the bench's workers.
+    With it, the bench's own one (its signoff -j slot) and one more for each token file under
+    $TARCS_POOL that it holds locked: the pool has nproc less signoff's -j tokens, so that the
+    machine never runs more ngspice processes than nproc, while a bench with runs to spare takes
+    the cores that others leave idle."""
+
+    def __init__(self, pool=None):
+        self.own = threading.Lock()
+        self.pool = Path(pool) if pool else None
+        self.tokens = []
+        if self.pool is not None:
+            if not self.pool.is_dir():
+                raise BenchError(f"${POOL_SETTING} names no folder: {self.pool}")
+            self.tokens = sorted(self.pool.glob("token*"))
+
+    def take_token(self):
+        for path in self.tokens:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    @contextmanager
+    def held(self):
+        if self.pool is None:
+            yield
+            return
+        while True:
+            if self.own.acquire(blocking=False):
+                try:
+                    yield
+                finally:
+                    self.own.release()
+                return
+            token = self.take_token()
+            if token is not None:
+                try:
+                    yield
+                finally:
+                    fcntl.flock(token, fcntl.LOCK_UN)
+                    token.close()
+                return
+            time.sleep(POLL_S)
+
+
+_PERMITS = None
+_PERMITS_LOCK = threading.Lock()
+
+
+def permits():
+    global _PERMITS
+    with _PERMITS_LOCK:
+        if _PERMITS is None:
+            _PERMITS = Permits(os.environ.get(POOL_SETTING) or None)
+        return _PERMITS
+
+
 # ---- CPU ----------------------------------------------------------------------------------------
 class Cpu:
     """CPU seconds of every ngspice run of the bench, by label, summed across threads."""
@@ -108,7 +176,7 @@ def run(folder, deck, label=None, allow=(), stop_ok=False):
     folder = Path(folder)
     stem = Path(deck).stem
     log, err = folder / f"{stem}.log", folder / f"{stem}.err"
-    with open(log, "w") as out, open(err, "w") as notes:
+    with permits().held(), open(log, "w") as out, open(err, "w") as notes:
         child = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=notes)
         _, status, usage = os.wait4(child.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime

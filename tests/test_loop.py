@@ -323,3 +323,35 @@ def test_write_state_leaves_the_duty_loop_with_drv(tmp_path):
     text = (tmp_path / "state.sp").read_text()
     assert "xdcc" not in text
     assert "xtop.vcm" in text
+
+
+# ---- the op run's nodeset
+def test_instance_blocks_read_continuation_lines(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("* top\nxbias a b c bias\nxidac a b\n+ c d\n+ e idac\nCw a 0 1f\n")
+    assert loop.instance_blocks(top) == {"xbias": "bias", "xidac": "idac"}
+
+
+def test_nodeset_from_op_tags_blocks(tmp_path):
+    nodes = tmp_path / "nodes.ic"
+    nodes.write_text("* Intermediate Transient Solution\n.ic v(refin) = 0.6\n.ic v(xtop.p1) = 2.1\n"
+                     ".ic v(xtop.xring.xqhf.s1) = 1.5e-09\n.ic v(xtop.xdiv48.q0) = -0.01\n")
+    lines = loop.nodeset_from_op(nodes, {"xring": "ring", "xdiv48": "div48"})
+    assert lines == [("", ".nodeset v(refin) = 0.6"), ("", ".nodeset v(xtop.p1) = 2.1"),
+                     ("ring", ".nodeset v(xtop.xring.xqhf.s1) = 1.5e-09"),
+                     ("div48", ".nodeset v(xtop.xdiv48.q0) = -0.01")]
+
+
+def test_nodeset_from_op_fails_on_bad_input(tmp_path):
+    with pytest.raises(loop.BenchError, match="no node file"):
+        loop.nodeset_from_op(tmp_path / "missing.ic", {})
+    nodes = tmp_path / "nodes.ic"
+    nodes.write_text(".ic v(xtop.xpll.a) = 1\n")
+    with pytest.raises(loop.BenchError, match="no instance"):
+        loop.nodeset_from_op(nodes, {"xring": "ring"})
+    nodes.write_text(".ic v(a) = nan?\n")
+    with pytest.raises(loop.BenchError, match="not a number"):
+        loop.nodeset_from_op(nodes, {})
+    nodes.write_text("* empty\n")
+    with pytest.raises(loop.BenchError, match="no node"):
+        loop.nodeset_from_op(nodes, {})

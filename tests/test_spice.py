@@ -56,3 +56,47 @@ def test_stopped_run_fails(tmp_path):
     with pytest.raises(spice.NumericalStop) as caught:
         spice.run(tmp_path, "stop.sp")
     assert caught.value.device == "xq1" and caught.value.time_s == pytest.approx(2e-9)
+
+
+# ---- process permits
+def test_permits_without_pool_do_not_limit():
+    permits = spice.Permits(None)
+    with permits.held(), permits.held():
+        pass
+
+
+def test_permits_own_then_token(tmp_path):
+    (tmp_path / "token1").touch()
+    permits = spice.Permits(tmp_path)
+    with permits.held():
+        assert permits.own.locked()
+        with permits.held():
+            # the second process runs on the pool's token, which no one else can take now
+            assert permits.take_token() is None
+        token = permits.take_token()
+        assert token is not None
+        token.close()
+
+
+def test_permits_wait_for_a_free_permit(tmp_path):
+    import threading
+    import time
+    permits = spice.Permits(tmp_path)
+    order = []
+
+    def second():
+        with permits.held():
+            order.append("second")
+
+    with permits.held():
+        worker = threading.Thread(target=second)
+        worker.start()
+        time.sleep(3 * spice.POLL_S)
+        order.append("first done")
+    worker.join(timeout=10)
+    assert order == ["first done", "second"]
+
+
+def test_permits_missing_pool_fails(tmp_path):
+    with pytest.raises(spice.BenchError, match="no folder"):
+        spice.Permits(tmp_path / "nowhere")

@@ -80,6 +80,8 @@ let isink = -i(v.xtop.vsink)
 let i12 = -i(vdd12)
 let i25 = -i(vdd25)
 wrdata loop.dat v(refin) v(ref) ring v(div) v(dec) sdiff pad isink v(xtop.ctrl) v(xtop.xidac.xcore.g2) v(xtop.smp) v(xtop.p1) i12 i25 v(code) v(outside) v(startdev)
+* every node at the run's end: the op run's one step gives the later runs their nodeset
+wrnodev nodes.ic
 * state.sp's measures would make batch mode run the transient again after this block
 quit
 .endc
