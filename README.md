@@ -135,8 +135,13 @@ measured sink, with their output capacitance, and drives the band bits through l
 resistance; that fixture stands on the pending list (ringdrv-ctrl-sink).
 
 Every bench prints its CPU time (cpu_min) at each corner, and .ci/run prints the sum, the wall time
-and nproc. The Makefile runs signoff with -j nproc / 2 and TARCS_WORKERS = 2, so no more ngspice
-processes run at once than the machine has cores.
+and nproc. The Makefile runs signoff with -j set to three quarters of nproc. Each bench corner
+runs one ngspice process of its own, and a further one only while it holds a token from a pool of
+nproc less -j (files under build/pool, $TARCS_POOL, locked one process at a time), so no more
+ngspice processes run at once than the machine has cores, and a bench with runs to spare takes the
+cores that others leave idle. Every whole-deck run of the loop and agree benches after the first
+takes its operating point from a one-step op run's nodes as a nodeset, which saves gmin stepping
+(about 48 CPU-seconds a run at tt, doc/notes/loop-op-gmin.md).
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
