@@ -83,6 +83,9 @@ def main():
     print(f"vctrl_max_v = {max(v for _, v in extra.values()):.4f}")
     print(f"points = {sum(len(c) for c in curves.values())}")
     print(f"steps_min = {ringpoints.run_points.steps_min:.1f}")
+    op_iter = ringpoints.run_points.op_iter
+    print(f"op_iter_mean = {sum(op_iter) / max(len(op_iter), 1):.1f}")
+    print(f"op_stepped = {ringpoints.run_points.op_stepped}")
     print(f"step_max_ps = {ringpoints.step_max(where) * 1e12:.2f}")
     print(f"workers = {workers}")
     print(f"cpu_min = {ringpoints.run_points.cpu_s / 60:.2f}")

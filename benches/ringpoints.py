@@ -62,6 +62,15 @@ CORNER_SPEED = {"tt": 1.0, "ss_hot": 0.85, "ff_cold": 1.15}
 REFERENCE_BAND = ringfig.BANDS // 2
 REFERENCE_CODES = (0, ringfig.MID, ringfig.TOP)
 
+# At 125 C no nodeset starts Newton's method: every operating point starts from ngspice's own
+# junction guesses, and the npn13G2 intrinsic collector node (not a netlist node, so no nodeset
+# reaches it) stalls the iteration until gmin stepping takes over (doc/notes/ring-op-gmin.md). A
+# nodeset then only costs time, about 80 ms an iteration. The code-32 operating point is run again
+# from its own nodeset, and where that run steps, the points skip both the nodeset and the plain
+# Newton attempt.
+STEPPING = re.compile(r"(?im)^note: starting (dynamic|spice3) gmin stepping")
+TRANSIENT_OP = re.compile(r"(?i)transient op started")
+
 LOCK = threading.Lock()
 
 
@@ -131,9 +140,12 @@ def time_base(band, code, where):
 
 
 # ---- deck inputs --------------------------------------------------------------------------------
-def setup_text(where, band=REFERENCE_BAND, code=ringfig.MID, nodes=False, nodeset=None):
+def setup_text(where, band=REFERENCE_BAND, code=ringfig.MID, nodes=False, nodeset=None, newton=True,
+               probe=None):
     """The include that ring.sp reads: models, blocks, rails, the start values of the band and
-    code sources and, unless this is an operating-point run, the nodeset file given."""
+    code sources and, unless this is an operating-point run, the nodeset file given. An
+    operating-point run starts from probe where given. Without newton, the operating point goes
+    straight to gmin stepping."""
     return "\n".join([
         f"* ring deck, corner {where['name']}",
         f'.include "{where["header"]}"',
@@ -143,6 +155,8 @@ def setup_text(where, band=REFERENCE_BAND, code=ringfig.MID, nodes=False, nodese
         f".param kick = {KICK}",
         f".param nodes = {1 if nodes else 0}",
         f'.include "{nodeset}"' if nodeset and not nodes else "",
+        f'.include "{probe}"' if probe and nodes else "",
+        "" if newton else ".options noopiter",
         ""])
 
 
@@ -181,11 +195,38 @@ def stops_in(text):
     return found
 
 
+def op_iterations(text):
+    """{point: Newton iterations of its operating point} from the running totals that the deck
+    prints after each point (all iterations less the transient's)."""
+    found, last = {}, (0, 0)
+    for match in re.finditer(r"(?ms)^point (\d+): .*?(?=^point \d+: |\Z)", text):
+        index, block = match.group(1), match.group(0)
+        total = re.search(r"(?m)^Total iterations = (\d+)\s*$", block)
+        transient = re.search(r"(?m)^Transient iterations = (\d+)\s*$", block)
+        if not (total and transient):
+            continue
+        now = (int(total.group(1)), int(transient.group(1)))
+        found[int(index)] = (now[0] - last[0]) - (now[1] - last[1])
+        last = now
+    return found
+
+
+def stepped_in(notes, log):
+    """Operating points in a session's notes that needed gmin stepping. ngspice's last resort, a
+    transient run standing in for the operating point, is no DC solution and fails the bench."""
+    if TRANSIENT_OP.search(notes):
+        raise BenchError(f"an operating point fell back to ngspice's transient start, not a DC solution; see {log}")
+    return len(STEPPING.findall(notes))
+
+
 def read_session(text, notes, runs, log):
     """One outcome a run [(band, code, step, stop, settle)] from a session's stdout and stderr: a
-    dict with f_hz, isink_a and vctrl_v, or ("stopped", device, time) where the transient ended
-    before its stop time, or ("short",) where it ran through with fewer than PERIODS + 1 crossings
-    after the start-up."""
+    dict with f_hz, isink_a and vctrl_v (and op_iter, its operating point's Newton iterations,
+    where the deck printed them), or ("stopped", device, time) where the transient ended before
+    its stop time, or ("short",) where it ran through with fewer than PERIODS + 1 crossings after
+    the start-up."""
+    stepped_in(notes, log)
+    iterations = op_iterations(text)
     results = [None] * len(runs)
     for index, fields in POINT_LINE.findall(text):
         if int(index) >= len(runs):
@@ -213,6 +254,8 @@ def read_session(text, notes, runs, log):
             missing = [key for key in ("isink_a", "vctrl_v") if key not in found]
             if missing:
                 raise BenchError(f"band {band}, code {code}: no {missing[0]} (point {index}) in {log}")
+            if index in iterations:
+                found["op_iter"] = iterations[index]
             outcome.append(found)
     return outcome
 
@@ -221,16 +264,27 @@ def read_session(text, notes, runs, log):
 SESSIONS = itertools.count()      # session folders, unique over the bench
 
 
+def newton_starts(where):
+    """Whether a nodeset starts the operating point at this corner (True until the code-32 run
+    says otherwise)."""
+    return where.get("newton", {}).get(where["name"], True)
+
+
 def run_session(folder, runs, where, nodeset=None):
     """One ngspice session over runs [(band, code, step, stop, settle)] in a folder of its own:
-    (outcome a run as read_session gives it, CPU seconds)."""
+    (outcome a run as read_session gives it, CPU seconds). The session starts from the nodeset
+    given only where a nodeset starts the operating point at this corner."""
+    newton = newton_starts(where)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECK, folder / "ring.sp")
-    (folder / "setup.sp").write_text(setup_text(where, nodeset=nodeset))
+    (folder / "setup.sp").write_text(setup_text(where, nodeset=nodeset if newton else None, newton=newton))
     (folder / "points.sp").write_text(points_text(runs))
     text, cpu = spice.run(folder, "ring.sp", label="ring", allow=SESSION_ALLOW, stop_ok=True)
     notes = (folder / "ring.err").read_text(errors="replace") if (folder / "ring.err").exists() else ""
-    return read_session(text, notes, runs, folder / "ring.log"), cpu
+    outcome = read_session(text, notes, runs, folder / "ring.log")
+    with LOCK:
+        run_points.op_stepped += stepped_in(notes, folder / "ring.log")
+    return outcome, cpu
 
 
 def reference_code(code):
@@ -254,21 +308,24 @@ def nodeset_lines(text, leave=SOURCE_NODES):
     return lines
 
 
-def operating_point(folder, where, code):
-    """The operating point at band 32 and the given code, in folder/nodes_c<code>: its wrnodev
-    text."""
-    place = folder / f"nodes_c{code}"
+def operating_point(folder, where, code, probe=None):
+    """The operating point at band 32 and the given code, in folder/nodes_c<code> (from the
+    nodeset probe where given, in folder/probe_c<code>): (its wrnodev text, the run's notes)."""
+    place = folder / (f"probe_c{code}" if probe else f"nodes_c{code}")
     place.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECK, place / "ring.sp")
-    (place / "setup.sp").write_text(setup_text(where, REFERENCE_BAND, code, nodes=True))
+    (place / "setup.sp").write_text(setup_text(where, REFERENCE_BAND, code, nodes=True, probe=probe))
     (place / "points.sp").write_text(points_text([]))
     saved = place / "nodes.txt"
     saved.unlink(missing_ok=True)
     _, cpu = spice.run(place, "ring.sp", label="ring")
-    run_points.cpu_s += cpu
+    with LOCK:
+        run_points.cpu_s += cpu
     if not saved.exists():
         raise BenchError(f"no operating point at band {REFERENCE_BAND}, code {code}; see {place / 'ring.log'}")
-    return saved.read_text()
+    notes = (place / "ring.err").read_text(errors="replace") if (place / "ring.err").exists() else ""
+    stepped_in(notes, place / "ring.log")
+    return saved.read_text(), notes
 
 
 def write_nodesets(folder, where, codes, workers):
@@ -284,7 +341,7 @@ def write_nodesets(folder, where, codes, workers):
 
     def run(code):
         try:
-            found[code] = operating_point(folder, where, code)
+            found[code] = operating_point(folder, where, code)[0]
         except BenchError as error:
             errors.append(error)
 
@@ -306,6 +363,8 @@ def write_nodesets(folder, where, codes, workers):
             (folder / "nodeset.sp").write_text(
                 f"* ring deck: nodeset from the operating point at band {REFERENCE_BAND}, code {code}\n"
                 + "\n".join(nodeset_lines(found[code], DIFFERS)) + "\n")
+            _, notes = operating_point(folder, where, code, probe=path)
+            where.setdefault("newton", {})[where["name"]] = not STEPPING.search(notes)
 
 
 def run_outcomes(points, folder, workers=None, where=None, keep_going=False):
@@ -383,7 +442,9 @@ def run_points(points, folder, workers=None, where=None):
     environment), `workers` ngspice processes at once (spice.workers() unless given). Returns one
     (f in Hz, CTRL's sink current in A, CTRL's voltage in V) a point, in the order given. A point
     that stops or runs short fails with its band, code and, for a stop, device and time. The CPU
-    seconds go into run_points.cpu_s and the smallest step count a cycle into run_points.steps_min."""
+    seconds go into run_points.cpu_s, the smallest step count a cycle into run_points.steps_min,
+    each operating point's Newton iterations into run_points.op_iter and the count of operating
+    points that needed gmin stepping into run_points.op_stepped."""
     outcomes = run_outcomes(points, folder, workers, where)
     for entry in outcomes:
         if entry is not None and not isinstance(entry[0], dict):
@@ -392,6 +453,7 @@ def run_points(points, folder, workers=None, where=None):
         raise BenchError("a session gave no outcome")
     run_points.steps_min = min([run_points.steps_min]
                                + [1 / (outcome["f_hz"] * run[2]) for outcome, run, _ in outcomes])
+    run_points.op_iter += [outcome["op_iter"] for outcome, _, _ in outcomes if "op_iter" in outcome]
     return [(outcome["f_hz"], outcome["isink_a"], outcome["vctrl_v"]) for outcome, _, _ in outcomes]
 
 
@@ -402,6 +464,8 @@ def run_point(folder, band, code, where):
 
 run_points.cpu_s = 0.0
 run_points.steps_min = math.inf
+run_points.op_iter = []
+run_points.op_stepped = 0
 
 
 # ---- the band rule on measured points ------------------------------------------------------------

@@ -224,6 +224,80 @@ def test_point_without_its_sink_fails():
 
 
 # ------------------------------------------------------------------------------------------------
+# operating points
+# ------------------------------------------------------------------------------------------------
+
+TOTALS = """point 0: t_end = 1.4E-09 f_hz = 4.07224E+09 isink_a = 1.57582E-05 vctrl_v = 1.75813
+Total iterations = 1988
+Transient iterations = 1338
+Transient timepoints = 376
+point 1: t_end = 2.3E-09 f_hz = 0
+Total iterations = 4637
+Transient iterations = 3337
+point 2: t_end = 3E-09 f_hz = 0
+"""
+
+
+def test_operating_point_iterations_are_all_less_the_transient():
+    assert ring.op_iterations(TOTALS) == {0: 650, 1: 650}
+
+
+def test_point_carries_its_operating_point_iterations():
+    outcome = ring.read_session(TOTALS + "point 3: t_end = 1.2E-09 f_hz = 0\n", NOTES, RUNS, "s0/ring.log")
+    assert outcome[0]["op_iter"] == 650 and outcome[0]["f_hz"] == 4.07224e9
+
+
+def test_stepped_operating_points_are_counted():
+    notes = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" * 3
+    assert ring.stepped_in(notes, "s0/ring.log") == 3
+    assert ring.stepped_in("Note: Starting spice3 gmin stepping\n", "s0/ring.log") == 1
+    assert ring.stepped_in("", "s0/ring.log") == 0
+
+
+def test_transient_fallback_for_the_operating_point_fails():
+    notes = "Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"
+    with pytest.raises(ring.BenchError, match="not a DC solution"):
+        ring.read_session(LOG, NOTES + notes, RUNS, "s0/ring.log")
+
+
+def test_setup_without_newton_goes_straight_to_gmin_stepping():
+    where = {"name": "ss_hot", "header": "h.spice", "netlist": "n.spice", "vdd": 1.14, "vdd25": 2.375}
+    assert ".options noopiter" in ring.setup_text(where, newton=False)
+    assert "noopiter" not in ring.setup_text(where, nodeset="ns_c0.sp")
+    assert '.include "ns_c32.sp"' in ring.setup_text(where, nodes=True, probe="ns_c32.sp")
+
+
+@pytest.mark.parametrize("notes, newton", [("", True), ("Note: Starting dynamic gmin stepping\n", False)])
+def test_code_32_run_from_its_nodeset_decides_the_start(monkeypatch, tmp_path, notes, newton):
+    probes = []
+
+    def operating_point(folder, where, code, probe=None):
+        probes.append(probe)
+        return WRNODEV, notes if probe else "Note: Starting dynamic gmin stepping\n"
+
+    monkeypatch.setattr(ring, "operating_point", operating_point)
+    where = corner_stub(tmp_path)
+    ring.write_nodesets(tmp_path, where, [0, 63], 2)
+    assert ring.newton_starts(where) is newton
+    assert [p for p in probes if p] == [tmp_path / f"nodeset_c{ring.ringfig.MID}.sp"]
+    assert ring.newton_starts(dict(where, name="tt_hot"))
+
+
+def test_session_without_newton_leaves_its_nodeset_out(monkeypatch, tmp_path):
+    def run(folder, deck, label=None, allow=(), stop_ok=False):
+        (folder / "ring.err").write_text("Note: Starting dynamic gmin stepping\n")
+        return "point 0: t_end = 1.4E-09 f_hz = 4E+09 isink_a = 1E-05 vctrl_v = 1.7\n", 1.0
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.run_points, "op_stepped", 0)
+    where = dict(corner_stub(tmp_path), newton={"tt": False})
+    found, _ = ring.run_session(tmp_path / "s000", [(0, 0, 5e-12, 1.4e-9, 4e-10)], where, "nodeset_c0.sp")
+    setup = (tmp_path / "s000" / "setup.sp").read_text()
+    assert "nodeset_c0.sp" not in setup and ".options noopiter" in setup
+    assert found[0]["f_hz"] == 4e9 and ring.run_points.op_stepped == 1
+
+
+# ------------------------------------------------------------------------------------------------
 # points files and session folders
 # ------------------------------------------------------------------------------------------------
 

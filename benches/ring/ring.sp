@@ -11,6 +11,10 @@
 * Maximum step, fixed in advance by corner from stop rates (doc/notes/ring-step-choice.md):
 *   tt 8 ps, ss_hot 6.4 ps, ff_cold 10 ps; a point runs at a fiftieth of its period where smaller.
 * A transient that stops with 'timestep too small' fails the bench; none is run again.
+* Each transient starts from its own operating point: from the nodeset that setup.sp includes where
+* Newton's method converges from it, else (125 C) straight into gmin stepping (.options noopiter in
+* setup.sp, doc/notes/ring-op-gmin.md). ngspice's transient fallback for the operating point fails
+* the bench.
 
 .include "setup.sp"
 
@@ -274,8 +278,8 @@ while k < count
  else
   echo "point $&k: t_end = $&t_end f_hz = 0"
  end
-* the session's running totals, for the cost of each point
- rusage traniter tranpoints trantime
+* the session's running totals, for the cost of each point and its operating point
+ rusage totiter traniter tranpoints trantime
  setplot const
  destroy all
  let k = k + 1
