@@ -10,7 +10,7 @@ runs, in order:
   slow         the whole deck with the blocks that hold no slow node taken from their stand-ins,
                PDEN low, RCBYP high, at the ring deck's code: the slow nodes' oscillating state
   op           every block on transistors at the same code, one step: every node's operating point,
-               the nodeset of every later run
+               the nodeset of every later run at tt
   preset       every block on transistors, PDEN low, RCBYP high, one run a code from its operating
                point with the slow nodes started settled, two codes around the ring deck's estimate
                (and a second pair where 3.2 GHz lies outside): the ring's frequency, CTRL's sink,
@@ -57,11 +57,6 @@ NODE_DECK = ROOT / "benches" / "loop" / "node.sp"
 BLOCKS = ["bias", "refrx", "pulse", "ccspd", "gmprop", "cmp", "idac", "ring", "bandcap", "lshv",
           "cmlbuf", "div2", "cml2cmos", "div48", "drv"]
 RING_SIDE = ["ring", "bandcap", "lshv", "cmlbuf", "div2", "cml2cmos", "div48", "drv"]
-# instances whose operating point the ring bench's deck shares with the loop deck (same cells, same
-# rails; band, code and trim differ, so the banks, level shifters, DAC and gmprop are left out)
-NODESET_FROM_RING = {"xbias": "bias", "xring": "ring", "xccspd": "ccspd", "xbufd": "cmlbuf", "xdv1": "div2",
-                     "xdv2": "div2", "xbufo": "cmlbuf", "xdrv": "drv"}
-
 # ---- maximum step by deck and corner -----------------------------------------------------------
 # Every transient runs at the step below, fixed in advance for its deck and corner at no more than
 # 0.8 of the smallest step at which that deck has stopped there (doc/notes/loop-step-choice.md).
@@ -75,6 +70,15 @@ STEP = {
 }
 # smallest step stopped at: whole 6.25 ps at tt (three runs: xring.xqst at 77.5 and 107.6 ns, xdv1
 # at 50.2 ns), and the ring with its loads 8 ps at ss_hot; fitted and spur none
+
+# ---- operating point ------------------------------------------------------------------------------
+# At tt every run after the op run starts Newton's method from the op run's nodes and converges in
+# about 40 iterations (4 CPU-s). Elsewhere the runs go straight to gmin stepping with no nodeset
+# (about 25 CPU-s): at ss_hot no nodeset starts Newton's method (npn13G2's inner collector node at
+# 125 C, doc/notes/ring-op-gmin.md), at ff_cold one preset code of two stepped from them, and while a
+# nodeset is held ngspice searches the matrix for each of its nodes at every iteration (an ss_hot
+# operating point took 161 CPU-s with the op run's nodes, 96 with the ring deck's, 25 with none).
+NODESET_CORNERS = ("tt",)
 
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
@@ -143,22 +147,6 @@ def run_loop(folder, notes=None, label=None):
     """loop.sp in folder through spice.run: (output, CPU seconds). A numerical stop fails with the
     device and time; no run is ever run again. notes is not used (kept for callers)."""
     return spice.run(folder, "loop.sp", label=label or Path(folder).name)
-
-
-def nodeset_from_ring(path):
-    """The ring deck's operating-point nodeset, renamed into the top level, for the instances that
-    both decks share. Without it the whole deck's operating point at ss_hot fails (gmin and source
-    stepping both give up at the bias's Vbe / R unit)."""
-    if not path.is_file():
-        raise BenchError(f"the ring deck's points left no nodeset at {path}")
-    lines = []
-    for found in re.finditer(r"(?m)^\.nodeset v\((x\w+)(\.[^)]*)\) = (\S+)$", path.read_text()):
-        if found.group(1) in NODESET_FROM_RING:
-            lines.append((NODESET_FROM_RING[found.group(1)],
-                          f".nodeset v(xtop.{found.group(1)}{found.group(2)}) = {found.group(3)}"))
-    if not lines:
-        raise BenchError(f"{path} holds no node of {', '.join(NODESET_FROM_RING)}")
-    return lines
 
 
 def instance_blocks(top):
@@ -415,9 +403,12 @@ class Loop:
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
         # a stand-in has none of its cell's inner nodes, and a nodeset on a missing node can end a
         # KLU run with 'out of memory'
-        (path / "nodeset.sp").write_text("* nodeset from the ring deck's or the op run's operating point at this corner\n"
-                                         + "".join(line + "\n" for block, line in self.nodeset
-                                                   if block not in stand_ins))
+        if self.nodeset:
+            text = ("* nodeset from the op run's operating point at this corner\n"
+                    + "".join(line + "\n" for block, line in self.nodeset if block not in stand_ins))
+        else:
+            text = "* no nodeset: the operating point goes straight to gmin stepping\n.options noopiter\n"
+        (path / "nodeset.sp").write_text(text)
         write_state(path, stand_ins, self.start_state if start is None else start)
 
     def write_params(self, path, tref0, tstop, band, pden, rcbyp, deck="whole", vrc=None, tpden=None):
@@ -518,7 +509,6 @@ class Loop:
         else:
             self.band, guess, curves = ringpoints.lock_point(FTARGET, self.dir / "preset_ring", workers=self.workers,
                                                              where=self.where)
-            self.nodeset = nodeset_from_ring(self.dir / "preset_ring" / "nodeset.sp")
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
         first = min(max(int(math.floor(guess)), 0), 62)
@@ -615,14 +605,16 @@ class Loop:
 
     def op_run(self, code):
         """The whole deck's operating point at the preset's first code (PDEN low, RCBYP high): one
-        step, whose every node becomes the nodeset of the later runs. Their own operating points
-        then take tens of Newton iterations where gmin stepping took about 700 (48 CPU-s at tt)."""
+        step, whose every node becomes the nodeset of the later runs at NODESET_CORNERS. The file is
+        read at every corner, so a run that leaves none fails here."""
         path = self.folder("op")
         self.write_setup(path, self.behavioural, start={})
         self.write_params(path, T_REF0, self.step("whole"), self.band, pden=0, rcbyp=1)
         self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
         _, cpu = run_loop(path, label="op")
-        self.nodeset = nodeset_from_op(path / "nodes.ic", instance_blocks(ROOT / "blocks" / "tarcs.sp"))
+        nodes = nodeset_from_op(path / "nodes.ic", instance_blocks(ROOT / "blocks" / "tarcs.sp"))
+        if self.corner in NODESET_CORNERS:
+            self.nodeset = nodes
         self.figures["op_cpu_min"] = round(cpu / 60, 2)
 
     def preset_run(self, codes, name, measured=None):

@@ -29,4 +29,26 @@ changed still converged in 24 iterations.
 | preset: ring points, slow, op and four code runs | 27.3 CPU-min | 16.9 CPU-min |
 | preset codes 28, 29, 24, 25 | 3.22864, 3.23617, 3.19785, 3.20566 GHz | 3.2286, 3.2362, 3.1978, 3.2057 GHz |
 
-The slow run, with its stand-ins, and the op run itself still step gmin.
+## At ss_hot and ff_cold
+
+At ss_hot no nodeset starts Newton's method: the npn13G2's inner collector node, which no nodeset
+reaches, stalls it at 125 C (doc/notes/ring-op-gmin.md), and while a nodeset is held, ngspice
+searches the matrix for each of its nodes at every iteration, which is what made the gmin steps
+above five times dearer than a transient iteration. One-step runs of the whole deck (agree bench's
+op and slow folders by hand, 2026-12-21, schematic) gave:
+
+| Corner, run | nodeset | start | CPU s |
+|---|---|---|---:|
+| ss_hot, op | the ring deck's (360 nodes) | Newton, then gmin stepping | 96.5 |
+| ss_hot, op | the op run's (1060 nodes) | Newton, then gmin stepping | 160.9 |
+| ss_hot, op | none | Newton, then gmin stepping | 28.0 |
+| ss_hot, op | none, .options noopiter | gmin stepping | 24.7 |
+| ss_hot, slow (stand-ins) | none, .options noopiter | gmin stepping | 13.7 |
+| tt, op | none, .options noopiter | gmin stepping | 24.1 |
+| ff_cold, op | none, .options noopiter | gmin stepping | 23.5 |
+
+Every start gave the same operating point (the 56 slow nodes at t = 0 equal to 1e-16 V). At
+ff_cold one of the two first preset codes still stepped gmin from the op run's nodes. So only tt
+takes the op run's nodes; every other run, and every run before the op run's nodes exist, goes
+straight to gmin stepping with no nodeset. The ring deck's nodeset, which the whole-deck runs had
+carried since the first loop for the bias's Vbe / R unit at ss_hot, is no longer needed there.
