@@ -125,6 +125,11 @@ CHECKED_NODES = ([("ring", f"xtop.xring.{node}") for node in ("vbf", "vbl", "nbb
                  + [("drv", f"xtop.xdcc.{node}") for node in ("oa", "nd")])
 SLOW_NODES = HELD_NODES + CHECKED_NODES
 SAMPLE_NODES = [("ccspd", "xtop.sp"), ("ccspd", "xtop.sn")]
+# div48's dynamic flops at the operating point, where D4 stands still: each flop's output low and
+# its stage-2 node high. Without them the whole deck's operating point fails every fallback at
+# ss_hot, the transient one included (doc/notes/div48-tspc.md).
+DIV48_LOW = ("o0", "o1", "o2", "o3", "dq", "e1a", "e1", "e2a", "e2", "e3a", "e3")
+DIV48_HIGH = ("xf0", "xf1", "xf2", "xf3", "xfd", "xfs1a", "xfs1b", "xfs2a", "xfs2b", "xfs3a", "xfs3b")
 # the slow run: the whole deck with the blocks that hold no slow node taken from their stand-ins
 SLOW_STAND_INS = {"refrx", "pulse", "cmp", "cml2cmos", "div48"}
 SLOW_RUN = 30e-9            # the ring with an ideal sink moves under 0.05 MHz a 5 ns window by 27 ns (tt)
@@ -208,12 +213,16 @@ MEASURE_LINE = re.compile(r"(?m)^\s*(begin|end)(\d+)\s*=\s*([-+0-9.eE]+)")
 def write_state(path, stand_ins, start):
     """state.sp: an .ic for each held or sample node of start (node -> V) outside the stand-ins, and
     for every slow and sample node on transistors its value at t = 0 (begin<k>) and its mean over
-    the run's last SLOW_AVERAGE (end<k>); state.json: the probes' order and the start values."""
+    the run's last SLOW_AVERAGE (end<k>), and div48's flops at their start where it is on
+    transistors; state.json: the probes' order and the start values."""
     probes = [node for block, node in SLOW_NODES + SAMPLE_NODES if block not in stand_ins]
     start = {node: float(start[node]) for node in probes if node in start}
     holds = {node for _, node in HELD_NODES + SAMPLE_NODES}
     lines = ["* start state and slow-node probes (written by benches/loop.py)"]
     lines += [f".ic v({node}) = {value:.6f}" for node, value in start.items() if node in holds]
+    if "div48" not in stand_ins:
+        lines += [f".ic v(xtop.xdiv48.{node}) = 0" for node in DIV48_LOW]
+        lines += [f".ic v(xtop.xdiv48.{flop}.y) = {{vdd}}" for flop in DIV48_HIGH]
     for k, node in enumerate(probes):
         lines.append(f".meas tran begin{k} find v({node}) at=0")
         lines.append(f".meas tran end{k} avg v({node}) from={{tstop - {SLOW_AVERAGE:g}}} to={{tstop}}")

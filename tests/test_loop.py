@@ -183,15 +183,17 @@ def test_write_state_holds_and_probes(tmp_path):
     text = (tmp_path / "state.sp").read_text()
     assert ".ic v(xtop.xband2.xb5.a) = 2.497800" in text
     assert "vbl) =" not in text         # checked, never held
-    assert text.count(".ic ") == 1
+    # one held node and div48's 22 flop nodes
+    assert text.count(".ic ") == 23
+    assert ".ic v(xtop.xdiv48.o0) = 0" in text and ".ic v(xtop.xdiv48.xfd.y) = {vdd}" in text
     assert "find v(xtop.xring.vbl) at=0" in text
     assert "avg v(xtop.sn) from={tstop - 4e-09} to={tstop}" in text
 
 
 def test_write_state_leaves_out_stand_ins(tmp_path):
-    loop.write_state(tmp_path, {"ring", "bandcap"}, {"xtop.xring.vbf": 0.96, "xtop.vcm": 0.6})
+    loop.write_state(tmp_path, {"ring", "bandcap", "div48"}, {"xtop.xring.vbf": 0.96, "xtop.vcm": 0.6})
     text = (tmp_path / "state.sp").read_text()
-    assert "xring" not in text and "xband" not in text
+    assert "xring" not in text and "xband" not in text and "xdiv48" not in text
     assert ".ic v(xtop.vcm) = 0.600000" in text
 
 

@@ -8,14 +8,15 @@ div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first 
 * Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 42 ns, the chain at 3.2 GHz, with
 * the worst forward Vbc of each div2's latch devices from the operating point on;
 * 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0, 8.0 GHz (first div2's division); 4. tran 139 ns,
-* the chain held static (the div2 unbiased), xt at 1.3 GHz through the codes.
+* the chain held static (the div2 unbiased), xt at 1.3 GHz through the codes; 5. tran 65 ns, as 4 but
+* xt at 0.4 GHz (the slowest D4, ring at 1.6 GHz) with codes 4, 5, 7, for the dynamic flops' hold.
 * Deterministic start: each div2's DC point is the balanced (metastable) state, and .ic on a latch
 * node does not converge in this deck, so a 5 fC kick into each div2's QP at 50 ps breaks the
-* symmetry (noise does it in silicon); every div48 flip-flop gets .ic (slave node high, master
-* node low: all Q pins 0).
+* symmetry (noise does it in silicon); every div48 flip-flop gets .ic (output net low, stage-2 node
+* high).
 * Figures print as name = number; a failed measurement prints its sentinel -1.
 
-.param fin=3.2e9 ain=0.2 aoff=0 ack=0 fck=1.3e9
+.param fin=3.2e9 ain=0.2 aoff=0 ack=0 fck=1.3e9 slow=0
 * with ack = 0 the test clock is parked at 1 Hz: no breakpoints every 0.77 ns in the chain runs
 .param fckx={fck*ack+1}
 
@@ -67,10 +68,10 @@ xt vdd12t 0 ckt selt2 selt1 selt0 divt div48
 Cdivt divt 0 10f
 * codes 0, 1, 2, 3, 4, 7 from 0, 18.462, 36.923, 58.462, 83.077, 110.769 ns (cycle counts 24, 24,
 * 28, 32, 36, 37 at 1.3 GHz: 3 + N(old) + N(new) cycles to settle, then one period and margin);
-* held low (ack = 0) outside the code run
+* held low (ack = 0) outside the code runs; slow = 1 sets SEL2 from the start (run 5)
 Vst0 st0 0 pwl(0 0 18.462n 0 18.512n {vdd*ack} 36.923n {vdd*ack} 36.973n 0 58.462n 0 58.512n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack})
 Vst1 st1 0 pwl(0 0 36.923n 0 36.973n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack})
-Vst2 st2 0 pwl(0 0 83.077n 0 83.127n {vdd*ack})
+Vst2 st2 0 pwl(0 {vdd*slow} 83.077n {vdd*slow} 83.127n {vdd*ack})
 Rst0 st0 selt0 1k
 Rst1 st1 selt1 1k
 Rst2 st2 selt2 1k
@@ -79,16 +80,14 @@ Rst2 st2 selt2 1k
 * start kicks: 50 uA for 100 ps into each div2's QP
 Ik1 0 q1p pulse(0 50u 50p 20p 20p 80p 1)
 Ik2 0 q2p pulse(0 50u 50p 20p 20p 80p 1)
-.ic v(xdv.xfs20.s1)={vdd} v(xdv.xfs20.m1)=0 v(xdv.xfs21.s1)={vdd} v(xdv.xfs21.m1)=0
-+ v(xdv.xfs10.s1)={vdd} v(xdv.xfs10.m1)=0 v(xdv.xfs11.s1)={vdd} v(xdv.xfs11.m1)=0
-+ v(xdv.xfs00.s1)={vdd} v(xdv.xfs00.m1)=0 v(xdv.xfs01.s1)={vdd} v(xdv.xfs01.m1)=0
-+ v(xdv.xf0.s1)={vdd} v(xdv.xf0.m1)=0 v(xdv.xf1.s1)={vdd} v(xdv.xf1.m1)=0
-+ v(xdv.xf2.s1)={vdd} v(xdv.xf2.m1)=0 v(xdv.xfl.s1)={vdd} v(xdv.xfl.m1)=0
-.ic v(xt.xfs20.s1)={vdd} v(xt.xfs20.m1)=0 v(xt.xfs21.s1)={vdd} v(xt.xfs21.m1)=0
-+ v(xt.xfs10.s1)={vdd} v(xt.xfs10.m1)=0 v(xt.xfs11.s1)={vdd} v(xt.xfs11.m1)=0
-+ v(xt.xfs00.s1)={vdd} v(xt.xfs00.m1)=0 v(xt.xfs01.s1)={vdd} v(xt.xfs01.m1)=0
-+ v(xt.xf0.s1)={vdd} v(xt.xf0.m1)=0 v(xt.xf1.s1)={vdd} v(xt.xf1.m1)=0
-+ v(xt.xf2.s1)={vdd} v(xt.xf2.m1)=0 v(xt.xfl.s1)={vdd} v(xt.xfl.m1)=0
+.ic v(xdv.o0)=0 v(xdv.o1)=0 v(xdv.o2)=0 v(xdv.o3)=0 v(xdv.dq)=0 v(xdv.e1a)=0 v(xdv.e1)=0
++ v(xdv.e2a)=0 v(xdv.e2)=0 v(xdv.e3a)=0 v(xdv.e3)=0 v(xdv.xf0.y)={vdd} v(xdv.xf1.y)={vdd}
++ v(xdv.xf2.y)={vdd} v(xdv.xf3.y)={vdd} v(xdv.xfd.y)={vdd} v(xdv.xfs1a.y)={vdd} v(xdv.xfs1b.y)={vdd}
++ v(xdv.xfs2a.y)={vdd} v(xdv.xfs2b.y)={vdd} v(xdv.xfs3a.y)={vdd} v(xdv.xfs3b.y)={vdd}
+.ic v(xt.o0)=0 v(xt.o1)=0 v(xt.o2)=0 v(xt.o3)=0 v(xt.dq)=0 v(xt.e1a)=0 v(xt.e1)=0 v(xt.e2a)=0
++ v(xt.e2)=0 v(xt.e3a)=0 v(xt.e3)=0 v(xt.xf0.y)={vdd} v(xt.xf1.y)={vdd} v(xt.xf2.y)={vdd}
++ v(xt.xf3.y)={vdd} v(xt.xfd.y)={vdd} v(xt.xfs1a.y)={vdd} v(xt.xfs1b.y)={vdd} v(xt.xfs2a.y)={vdd}
++ v(xt.xfs2b.y)={vdd} v(xt.xfs3a.y)={vdd} v(xt.xfs3b.y)={vdd}
 
 .control
 set num_threads=1
@@ -462,5 +461,37 @@ foreach c 0 1 2 3 4 7
   echo "n_sel$c = $&na"
   let k = k + 1
 end
+
+* ===== 5. div48 hold at the slowest D4: xt at 0.4 GHz, codes 4, 5, 7 (all N = 8), chain static =====
+* every dynamic node floats for up to half a D4 period (1.25 ns); a node that droops shows as a wrong
+* count or as DIV leaving its low level between pulses
+alterparam fck=0.4e9
+alterparam slow=1
+reset
+alter Ibd1 dc = 0
+alter Ibd2 dc = 0
+tran 20p 65n 0 20p
+let vmt = 0.5*v(vdd12t)[0]
+let w1 = -1
+let w2 = -1
+meas tran w1 when v(divt)=$&vmt rise=1 td=20n
+meas tran w2 when v(divt)=$&vmt rise=2 td=20n
+let n_slow = (w2-w1)*0.4e9
+if w1 < 0
+  let n_slow = -1
+end
+if w2 < 0
+  let n_slow = -1
+end
+echo "n_slow = $&n_slow"
+* DIV's highest level from one D4 cycle after a pulse to half a cycle before the next
+let lo_from = w1 + 1.5/0.4e9
+let lo_to = w2 - 0.5/0.4e9
+let div_low_max_mv = -1
+if n_slow > 0
+  meas tran dlm max v(divt) from=$&lo_from to=$&lo_to
+  let div_low_max_mv = 1e3*dlm
+end
+echo "div_low_max_mv = $&div_low_max_mv"
 .endc
 .end

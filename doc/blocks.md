@@ -52,7 +52,7 @@ track (D5).
 | cmlbuf | VDD25 VSS IP IN OP ON IB | 1 mA CML buffer; two: ring stage 2 to the divider, ring stage 3 to the driver |
 | div2 | VDD25 VSS CKP CKN QP QN IB | master-slave CML divider on npn13G2; toggles to 1.2 x the ring's fastest band; 2.5 mA from IB = 50 uA (first), 1.5 mA from IB = 30 uA (second): one cell, mirror ratio 50 |
 | cml2cmos | VDD25 VDD12 VSS IP IN D4 IB | CML at 2.5 V to CMOS at 1.2 V, to 1.3 GHz |
-| div48 | VDD12 VSS D4 SEL2 SEL1 SEL0 DIV | CMOS divide by 4, 5, 6, 7, 8 for SEL = 0 .. 4 (N = 4 x that: 16 .. 32 with the two div2), codes above 4 map to 8; to 1.3 GHz at the slow corner |
+| div48 | VDD12 VSS D4 SEL2 SEL1 SEL0 DIV | CMOS divide by 4, 5, 6, 7, 8 for SEL = 0 .. 4 (N = 4 x that: 16 .. 32 with the two div2), codes above 4 map to 8; TSPC flip-flops, whose storage is dynamic, so D4 must run; to 1.3 GHz at the slow corner |
 | drv | VDD25 VSS IP IN PADP PADN IB | CML pad driver, 6 mA into 100 ohm differential with 2 x 50 ohm rppd back-termination, the kit's bondpad on each pad; 300 mVppd (at least 250) |
 | dcc | VDD25 VSS PADP PADN OP ON | duty loop: the pads' mean difference integrated by an hv NMOS pair into a PMOS mirror; a second hv pair sinks up to 240 uA from the driver's buffer's loads (OP, ON = BOP, BON); 0.39 mA |
 
