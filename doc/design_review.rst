@@ -425,12 +425,14 @@ names its bench and run; all come from the schematic.
        processes than cores; no reruns; every bench prints cpu_min and .ci/run the sum, the wall
        time and nproc; PSP devices cut where a block's function allows.
      - .ci/run on a clean clone.
-     - Partly built. The Makefile sets signoff's -j to nproc / 2 and TARCS_WORKERS, each bench's
-       ngspice processes, to 2, so no more than nproc run; .ci/run prints nproc, the sum and its wall
-       time. idac's cell went from five PSP devices to three (326 to 201 in the block; every idac
-       row still met, doc/notes/idac-cell-cost.md); gmprop's trim trees keep their devices
-       (doc/notes/gmprop-trim-tree-cost.md). The whole deck's load by block at tt: div48 28%, gmprop
-       19%, idac 13%, pulse 11% (doc/notes/loop-run-time.md). The budget is not met (pending:
+     - Partly built. The Makefile sets signoff's -j to three quarters of nproc; each bench corner
+       runs one ngspice process of its own and more only on tokens from a pool of nproc less -j, so
+       no more than nproc run; .ci/run prints nproc, the sum and its wall time. idac's cell went
+       from five PSP devices to three (326 to 201 in the block; doc/notes/idac-cell-cost.md), div48
+       to TSPC flops (302 to 137, doc/notes/div48-tspc.md); gmprop's trim trees keep their devices
+       (doc/notes/gmprop-trim-tree-cost.md). Operating points no longer step gmin under a held
+       nodeset, which cost about 48 CPU-s a whole-deck run at tt and 96 at ss_hot
+       (doc/notes/loop-op-gmin.md, doc/notes/ring-op-gmin.md). The budget is not met (pending:
        ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
    * - C3
      - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from
