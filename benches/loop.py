@@ -80,6 +80,13 @@ STEP = {
 # operating point took 161 CPU-s with the op run's nodes, 96 with the ring deck's, 25 with none).
 NODESET_CORNERS = ("tt",)
 
+# The loop deck at a band and code runs about 1% faster than the ring deck's three periods after its
+# start (at tt 3.2286 GHz at code 28 against 3.2004 to 3.2078 at codes 28 and 29; preset codes 24.28
+# at tt, 29.83 at ff_cold and about 28.5 at ss_hot against ring-deck estimates of 28.95, 32.94 and
+# 36.5; loop and agree benches' preset runs, 2026-12-21, schematic), so the first pair of preset codes
+# starts that much lower.
+LOOP_DECK_FAST = 0.01
+
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
 TREF = 1 / FREF
@@ -309,6 +316,17 @@ def preset_point(w, code, vdd, name):
     return point
 
 
+def deck_code(curve, target, fast=LOOP_DECK_FAST):
+    """The code at which the loop deck should reach target, from the ring deck's curve {code: Hz}
+    of the band: the ring deck's code for target / (1 + fast), along the measured codes."""
+    codes = sorted(curve)
+    freqs = [curve[code] for code in codes]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise BenchError("the ring deck's curve does not rise with the code: "
+                         + ", ".join(f"{c}: {f / 1e9:.5f}" for c, f in zip(codes, freqs)))
+    return float(np.interp(target / (1 + fast), freqs, codes))
+
+
 def bracket(freqs, target):
     """The lower of two neighbouring measured codes whose frequencies enclose target, or None."""
     for low in sorted(freqs):
@@ -520,6 +538,9 @@ class Loop:
                                                              where=self.where)
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
+        if curves is not None and len(curves.get(self.band, {})) >= 2:
+            guess = deck_code(curves[self.band], FTARGET)
+            self.figures["preset_first_code"] = round(guess, 3)
         first = min(max(int(math.floor(guess)), 0), 62)
         with ThreadPoolExecutor(min(2, self.workers)) as pool:
             runs = [pool.submit(self.slow_run, first), pool.submit(self.op_run, first)]

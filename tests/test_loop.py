@@ -357,3 +357,16 @@ def test_nodeset_from_op_fails_on_bad_input(tmp_path):
     nodes.write_text("* empty\n")
     with pytest.raises(loop.BenchError, match="no node"):
         loop.nodeset_from_op(nodes, {})
+
+
+# ---- the first preset code
+def test_deck_code_known_answer():
+    curve = {0: 3.0e9, 32: 3.2e9, 63: 3.4e9}
+    # 3.2 GHz / 1.01 = 3.16832 GHz on the ring deck: 32 * 0.16832 / 0.2 = 26.93
+    assert loop.deck_code(curve, 3.2e9) == pytest.approx(26.931, abs=0.01)
+    assert loop.deck_code(curve, 3.2e9, fast=0.0) == pytest.approx(32.0)
+
+
+def test_deck_code_fails_on_a_falling_curve():
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        loop.deck_code({0: 3.4e9, 63: 3.0e9}, 3.2e9)
