@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 sys.path.insert(0, str(ROOT))
 from model.params import Params, ParamsError  # noqa: E402
+from model.__main__ import UNMEASURED  # noqa: E402
 
 F_REF = 100e6
 LOOP_RATE = 3.2e9
@@ -474,6 +475,11 @@ def main():
     print(f"model_cpu_min = {model_cpu:.2f}")
     print(f"cpu_min = {spice.CPU.seconds / 60 + model_cpu:.2f}")
     print(f"wall_min = {(time.time() - start) / 60:.2f}")
+    if child.returncode == UNMEASURED:
+        # the blocks, the fit and the model ran; a figure the model could not take prints as nan,
+        # and signoff fails that row alone, so the measured ones are still judged
+        print(f"model bench: {child.stderr.strip()}", file=sys.stderr)
+        return 0
     if child.returncode != 0:
         print(f"model bench: the model failed: {child.stderr.strip()}", file=sys.stderr)
         return 1

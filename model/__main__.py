@@ -8,6 +8,9 @@ import sys
 
 from .params import Params, ParamsError
 
+# exit status where the model ran to its end but some figures could not be measured (printed as nan)
+UNMEASURED = 3
+
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -37,7 +40,7 @@ def main(argv=None):
             failed = True
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_min = {cpu_minutes():.3f}")
-    return 1 if failed else 0
+    return UNMEASURED if failed else 0
 
 
 if __name__ == "__main__":

@@ -519,3 +519,19 @@ def test_gm_history_set_from_outside(params):
     assert means[0] > means[1] > means[2]
     with pytest.raises(ValueError):
         quiet(residual).set_gm_history(np.zeros(3))
+
+
+def test_command_line_marks_unmeasured_figures(tmp_path, monkeypatch):
+    import model.__main__ as entry
+    import model.rows
+    monkeypatch.setattr(model.rows, "figures", lambda params, seed, drift: {"lock_us": 30.0, "bw_min_mhz": float("nan")})
+    monkeypatch.setattr(entry.Params, "load", staticmethod(lambda path: None))
+    assert entry.main([str(tmp_path / "p.json")]) == entry.UNMEASURED
+
+
+def test_command_line_all_measured(tmp_path, monkeypatch):
+    import model.__main__ as entry
+    import model.rows
+    monkeypatch.setattr(model.rows, "figures", lambda params, seed, drift: {"lock_us": 18.0, "wrong_harmonic": 0})
+    monkeypatch.setattr(entry.Params, "load", staticmethod(lambda path: None))
+    assert entry.main([str(tmp_path / "p.json")]) == 0
