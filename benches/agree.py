@@ -382,11 +382,17 @@ def run(bench, where):
     bench.preset()
     figures["step_ps"] = round(bench.step_s * 1e12, 3)
 
-    # the step run beside the block runs: one ngspice process for it, the rest for the fit
+    # the step run beside the block runs: the bench's own ngspice process for the slice and the step,
+    # the longest chain, and the fit on the pool's tokens
     fit_dir = bench.dir / "fit"
+
+    def step_chain():
+        with spice.permits().critical():
+            return bench.step_run()
+
     with ThreadPoolExecutor(min(2, spice.workers())) as pool:
+        stepping = pool.submit(step_chain)
         fitting = pool.submit(fit, where, fit_dir, bench.band, bench.k, bench.lo["ctrl"])
-        stepping = pool.submit(bench.step_run)
         errors = []
         try:
             values, fit_figures = fitting.result()

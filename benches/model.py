@@ -331,6 +331,12 @@ def noise(where, folder, tap, vctrl):
 
 
 # ---- bench ----------------------------------------------------------------------------------------
+def longest(function, *args):
+    """function(*args) as the bench's longest chain, on its own ngspice permit (spice.Permits)."""
+    with spice.permits().critical():
+        return function(*args)
+
+
 def measure(where, folder, values, errors):
     frequency, vctrl = ring_points(where, folder)
     table = modelfit.ring_table(frequency, list(RING_CODES), SHAPE_CODE)
@@ -346,7 +352,7 @@ def measure(where, folder, values, errors):
 
     with ThreadPoolExecutor(spice.workers()) as pool:
         jobs = {
-            "isf": pool.submit(isf, where, folder, band, DRIFT_CODE, table[band][middle]),
+            "isf": pool.submit(longest, isf, where, folder, band, DRIFT_CODE, table[band][middle]),
             "ctrl": pool.submit(ctrl, where, folder),
             "cmp": pool.submit(comparator, where, folder),
             "gmstep": pool.submit(gm_step, where, folder),

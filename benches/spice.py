@@ -76,6 +76,9 @@ class Permits:
         self.own = threading.Lock()
         self.pool = Path(pool) if pool else None
         self.tokens = []
+        self.local = threading.local()
+        self.critical_chains = 0
+        self.count_lock = threading.Lock()
         if self.pool is not None:
             if not self.pool.is_dir():
                 raise BenchError(f"${POOL_SETTING} names no folder: {self.pool}")
@@ -93,12 +96,29 @@ class Permits:
         return None
 
     @contextmanager
+    def critical(self):
+        """Runs in this thread form the bench's longest chain: while it lasts, the bench's own permit
+        goes to them alone, and the other runs wait for the pool's tokens."""
+        with self.count_lock:
+            self.critical_chains += 1
+        self.local.critical = True
+        try:
+            yield
+        finally:
+            self.local.critical = False
+            with self.count_lock:
+                self.critical_chains -= 1
+
+    def may_take_own(self):
+        return getattr(self.local, "critical", False) or self.critical_chains == 0
+
+    @contextmanager
     def held(self):
         if self.pool is None:
             yield
             return
         while True:
-            if self.own.acquire(blocking=False):
+            if self.may_take_own() and self.own.acquire(blocking=False):
                 try:
                     yield
                 finally:

@@ -100,3 +100,42 @@ def test_permits_wait_for_a_free_permit(tmp_path):
 def test_permits_missing_pool_fails(tmp_path):
     with pytest.raises(spice.BenchError, match="no folder"):
         spice.Permits(tmp_path / "nowhere")
+
+
+def test_permits_keep_the_own_one_for_the_critical_chain(tmp_path):
+    (tmp_path / "token1").touch()
+    permits = spice.Permits(tmp_path)
+    with permits.critical():
+        assert permits.may_take_own()
+    import threading
+    seen = {}
+
+    def other():
+        seen["may"] = permits.may_take_own()
+
+    with permits.critical():
+        worker = threading.Thread(target=other)
+        worker.start()
+        worker.join()
+    # while a critical chain runs, another thread of the bench takes only the pool's tokens
+    assert seen["may"] is False
+    assert permits.may_take_own()
+
+
+def test_permits_critical_chain_waits_for_the_own_one(tmp_path):
+    import threading
+    import time
+    permits = spice.Permits(tmp_path)        # no token
+    order = []
+
+    def chain():
+        with permits.critical(), permits.held():
+            order.append("critical")
+
+    with permits.held():
+        worker = threading.Thread(target=chain)
+        worker.start()
+        time.sleep(3 * spice.POLL_S)
+        order.append("first done")
+    worker.join(timeout=10)
+    assert order == ["first done", "critical"]
