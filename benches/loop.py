@@ -784,6 +784,10 @@ class Loop:
                  code=w["code"][::10])
         return figures
 
+    def settle_chain(self):
+        with spice.permits().critical():
+            return self.settle()
+
     def transistors(self):
         ring, cpu = self.start_slice()
         path = self.folder("transistors")
@@ -895,8 +899,9 @@ class Loop:
             return
         whole = self.per_ns * (T_REF0 + 60 * TREF + 3 * 30 * TREF) * 1e9
         self.figures["projected_run_min"] = round(whole / 60, 1)
-        # the transistor run first, so that the slice it runs is ready when the spur run starts
-        jobs = {"transistors": self.transistors, "settle": self.settle}
+        # the settling run, the longest, holds the bench's own ngspice permit; the slice, the transistor
+        # run and the spur run take the pool's tokens beside it
+        jobs = {"settle": self.settle_chain, "transistors": self.transistors}
         if self.corner in SPUR_CORNERS:
             jobs["spur"] = self.spur
         jobs = {name: job for name, job in jobs.items() if name in self.runs}
