@@ -81,10 +81,9 @@ STEP = {
 NODESET_CORNERS = ("tt",)
 
 # The loop deck at a band and code runs about 1% faster than the ring deck's three periods after its
-# start (at tt 3.2286 GHz at code 28 against 3.2004 to 3.2078 at codes 28 and 29; preset codes 24.28
-# at tt, 29.83 at ff_cold and about 28.5 at ss_hot against ring-deck estimates of 28.95, 32.94 and
-# 36.5; loop and agree benches' preset runs, 2026-12-21, schematic), so the first pair of preset codes
-# starts that much lower.
+# start (preset codes 24.24 at tt and 29.83 at ff_cold against ring-deck lock codes of 28.95 and
+# 32.94, and 28 to 29 at ss_hot; loop and agree benches' preset runs, 2026-12-21, schematic), so
+# the first pair of preset codes starts that much lower.
 LOOP_DECK_FAST = 0.01
 
 # ---- the run's constants ------------------------------------------------------------------------
@@ -318,13 +317,21 @@ def preset_point(w, code, vdd, name):
 
 def deck_code(curve, target, fast=LOOP_DECK_FAST):
     """The code at which the loop deck should reach target, from the ring deck's curve {code: Hz}
-    of the band: the ring deck's code for target / (1 + fast), along the measured codes."""
+    of the band: the ring deck's code for target, less the code span of target's share fast along
+    the curve's local slope (between the two measured codes around it, which the ring deck's lock
+    point measures; the curve bows too much for a chord from code 0)."""
     codes = sorted(curve)
     freqs = [curve[code] for code in codes]
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise BenchError("the ring deck's curve does not rise with the code: "
                          + ", ".join(f"{c}: {f / 1e9:.5f}" for c, f in zip(codes, freqs)))
-    return float(np.interp(target / (1 + fast), freqs, codes))
+    lock = float(np.interp(target, freqs, codes))
+    low = int(math.floor(lock))
+    if low in curve and low + 1 in curve:
+        slope = curve[low + 1] - curve[low]
+    else:
+        slope = float(np.interp(lock + 0.5, codes, freqs) - np.interp(lock - 0.5, codes, freqs))
+    return lock - target * fast / (1 + fast) / slope
 
 
 def bracket(freqs, target):

@@ -361,10 +361,18 @@ def test_nodeset_from_op_fails_on_bad_input(tmp_path):
 
 # ---- the first preset code
 def test_deck_code_known_answer():
+    # the lock point's two codes around 3.2 GHz at 7.4 MHz a code: 1% of 3.2 GHz / 1.01 is 31.68 MHz,
+    # 4.28 codes under the ring deck's lock code 28.95
+    curve = {0: 2.955e9, 28: 3.19297e9, 29: 3.20037e9, 32: 3.2225e9, 63: 3.437e9}
+    lock = 28 + (3.2e9 - 3.19297e9) / 7.4e6
+    assert loop.deck_code(curve, 3.2e9) == pytest.approx(lock - 31.683e6 / 7.4e6, abs=0.01)
+    assert loop.deck_code(curve, 3.2e9, fast=0.0) == pytest.approx(lock, abs=1e-6)
+
+
+def test_deck_code_slope_where_the_pair_is_missing():
     curve = {0: 3.0e9, 32: 3.2e9, 63: 3.4e9}
-    # 3.2 GHz / 1.01 = 3.16832 GHz on the ring deck: 32 * 0.16832 / 0.2 = 26.93
-    assert loop.deck_code(curve, 3.2e9) == pytest.approx(26.931, abs=0.01)
-    assert loop.deck_code(curve, 3.2e9, fast=0.0) == pytest.approx(32.0)
+    # 3.1 GHz at code 16, local slope 6.25 MHz a code: 30.693 MHz is 4.91 codes
+    assert loop.deck_code(curve, 3.1e9) == pytest.approx(16 - 4.911, abs=0.01)
 
 
 def test_deck_code_fails_on_a_falling_curve():
