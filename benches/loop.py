@@ -80,11 +80,12 @@ STEP = {
 # operating point took 161 CPU-s with the op run's nodes, 96 with the ring deck's, 25 with none).
 NODESET_CORNERS = ("tt",)
 
-# The loop deck at a band and code runs about 1% faster than the ring deck's three periods after its
-# start (preset codes 24.24 at tt and 29.83 at ff_cold against ring-deck lock codes of 28.95 and
-# 32.94, and 28 to 29 at ss_hot; loop and agree benches' preset runs, 2026-12-21, schematic), so
-# the first pair of preset codes starts that much lower.
-LOOP_DECK_FAST = 0.01
+# The loop deck at a band and code runs faster than the ring deck's three periods after its start,
+# by 34.9 MHz at tt, 44.9 at ss_hot and 26.7 at ff_cold (preset codes 24.24, 28 to 29 and 29.83
+# against ring-deck lock codes of 28.95, 36.7 and 32.94 along the ring curve's local slope; loop
+# bench's preset runs in a clean-clone run, 2026-12-21, schematic), so the first pair of preset
+# codes starts that share lower. A miss costs one more pair of runs, no error.
+LOOP_DECK_FAST = {"tt": 0.011, "ss_hot": 0.014, "ff_cold": 0.0085}
 
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
@@ -315,7 +316,7 @@ def preset_point(w, code, vdd, name):
     return point
 
 
-def deck_code(curve, target, fast=LOOP_DECK_FAST):
+def deck_code(curve, target, fast):
     """The code at which the loop deck should reach target, from the ring deck's curve {code: Hz}
     of the band: the ring deck's code for target, less the code span of target's share fast along
     the curve's local slope (between the two measured codes around it, which the ring deck's lock
@@ -546,7 +547,7 @@ class Loop:
         self.figures["preset_band"] = self.band
         self.figures["preset_ring_code"] = round(guess, 3)
         if curves is not None and len(curves.get(self.band, {})) >= 2:
-            guess = deck_code(curves[self.band], FTARGET)
+            guess = deck_code(curves[self.band], FTARGET, LOOP_DECK_FAST.get(self.corner, 0.0))
             self.figures["preset_first_code"] = round(guess, 3)
         first = min(max(int(math.floor(guess)), 0), 62)
         with ThreadPoolExecutor(min(2, self.workers)) as pool:

@@ -365,16 +365,16 @@ def test_deck_code_known_answer():
     # 4.28 codes under the ring deck's lock code 28.95
     curve = {0: 2.955e9, 28: 3.19297e9, 29: 3.20037e9, 32: 3.2225e9, 63: 3.437e9}
     lock = 28 + (3.2e9 - 3.19297e9) / 7.4e6
-    assert loop.deck_code(curve, 3.2e9) == pytest.approx(lock - 31.683e6 / 7.4e6, abs=0.01)
+    assert loop.deck_code(curve, 3.2e9, 0.01) == pytest.approx(lock - 31.683e6 / 7.4e6, abs=0.01)
     assert loop.deck_code(curve, 3.2e9, fast=0.0) == pytest.approx(lock, abs=1e-6)
 
 
 def test_deck_code_slope_where_the_pair_is_missing():
     curve = {0: 3.0e9, 32: 3.2e9, 63: 3.4e9}
     # 3.1 GHz at code 16, local slope 6.25 MHz a code: 30.693 MHz is 4.91 codes
-    assert loop.deck_code(curve, 3.1e9) == pytest.approx(16 - 4.911, abs=0.01)
+    assert loop.deck_code(curve, 3.1e9, 0.01) == pytest.approx(16 - 4.911, abs=0.01)
 
 
 def test_deck_code_fails_on_a_falling_curve():
     with pytest.raises(loop.BenchError, match="does not rise"):
-        loop.deck_code({0: 3.4e9, 63: 3.0e9}, 3.2e9)
+        loop.deck_code({0: 3.4e9, 63: 3.0e9}, 3.2e9, 0.01)
