@@ -61,6 +61,7 @@ STEP_INDEX = STEP_EDGE - 2                  # the step edge among them
 KI = loopbench.KI_LOCK
 TRIM = loopbench.TRIM
 FRAC_BITS = 14
+FIRST_EDGE_SLACK = 0.5e-9   # the first reference edge against one cycle before the first sampling edge
 RING_READ = 4e-9            # the ring's frequency before the start edge is read over this, whole periods
 KICKS = 10                  # the kick deck's kicks: the step reads only the sensitivity at the crossing
 
@@ -332,8 +333,10 @@ class Agree(loopbench.Loop):
         """The transistor loop's State at sampling edge `index`, before its window."""
         vdd = self.vdd
         ref = loopfig.crossings(w["t"], w["ref"], vdd / 2)
+        # REF rises from its mid-level operating point at the first edge, so that edge comes about
+        # 0.2 ns early (2.102 ns against 2.327 at tt); the logic clocks on it all the same
         first = ref[ref < sampling[0] - loopbench.TREF / 2]
-        if not len(first) or abs(sampling[0] - first[-1] - loopbench.TREF) > 0.1e-9:
+        if not len(first) or abs(sampling[0] - first[-1] - loopbench.TREF) > FIRST_EDGE_SLACK:
             raise BenchError("run step: no first reference edge one cycle before the first sampling edge")
         edges = np.r_[first[-1], sampling[:index + 1]]
         decisions = self.decisions(w, edges)
