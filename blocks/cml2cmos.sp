@@ -6,9 +6,9 @@
 *       or rppd/cap_cmim; the thin-oxide devices see only the 1.2 V rail's nodes.
 * Bias: IB = 50 uA sunk by bias from the IB pin; hv PMOS diode, 1:1 copy into an hv NMOS diode;
 *       hv NMOS sinks: 4 x IB per follower, 2 x IB for the pair's tail.
-* Current: VDD25 0.52 mA (2 x 0.2 mA followers, 0.1 mA bias); VDD12 0.28 mA with D4 at 800 MHz into
-*       div48 (benches/blocks/div_tb.sp, tt). D4 duty 53.4% there: the pull-down path has one more
-*       mirror than the pull-up.
+* Current: VDD25 0.52 mA (2 x 0.2 mA followers, 0.1 mA bias); VDD12 0.29 mA with D4 at 800 MHz into
+*       div48 (benches/blocks/div_tb.sp, tt, 2026-12-21). D4 duty 53.7% there: the pull-down path
+*       has one more mirror than the pull-up.
 * Self-heating: every npn13G2 here runs with selft=0. With the kit's default (selft=1) ngspice 45
 *      reports "temperature limiting function received NaN" and the chain's transients stall at
 *      random times ("timestep too small", 7.5e-24 s, at an npn) whatever the method or step;

@@ -33,14 +33,10 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
-clean clone with an empty HOME (commit 36507e8, 2026-12-21, started 12:57), which had not ended
-when this table was written: the ring, ringdrv and loop (tt) benches had. The model rows come from
-`signoff sim signoff/tarcs.toml model` at each corner after the model bench's repair
-(2026-12-21), since the model bench of that clean-clone run failed at every corner
-(doc/notes/model-ctrl-step-window.md): tt and ff_cold with CTRL's 25 ns window and gmprop's step
-run over 110 ns, ss_hot with the committed 220 ns (commit 3c0e45f), which the tt and ff_cold
-figures have not been rerun with. The loop figures at ss_hot and ff_cold came in after the table
-was first written and are given here. Rows not met stand in signoff/pending with their reason.
+clean clone with an empty HOME (commit 2939f51, 2026-12-21, started 18:32), whose spec check ended
+SIGNOFF OPEN after 121 minutes. The commits after it (the run order within the loop and agree
+benches, the first preset codes by corner, the agree bench's first-edge check) were not run
+through CI. Rows not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
@@ -48,40 +44,42 @@ was first written and are given here. Rows not met stand in signoff/pending with
 | 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.405 | 3.641 | 5.364 | ring | schematic |
 | 1 band overlap | ring.overlap_pct | >= 10 % | 75.3 | 72.4 | 77.5 | ring | schematic |
 | headroom (own row) | ring.headroom_pct | >= 4 % | 5.52 | **3.57** | 6.60 | ring | schematic |
-| 2 lock time | model.lock_us | <= 20 us | **20.38** | **no lock in 30** | 16.81 | model, 100 cold starts | model |
+| 2 lock time | model.lock_us | <= 20 us | **30 (no lock)** | **30 (no lock)** | 17.35 | model, 100 cold starts | model |
 | 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
-| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 2.59 | **-** | **1.08** | model | model |
-| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.77 | **-** | 2.91 | model | model |
-| 3 peaking | model.peaking_db | <= 2 dB | 1.51 | **-** | **2.01** | model | model |
-| 4 jitter | model.jitter_ps | <= 8 ps | **9.73** | **-** | **12.50** | model (noise from .noise and impulse sensitivity) | model |
-| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.03 | **-** | 2.05 | model | model |
-| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **0.59** | **-** | **1.14** | model, 100 cold starts | model |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | **0.89** | **-** | **0.95** | model | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.05 | **-** | 3.68 | model | model |
+| 3 peaking | model.peaking_db | <= 2 dB | 1.78 | **-** | **2.55** | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **9.79** | **-** | **12.47** | model (noise from .noise and impulse sensitivity) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.27 | **-** | 2.11 | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **-** | **-** | **0.84** | model, 100 cold starts | model |
 | PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | **-** | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.64 | -54.20 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.09 | -54.22 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
 | 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
 | 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
-| 7 power | loop.power_mw | <= 70 mW | 48.45 | - | - | loop, run transistors | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 91.55 | 60.08 | 91.98 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 8.50 | 15.90 | 9.52 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run transistors | schematic, every block |
+| lock: start error | loop.start_err_deg | >= 45 deg | 89.64 | 59.99 | 91.72 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 9.40 | 15.77 | 9.31 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0034 | -0.0426 | 0.0034 | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | **-43.51** | **-481.13** | +45.44 | loop, run transistors | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19898** | **3.18662** | **3.20077** | loop, run transistors | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0025, 0 | -0.0016, 0 | -0.0014, 0 | loop, run transistors | schematic, every block |
-| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither (signoff sim, 2026-12-21) | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **118.6** | **50.6** | **91.1** | agree, clean-clone run of the morning (attempt 1) | model against schematic, every block |
-| logic bench | logic.cases, failures, unknown_outputs | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner), 2026-12-20 | RTL in Icarus, model's plant |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0040 | -0.0425 | 0.0035 | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | **-50.6** | **-480.4** | +46.8 | loop, run transistors | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19879** | **3.18664** | 3.20079 | loop, run transistors | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0020, 0 | -0.0016, 0 | -0.0013, 0 | loop, run transistors | schematic, every block |
+| DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
+| agreement | agree.step_err_pct | <= 20 % | **-** | **-** | **-** | agree (attempt 2: stopped at its first-edge check, repaired after the run) | model against schematic, every block |
+| logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
-Figures in bold miss their limit; a bold dash is a row with no figure because the model does not
-lock at ss_hot. (d) The ringdrv deck sinks CTRL's current from one
+Figures in bold miss their limit; a bold dash is a row with no figure, because the model does not
+lock at ss_hot (and at tt loses the handover in some cold starts), or because the bench stopped. (d) The ringdrv deck sinks CTRL's current from one
 source set to idac's and gmprop's measured sink (pending: ringdrv-ctrl-sink).
 
 The model's misses have one new cause beside the ring's noise. CTRL now answers a current step
 through a pole of 34 MHz at tt, 18.5 MHz at ss_hot and 185 MHz at ff_cold, with about 4.5 ns of
 dead time, since the ring's NVF and NVL helper nodes were decoupled with 0.5 pF against their
 loops' peaking, and gmprop's output rings for about 80 ns after a step. The model carries both
-now, and at ss_hot it no longer locks (pending: ring-helper-decoupling, gmprop-step-response). The
+now, and at ss_hot it no longer locks (pending: ring-helper-decoupling, gmprop-step-response).
+In the clean-clone run of commit 2939f51, with gmprop's step read over 220 ns, the model at tt also
+left some cold starts unlocked after 30 us and gave no handover figure (pending: lock_time). The
 transistor runs start off frequency, because the preset reads the ring during its own start-up
 swing: 1 MHz low at tt, and at ss_hot the ring slips about 13 MHz slow over the ten cycles while
 the count still holds (pending: loop-ss-hot-correction).
@@ -139,7 +137,9 @@ and nproc. The Makefile runs signoff with -j set to three quarters of nproc. Eac
 runs one ngspice process of its own, and a further one only while it holds a token from a pool of
 nproc less -j (files under build/pool, $TARCS_POOL, locked one process at a time), so no more
 ngspice processes run at once than the machine has cores, and a bench with runs to spare takes the
-cores that others leave idle. Every whole-deck run of the loop and agree benches after the first
+cores that others leave idle. A bench's longest chain (the loop bench's settling run, the agree
+bench's slice and step run, the model bench's impulse-sensitivity deck) holds its own process,
+and its other runs wait for tokens. Every whole-deck run of the loop and agree benches after the first
 takes its operating point from a one-step op run's nodes as a nodeset, which saves gmin stepping
 (about 48 CPU-seconds a run at tt, doc/notes/loop-op-gmin.md).
 
