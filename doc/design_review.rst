@@ -466,9 +466,10 @@ names its bench and run; all come from the schematic.
        at 5.3 ns, 2.2 times overshoot) and CTRL's pole (above 250 MHz, so not the lag) in the
        model, which starts from the transistor run's phase, held voltage, gmprop's input history,
        replayed accumulator, RC node and frequency. The 80 mV is the detector settling at the
-       window's centre, 8 degrees from its zero. f_lock is still about 1 MHz off at tt (3.19898 GHz,
-       loop bench, tt, 2026-12-21), from the preset read during the ring's start-up swing (pending:
-       tarcs:spec:agreement, loop-ss-hot-correction).
+       window's centre, 8 degrees from its zero. f_lock is still about 1 MHz off at tt (3.19879 GHz in
+       the clean-clone run of commit 2939f51), from the preset read during the ring's start-up swing.
+       In that run attempt 2 gave no figure: its first-edge check stopped it at every corner, and was
+       repaired after the run (pending: tarcs:spec:agreement, loop-ss-hot-correction).
    * - C7
      - headroom 2.32% at ss_hot.
      - own row

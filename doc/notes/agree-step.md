@@ -111,6 +111,16 @@ start at the window's centre, 8 degrees from the detector's zero, so the first a
 80 mV wherever the preset's offset is gone. Both are in the model now: it starts from the run's
 own phase, held voltage and frequency.
 
+## The first-edge stop
+
+In the clean-clone run of commit 2939f51 (2026-12-21, schematic) attempt 2 stopped at every
+corner after its step runs had ended: the model's start replays the logic's decisions from the
+first reference edge, and the bench checked that this edge lies within 0.1 ns of one cycle before
+the first sampling edge. REF rises from its mid-level operating point at that edge, so the edge
+came 221.7, 246.2 and 209.2 ps early at tt, ss_hot and ff_cold (read from the runs' own REF). The
+logic clocks on that edge all the same, so the check now takes 0.5 ns, which still tells a wrong
+edge from the right one.
+
 ## Status
 
 Attempt 2 is above; attempt 3 has not been made. The row stays pending with its best figure from
