@@ -65,7 +65,7 @@ through CI. Rows not met stand in signoff/pending with their reason.
 | f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19879** | **3.18664** | 3.20079 | loop, run transistors | schematic, every block |
 | start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0020, 0 | -0.0016, 0 | -0.0013, 0 | loop, run transistors | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **-** | **-** | **-** | agree (attempt 2: stopped at its first-edge check, repaired after the run) | model against schematic, every block |
+| agreement | agree.step_err_pct | <= 20 % | **54.4** | **-** | **-** | agree, attempt 2 (tt: signoff sim by hand on commit 7a8ccce after the first-edge repair; ss_hot and ff_cold stopped at that check in the clean-clone run) | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 

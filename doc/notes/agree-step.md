@@ -119,7 +119,9 @@ first reference edge, and the bench checked that this edge lies within 0.1 ns of
 the first sampling edge. REF rises from its mid-level operating point at that edge, so the edge
 came 221.7, 246.2 and 209.2 ps early at tt, ss_hot and ff_cold (read from the runs' own REF). The
 logic clocks on that edge all the same, so the check now takes 0.5 ns, which still tells a wrong
-edge from the right one.
+edge from the right one. With it, attempt 2 read step_err_pct = 54.4% at tt (agree bench, tt,
+signoff sim on commit 7a8ccce, 2026-12-21, schematic), against 118.6% for attempt 1 and a limit
+of 20.
 
 ## Status
 
