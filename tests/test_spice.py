@@ -78,23 +78,28 @@ def test_permits_own_then_token(tmp_path):
         token.close()
 
 
-def test_permits_wait_for_a_free_permit(tmp_path):
+def order_behind_a_held_permit(permits, second):
+    """The order in which a held permit's holder and a second thread, entering with `second`, end."""
     import threading
     import time
-    permits = spice.Permits(tmp_path)
     order = []
 
-    def second():
-        with permits.held():
+    def run():
+        with second():
             order.append("second")
 
     with permits.held():
-        worker = threading.Thread(target=second)
+        worker = threading.Thread(target=run)
         worker.start()
         time.sleep(3 * spice.POLL_S)
         order.append("first done")
     worker.join(timeout=10)
-    assert order == ["first done", "second"]
+    return order
+
+
+def test_permits_wait_for_a_free_permit(tmp_path):
+    permits = spice.Permits(tmp_path)
+    assert order_behind_a_held_permit(permits, permits.held) == ["first done", "second"]
 
 
 def test_permits_missing_pool_fails(tmp_path):
@@ -123,19 +128,12 @@ def test_permits_keep_the_own_one_for_the_critical_chain(tmp_path):
 
 
 def test_permits_critical_chain_waits_for_the_own_one(tmp_path):
-    import threading
-    import time
+    import contextlib
     permits = spice.Permits(tmp_path)        # no token
-    order = []
 
-    def chain():
+    @contextlib.contextmanager
+    def critical_run():
         with permits.critical(), permits.held():
-            order.append("critical")
+            yield
 
-    with permits.held():
-        worker = threading.Thread(target=chain)
-        worker.start()
-        time.sleep(3 * spice.POLL_S)
-        order.append("first done")
-    worker.join(timeout=10)
-    assert order == ["first done", "critical"]
+    assert order_behind_a_held_permit(permits, critical_run) == ["first done", "second"]
