@@ -84,5 +84,9 @@ stepping fails in div48 alone at every corner and ngspice finishes by source ste
 divider bench's ac run, whose operating point has no .ic, it finishes by its transient operating
 point at tt and ss_hot (gmin stepping succeeds there at ff_cold). A deck must therefore set .ic
 on the flops (output nets low, stage-2 nodes high) as div_tb.sp does, or have an operating point
-that survives the fallback. The whole-deck operating point of benches/loop.py (its op run) sets
-no .ic in div48 and was not rerun with this design.
+that survives the fallback. The whole deck's operating point did not: the loop bench's op run at
+ss_hot failed gmin stepping, true gmin stepping, source stepping and the transient operating point
+(loop bench, ss_hot, 2026-12-21, schematic). The loop and agree benches' whole-deck runs and the
+model bench's start-up deck now set those .ic (benches/loop.py, DIV48_LOW and DIV48_HIGH), and
+the op run then converged by gmin stepping in 34 CPU-s; the clean-clone run of commit 2939f51 ran
+every whole-deck run at every corner with them.
