@@ -155,6 +155,27 @@ def bits(value, width):
 
 
 # ---- ngspice ------------------------------------------------------------------------------------
+def idac_window(low):
+    """idac with the cells outside the logic's window merged: the cells below it (held on) as one
+    instance of idac_cell with m = their count, those above it (held off) as another. Cells in one
+    state share every terminal voltage, so with no mismatch in the deck the merged instance carries
+    exactly their sum (the output current at code 20 agreed to 1 part in 1e8, op at ss_hot); the
+    window's cells, the core and every device size are idac's own. It saves 3 PSP devices a merged
+    cell, 96 of the whole deck's 819 (doc/notes/loop-idac-merge.md)."""
+    high = low + WINDOW
+    pins = " ".join(f"T{i}" for i in range(62, -1, -1))
+    lines = ["* idac with the static cells merged (written by benches/loop.py)",
+             f".subckt idac_win VDD12 VSS IB RCBYP CTRL {pins}",
+             "xcore VDD12 VSS IB RCBYP CTRL VPB VR X idac_core"]
+    lines += [f"xc{i} VDD12 VSS VPB VR X T{i} idac_cell" for i in range(low, high)]
+    if low > 0:
+        lines.append(f"xcon VDD12 VSS VPB VR X T0 idac_cell m={low}")
+    if high < 63:
+        lines.append(f"xcoff VDD12 VSS VPB VR X T62 idac_cell m={63 - high}")
+    lines.append(".ends idac_win")
+    return lines
+
+
 def run_loop(folder, notes=None, label=None):
     """loop.sp in folder through spice.run: (output, CPU seconds). A numerical stop fails with the
     device and time; no run is ever run again. notes is not used (kept for callers)."""
@@ -185,9 +206,18 @@ def nodeset_from_op(path, blocks):
         except ValueError:
             raise BenchError(f"{path}: the value of {node} is not a number: {value!r}") from None
         parts = node.lower().split(".")
-        block = blocks.get(parts[1], "") if len(parts) > 2 and parts[0] == "xtop" else ""
-        if len(parts) > 2 and parts[0] == "xtop" and not block:
+        if parts[0] != "xtop":
+            # the deck's own nets are the bench's sources and the logic's bridges, the cell inputs
+            # that idac_window leaves unconnected among them: KLU holds no diagonal entry for a net
+            # that only a source drives, and a nodeset there ends the run with 'out of memory'
+            continue
+        block = blocks.get(parts[1], "") if len(parts) > 2 else ""
+        if len(parts) > 2 and not block:
             raise BenchError(f"{path}: {node} lies in no instance of the top level")
+        if block == "idac" and len(parts) > 3 and re.fullmatch(r"xc(\d+|on|off)", parts[2]):
+            # a cell's node exists only where that cell lies in the run's window (idac_window), and a
+            # nodeset on a missing node can end a KLU run with 'out of memory'
+            continue
         lines.append((block, f".nodeset v({node}) = {value}"))
     if not lines:
         raise BenchError(f"{path} holds no node")
@@ -430,6 +460,11 @@ class Loop:
             text, count = re.subn(rf"(?im)^((?:x\S+|\+)\s.*\s){block}\s*$", rf"\g<1>{block}_bhv{extra}", text)
             if not count:
                 raise BenchError(f"no instance of {block} in blocks/tarcs.sp")
+        if "idac" not in stand_ins:
+            # idac's cells outside the logic's window as two instances with m (logic.sp holds idac_win)
+            text, count = re.subn(r"(?im)^((?:x\S+|\+)\s.*\s)idac\s*$", r"\g<1>idac_win", text)
+            if count != 1:
+                raise BenchError("no single instance of idac in blocks/tarcs.sp")
         (path / "top.sp").write_text(text)
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
         if stand_ins:
@@ -517,6 +552,7 @@ class Loop:
                 lines.append(f"ag{i} [dt{i} dholdb] gt{i} dand")
             drive.append(f"gt{i}")
         lines.append(f"adac [dover dunder {' '.join(drive)}] [over under {' '.join(f't{i}' for i in window)}] dacb")
+        lines += idac_window(low)
         for i in range(63):
             if i < low:
                 lines.append(f"vtie{i} t{i} 0 {vdd}")

@@ -296,7 +296,7 @@ def reference_code(code):
 # ends the run with "out of memory"
 SOURCE_NODES = re.compile(r"(?i)v\((bandv|codev)\)")
 # nodes that differ from band to band and code to code, left free in nodeset.sp
-DIFFERS = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]d?\)|bh[0-5]\)|t[0-9]+d?\))")
+DIFFERS = re.compile(r"(?i)v\((xband|xlshv|xidac|bandv|codev|b[0-5]d?\)|bh[0-5]\)|tg?[0-9]+d?\))")
 
 
 def nodeset_lines(text, leave=SOURCE_NODES):

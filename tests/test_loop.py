@@ -339,7 +339,7 @@ def test_nodeset_from_op_tags_blocks(tmp_path):
     nodes.write_text("* Intermediate Transient Solution\n.ic v(refin) = 0.6\n.ic v(xtop.p1) = 2.1\n"
                      ".ic v(xtop.xring.xqhf.s1) = 1.5e-09\n.ic v(xtop.xdiv48.q0) = -0.01\n")
     lines = loop.nodeset_from_op(nodes, {"xring": "ring", "xdiv48": "div48"})
-    assert lines == [("", ".nodeset v(refin) = 0.6"), ("", ".nodeset v(xtop.p1) = 2.1"),
+    assert lines == [("", ".nodeset v(xtop.p1) = 2.1"),
                      ("ring", ".nodeset v(xtop.xring.xqhf.s1) = 1.5e-09"),
                      ("div48", ".nodeset v(xtop.xdiv48.q0) = -0.01")]
 
@@ -378,3 +378,40 @@ def test_deck_code_slope_where_the_pair_is_missing():
 def test_deck_code_fails_on_a_falling_curve():
     with pytest.raises(loop.BenchError, match="does not rise"):
         loop.deck_code({0: 3.4e9, 63: 3.0e9}, 3.2e9, 0.01)
+
+
+# ---- idac with the static cells merged
+def cells_of(lines):
+    """{instance: (T pin, m)} of idac_win's cells."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[-1].startswith("m=") and words[-2] == "idac_cell":
+            found[words[0]] = (words[6], int(words[-1][2:]))
+        elif words and words[-1] == "idac_cell":
+            found[words[0]] = (words[6], 1)
+    return found
+
+
+def test_idac_window_counts_every_cell_once():
+    cells = cells_of(loop.idac_window(10))
+    assert sum(m for _, m in cells.values()) == 63
+    assert cells["xcon"] == ("T0", 10)
+    assert cells["xcoff"] == ("T62", 63 - 10 - loop.WINDOW)
+    assert [name for name in cells if name not in ("xcon", "xcoff")] == [f"xc{i}" for i in range(10, 10 + loop.WINDOW)]
+    assert all(cells[f"xc{i}"] == (f"T{i}", 1) for i in range(10, 10 + loop.WINDOW))
+
+
+@pytest.mark.parametrize("low, absent", [(0, "xcon"), (63 - loop.WINDOW, "xcoff")])
+def test_idac_window_at_either_end_has_no_empty_group(low, absent):
+    cells = cells_of(loop.idac_window(low))
+    assert absent not in cells
+    assert sum(m for _, m in cells.values()) == 63
+
+
+def test_nodeset_leaves_out_idac_cells_and_the_decks_own_nets(tmp_path):
+    path = tmp_path / "nodes.ic"
+    path.write_text(".ic v(xtop.xidac.xc12.s) = 0.5\n.ic v(xtop.xidac.xcon.s) = 0.5\n"
+                    ".ic v(xtop.xidac.xcore.g2) = 0.4\n.ic v(xtop.xring.vbf) = 1.1\n.ic v(ctrl) = 1.4\n")
+    lines = loop.nodeset_from_op(path, {"xidac": "idac", "xring": "ring"})
+    assert [line for _, line in lines] == [".nodeset v(xtop.xidac.xcore.g2) = 0.4", ".nodeset v(xtop.xring.vbf) = 1.1"]

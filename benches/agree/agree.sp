@@ -66,7 +66,9 @@ xtop vdd12 vdd25 0 refin en pden rcbyp sel2 sel1 sel0 trim3 trim2 trim1 trim0
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* KLU: the same waveforms as Sparse 1.3 to 1e-8 V on 20 ns of the transistor run at ss_hot, 12%
+* less CPU (doc/notes/loop-idac-merge.md)
+option numdgt=12 klu
 run
 let ring = v(xtop.p1) - v(xtop.n1)
 let sdiff = v(xtop.sp) - v(xtop.sn)

@@ -1,0 +1,49 @@
+# idac's static cells merged in the whole decks, and KLU in the loop and agree decks
+
+## Cause
+The clean-clone run of .ci/run of commit 2939f51 (2026-12-21) took 152 minutes and 784.7
+CPU-minutes on 8 cores, against CI's 120 minutes. A profile of 6 ns of the loop bench's transistor
+run at ss_hot (perf, 2026-12-21) put 49% of the CPU in psp103.osdi and 15% more in the libm calls
+it makes: the PSP devices set the cost, about 10 ms a Newton iteration for the deck's 819, four
+iterations a step. idac carries 201 of them, and in every whole deck most of its 63 cells never
+switch: the ring deck runs each point at a fixed code, the model bench's impulse-sensitivity and
+start-up decks at a fixed code, and the loop and agree decks drive only the logic's window of 29
+cells; the cells below it are held on, those above it off.
+
+## Fix
+- Cells that are in one state share every terminal voltage (VDD12, VSS, VPB, VR, X and their
+  input), and no whole deck has mismatch, so a group of them is one instance of idac_cell with m =
+  their count. The decks keep idac's own idac_core and idac_cell, sizes and wire loads; only the
+  composition of the 63 cells is written differently:
+  - ring.sp, isf.sp and start.sp: six groups of m = 1, 2, 4, 8, 16 and 32, code k on the groups
+    of its binary digits (k rounded as the thermometer rounds it), each group's input through
+    1 kohm / m. 18 PSP devices in place of 189.
+  - loop and agree decks (benches/loop.py, idac_window): the window's 29 cells one by one, the
+    cells below it as one instance (m = low) on the held-on T0, those above it as one instance on
+    the held-off T62. 96 of the whole deck's 819 PSP devices saved (558 to 462 in the settling
+    run's deck). A cell's node exists only where that cell lies in the run's window, so the
+    nodeset from the op run leaves out idac's cell nodes.
+- ctrl.sp and noise.sp keep idac's 63 cells: the model bench measures idac's code curve and noise
+  there, and both are cheap.
+- KLU in the loop and agree decks (the ring and model decks had it): the transistor run's first
+  20 ns at ss_hot gave the same waveforms as Sparse 1.3 to 1e-8 V and 7e-6 ps on the ring's
+  crossings, in 208 CPU-s against 238 (loop bench's folder run by hand, 2026-12-21). vntol 10 uV
+  with abstol 1 nA, as the ring deck has them, cut 15% more but moved the ring's crossings by
+  0.18 ps over those 20 ns (0.2 degrees), too much for the agree bench's 10-degree step; not taken.
+
+## Shown by
+- idac's output at code 20 with 63 cells and with two merged groups (m = 20 on, 43 off), op at
+  ss_hot, CTRL at 1.4 V: 87.853413 against 87.853413 uA (1.5e-9 relative), VPB, VR and X to 1 uV.
+- Ring points at tt (band 9 codes 0, 32, 63; band 40 codes 0, 63; benches/ringpoints.py on the
+  same points with each deck, 2026-12-21): every frequency equal to its six printed digits, 1.14
+  CPU-minutes against 1.66.
+- tests/test_loop.py: idac_window counts every cell once, at either end of the code range too,
+  and the nodeset leaves the cells out.
+- What each bench costs with both changes is in signoff/pending (ci-budget) from the next
+  clean-clone run of .ci/run.
+
+## Limits
+- A deck with mismatch (ringdrv's samples) can't merge cells; ringdrv sinks CTRL from a stand-in
+  (signoff/pending, ringdrv-ctrl-sink).
+- A wiring fault inside idac's 63-cell netlist (two cells on one T pin, say) is no longer seen by
+  the whole decks; idac's own benches (idac, idac_dither) run the 63 cells at every corner.
