@@ -161,7 +161,7 @@ def idac_window(low):
     state share every terminal voltage, so with no mismatch in the deck the merged instance carries
     exactly their sum (the output current at code 20 agreed to 1 part in 1e8, op at ss_hot); the
     window's cells, the core and every device size are idac's own. It saves 3 PSP devices a merged
-    cell, 96 of the whole deck's 819 (doc/notes/loop-idac-merge.md)."""
+    cell, 96 of the whole deck's 883 (doc/notes/loop-idac-merge.md)."""
     high = low + WINDOW
     pins = " ".join(f"T{i}" for i in range(62, -1, -1))
     lines = ["* idac with the static cells merged (written by benches/loop.py)",
@@ -222,6 +222,14 @@ def nodeset_from_op(path, blocks):
     if not lines:
         raise BenchError(f"{path} holds no node")
     return lines
+
+
+def nodeset_text(nodeset, stand_ins):
+    """nodeset.sp from the op run's (block, line) pairs: none in a stand-in, and with any stand-in
+    none on the top level's own nets."""
+    return ("* nodeset from the op run's operating point at this corner\n"
+            + "".join(line + "\n" for block, line in nodeset
+                      if block not in stand_ins and (block or not stand_ins)))
 
 
 COLUMNS = ["t", "refin", "ref", "ring", "div", "dec", "sdiff", "pad", "isink", "ctrl", "vrc", "smp",
@@ -472,10 +480,11 @@ class Loop:
         lines.append('.include "top.sp"')
         (path / "setup.sp").write_text("\n".join(lines) + "\n")
         # a stand-in has none of its cell's inner nodes, and a nodeset on a missing node can end a
-        # KLU run with 'out of memory'
+        # KLU run with 'out of memory'; with stand-ins the top level's own nets go too, since a net
+        # that only a stand-in's source drives has no diagonal entry that KLU could take a nodeset on
+        # (the settling run at tt stopped at its operating point so, doc/notes/loop-idac-merge.md)
         if self.nodeset:
-            text = ("* nodeset from the op run's operating point at this corner\n"
-                    + "".join(line + "\n" for block, line in self.nodeset if block not in stand_ins))
+            text = nodeset_text(self.nodeset, stand_ins)
         else:
             text = "* no nodeset: the operating point goes straight to gmin stepping\n.options noopiter\n"
         (path / "nodeset.sp").write_text(text)

@@ -432,8 +432,13 @@ names its bench and run; all come from the schematic.
        to TSPC flops (302 to 137, doc/notes/div48-tspc.md); gmprop's trim trees keep their devices
        (doc/notes/gmprop-trim-tree-cost.md). Operating points no longer step gmin under a held
        nodeset, which cost about 48 CPU-s a whole-deck run at tt and 96 at ss_hot
-       (doc/notes/loop-op-gmin.md, doc/notes/ring-op-gmin.md). The budget is not met (pending:
-       ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
+       (doc/notes/loop-op-gmin.md, doc/notes/ring-op-gmin.md). The whole decks write idac's cells
+       that never switch in a run as instances with m (the ring, impulse-sensitivity and start-up
+       decks by binary groups, the loop and agree decks outside the logic's window), exact where a
+       deck has no mismatch: idac's cells from 189 PSP devices to 18 in the ring deck, the whole
+       loop deck from 883 to 787; the loop and agree decks run KLU
+       (doc/notes/loop-idac-merge.md). The budget is not met
+       (pending: ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
    * - C3
      - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from
        its bias and reference chain.

@@ -415,3 +415,12 @@ def test_nodeset_leaves_out_idac_cells_and_the_decks_own_nets(tmp_path):
                     ".ic v(xtop.xidac.xcore.g2) = 0.4\n.ic v(xtop.xring.vbf) = 1.1\n.ic v(ctrl) = 1.4\n")
     lines = loop.nodeset_from_op(path, {"xidac": "idac", "xring": "ring"})
     assert [line for _, line in lines] == [".nodeset v(xtop.xidac.xcore.g2) = 0.4", ".nodeset v(xtop.xring.vbf) = 1.1"]
+
+
+def test_nodeset_text_drops_stand_ins_and_with_them_the_top_levels_nets():
+    nodeset = [("", ".nodeset v(xtop.p2) = 1.9"), ("ring", ".nodeset v(xtop.xring.vbf) = 1.1"),
+               ("ccspd", ".nodeset v(xtop.xccspd.gp) = 0.6")]
+    whole = loop.nodeset_text(nodeset, set())
+    assert "xtop.p2" in whole and "xring" in whole and "xccspd" in whole
+    fitted = loop.nodeset_text(nodeset, {"ring", "div2"})
+    assert "xtop.p2" not in fitted and "xring" not in fitted and "xccspd.gp" in fitted

@@ -4,7 +4,7 @@
 The clean-clone run of .ci/run of commit 2939f51 (2026-12-21) took 152 minutes and 784.7
 CPU-minutes on 8 cores, against CI's 120 minutes. A profile of 6 ns of the loop bench's transistor
 run at ss_hot (perf, 2026-12-21) put 49% of the CPU in psp103.osdi and 15% more in the libm calls
-it makes: the PSP devices set the cost, about 10 ms a Newton iteration for the deck's 819, four
+it makes: the PSP devices set the cost, about 10 ms a Newton iteration for the deck's 883, four
 iterations a step. idac carries 201 of them, and in every whole deck most of its 63 cells never
 switch: the ring deck runs each point at a fixed code, the model bench's impulse-sensitivity and
 start-up decks at a fixed code, and the loop and agree decks drive only the logic's window of 29
@@ -20,7 +20,7 @@ cells; the cells below it are held on, those above it off.
     1 kohm / m. 18 PSP devices in place of 189.
   - loop and agree decks (benches/loop.py, idac_window): the window's 29 cells one by one, the
     cells below it as one instance (m = low) on the held-on T0, those above it as one instance on
-    the held-off T62. 96 of the whole deck's 819 PSP devices saved (558 to 462 in the settling
+    the held-off T62. 96 of the whole deck's 883 PSP devices saved (564 to 468 in the settling
     run's deck). A cell's node exists only where that cell lies in the run's window, so the
     nodeset from the op run leaves out idac's cell nodes.
 - ctrl.sp and noise.sp keep idac's 63 cells: the model bench measures idac's code curve and noise
@@ -30,6 +30,20 @@ cells; the cells below it are held on, those above it off.
   crossings, in 208 CPU-s against 238 (loop bench's folder run by hand, 2026-12-21). vntol 10 uV
   with abstol 1 nA, as the ring deck has them, cut 15% more but moved the ring's crossings by
   0.18 ps over those 20 ns (0.2 degrees), too much for the agree bench's 10-degree step; not taken.
+
+## Two failures on the way
+- The first preset run at tt with both changes ended at its operating point with KLU's 'out of
+  memory' (loop bench to the preset, tt, 2026-12-21): the nodeset from the op run named the T
+  inputs of the merged cells, which now drive no device, and KLU holds no diagonal entry for a net
+  that only a source drives. The nodeset now leaves out the deck's own nets (sources, bridges and
+  those inputs) and idac's cell nodes.
+- The clean-clone run of .ci/run of commit 43bcda8 then failed the loop bench's settling run at
+  tt the same way ("The needed element doesn't exist in the matrix, but KLU mode cannot create a
+  new element"): with the ring side behavioural, the top level's nets P2 to N3, the dividers' and
+  the driver's nets are driven by the stand-ins' sources alone. With any stand-in in a run the
+  nodeset now leaves out every net of the top level (loop.nodeset_text); the settling deck of that
+  run then found its operating point at tt (by hand, 50 ps). The transistor and spur runs at tt,
+  whose blocks are all transistors, had run through with those nets.
 
 ## Shown by
 - idac's output at code 20 with 63 cells and with two merged groups (m = 20 on, 43 off), op at
