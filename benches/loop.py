@@ -84,8 +84,11 @@ NODESET_CORNERS = ("tt",)
 # by 34.9 MHz at tt, 44.9 at ss_hot and 26.7 at ff_cold (preset codes 24.24, 28 to 29 and 29.83
 # against ring-deck lock codes of 28.95, 36.7 and 32.94 along the ring curve's local slope; loop
 # bench's preset runs in a clean-clone run, 2026-12-21, schematic), so the first pair of preset
-# codes starts that share lower. A miss costs one more pair of runs, no error.
-LOOP_DECK_FAST = {"tt": 0.011, "ss_hot": 0.014, "ff_cold": 0.0085}
+# codes starts that share lower. A miss costs one more pair of runs, no error. At ff_cold 0.0085
+# put the first code at 30.24 against a lock code of 29.83 on the loop deck (3.11 codes at the ring
+# deck's 9.99 MHz a code: 31 MHz) and cost a second pair (clean-clone run, 2026-12-22); 0.0105
+# starts at about 29.6.
+LOOP_DECK_FAST = {"tt": 0.011, "ss_hot": 0.014, "ff_cold": 0.0105}
 
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6

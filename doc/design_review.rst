@@ -433,7 +433,7 @@ names its bench and run; all come from the schematic.
        (doc/notes/gmprop-trim-tree-cost.md). Operating points no longer step gmin under a held
        nodeset, which cost about 48 CPU-s a whole-deck run at tt and 96 at ss_hot
        (doc/notes/loop-op-gmin.md, doc/notes/ring-op-gmin.md). The whole decks write idac's cells
-       that never switch in a run as instances with m (the ring, impulse-sensitivity and start-up
+       that never switch in a run as instances with m (the ring and start-up
        decks by binary groups, the loop and agree decks outside the logic's window), exact where a
        deck has no mismatch: idac's cells from 189 PSP devices to 18 in the ring deck, the whole
        loop deck from 883 to 787; the loop and agree decks run KLU

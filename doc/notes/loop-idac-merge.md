@@ -15,9 +15,10 @@ cells; the cells below it are held on, those above it off.
   input), and no whole deck has mismatch, so a group of them is one instance of idac_cell with m =
   their count. The decks keep idac's own idac_core and idac_cell, sizes and wire loads; only the
   composition of the 63 cells is written differently:
-  - ring.sp, isf.sp and start.sp: six groups of m = 1, 2, 4, 8, 16 and 32, code k on the groups
-    of its binary digits (k rounded as the thermometer rounds it), each group's input through
-    1 kohm / m. 18 PSP devices in place of 189.
+  - ring.sp and start.sp: six groups of m = 1, 2, 4, 8, 16 and 32, code k on the groups of its
+    binary digits (k rounded as the thermometer rounds it), each group's input through 1 kohm / m.
+    18 PSP devices in place of 189. isf.sp had them too until the merged deck stopped once at its
+    6 ps step at tt (doc/notes/model-step-choice.md); it keeps idac's 63 cells.
   - loop and agree decks (benches/loop.py, idac_window): the window's 29 cells one by one, the
     cells below it as one instance (m = low) on the held-on T0, those above it as one instance on
     the held-off T62. 96 of the whole deck's 883 PSP devices saved (564 to 468 in the settling

@@ -27,6 +27,13 @@ benches/ringpoints.py.
 | front (detector, sine stand-in) | 6 ps | 6 ps | 6 ps | none recorded at 50 steps a cycle |
 | gmstep (gmprop's step response) | 25 ps | 25 ps | 25 ps | none recorded (MOS and the CTRL diode) |
 
+The isf deck with idac's 63 cells written as six merged groups (commit 29c67ee,
+doc/notes/loop-idac-merge.md) stopped once at 6 ps at tt, in the agree bench's fit (ten kicks,
+24.987 ns, xring.xqst, at CTRL's current step; clean-clone run of .ci/run, 2026-12-22), after
+running through in the model bench at all three corners twice and in the agree bench at ss_hot.
+isf.sp went back to idac's own 63 cells, the deck that has not stopped at 6 ps, rather than to a
+4.8 ps step for the merged one, which would have cost as much as the merge saved.
+
 The comparator deck keeps its own 20 ps step, with no HBT in it and no stop recorded. The control
 and noise decks run no transient. A drift end at the corner's own temperature is not run, so the
 125 C deck has no step at ss_hot and the -40 C deck none at ff_cold.
