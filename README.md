@@ -33,10 +33,10 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
-clean clone with an empty HOME (commit 2939f51, 2026-12-21, started 18:32), whose spec check ended
-SIGNOFF OPEN after 121 minutes. The commits after it (the run order within the loop and agree
-benches, the first preset codes by corner, the agree bench's first-edge check) were not run
-through CI. Rows not met stand in signoff/pending with their reason.
+clean clone with an empty HOME (commit 29c67ee, 2026-12-22, started 00:48), whose spec check ended
+SIGNOFF OPEN after 73 minutes. The commits after it put the impulse-sensitivity deck back to
+idac's 63 cells (its merged form stopped once, in the agree bench's fit at tt) and start the ff_cold
+preset nearer its code. Rows not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
@@ -44,28 +44,28 @@ through CI. Rows not met stand in signoff/pending with their reason.
 | 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.405 | 3.641 | 5.364 | ring | schematic |
 | 1 band overlap | ring.overlap_pct | >= 10 % | 75.3 | 72.4 | 77.5 | ring | schematic |
 | headroom (own row) | ring.headroom_pct | >= 4 % | 5.52 | **3.57** | 6.60 | ring | schematic |
-| 2 lock time | model.lock_us | <= 20 us | **30 (no lock)** | **30 (no lock)** | 17.35 | model, 100 cold starts | model |
+| 2 lock time | model.lock_us | <= 20 us | **30 (no lock)** | **30 (no lock)** | 16.77 | model, 100 cold starts | model |
 | 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
-| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | **0.89** | **-** | **0.95** | model | model |
-| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.05 | **-** | 3.68 | model | model |
-| 3 peaking | model.peaking_db | <= 2 dB | 1.78 | **-** | **2.55** | model | model |
-| 4 jitter | model.jitter_ps | <= 8 ps | **9.79** | **-** | **12.47** | model (noise from .noise and impulse sensitivity) | model |
-| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.27 | **-** | 2.11 | model | model |
-| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **-** | **-** | **0.84** | model, 100 cold starts | model |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | **0.89** | **-** | **1.38** | model | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.05 | **-** | 3.38 | model | model |
+| 3 peaking | model.peaking_db | <= 2 dB | 1.78 | **-** | 1.86 | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **9.79** | **-** | **12.68** | model (noise from .noise and impulse sensitivity) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.27 | **-** | **1.95** | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **-** | **-** | **1.31** | model, 100 cold starts | model |
 | PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | **-** | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.09 | -54.22 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.08 | -54.05 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
 | 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
 | 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
 | 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run transistors | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 89.64 | 59.99 | 91.72 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 9.40 | 15.77 | 9.31 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock: start error | loop.start_err_deg | >= 45 deg | 89.44 | 59.22 | 92.02 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 9.40 | 16.53 | 9.62 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0040 | -0.0425 | 0.0035 | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | **-50.6** | **-480.4** | +46.8 | loop, run transistors | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19879** | **3.18664** | 3.20079 | loop, run transistors | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0020, 0 | -0.0016, 0 | -0.0013, 0 | loop, run transistors | schematic, every block |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0042 | -0.0435 | 0.0033 | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | **-52.5** | **-490.1** | +45.2 | loop, run transistors | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19875** | **3.18639** | 3.20076 | loop, run transistors | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0021, 0 | -0.0015, 0 | -0.0012, 0 | loop, run transistors | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **54.4** | **-** | **-** | agree, attempt 2 (tt: signoff sim by hand on commit 7a8ccce after the first-edge repair; ss_hot and ff_cold stopped at that check in the clean-clone run) | model against schematic, every block |
+| agreement | agree.step_err_pct | <= 20 % | **-** | **49.3** | **52.4** | agree, attempt 2 (tt: the fit's impulse-sensitivity deck stopped, see above; 54.4 by hand on commit 7a8ccce) | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
@@ -78,8 +78,12 @@ through a pole of 34 MHz at tt, 18.5 MHz at ss_hot and 185 MHz at ff_cold, with 
 dead time, since the ring's NVF and NVL helper nodes were decoupled with 0.5 pF against their
 loops' peaking, and gmprop's output rings for about 80 ns after a step. The model carries both
 now, and at ss_hot it no longer locks (pending: ring-helper-decoupling, gmprop-step-response).
-In the clean-clone run of commit 2939f51, with gmprop's step read over 220 ns, the model at tt also
-left some cold starts unlocked after 30 us and gave no handover figure (pending: lock_time). The
+With gmprop's step read over 220 ns, the model at tt also leaves some cold starts unlocked after
+30 us and gives no handover figure (pending: lock_time). At ff_cold the model's figures moved
+between the clean-clone runs of commits 2939f51 and 29c67ee (bw_min 0.95 to 1.38 MHz, peaking
+2.55 to 1.86 dB, hold 2.11 to 1.95 MHz) on fitted parameters that moved by about 1e-5 of their
+value: bandwidth, peaking and hold are read from one seed with the plant's noise on (pending:
+model-response-seed). The
 transistor runs start off frequency, because the preset reads the ring during its own start-up
 swing: 1 MHz low at tt, and at ss_hot the ring slips about 13 MHz slow over the ten cycles while
 the count still holds (pending: loop-ss-hot-correction).

@@ -44,8 +44,15 @@ gets them), and `--step-ps` for a trial step. `--tally RUN` reads the sessions o
 | bench                                 | tt      | 8         | 150    | 107        | 0     | 37.70       |
 | held-out                              | tt      | 8         | 16     | 13         | 0     | 4.26        |
 | bench, ended by hand after 68 of its 128 band ends | ff_cold | 10 | 68 | 32 | 0 | about 19 (68 points) |
+| bench, idac's cells merged (commit 29c67ee, clean-clone CI, 2026-12-22) | tt | 8 | 150 | - | 0 | 21.57 |
+| bench, idac's cells merged (same run) | ss_hot | 6.4 | 151 | - | 0 | 30.23 |
+| bench, idac's cells merged (same run) | ff_cold | 10 | 160 | - | 0 | 25.63 |
+| held-out, idac's cells merged (2026-12-22, one process) | tt | 8 | 16 | - | 0 | 2.97 |
+| held-out, idac's cells merged (same day) | ss_hot | 6.4 | 16 | - | 0 | 3.66 |
+| held-out, idac's cells merged (same day) | ff_cold | 10 | 16 | - | 0 | 3.10 |
 
-The stop at 10 ps at tt was band 34, code 0, in xdv1.xqds2 at 1.172 ns, during the first divider's
+The runs of 2026-12-22 are of the ring deck with idac's 63 cells written as six groups with m
+(doc/notes/loop-idac-merge.md); their 'at the cap' column was not read. The stop at 10 ps at tt was band 34, code 0, in xdv1.xqds2 at 1.172 ns, during the first divider's
 start-up.
 
 ## Earlier rates
