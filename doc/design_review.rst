@@ -437,7 +437,8 @@ names its bench and run; all come from the schematic.
        decks by binary groups, the loop and agree decks outside the logic's window), exact where a
        deck has no mismatch: idac's cells from 189 PSP devices to 18 in the ring deck, the whole
        loop deck from 883 to 787; the loop and agree decks run KLU
-       (doc/notes/loop-idac-merge.md). The budget is not met
+       (doc/notes/loop-idac-merge.md). The clean-clone run of commit 29c67ee took 93 minutes and
+       553.2 CPU-minutes on 8 cores (152 and 784.7 before). The budget is not met
        (pending: ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
    * - C3
      - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from

@@ -145,7 +145,28 @@ cores that others leave idle. A bench's longest chain (the loop bench's settling
 bench's slice and step run, the model bench's impulse-sensitivity deck) holds its own process,
 and its other runs wait for tokens. Every whole-deck run of the loop and agree benches after the first
 takes its operating point from a one-step op run's nodes as a nodeset, which saves gmin stepping
-(about 48 CPU-seconds a run at tt, doc/notes/loop-op-gmin.md).
+(about 48 CPU-seconds a run at tt, doc/notes/loop-op-gmin.md). The whole decks write idac's cells
+that never switch in a run as instances of idac's own cell with m (the ring and start-up decks by
+binary groups of the code, the loop and agree decks outside the logic's window of 29 cells),
+which is exact in a deck without mismatch, and the loop and agree decks use KLU
+(doc/notes/loop-idac-merge.md).
+
+CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit 29c67ee
+(2026-12-22, 8 cores): 553.2 in all, 93 minutes of wall time (the spec check 73, the faults about
+20), against the budget's 360 and 60 (signoff/pending: ci-budget). Since then the impulse-sensitivity
+deck carries idac's 63 cells again (about 2 to 4 CPU-minutes more a model bench corner) and the
+ff_cold preset should save its second pair of runs in the loop and agree benches.
+
+| bench | tt | ss_hot | ff_cold | budget a corner |
+|---|---|---|---|---|
+| ring | 21.57 | 30.23 | 25.63 | 25 |
+| model | 19.23 | 12.77 | 20.12 | 10 |
+| loop (settle, transistors, spur) | 66.11 (24.48, 17.63, 14.45) | 67.84 (24.41, 17.93, 15.50) | 61.48 (24.99, 22.59, -) | 45 |
+| agree (step run) | 40.14 (24.03; the fit stopped) | 41.12 (23.13) | 56.06 (31.24) | 25 |
+| ringdrv with its 10 samples | 6.44 | 6.82 | 8.59 | 8 |
+| idac, idac_dither | 0.99, 5.07 | 1.14, 5.27 | 1.18, 4.75 | - |
+| logic (no corner) | 1.27 | | | - |
+| faults (all corners) | 49.35, of which the doubled-Gm fault's model bench 45.94 | | | 20 in all |
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
@@ -158,9 +179,9 @@ The project needs `signoff`, the project's tested sign-off command (installed on
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot doc/plots/lock_tt.png); the loop bench at tt took 110 CPU-minutes and 84 minutes of wall time with
-two workers beside the rest of CI (clean-clone run, 2026-12-21), less with the eight workers that
-`make loop` gives it:
+plot doc/plots/lock_tt.png); the loop bench at tt took 66 CPU-minutes and 32 minutes of wall time
+beside the rest of CI (clean-clone run of commit 29c67ee, 2026-12-22), less wall time with the eight
+workers that `make loop` gives it:
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
 
