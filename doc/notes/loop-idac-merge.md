@@ -57,7 +57,8 @@ cells; the cells below it are held on, those above it off.
 - The clean-clone run of .ci/run of commit 29c67ee (2026-12-22, 8 cores) took 93 minutes and
   553.2 CPU-minutes against 152 and 784.7 for commit 2939f51: ring 77.4 CPU-minutes over the three
   corners against 121.0, model 52.1 against 70.0, loop 195.4 against 280.0 (the settling run 24.5
-  against 35.0 a corner, the transistor run at tt 17.6 against 22.1), agree 137.3 against 203.5.
+  against 35.0 a corner, the transistor run at tt 15.7 against 22.1 by its label), agree 137.3
+  against 203.5.
   The ring bench's figures (range, overlap, headroom) were equal to their last printed digit at all
   three corners, and the loop's at tt within a few hundredths of their units (count_err -0.0042
   against -0.0040, spur -57.08 against -57.09 dBc, power 48.28 mW both). The model bench's
