@@ -65,7 +65,7 @@ preset nearer its code. Rows not met stand in signoff/pending with their reason.
 | f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19875** | **3.18639** | 3.20076 | loop, run transistors | schematic, every block |
 | start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0021, 0 | -0.0015, 0 | -0.0012, 0 | loop, run transistors | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **-** | **49.3** | **52.4** | agree, attempt 2 (tt: the fit's impulse-sensitivity deck stopped, see above; 54.4 by hand on commit 7a8ccce) | model against schematic, every block |
+| agreement | agree.step_err_pct | <= 20 % | **48.9** | **49.3** | **48.5** | agree, attempt 2 (clean-clone run of commit 0debd5d, 2026-12-22; in the run of 29c67ee the fit's merged impulse-sensitivity deck stopped at tt, and ff_cold read 52.4) | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
