@@ -24,7 +24,10 @@ runs, in order:
   spur         every block on transistors, from the window's centre, 3 cycles at 200 steps (tt, ss_hot)
 
 Every run after the preset starts its slow nodes, the sample nodes and the DAC's RC at the preset's
-final values at the start code, and fails if one is off at t = 0. The transistor and settling runs
+final values at the start code, and fails if one is off at t = 0; every run after the slow run with
+the ring on transistors starts the ring mid-swing, from one instant at the slow run's end
+(SNAPSHOT_NETS). The agree bench takes the same preset: the first of the two benches at a corner
+runs it and the other takes its results (PRESET_SHARED). The transistor and settling runs
 go side by side, then the spur run, never more ngspice processes than spice.workers(). The
 transistor runs start from the sampling window's centre, taken from the preset run: the detector's
 zero lay 2.9 degrees from it at tt in a fitted loop with the integral path held (loop bench, run
@@ -32,6 +35,8 @@ lockpoint, 2026-12-20). --behavioural NAMES takes those blocks from their stand-
 design aid, never a row's run.
 """
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -80,15 +85,24 @@ STEP = {
 # operating point took 161 CPU-s with the op run's nodes, 96 with the ring deck's, 25 with none).
 NODESET_CORNERS = ("tt",)
 
-# The loop deck at a band and code runs faster than the ring deck's three periods after its start,
-# by 34.9 MHz at tt, 44.9 at ss_hot and 26.7 at ff_cold (preset codes 24.24, 28 to 29 and 29.83
-# against ring-deck lock codes of 28.95, 36.7 and 32.94 along the ring curve's local slope; loop
-# bench's preset runs in a clean-clone run, 2026-12-21, schematic), so the first pair of preset
-# codes starts that share lower. A miss costs one more pair of runs, no error. At ff_cold 0.0085
-# put the first code at 30.24 against a lock code of 29.83 on the loop deck (3.11 codes at the ring
-# deck's 9.99 MHz a code: 31 MHz) and cost a second pair (clean-clone run, 2026-12-22); 0.0105
-# starts at about 29.6.
-LOOP_DECK_FAST = {"tt": 0.011, "ss_hot": 0.014, "ff_cold": 0.0105}
+# The loop deck at a band and code runs faster than the ring deck's three periods after its start.
+# With the ring started mid-swing (SNAPSHOT_NETS) the loop deck put 3.2 GHz at codes 24.67 at tt,
+# about 30.4 at ss_hot and 29.69 at ff_cold (preset runs by hand, 2026-12-22, schematic) against
+# ring-deck lock codes of 28.95, 36.69 and 32.94, so the first pair of preset codes starts lower by
+# these shares of f along the ring curve's local slope. A miss costs one more pair of runs, no error.
+LOOP_DECK_FAST = {"tt": 0.010, "ss_hot": 0.0106, "ff_cold": 0.0103}
+
+# ---- the preset, shared ---------------------------------------------------------------------------
+# The loop and agree benches start from the same preset: the same runs on the same deck, netlist and
+# corner. The first bench at a corner runs it under a lock and leaves its results in PRESET_SHARED
+# under a key of everything that the runs read (the corner's header, the netlist less its comments,
+# every file under PRESET_INPUTS, the design-aid arguments); the other waits on the lock and takes
+# them. A preset that fails leaves nothing, so each bench then runs and fails it on its own.
+PRESET_SHARED = ROOT / "build" / "preset"
+PRESET_INPUTS = ("benches", "blocks", "rtl")
+PRESET_SUFFIXES = (".py", ".sp", ".sv", ".v", ".va", ".json", ".toml")
+PRESET_FIELDS = ("band", "k", "frac", "start", "lo", "hi", "vrc", "cell", "start_state", "snapshot", "isink_op",
+                 "i_start", "cell_op", "tring", "centre_deg", "fit", "nodeset", "refrx_delay", "per_ns")
 
 # ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
@@ -134,6 +148,25 @@ HELD_NODES = ([("bandcap", f"xtop.xband{stage}.xb{bit}.{side}") for stage in (1,
 CHECKED_NODES = ([("ring", f"xtop.xring.{node}") for node in ("vbf", "vbl", "nbb", "nvd", "nvc")]
                  + [("drv", f"xtop.xdcc.{node}") for node in ("oa", "nd")])
 SLOW_NODES = HELD_NODES + CHECKED_NODES
+# The ring's own state. From its operating point the ring starts at no swing, and its frequency then
+# swings by some 45 MHz over its first 15 ns at ss_hot (3.155 GHz at 0.5 ns, 3.200 at 6.5 ns, 3.185
+# by 15 ns at a fixed sink; loop bench, runs preset and transistors, clean-clone run of 2026-12-22):
+# the preset read its frequency in that swing, 12 to 15 MHz above where the ring settled. So every
+# run after the slow run starts the ring as one that has been running: the emitter followers'
+# outputs of its three stages and of the dummy stage, which drive the next stages' inputs, at one
+# instant of the slow run's end (.ic). The ring then starts about a code low and is within 0.5 MHz
+# of its settled frequency from 6 ns on at every corner (preset runs by hand, 2026-12-22,
+# doc/notes/loop-ss-hot-correction.md). Forcing the stage outputs too, or the devices' inner nodes,
+# left the operating point at ff_cold without a solution (gmin and source stepping failed), and
+# holding the ring's references as well started the code above the slow run's in a mode near
+# 4.3 GHz at tt and ss_hot. With the ring mid-swing the operating point drives the pads apart and
+# would rail the duty loop's integrator (OA at 2.36 V against 1.62 at ss_hot); and the dummy taps'
+# local 1.2 V (NVD, an rppd divider with 1 pF) is pumped by their gates' charge as soon as the ring
+# swings, so a run from the preset's final values read it 8.3 mV under them at t = 0 (slice, ss_hot).
+# Under a snapshot those nodes are held at their means, not only checked.
+SNAPSHOT_NETS = re.compile(r"xtop\.xring\.xs[123]\.e[fl]|xtop\.xring\.ed")
+SNAPSHOT_COUNT = 7
+SNAPSHOT_HELD = {"xtop.xdcc.oa", "xtop.xdcc.nd", "xtop.xring.nvd", "xtop.xring.nvc"}
 SAMPLE_NODES = [("ccspd", "xtop.sp"), ("ccspd", "xtop.sn")]
 # div48's dynamic flops at the operating point, where D4 stands still: each flop's output low and
 # its stage-2 node high. Without them the whole deck's operating point fails every fallback at
@@ -254,20 +287,55 @@ def read_run(folder):
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
+def json_number(value):
+    """numpy's scalars for json.dumps; anything else fails."""
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not a number that JSON can hold")
+
+
 # ---- start state ---------------------------------------------------------------------------------
 MEASURE_LINE = re.compile(r"(?m)^\s*(begin|end)(\d+)\s*=\s*([-+0-9.eE]+)")
 
 
-def write_state(path, stand_ins, start):
-    """state.sp: an .ic for each held or sample node of start (node -> V) outside the stand-ins, and
-    for every slow and sample node on transistors its value at t = 0 (begin<k>) and its mean over
-    the run's last SLOW_AVERAGE (end<k>), and div48's flops at their start where it is on
-    transistors; state.json: the probes' order and the start values."""
+def snapshot_from(path, stand_ins=()):
+    """{node: V} of the ring's swinging nets (SNAPSHOT_NETS) at the end of a run, from its wrnodev
+    file; empty where the ring is a stand-in. Fails on a missing file, a missing net or a garbled
+    value."""
+    if "ring" in stand_ins:
+        return {}
+    if not Path(path).is_file():
+        raise BenchError(f"the slow run left no node file at {path}")
+    found = {}
+    for node, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", Path(path).read_text()):
+        node = node.lower()
+        if not SNAPSHOT_NETS.fullmatch(node):
+            continue
+        try:
+            found[node] = float(value)
+        except ValueError:
+            raise BenchError(f"{path}: the value of {node} is not a number: {value!r}") from None
+    if len(found) != SNAPSHOT_COUNT:
+        raise BenchError(f"{path}: {len(found)} of the ring's {SNAPSHOT_COUNT} swinging nets "
+                         f"({', '.join(sorted(found)) or 'none'})")
+    return found
+
+
+def write_state(path, stand_ins, start, snapshot=None):
+    """state.sp: an .ic for each held or sample node of start (node -> V) outside the stand-ins (with
+    a snapshot, SNAPSHOT_HELD too), for each net of the ring's snapshot (node -> V) outside them,
+    and div48's flops at their start where it is on transistors; for every slow and sample node on
+    transistors its value at t = 0 (begin<k>) and its mean over the run's last SLOW_AVERAGE
+    (end<k>); state.json: the probes' order, the start values and which of them are held."""
     probes = [node for block, node in SLOW_NODES + SAMPLE_NODES if block not in stand_ins]
     start = {node: float(start[node]) for node in probes if node in start}
     holds = {node for _, node in HELD_NODES + SAMPLE_NODES}
+    snapshot = {} if "ring" in stand_ins else dict(snapshot or {})
+    if snapshot:
+        holds |= SNAPSHOT_HELD
     lines = ["* start state and slow-node probes (written by benches/loop.py)"]
     lines += [f".ic v({node}) = {value:.6f}" for node, value in start.items() if node in holds]
+    lines += [f".ic v({node}) = {value:.6f}" for node, value in snapshot.items()]
     if "div48" not in stand_ins:
         lines += [f".ic v(xtop.xdiv48.{node}) = 0" for node in DIV48_LOW]
         lines += [f".ic v(xtop.xdiv48.{flop}.y) = {{vdd}}" for flop in DIV48_HIGH]
@@ -275,7 +343,8 @@ def write_state(path, stand_ins, start):
         lines.append(f".meas tran begin{k} find v({node}) at=0")
         lines.append(f".meas tran end{k} avg v({node}) from={{tstop - {SLOW_AVERAGE:g}}} to={{tstop}}")
     (path / "state.sp").write_text("\n".join(lines) + "\n")
-    (path / "state.json").write_text(json.dumps({"probes": probes, "start": start}, indent=1) + "\n")
+    (path / "state.json").write_text(json.dumps({"probes": probes, "start": start,
+                                                 "held": sorted(holds & set(start))}, indent=1) + "\n")
 
 
 def read_state(folder):
@@ -300,11 +369,12 @@ def check_state(folder):
     node HELD_TOLERANCE, a checked one CHECKED_TOLERANCE); returns the largest difference of each
     kind in V (0 where the run started none)."""
     path = Path(folder) / "state.json"
-    start = json.loads(path.read_text())["start"] if path.exists() else {}
+    saved = json.loads(path.read_text()) if path.exists() else {}
+    start = saved.get("start", {})
     if not start:
         return 0.0, 0.0
     state = read_state(folder)
-    holds = {node for _, node in HELD_NODES + SAMPLE_NODES}
+    holds = set(saved["held"]) if "held" in saved else {node for _, node in HELD_NODES + SAMPLE_NODES}
     worst = {True: (0.0, None), False: (0.0, None)}
     for node, value in start.items():
         off = abs(state[node][0] - value)
@@ -432,6 +502,7 @@ class Loop:
                              f"(known: {', '.join(sorted(STEP['whole']))})")
         self.nodeset = []
         self.start_state = {}
+        self.snapshot = {}
         self.slice = None
         self.workers = getattr(args, "workers", None) or spice.workers()
         self.runs = [r for r in (getattr(args, "runs", None) or "settle,transistors,spur").split(",") if r]
@@ -459,7 +530,7 @@ class Loop:
         shutil.copy(DECK, path / "loop.sp")
         return path
 
-    def write_setup(self, path, stand_ins, ring_fit=None, start=None):
+    def write_setup(self, path, stand_ins, ring_fit=None, start=None, snapshot=True):
         """setup.sp: models, blocks, stand-ins and the top level with the stand-ins swapped in;
         nodeset.sp; state.sp: the start state (self.start_state unless start is given) and the
         slow nodes' probes."""
@@ -491,7 +562,8 @@ class Loop:
         else:
             text = "* no nodeset: the operating point goes straight to gmin stepping\n.options noopiter\n"
         (path / "nodeset.sp").write_text(text)
-        write_state(path, stand_ins, self.start_state if start is None else start)
+        write_state(path, stand_ins, self.start_state if start is None else start,
+                    self.snapshot if snapshot else None)
 
     def write_params(self, path, tref0, tstop, band, pden, rcbyp, deck="whole", vrc=None, tpden=None):
         """params.sp: the run's numbers at the fixed step of its deck (STEP)."""
@@ -583,7 +655,52 @@ class Loop:
         return min(max(int(code) - 14, 0), 63 - WINDOW)
 
     # ---- 1. the preset run
+    def preset_key(self):
+        """The key of everything that the preset's runs read, as hex."""
+        digest = hashlib.sha256()
+        netlist = "".join(line for line in Path(self.netlist).read_text().splitlines(keepends=True)
+                          if not line.startswith("*"))
+        for part in (self.corner, Path(self.header).read_text(), netlist, ",".join(sorted(self.behavioural)),
+                     repr((self.args.band, self.args.code))):
+            digest.update(part.encode() + b"\0")
+        for top in PRESET_INPUTS:
+            for path in sorted((ROOT / top).rglob("*")):
+                if path.is_file() and path.suffix in PRESET_SUFFIXES:
+                    digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+        return digest.hexdigest()[:24]
+
     def preset(self):
+        """The preset (run_preset) as another bench left it for this deck and corner, or run here
+        and left for the other."""
+        folder = PRESET_SHARED / f"{self.corner}-{self.preset_key()}"
+        folder.mkdir(parents=True, exist_ok=True)
+        done = folder / "preset.json"
+        with open(folder / "lock", "a") as handle:
+            # waits while the other bench runs this preset; no ngspice permit is held here
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            if done.is_file():
+                try:
+                    saved = json.loads(done.read_text())
+                    for name in PRESET_FIELDS:
+                        setattr(self, name, saved["fields"][name])
+                    figures, by, run_dir = saved["figures"], saved["bench"], saved["dir"]
+                except (OSError, ValueError, KeyError) as error:
+                    raise BenchError(f"the shared preset in {folder} can't be read ({error})") from None
+                self.nodeset = [tuple(pair) for pair in self.nodeset]
+                self.figures.update({name: value for name, value in figures.items() if not name.endswith("_cpu_min")})
+                self.figures["preset_shared"] = 1
+                self.notes.append(f"preset: the {by} bench's runs on the same deck, netlist and corner "
+                                  f"({run_dir}); their CPU is that bench's")
+                return
+            self.run_preset()
+            saved = {"bench": type(self).__name__.lower(), "dir": str(self.dir),
+                     "fields": {name: getattr(self, name) for name in PRESET_FIELDS},
+                     "figures": dict(self.figures)}
+            part = folder / "preset.json.part"
+            part.write_text(json.dumps(saved, indent=1, default=json_number) + "\n")
+            part.replace(done)
+
+    def run_preset(self):
         """Band and codes for 3.2 GHz: the band and a first code from the ring deck's points, the slow
         run at that code, then the whole transistor deck (PDEN low, RCBYP high) at the two codes
         around it, each from its own operating point with the slow nodes started settled."""
@@ -678,13 +795,15 @@ class Loop:
         mean over the last SLOW_AVERAGE becomes the start state of the preset runs."""
         path = self.folder("slow")
         stand_ins = set(self.behavioural) | SLOW_STAND_INS
-        self.write_setup(path, stand_ins, start={})
+        self.write_setup(path, stand_ins, start={}, snapshot=False)
         self.write_params(path, T_REF0, SLOW_RUN, self.band, pden=0, rcbyp=1)
         self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
         _, cpu = run_loop(path, label="slow")
         state = read_state(path)
         self.start_state = {node: end for (block, node) in SLOW_NODES if block not in stand_ins
                             for end in [state[node][1]]}
+        self.snapshot = snapshot_from(path / "nodes.ic", stand_ins)
+        self.figures["snapshot_nets"] = len(self.snapshot)
         moved = max(abs(end - begin) for begin, end in state.values())
         self.figures["slow_moved_mv"] = round(moved * 1e3, 2)
         self.figures["slow_cpu_min"] = round(cpu / 60, 2)
@@ -694,7 +813,7 @@ class Loop:
         step, whose every node becomes the nodeset of the later runs at NODESET_CORNERS. The file is
         read at every corner, so a run that leaves none fails here."""
         path = self.folder("op")
-        self.write_setup(path, self.behavioural, start={})
+        self.write_setup(path, self.behavioural, start={}, snapshot=False)
         self.write_params(path, T_REF0, self.step("whole"), self.band, pden=0, rcbyp=1)
         self.write_logic(path, self.window_low(code), [(0.0, code * FRAC)], ki=0)
         _, cpu = run_loop(path, label="op")

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # test_loop.py: tests of the loop bench's preset and start check
 # ------------------------------------------------------------------------------------------------
+import json
 import sys
 from pathlib import Path
 
@@ -424,3 +425,158 @@ def test_nodeset_text_drops_stand_ins_and_with_them_the_top_levels_nets():
     assert "xtop.p2" in whole and "xring" in whole and "xccspd" in whole
     fitted = loop.nodeset_text(nodeset, {"ring", "div2"})
     assert "xtop.p2" not in fitted and "xring" not in fitted and "xccspd.gp" in fitted
+
+
+# ---- the ring's snapshot
+SNAPSHOT_NODES = """\
+.ic v(xtop.p1) = 2.23825
+.ic v(xtop.n1) = 1.93219
+.ic v(xtop.p2) = 2.05393
+.ic v(xtop.n2) = 2.12313
+.ic v(xtop.p3) = 1.95792
+.ic v(xtop.n3) = 2.23126
+.ic v(xtop.xring.xs1.ef) = 1.38168
+.ic v(xtop.xring.xs1.el) = 1.43201
+.ic v(xtop.xring.xs2.ef) = 1.34913
+.ic v(xtop.xring.xs2.el) = 1.51588
+.ic v(xtop.xring.xs3.ef) = 1.46752
+.ic v(xtop.xring.xs3.el) = 1.42502
+.ic v(xtop.xring.ed) = 1.32565
+.ic v(xtop.ctrl) = 1.34879
+.ic v(xtop.xring.nvf) = 1.56192
+.ic v(xtop.xring.vbf) = 0.899404
+.ic v(xtop.xring.g2p) = 0.5709
+.ic v(xtop.xring.xs1.tf) = 0.202184
+.ic v(xtop.xring.xs1.xq1.s1) = 0.003718
+.ic v(xtop.xring.xcbb.1) = 0.927946
+.ic v(xtop.xband1.xb0.a) = 2.37
+.ic v(xtop.p10) = 0.4
+"""
+
+
+def test_snapshot_takes_the_rings_swinging_nets(tmp_path):
+    (tmp_path / "nodes.ic").write_text(SNAPSHOT_NODES)
+    found = loop.snapshot_from(tmp_path / "nodes.ic")
+    assert found["xtop.xring.xs1.ef"] == pytest.approx(1.38168)
+    assert found["xtop.xring.xs2.el"] == pytest.approx(1.51588) and found["xtop.xring.ed"] == pytest.approx(1.32565)
+    # stage outputs, references, taps, tails, CTRL, inner nodes of devices, other blocks' nets stay out
+    for node in ("xtop.p1", "xtop.n3", "xtop.ctrl", "xtop.xring.nvf", "xtop.xring.vbf", "xtop.xring.g2p", "xtop.xring.xs1.tf",
+                 "xtop.xring.xs1.xq1.s1", "xtop.xring.xcbb.1", "xtop.xband1.xb0.a", "xtop.p10"):
+        assert node not in found
+    assert len(found) == 7
+
+
+def test_snapshot_leaves_out_a_ring_stand_in(tmp_path):
+    (tmp_path / "nodes.ic").write_text(SNAPSHOT_NODES)
+    assert loop.snapshot_from(tmp_path / "nodes.ic", {"ring", "bandcap"}) == {}
+    assert len(loop.snapshot_from(tmp_path / "nodes.ic", {"bandcap"})) == 7
+
+
+def test_snapshot_fails_on_bad_input(tmp_path):
+    with pytest.raises(loop.BenchError, match="no node file"):
+        loop.snapshot_from(tmp_path / "nodes.ic")
+    (tmp_path / "nodes.ic").write_text(SNAPSHOT_NODES.replace(".ic v(xtop.xring.xs2.ef) = 1.34913\n", ""))
+    with pytest.raises(loop.BenchError, match="6 of the ring's 7"):
+        loop.snapshot_from(tmp_path / "nodes.ic")
+    (tmp_path / "nodes.ic").write_text(SNAPSHOT_NODES.replace("1.32565", "1.3x"))
+    with pytest.raises(loop.BenchError, match="not a number"):
+        loop.snapshot_from(tmp_path / "nodes.ic")
+
+
+def test_write_state_starts_the_snapshot_unless_the_ring_is_a_stand_in(tmp_path):
+    snapshot = {"xtop.xring.ed": 1.32565, "xtop.xring.xs1.ef": 1.38168}
+    loop.write_state(tmp_path, {"bandcap"}, {}, snapshot)
+    text = (tmp_path / "state.sp").read_text()
+    assert ".ic v(xtop.xring.ed) = 1.325650" in text and ".ic v(xtop.xring.xs1.ef) = 1.381680" in text
+    loop.write_state(tmp_path, {"ring", "bandcap"}, {}, snapshot)
+    assert "xtop.xring" not in (tmp_path / "state.sp").read_text()
+
+
+# ---- the shared preset
+def shared_bench(monkeypatch, tmp_path, name="loop"):
+    corner_env(monkeypatch, tmp_path / name, "tt")
+    (tmp_path / "h.spice").write_text("* tt\n.temp 27\n")
+    (tmp_path / "c.spice").write_text(f"* The cells of bench {name}\n.subckt a x\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "c.spice"))
+    monkeypatch.setattr(loop, "PRESET_SHARED", tmp_path / "preset")
+    return loop.Loop(bench_args())
+
+
+def fake_preset(bench, calls):
+    def run():
+        calls.append(type(bench).__name__)
+        for name in loop.PRESET_FIELDS:
+            setattr(bench, name, 0.5)
+        bench.k, bench.nodeset, bench.lo = 28, [("ring", ".nodeset v(xtop.xring.a) = 1")], {"f": 3.2e9}
+        bench.k = np.int64(28)
+        bench.figures.update({"preset_code": 28.41, "preset_cpu_min": 9.0})
+    return run
+
+
+def test_preset_runs_once_and_the_other_bench_takes_it(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path, "loop")
+    monkeypatch.setattr(first, "run_preset", fake_preset(first, calls))
+    first.preset()
+    second = shared_bench(monkeypatch, tmp_path, "agree")   # its netlist differs in the comment alone
+    monkeypatch.setattr(second, "run_preset", fake_preset(second, calls))
+    second.preset()
+    assert calls == ["Loop"]
+    assert second.k == 28 and second.lo == {"f": 3.2e9}
+    assert second.nodeset == [("ring", ".nodeset v(xtop.xring.a) = 1")]
+    assert second.figures["preset_code"] == 28.41 and "preset_cpu_min" not in second.figures
+    assert second.figures["preset_shared"] == 1 and "the loop bench's runs" in second.notes[0]
+
+
+def test_preset_runs_again_on_another_netlist_or_corner(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(first, "run_preset", fake_preset(first, calls))
+    first.preset()
+    (tmp_path / "c.spice").write_text("* The cells of bench loop\n.subckt a x y\n.ends\n")
+    second = loop.Loop(bench_args())
+    monkeypatch.setattr(second, "run_preset", fake_preset(second, calls))
+    second.preset()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    third = loop.Loop(bench_args())
+    monkeypatch.setattr(third, "run_preset", fake_preset(third, calls))
+    third.preset()
+    assert calls == ["Loop", "Loop", "Loop"]
+
+
+def test_preset_that_fails_leaves_nothing(monkeypatch, tmp_path):
+    first = shared_bench(monkeypatch, tmp_path)
+
+    def stops():
+        raise loop.BenchError("preset0_code28: timestep too small")
+    monkeypatch.setattr(first, "run_preset", stops)
+    with pytest.raises(loop.BenchError, match="timestep too small"):
+        first.preset()
+    assert not list((tmp_path / "preset").rglob("preset.json"))
+
+
+def test_shared_preset_garbled_fails(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(first, "run_preset", fake_preset(first, calls))
+    first.preset()
+    done, = (tmp_path / "preset").rglob("preset.json")
+    done.write_text('{"bench": "loop", "fields": {}}')
+    second = loop.Loop(bench_args())
+    with pytest.raises(loop.BenchError, match="can't be read"):
+        second.preset()
+
+
+def test_snapshot_holds_the_duty_loop(tmp_path):
+    start = {"xtop.xdcc.oa": 1.6171, "xtop.xdcc.nd": 1.6172, "xtop.xring.vbl": 0.6731, "xtop.xring.nvd": 1.1366}
+    loop.write_state(tmp_path, set(), start, {"xtop.xring.ed": 1.3})
+    text = (tmp_path / "state.sp").read_text()
+    assert ".ic v(xtop.xdcc.oa) = 1.617100" in text and ".ic v(xtop.xdcc.nd) = 1.617200" in text
+    assert "v(xtop.xring.vbl) =" not in text           # the ring's references stay checked
+    assert ".ic v(xtop.xring.nvd) = 1.136600" in text
+    assert json.loads((tmp_path / "state.json").read_text())["held"] == ["xtop.xdcc.nd", "xtop.xdcc.oa",
+                                                                        "xtop.xring.nvd"]
+    loop.write_state(tmp_path, set(), start)
+    assert "v(xtop.xdcc.oa) =" not in (tmp_path / "state.sp").read_text()
+    assert json.loads((tmp_path / "state.json").read_text())["held"] == []

@@ -44,3 +44,40 @@ preset reads the ring during its own start-up swing. Earlier ideas, still open: 
 30 to 40 ns from the operating point), which costs about 25 ns more a code run, or start the
 transistor runs from a state that has run as long as the preset's window. The sink's creep at a
 fixed code belongs to idac and bias (the architecture's limit for the DAC's drift is 0.1 cell).
+
+## Attempt 2: the ring started mid-swing (2026-12-22)
+
+After the first attempt, the clean-clone run of commit 0debd5d still read f_lock 3.19875 GHz at tt,
+3.18639 at ss_hot and 3.20078 at ff_cold, with corrections of -52.5, -490.1 and +46.2 degrees.
+Its own runs at ss_hot show why. At a fixed sink the ring ran at 3.155 GHz in its first 2 ns after
+the operating point, 3.200 at 6.5 ns and 3.185 by 15 ns (2 ns windows, preset and transistor runs
+of that clean-clone run), so the preset, which reads the 5 ns before the second reference edge
+(7 to 12 ns), put 3.2 GHz at code 28.42 where the settled ring needed about 30.4. The slow nodes
+start settled; the ring itself started at no swing from its operating point, and its amplitude and
+the stages' emitter followers took 15 ns to settle.
+
+Every run after the slow run now starts the ring's seven swinging follower outputs (each stage's
+two and the dummy stage's) at one instant of the slow run's end, by .ic (loop.SNAPSHOT_NETS), and
+holds the duty loop's integrator and the dummy taps' local 1.2 V and 0.6 V at their means, since
+the operating point with the ring mid-swing would otherwise rail the first and leave the second
+8.3 mV off (slice, ss_hot). Three other forms failed on the way (preset runs by hand, 2026-12-22):
+forcing every net of the ring and its band banks, the stage outputs included, left the operating
+point at ff_cold without a solution (gmin and source stepping failed); forcing the stage outputs
+alone did too; and forcing the followers with the ring's references held as well started the code
+above the slow run's at 3.65 to 4.33 GHz at tt and 3.41 to 4.02 at ss_hot, a mode of its own.
+
+The preset runs with the followers started (2 ns windows from 0.5 ns, GHz):
+
+| corner, code | 0.5 | 2.5 | 4.5 | 6.5 | 8.5 | 10.5 |
+|---|---|---|---|---|---|---|
+| tt, 24 | 3.1876 | 3.1911 | 3.1947 | 3.1958 | 3.1953 | 3.1947 |
+| tt, 25 | 3.1951 | 3.1987 | 3.2023 | 3.2033 | 3.2028 | 3.2021 |
+| ss_hot, 28 | 3.1796 | 3.1807 | 3.1831 | 3.1851 | 3.1858 | 3.1857 |
+| ss_hot, 29 | 3.1854 | 3.1866 | 3.1891 | 3.1912 | 3.1918 | 3.1917 |
+| ff_cold, 29 | 3.1874 | 3.1949 | 3.1963 | 3.1949 | 3.1941 | 3.1941 |
+| ff_cold, 30 | 3.1959 | 3.2035 | 3.2049 | 3.2034 | 3.2026 | 3.2027 |
+
+The ring now starts about a code low and is within 0.5 MHz of its settled frequency from 6 ns
+on; the same run at ss_hot from the operating point had swung by 45 MHz. The loop deck's lead over
+the ring deck (loop.LOOP_DECK_FAST) moved with it: 3.2 GHz lies at codes 24.67, about 30.4 and
+29.69.
