@@ -96,7 +96,10 @@ includes; each folder can be rerun by hand. In order:
 1. `slow`: 30 ns of the whole deck with refrx, pulse, cmp, cml2cmos and div48 as stand-ins, PDEN
    low and RCBYP high. Its final values of the slow nodes (the references, the band banks' switch
    nodes, the detector's coupled gates, VCM) become state.sp, which every later whole-deck run
-   holds or checks at t = 0 (doc/notes/loop-slow-nodes.md).
+   holds or checks at t = 0 (doc/notes/loop-slow-nodes.md). The ring's seven follower outputs at
+   the run's last instant start every later run with the ring on transistors mid-swing, so that
+   its frequency is within about 0.5 MHz of its settled value from 6 ns on, where from its
+   operating point it had swung by up to 45 MHz over 15 ns (doc/notes/loop-ss-hot-correction.md).
 2. `preset`: the band and a first code from the ring deck's points by the logic's band rule, then
    the whole transistor deck (PDEN low, RCBYP high) at the two codes around it, each from its own
    operating point and side by side (a second pair where 3.2 GHz lies outside the first). This
@@ -121,8 +124,10 @@ reruns a stopped run: ngspice's 'timestep too small' fails the bench, with the d
 named. benches/spice.py runs every bench's ngspice sessions, and benches/ringpoints.py the ring
 deck's points that the ring, loop and model benches share.
 
-The agree bench (benches/agree.py, deck benches/agree/agree.sp) runs the loop bench's slow run and
-preset, then the whole transistor deck from lock for 17 reference cycles with every edge from the
+The agree bench (benches/agree.py, deck benches/agree/agree.sp) takes the loop bench's slow run and
+preset (whichever of the two benches reaches its preset first at a corner runs it under a lock in
+build/preset/, keyed by the header, the netlist and every bench, deck and block file, and the other
+takes its results; doc/notes/loop-agree-shared-preset.md), then the whole transistor deck from lock for 17 reference cycles with every edge from the
 third on 10 degrees of ring phase late. Beside it, block decks give the model what the step response
 reads (the detector's S-curve, leak and kick, gmprop's Gm and its step response at the loop's trim,
 the comparator's offset, the ring's kick sensitivity and CTRL's pole). The model starts from the

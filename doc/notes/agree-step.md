@@ -123,8 +123,40 @@ edge from the right one. With it, attempt 2 read step_err_pct = 54.4% at tt (agr
 signoff sim on commit 7a8ccce, 2026-12-21, schematic), against 118.6% for attempt 1 and a limit
 of 20.
 
+## Attempt 3: the transistor loop started at its own lock frequency (2026-12-22)
+
+Attempt 2 read 48.91%, 49.31% and 48.48% at tt, ss_hot and ff_cold in the clean-clone run of
+commit 0debd5d. In those runs both loops walked off together: the transistor run started 4.3 MHz
+(tt) and 6.7 MHz (ss_hot) below 3.2 GHz (start_f_off_mhz), since the preset had read the ring in
+its start-up swing, and the model, given the same offset, walked with it (the transistors' phase
+reached 84 degrees at tt and 781 at ss_hot by cycle 15). So the figure measured the shared walk
+more than the step.
+
+Attempt 3 starts every whole-deck run with the ring mid-swing from the slow run's end
+(doc/notes/loop-ss-hot-correction.md), so the preset's code runs the ring at 3.2 GHz. The bench
+ran at tt by hand on commit b5c9082's code (agree bench, tt, 2026-12-22, schematic), taking the
+loop bench's preset from the same run (preset_shared = 1). The transistor run started 1.21 MHz
+low over the 4 ns before its first sampling edge (start_f_off_mhz), and the model, set to that
+offset (model_offset_mhz -0.964), walked: step_err_pct = 385.79%.
+
+| edge after the step | 1 | 5 | 10 | 15 |
+|---|---|---|---|---|
+| transistors (deg) | -2.70 | 0.93 | 3.42 | 4.31 |
+| model (deg) | -1.97 | 10.25 | 16.73 | 19.47 |
+
+The transistor loop now holds: its phase moves -4.6 degrees at the step edge and settles within
+about 5 degrees, an rms of 3 degrees over the 15 cycles, where attempt 2's walked to 84. The model
+walks about 1.3 degrees a cycle, a frequency 0.36 MHz off the transistors', for the whole run. Its
+offset is read over the 4 ns before the first sampling edge, where the ring is 6 to 10 ns past its
+start from the slow run's instant and still within about a code of its settled frequency
+(the preset runs' first 6 ns), so that read is not the frequency that the transistor loop holds
+over the following cycles. A small transistor response divides a fixed model error: the figure
+grew although the transistor loop did what the step asks of it.
+
 ## Status
 
-Attempt 2 is above; attempt 3 has not been made. The row stays pending with its best figure from
-the clean-clone run of 2026-12-21 (50.6% at ss_hot) until a run of this bench at every corner
-gives one.
+Three attempts are recorded: 118.6% at tt (attempt 1), 48.48 to 49.31% at every corner (attempt 2,
+the best), 385.79% at tt (attempt 3, by hand; the clean-clone run's figures at every corner are in
+signoff/pending). After three attempts the row stays pending with its best figure until the rest
+of the specification is built; the model's frequency offset (read over whole reference cycles, or
+fitted to the run's phase before the step) is the first thing to try then.

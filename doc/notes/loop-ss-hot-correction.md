@@ -66,7 +66,9 @@ point at ff_cold without a solution (gmin and source stepping failed); forcing t
 alone did too; and forcing the followers with the ring's references held as well started the code
 above the slow run's at 3.65 to 4.33 GHz at tt and 3.41 to 4.02 at ss_hot, a mode of its own.
 
-The preset runs with the followers started (2 ns windows from 0.5 ns, GHz):
+The preset runs with the followers started and the duty loop's nodes held (by hand, before the
+dummy taps' nodes were held too, which only the later runs' start check needed; 2 ns windows from
+0.5 ns, GHz):
 
 | corner, code | 0.5 | 2.5 | 4.5 | 6.5 | 8.5 | 10.5 |
 |---|---|---|---|---|---|---|
@@ -81,3 +83,18 @@ The ring now starts about a code low and is within 0.5 MHz of its settled freque
 on; the same run at ss_hot from the operating point had swung by 45 MHz. The loop deck's lead over
 the ring deck (loop.LOOP_DECK_FAST) moved with it: 3.2 GHz lies at codes 24.67, about 30.4 and
 29.69.
+
+With the form that the bench now runs, the loop bench by hand (2026-12-22, schematic, commit
+b5c9082's code, transistor runs only) read:
+
+| corner | preset_code | f_lock_ghz | correction_deg | count_err |
+|---|---|---|---|---|
+| tt | 24.6063 | 3.20042 | +10.16 | 0.0013 |
+| ss_hot | 30.5977 | 3.20028 | +2.53 | 0.0006 |
+| ff_cold | 29.6694 | 3.20047 | +24.12 | 0.0020 |
+
+Every correction now has the sign of the 20 degrees that the run starts off, and the ring stays
+within 0.5 MHz of 3.2 GHz at every corner, down from 1.25, 13.6 and 0.78 MHz. f_lock still misses
+its 0.2 MHz: it is read over the run's last 8 cycles, while the loop is still taking out the start's
+phase error (at tt the phase moved from 178.1 to 167.0 degrees over them, 0.39 MHz of it), so the
+figure carries the correction itself. The clean-clone run's figures are in signoff/pending.
