@@ -437,8 +437,9 @@ names its bench and run; all come from the schematic.
        decks by binary groups, the loop and agree decks outside the logic's window), exact where a
        deck has no mismatch: idac's cells from 189 PSP devices to 18 in the ring deck, the whole
        loop deck from 883 to 787; the loop and agree decks run KLU
-       (doc/notes/loop-idac-merge.md). The clean-clone run of commit 29c67ee took 93 minutes and
-       553.2 CPU-minutes on 8 cores (152 and 784.7 before). The budget is not met
+       (doc/notes/loop-idac-merge.md), and the loop and agree benches run one preset a corner
+       between them (doc/notes/loop-agree-shared-preset.md). The clean-clone run of commit 29c67ee
+       took 93 minutes and 553.2 CPU-minutes on 8 cores (152 and 784.7 before). The budget is not met
        (pending: ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
    * - C3
      - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from
@@ -468,14 +469,19 @@ names its bench and run; all come from the schematic.
      - Slow nodes of every whole-deck run started settled; the model started from the transistor
        run's own state; CTRL's pole fitted and modelled; the held voltage's source found.
      - agree.step_err_pct at every corner; the loop bench's f_lock within 0.2 MHz.
-     - Attempt 2 built (doc/notes/agree-step.md): gmprop's measured step response (half its change
-       at 5.3 ns, 2.2 times overshoot) and CTRL's pole (above 250 MHz, so not the lag) in the
-       model, which starts from the transistor run's phase, held voltage, gmprop's input history,
-       replayed accumulator, RC node and frequency. The 80 mV is the detector settling at the
-       window's centre, 8 degrees from its zero. f_lock is still about 1 MHz off at tt (3.19879 GHz in
-       the clean-clone run of commit 2939f51), from the preset read during the ring's start-up swing.
-       In that run attempt 2 gave no figure: its first-edge check stopped it at every corner, and was
-       repaired after the run (pending: tarcs:spec:agreement, loop-ss-hot-correction).
+     - Three attempts built (doc/notes/agree-step.md). Attempt 2: gmprop's measured step response
+       (half its change at 5.3 ns, 2.2 times overshoot) and CTRL's pole in the model, which starts
+       from the transistor run's phase, held voltage, gmprop's input history, replayed accumulator,
+       RC node and frequency; 48.91, 49.31 and 48.48% at tt, ss_hot and ff_cold (clean-clone run of
+       commit 0debd5d). The 80 mV is the detector settling at the window's centre, 8 degrees from
+       its zero. Attempt 3: every whole-deck run after the slow run starts the ring mid-swing from
+       the slow run's last instant (doc/notes/loop-ss-hot-correction.md), which put the loop
+       bench's f_lock within 0.5 MHz at every corner (3.20042, 3.20028 and 3.20047 GHz by hand,
+       from 3.19875, 3.18639 and 3.20078) with corrections of the right sign; the transistor loop
+       now holds the step, and the model, set to a frequency offset read over 4 ns before the first
+       sampling edge, walks 1.3 degrees a cycle: 385.79% at tt (by hand). f_lock still reads the
+       run's own phase correction (0.39 MHz of it at tt). Both stay pending
+       (tarcs:spec:agreement, loop-ss-hot-correction).
    * - C7
      - headroom 2.32% at ss_hot.
      - own row
@@ -525,7 +531,8 @@ names its bench and run; all come from the schematic.
      - Every whole-deck run starts its slow nodes at the preset run's final values; agree starts
        the model from the transistor run's own state at the step.
      - The loop bench's f_lock within 0.2 MHz; agree.step_err_pct.
-     - Built in the loop and agree benches; f_lock is not yet within 0.2 MHz (pending:
+     - Built in the loop and agree benches, with the ring itself started mid-swing from the slow
+       run's end; f_lock is within 0.5 MHz at every corner but not yet within 0.2 MHz (pending:
        loop-ss-hot-correction).
    * - W3
      - About 480 CPU-minutes at the plan's run lengths even at 5 CPU-s a ns, 760 at the measured
