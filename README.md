@@ -33,10 +33,8 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
-clean clone with an empty HOME (commit 29c67ee, 2026-12-22, started 00:48), whose spec check ended
-SIGNOFF OPEN after 73 minutes. The commits after it put the impulse-sensitivity deck back to
-idac's 63 cells (its merged form stopped once, in the agree bench's fit at tt) and start the ff_cold
-preset nearer its code. Rows not met stand in signoff/pending with their reason.
+clean clone with an empty HOME (commit 3f036ec, 2026-12-22, started 07:33), which ended SIGNOFF
+OPEN after 106 minutes (spec check 77, faults 29). Rows not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
@@ -53,19 +51,19 @@ preset nearer its code. Rows not met stand in signoff/pending with their reason.
 | hold range (own row) | model.hold_mhz | >= 2 MHz | 2.27 | **-** | **1.95** | model | model |
 | handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **-** | **-** | **1.31** | model, 100 cold starts | model |
 | PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | **-** | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -57.08 | -54.05 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -58.17 | -50.82 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
 | 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
 | 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
 | 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run transistors | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 89.44 | 59.22 | 92.02 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 9.40 | 16.53 | 9.62 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock: start error | loop.start_err_deg | >= 45 deg | 91.82 | 61.09 | 88.37 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 9.63 | 16.71 | 8.25 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0042 | -0.0435 | 0.0033 | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | **-52.5** | **-490.1** | +45.2 | loop, run transistors | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.19875** | **3.18639** | 3.20076 | loop, run transistors | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0021, 0 | -0.0015, 0 | -0.0012, 0 | loop, run transistors | schematic, every block |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0013 | 0.0006 | 0.0020 | loop, run transistors (10 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | +9.95 | +2.53 | +24.09 | loop, run transistors | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.20042** | **3.20028** | **3.20047** | loop, run transistors (read while the start's 20 degrees are still being taken out) | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0027, 0 | -0.0013, 0 | -0.0022, 0 | loop, run transistors | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **48.9** | **49.3** | **48.5** | agree, attempt 2 (clean-clone run of commit 0debd5d, 2026-12-22; in the run of 29c67ee the fit's merged impulse-sensitivity deck stopped at tt, and ff_cold read 52.4) | model against schematic, every block |
+| agreement | agree.step_err_pct | <= 20 % | **395.1** | **782.1** | **71.8** | agree, attempt 3 (the ring started mid-swing); best, attempt 2: 48.9, 49.3, 48.5 (clean-clone run of commit 0debd5d) | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
@@ -83,10 +81,14 @@ With gmprop's step read over 220 ns, the model at tt also leaves some cold start
 between the clean-clone runs of commits 2939f51 and 29c67ee (bw_min 0.95 to 1.38 MHz, peaking
 2.55 to 1.86 dB, hold 2.11 to 1.95 MHz) on fitted parameters that moved by about 1e-5 of their
 value: bandwidth, peaking and hold are read from one seed with the plant's noise on (pending:
-model-response-seed). The
-transistor runs start off frequency, because the preset reads the ring during its own start-up
-swing: 1 MHz low at tt, and at ss_hot the ring slips about 13 MHz slow over the ten cycles while
-the count still holds (pending: loop-ss-hot-correction).
+model-response-seed). Every
+whole-deck run now starts the ring mid-swing, so the transistor runs start at the preset's
+frequency: the ring stays within 0.5 MHz of 3.2 GHz at every corner and each correction has the
+right sign, where the ring had slipped 13 MHz slow at ss_hot (pending: loop-ss-hot-correction).
+The agree bench's transistor loop now holds the step while the model, set to a frequency offset
+read over 4 ns before its first sampling edge, walks off it (pending: tarcs:spec:agreement). CTRL's
+answer to a current step, read by hand from the model bench's runs, rings at 104 to 136 MHz about
+a fast settled step, which the model's single pole misfits (doc/notes/ring-ctrl-resonance.md).
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
@@ -156,22 +158,21 @@ binary groups of the code, the loop and agree decks outside the logic's window o
 which is exact in a deck without mismatch, and the loop and agree decks use KLU
 (doc/notes/loop-idac-merge.md).
 
-CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit 29c67ee
-(2026-12-22, 8 cores): 553.2 in all, 93 minutes of wall time (the spec check 73, the faults about
-20), against the budget's 360 and 60 (signoff/pending: ci-budget). Since then the impulse-sensitivity
-deck carries idac's 63 cells again (about 2 to 4 CPU-minutes more a model bench corner) and the
-ff_cold preset should save its second pair of runs in the loop and agree benches.
+CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit 3f036ec
+(2026-12-22, 8 cores): 536.3 in all, 106 minutes of wall time (the spec check 77, the faults 29),
+against the budget's 360 and 60 (signoff/pending: ci-budget). The agree bench takes its preset
+from the loop bench's runs at the same corner.
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| ring | 21.57 | 30.23 | 25.63 | 25 |
-| model | 19.23 | 12.77 | 20.12 | 10 |
-| loop (settle, transistors, spur) | 66.11 (24.48, 17.63, 14.45) | 67.84 (24.41, 17.93, 15.50) | 61.48 (24.99, 22.59, -) | 45 |
-| agree (step run) | 40.14 (24.03; the fit stopped) | 41.12 (23.13) | 56.06 (31.24) | 25 |
-| ringdrv with its 10 samples | 6.44 | 6.82 | 8.59 | 8 |
-| idac, idac_dither | 0.99, 5.07 | 1.14, 5.27 | 1.18, 4.75 | - |
-| logic (no corner) | 1.27 | | | - |
-| faults (all corners) | 49.35, of which the doubled-Gm fault's model bench 45.94 | | | 20 in all |
+| ring | 24.88 | 35.30 | 28.39 | 25 |
+| model | 24.65 | 16.13 | 26.28 | 10 |
+| loop (settle, transistors, spur) | 62.64 (20.83, 16.95, 13.30) | 64.05 (22.54, 16.42, 13.06) | 51.14 (20.56, 21.17, -) | 45 |
+| agree (step run) | 33.10 (21.45) | 29.45 (20.95) | 40.11 (28.44) | 25 |
+| ringdrv with its 10 samples | 7.68 | 7.04 | 9.35 | 8 |
+| idac, idac_dither | 0.76, 4.33 | 0.68, 4.42 | 0.74, 4.36 | - |
+| logic (no corner) | 1.35 | | | - |
+| faults (all corners) | 61.42, of which the doubled-Gm fault's model bench 57.60 | | | 20 in all |
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
