@@ -49,41 +49,20 @@ _spec = importlib.util.spec_from_file_location("modelbench", ROOT / "benches" / 
 modelbench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(modelbench)
 
-DECK = ROOT / "benches" / "agree" / "agree.sp"
 BenchError = spice.BenchError
 
-# ---- the step -----------------------------------------------------------------------------------
-STEP_DEG = 10.0             # inside gmprop's linear range at TRIM 5
-STEP_EDGE = 3               # reference edges counted from the first; the detector samples from the second
-CYCLES_AFTER = 15           # edges compared after the step edge
-SAMPLED = STEP_EDGE - 1 + CYCLES_AFTER      # sampling edges in the run, the second edge first
-STEP_INDEX = STEP_EDGE - 2                  # the step edge among them
+# ---- the step: the loop bench's step run, which both benches share ------------------------------
+STEP_DEG = loopbench.STEP_DEG
+STEP_EDGE = loopbench.STEP_EDGE
+CYCLES_AFTER = loopbench.CYCLES_AFTER
+SAMPLED = loopbench.SAMPLED
+STEP_INDEX = loopbench.STEP_INDEX
 KI = loopbench.KI_LOCK
 TRIM = loopbench.TRIM
 FRAC_BITS = 14
 FIRST_EDGE_SLACK = 0.5e-9   # the first reference edge against one cycle before the first sampling edge
 RING_READ = 4e-9            # the ring's frequency before the start edge is read over this, whole periods
 KICKS = 10                  # the kick deck's kicks: the step reads only the sensitivity at the crossing
-
-# ---- maximum step of the whole deck, by corner ----------------------------------------------------
-# Fixed in advance at no more than 0.8 of the smallest step at which the whole transistor deck has
-# stopped (6.25 ps at tt, the loop's transistor run, 2026-12-21); no stop of the whole deck is known
-# at ss_hot or ff_cold, where the ring deck alone stopped at 8 ps (ss_hot) and never at 10 ps
-# (doc/notes/agree-step-choice.md). A stop fails the bench.
-#
-#   corner      step
-DECK_STEP = {
-    "tt":       5e-12,
-    "ss_hot":   5e-12,
-    "ff_cold":  5e-12,
-}
-
-
-def deck_step(corner):
-    if corner not in DECK_STEP:
-        raise BenchError(f"the agree deck has no fixed step for corner {corner!r} "
-                         f"(known: {', '.join(sorted(DECK_STEP))})")
-    return DECK_STEP[corner]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -280,55 +259,6 @@ def fit(where, folder, band, code, vctrl):
 # The transistor run
 # ------------------------------------------------------------------------------------------------
 class Agree(loopbench.Loop):
-    def whole_deck(self, path, label):
-        """loop.sp in path at this corner's fixed step: (output, CPU seconds). A stop fails the bench."""
-        if not (path / "state.sp").exists():
-            raise BenchError(f"{path.name}: the loop bench wrote no start state (state.sp)")
-        params = path / "params.sp"
-        lines = [line for line in params.read_text().splitlines() if not line.startswith(".param tstep ")]
-        params.write_text("\n".join(lines + [f".param tstep = {deck_step(self.corner):.6e}"]) + "\n")
-        return spice.run(path, "loop.sp", label=label)
-
-    def slice_crossings(self):
-        """The ring's crossings from the start code with no reference edge, as far as the first
-        sampling edge: the deck's path up to that edge does not depend on when it comes."""
-        path = self.folder("slice")
-        self.write_setup(path, self.behavioural)
-        stop = loopbench.T_REF0 + loopbench.TREF + self.refrx_delay + 2.5 * self.tring
-        self.write_params(path, 1.0, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc,
-                          tpden=loopbench.T_REF0 + loopbench.T_PDEN)
-        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI)
-        _, cpu = self.whole_deck(path, "slice")
-        w = loopbench.read_run(path)
-        return loopfig.crossings(w["t"], w["ring"], 0.0), cpu
-
-    def step_run(self):
-        """The loop from lock through the step: (the run's waveforms, sampling edges, ring crossings,
-        figures)."""
-        ring, slice_cpu = self.slice_crossings()
-        delay = self.delay_from(ring, self.centre_deg, "slice")
-        path = self.folder("step")
-        (path / "loop.sp").write_text(DECK.read_text())
-        (path / "step.sp").write_text(f".param dref = {self.step_s:.6e}\n.param dedge = {STEP_EDGE}\n")
-        self.write_setup(path, self.behavioural)
-        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI)
-        t_first = delay + loopbench.TREF + self.refrx_delay
-        stop = t_first + (SAMPLED - 1) * loopbench.TREF + 1e-9
-        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = self.whole_deck(path, "step")
-        w = loopbench.read_run(path)
-        self.check_window(w, "step")
-        figures = self.start_check(w, t_first)
-        held, checked = loopbench.check_state(path)
-        figures.update({"state_held_mv": round(held * 1e3, 3), "state_checked_mv": round(checked * 1e3, 3)})
-        sampling, ring, _, _ = self.edges(w, t_first, stop)
-        if len(sampling) != SAMPLED:
-            raise BenchError(f"run step: {len(sampling)} sampling edges, {SAMPLED} expected")
-        figures["slice_cpu_min"] = round(slice_cpu / 60, 2)
-        figures["step_run_cpu_min"] = round(run_cpu / 60, 2)
-        np.savez(path / "edges.npz", sampling=sampling, ring=ring)
-        return w, sampling, ring, figures
-
     def model_start(self, w, sampling, ring, index):
         """The transistor loop's State at sampling edge `index`, before its window."""
         vdd = self.vdd
@@ -380,18 +310,15 @@ def cpu_minutes():
 
 def run(bench, where):
     figures = bench.figures
-    bench.step_s = STEP_DEG / 360.0 / loopbench.FTARGET
-    deck_step(where["name"])
     bench.preset()
     figures["step_ps"] = round(bench.step_s * 1e12, 3)
 
-    # the step run beside the block runs: the bench's own ngspice process for the slice and the step,
-    # the longest chain, and the fit on the pool's tokens
+    # the step run (the loop bench's, shared) beside the block runs: where it runs here, the bench's
+    # own ngspice process for the slice and the step, the longest chain, and the fit on the pool's tokens
     fit_dir = bench.dir / "fit"
 
     def step_chain():
-        with spice.permits().critical():
-            return bench.step_run()
+        return bench.shared_step(critical=True)
 
     with ThreadPoolExecutor(min(2, spice.workers())) as pool:
         stepping = pool.submit(step_chain)

@@ -39,7 +39,6 @@ import fcntl
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -119,11 +118,18 @@ PRESET_MEASURE = 5e-9       # the 5 ns before the second reference edge, whole p
 PRESET_TAIL = 1.5e-9        # a preset run's stop after the second reference edge, past its window (which closes 0.84 ns after the source's edge at tt)
 OFFSET_HZ = 0.5e6           # the settling run's frequency offset
 START_DEG = 75.0            # the settling run's phase error at the first sampling edge
-LOCK_ERROR_DEG = 20.0       # the transistor run's
 SETTLE_CYCLES = 35          # 15 to settle, 20 judged
 WANDER_CYCLES = 20
 PULL_DECISIONS = 16
-TRANSISTOR_CYCLES = 10
+# the step run, which the loop and agree benches share: from lock, every reference edge from
+# STEP_EDGE on comes STEP_DEG of ring phase late, and CYCLES_AFTER edges follow the step edge
+STEP_DECK = ROOT / "benches" / "agree" / "agree.sp"    # loop.sp with the stepped reference
+STEP_DEG = 10.0             # inside gmprop's linear range at TRIM 5
+STEP_EDGE = 3               # reference edges counted from the first; the detector samples from the second
+CYCLES_AFTER = 15           # edges after the step edge: agree's 15 compared cycles
+SAMPLED = STEP_EDGE - 1 + CYCLES_AFTER      # sampling edges in the run, the second edge first
+STEP_INDEX = STEP_EDGE - 2                  # the step edge among them
+LOCK_READ = 8               # f_lock, power and the pad swing over the run's last 8 cycles
 SPUR_CYCLES = 3             # spur taken over the last two
 SPUR_CORNERS = ("tt", "ss_hot")
 WINDOW = 29                 # DAC cells that d_cosim brings out
@@ -285,6 +291,17 @@ def read_run(folder):
         raise BenchError(f"{path} holds a value that is not a number")
     check_state(folder)
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+
+
+def correction_deg(phase, step_index=STEP_INDEX):
+    """Degrees that the ring's phase (late positive) has come back up from the step edge to the last
+    edge, positive when the loop corrects. From the step edge on the reference comes STEP_DEG of ring
+    phase late, so the phase there falls by that, less what the ring's own offset from lock moves it
+    in a cycle; the loop then slows the ring and brings the phase back up."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or len(phase) < step_index + 2 or not np.isfinite(phase).all():
+        raise BenchError(f"correction: {len(phase)} finite phases, at least {step_index + 2} needed")
+    return float(phase[-1] - phase[step_index])
 
 
 def json_number(value):
@@ -517,6 +534,7 @@ class Loop:
         self.figures = {}
         self.notes = []
         self.tring = 1 / FTARGET
+        self.step_s = STEP_DEG / 360.0 / FTARGET
 
     def step(self, deck):
         return STEP[deck][self.corner]
@@ -963,38 +981,95 @@ class Loop:
         with spice.permits().critical():
             return self.settle()
 
-    def transistors(self):
-        ring, cpu = self.start_slice()
-        path = self.folder("transistors")
-        delay = self.delay_from(ring, self.centre_deg + LOCK_ERROR_DEG, "slice")
+    def step_run(self):
+        """The step run: the whole transistor deck from lock (the slice's delay puts the ring at the
+        window's centre at the first sampling edge), every reference edge from STEP_EDGE on STEP_DEG
+        of ring phase late. Returns (the run's columns, sampling edges, ring crossings, figures)."""
+        ring, slice_cpu = self.start_slice()
+        delay = self.delay_from(ring, self.centre_deg, "slice")
+        path = self.folder("step")
+        shutil.copy(STEP_DECK, path / "loop.sp")
+        (path / "step.sp").write_text(f".param dref = {self.step_s:.6e}\n.param dedge = {STEP_EDGE}\n")
         self.write_setup(path, self.behavioural)
         self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
         t_first = delay + TREF + self.refrx_delay
-        stop = t_first + TRANSISTOR_CYCLES * TREF + 1e-9
+        stop = t_first + (SAMPLED - 1) * TREF + 1e-9
         self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = run_loop(path, label="transistors")
+        _, run_cpu = run_loop(path, label="step")
         w = read_run(path)
-        self.check_window(w, "transistors")
+        self.check_window(w, "step")
         figures = self.start_check(w, t_first)
         held, checked = check_state(path)
         figures.update({"start_held_mv": round(held * 1e3, 3), "start_checked_mv": round(checked * 1e3, 3)})
-        sampling, ring, div, phase = self.edges(w, t_first, stop)
+        sampling, ring, _, _ = self.edges(w, t_first, stop)
+        if len(sampling) != SAMPLED:
+            raise BenchError(f"run step: {len(sampling)} sampling edges, {SAMPLED} expected")
+        figures["step_cpu_min"] = round((slice_cpu + run_cpu) / 60, 2)
+        figures["step_t_first_ns"] = round(t_first * 1e9, 4)
+        figures["step_stop_ns"] = round(stop * 1e9, 4)
+        return w, sampling, ring, figures
+
+    def shared_step(self, critical=False):
+        """The step run as the other bench left it for this deck and corner (under the preset's key),
+        or run here and left for the other: (columns, sampling edges, ring crossings, figures). The
+        CPU is the running bench's; a run that fails leaves nothing. critical: the run, where it runs
+        here, is the bench's longest chain (spice.Permits.critical); the wait on the other is not."""
+        folder = PRESET_SHARED / f"{self.corner}-{self.preset_key()}"
+        folder.mkdir(parents=True, exist_ok=True)
+        done = folder / "step.npz"
+        with open(folder / "step.lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            if done.is_file():
+                try:
+                    with np.load(done) as saved:
+                        w = {name: saved[f"w_{name}"] for name in COLUMNS}
+                        sampling, ring = saved["sampling"], saved["ring"]
+                    shared = json.loads((folder / "step.json").read_text())
+                    figures, by = shared["figures"], shared["bench"]
+                except (OSError, ValueError, KeyError) as error:
+                    raise BenchError(f"the shared step run in {folder} can't be read ({error})") from None
+                figures = {name: value for name, value in figures.items() if not name.endswith("_cpu_min")}
+                figures["step_shared"] = 1
+                self.notes.append(f"run step: the {by} bench's run on the same deck, netlist and corner "
+                                  f"({shared['dir']}); its CPU is that bench's")
+                return w, sampling, ring, figures
+            if critical:
+                with spice.permits().critical():
+                    w, sampling, ring, figures = self.step_run()
+            else:
+                w, sampling, ring, figures = self.step_run()
+            (folder / "step.json").write_text(json.dumps({"bench": type(self).__name__.lower(),
+                                                          "dir": str(self.dir / "step"), "figures": figures},
+                                                         indent=1, default=json_number) + "\n")
+            part = folder / "step.part.npz"
+            np.savez(part, sampling=sampling, ring=ring, **{f"w_{name}": w[name] for name in COLUMNS})
+            part.replace(done)
+            return w, sampling, ring, figures
+
+    def transistors(self):
+        """The loop's transistor figures from the step run: the harmonic's count over its cycles,
+        the correction of the step, f_lock, power and the pad swing over its last LOCK_READ cycles."""
+        w, sampling, ring, figures = self.shared_step()
+        figures = dict(figures)
+        div = loopfig.crossings(w["t"], w["div"], self.vdd / 2)
         cycles = len(sampling) - 1
+        phase = loopfig.unwrap_deg(loopfig.ring_phase(sampling, ring))
         figures.update({"count_err": round(float(loopfig.count_error(sampling, div, cycles)), 4),
                         "count_cycles": cycles,
-                        "correction_deg": round(float(phase[0] - phase[-1]), 2)})
-        last = w["t"] >= stop - 8 * TREF
+                        "correction_deg": round(correction_deg(phase), 2)})
+        stop = figures["step_stop_ns"] * 1e-9
+        last = w["t"] >= stop - LOCK_READ * TREF
         t = w["t"][last]
         p12 = np.trapezoid(w["i12"][last], t) / (t[-1] - t[0]) * self.vdd
         p25 = np.trapezoid(w["i25"][last], t) / (t[-1] - t[0]) * self.vdd25
         pad = w["pad"][last]
+        read = ring[ring > t[0]]
         figures.update({"power_mw": round((p12 + p25) * 1e3, 2), "power_12_mw": round(p12 * 1e3, 2),
                         "power_25_mw": round(p25 * 1e3, 2),
                         "pad_swing_mvppd": round(float(np.percentile(pad, 99.5) - np.percentile(pad, 0.5)) * 1e3, 1),
-                        "f_lock_ghz": round(float((len(ring[ring > t[0]]) - 1) / (ring[-1] - ring[ring > t[0]][0])) / 1e9, 5),
-                        "transistors_cpu_min": round((cpu + run_cpu) / 60, 2)})
-        np.savez(path / "trace.npz", ref_edges=sampling, phase=phase, t=w["t"][::10], sdiff=w["sdiff"][::10],
-                 code=w["code"][::10])
+                        "f_lock_ghz": round(float((len(read) - 1) / (read[-1] - read[0])) / 1e9, 5)})
+        np.savez(self.dir / "step_trace.npz", ref_edges=sampling, phase=phase, t=w["t"][::10],
+                 sdiff=w["sdiff"][::10], code=w["code"][::10])
         return figures
 
     def spur(self):
@@ -1096,8 +1171,9 @@ class Loop:
             self.notes.append("start_err_deg, wander_deg, integral_pull_pct: run settle (ring and dividers behavioural, "
                               f"fitted to the preset run at {self.corner}; every other block on transistors)")
         if "transistors" in jobs:
-            self.notes.append("count_err, correction_deg, power_mw, pad_swing_mvppd: run transistors (every block on "
-                              f"transistors, {TRANSISTOR_CYCLES} reference cycles from lock)")
+            self.notes.append("count_err, correction_deg, f_lock_ghz, power_mw, pad_swing_mvppd: run step (every block "
+                              f"on transistors, from lock, a {STEP_DEG:g}-degree reference step at edge {STEP_EDGE}, "
+                              f"{SAMPLED} sampling edges; f_lock, power and swing over the last {LOCK_READ} cycles)")
         if "spur" in jobs:
             self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at a "
                               f"{self.step('spur') * 1e12:g} ps step)")

@@ -437,9 +437,11 @@ names its bench and run; all come from the schematic.
        decks by binary groups, the loop and agree decks outside the logic's window), exact where a
        deck has no mismatch: idac's cells from 189 PSP devices to 18 in the ring deck, the whole
        loop deck from 883 to 787; the loop and agree decks run KLU
-       (doc/notes/loop-idac-merge.md), and the loop and agree benches run one preset a corner
-       between them (doc/notes/loop-agree-shared-preset.md). The clean-clone run of commit 29c67ee
-       took 93 minutes and 553.2 CPU-minutes on 8 cores (152 and 784.7 before). The budget is not met
+       (doc/notes/loop-idac-merge.md), and the loop and agree benches run one preset and one step
+       run a corner between them: the loop bench's transistor figures come from agree's stepped run
+       from lock in place of a run of their own (doc/notes/loop-agree-shared-preset.md,
+       loop-agree-shared-step.md). The clean-clone run of commit 3f036ec took 106 minutes and
+       536.3 CPU-minutes on 8 cores (152 and 784.7 for commit 2939f51). The budget is not met
        (pending: ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
    * - C3
      - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from

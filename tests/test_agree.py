@@ -238,10 +238,11 @@ def test_replay_needs_a_decision():
     assert (acc, sd, codes) == (100, 0, [])
 
 
-def test_an_unknown_corner_has_no_step():
-    with pytest.raises(agree.BenchError, match="nokit"):
-        agree.deck_step("nokit")
-    assert agree.deck_step("tt") <= 0.8 * 6.25e-12
+def test_the_step_is_the_loop_benchs():
+    # one shared run: the agree bench reads its step from the loop bench's constants
+    assert agree.STEP_DEG == agree.loopbench.STEP_DEG == 10.0
+    assert agree.SAMPLED == agree.loopbench.SAMPLED == agree.STEP_EDGE - 1 + agree.CYCLES_AFTER
+    assert agree.loopbench.STEP["whole"]["tt"] <= 0.8 * 6.25e-12
 
 
 # ---- the bench outside signoff

@@ -580,3 +580,85 @@ def test_snapshot_holds_the_duty_loop(tmp_path):
     loop.write_state(tmp_path, set(), start)
     assert "v(xtop.xdcc.oa) =" not in (tmp_path / "state.sp").read_text()
     assert json.loads((tmp_path / "state.json").read_text())["held"] == []
+
+
+# ---- the shared step run
+def fake_step(bench, calls, fails=False):
+    def run():
+        calls.append(type(bench).__name__)
+        if fails:
+            raise loop.BenchError("step: timestep too small at 80 ns")
+        t = np.linspace(0, 1e-9, 5)
+        w = {name: t * (k + 1) for k, name in enumerate(loop.COLUMNS)}
+        return w, np.array([1.0, 2.0]), np.array([0.5, 1.5, 2.5]), {"step_stop_ns": 171.2, "step_cpu_min": 21.4}
+    return run
+
+
+def test_step_runs_once_and_the_other_bench_takes_it(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path, "loop")
+    monkeypatch.setattr(first, "step_run", fake_step(first, calls))
+    w1, s1, r1, f1 = first.shared_step()
+    second = shared_bench(monkeypatch, tmp_path, "agree")
+    monkeypatch.setattr(second, "step_run", fake_step(second, calls))
+    w2, s2, r2, f2 = second.shared_step(critical=True)
+    assert calls == ["Loop"]
+    assert all(np.array_equal(w1[name], w2[name]) for name in loop.COLUMNS)
+    assert list(s2) == [1.0, 2.0] and list(r2) == [0.5, 1.5, 2.5]
+    assert f2["step_stop_ns"] == 171.2 and "step_cpu_min" not in f2 and f2["step_shared"] == 1
+    assert "the loop bench's run" in second.notes[0]
+
+
+def test_step_runs_again_at_another_corner(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(first, "step_run", fake_step(first, calls))
+    first.shared_step()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    second = loop.Loop(bench_args())
+    monkeypatch.setattr(second, "step_run", fake_step(second, calls))
+    second.shared_step()
+    assert calls == ["Loop", "Loop"]
+
+
+def test_step_that_fails_leaves_nothing(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(first, "step_run", fake_step(first, calls, fails=True))
+    with pytest.raises(loop.BenchError, match="timestep too small"):
+        first.shared_step()
+    assert not list((tmp_path / "preset").rglob("step.npz"))
+    second = loop.Loop(bench_args())
+    monkeypatch.setattr(second, "step_run", fake_step(second, calls, fails=True))
+    with pytest.raises(loop.BenchError):
+        second.shared_step()
+    assert calls == ["Loop", "Loop"]
+
+
+def test_shared_step_garbled_fails(monkeypatch, tmp_path):
+    calls = []
+    first = shared_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(first, "step_run", fake_step(first, calls))
+    first.shared_step()
+    done, = (tmp_path / "preset").rglob("step.npz")
+    done.write_bytes(b"not a zip")
+    second = loop.Loop(bench_args())
+    with pytest.raises(loop.BenchError, match="can't be read"):
+        second.shared_step()
+
+
+def test_correction_known_answer():
+    # the phase falls at the step edge (index 1) and the loop brings it back up by 6 degrees
+    assert loop.correction_deg([0.5, -9.5, -7.0, -3.5]) == pytest.approx(6.0)
+    # a loop that pushes the wrong way reads negative
+    assert loop.correction_deg([0.0, -10.0, -12.0, -14.5]) == pytest.approx(-4.5)
+    # the step edge is the second sampling edge: the first is not read
+    assert loop.correction_deg([40.0, -4.0, 4.0]) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("phase", [[0.0, -10.0],                # no edge after the step
+                                   [0.0, float("nan"), -8.0, -5.0],
+                                   [[0.0, -10.0, -5.0]]])
+def test_correction_fails_on_bad_input(phase):
+    with pytest.raises(loop.BenchError, match="correction"):
+        loop.correction_deg(phase)

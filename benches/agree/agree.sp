@@ -2,10 +2,12 @@
 * ------------------------------------------------------------------------------------------------
 * agree.sp: the whole loop under a reference phase step
 * ------------------------------------------------------------------------------------------------
-* benches/agree.py copies this deck into its run folder as loop.sp and writes the loop bench's five
-* includes beside it (state.sp starts the slow nodes at the preset's final values), with step.sp
-* holding the step's size and first edge; the deck then runs by hand. Its maximum step is fixed by corner in benches/agree.py (DECK_STEP): 5 ps at tt, ss_hot and
-* ff_cold, 0.8 of the 6.25 ps at which the whole deck stopped at tt.
+* The step run that the loop and agree benches share (benches/loop.py, Loop.step_run): the loop
+* bench copies this deck into the run folder as loop.sp and writes its five includes beside it
+* (state.sp starts the slow nodes at the preset's final values), with step.sp holding the step's
+* size and first edge; the deck then runs by hand. Its maximum step is the whole deck's, fixed by
+* corner in benches/loop.py (STEP): 5 ps at tt, ss_hot and ff_cold, 0.8 of the 6.25 ps at which the
+* whole deck stopped at tt.
 
 .include setup.sp
 .include params.sp

@@ -111,11 +111,15 @@ includes; each folder can be rerun by hand. In order:
 3. `node`: the sample node's capacitance and leak from an AC run.
 4. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
    transistors; 0.5 MHz off and at least 45 degrees out of phase: start_err_deg, wander_deg,
-   integral_pull_pct), `transistors` (every block on transistors, 10 cycles from 20 degrees off
-   the window's centre: count_err, the correction, power_mw, the pad swing and the start check)
-   and, at tt and ss_hot, `spur` (every block on transistors, 3 cycles from the window's centre at
-   200 steps a ring cycle, the spur over the last two: spur_dbc). The transistor and spur runs
-   share one short `slice` of the whole deck, which places their first reference edge.
+   integral_pull_pct), `step` (every block on transistors, from the window's centre for 17
+   reference cycles, every reference edge from the third on 10 degrees of ring phase late:
+   count_err over its 16 cycles, the correction of the step, and f_lock, power_mw and the pad
+   swing over its last 8 cycles, and the start check) and, at tt and ss_hot, `spur` (every block on
+   transistors, 3 cycles from the window's centre at 200 steps a ring cycle, the spur over the last
+   two: spur_dbc). The step and spur runs share one short `slice` of the whole deck, which places
+   their first reference edge. The step run is the agree bench's too: whichever of the two benches
+   reaches it first at a corner runs it and leaves it beside the shared preset, and the other
+   reads it (doc/notes/loop-agree-shared-step.md).
 
 Every transient runs at a maximum step fixed in advance for its deck and corner, at most 0.8 of the
 smallest step at which that deck has stopped there: the whole loop deck at 5 ps, its settling deck
@@ -129,8 +133,9 @@ deck's points that the ring, loop and model benches share.
 The agree bench (benches/agree.py, deck benches/agree/agree.sp) takes the loop bench's slow run and
 preset (whichever of the two benches reaches its preset first at a corner runs it under a lock in
 build/preset/, keyed by the header, the netlist and every bench, deck and block file, and the other
-takes its results; doc/notes/loop-agree-shared-preset.md), then the whole transistor deck from lock for 17 reference cycles with every edge from the
-third on 10 degrees of ring phase late. Beside it, block decks give the model what the step response
+takes its results; doc/notes/loop-agree-shared-preset.md), then the loop bench's step run, shared
+in the same way: the whole transistor deck from lock for 17 reference cycles with every edge from
+the third on 10 degrees of ring phase late. Beside it, block decks give the model what the step response
 reads (the detector's S-curve, leak and kick, gmprop's Gm and its step response at the loop's trim,
 the comparator's offset, the ring's kick sensitivity and CTRL's pole). The model starts from the
 transistor run's own state at the edge before the step (phase, held voltage and gmprop's input
