@@ -5,11 +5,12 @@
 """The loop model against the whole transistor loop at N = 32, on a reference phase step.
 
 The loop bench's preset gives band, start code and the DAC's RC voltage on the whole transistor deck.
-The transistor run (benches/agree/agree.sp, the loop deck with a stepped reference) starts in lock at
-that code, with the ring at the window's centre at the first sampling edge, and every reference edge
-from STEP_EDGE on comes STEP_DEG of ring phase late. Beside it, block runs through the model bench's
-decks give the model what the step response reads: the detector's S-curve, leak and kick, gmprop's
-Gm, curve and offset, the comparator's offset, the ring's kick sensitivity and CTRL's pole. The
+The transistor run, the loop bench's step run (benches/agree/agree.sp, the loop deck with a stepped
+reference, shared with the loop bench), starts in lock at that code, with the ring at the window's
+centre at the first sampling edge, and every reference edge from STEP_EDGE on comes STEP_DEG of ring
+phase late. Beside it, the model bench's block runs at the corner (shared with the model bench) give
+the model what the step response reads: the detector's S-curve, leak and kick, gmprop's Gm, curve,
+offset and step response, the comparator's offset, the ring's kick sensitivity and CTRL's pole. The
 ring's curve is the preset run's own two codes around 3.2 GHz.
 
 The model starts from the transistor run's own state at the sampling edge before the step: the
@@ -62,7 +63,6 @@ TRIM = loopbench.TRIM
 FRAC_BITS = 14
 FIRST_EDGE_SLACK = 0.5e-9   # the first reference edge against one cycle before the first sampling edge
 RING_READ = 4e-9            # the ring's frequency before the start edge is read over this, whole periods
-KICKS = 10                  # the kick deck's kicks: the step reads only the sensitivity at the crossing
 
 
 # ------------------------------------------------------------------------------------------------
@@ -216,43 +216,24 @@ def fitted_params(values, corner, temp, points, cell):
 # ------------------------------------------------------------------------------------------------
 # Block runs for the model
 # ------------------------------------------------------------------------------------------------
-def fit(where, folder, band, code, vctrl):
-    """The detector, gmprop (with its step response at the loop's TRIM), comparator, kick and
-    CTRL-pole fields from the model bench's decks: the kick deck first, whose tap swing the
-    detector's runs take, beside gmprop's and the comparator's."""
-    values = {}
-    with ThreadPoolExecutor(max(1, min(2, spice.workers() - 1))) as pool:
-        tapping = pool.submit(modelbench.isf, where, folder, band, code, loopbench.FTARGET, KICKS)
-        controls = pool.submit(lambda: (modelbench.ctrl(where, folder), modelbench.comparator(where, folder),
-                                        modelbench.gm_step(where, folder, TRIM)))
-        tap = tapping.result()
-        fronting = pool.submit(modelbench.front, where, folder, tap, 1 / tap["period"], vctrl, False)
-        gm, values["cmp_offset_v"], response = controls.result()
-        runs, first, _ = fronting.result()
-    values.update(response)
-    values["kick_rad_per_c"] = modelfit.kick_at_crossing(tap["phases"], tap["steps"], modelbench.KICK_CHARGE)
-    values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
-    values.update(gm)
-
-    # as the model bench reads them
-    order = sorted(runs)
-    phase = [runs[k]["phase"] for k in order]
-    steps = [runs[k]["dv"] for k in order]
-    values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, steps)
-    lock = modelfit.lock_phase(phase, steps)
-    kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in order], [runs[k]["kickn"] for k in order], lock)
-    modelfit.front_fields(values, first, 0.0, kick)
-    figures = {"fit_s_curve_zero_deg": round(lock, 2), "fit_kick_fc": round(kick * 1e15, 3),
-               "fit_leak_tau_ns": round(first["tau"] * 1e9, 3),
+def fit(where, folder):
+    """The detector, gmprop, comparator, kick and CTRL-pole fields from the model bench's block runs
+    at this corner, shared with the model bench (benches/model.py, shared_measure): (fields,
+    figures, a note or None)."""
+    values, shown, errors, note = modelbench.shared_measure(where, folder, bench="agree")
+    if errors:
+        raise BenchError("; ".join(errors))
+    step = np.asarray(values["gm_step"])
+    figures = {"fit_s_curve_zero_deg": float(shown["s_curve_zero_deg"]), "fit_kick_fc": float(shown["kick_lock_fc"]),
+               "fit_leak_tau_ns": round(values["leak_tau_s"] * 1e9, 3),
                "fit_gm_trim_ua_per_v": round(values["gm_a_per_v"][TRIM] * 1e6, 3),
                "fit_gm_offset_mv": round(values["gm_offset_v"] * 1e3, 4),
                "fit_cmp_offset_mv": round(values["cmp_offset_v"] * 1e3, 4),
-               "fit_ctrl_pole_mhz": round(tap["ctrl_pole_hz"] / 1e6, 2),
-               "fit_gm_step_peak": round(max(response["gm_step"]), 3),
-               "fit_gm_step_half_ns": round(response["gm_step_s"][int(np.argmax(np.asarray(response["gm_step"]) >= 0.5))]
-                                            * 1e9, 2),
-               "fit_ctrl_step_mhz_per_ua": round(tap["ctrl_step_hz"] / modelbench.CTRL_STEP_A * 1e-12, 4)}
-    return values, figures
+               "fit_ctrl_pole_mhz": round(values["ctrl_pole_hz"] / 1e6, 2),
+               "fit_ctrl_step_mhz_per_ua": float(shown["ctrl_step_mhz_per_ua"]),
+               "fit_gm_step_peak": round(float(step.max()), 3),
+               "fit_gm_step_half_ns": round(values["gm_step_s"][int(np.argmax(step >= 0.5))] * 1e9, 2)}
+    return values, figures, note
 
 
 # ------------------------------------------------------------------------------------------------
@@ -322,11 +303,14 @@ def run(bench, where):
 
     with ThreadPoolExecutor(min(2, spice.workers())) as pool:
         stepping = pool.submit(step_chain)
-        fitting = pool.submit(fit, where, fit_dir, bench.band, bench.k, bench.lo["ctrl"])
+        fitting = pool.submit(fit, where, fit_dir)
         errors = []
         try:
-            values, fit_figures = fitting.result()
+            values, fit_figures, note = fitting.result()
             figures.update(fit_figures)
+            if note:
+                figures["fit_shared"] = 1
+                bench.notes.append(note)
         except (BenchError, modelfit.FitError, OSError, KeyError) as error:
             errors.append(f"fit: {error}")
         try:

@@ -36,7 +36,6 @@ design aid, never a row's run.
 """
 import argparse
 import fcntl
-import hashlib
 import json
 import math
 import re
@@ -95,11 +94,9 @@ LOOP_DECK_FAST = {"tt": 0.010, "ss_hot": 0.0106, "ff_cold": 0.0103}
 # The loop and agree benches start from the same preset: the same runs on the same deck, netlist and
 # corner. The first bench at a corner runs it under a lock and leaves its results in PRESET_SHARED
 # under a key of everything that the runs read (the corner's header, the netlist less its comments,
-# every file under PRESET_INPUTS, the design-aid arguments); the other waits on the lock and takes
+# every file under spice.KEY_INPUTS, the design-aid arguments); the other waits on the lock and takes
 # them. A preset that fails leaves nothing, so each bench then runs and fails it on its own.
 PRESET_SHARED = ROOT / "build" / "preset"
-PRESET_INPUTS = ("benches", "blocks", "rtl")
-PRESET_SUFFIXES = (".py", ".sp", ".sv", ".v", ".va", ".json", ".toml")
 PRESET_FIELDS = ("band", "k", "frac", "start", "lo", "hi", "vrc", "cell", "start_state", "snapshot", "isink_op",
                  "i_start", "cell_op", "tring", "centre_deg", "fit", "nodeset", "refrx_delay", "per_ns")
 
@@ -674,18 +671,8 @@ class Loop:
 
     # ---- 1. the preset run
     def preset_key(self):
-        """The key of everything that the preset's runs read, as hex."""
-        digest = hashlib.sha256()
-        netlist = "".join(line for line in Path(self.netlist).read_text().splitlines(keepends=True)
-                          if not line.startswith("*"))
-        for part in (self.corner, Path(self.header).read_text(), netlist, ",".join(sorted(self.behavioural)),
-                     repr((self.args.band, self.args.code))):
-            digest.update(part.encode() + b"\0")
-        for top in PRESET_INPUTS:
-            for path in sorted((ROOT / top).rglob("*")):
-                if path.is_file() and path.suffix in PRESET_SUFFIXES:
-                    digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
-        return digest.hexdigest()[:24]
+        """The key of everything that the preset's runs read, as hex (spice.input_key)."""
+        return spice.input_key(self.where, ",".join(sorted(self.behavioural)), repr((self.args.band, self.args.code)))
 
     def preset(self):
         """The preset (run_preset) as another bench left it for this deck and corner, or run here

@@ -2,6 +2,8 @@
 # ------------------------------------------------------------------------------------------------
 # model.py: Tarcs block measurements, fit and loop model at a corner
 # ------------------------------------------------------------------------------------------------
+import fcntl
+import json
 import math
 import re
 import shutil
@@ -186,13 +188,18 @@ def isf(where, folder, band, code, f_estimate, kicks=KICKS):
     space = (KICK_SPACING + 1 / kicks) * period
     stop = train + kicks * space + (RECOVER + 2.5) * period
     t_ctrl = stop + CTRL_DELAY
-    files = {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
-                                    tspace=space, tstep=deck_step("isf", where), tctrl=t_ctrl,
-                                    ictrl=CTRL_STEP_A, tend=t_ctrl + CTRL_WINDOW)}
-    place = folder / "isf"
-    run_deck("isf", place, files, where)
+    def files(kicked):
+        return {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
+                                       tspace=space, tstep=deck_step("isf", where), tctrl=t_ctrl,
+                                       ictrl=CTRL_STEP_A, tend=t_ctrl + CTRL_WINDOW, kicked=kicked)}
+    # the free run beside the kicked one, which stays in the calling thread (the bench's longest chain)
+    place, free = folder / "isf", folder / "isf_free"
+    with ThreadPoolExecutor(1) as pool:
+        freeing = pool.submit(run_deck, "isf", free, files(0), where)
+        run_deck("isf", place, files(1), where)
+        freeing.result()
     t, vp, vn = modelfit.table(place / "isf.txt", ["time", "vp", "vn"])
-    t0, vp0, vn0 = modelfit.table(place / "free.txt", ["time", "vp", "vn"])
+    t0, vp0, vn0 = modelfit.table(free / "free.txt", ["time", "vp", "vn"])
     kicked, free = t <= t_ctrl, t0 <= t_ctrl
     times = train + np.arange(kicks) * space
     phases, steps, measured = modelfit.isf_steps(t[kicked], (vp - vn)[kicked], t0[free], (vp0 - vn0)[free], times,
@@ -208,7 +215,8 @@ def isf(where, folder, band, code, f_estimate, kicks=KICKS):
 
 def start(where, folder, band, code, f_estimate):
     """(start-up time in s: the bias settling after the later rail, worst of both rail orders, plus
-    the ring's and dividers' start to the first clocked DIV edge; ring-to-DIV delay in s)."""
+    the ring's and dividers' start to the first clocked DIV edge; ring-to-DIV delay in s; the
+    readings to show)."""
     period = 1 / f_estimate
     columns = ["time", "rail12", "rail25", "ring", "buffer", "first", "second", "clock", "divided"] + list(BIAS)
 
@@ -229,7 +237,7 @@ def start(where, folder, band, code, f_estimate):
     rising = modelfit.crossings(w["time"], w["ring"])
     delay = float(np.median([modelfit.chain_delay(edge, stages, rising) for edge in edges]))
     targets = [float(w[name][0]) for name in BIAS]
-    print(f"start_ring_ns = {ring_start * 1e9:.2f}")
+    shown = {"start_ring_ns": f"{ring_start * 1e9:.2f}"}
 
     # the bias after the rails, in either order
     settle = []
@@ -237,8 +245,8 @@ def start(where, folder, band, code, f_estimate):
         w = run(f"start_rails{order}", 0, order, 1.0, deck_step("start_rails", where), BIAS_STOP)
         up = 2 * START_RAMP
         settle.append(modelfit.settle_time(w["time"], [w[name] for name in BIAS], targets, BIAS_TOLERANCE) - up)
-        print(f"start_bias{order}_ns = {settle[-1] * 1e9:.1f}")
-    return modelfit.worst(settle) + ring_start, delay
+        shown[f"start_bias{order}_ns"] = f"{settle[-1] * 1e9:.1f}"
+    return modelfit.worst(settle) + ring_start, delay, shown
 
 
 def front(where, folder, tap, fring, vctrl, pden_low=True):
@@ -337,18 +345,18 @@ def longest(function, *args):
         return function(*args)
 
 
-def measure(where, folder, values, errors):
+def measure(where, folder, values, errors, shown):
     frequency, vctrl = ring_points(where, folder)
     table = modelfit.ring_table(frequency, list(RING_CODES), SHAPE_CODE)
     values["ring_codes"] = list(RING_CODES)
     values["ring_f_hz"] = table
-    print(f"ring_fit_err_pct = {100 * modelfit.fit_error(frequency, list(RING_CODES), table):.3f}")
+    shown["ring_fit_err_pct"] = f"{100 * modelfit.fit_error(frequency, list(RING_CODES), table):.3f}"
 
     # the loop's band at mid-code, and the measured band nearest it for the drift
     middle = RING_CODES.index(DRIFT_CODE)
     band = int(np.argmin([abs(row[middle] - LOOP_RATE) for row in table]))
     near = min(SHAPE_BANDS, key=lambda b: abs(b - band))
-    print(f"band_loop = {band}")
+    shown["band_loop"] = f"{band}"
 
     with ThreadPoolExecutor(spice.workers()) as pool:
         jobs = {
@@ -390,20 +398,21 @@ def measure(where, folder, values, errors):
         values.update(results["gmstep"])
         step = np.asarray(values["gm_step"])
         grid = np.asarray(values["gm_step_s"])
-        print(f"gm_step_half_ns = {grid[np.argmax(step >= 0.5)] * 1e9:.2f}")
-        print(f"gm_step_peak = {step.max():.3f}")
+        shown["gm_step_half_ns"] = f"{grid[np.argmax(step >= 0.5)] * 1e9:.2f}"
+        shown["gm_step_peak"] = f"{step.max():.3f}"
     if "start" in results:
         values["startup_us"] = results["start"][0] * 1e6
         values["div_delay_s"] = results["start"][1]
+        shown.update(results["start"][2])
     if "isf" in results:
         tap = results["isf"]
         per_c = modelfit.kick_at_crossing(tap["phases"], tap["steps"], KICK_CHARGE)
         values["kick_rad_per_c"] = per_c
         values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
-        print(f"ctrl_pole_mhz = {tap['ctrl_pole_hz'] / 1e6:.2f}")
-        print(f"ctrl_step_mhz_per_ua = {tap['ctrl_step_hz'] / CTRL_STEP_A * 1e-12:.3f}")
-        print(f"tap_swing_v = {2 * tap['tapamp']:.4f}")
-        print(f"isf_rms_rad_per_fc = {1e-15 * math.sqrt(np.mean((tap['steps'] / KICK_CHARGE) ** 2)):.4g}")
+        shown["ctrl_pole_mhz"] = f"{tap['ctrl_pole_hz'] / 1e6:.2f}"
+        shown["ctrl_step_mhz_per_ua"] = f"{tap['ctrl_step_hz'] / CTRL_STEP_A * 1e-12:.3f}"
+        shown["tap_swing_v"] = f"{2 * tap['tapamp']:.4f}"
+        shown["isf_rms_rad_per_fc"] = f"{1e-15 * math.sqrt(np.mean((tap['steps'] / KICK_CHARGE) ** 2)):.4g}"
     if "noise" in results and "isf" in results:
         found = results["noise"]
         values["det_noise_a2_per_hz"] = found["det"]
@@ -421,12 +430,61 @@ def measure(where, folder, values, errors):
         phase = [runs[k]["phase"] for k in sorted(runs)]
         values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, [runs[k]["dv"] for k in sorted(runs)])
         lock = modelfit.lock_phase(phase, [runs[k]["dv"] for k in sorted(runs)])
-        print(f"s_curve_zero_deg = {lock:.2f}")
+        shown["s_curve_zero_deg"] = f"{lock:.2f}"
         kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in sorted(runs)],
                                         [runs[k]["kickn"] for k in sorted(runs)], lock)
-        print(f"kick_lock_fc = {kick * 1e15:.3f}")
+        shown["kick_lock_fc"] = f"{kick * 1e15:.3f}"
         modelfit.front_fields(values, first, residual, kick)
-        print(f"node_ff = {1e15 * first['cnode']:.2f}")
+        shown["node_ff"] = f"{1e15 * first['cnode']:.2f}"
+
+
+# ---- the block runs, shared --------------------------------------------------------------------------
+# The agree bench's model reads the same block runs (detector, gmprop, comparator, kick sensitivity,
+# CTRL's pole) at the same corner. The first of the two benches to reach them runs the whole of
+# measure() under a lock and leaves its fields and readings in FIT_SHARED under spice.input_key; the
+# other waits and takes them. Runs with an error leave nothing, so the other then runs and fails them
+# on its own.
+FIT_SHARED = ROOT / "build" / "fit"
+
+
+def plain(value):
+    """A measured field as JSON holds it: arrays and numpy's scalars as lists and numbers."""
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not a field that JSON can hold")
+
+
+def shared_measure(where, folder, bench="model"):
+    """measure() at this corner as the other bench left it, or run here and left for it:
+    (fields, readings to show, errors, a note or None). Fields only for a run without errors."""
+    place = FIT_SHARED / f"{where['name']}-{spice.input_key(where)}"
+    place.mkdir(parents=True, exist_ok=True)
+    done = place / "fit.json"
+    with open(place / "lock", "a") as handle:
+        # waits while the other bench runs them; no ngspice permit is held here
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        if done.is_file():
+            try:
+                saved = json.loads(done.read_text())
+                values, shown = saved["values"], saved["shown"]
+                note = (f"block runs: the {saved['bench']} bench's on the same decks, netlist and corner "
+                        f"({saved['dir']}); their CPU is that bench's")
+            except (OSError, ValueError, KeyError) as error:
+                raise BenchError(f"the shared block runs in {place} can't be read ({error})") from None
+            return values, shown, [], note
+        values, shown, errors = {}, {}, []
+        try:
+            measure(where, folder, values, errors, shown)
+        except (BenchError, modelfit.FitError, OSError) as error:
+            errors.append(str(error))
+        if not errors:
+            part = place / "fit.json.part"
+            part.write_text(json.dumps({"bench": bench, "dir": str(folder), "values": values, "shown": shown},
+                                       indent=1, default=plain) + "\n")
+            part.replace(done)
+        return values, shown, errors, None
 
 
 def cpu_shares():
@@ -446,9 +504,15 @@ def main():
     values = {"source": f"model bench, {where['name']}, schematic, {time.strftime('%Y-%m-%d')}",
               "corner": where["name"], "temp_c": where["temp"], "f_ref_hz": F_REF}
     try:
-        measure(where, folder, values, errors)
-    except (BenchError, modelfit.FitError, OSError) as error:
-        errors.append(str(error))
+        measured, shown, errors, note = shared_measure(where, folder)
+    except BenchError as error:
+        measured, shown, errors, note = {}, {}, [str(error)], None
+    values.update(measured)
+    for name, reading in shown.items():
+        print(f"{name} = {reading}")
+    if note:
+        print("fit_shared = 1")
+        print(f"note: {note}")
 
     missing = [name for name in Params.names() if name not in values]
     params = None

@@ -131,3 +131,70 @@ def test_the_leak_interval_ends_before_the_node_step(bench):
     assert f"if tb > {step} - tring/3" in deck and f"let tb = {step} - tring/3" in deck
     assert f"let ti0 = {step} - tring/3" in deck
     assert 'echo "error: the leak' in deck
+
+
+# ---- the block runs shared with the agree bench
+def shared_where(tmp_path, name="tt", comment="model"):
+    (tmp_path / "h.spice").write_text(f"* {name}\n.temp 27\n")
+    (tmp_path / "c.spice").write_text(f"* The cells of bench {comment}\n.subckt a x\n.ends\n")
+    return dict(WHERE, name=name, header=str(tmp_path / "h.spice"), netlist=str(tmp_path / "c.spice"))
+
+
+def fake_measure(calls, fails=False):
+    import numpy as np
+
+    def measure(where, folder, values, errors, shown):
+        calls.append(str(folder))
+        if fails:
+            errors.append("isf: timestep too small at 24.99 ns")
+            return
+        values.update({"kick_rad_per_c": np.float64(-2.5e13), "gm_a_per_v": np.array([5e-6, 5.5e-6]),
+                       "leak_tau_s": 6.057e-9})
+        shown["s_curve_zero_deg"] = "-8.02"
+    return measure
+
+
+def test_block_runs_once_and_the_other_bench_takes_them(bench, monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "FIT_SHARED", tmp_path / "fit")
+    monkeypatch.setattr(bench, "measure", fake_measure(calls))
+    v1, s1, e1, n1 = bench.shared_measure(shared_where(tmp_path, comment="model"), tmp_path / "m")
+    v2, s2, e2, n2 = bench.shared_measure(shared_where(tmp_path, comment="agree"), tmp_path / "a", bench="agree")
+    assert calls == [str(tmp_path / "m")]
+    assert e1 == e2 == [] and n1 is None and "the model bench's" in n2
+    assert v2 == {"kick_rad_per_c": -2.5e13, "gm_a_per_v": [5e-6, 5.5e-6], "leak_tau_s": 6.057e-9}
+    assert s2 == {"s_curve_zero_deg": "-8.02"}
+
+
+def test_block_runs_again_at_another_corner_or_netlist(bench, monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "FIT_SHARED", tmp_path / "fit")
+    monkeypatch.setattr(bench, "measure", fake_measure(calls))
+    bench.shared_measure(shared_where(tmp_path), tmp_path / "1")
+    bench.shared_measure(shared_where(tmp_path, name="ss_hot"), tmp_path / "2")
+    where = shared_where(tmp_path)
+    Path(where["netlist"]).write_text("* The cells\n.subckt a x y\n.ends\n")
+    bench.shared_measure(where, tmp_path / "3")
+    assert len(calls) == 3
+
+
+def test_block_runs_with_an_error_leave_nothing(bench, monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "FIT_SHARED", tmp_path / "fit")
+    monkeypatch.setattr(bench, "measure", fake_measure(calls, fails=True))
+    _, _, errors, _ = bench.shared_measure(shared_where(tmp_path), tmp_path / "1")
+    assert errors == ["isf: timestep too small at 24.99 ns"]
+    assert not list((tmp_path / "fit").rglob("fit.json"))
+    _, _, errors, _ = bench.shared_measure(shared_where(tmp_path), tmp_path / "2", bench="agree")
+    assert len(calls) == 2 and errors
+
+
+def test_shared_block_runs_garbled_fail(bench, monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "FIT_SHARED", tmp_path / "fit")
+    monkeypatch.setattr(bench, "measure", fake_measure(calls))
+    bench.shared_measure(shared_where(tmp_path), tmp_path / "1")
+    done, = (tmp_path / "fit").rglob("fit.json")
+    done.write_text('{"bench": "model"}')
+    with pytest.raises(bench.BenchError, match="can't be read"):
+        bench.shared_measure(shared_where(tmp_path), tmp_path / "2")

@@ -3,10 +3,11 @@
 * isf.sp: phase steps of the loaded ring after charge kicks across its cycle
 * ------------------------------------------------------------------------------------------------
 * Runs from a folder holding setup.sp (models, blocks, rails) and isf.par (band, code, kick train,
-* time base); benches/model.py writes both. By hand: ngspice -b isf.sp beside them. Writes P1 and
-* N1 against time without the train (free.txt) and with it (isf.txt); the script finds each kick's
-* phase step from the shift of the crossings between the two runs, which cancels the ring's own
-* settling and the few ps by which the dividers' loads move single crossings.
+* time base, kicked); benches/model.py writes both, once with kicked = 0 and once with 1, in two
+* folders that run side by side. By hand: ngspice -b isf.sp beside them. Writes P1 and N1 against
+* time without the train (free.txt, kicked = 0) or with it (isf.txt, kicked = 1); the script finds
+* each kick's phase step from the shift of the crossings between the two runs, which cancels the
+* ring's own settling and the few ps by which the dividers' loads move single crossings.
 *
 * The ring with its bands, idac at the code, gmprop at zero input and the bias, loaded by its real
 * taps as in the ring bench: the detector (off), the divider's buffer with both div2, the driver's
@@ -235,18 +236,20 @@ option klu vntol=1e-5 abstol=1e-10
 save p1 n1
 let amp = kick/kickw
 let width = kickw - 1p
-alter @itrain[pulse] = [ 0 0 $&ttrain 1p 1p $&width $&tspace ]
+if kicked > 0
+  alter @itrain[pulse] = [ 0 $&amp $&ttrain 1p 1p $&width $&tspace ]
+  alter vctrlon dc = 1
+else
+  alter @itrain[pulse] = [ 0 0 $&ttrain 1p 1p $&width $&tspace ]
+end
 tran $&tstep $&tend 0 $&tstep
 let vp = v(p1)
 let vn = v(n1)
-wrdata free.txt vp vn
-destroy all
-alter @itrain[pulse] = [ 0 $&amp $&ttrain 1p 1p $&width $&tspace ]
-alter vctrlon dc = 1
-tran $&tstep $&tend 0 $&tstep
-let vp = v(p1)
-let vn = v(n1)
-wrdata isf.txt vp vn
+if kicked > 0
+  wrdata isf.txt vp vn
+else
+  wrdata free.txt vp vn
+end
 rusage time
 .endc
 .end

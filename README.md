@@ -135,9 +135,10 @@ preset (whichever of the two benches reaches its preset first at a corner runs i
 build/preset/, keyed by the header, the netlist and every bench, deck and block file, and the other
 takes its results; doc/notes/loop-agree-shared-preset.md), then the loop bench's step run, shared
 in the same way: the whole transistor deck from lock for 17 reference cycles with every edge from
-the third on 10 degrees of ring phase late. Beside it, block decks give the model what the step response
-reads (the detector's S-curve, leak and kick, gmprop's Gm and its step response at the loop's trim,
-the comparator's offset, the ring's kick sensitivity and CTRL's pole). The model starts from the
+the third on 10 degrees of ring phase late. Beside it, the model bench's block runs at the corner,
+shared in the same way (build/fit/, doc/notes/model-agree-shared-fit.md), give the model what the
+step response reads (the detector's S-curve, leak and kick, gmprop's Gm and its step response, the
+comparator's offset, the ring's kick sensitivity and CTRL's pole). The model starts from the
 transistor run's own state at the edge before the step (phase, held voltage and gmprop's input
 history, the accumulator replayed through the run's decisions, the RC node, the ring's frequency)
 and takes the same step. step_err_pct is rms(model - transistors) over rms(transistors), over the

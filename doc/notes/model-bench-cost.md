@@ -62,3 +62,15 @@ model's temperature slide (about half of the model's time).
 Two cuts were tried and dropped. Nodesets from one operating point made the control deck three
 times slower (195 against 59 CPU-s), and separate or reordered Gm sweeps did not avoid the gmin
 stepping at each trim change, which takes 41 of the deck's 59 s.
+
+## The kick deck's two runs side by side (2026-12-22)
+
+The impulse-sensitivity deck ran its free and kicked transients one after the other in one ngspice
+process, the longest link of the bench's chain (ring points, then isf, then the detector's runs
+and the model). benches/model/isf.sp now runs one of them, chosen by the parameter kicked, and
+model.isf runs the two in folders isf and isf_free side by side, the kicked one in the calling
+thread (the bench's longest chain). Each run is the transient it was. The model bench at tt by
+hand (2026-12-22, schematic, 4 workers, beside the agree bench): isf 171.5 and isf_free 176.7
+CPU-s against 324.4 for the one process, 12.85 simulation CPU-minutes against 12.06, every figure
+equal to its printed digits, 8.71 minutes of wall time against 11.27. The saving is wall time
+alone; the model and agree benches now share these runs as well (doc/notes/model-agree-shared-fit.md).
