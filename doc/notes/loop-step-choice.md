@@ -52,3 +52,23 @@ transistor run stopped at 5 ps: 0 of 7 whole-deck runs. The spur run ran 4 CPU-m
 runs ran through at 5 ps (0 of 3, in a form of the bench since changed). ss_hot was not run at
 5 ps. Seven runs bound a stop rate only under about 35%, so the step is held to the 0.8 rule and
 judged again as the corners are run.
+
+## The settling deck at twice the step, tried and not taken (2026-12-22)
+
+The settling run (ring and dividers behavioural, 35 reference cycles at 6.25 ps) is the loop
+bench's largest run, about 19 to 22 CPU-minutes a corner, against CI's budget. Its ring is a
+fitted stand-in whose frequency already carries trap's warp at the deck's step (fit "tf"), so a
+coarser cap looked possible. At tt by hand (a copy of commit 27eaa11 with the fitted deck at
+12.5 ps, loop bench --runs settle, 6 workers, schematic), against the same bench at 6.25 ps the
+same day:
+
+| step | settle CPU-minutes | start_err_deg | wander_deg | integral_pull_pct |
+|---|---|---|---|---|
+| 6.25 ps | 19.31 | 91.82 | 9.627 | 100 |
+| 12.5 ps | 13.79 | 96.18 | 10.365 | 100 |
+
+ngspice's own truncation-error control still cut the step near the window's and the dividers'
+edges, so the cost fell by 29%, not by half, while start_err moved by 4.4 degrees and wander by 0.74
+(8%): the run's figures depend on the step at that size. Runs at ss_hot and ff_cold were started
+and stopped by hand before their settling runs ended, so no stop rate at 12.5 ps is known there.
+The deck stays at 6.25 ps.
