@@ -327,6 +327,8 @@ def run(bench, where):
 
     # the model from the transistor run's state at the edge before the step
     params = fitted_params(values, bench.corner, where["temp"], (bench.lo, bench.hi), bench.cell)
+    # where the block runs were the model bench's, nothing has made the fit's folder yet
+    fit_dir.mkdir(parents=True, exist_ok=True)
     params.save(fit_dir / "params.json")
     state = bench.model_start(w, sampling, ring, STEP_INDEX - 1)
     state.history = input_history(params, w["t"], w["sdiff"], state.at_s)

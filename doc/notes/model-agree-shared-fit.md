@@ -48,3 +48,11 @@ garbled file. By hand at tt (signoff sim, 4 workers a bench, 2026-12-22, schemat
   JSON exactly.
 - agree.step_err_pct read 381.92% with the model bench's block runs, against 395.11 with the
   agree bench's own (same transistor run, attempt 3's form; doc/notes/agree-step.md).
+
+## A failure on the way
+
+The first clean-clone run of .ci/run with the shared block runs (commit 4467067, 2026-12-22) failed
+the agree bench at every corner after its step, with FileNotFoundError on fit/params.json: the
+model bench had run the block runs first everywhere, so nothing had made the agree bench's fit
+folder, where it saves the model's parameters. In the run by hand the agree bench had run them
+itself. The bench now makes the folder before it saves. The run was stopped in its fault phase.
