@@ -481,9 +481,14 @@ names its bench and run; all come from the schematic.
        bench's f_lock within 0.5 MHz at every corner (3.20042, 3.20028 and 3.20047 GHz by hand,
        from 3.19875, 3.18639 and 3.20078) with corrections of the right sign; the transistor loop
        now holds the step, and the model, set to a frequency offset read over 4 ns before the first
-       sampling edge, walks 1.3 degrees a cycle: 385.79% at tt (by hand). f_lock still reads the
-       run's own phase correction (0.39 MHz of it at tt). Both stay pending
-       (tarcs:spec:agreement, loop-ss-hot-correction).
+       sampling edge, walks 1.3 degrees a cycle: 385.79% at tt (by hand). f_lock then read the
+       run's own phase correction (0.39 MHz of it at tt). The loop bench now reads its transistor
+       figures from the agree bench's step run (from lock, a 10-degree step), f_lock over its last
+       8 cycles: 3.19998, 3.19990 and 3.20005 GHz at tt, ss_hot and ff_cold, within 0.2 MHz
+       (clean-clone run of commit 4467067, stopped in its fault phase;
+       doc/notes/loop-agree-shared-step.md). agree.step_err_pct stays pending
+       (tarcs:spec:agreement); the agree bench's model now takes the model bench's block runs
+       (doc/notes/model-agree-shared-fit.md).
    * - C7
      - headroom 2.32% at ss_hot.
      - own row

@@ -83,9 +83,10 @@ between the clean-clone runs of commits 2939f51 and 29c67ee (bw_min 0.95 to 1.38
 value: bandwidth, peaking and hold are read from one seed with the plant's noise on (pending:
 model-response-seed). Every
 whole-deck run now starts the ring mid-swing, so the transistor runs start at the preset's
-frequency: the ring stays within 0.5 MHz of 3.2 GHz at every corner and each correction has the
-right sign, where the ring had slipped 13 MHz slow at ss_hot (pending: loop-ss-hot-correction).
-The agree bench's transistor loop now holds the step while the model, set to a frequency offset
+frequency, where the ring had slipped 13 MHz slow at ss_hot. The loop bench's transistor figures
+come from the step run that it shares with the agree bench: from lock, a 10-degree reference step,
+and f_lock read over the last 8 of its 16 cycles, within 0.1 MHz of 3.2 GHz at every corner
+(doc/notes/loop-agree-shared-step.md). The agree bench's transistor loop now holds the step while the model, set to a frequency offset
 read over 4 ns before its first sampling edge, walks off it (pending: tarcs:spec:agreement). CTRL's
 answer to a current step, read by hand from the model bench's runs, rings at 104 to 136 MHz about
 a fast settled step, which the model's single pole misfits (doc/notes/ring-ctrl-resonance.md).

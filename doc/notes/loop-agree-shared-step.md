@@ -65,3 +65,18 @@ the sharing, another corner, a failed run and a garbled file, and the correction
 The loop bench's transistor figures now rest on a run from lock with a 10-degree step rather
 than one from 20 degrees off: the correction's sign is judged on half the error, and the plan's
 ten cycles from 20 degrees are not run.
+
+The clean-clone run of .ci/run of commit 4467067 (2026-12-22, stopped in its fault phase after the
+agree bench failed on a missing folder, doc/notes/model-agree-shared-fit.md) ran the step run in
+the loop bench at tt and ss_hot and in the agree bench at ff_cold, and gave:
+
+| corner | count_err | correction_deg | f_lock_ghz | power_mw | step run CPU-minutes |
+|---|---|---|---|---|---|
+| tt | -0.0000 | +8.87 | 3.19998 | 48.28 | 20.15 |
+| ss_hot | -0.0002 | +10.39 | 3.19990 | 47.82 | 20.62 |
+| ff_cold | 0.0008 | +0.20 | 3.20005 | 53.69 | about 25 (in the agree bench's 25.53) |
+
+At ff_cold the phase at the last edge is only 0.2 degrees above its value at the step edge: the
+loop there takes the step out within a few cycles and the phase has come back through it by the
+last edge (the first transistor run read a correction of +24 of its 20 degrees there, an
+overshoot). The sign is right at every corner.

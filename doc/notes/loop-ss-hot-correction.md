@@ -98,3 +98,12 @@ within 0.5 MHz of 3.2 GHz at every corner, down from 1.25, 13.6 and 0.78 MHz. f_
 its 0.2 MHz: it is read over the run's last 8 cycles, while the loop is still taking out the start's
 phase error (at tt the phase moved from 178.1 to 167.0 degrees over them, 0.39 MHz of it), so the
 figure carries the correction itself. The clean-clone run's figures are in signoff/pending.
+
+## Attempt 3: f_lock read after the correction (2026-12-22)
+
+f_lock now comes from the step run that the loop and agree benches share (from lock, a 10-degree
+reference step at the third edge, 16 cycles; doc/notes/loop-agree-shared-step.md), read over its
+last 8 cycles, when the step is mostly taken out: 3.19998, 3.19990 and 3.20005 GHz at tt, ss_hot
+and ff_cold, with corrections of +8.87, +10.39 and +0.20 degrees, the right sign (clean-clone run
+of .ci/run of commit 4467067, 2026-12-22, schematic, stopped in its fault phase). f_lock is within
+0.2 MHz of 3.2 GHz at every corner, and the pending row is closed.
