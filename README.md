@@ -54,16 +54,16 @@ OPEN after 106 minutes (spec check 77, faults 29). Rows not met stand in signoff
 | 5 reference spur | loop.spur_dbc | <= -32 dBc | -58.17 | -50.82 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
 | 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
 | 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
-| 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run transistors | schematic, every block |
+| 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run step (last 8 cycles) | schematic, every block |
 | lock: start error | loop.start_err_deg | >= 45 deg | 91.82 | 61.09 | 88.37 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | lock | loop.wander_deg | <= 20 deg | 9.63 | 16.71 | 8.25 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0013 | 0.0006 | 0.0020 | loop, run transistors (10 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | +9.95 | +2.53 | +24.09 | loop, run transistors | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | **3.20042** | **3.20028** | **3.20047** | loop, run transistors (read while the start's 20 degrees are still being taken out) | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0027, 0 | -0.0013, 0 | -0.0022, 0 | loop, run transistors | schematic, every block |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0000 | -0.0002 | 0.0008 | loop, run step (16 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | +8.87 | +10.39 | +0.20 | loop, run step (degrees back from the step edge) | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | 3.19998 | 3.19990 | 3.20005 | loop, run step (last 8 cycles) | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0027, 0 | -0.0013, 0 | -0.0022, 0 | loop, run step | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **395.1** | **782.1** | **71.8** | agree, attempt 3 (the ring started mid-swing); best, attempt 2: 48.9, 49.3, 48.5 (clean-clone run of commit 0debd5d) | model against schematic, every block |
+| agreement | agree.step_err_pct | <= 20 % | **381.9** | **840.5** | **70.5** | agree, attempt 3 (the ring started mid-swing), the model on the model bench's block runs; best, attempt 2: 48.9, 49.3, 48.5 (clean-clone run of commit 0debd5d) | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
