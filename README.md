@@ -33,8 +33,9 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
-clean clone with an empty HOME (commit 3f036ec, 2026-12-22, started 07:33), which ended SIGNOFF
-OPEN after 106 minutes (spec check 77, faults 29). Rows not met stand in signoff/pending with their reason.
+clean clone with an empty HOME (commit d46b718, 2026-12-22, started 18:46), which ended SIGNOFF
+OPEN after 79 minutes (spec check 60, faults 18); the commits after it change documents only. Rows
+not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
@@ -165,21 +166,23 @@ binary groups of the code, the loop and agree decks outside the logic's window o
 which is exact in a deck without mismatch, and the loop and agree decks use KLU
 (doc/notes/loop-idac-merge.md).
 
-CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit 3f036ec
-(2026-12-22, 8 cores): 536.3 in all, 106 minutes of wall time (the spec check 77, the faults 29),
-against the budget's 360 and 60 (signoff/pending: ci-budget). The agree bench takes its preset
-from the loop bench's runs at the same corner.
+CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit d46b718
+(2026-12-22, started 18:46, 8 cores): 370.5 in all, 79 minutes of wall time (the spec check 60, the
+faults 18), against the budget's 360 and 60 (signoff/pending: ci-budget). The loop, agree and model
+benches share their preset, step run and block runs: each is run once a corner by whichever bench
+reaches it first and counted in that bench (here the loop bench ran the step run at tt and ss_hot,
+the agree bench at ff_cold, and the model bench the block runs everywhere).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| ring | 24.88 | 35.30 | 28.39 | 25 |
-| model | 24.65 | 16.13 | 26.28 | 10 |
-| loop (settle, transistors, spur) | 62.64 (20.83, 16.95, 13.30) | 64.05 (22.54, 16.42, 13.06) | 51.14 (20.56, 21.17, -) | 45 |
-| agree (step run) | 33.10 (21.45) | 29.45 (20.95) | 40.11 (28.44) | 25 |
-| ringdrv with its 10 samples | 7.68 | 7.04 | 9.35 | 8 |
-| idac, idac_dither | 0.76, 4.33 | 0.68, 4.42 | 0.74, 4.36 | - |
-| logic (no corner) | 1.35 | | | - |
-| faults (all corners) | 61.42, of which the doubled-Gm fault's model bench 57.60 | | | 20 in all |
+| ring | 18.55 | 25.00 | 21.57 | 25 |
+| model (with the block runs) | 17.93 | 12.79 | 18.39 | 10 |
+| loop (settle, step, spur, preset) | 58.58 (19.07, 20.43, 11.54, 7.50) | 61.96 (19.64, 21.60, 12.44, 8.24) | 28.80 (20.65, -, -, 8.13) | 45 |
+| agree (step run where it ran it) | 0.04 | 0.05 | 27.50 (27.45) | 25 |
+| ringdrv with its 10 samples | 4.85 | 5.28 | 6.87 | 8 |
+| idac, idac_dither | 0.97, 3.80 | 0.73, 3.89 | 0.73, 3.81 | - |
+| logic (no corner) | 1.79 | | | - |
+| faults (all corners) | 46.59, of which the doubled-Gm fault's model bench 42.79 | | | 20 in all |
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
