@@ -80,7 +80,7 @@ dummy taps' nodes were held too, which only the later runs' start check needed; 
 | ff_cold, 30 | 3.1959 | 3.2035 | 3.2049 | 3.2034 | 3.2026 | 3.2027 |
 
 The ring now starts about a code low and is within 0.5 MHz of its settled frequency from 6 ns
-on; the same run at ss_hot from the operating point had swung by 45 MHz. The loop deck's lead over
+on; the same run at ss_hot from the operating point had swung by 45 MHz. The loop deck's margin over
 the ring deck (loop.LOOP_DECK_FAST) moved with it: 3.2 GHz lies at codes 24.67, about 30.4 and
 29.69.
 
