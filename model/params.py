@@ -33,6 +33,7 @@ class Params:
     startup_us:             float           # reset release to the first steady DIV edges
     kick_rad_per_c:         float           # ring phase step per charge at a rising zero crossing
     ctrl_pole_hz:           float           # current into CTRL to the ring's frequency, one pole
+    ctrl_delay_s:           float           # pure delay ahead of that pole
 
     # idac
     icell_a:                float           # one cell
@@ -117,6 +118,10 @@ class Params:
             number(name)
             if getattr(self, name) < 0:
                 fail(f"{name} must not be negative")
+
+        number("ctrl_delay_s")
+        if not 0 <= self.ctrl_delay_s <= 1 / self.f_ref_hz:
+            fail(f"ctrl_delay_s must lie in 0 .. one reference cycle, got {self.ctrl_delay_s!r}")
 
         numbers("ring_codes", least=2, rising=True)
         if self.ring_codes[0] < 0 or self.ring_codes[-1] > CODES - 1:

@@ -60,8 +60,9 @@ class Cycle:
 # ------------------------------------------------------------------------------------------------
 @numba.njit(cache=False)
 def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v, curve_i, gm_kernel,
-                 gm_history, gm_head, dac_target, dac_start, rc_tau, ctrl_i, ctrl_tau, ring_i, ring_f,
-                 scale, f_noise, next_div, modulus, edges):
+                 gm_history, gm_head, dac_target, dac_start, rc_tau, ctrl_i, ctrl_tau, ctrl_history,
+                 ctrl_head, ctrl_lag, ctrl_lag_fraction, ring_i, ring_f, scale, f_noise, next_div, modulus,
+                 edges):
     """Integrate the ring's phase (cycles) over one reference cycle from the window.
 
     The held voltage decays with the leak. gmprop sees it through its own step response (gm_kernel,
@@ -69,13 +70,17 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
     so that the newest `taps` entries lie in one run ending at gm_head[0] + taps (a negative head
     starts it settled), and through its large-signal curve. The DAC's output
     settles through its RC (rc_tau = 0: bypassed). The ring answers the sum of both through CTRL's
-    pole (ctrl_i its state in A, NaN to start settled). A DIV edge is recorded each time theta
-    passes next_div, which then moves on by the divider's modulus.
+    delay and then its pole (ctrl_i the pole's state in A, NaN to start settled). The delay is
+    ctrl_lag whole substeps plus ctrl_lag_fraction of one; ctrl_history keeps the current at both
+    ends of the last ctrl_lag + 2 substeps, newest at ctrl_head[0], and is empty without a delay.
+    A DIV edge is recorded each time theta passes next_div, which then moves on by the divider's
+    modulus.
     """
     count = 0
     dt = t_ref / SUBSTEPS
     ctrl_decay = math.exp(-dt / ctrl_tau)
     taps = gm_kernel.shape[0]
+    slots = ctrl_history.shape[0]
     f_prev = 0.0
     current_prev = 0.0
     prop_sum = 0.0
@@ -109,11 +114,20 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
             dac = dac_target
         current = dac + prop
 
-        # CTRL's pole, driven by the substep's mean current
+        # CTRL's delay and pole, driven by the substep's mean current
         if math.isnan(ctrl_i):
             ctrl_i = current
+            for j in range(slots):
+                ctrl_history[j, 0] = current
+                ctrl_history[j, 1] = current
         elif k > 0:
-            drive = 0.5 * (current + current_prev)
+            if slots == 0:
+                drive = 0.5 * (current + current_prev)
+            else:
+                ctrl_head[0] = (ctrl_head[0] + 1) % slots
+                ctrl_history[ctrl_head[0], 0] = current_prev
+                ctrl_history[ctrl_head[0], 1] = current
+                drive = _delayed_mean(ctrl_history, ctrl_head[0], ctrl_lag, ctrl_lag_fraction)
             ctrl_i = drive + (ctrl_i - drive) * ctrl_decay
         current_prev = current
         f = _ring_f(ctrl_i, ring_i, ring_f) * scale + f_noise
@@ -134,6 +148,35 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
     return theta, next_div, count, prop_sum / SUBSTEPS, dac_sum / SUBSTEPS, dac, ctrl_i
 
 
+@numba.njit(cache=False)
+def _delayed_mean(history, head, lag, fraction):
+    """Mean current over the substep that ended lag + fraction substeps ago, linear inside each.
+
+    It takes the first 1 - fraction of the substep lag back and the last fraction of the one before.
+    A whole lag takes that substep's mean exactly as an undelayed pole would.
+    """
+    slots = history.shape[0]
+    newer = (head - lag) % slots
+    if fraction == 0.0:
+        return 0.5 * (history[newer, 1] + history[newer, 0])
+    older = (newer - 1) % slots
+    start, end = history[newer, 0], history[newer, 1]
+    first = start + (end - start) * (1.0 - fraction) / 2.0
+    start, end = history[older, 0], history[older, 1]
+    last = end - (end - start) * fraction / 2.0
+    return (1.0 - fraction) * first + fraction * last
+
+
+def ctrl_lag(delay_s, dt):
+    """CTRL's delay as whole substeps and a fraction of one. A delay within 1e-9 substeps of a
+    whole number is taken as exactly that number, so that a delay of t_ref / SUBSTEPS is one."""
+    steps = delay_s / dt
+    if abs(steps - round(steps)) <= 1e-9:
+        return int(round(steps)), 0.0
+    whole = math.floor(steps)
+    return int(whole), steps - whole
+
+
 def gm_kernel(step_s, step, dt):
     """gmprop's weights on its input's samples dt apart, newest first, from its step response.
     They sum to exactly 1, so the settled gain stays the DC curve's."""
@@ -148,8 +191,9 @@ def gm_kernel(step_s, step, dt):
 def _dot(weights, values, start):
     """weights against values[start:start + len(weights)], summed in any order."""
     total = 0.0
+    window = values[start:start + weights.shape[0]]
     for j in range(weights.shape[0]):
-        total += weights[j] * values[start + j]
+        total += weights[j] * window[j]
     return total
 
 
@@ -222,6 +266,7 @@ class Plant:
         self.gm = np.asarray(p.gm_a_per_v, dtype=float)
         self.rc_tau = 1 / (2 * math.pi * p.rc_pole_hz)
         self.ctrl_tau = 1 / (2 * math.pi * p.ctrl_pole_hz)
+        self.ctrl_lag, self.ctrl_lag_fraction = ctrl_lag(p.ctrl_delay_s, self.t_ref / SUBSTEPS)
         self.gm_kernel = gm_kernel(p.gm_step_s, p.gm_step, self.t_ref / SUBSTEPS)
         self.gm_oldest_first = np.ascontiguousarray(self.gm_kernel[::-1])
 
@@ -261,6 +306,9 @@ class Plant:
         self.held = 0.0
         self.dac_node = float(self.dac_i[CODES // 2])
         self.ctrl_i = math.nan           # the ring's current after CTRL's pole; NaN starts it settled
+        slots = self.ctrl_lag + 2 if p.ctrl_delay_s > 0 else 0
+        self.ctrl_history = np.zeros((slots, 2))            # CTRL's current at both ends of a substep
+        self.ctrl_head = np.zeros(1, dtype=np.int64)        # its newest substep
         self.gm_history = np.zeros(2 * len(self.gm_kernel)) # gmprop's input, a substep apart, twice
         self.gm_head = np.array([-1], dtype=np.int64)       # its newest entry; -1 starts it settled
         self.f_last = 0.0
@@ -415,8 +463,9 @@ class Plant:
         self.theta, self.next_div, count, prop_a, dac_a, self.dac_node, self.ctrl_i = advance_ring(
             self.theta, t_window, self.t_ref, self.held, p.leak_tau_s, gm_scale, p.gm_offset_v,
             self.curve_v, self.curve_i, self.gm_oldest_first, self.gm_history, self.gm_head, target,
-            self.dac_node, rc_tau, self.ctrl_i, self.ctrl_tau, self.ring_i, self.ring_f_rows[c.band],
-            scale, f_noise, self.next_div, float(modulus), self.edges)
+            self.dac_node, rc_tau, self.ctrl_i, self.ctrl_tau, self.ctrl_history, self.ctrl_head,
+            self.ctrl_lag, self.ctrl_lag_fraction, self.ring_i, self.ring_f_rows[c.band], scale, f_noise,
+            self.next_div, float(modulus), self.edges)
         if count >= MAX_EDGES:
             raise RuntimeError("plant: more DIV edges in a cycle than the divider can give")
         self.f_last = (self.theta - theta_start) / self.t_ref

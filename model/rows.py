@@ -7,6 +7,7 @@ import math
 import numpy as np
 from scipy import signal
 
+from . import lockgear
 from .logic import CODE_LSB, Observation
 from .logic import Sequencer
 from .loop import cold_start
@@ -209,8 +210,12 @@ def drift_ramp(params, span=DRIFT_SPAN_C, rate_c_per_ms=DRIFT_C_PER_MS):
     return np.interp(np.concatenate(legs), fit_c, fit_ratio)
 
 
-def drift_lock(params, seed, span=DRIFT_SPAN_C, rate_c_per_ms=DRIFT_C_PER_MS):
-    """Lock at 3.2 GHz held while the ring slides over the temperature span and back."""
+def drift_lock(params, seed, span=DRIFT_SPAN_C, rate_c_per_ms=DRIFT_C_PER_MS, compiled=True):
+    """Lock at 3.2 GHz held while the ring slides over the temperature span and back.
+
+    Compiled, the edges in the lock gear run in model/lockgear.py's kernel and the rest (an edge at
+    which LOCK is set or lost, and any relock) on the Python path; both give the same figures.
+    """
     ramp = drift_ramp(params, span, rate_c_per_ms)
     state = locked(params, 32, seed)
     if state is None:
@@ -218,13 +223,21 @@ def drift_lock(params, seed, span=DRIFT_SPAN_C, rate_c_per_ms=DRIFT_C_PER_MS):
     plant, logic, controls = state
     low = high = logic.acc
     held = True
-    for ratio in ramp.tolist():
-        plant.drift = ratio
+    ratios = ramp.tolist()
+    k = 0
+    while k < len(ratios):
+        if compiled and lockgear.ready(plant, logic):
+            k, low, high, held = lockgear.run(plant, logic, ramp, k, low, high, held)
+            controls = logic.controls()
+            if k == len(ratios):
+                break
+        plant.drift = ratios[k]
         cycle = plant.step(controls)
         controls = logic.step(Observation(cycle.div_edges, cycle.dec))
         low = min(low, logic.acc)
         high = max(high, logic.acc)
         held = held and logic.lock
+        k += 1
     return int(held), low / CODE_LSB, high / CODE_LSB
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # test_model.py: known answers of the loop model
 # ------------------------------------------------------------------------------------------------
+import copy
 import json
 import math
 import subprocess
@@ -13,10 +14,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import rows  # noqa: E402
-from model.logic import CODE_LSB, FRAC_W, Sequencer, trim_of_difference  # noqa: E402
+from model import lockgear, rows  # noqa: E402
+from model.logic import CODE_LSB, FRAC_W, Observation, Sequencer, trim_of_difference  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
-from model.plant import Controls, Plant  # noqa: E402
+from model.plant import SUBSTEPS, Controls, Plant, ctrl_lag  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
 
@@ -411,6 +412,87 @@ def test_fast_slide_drops_lock(params):
     assert ok == 0
 
 
+def python_slide(plant, logic, controls, ratios):
+    low = high = logic.acc
+    held = True
+    for ratio in ratios:
+        plant.drift = ratio
+        cycle = plant.step(controls)
+        controls = logic.step(Observation(cycle.div_edges, cycle.dec))
+        low = min(low, logic.acc)
+        high = max(high, logic.acc)
+        held = held and logic.lock
+    return low, high, held
+
+
+def equal(first, second):
+    """Exactly equal, type and all, through lists, tuples and dicts; NaN equals NaN."""
+    if isinstance(first, np.ndarray) or isinstance(second, np.ndarray):
+        return (isinstance(first, np.ndarray) and isinstance(second, np.ndarray) and first.shape == second.shape
+                and np.array_equal(first, second, equal_nan=first.dtype.kind == "f"))
+    if isinstance(first, (list, tuple)):
+        return (type(first) is type(second) and len(first) == len(second)
+                and all(equal(a, b) for a, b in zip(first, second)))
+    if isinstance(first, dict):
+        return (type(second) is dict and first.keys() == second.keys()
+                and all(equal(first[key], second[key]) for key in first))
+    if isinstance(first, float) and math.isnan(first):
+        return isinstance(second, float) and math.isnan(second)
+    return type(first) is type(second) and first == second
+
+
+def same_state(first, second):
+    """Names of the attributes that differ; the generator's buffered draws are compared apart."""
+    return [name for name, value in vars(first).items()
+            if name not in ("rng", "normals", "drawn", "edges") and not equal(value, vars(second)[name])]
+
+
+def test_compiled_slide_matches_python(params):
+    # 4000 edges held in lock; 8000 too fast to hold, lost and taken up again on the Python path
+    for span, rate, held in (((26.0, 28.0), 100.0, 1), ((-13.0, 67.0), 2000.0, 0)):
+        expected = rows.drift_lock(params, 1, span, rate, compiled=False)
+        assert expected[0] == held
+        assert rows.drift_lock(params, 1, span, rate) == expected
+
+
+def test_lock_gear_kernel_leaves_the_python_state(params):
+    # a delayed CTRL and a gmprop step over many substeps, so that every path of the ring is used
+    moved = Params.from_dict({**params.to_dict(), "ctrl_delay_s": 1.5e-9,
+                              "gm_step_s": [0.0, 2e-9, 5e-9, 20e-9], "gm_step": [0.0, 0.5, 1.1, 1.0]})
+    state = rows.locked(moved, 32, 1)
+    assert state is not None
+    ratios = rows.drift_ramp(moved, (26.0, 28.0), 100.0).tolist()
+    plant, logic, controls = copy.deepcopy(state)
+    expected = python_slide(plant, logic, controls, ratios)
+    fast_plant, fast_logic, _ = copy.deepcopy(state)
+    assert lockgear.ready(fast_plant, fast_logic)
+    taken, low, high, held = lockgear.run(fast_plant, fast_logic, np.asarray(ratios), 0, fast_logic.acc,
+                                          fast_logic.acc, True)
+    assert taken == len(ratios)
+    assert (low, high, held) == expected
+    assert same_state(plant, fast_plant) == []
+    assert same_state(logic, fast_logic) == []
+    assert fast_plant.normals_next(20) == plant.normals_next(20)
+
+
+def test_compiled_slide_leaves_python_no_edge_in_lock(params, monkeypatch):
+    state = rows.locked(params, 32, 1)
+    monkeypatch.setattr(rows, "locked", lambda *args: state)
+    steps = []
+    step = Plant.step
+    monkeypatch.setattr(Plant, "step", lambda plant, controls: steps.append(1) or step(plant, controls))
+    ok, low, high = rows.drift_lock(params, 1, span=(22.0, 32.0), rate_c_per_ms=12.0)
+    assert ok == 1 and low < high
+    assert steps == []
+
+
+def test_lock_gear_kernel_refuses_acquisition(params):
+    plant = quiet(params)
+    logic = Sequencer(32, params.t_ref_s, params.mid_delay_s, params.late_delay_s)
+    plant.step(logic.controls())
+    assert not lockgear.ready(plant, logic)
+
+
 # ------------------------------------------------------------------------------------------------
 # CTRL's pole
 # ------------------------------------------------------------------------------------------------
@@ -460,6 +542,80 @@ def test_ctrl_pole_missing_fails(params):
         Params.from_dict(data)
     with pytest.raises(ParamsError, match="ctrl_pole_hz"):
         Params.from_dict({**params.to_dict(), "ctrl_pole_hz": 0.0})
+
+
+# ------------------------------------------------------------------------------------------------
+# CTRL's delay
+# ------------------------------------------------------------------------------------------------
+def delayed(params, delay_s):
+    return Params.from_dict({**params.to_dict(), "ctrl_delay_s": delay_s})
+
+
+def test_zero_ctrl_delay_keeps_the_plant(params):
+    # the undelayed plant's answer on this case, to the last bit
+    from model.loop import cold_start
+    assert params.ctrl_delay_s == 0
+    result = cold_start(params, 24, 3)
+    assert result.lock_us == 16.23
+    assert result.code == float.fromhex("0x1.00e58p+5")
+    plant, logic, controls = rows.locked(params, 32, 7)
+    rows.run(plant, logic, controls, 2000)
+    assert logic.acc == 605675
+    assert plant.theta == float.fromhex("0x1.cf63019183252p+16")
+    assert plant.ctrl_i == float.fromhex("0x1.422632f153586p-13")
+
+
+def test_ctrl_lag_in_substeps():
+    dt = 1e-8 / SUBSTEPS
+    assert ctrl_lag(0.0, dt) == (0, 0.0)
+    assert ctrl_lag(dt, dt) == (1, 0.0)
+    assert ctrl_lag(1e-8, dt) == (SUBSTEPS, 0.0)
+    whole, fraction = ctrl_lag(1.5e-9, dt)
+    assert whole == 3 and fraction == pytest.approx(0.6, abs=1e-9)
+
+
+def test_ctrl_delay_of_a_cycle_shifts_the_step_by_a_cycle(params):
+    def trace(params):
+        plant = quiet(params)
+        controls = Controls(band=11, cells=30, pden=False, rcbyp=True, trim=7)
+        means = []
+        for k in range(12):
+            controls.cells = 30 if k < 5 else 40
+            means.append(plant.step(controls).f_ring_hz)
+        return np.array(means)
+
+    plain = trace(params)
+    late = trace(delayed(params, params.t_ref_s))
+    # every cycle's mean a cycle later, the step's jump included
+    assert plain[5] - plain[4] > 10e6
+    assert late[1:] == pytest.approx(plain[:-1], rel=1e-12)
+    assert abs(late[5] - plain[4]) < 1e3
+
+
+@pytest.mark.parametrize("substeps", [1, 6, 3.6])
+def test_ctrl_delay_adds_dead_time_to_a_current_step(params, substeps):
+    t_ref = params.t_ref_s
+    delay = substeps * t_ref / SUBSTEPS
+    tau = 1 / (2 * math.pi * params.ctrl_pole_hz)
+    # the first cycle misses the whole step for the delay, then the pole's share
+    first = (delay + tau * (1 - math.exp(-(t_ref - delay) / tau))) / t_ref
+    third = tau * (math.exp(-(2 * t_ref - delay) / tau) - math.exp(-(3 * t_ref - delay) / tau)) / t_ref
+    for low, high in ((30, 40), (40, 30)):
+        lag = step_lag(delayed(params, delay), low, high)
+        assert lag[0] == pytest.approx(first, rel=0.03)
+        assert lag[1] == pytest.approx(third, rel=0.05, abs=1e-4)
+
+
+def test_ctrl_delay_missing_or_bad_fails(params, tmp_path):
+    data = params.to_dict()
+    del data["ctrl_delay_s"]
+    path = tmp_path / "without_delay.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match="missing field.*ctrl_delay_s"):
+        Params.load(path)
+    for bad in (-1e-12, 2 * params.t_ref_s, float("nan"), "1.5e-9", None):
+        with pytest.raises(ParamsError, match="ctrl_delay_s"):
+            delayed(params, bad)
 
 
 # ------------------------------------------------------------------------------------------------

@@ -72,6 +72,7 @@ def main(path):
         inl_cells=[round(1.5 * 4 * (k / 63) * (1 - k / 63), 4) for k in range(64)],
         rc_pole_hz=0.75e6,
         ctrl_pole_hz=40e6,
+        ctrl_delay_s=0.0,               # no delay on CTRL: the pole alone
         phase_rad=phase,
         step_v=[round(0.611 * math.sin(p), 6) for p in phase],
         leak_tau_s=4.65e-9,

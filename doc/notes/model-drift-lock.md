@@ -62,3 +62,46 @@ The ss_hot fit still loses the lock. Its slide starts at 125 C in band 5, and LO
 cannot reach 3.2 GHz at -40 C in any case: at code 63 it gives 3.150 GHz on the -40 C fit. This
 is a shortage of DAC range in one band over the whole temperature span at ss, not an error of the
 model, and it stays a miss until the ring's bands or the DAC's range are changed.
+
+## Compiled lock gear
+
+The slide still cost about a minute of the model's 1.4 CPU-minutes on the tt test parameters, in
+plain Python at about 21 us a locked cycle. Its edges in the lock gear now run in a Numba kernel
+(model/lockgear.py) that holds the plant's cycle and the sequencer's lock gear, sigma-delta,
+synchronisers and lock watch as model/logic.py clocks them. The kernel stops ahead of every edge
+at which the silence check or the lock watch acts (LOCK set, lock lost), and the Python path takes
+that edge and any relock, then hands the lock gear back. The plant's normal draws are taken from
+its own generator in the same order, and every float operation keeps the Python path's order
+without fastmath, so both paths give the same figures to the last bit.
+
+gmprop's convolution (`_dot` in model/plant.py) now reads its history through a slice. Numba's
+wrap-around check on the old index had kept its vector loop from loading the history directly, and
+the slice doubles its speed. Its reduction order is unchanged: the dot product gave the same bits
+as before on random inputs of nine lengths from 1 to 529 taps at every start, and the model's
+figures below are the same.
+
+The equality is checked in tests/test_model.py. On 4000 locked edges and on a slide of 8000 edges
+fast enough to lose and retake the lock six times, the compiled slide gives the same (held, low,
+high) as the Python path. On 4000 edges with a CTRL delay of 1.5 ns and a gmprop step over 20 ns,
+every attribute of the plant and the sequencer ends equal and the next normal draws agree. A slide
+of 166 667 edges in lock calls the Python plant on none of them.
+
+The table gives the slide's CPU time (one core, `rows.drift_lock` with seed 1, Numba's compile of
+about 3.8 s included) and the whole `python3 -m model PARAMS --seed 1`, before and after, run on
+2026-12-22. The first file is tests/cases/model_params_tt.json, whose gmprop answers at once; the
+second is the same file with gm_step_s = 0, 2, 5, 20 and 220 ns and gm_step = 0, 0.5, 1.1, 0.98
+and 1.0 (528 taps), longer than the model bench's 100 ns read of gmprop's step. Every printed figure of
+the model, the slide's included, is the same before and after.
+
+| Parameters          | Slide before, s | Slide after, s | Model before, min | Model after, min |
+|---------------------|----------------:|---------------:|------------------:|-----------------:|
+| test case           |            59.0 |           12.2 |             1.376 |            0.449 |
+| gmprop step 220 ns  |            74.2 |           16.8 |             1.666 |            0.516 |
+
+| Parameters          | drift_lock_ok | drift_code_min | drift_code_max |
+|---------------------|--------------:|---------------:|---------------:|
+| test case           |             1 |        16.8972 |        31.1230 |
+| gmprop step 220 ns  |             1 |        16.8969 |        31.1232 |
+
+Over its 2.75 million edges the kernel costs about 3.1 us an edge on the test case and 4.7 us with
+the long gmprop step, where the convolution takes the difference.
