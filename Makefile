@@ -5,7 +5,7 @@
 #   make test    signoff run, whole, on each configuration in signoff/ (the README's test command)
 #   make loop    the main job: the transistor loop at tt, its figures, and doc/plots/lock_tt.png
 #   make ring    the ring bench at tt, and doc/plots/tuning_tt.png
-#   make agree   the model against the transistor loop under a reference step, at tt
+#   make agree   the loop bench at tt, and its comparison of the model with the transistor step run
 
 PYTHON ?= python3
 BUILD  := build
@@ -63,7 +63,8 @@ ring:
 	$(PYTHON) doc/plots/plot_tuning.py build/signoff/tarcs.sim.ring/spec/ring/tt/tuning.csv doc/plots/tuning_tt.png
 
 agree:
-	TARCS_WORKERS=$(NPROC) signoff sim signoff/tarcs.toml agree --corner tt
+	TARCS_WORKERS=$(NPROC) signoff sim signoff/tarcs.toml loop --corner tt
+	@grep -hE "^(step_err_pct|transistors_cycle|model_cycle|model_start|fit_)" build/signoff/tarcs.sim.loop/spec/loop/tt/command.log
 
 clean:
 	rm -rf $(BUILD)

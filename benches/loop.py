@@ -20,22 +20,25 @@ runs, in order:
                transistors: from a phase error of at least 45 degrees and 0.5 MHz off to lock
   slice        every block on transistors from the start code with no reference edge: the ring's
                crossings, from which the next two runs take their reference delay
-  transistors  every block on transistors, from 20 degrees off the window's centre
-  spur         every block on transistors, from the window's centre, 3 cycles at 200 steps (tt, ss_hot)
+  fit          beside the preset: the blocks that the step response reads, with the model bench's
+               code (the detector's S-curve, leak and kick, gmprop's Gm and step, the comparator's
+               offset, the ring's kick sensitivity and CTRL's response on the ring alone)
+  slice        every block on transistors from the start code with no reference edge: the ring's
+               crossings, from which the next two runs take their reference delay
+  step         every block on transistors, from the detector's measured zero, every reference edge
+               from the third STEP_DEG of ring phase late: the loop's transistor figures, and the
+               model started from the same state on the same edges (step_err_pct)
+  spur         every block on transistors, from the detector's zero, 3 cycles at 200 steps (tt, ss_hot)
 
 Every run after the preset starts its slow nodes, the sample nodes and the DAC's RC at the preset's
 final values at the start code, and fails if one is off at t = 0; every run after the slow run with
 the ring on transistors starts the ring mid-swing, from one instant at the slow run's end
-(SNAPSHOT_NETS). The agree bench takes the same preset: the first of the two benches at a corner
-runs it and the other takes its results (PRESET_SHARED). The transistor and settling runs
-go side by side, then the spur run, never more ngspice processes than spice.workers(). The
-transistor runs start from the sampling window's centre, taken from the preset run: the detector's
-zero lay 2.9 degrees from it at tt in a fitted loop with the integral path held (loop bench, run
-lockpoint, 2026-12-20). --behavioural NAMES takes those blocks from their stand-ins in every run: a
+(SNAPSHOT_NETS). The settling, step and spur runs go side by side, never more ngspice processes
+than spice.workers(). --behavioural NAMES takes those blocks from their stand-ins in every run: a
 design aid, never a row's run.
 """
 import argparse
-import fcntl
+import importlib.util
 import json
 import math
 import re
@@ -50,9 +53,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loopfig  # noqa: E402
 import ringpoints  # noqa: E402
 import spice  # noqa: E402
+import stepmodel  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop" / "loop.sp"
@@ -90,17 +95,6 @@ NODESET_CORNERS = ("tt",)
 # these shares of f along the ring curve's local slope. A miss costs one more pair of runs, no error.
 LOOP_DECK_FAST = {"tt": 0.010, "ss_hot": 0.0106, "ff_cold": 0.0103}
 
-# ---- the preset, shared ---------------------------------------------------------------------------
-# The loop and agree benches start from the same preset: the same runs on the same deck, netlist and
-# corner. The first bench at a corner runs it under a lock and leaves its results in PRESET_SHARED
-# under a key of everything that the runs read (the corner's header, the netlist less its comments,
-# every file under spice.KEY_INPUTS, the design-aid arguments); the other waits on the lock and takes
-# them. A preset that fails leaves nothing, so each bench then runs and fails it on its own.
-PRESET_SHARED = ROOT / "build" / "preset"
-PRESET_FIELDS = ("band", "k", "frac", "start", "lo", "hi", "vrc", "cell", "start_state", "snapshot", "isink_op",
-                 "i_start", "cell_op", "tring", "centre_deg", "fit", "nodeset", "refrx_delay", "per_ns")
-
-# ---- the run's constants ------------------------------------------------------------------------
 FREF = 100e6
 TREF = 1 / FREF
 N = 32
@@ -118,14 +112,14 @@ START_DEG = 75.0            # the settling run's phase error at the first sampli
 SETTLE_CYCLES = 35          # 15 to settle, 20 judged
 WANDER_CYCLES = 20
 PULL_DECISIONS = 16
-# the step run, which the loop and agree benches share: from lock, every reference edge from
-# STEP_EDGE on comes STEP_DEG of ring phase late, and CYCLES_AFTER edges follow the step edge
-STEP_DECK = ROOT / "benches" / "agree" / "agree.sp"    # loop.sp with the stepped reference
-STEP_DEG = 10.0             # inside gmprop's linear range at TRIM 5
-STEP_EDGE = 3               # reference edges counted from the first; the detector samples from the second
-CYCLES_AFTER = 15           # edges after the step edge: agree's 15 compared cycles
-SAMPLED = STEP_EDGE - 1 + CYCLES_AFTER      # sampling edges in the run, the second edge first
-STEP_INDEX = STEP_EDGE - 2                  # the step edge among them
+# the step run: from the detector's zero, every reference edge from STEP_EDGE on comes STEP_DEG of
+# ring phase late, and CYCLES_AFTER edges follow the step edge
+STEP_DECK = ROOT / "benches" / "loop" / "step.sp"      # loop.sp with the stepped reference
+STEP_DEG = stepmodel.STEP_DEG
+STEP_EDGE = stepmodel.STEP_EDGE
+CYCLES_AFTER = stepmodel.CYCLES_AFTER
+SAMPLED = stepmodel.SAMPLED
+STEP_INDEX = stepmodel.STEP_INDEX
 LOCK_READ = 8               # f_lock, power and the pad swing over the run's last 8 cycles
 SPUR_CYCLES = 3             # spur taken over the last two
 SPUR_CORNERS = ("tt", "ss_hot")
@@ -187,6 +181,11 @@ CHECKED_TOLERANCE = 3e-3    # a checked node within 3 mV (about two DAC codes of
 BenchError = spice.BenchError
 NumericalStop = spice.NumericalStop
 CPU = spice.CPU
+
+# benches/model.py, whose block runs the fit takes; 'model' is the model's package
+_spec = importlib.util.spec_from_file_location("modelbench", ROOT / "benches" / "model.py")
+modelbench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(modelbench)
 
 
 def bits(value, width):
@@ -299,13 +298,6 @@ def correction_deg(phase, step_index=STEP_INDEX):
     if phase.ndim != 1 or len(phase) < step_index + 2 or not np.isfinite(phase).all():
         raise BenchError(f"correction: {len(phase)} finite phases, at least {step_index + 2} needed")
     return float(phase[-1] - phase[step_index])
-
-
-def json_number(value):
-    """numpy's scalars for json.dumps; anything else fails."""
-    if isinstance(value, np.generic):
-        return value.item()
-    raise TypeError(f"{type(value).__name__} is not a number that JSON can hold")
 
 
 # ---- start state ---------------------------------------------------------------------------------
@@ -532,6 +524,8 @@ class Loop:
         self.notes = []
         self.tring = 1 / FTARGET
         self.step_s = STEP_DEG / 360.0 / FTARGET
+        self.zero_deg = 0.0         # the detector's measured zero from the window's centre
+        self.stepped = None
 
     def step(self, deck):
         return STEP[deck][self.corner]
@@ -670,45 +664,8 @@ class Loop:
         return min(max(int(code) - 14, 0), 63 - WINDOW)
 
     # ---- 1. the preset run
-    def preset_key(self):
-        """The key of everything that the preset's runs read, as hex (spice.input_key)."""
-        return spice.input_key(self.where, ",".join(sorted(self.behavioural)), repr((self.args.band, self.args.code)))
-
-    def preset(self):
-        """The preset (run_preset) as another bench left it for this deck and corner, or run here
-        and left for the other."""
-        folder = PRESET_SHARED / f"{self.corner}-{self.preset_key()}"
-        folder.mkdir(parents=True, exist_ok=True)
-        done = folder / "preset.json"
-        with open(folder / "lock", "a") as handle:
-            # waits while the other bench runs this preset; no ngspice permit is held here
-            fcntl.flock(handle, fcntl.LOCK_EX)
-            if done.is_file():
-                try:
-                    saved = json.loads(done.read_text())
-                    for name in PRESET_FIELDS:
-                        setattr(self, name, saved["fields"][name])
-                    figures, by, run_dir = saved["figures"], saved["bench"], saved["dir"]
-                except (OSError, ValueError, KeyError) as error:
-                    raise BenchError(f"the shared preset in {folder} can't be read ({error})") from None
-                self.nodeset = [tuple(pair) for pair in self.nodeset]
-                self.figures.update({name: value for name, value in figures.items() if not name.endswith("_cpu_min")})
-                self.figures["preset_shared"] = 1
-                self.notes.append(f"preset: the {by} bench's runs on the same deck, netlist and corner "
-                                  f"({run_dir}); their CPU is that bench's")
-                return
-            self.run_preset()
-            saved = {"bench": type(self).__name__.lower(), "dir": str(self.dir),
-                     "fields": {name: getattr(self, name) for name in PRESET_FIELDS},
-                     "figures": dict(self.figures)}
-            part = folder / "preset.json.part"
-            part.write_text(json.dumps(saved, indent=1, default=json_number) + "\n")
-            part.replace(done)
-
-    def run_preset(self):
-        """Band and codes for 3.2 GHz: the band and a first code from the ring deck's points, the slow
-        run at that code, then the whole transistor deck (PDEN low, RCBYP high) at the two codes
-        around it, each from its own operating point with the slow nodes started settled."""
+    def preset_band(self):
+        """The band and a first code for 3.2 GHz from the ring deck's points, by the logic's band rule."""
         if self.args.band is not None:
             self.band, guess, curves = self.args.band, self.args.code, None
         else:
@@ -719,6 +676,13 @@ class Loop:
         if curves is not None and len(curves.get(self.band, {})) >= 2:
             guess = deck_code(curves[self.band], FTARGET, LOOP_DECK_FAST.get(self.corner, 0.0))
             self.figures["preset_first_code"] = round(guess, 3)
+        self.guess, self.curves = guess, curves
+
+    def run_preset(self):
+        """Codes for 3.2 GHz on the loop deck: the slow run at the first code, then the whole
+        transistor deck (PDEN low, RCBYP high) at the two codes around it, each from its own
+        operating point with the slow nodes started settled."""
+        guess, curves = self.guess, self.curves
         first = min(max(int(math.floor(guess)), 0), 62)
         with ThreadPoolExecutor(min(2, self.workers)) as pool:
             runs = [pool.submit(self.slow_run, first), pool.submit(self.op_run, first)]
@@ -968,12 +932,42 @@ class Loop:
         with spice.permits().critical():
             return self.settle()
 
+    # ---- 4. the blocks that the step response reads
+    def fit(self):
+        """The model's fields for the step from block runs at this corner (benches/model.py,
+        step_fields) at the preset's band and first code: (fields, readings)."""
+        values, shown, errors = modelbench.step_fields(self.where, self.dir / "fit", self.band,
+                                                       int(round(self.guess)), FTARGET)
+        if errors:
+            raise BenchError("; ".join(errors))
+        if "s_curve_zero_deg" not in shown:
+            raise BenchError("the detector's runs gave no zero of its S-curve")
+        return values, shown
+
+    def fit_figures(self, values, shown):
+        step = np.asarray(values["gm_step"])
+        figures = {"fit_s_curve_zero_deg": float(shown["s_curve_zero_deg"]),
+                   "fit_kick_fc": float(shown["kick_lock_fc"]),
+                   "fit_leak_tau_ns": round(values["leak_tau_s"] * 1e9, 3),
+                   "fit_gm_trim_ua_per_v": round(values["gm_a_per_v"][TRIM] * 1e6, 3),
+                   "fit_gm_offset_mv": round(values["gm_offset_v"] * 1e3, 4),
+                   "fit_cmp_offset_mv": round(values["cmp_offset_v"] * 1e3, 4),
+                   "fit_ctrl_pole_mhz": round(values["ctrl_pole_hz"] / 1e6, 2),
+                   "fit_ctrl_delay_ns": round(values["ctrl_delay_s"] * 1e9, 3),
+                   "fit_gm_step_peak": round(float(step.max()), 3)}
+        for name in ("ctrl_fit_rms_pct", "ctrl_step_mhz_per_ua"):
+            if name in shown:
+                figures[f"fit_{name}"] = float(shown[name])
+        return figures
+
+    # ---- 5. the step run and the model on it
     def step_run(self):
-        """The step run: the whole transistor deck from lock (the slice's delay puts the ring at the
-        window's centre at the first sampling edge), every reference edge from STEP_EDGE on STEP_DEG
-        of ring phase late. Returns (the run's columns, sampling edges, ring crossings, figures)."""
+        """The step run: the whole transistor deck from the detector's measured zero (the slice's
+        delay puts the ring there at the first sampling edge), every reference edge from STEP_EDGE on
+        STEP_DEG of ring phase late. Returns (the run's columns, sampling edges, ring crossings,
+        figures)."""
         ring, slice_cpu = self.start_slice()
-        delay = self.delay_from(ring, self.centre_deg, "slice")
+        delay = self.delay_from(ring, self.centre_deg + self.zero_deg, "slice")
         path = self.folder("step")
         shutil.copy(STEP_DECK, path / "loop.sp")
         (path / "step.sp").write_text(f".param dref = {self.step_s:.6e}\n.param dedge = {STEP_EDGE}\n")
@@ -996,54 +990,19 @@ class Loop:
         figures["step_stop_ns"] = round(stop * 1e9, 4)
         return w, sampling, ring, figures
 
-    def shared_step(self, critical=False):
-        """The step run as the other bench left it for this deck and corner (under the preset's key),
-        or run here and left for the other: (columns, sampling edges, ring crossings, figures). The
-        CPU is the running bench's; a run that fails leaves nothing. critical: the run, where it runs
-        here, is the bench's longest chain (spice.Permits.critical); the wait on the other is not."""
-        folder = PRESET_SHARED / f"{self.corner}-{self.preset_key()}"
-        folder.mkdir(parents=True, exist_ok=True)
-        done = folder / "step.npz"
-        with open(folder / "step.lock", "a") as handle:
-            fcntl.flock(handle, fcntl.LOCK_EX)
-            if done.is_file():
-                try:
-                    with np.load(done) as saved:
-                        w = {name: saved[f"w_{name}"] for name in COLUMNS}
-                        sampling, ring = saved["sampling"], saved["ring"]
-                    shared = json.loads((folder / "step.json").read_text())
-                    figures, by = shared["figures"], shared["bench"]
-                except (OSError, ValueError, KeyError) as error:
-                    raise BenchError(f"the shared step run in {folder} can't be read ({error})") from None
-                figures = {name: value for name, value in figures.items() if not name.endswith("_cpu_min")}
-                figures["step_shared"] = 1
-                self.notes.append(f"run step: the {by} bench's run on the same deck, netlist and corner "
-                                  f"({shared['dir']}); its CPU is that bench's")
-                return w, sampling, ring, figures
-            if critical:
-                with spice.permits().critical():
-                    w, sampling, ring, figures = self.step_run()
-            else:
-                w, sampling, ring, figures = self.step_run()
-            (folder / "step.json").write_text(json.dumps({"bench": type(self).__name__.lower(),
-                                                          "dir": str(self.dir / "step"), "figures": figures},
-                                                         indent=1, default=json_number) + "\n")
-            part = folder / "step.part.npz"
-            np.savez(part, sampling=sampling, ring=ring, **{f"w_{name}": w[name] for name in COLUMNS})
-            part.replace(done)
-            return w, sampling, ring, figures
-
     def transistors(self):
         """The loop's transistor figures from the step run: the harmonic's count over its cycles,
         the correction of the step, f_lock, power and the pad swing over its last LOCK_READ cycles."""
-        w, sampling, ring, figures = self.shared_step()
+        w, sampling, ring, figures = self.step_run()
+        self.stepped = (w, sampling, ring)
         figures = dict(figures)
         div = loopfig.crossings(w["t"], w["div"], self.vdd / 2)
         cycles = len(sampling) - 1
         phase = loopfig.unwrap_deg(loopfig.ring_phase(sampling, ring))
         figures.update({"count_err": round(float(loopfig.count_error(sampling, div, cycles)), 4),
                         "count_cycles": cycles,
-                        "correction_deg": round(correction_deg(phase), 2)})
+                        "correction_deg": round(correction_deg(phase), 2),
+                        "step_start_phase_deg": round(float(loopfig.wrap(phase[0] - self.centre_deg)), 2)})
         stop = figures["step_stop_ns"] * 1e-9
         last = w["t"] >= stop - LOCK_READ * TREF
         t = w["t"][last]
@@ -1059,12 +1018,36 @@ class Loop:
                  sdiff=w["sdiff"][::10], code=w["code"][::10])
         return figures
 
+    def compare(self, values):
+        """The model from the state that the bench set at the step run's first reference edge, on
+        the same edges and step: step_err_pct against the run's response."""
+        w, sampling, ring = self.stepped
+        phase = loopfig.unwrap_deg(loopfig.ring_phase(sampling, ring))
+        _, response_t = stepmodel.response_deg(sampling, ring)
+        held = self.start_state["xtop.sp"] - self.start_state["xtop.sn"]
+        params = stepmodel.fitted_params(values, self.corner, self.where["temp"], FREF, (self.lo, self.hi),
+                                         self.cell, held)
+        params.save(self.dir / "step_params.json")
+        code, sd = self.start >> 14, 0
+        state = stepmodel.State(phase_deg=self.zero_deg, held_v=held, acc=self.start, sd=sd, code=code,
+                                dac_a=(self.k + self.frac) * self.cell, f_hz=FTARGET)
+        modelled = stepmodel.model_phases(params, state, self.step_s, band=self.band)
+        _, response_m = stepmodel.relative(modelled[1:])
+        figures = {"model_start_phase_deg": round(self.zero_deg, 2), "model_start_sdiff_mv": round(held * 1e3, 2)}
+        for k in (1, 5, 10, 15):
+            figures[f"transistors_cycle{k}_deg"] = round(float(response_t[k - 1]), 3)
+            figures[f"model_cycle{k}_deg"] = round(float(response_m[k - 1]), 3)
+        figures["step_err_pct"] = round(stepmodel.step_err_pct(response_m, response_t), 2)
+        np.savez(self.dir / "response.npz", transistors=response_t, model=response_m, phase=phase,
+                 model_phase=modelled)
+        return figures
+
     def spur(self):
         # the slice's CPU is the transistor run's
         ring, _ = self.start_slice()
         cpu = 0.0
         path = self.folder("spur")
-        delay = self.delay_from(ring, self.centre_deg, "slice")
+        delay = self.delay_from(ring, self.centre_deg + self.zero_deg, "slice")
         self.write_setup(path, self.behavioural)
         self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
         t_first = delay + TREF + self.refrx_delay
@@ -1128,23 +1111,46 @@ class Loop:
 
     def run(self):
         start = time.time()
-        self.preset()
-        if self.args.until == "preset":
+        self.preset_band()
+        # the block runs beside the preset: the step and spur runs start from the detector's zero
+        wanted = {"transistors", "spur"} & set(self.runs) and self.args.until is None
+        fitted = None
+        errors = []
+        with ThreadPoolExecutor(1) as side:
+            fitting = side.submit(self.fit) if wanted else None
+            try:
+                self.run_preset()
+                if self.args.until != "preset":
+                    self.node()
+            finally:
+                if fitting is not None:
+                    try:
+                        fitted = fitting.result()
+                    except (BenchError, modelbench.modelfit.FitError, ValueError, KeyError, OSError) as error:
+                        errors.append(f"fit: {error}")
+        if self.args.until is not None:
             return
-        self.node()
-        if self.args.until == "node":
-            return
+        if fitted is not None:
+            self.figures.update(self.fit_figures(*fitted))
+            self.zero_deg = float(fitted[1]["s_curve_zero_deg"])
         whole = self.per_ns * (T_REF0 + 60 * TREF + 3 * 30 * TREF) * 1e9
         self.figures["projected_run_min"] = round(whole / 60, 1)
-        # the settling run, the longest, holds the bench's own ngspice permit; the slice, the transistor
+
+        # the settling run, the longest, holds the bench's own ngspice permit; the slice, the step
         # run and the spur run take the pool's tokens beside it
-        jobs = {"settle": self.settle_chain, "transistors": self.transistors}
-        if self.corner in SPUR_CORNERS:
-            jobs["spur"] = self.spur
+        def step_chain():
+            figures = self.transistors()
+            figures.update(self.compare(fitted[0]))
+            return figures
+
+        jobs = {"settle": self.settle_chain}
+        if fitted is not None:
+            jobs["transistors"] = step_chain
+            if self.corner in SPUR_CORNERS:
+                jobs["spur"] = self.spur
         jobs = {name: job for name, job in jobs.items() if name in self.runs}
         with ThreadPoolExecutor(min(len(jobs), self.workers)) as pool:
             futures = {name: pool.submit(job) for name, job in jobs.items()}
-            errors = []
             for name, future in futures.items():
                 try:
                     self.figures.update(future.result())
@@ -1158,9 +1164,11 @@ class Loop:
             self.notes.append("start_err_deg, wander_deg, integral_pull_pct: run settle (ring and dividers behavioural, "
                               f"fitted to the preset run at {self.corner}; every other block on transistors)")
         if "transistors" in jobs:
-            self.notes.append("count_err, correction_deg, f_lock_ghz, power_mw, pad_swing_mvppd: run step (every block "
-                              f"on transistors, from lock, a {STEP_DEG:g}-degree reference step at edge {STEP_EDGE}, "
-                              f"{SAMPLED} sampling edges; f_lock, power and swing over the last {LOCK_READ} cycles)")
+            self.notes.append("count_err, correction_deg, f_lock_ghz, power_mw, pad_swing_mvppd, step_err_pct: run step "
+                              f"(every block on transistors, from the detector's zero, a {STEP_DEG:g}-degree reference "
+                              f"step at edge {STEP_EDGE}, {SAMPLED} sampling edges; f_lock, power and swing over the "
+                              f"last {LOCK_READ} cycles; step_err_pct against the model on the fit's block runs over "
+                              f"the {CYCLES_AFTER} edges after the step)")
         if "spur" in jobs:
             self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at a "
                               f"{self.step('spur') * 1e12:g} ps step)")
@@ -1171,7 +1179,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks taken from their stand-ins in every run")
     parser.add_argument("--band", type=int, help="design aid: this band, with --code, in place of the ring bench's choice")
     parser.add_argument("--code", type=float, help="design aid: the first code estimate for --band")
-    parser.add_argument("--until", choices=["preset", "node"], help="design aid: stop after this run")
+    parser.add_argument("--until", choices=["preset", "node"], help="design aid: stop after this run (no fit)")
     parser.add_argument("--runs", help="design aid: only these of settle,transistors,spur")
     parser.add_argument("--workers", type=int, help="design aid: ngspice runs at once (default $TARCS_WORKERS)")
     args = parser.parse_args()

@@ -2,7 +2,6 @@
 # spice.py: ngspice sessions and signoff's corner for the bench scripts
 # ------------------------------------------------------------------------------------------------
 import fcntl
-import hashlib
 import os
 import re
 import subprocess
@@ -51,30 +50,6 @@ def corner(bench="this bench"):
             raise BenchError(f"${CORNER_SETTINGS[key]} is not a number: {found[key]!r}") from None
     found["measured"] = {}
     return found
-
-
-# ---- runs shared between benches ------------------------------------------------------------------
-# Benches that run the same runs at a corner (the loop and agree benches' preset and step run, the
-# model and agree benches' block runs) share them under build/: the first runs them under a lock and
-# leaves their results under a key of everything that they read, and the other takes them.
-KEY_INPUTS = ("benches", "blocks", "rtl")
-KEY_SUFFIXES = (".py", ".sp", ".sv", ".v", ".va", ".json", ".toml")
-
-
-def input_key(where, *extra):
-    """Hex key of what a corner's runs read: the corner's name and header, the netlist less its
-    comment lines (signoff names the bench there), every source and deck file under KEY_INPUTS, and
-    the extra parts (a bench's design-aid arguments)."""
-    digest = hashlib.sha256()
-    netlist = "".join(line for line in Path(where["netlist"]).read_text().splitlines(keepends=True)
-                      if not line.startswith("*"))
-    for part in (where["name"], Path(where["header"]).read_text(), netlist, *map(str, extra)):
-        digest.update(part.encode() + b"\0")
-    for top in KEY_INPUTS:
-        for path in sorted((ROOT / top).rglob("*")):
-            if path.is_file() and path.suffix in KEY_SUFFIXES:
-                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()[:24]
 
 
 def workers():

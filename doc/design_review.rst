@@ -4,7 +4,8 @@ Tarcs design review
 The plan was reviewed by reading, with concrete cases worked through it, at four points: its first
 version (R1 to R16), a second reading of the plan and the specification before the loop ran (S1 to
 S3), the first transistor loop, rerun at tt (L1 to L13), the plan as revised after that loop
-(V1 to V5), the corner runs (C1 to C10) and the plan as revised after them (W1 to W5). No requirement was eased. The table below gives each finding with its failing case, its
+(V1 to V5), the corner runs (C1 to C10), the plan as revised after them (W1 to W5), the tuning path and the
+shared runs (T1 to T6) and the plan as revised after those (U1 to U4). No requirement was eased. The table below gives each finding with its failing case, its
 severity, the fix, the test or run that must show the fix, and its status. A status of the form
 "pending: KEY" names the part that is not built yet, as listed in signoff/pending. Each figure
 names its bench and run; all come from the schematic.
@@ -566,3 +567,86 @@ names its bench and run; all come from the schematic.
      - The ring's budget from the measured split by device; jitter at fractions near a whole code.
      - The model bench's jitter by source and at fractions near a whole code.
      - Open, with the noise, bandwidth and hold issue (pending: tarcs:spec:jitter).
+   * - T1
+     - gmprop's own loops peak 10 dB at 20 to 30 MHz: Gm(f)/Gm(0) at TRIM 7 reads 3.45 at 20 MHz
+       at tt, 2.48 at ss_hot and 3.65 at 30 MHz at ff_cold; its step overshoots 2.15 times and
+       settles in 80 ns, and the model then leaves 94 of 100 cold starts unlocked at ss_hot.
+     - critical
+     - gmprop as one degenerated pair with no loop of its own, trimmed by switched degeneration.
+     - gmprop's AC and step benches at every corner; the model's lock, bandwidth, peaking and hold
+       rows.
+     - Open: the next piece of work, the proportional path's redesign (pending:
+       gmprop-step-response).
+   * - T2
+     - The model's CTRL pole (34, 18.5 and 185 MHz) was fitted to crossings of the kick deck,
+       whose ring carries the dividers and the detector's kicks; on the ring alone a 16 uA step
+       settles in 4 to 6 ns with about 1.5 ns of delay.
+     - major
+     - CTRL's response fitted as a delay and a pole on the ring alone with its CTRL network, band
+       banks and real taps, from a current step against the unstepped run; the helper decoupling
+       stays.
+     - ctrl_pole_hz and ctrl_delay_s within 20% of a ring-alone step at every corner, with the
+       fit's rms error.
+     - STATUS_T2
+   * - T3
+     - The loop, agree and model benches took each other's preset, step run and block runs from
+       build/preset and build/fit; agree read 0.04 CPU-minutes at tt.
+     - major
+     - One loop bench: it measures the blocks that the step response reads with the model bench's
+       code, runs its preset, settling, step and spur runs, and compares the model with its own
+       step run (loop.step_err_pct). The agree bench and every shared folder are gone.
+     - No bench reads another bench's folder; each cpu_min is the bench's own.
+     - STATUS_T3
+   * - T4
+     - The model started the step from a frequency read 4 ns before its first sampling edge
+       (-1.01 MHz at tt, -1.63 at ss_hot); step_err_pct read 382 and 840%.
+     - major
+     - The model takes no state read in mid-run (U1).
+     - loop.step_err_pct at every corner, each attempt recorded.
+     - STATUS_T4
+   * - T5
+     - CI took 99.6, 110.6 and 86.1 minutes against 120; 370.5 CPU-minutes on this machine for a
+       commit that took 200.9 on another.
+     - critical
+     - At most 360 CPU-minutes and 60 minutes of make test on 8 cores, then 300 and 50 with the
+       new gmprop; the model's temperature slide compiled, the kick deck with idac's static cells
+       merged.
+     - .ci/run's printed sum, wall time and nproc on a clean clone.
+     - STATUS_T5
+   * - T6
+     - The ringdrv deck sank CTRL's current from one ideal source with 65 fF and drove the band
+       bits through a resistor.
+     - major
+     - The deck carries gmprop at zero input, idac with its static cells merged and lshv.
+     - ringdrv's duty rows at every corner and over the samples, with no ideal source on CTRL.
+     - STATUS_T6
+   * - U1
+     - The step run started at the window's centre, 8 degrees from the detector's zero, so about
+       1 MHz of pull-in was still running when the step came.
+     - major
+     - The step run starts at the detector's measured zero; the model starts at its first
+       reference edge from the state the bench set and runs the same 17 cycles.
+     - loop.step_err_pct at every corner with its attempts.
+     - STATUS_U1
+   * - U2
+     - The CI guide's shares added to 302 against 300 and left out CTRL's ring-alone step pair,
+       which both the loop and the model bench must run.
+     - ordinary
+     - A guide that adds up with margin, CTRL's pair counted in both benches.
+     - .ci/run's printed sum and wall time.
+     - STATUS_T5
+   * - U3
+     - With the detector's sine S-curve the hold range can't exceed beta fref / 2 pi: 2.94 MHz at
+       the target beta.
+     - major
+     - gmprop's cycle-averaged output at the detector's peak held voltage within 5% of Gm times
+       that voltage; the model's 2 MHz row judges the hold range.
+     - gmprop's large-signal sweep; model.hold_mhz.
+     - Open: with the proportional path's redesign (T1).
+   * - U4
+     - One NMOS pair on 1.2 V is linear to about 0.48 V of SP - SN at tt and 0.24 V slow and cold,
+       against the detector's 0.75 V peak at N = 32.
+     - major
+     - An hv PMOS pair on the 2.5 V rail, or a lower detector gain with Gm raised in proportion.
+     - gmprop's large-signal sweep at every corner and crossing at N = 16 and 32.
+     - Open: with the proportional path's redesign (T1).

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_agree.py: known answers of the agree bench's measures
+# test_stepmodel.py: the loop bench's step comparison
 # ------------------------------------------------------------------------------------------------
 import math
 import os
@@ -13,7 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import agree  # noqa: E402
+import loop  # noqa: E402
+import stepmodel  # noqa: E402
 from model.params import Params  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
@@ -33,7 +34,7 @@ def edge_lists(phase_deg):
 # ---- relative and response_deg
 def test_relative_known_answer():
     phase = [3.0, 2.0, -8.0] + [2.0 - 10.0 * 0.8 ** k for k in range(1, 16)]
-    step, response = agree.relative(phase, step_index=2)
+    step, response = stepmodel.relative(phase, step_index=2)
     assert step == pytest.approx(-10.0)
     assert len(response) == 15
     assert response == pytest.approx([-10.0 * 0.8 ** k for k in range(1, 16)])
@@ -41,7 +42,7 @@ def test_relative_known_answer():
 
 def test_response_from_edges():
     phase = [0.0, -10.0] + [-10.0 * 0.8 ** k for k in range(1, 16)]
-    step, response = agree.response_deg(*edge_lists(phase))
+    step, response = stepmodel.response_deg(*edge_lists(phase))
     assert step == pytest.approx(-10.0, abs=1e-6)
     assert response == pytest.approx([-10.0 * 0.8 ** k for k in range(1, 16)], abs=1e-6)
 
@@ -50,15 +51,15 @@ def test_response_sign_follows_the_ring():
     # a ring that comes early reads negative, a late one positive
     early = [0.0, -10.0] + [-5.0] * 15
     late = [0.0, 10.0] + [5.0] * 15
-    _, down = agree.response_deg(*edge_lists(early))
-    _, up = agree.response_deg(*edge_lists(late))
+    _, down = stepmodel.response_deg(*edge_lists(early))
+    _, up = stepmodel.response_deg(*edge_lists(late))
     assert down == pytest.approx([-5.0] * 15, abs=1e-6)
     assert up == pytest.approx([5.0] * 15, abs=1e-6)
 
 
 def test_response_across_the_wrap():
     phase = [178.0, -172.0] + [-170.0 + k for k in range(15)]
-    step, response = agree.response_deg(*edge_lists(phase))
+    step, response = stepmodel.response_deg(*edge_lists(phase))
     assert step == pytest.approx(10.0, abs=1e-6)
     assert response[0] == pytest.approx(12.0, abs=1e-6)
 
@@ -66,41 +67,41 @@ def test_response_across_the_wrap():
 def test_too_few_edges_fail():
     ref, ring = edge_lists([0.0] * 16)
     with pytest.raises(ValueError):
-        agree.response_deg(ref, ring)
+        stepmodel.response_deg(ref, ring)
     with pytest.raises(ValueError):
-        agree.relative([0.0] * 17, step_index=0)
+        stepmodel.relative([0.0] * 17, step_index=0)
 
 
 def test_garbled_edges_fail():
     ref, ring = edge_lists([0.0] * 17)
     with pytest.raises(ValueError):
-        agree.response_deg(ref, ring[::-1])
+        stepmodel.response_deg(ref, ring[::-1])
     ref[4] = math.nan
     with pytest.raises(ValueError):
-        agree.response_deg(ref, ring)
+        stepmodel.response_deg(ref, ring)
     # a REF edge past the ring's last crossing has no phase
     ref, ring = edge_lists([0.0] * 17)
     with pytest.raises(ValueError):
-        agree.response_deg(ref, ring[:len(ring) // 2])
+        stepmodel.response_deg(ref, ring[:len(ring) // 2])
 
 
 # ---- step_err_pct
 def test_step_err_known_answer():
     transistors = np.array([-8.0, -6.0, -4.0, -2.0])
-    assert agree.step_err_pct(1.1 * transistors, transistors) == pytest.approx(10.0)
-    assert agree.step_err_pct(transistors, transistors) == pytest.approx(0.0)
+    assert stepmodel.step_err_pct(1.1 * transistors, transistors) == pytest.approx(10.0)
+    assert stepmodel.step_err_pct(transistors, transistors) == pytest.approx(0.0)
 
 
 def test_step_err_both_orders():
     small = np.array([-4.0, -3.0, -2.0, -1.0])
     large = 2 * small
-    assert agree.step_err_pct(large, small) == pytest.approx(100.0)
-    assert agree.step_err_pct(small, large) == pytest.approx(50.0)
+    assert stepmodel.step_err_pct(large, small) == pytest.approx(100.0)
+    assert stepmodel.step_err_pct(small, large) == pytest.approx(50.0)
 
 
 def test_step_err_sign():
     transistors = np.array([-8.0, -6.0, -4.0])
-    assert agree.step_err_pct(-transistors, transistors) == pytest.approx(200.0)
+    assert stepmodel.step_err_pct(-transistors, transistors) == pytest.approx(200.0)
 
 
 @pytest.mark.parametrize("model, transistors", [
@@ -112,7 +113,7 @@ def test_step_err_sign():
 ])
 def test_step_err_bad_input(model, transistors):
     with pytest.raises(ValueError):
-        agree.step_err_pct(model, transistors)
+        stepmodel.step_err_pct(model, transistors)
 
 
 # ---- the integral path's modulator
@@ -120,13 +121,13 @@ def test_modulate_carries_the_fraction():
     acc = (30 << 14) + (1 << 12)          # code 30 and a quarter
     sd, codes = 0, []
     for _ in range(8):
-        code, sd = agree.modulate(acc, sd)
+        code, sd = stepmodel.modulate(acc, sd)
         codes.append(code)
     assert codes == [30, 30, 30, 31] * 2
 
 
 def test_modulate_saturates():
-    assert agree.modulate((63 << 14) + (1 << 13), 1 << 13)[0] == 63
+    assert stepmodel.modulate((63 << 14) + (1 << 13), 1 << 13)[0] == 63
 
 
 # ---- the model's step
@@ -142,14 +143,11 @@ def lock_point():
 
 def lock_state(lock_point, held_v=0.0, f_offset_hz=0.0, phase_deg=0.0):
     params, band, code = lock_point
-    start = int(round(code * (1 << 14)))
-    acc, sd, codes = agree.replay(start, [1])
     plant = Plant(params, 32, seed=1, noise=False)
     low = int(code)
     dac = plant.dac_i[low] + (code - low) * (plant.dac_i[low + 1] - plant.dac_i[low])
-    state = agree.State(phase_deg=phase_deg, held_v=held_v, acc=acc, sd=sd, code=codes[-1], dac_a=dac,
-                        f_hz=3.2e9 + f_offset_hz)
-    state.f_offset_hz = state.f_hz - agree.model_f(params, state, band)
+    state = stepmodel.State(phase_deg=phase_deg, held_v=held_v, acc=int(round(code * (1 << 14))), sd=0,
+                            code=low, dac_a=dac, f_hz=3.2e9 + f_offset_hz)
     return params, band, state
 
 
@@ -157,8 +155,8 @@ def model_step(lock_point, step_s, **start):
     """The step response less the same run's drift with no step (the start is not the model's own
     equilibrium, which the kick and the offsets move)."""
     params, band, state = lock_state(lock_point, **start)
-    base = agree.relative(agree.model_phases(params, state, 0.0, band=band))
-    stepped = agree.relative(agree.model_phases(params, state, step_s, band=band))
+    base = stepmodel.relative(stepmodel.model_phases(params, state, 0.0, band=band)[1:])
+    stepped = stepmodel.relative(stepmodel.model_phases(params, state, step_s, band=band)[1:])
     return stepped[0] - base[0], stepped[1] - base[1]
 
 
@@ -176,79 +174,46 @@ def test_model_step_is_odd(lock_point):
     assert early == pytest.approx(-late, rel=0.15, abs=0.2)
 
 
-def test_model_start_holds_the_state_it_was_given(lock_point):
-    # gmprop holding 80 mV with the ring at 3.2 GHz: the phase stays where it was put
-    params, band, state = lock_state(lock_point, held_v=0.08, phase_deg=3.0)
-    phases = agree.model_phases(params, state, 0.0, band=band)
-    assert phases[0] == pytest.approx(3.0, abs=0.05)
-    assert abs(phases[1] - phases[0]) < 0.7
-    assert state.f_offset_hz != pytest.approx(0.0, abs=1e5)
-    # the same ring 0.5 MHz fast comes about 1.8 degrees earlier a cycle
-    params, band, fast = lock_state(lock_point, held_v=0.08, phase_deg=3.0, f_offset_hz=0.5e6)
-    moved = agree.model_phases(params, fast, 0.0, band=band)
-    assert -2.5 < (moved[1] - moved[0]) - (phases[1] - phases[0]) < -1.2
+def test_model_step_at_the_third_edge(lock_point):
+    params, band, state = lock_state(lock_point)
+    base = stepmodel.model_phases(params, state, 0.0, band=band)
+    stepped = stepmodel.model_phases(params, state, 10 / 360 * TRING, band=band)
+    assert len(base) == stepmodel.SAMPLED + 1
+    # the first reference edge and the first sampling edge see no step, the third edge does
+    assert stepped[:2] == pytest.approx(base[:2], abs=1e-9)
+    assert stepped[2] - base[2] == pytest.approx(-10.0, abs=0.5)
 
 
 def test_model_start_phase_sign(lock_point):
     params, band, late = lock_state(lock_point, phase_deg=20.0)
     _, _, early = lock_state(lock_point, phase_deg=-20.0)
-    assert agree.model_phases(params, late, 0.0, band=band)[0] == pytest.approx(20.0, abs=0.05)
-    assert agree.model_phases(params, early, 0.0, band=band)[0] == pytest.approx(-20.0, abs=0.05)
+    assert stepmodel.model_phases(params, late, 0.0, band=band)[0] == pytest.approx(20.0, abs=0.05)
+    assert stepmodel.model_phases(params, early, 0.0, band=band)[0] == pytest.approx(-20.0, abs=0.05)
 
 
-def test_input_history_newest_first(lock_point):
-    params = Params.from_dict({**lock_point[0].to_dict(), "gm_step_s": [0.0, 5e-9, 20e-9],
-                               "gm_step": [0.0, 1.2, 1.0]})
-    t = np.linspace(0, 100e-9, 1001)
-    history = agree.input_history(params, t, 1e6 * t, 50e-9)
-    dt = params.t_ref_s / 24
-    assert len(history) == 48
-    assert history[0] == pytest.approx(0.05)
-    assert history[1] == pytest.approx(0.05 - 1e6 * dt)
-    # before the run's start, its first value
-    assert agree.input_history(params, t, 1e6 * t + 1.0, 5e-9)[-1] == pytest.approx(1.0)
+def test_model_start_frequency_moves_the_phase(lock_point):
+    # the same ring 0.5 MHz fast comes about 1.8 degrees earlier over the first cycle, where the
+    # detector has not sampled yet
+    params, band, state = lock_state(lock_point)
+    _, _, fast = lock_state(lock_point, f_offset_hz=0.5e6)
+    base = stepmodel.model_phases(params, state, 0.0, band=band)
+    moved = stepmodel.model_phases(params, fast, 0.0, band=band)
+    assert -2.2 < (moved[1] - moved[0]) - (base[1] - base[0]) < -1.4
 
 
-def test_model_f_reads_the_history(lock_point):
-    params = Params.from_dict({**lock_point[0].to_dict(), "gm_step_s": [0.0, 5e-9, 20e-9],
-                               "gm_step": [0.0, 1.2, 1.0]})
-    _, band, state = lock_state((params,) + lock_point[1:], held_v=0.08)
-    settled = agree.model_f(params, state, band)
-    taps = len(agree.input_history(params, [0.0, 1.0], [0.0, 0.0], 0.5))
-    state.history = np.full(taps, 0.08)
-    assert agree.model_f(params, state, band) == pytest.approx(settled, abs=1.0)
-    # a held voltage that has only just arrived has not moved gmprop yet
-    state.history = np.r_[np.full(3, 0.08), np.zeros(taps - 3)]
-    assert abs(agree.model_f(params, state, band) - settled) > 1e5
-
-
-# ---- the logic's replay
-def test_replay_known_answer():
-    start = (30 << 14) + (1 << 13)          # code 30 and a half
-    acc, sd, codes = agree.replay(start, [1, 1, 0])
-    assert codes == [30, 31, 30]
-    assert acc == start + 1
-    # the decisions' order matters
-    assert agree.replay(start, [0, 1, 1])[0] == start + 1
-    assert agree.replay(start, [0, 0, 0])[0] == start - 3
-
-
-def test_replay_needs_a_decision():
-    acc, sd, codes = agree.replay(100, [])
-    assert (acc, sd, codes) == (100, 0, [])
+def test_fitted_params_hold_the_preset(lock_point):
+    values = lock_point[0].to_dict()
+    points = ({"code": 28, "f": 3.19e9}, {"code": 29, "f": 3.21e9})
+    params = stepmodel.fitted_params(values, "tt", 27.0, 100e6, points, 4.2e-6, 0.031)
+    assert params.ring_codes == [28, 29] and params.ring_f_hz[5] == [3.19e9, 3.21e9]
+    assert params.icell_a == 4.2e-6 and params.pden_residual_v == 0.031
+    del values["kick_rad_per_c"]
+    with pytest.raises(stepmodel.BenchError, match="kick_rad_per_c"):
+        stepmodel.fitted_params(values, "tt", 27.0, 100e6, points, 4.2e-6, 0.0)
 
 
 def test_the_step_is_the_loop_benchs():
-    # one shared run: the agree bench reads its step from the loop bench's constants
-    assert agree.STEP_DEG == agree.loopbench.STEP_DEG == 10.0
-    assert agree.SAMPLED == agree.loopbench.SAMPLED == agree.STEP_EDGE - 1 + agree.CYCLES_AFTER
-    assert agree.loopbench.STEP["whole"]["tt"] <= 0.8 * 6.25e-12
-
-
-# ---- the bench outside signoff
-def test_bench_outside_signoff_fails():
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "agree.py")], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "SIGNOFF_" in done.stderr
+    assert loop.STEP_DEG == stepmodel.STEP_DEG == 10.0
+    assert loop.SAMPLED == stepmodel.SAMPLED == stepmodel.STEP_EDGE - 1 + stepmodel.CYCLES_AFTER
+    assert loop.TRIM == stepmodel.TRIM
+    assert loop.STEP["whole"]["tt"] <= 0.8 * 6.25e-12

@@ -1,9 +1,8 @@
 * Tarcs loop at N = 32 (3.2 GHz) in lock, reference edge step
 * ------------------------------------------------------------------------------------------------
-* agree.sp: the whole loop under a reference phase step
+* step.sp: the whole loop under a reference phase step
 * ------------------------------------------------------------------------------------------------
-* The step run that the loop and agree benches share (benches/loop.py, Loop.step_run): the loop
-* bench copies this deck into the run folder as loop.sp and writes its five includes beside it
+* The loop bench's step run (benches/loop.py, Loop.step_run): the bench copies this deck into the run folder as loop.sp and writes its five includes beside it
 * (state.sp starts the slow nodes at the preset's final values), with step.sp holding the step's
 * size and first edge; the deck then runs by hand. Its maximum step is the whole deck's, fixed by
 * corner in benches/loop.py (STEP): 5 ps at tt, ss_hot and ff_cold, 0.8 of the 6.25 ps at which the
