@@ -153,10 +153,46 @@ start from the slow run's instant and still within about a code of its settled f
 over the following cycles. A small transistor response divides a fixed model error: the figure
 grew although the transistor loop did what the step asks of it.
 
+## Attempt 4: one loop bench, the model from the state the bench set (2026-12-22)
+
+The agree bench is gone. The loop bench measures, at its own corner, the blocks that the step
+response reads (benches/model.py, step_fields: the detector's S-curve, leak and kick, gmprop's Gm
+and step, the comparator's offset, the ring's kick sensitivity and CTRL's response on the ring
+alone), starts its step run with the ring at the detector's measured zero in place of the window's
+centre, and starts the model at the run's first reference edge from what the bench set there: the
+detector's zero, the preset's held voltage, the start code with its RC node and the sigma-delta
+cleared, and the preset's 3.2 GHz at that code (benches/stepmodel.py). Nothing is read from the
+step run but the response it is judged on.
+
+The loop bench at tt (signoff sim, 2026-12-22, schematic) started the step run at -7.97 degrees
+from the window's centre against the detector's zero at -8.03, and read step_err_pct = 37.08%.
+
+| edge after the step | 1 | 5 | 10 | 15 |
+|---|---|---|---|---|
+| transistors (deg) | 0.16 | 5.60 | 9.79 | 11.46 |
+| model (deg) | -5.66 | 3.08 | 7.01 | 8.24 |
+
+Most of the difference is in the first cycle. The transistor ring did not run at the preset's
+3.2 GHz over its first 20 ns: it read 3.1993 GHz over 6.4 to 11.4 ns and 3.1985 to 3.1988 GHz from
+10 to 20 ns, where the two preset runs put 3.2000 GHz at the start code over the same window. About
+0.2 MHz of that is idac's sink creeping 0.11 uA (pending: idac-sink-creep), and the rest is the
+ring still settling after its start from the slow run's instant (3.188 GHz at 1 to 3 ns rising to
+3.196 GHz by 11 ns at code 24 in the preset run). So the transistor phase moved only 4.1 degrees at
+the step edge against the model's 8.2, and then settled about 11 degrees above the detector's zero
+where the model settled about 8 degrees above it.
+
+Tried on the saved run and not taken (attempt 5, the model alone by hand on the same step run's
+saved parameters, 2026-12-22): the model's start frequency from the slice, the bench's own run of
+the same deck with no reference edge. Set to the slice's 3.19956 GHz (6.4 to 11.4 ns) the figure
+read 42.26%, and to its 3.19898 GHz (8 to 12 ns) 132.49%: the model walks further than the
+transistor loop for the same offset, so its proportional hold is weaker than the transistors' at
+this gmprop (whose own loops ring, pending: gmprop-step-response).
+
 ## Status
 
-Three attempts are recorded: 118.6% at tt (attempt 1), 48.48 to 49.31% at every corner (attempt 2,
-the best), 385.79% at tt (attempt 3, by hand; the clean-clone run's figures at every corner are in
-signoff/pending). After three attempts the row stays pending with its best figure until the rest
-of the specification is built; the model's frequency offset (read over whole reference cycles, or
-fitted to the run's phase before the step) is the first thing to try then.
+Five attempts are recorded: 118.6% at tt (attempt 1), 48.48 to 49.31% at every corner (attempt 2),
+385.79% at tt (attempt 3), 37.08% at tt (attempt 4, the best, the loop bench's own comparison) and
+42.26% at best for attempt 5 (by hand). The row stays pending with its best figure until the rest
+of the specification is built. The ring's settling over its first 20 ns after the start from the
+slow run's instant, and gmprop's ringing step, which the next redesign of the proportional path
+removes, are the first things to take up then.
