@@ -3,8 +3,6 @@
 # duty.py: pad duty, frequency and swing from ringdrv records
 # ------------------------------------------------------------------------------------------------
 import os
-import re
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 RATES = {"3g2": 3.2e9, "1g6": 1.6e9}
 CYCLES = 4                  # whole cycles measured, the last of the record; even, so the first div2's f/2 pull cancels
 SETTLE = 3.0                # periods from the start-up kick before them: the start-up has died out after 2.5
-SIGNALS = ("vpad", "vbuf", "vring")
+SIGNALS = ("vpad", "vbuf", "vring", "isink")
 
 
 class RecordError(Exception):
@@ -86,10 +84,11 @@ def drift(time, value, cycles=CYCLES, settle=SETTLE):
     return duty(time, value, cycles, settle)[0] - duty(time[early], value[early], cycles, settle)[0]
 
 
-def mean(time, value, cycles=CYCLES):
-    """Time average over the last `cycles` whole cycles, rising crossing to rising crossing: the
-    offset that the duty loop leaves at the pads."""
-    times, rising = crossings(time, value)
+def mean(time, value, cycles=CYCLES, clock=None):
+    """Time average of value over the last `cycles` whole cycles of clock (value itself where none),
+    rising crossing to rising crossing: the offset that the duty loop leaves at the pads, or CTRL's
+    sink over the cycles that the duty is read on."""
+    times, rising = crossings(time, value if clock is None else clock)
     rises = np.nonzero(rising)[0]
     if len(rises) < cycles + 1:
         raise RecordError(f"{len(rises)} rising crossings, {cycles + 1} needed")
@@ -102,47 +101,41 @@ def worst(duties):
     return max(duties, key=lambda percent: abs(percent - 50))
 
 
-def ngspice_cpu(log):
-    """ngspice's own CPU minutes, as the deck prints them in its log."""
-    log = Path(log)
-    if not log.is_file():
-        raise RecordError(f"{log}: no ngspice log")
-    found = re.findall(r"(?m)^ngspice_cpu_min\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
-    if not found:
-        raise RecordError(f"{log}: no ngspice_cpu_min line")
-    return float(found[-1])
-
-
 # ---- bench ---------------------------------------------------------------------------------------
-def main(folder):
+def figures(folder):
+    """[(name, printed value)] of a run folder's two records."""
     folder = Path(folder)
-    figures, pads = [], []
+    found, pads = [], []
     for name, target in RATES.items():
         record = read_record(folder / f"ringdrv_{name}.txt")
-        pad, frequency, swing = duty(record["time"], record["vpad"])
+        time = record["time"]
+        pad, frequency, swing = duty(time, record["vpad"])
         if abs(frequency / target - 1) > 0.1:
             raise RecordError(f"{name}: ran at {frequency / 1e9:.4f} GHz, more than 10% from {target / 1e9:.1f}")
-        buffer = duty(record["time"], record["vbuf"])[0]
-        ring = duty(record["time"], record["vring"])[0]
-        moving = drift(record["time"], record["vpad"])
-        offset = mean(record["time"], record["vpad"])
+        buffer = duty(time, record["vbuf"])[0]
+        ring = duty(time, record["vring"])[0]
+        moving = drift(time, record["vpad"])
+        offset = mean(time, record["vpad"])
+        sink = mean(time, record["isink"], clock=record["vpad"])
         pads.append(pad)
-        figures += [(f"duty_{name}_pct", f"{pad:.3f}"), (f"f_{name}_ghz", f"{frequency / 1e9:.4f}"),
-                    (f"swing_{name}_mvppd", f"{1e3 * swing:.1f}"), (f"duty_buffer_{name}_pct", f"{buffer:.3f}"),
-                    (f"duty_ring_{name}_pct", f"{ring:.3f}"), (f"duty_drift_{name}_pct", f"{moving:.3f}"),
-                    (f"pad_mean_{name}_mv", f"{1e3 * offset:.3f}")]
-    swings = [float(value) for key, value in figures if key.startswith("swing_")]
-    figures += [("duty_pct", f"{worst(pads):.3f}"), ("swing_mvppd", f"{min(swings):.1f}")]
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures.append(("cpu_min", f"{ngspice_cpu(folder / 'run.log') + (own.ru_utime + own.ru_stime) / 60:.3f}"))
-    for key, value in figures:
+        found += [(f"duty_{name}_pct", f"{pad:.3f}"), (f"f_{name}_ghz", f"{frequency / 1e9:.4f}"),
+                  (f"swing_{name}_mvppd", f"{1e3 * swing:.1f}"), (f"duty_buffer_{name}_pct", f"{buffer:.3f}"),
+                  (f"duty_ring_{name}_pct", f"{ring:.3f}"), (f"duty_drift_{name}_pct", f"{moving:.3f}"),
+                  (f"pad_mean_{name}_mv", f"{1e3 * offset:.3f}"), (f"sink_{name}_ua", f"{1e6 * sink:.2f}")]
+    swings = [float(value) for key, value in found if key.startswith("swing_")]
+    found += [("duty_pct", f"{worst(pads):.3f}"), ("swing_mvppd", f"{min(swings):.1f}")]
+    return found
+
+
+def main(folder):
+    for key, value in figures(folder):
         print(f"{key} = {value}")
 
 
 if __name__ == "__main__":
     where = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not where:
-        print("duty.py: give the run folder, or run it as the ringdrv bench's post", file=sys.stderr)
+        print("duty.py: give a ringdrv run folder", file=sys.stderr)
         sys.exit(2)
     try:
         main(where)
