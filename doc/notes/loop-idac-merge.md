@@ -68,7 +68,9 @@ cells; the cells below it are held on, those above it off.
   at any corner (doc/notes/ring-step-choice.md).
 
 ## Limits
-- A deck with mismatch (ringdrv's samples) can't merge cells; ringdrv sinks CTRL from a stand-in
-  (signoff/pending, ringdrv-ctrl-sink).
+- Under mismatch a merged group is not its cells: the kit scales each MOS draw by 1/sqrt(m), so
+  the group draws the mean of its cells. idac alone over 24 seeds gave 140.68 +/- 2.02 uA merged
+  against 140.65 +/- 1.95 uA with its 63 cells (doc/notes/ringdrv-ctrl-blocks.md), close enough for
+  ringdrv's duty samples, which now carry idac merged.
 - A wiring fault inside idac's 63-cell netlist (two cells on one T pin, say) is no longer seen by
   the whole decks; idac's own benches (idac, idac_dither) run the 63 cells at every corner.
