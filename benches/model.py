@@ -2,15 +2,14 @@
 # ------------------------------------------------------------------------------------------------
 # model.py: Tarcs block measurements, fit and loop model at a corner
 # ------------------------------------------------------------------------------------------------
-import fcntl
-import json
+import argparse
 import math
 import re
 import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -49,9 +48,10 @@ TEMP_HOT = 125
 DECK_STEP = {
     "drift_cold":  {"tt": 10e-12, "ss_hot": 6.4e-12},            # none seen; ss_hot takes the ring deck's
     "drift_hot":   {"tt": 8e-12,                "ff_cold": 4e-12},   # 10 ps at tt, 5 ps at ff_cold
-    "isf":         {"tt": 6e-12,  "ss_hot": 6e-12,  "ff_cold": 6e-12},   # none seen at 6.25 ps (50 a cycle)
+    "isf":         {"tt": 4.8e-12, "ss_hot": 6e-12, "ff_cold": 6e-12},   # 6 ps at tt, at the CTRL step it then held
+    "ctrlstep":    {"tt": 4.8e-12, "ss_hot": 6e-12, "ff_cold": 6e-12},   # none seen; tt as isf, whose CTRL step it carries
     "start_ring":  {"tt": 5.5e-12, "ss_hot": 5.5e-12, "ff_cold": 5.5e-12},   # 7.8 ps (40 a cycle) at tt, ss_hot
-    "start_rails": {"tt": 3.2e-9, "ss_hot": 3.2e-9, "ff_cold": 3.2e-9},  # 4 ns, faulted netlist, ss_hot
+    "start_rails": {"tt": 3.2e-9, "ss_hot": 0.64e-9, "ff_cold": 3.2e-9},  # 0.8 to 3.2 ns at ss_hot, no trend
     "front":       {"tt": 6e-12,  "ss_hot": 6e-12,  "ff_cold": 6e-12},   # none seen at 6.25 ps
     "gmstep":      {"tt": 25e-12, "ss_hot": 25e-12, "ff_cold": 25e-12},     # none seen (MOS and the CTRL diode)
 }
@@ -78,13 +78,20 @@ KICK_CHARGE = 2e-15         # 25 mV across stage 1's 160 fF pair, 8% of its swin
 SETTLE_PERIODS = 4
 RECOVER = 1.0               # periods from a kick to the first crossing read after it
 
-# CTRL's pole: the free run goes on past the kicked run with a current step into CTRL
-CTRL_STEP_A = 16e-6         # about four DAC cells, 34 MHz at tt: the pole's lag stands well over the
-                            # dividers' 1 ps pattern, and the ring's gain is linear over it
-CTRL_DELAY = 0.2e-9         # the step after the kick train's last reading
-CTRL_WINDOW = 25e-9         # run after the step: CTRL's step answers with about 4.5 ns of dead time
-                            # and a 7 ns pole at tt since the ring's NVF and NVL decoupling, which
-                            # 6 and 15 ns windows could not resolve; 25 ns reads poles to 10 ns
+# CTRL's step on the ring alone: a warm-up from the operating point, then two runs started
+# mid-swing from its end, one with a current step into CTRL and one without
+CTRL_STEP_A = 16e-6         # about four DAC cells: well over the dividers' 1 ps pattern, and the
+                            # ring's gain is linear over it
+CTRL_WARM = 6e-9            # about 20 periods: the swing is up and the tails and slow nodes move with it
+CTRL_LEAD = 2e-9            # mid-swing start to the step, six periods to pair the two runs
+CTRL_WINDOW = 25e-9         # the answer rises in 4 to 6 ns, overshoots by 6 to 11% and settles 10 to 20 ns on
+# the nets that start the ring mid-swing (at the warm-up's last instant) and the slow nodes that
+# start at their mean over its last period, as the loop bench's snapshot takes them
+SWINGING = ("xring.xs1.ef", "xring.xs1.el", "xring.xs2.ef", "xring.xs2.el", "xring.xs3.ef", "xring.xs3.el",
+            "xring.ed")
+SLOW = (("xring.nvd", "xring.nvc", "xring.g2p", "xring.g2n", "xring.g3p", "xring.g3n", "vcm")
+        + tuple(f"xccspd.{node}" for node in ("gp", "gn", "xpp", "xpn", "xnp", "xnn"))
+        + tuple(f"xband{stage}.xb{bit}.{side}" for stage in (1, 2, 3) for bit in range(5, -1, -1) for side in "ab"))
 
 # gmprop's step response: SP - SN stepped by GM_STEP_V, read over GM_HORIZON
 GM_STEP_V = 0.02            # inside the linear range at every trim
@@ -93,6 +100,7 @@ GM_HORIZON = 100e-9         # it rings for about 60 ns at tt (TRIM 5)
 GM_RUN = 220e-9             # run after the step, whose last quarter gives the settled change: at
                             # ss_hot the ringing still swings 10% at 100 ns
 GM_STEP_TRIM = 7            # the model bench's: the curve's TRIM
+LOOP_TRIM = 5               # the loop bench's
 
 # start-up: rails ramped in either order, DIV at N = 16
 START_RAMP = 3e-9           # each rail
@@ -110,11 +118,13 @@ BenchError = spice.BenchError
 # benign: the kit's rppd card sets no vmax, so r3_cmc compares with its own default
 ALLOW = (r"(?i)vmax",)
 NO_VECTOR = re.compile(r"(?im)^.*no such vector.*$")
+TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
 
 def run_deck(name, place, files, where):
     """Runs benches/model/NAME.sp in place with setup.sp and the given files; returns its output.
-    Any error line, failed measure, missing vector or non-zero exit fails the bench, and a
+    Any error line, failed measure, missing vector or non-zero exit fails the bench, and so does an
+    operating point that gmin and source stepping left to ngspice's transient fallback; a
     'timestep too small' fails it with the device and time (spice.NumericalStop)."""
     place.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECKS / f"{name}.sp", place / f"{name}.sp")
@@ -129,6 +139,8 @@ def run_deck(name, place, files, where):
     missing = NO_VECTOR.search(both)
     if missing:
         raise BenchError(f"{name}: {missing.group(0).strip()}; see {place / (name + '.log')}")
+    if TRANSIENT_OP.search(both):
+        raise BenchError(f"{name}: the operating point fell back to a transient; see {place / (name + '.err')}")
     return both
 
 
@@ -181,36 +193,85 @@ def drift_ends(temp):
     return [(side, end) for side, end in (("cold", TEMP_COLD), ("hot", TEMP_HOT)) if end != temp]
 
 
+def side_by_side(first, second):
+    """Two runs at once: second on a thread of its own, first in the calling thread (which may be
+    the bench's longest chain). Returns both results."""
+    with ThreadPoolExecutor(1) as pool:
+        other = pool.submit(*second)
+        try:
+            result = first[0](*first[1:])
+        finally:
+            wait([other])
+        return result, other.result()
+
+
 def isf(where, folder, band, code, f_estimate, kicks=KICKS):
-    """The kick sensitivity across the cycle, the tap's swing and common mode, and CTRL's pole."""
+    """The kick sensitivity across the cycle: (kick phases in rad, phase steps in rad, period)."""
     period = 1 / f_estimate
     train = SETTLE_PERIODS * period
     space = (KICK_SPACING + 1 / kicks) * period
     stop = train + kicks * space + (RECOVER + 2.5) * period
-    t_ctrl = stop + CTRL_DELAY
+
     def files(kicked):
         return {"isf.par": params_text(band=band, code=code, kick=KICK_CHARGE, kickw=period / 30, ttrain=train,
-                                       tspace=space, tstep=deck_step("isf", where), tctrl=t_ctrl,
-                                       ictrl=CTRL_STEP_A, tend=t_ctrl + CTRL_WINDOW, kicked=kicked)}
-    # the free run beside the kicked one, which stays in the calling thread (the bench's longest chain)
+                                       tspace=space, tstep=deck_step("isf", where), tend=stop, kicked=kicked)}
     place, free = folder / "isf", folder / "isf_free"
-    with ThreadPoolExecutor(1) as pool:
-        freeing = pool.submit(run_deck, "isf", free, files(0), where)
-        run_deck("isf", place, files(1), where)
-        freeing.result()
+    side_by_side((run_deck, "isf", place, files(1), where), (run_deck, "isf", free, files(0), where))
     t, vp, vn = modelfit.table(place / "isf.txt", ["time", "vp", "vn"])
     t0, vp0, vn0 = modelfit.table(free / "free.txt", ["time", "vp", "vn"])
-    kicked, free = t <= t_ctrl, t0 <= t_ctrl
     times = train + np.arange(kicks) * space
-    phases, steps, measured = modelfit.isf_steps(t[kicked], (vp - vn)[kicked], t0[free], (vp0 - vn0)[free], times,
-                                                 period, RECOVER)
-    settled = (t0 > train) & free
-    after, advance = modelfit.ctrl_step_phase(t, vp - vn, t0, vp0 - vn0, t_ctrl, measured)
-    pole, df = modelfit.ctrl_pole(after, advance)
-    return {"phases": phases, "steps": steps, "period": measured,
-            "tapcm": float((vp0[settled].max() + vp0[settled].min()) / 2),
-            "tapamp": float((vp0[settled].max() - vp0[settled].min()) / 2),
-            "ctrl_pole_hz": pole, "ctrl_step_hz": df}
+    phases, steps, measured = modelfit.isf_steps(t, vp - vn, t0, vp0 - vn0, times, period, RECOVER)
+    return {"phases": phases, "steps": steps, "period": measured}
+
+
+def ctrl_step(where, folder, band, code, f_estimate):
+    """CTRL's answer to a current step on the ring alone, fitted as a delay and a pole, with the
+    unstepped run's period, tap swing and common mode, CTRL voltage and sink over the second half
+    of its read."""
+    period = 1 / f_estimate
+    step = deck_step("ctrlstep", where)
+    stop = CTRL_LEAD + CTRL_WINDOW
+
+    def files(warm, stepped, start):
+        return {"ctrlstep.par": params_text(band=band, code=code, tstep=step, tend=CTRL_WARM if warm else stop,
+                                            tctrl=CTRL_LEAD, ictrl=CTRL_STEP_A, warm=warm, stepped=stepped),
+                "ctrlstep.ic": start}
+
+    # the warm-up, then both runs from its end
+    warm = folder / "ctrlstep_warm"
+    run_deck("ctrlstep", warm, files(1, 0, "* the warm-up starts from its operating point\n"), where)
+    columns = ["time", "p1", "n1", *SWINGING, *SLOW]
+    found = dict(zip(columns, modelfit.table(warm / "warm.txt", columns)))
+    t = found.pop("time")
+    rising = modelfit.crossings(t, found.pop("p1") - found.pop("n1"))
+    if len(rising) < 4:
+        raise BenchError(f"ctrlstep: the ring made {len(rising)} rising crossings in its warm-up")
+    start = modelfit.mid_swing(t, found, SWINGING, float(np.median(np.diff(rising[-4:]))))
+    start = "".join(f".ic v({node}) = {value:.6f}\n" for node, value in start.items())
+    stepped, free = folder / "ctrlstep", folder / "ctrlstep_free"
+    side_by_side((run_deck, "ctrlstep", stepped, files(0, 1, start), where),
+                 (run_deck, "ctrlstep", free, files(0, 0, start), where))
+
+    columns = ["time", "vp", "vn", "vctrl", "isink"]
+    t, vp, vn, _, _ = modelfit.table(stepped / "step.txt", columns)
+    t0, vp0, vn0, vctrl, isink = modelfit.table(free / "free.txt", columns)
+    after, advance = modelfit.ctrl_step_phase(t, vp - vn, t0, vp0 - vn0, CTRL_LEAD, period)
+    delay, pole, df, rms = modelfit.ctrl_fit(after, advance)
+
+    # the unstepped run over whole periods of the read's second half, where its start has settled
+    edges = modelfit.crossings(t0, vp0 - vn0)
+    edges = edges[edges > CTRL_LEAD + CTRL_WINDOW / 2]
+    if len(edges) < 8:
+        raise BenchError(f"ctrlstep: {len(edges)} rising crossings in the second half of the unstepped run")
+    inside = (t0 >= edges[0]) & (t0 <= edges[-1])
+
+    def mean(x):
+        return float(np.trapezoid(x[inside], t0[inside]) / np.ptp(t0[inside]))
+    return {"period": float((edges[-1] - edges[0]) / (len(edges) - 1)),
+            "tapcm": float((vp0[inside].max() + vp0[inside].min()) / 2),
+            "tapamp": float((vp0[inside].max() - vp0[inside].min()) / 2),
+            "vctrl": mean(vctrl), "isink": mean(isink),
+            "ctrl_delay_s": delay, "ctrl_pole_hz": pole, "ctrl_step_hz": df, "ctrl_fit_rms_pct": rms}
 
 
 def start(where, folder, band, code, f_estimate):
@@ -345,8 +406,96 @@ def longest(function, *args):
         return function(*args)
 
 
+def step_jobs(pool, where, folder, band, code, f_estimate, trim, pden_low):
+    """The block runs that the loop's step response reads, submitted to pool: futures by name. CTRL's
+    step and then the detector are the longest chain."""
+    jobs = {"ctrlstep": pool.submit(longest, ctrl_step, where, folder, band, code, f_estimate),
+            "isf": pool.submit(isf, where, folder, band, code, f_estimate)}
+
+    def front_job():
+        tap = jobs["ctrlstep"].result()
+        return longest(front, where, folder, tap, 1 / tap["period"], tap["vctrl"], pden_low)
+
+    jobs["front"] = pool.submit(front_job)
+    jobs["ctrl"] = pool.submit(ctrl, where, folder)
+    jobs["gmstep"] = pool.submit(gm_step, where, folder, trim)
+    jobs["cmp"] = pool.submit(comparator, where, folder)
+    return jobs
+
+
+def collect(jobs, errors):
+    """Each job's result by name; a job that failed adds its error and leaves no result."""
+    results = {}
+    for name, job in jobs.items():
+        try:
+            results[name] = job.result()
+        except (BenchError, modelfit.FitError, OSError) as error:
+            errors.append(f"{name}: {error}")
+    return results
+
+
+def step_values(results, values, shown):
+    """The Params fields and the readings of the step jobs' results."""
+    if "ctrl" in results:
+        values.update(results["ctrl"])
+    if "cmp" in results:
+        values["cmp_offset_v"] = results["cmp"]
+    if "gmstep" in results:
+        values.update(results["gmstep"])
+        step = np.asarray(values["gm_step"])
+        grid = np.asarray(values["gm_step_s"])
+        shown["gm_step_half_ns"] = f"{grid[np.argmax(step >= 0.5)] * 1e9:.2f}"
+        shown["gm_step_peak"] = f"{step.max():.3f}"
+    if "ctrlstep" in results:
+        tap = results["ctrlstep"]
+        values["ctrl_delay_s"] = tap["ctrl_delay_s"]
+        values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
+        shown["ctrl_delay_ns"] = f"{tap['ctrl_delay_s'] * 1e9:.3f}"
+        shown["ctrl_pole_mhz"] = f"{tap['ctrl_pole_hz'] / 1e6:.2f}"
+        shown["ctrl_fit_rms_pct"] = f"{tap['ctrl_fit_rms_pct']:.2f}"
+        shown["ctrl_step_mhz_per_ua"] = f"{tap['ctrl_step_hz'] / CTRL_STEP_A * 1e-12:.4f}"
+        shown["ctrl_free_f_ghz"] = f"{1e-9 / tap['period']:.6f}"
+        shown["ctrl_free_vctrl_v"] = f"{tap['vctrl']:.5f}"
+        shown["ctrl_free_isink_ua"] = f"{tap['isink'] * 1e6:.3f}"
+        shown["tap_swing_v"] = f"{2 * tap['tapamp']:.4f}"
+    if "isf" in results:
+        kicks = results["isf"]
+        values["kick_rad_per_c"] = modelfit.kick_at_crossing(kicks["phases"], kicks["steps"], KICK_CHARGE)
+        shown["isf_rms_rad_per_fc"] = f"{1e-15 * math.sqrt(np.mean((kicks['steps'] / KICK_CHARGE) ** 2)):.4g}"
+    if "front" in results:
+        runs, first, residual = results["front"]
+        order = sorted(runs)
+        phase = [runs[k]["phase"] for k in order]
+        step = [runs[k]["dv"] for k in order]
+        values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, step)
+        lock = modelfit.lock_phase(phase, step)
+        shown["s_curve_zero_deg"] = f"{lock:.2f}"
+        kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in order], [runs[k]["kickn"] for k in order],
+                                        lock)
+        shown["kick_lock_fc"] = f"{kick * 1e15:.3f}"
+        modelfit.front_fields(values, first, residual, kick)
+        if residual is None:
+            del values["pden_residual_v"]
+        shown["node_ff"] = f"{1e15 * first['cnode']:.2f}"
+
+
+def step_fields(where, folder, band, code, f_estimate, trim=LOOP_TRIM):
+    """The blocks that the loop's step response reads, measured here at the corner and at the
+    loop's band, code and TRIM: (Params fields, readings to show, errors). The detector's PDEN-low
+    runs are left out, so pden_residual_v is not among the fields."""
+    values, shown, errors = {}, {}, []
+    folder = Path(folder)
+    with ThreadPoolExecutor(spice.workers()) as pool:
+        results = collect(step_jobs(pool, where, folder, band, code, f_estimate, trim, pden_low=False), errors)
+    try:
+        step_values(results, values, shown)
+    except modelfit.FitError as error:
+        errors.append(str(error))
+    return values, shown, errors
+
+
 def measure(where, folder, values, errors, shown):
-    frequency, vctrl = ring_points(where, folder)
+    frequency, _ = ring_points(where, folder)
     table = modelfit.ring_table(frequency, list(RING_CODES), SHAPE_CODE)
     values["ring_codes"] = list(RING_CODES)
     values["ring_f_hz"] = table
@@ -359,30 +508,17 @@ def measure(where, folder, values, errors, shown):
     shown["band_loop"] = f"{band}"
 
     with ThreadPoolExecutor(spice.workers()) as pool:
-        jobs = {
-            "isf": pool.submit(longest, isf, where, folder, band, DRIFT_CODE, table[band][middle]),
-            "ctrl": pool.submit(ctrl, where, folder),
-            "cmp": pool.submit(comparator, where, folder),
-            "gmstep": pool.submit(gm_step, where, folder),
-            **{side: pool.submit(drift, where, folder, near, temp) for side, temp in drift_ends(where["temp"])},
-            "start": pool.submit(start, where, folder, band, DRIFT_CODE, table[band][middle]),
-        }
-
-        def front_job():
-            tap = jobs["isf"].result()
-            return front(where, folder, tap, 1 / tap["period"], vctrl[(near, DRIFT_CODE)])
+        jobs = step_jobs(pool, where, folder, band, DRIFT_CODE, table[band][middle], GM_STEP_TRIM, pden_low=True)
 
         def noise_job():
-            return noise(where, folder, jobs["isf"].result(), vctrl[(near, DRIFT_CODE)])
+            tap = jobs["ctrlstep"].result()
+            return noise(where, folder, tap, tap["vctrl"])
 
-        jobs["front"] = pool.submit(front_job)
         jobs["noise"] = pool.submit(noise_job)
-        results = {}
-        for name, job in jobs.items():
-            try:
-                results[name] = job.result()
-            except (BenchError, modelfit.FitError, OSError) as error:
-                errors.append(f"{name}: {error}")
+        jobs["start"] = pool.submit(start, where, folder, band, DRIFT_CODE, table[band][middle])
+        for side, temp in drift_ends(where["temp"]):
+            jobs[side] = pool.submit(drift, where, folder, near, temp)
+        results = collect(jobs, errors)
 
     here = frequency[(near, DRIFT_CODE)]
     for side in ("cold", "hot"):
@@ -390,30 +526,12 @@ def measure(where, folder, values, errors, shown):
             values[f"drift_{side}_ratio"] = 1.0
         elif side in results:
             values[f"drift_{side}_ratio"] = results[side] / here
-    if "ctrl" in results:
-        values.update(results["ctrl"])
-    if "cmp" in results:
-        values["cmp_offset_v"] = results["cmp"]
-    if "gmstep" in results:
-        values.update(results["gmstep"])
-        step = np.asarray(values["gm_step"])
-        grid = np.asarray(values["gm_step_s"])
-        shown["gm_step_half_ns"] = f"{grid[np.argmax(step >= 0.5)] * 1e9:.2f}"
-        shown["gm_step_peak"] = f"{step.max():.3f}"
     if "start" in results:
         values["startup_us"] = results["start"][0] * 1e6
         values["div_delay_s"] = results["start"][1]
         shown.update(results["start"][2])
-    if "isf" in results:
-        tap = results["isf"]
-        per_c = modelfit.kick_at_crossing(tap["phases"], tap["steps"], KICK_CHARGE)
-        values["kick_rad_per_c"] = per_c
-        values["ctrl_pole_hz"] = tap["ctrl_pole_hz"]
-        shown["ctrl_pole_mhz"] = f"{tap['ctrl_pole_hz'] / 1e6:.2f}"
-        shown["ctrl_step_mhz_per_ua"] = f"{tap['ctrl_step_hz'] / CTRL_STEP_A * 1e-12:.3f}"
-        shown["tap_swing_v"] = f"{2 * tap['tapamp']:.4f}"
-        shown["isf_rms_rad_per_fc"] = f"{1e-15 * math.sqrt(np.mean((tap['steps'] / KICK_CHARGE) ** 2)):.4g}"
-    if "noise" in results and "isf" in results:
+    step_values(results, values, shown)
+    if "noise" in results and "isf" in results and "ctrlstep" in results:
         found = results["noise"]
         values["det_noise_a2_per_hz"] = found["det"]
         values["dac_noise_a2_per_hz"] = found["dac"]
@@ -422,69 +540,9 @@ def measure(where, folder, values, errors, shown):
                                                   found["flicker"], 3)
         values["ring_l1m_dbc_hz"] = level
         values["ring_flicker_corner_hz"] = corner
-        values["ring_noise_carrier_hz"] = 1 / results["isf"]["period"]
+        values["ring_noise_carrier_hz"] = 1 / results["ctrlstep"]["period"]
         if "front" in results:
             values["refrx_jitter_s"] = found["refrx_v"] / abs(results["front"][1]["slope"])
-    if "front" in results:
-        runs, first, residual = results["front"]
-        phase = [runs[k]["phase"] for k in sorted(runs)]
-        values["phase_rad"], values["step_v"] = modelfit.s_curve(phase, [runs[k]["dv"] for k in sorted(runs)])
-        lock = modelfit.lock_phase(phase, [runs[k]["dv"] for k in sorted(runs)])
-        shown["s_curve_zero_deg"] = f"{lock:.2f}"
-        kick = modelfit.kick_per_window(phase, [runs[k]["kickp"] for k in sorted(runs)],
-                                        [runs[k]["kickn"] for k in sorted(runs)], lock)
-        shown["kick_lock_fc"] = f"{kick * 1e15:.3f}"
-        modelfit.front_fields(values, first, residual, kick)
-        shown["node_ff"] = f"{1e15 * first['cnode']:.2f}"
-
-
-# ---- the block runs, shared --------------------------------------------------------------------------
-# The agree bench's model reads the same block runs (detector, gmprop, comparator, kick sensitivity,
-# CTRL's pole) at the same corner. The first of the two benches to reach them runs the whole of
-# measure() under a lock and leaves its fields and readings in FIT_SHARED under spice.input_key; the
-# other waits and takes them. Runs with an error leave nothing, so the other then runs and fails them
-# on its own.
-FIT_SHARED = ROOT / "build" / "fit"
-
-
-def plain(value):
-    """A measured field as JSON holds it: arrays and numpy's scalars as lists and numbers."""
-    if isinstance(value, np.ndarray):
-        return value.tolist()
-    if isinstance(value, np.generic):
-        return value.item()
-    raise TypeError(f"{type(value).__name__} is not a field that JSON can hold")
-
-
-def shared_measure(where, folder, bench="model"):
-    """measure() at this corner as the other bench left it, or run here and left for it:
-    (fields, readings to show, errors, a note or None). Fields only for a run without errors."""
-    place = FIT_SHARED / f"{where['name']}-{spice.input_key(where)}"
-    place.mkdir(parents=True, exist_ok=True)
-    done = place / "fit.json"
-    with open(place / "lock", "a") as handle:
-        # waits while the other bench runs them; no ngspice permit is held here
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        if done.is_file():
-            try:
-                saved = json.loads(done.read_text())
-                values, shown = saved["values"], saved["shown"]
-                note = (f"block runs: the {saved['bench']} bench's on the same decks, netlist and corner "
-                        f"({saved['dir']}); their CPU is that bench's")
-            except (OSError, ValueError, KeyError) as error:
-                raise BenchError(f"the shared block runs in {place} can't be read ({error})") from None
-            return values, shown, [], note
-        values, shown, errors = {}, {}, []
-        try:
-            measure(where, folder, values, errors, shown)
-        except (BenchError, modelfit.FitError, OSError) as error:
-            errors.append(str(error))
-        if not errors:
-            part = place / "fit.json.part"
-            part.write_text(json.dumps({"bench": bench, "dir": str(folder), "values": values, "shown": shown},
-                                       indent=1, default=plain) + "\n")
-            part.replace(done)
-        return values, shown, errors, None
 
 
 def cpu_shares():
@@ -503,16 +561,13 @@ def main():
     folder = Path(where["dir"])
     values = {"source": f"model bench, {where['name']}, schematic, {time.strftime('%Y-%m-%d')}",
               "corner": where["name"], "temp_c": where["temp"], "f_ref_hz": F_REF}
+    shown = {}
     try:
-        measured, shown, errors, note = shared_measure(where, folder)
-    except BenchError as error:
-        measured, shown, errors, note = {}, {}, [str(error)], None
-    values.update(measured)
+        measure(where, folder, values, errors, shown)
+    except (BenchError, modelfit.FitError, OSError) as error:
+        errors.append(str(error))
     for name, reading in shown.items():
         print(f"{name} = {reading}")
-    if note:
-        print("fit_shared = 1")
-        print(f"note: {note}")
 
     missing = [name for name in Params.names() if name not in values]
     params = None
@@ -556,5 +611,59 @@ def main():
     return 0
 
 
+# ---- stop rate --------------------------------------------------------------------------------------
+def stop_rate(argv):
+    """Stop rate of the CTRL-step or impulse-sensitivity deck at the corner that signoff's
+    environment names, over the points in a file: every run of every point to its end or its stop."""
+    parser = argparse.ArgumentParser(prog="model.py --stop-rate", description="stop rate of a ring deck of the model bench")
+    parser.add_argument("deck", choices=("ctrlstep", "isf"))
+    parser.add_argument("points", help="a file of band,code lines (benches/model/heldout.csv)")
+    parser.add_argument("--folder", required=True, help="run folder")
+    parser.add_argument("--step-ps", type=float, help="a trial maximum step in place of the corner's")
+    args = parser.parse_args(argv)
+    try:
+        where = spice.corner("the stop rate")
+        if args.step_ps is not None:
+            if not 0.5 <= args.step_ps <= 50:
+                raise BenchError(f"a trial step of {args.step_ps} ps is outside 0.5 to 50 ps")
+            DECK_STEP[args.deck] = dict(DECK_STEP[args.deck], **{where["name"]: args.step_ps * 1e-12})
+        step = deck_step(args.deck, where)
+        path = Path(args.points)
+        if not path.is_file():
+            raise BenchError(f"no points file {args.points}")
+        points = ringpoints.read_points(path.read_text(), args.points)
+    except (BenchError, OSError) as error:
+        print(f"stop rate failed: {error}", file=sys.stderr)
+        return 1
+    function = ctrl_step if args.deck == "ctrlstep" else isf
+    lines, runs, stops = [], 0, 0
+    for band, code in points:
+        place = Path(args.folder) / f"b{band}c{code}"
+        f_estimate = 1 / ringpoints.period_estimate(band, code, where)[0]
+        try:
+            function(where, place, band, code, f_estimate)
+        except (BenchError, modelfit.FitError, OSError) as error:
+            print(f"{band},{code}: {error}", file=sys.stderr)
+        # every transient that ran, stopped or not, from its own log
+        for log in sorted(place.glob(f"*/{args.deck}.log")):
+            runs += 1
+            text = log.read_text(errors="replace") + log.with_suffix(".err").read_text(errors="replace")
+            stop = spice.stop_of(text)
+            stops += stop is not None
+            outcome = f"stopped,{stop[0]},{stop[1]}" if stop else "ran"
+            lines.append(f"{band},{code},{log.parent.name},{step * 1e12:.2f},{outcome}")
+            print(lines[-1], flush=True)
+    (Path(args.folder) / "stops.csv").write_text(f"# {args.deck}, {where['name']}: band, code, run, step (ps), "
+                                                 "outcome\n" + "\n".join(lines) + "\n")
+    print(f"corner = {where['name']}")
+    print(f"points = {len(points)}")
+    print(f"transients = {runs}")
+    print(f"stops = {stops}")
+    print(f"cpu_min = {spice.CPU.seconds / 60:.2f}")
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--stop-rate"]:
+        sys.exit(stop_rate(sys.argv[2:]))
     sys.exit(main())

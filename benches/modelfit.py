@@ -156,67 +156,119 @@ def isf_steps(time, diff, free_time, free_diff, kick_times, period_hint, recover
     return np.array(phases), steps, period
 
 
+CTRL_PAIR = 0.02            # periods: the spread of the two runs' shift before the step
+
+
 def ctrl_step_phase(time, diff, free_time, free_diff, t_step, period_hint):
     """(time from the step, ring phase advance in cycles) of each rising crossing after a current
     step into CTRL at t_step in one run, against the same crossing of a run on the same time base
     without the step. The run without the step carries the ring's own settling and the dividers'
-    load pattern, so both cancel; the runs' standing shift over the two periods before the step
-    (the kick train's, in the impulse-sensitivity deck) is taken off. Crossings after the step pair
-    in order, as the stepped ring may gain more than half a cycle."""
+    load pattern, so both cancel; the runs' standing shift over the three periods before the step is
+    taken off. Crossings after the step pair in order, as the stepped ring may gain more than half
+    a cycle."""
     edges = crossings(time, diff)
     free = crossings(free_time, free_diff)
-    before = edges[(edges > t_step - 2 * period_hint) & (edges < t_step)]
+    before = edges[(edges > t_step - 3 * period_hint) & (edges < t_step)]
     if len(before) < 2:
-        raise FitError(f"CTRL step: {len(before)} crossings in the two periods before the step")
+        raise FitError(f"CTRL step: {len(before)} crossings in the three periods before the step")
     nearest = np.clip(np.searchsorted(free, before), 1, len(free) - 1)
     nearest -= (before - free[nearest - 1]) < (free[nearest] - before)
     shift = before - free[nearest]
-    if np.any(np.abs(shift) > period_hint / 2):
+    if np.ptp(shift) > CTRL_PAIR * period_hint:
         raise FitError("CTRL step: the two runs' crossings do not pair before the step")
     first = int(nearest[-1]) + 1
-    after = edges[edges > t_step]
+    after = edges[edges >= t_step]
     count = min(len(after), len(free) - first)
     if count < 8:
         raise FitError(f"CTRL step: {count} crossings after the step, at least 8 are needed")
     after = after[:count]
-    period = float(np.median(np.diff(free[first - 8:first + count])))
+    period = float(np.median(np.diff(free[max(first - 2, 0):first + count])))
     if not 0.5 < period / period_hint < 2:
         raise FitError(f"CTRL step: period {period:.4g} s is far from the estimate {period_hint:.4g} s")
     return after - t_step, -(after - free[first:first + count] - shift.mean()) / period
 
 
 CTRL_STEP_LEAST = 0.02      # cycles: the dividers' load pattern moves single crossings by about 0.003
+CTRL_SETTLED = 0.1          # the third quarter of the read against its last, in frequency
 
 
-def ctrl_pole_response(t, df_hz, tau_s):
-    """Phase advance in cycles of a ring whose frequency steps by df_hz through one pole at t = 0."""
-    t = np.asarray(t, dtype=float)
-    return df_hz * (t - tau_s * (1 - np.exp(-t / tau_s)))
+def ctrl_response(t, df_hz, delay_s, tau_s):
+    """Phase advance in cycles of a ring whose frequency steps by df_hz through a pure delay and
+    then one pole, for a current step into CTRL at t = 0."""
+    u = np.clip(np.asarray(t, dtype=float) - delay_s, 0, None)
+    return df_hz * (u - tau_s * (1 - np.exp(-u / tau_s)))
 
 
-def ctrl_pole(t, advance):
-    """(pole in Hz, frequency step in Hz) from the phase advance after a current step into CTRL,
-    by least squares on ctrl_pole_response."""
+def ctrl_fit(t, advance):
+    """(delay in s, pole in Hz, frequency step in Hz, rms error in percent) of CTRL's answer from the
+    phase advance after a current step into CTRL. The frequency step is the advance's slope over the
+    read's last quarter, which must hold within CTRL_SETTLED of the slope over its third quarter;
+    with it fixed, delay and pole are fitted by least squares of ctrl_response on the advance, so
+    that the fit keeps the settled answer's phase lag (delay plus time constant). The rms error is
+    that of the fitted advance over the rms of the measured one. Delay and pole must settle to 95%
+    inside the read."""
     from scipy.optimize import curve_fit
     t = np.asarray(t, dtype=float)
     advance = np.asarray(advance, dtype=float)
-    if len(t) < 8 or len(t) != len(advance) or not np.isfinite(advance).all():
-        raise FitError("CTRL pole: too few or bad points")
-    late = t > t[-1] / 2
-    slope = float(np.polyfit(t[late], advance[late], 1)[0])
-    if abs(slope) * t[-1] < CTRL_STEP_LEAST:
-        raise FitError(f"CTRL pole: the ring moved {slope * t[-1]:+.4f} cycles after the step, too little to read")
-    # in MHz and ns: the solver's steps and tolerances need parameters near unity
+    if t.ndim != 1 or len(t) < 8 or t.shape != advance.shape or not (np.isfinite(t).all() and np.isfinite(advance).all()):
+        raise FitError("CTRL step: too few or bad points")
+    if np.any(np.diff(t) <= 0) or t[0] < 0:
+        raise FitError("CTRL step: the crossings' times do not rise from the step")
+    span = t[-1]
+
+    def slope(low, high):
+        inside = (t >= low * span) & (t <= high * span)
+        if inside.sum() < 3:
+            raise FitError("CTRL step: fewer than three crossings in a quarter of the read")
+        return float(np.polyfit(t[inside], advance[inside], 1)[0])
+
+    df = slope(0.75, 1.0)
+    if abs(df) * span < CTRL_STEP_LEAST:
+        raise FitError(f"CTRL step: the ring moved {df * span:+.4f} cycles after the step, too little to read")
+    if abs(slope(0.5, 0.75) / df - 1) > CTRL_SETTLED:
+        raise FitError(f"CTRL step: the frequency has not settled: {slope(0.5, 0.75) / 1e6:.2f} MHz over the "
+                       f"read's third quarter against {df / 1e6:.2f} MHz over its last")
+    # the settled line meets zero at delay + tau; start with half of it each (in ns: the solver's
+    # steps and tolerances need parameters near unity)
+    lag = float(np.clip(np.mean(t[t >= 0.75 * span] - advance[t >= 0.75 * span] / df), 0.02 * span, 0.5 * span))
     try:
-        (df_mhz, tau_ns), _ = curve_fit(lambda u, df, tau: ctrl_pole_response(u, df, tau) * 1e-3, t * 1e9, advance,
-                                        p0=(slope * 1e-6, t[-1] * 1e8), bounds=((-np.inf, 1e-3), (np.inf, t[-1] * 1e9)))
+        (delay_ns, tau_ns), _ = curve_fit(lambda u, delay, tau: ctrl_response(u, df * 1e-9, delay, tau), t * 1e9, advance,
+                                          p0=(lag * 5e8, lag * 5e8), bounds=((0.0, 1e-3), (span * 1e9, span * 1e9)))
     except (RuntimeError, ValueError) as error:
-        raise FitError(f"CTRL pole: no fit ({error})") from None
-    df, tau = df_mhz * 1e6, tau_ns * 1e-9
-    if not tau < t[-1] / 2.5:
-        raise FitError(f"CTRL pole: a time constant of {tau * 1e9:.2f} ns does not settle inside the "
-                       f"{t[-1] * 1e9:.1f} ns after the step")
-    return 1 / (2 * math.pi * tau), float(df)
+        raise FitError(f"CTRL step: no fit ({error})") from None
+    delay, tau = delay_ns * 1e-9, tau_ns * 1e-9
+    if not delay + 3 * tau < span:
+        raise FitError(f"CTRL step: a delay of {delay * 1e9:.2f} ns and a time constant of {tau * 1e9:.2f} ns "
+                       f"do not settle inside the {span * 1e9:.1f} ns after the step")
+    error = advance - ctrl_response(t, df, delay, tau)
+    rms_pct = 100 * math.sqrt(np.mean(error ** 2) / np.mean(advance ** 2))
+    return delay, 1 / (2 * math.pi * tau), df, rms_pct
+
+
+def mid_swing(time, nodes, swinging, period):
+    """{node: V} of a ring's start mid-swing from the end of a run: each swinging node at the run's
+    last instant, every other node its mean over the last period (nodes: name -> samples)."""
+    time = np.asarray(time, dtype=float)
+    if not period > 0 or len(time) < 2 or time[-1] - time[0] < 2 * period:
+        raise FitError(f"mid-swing start: the run is shorter than two periods of {period:.4g} s")
+    missing = [name for name in swinging if name not in nodes]
+    if missing:
+        raise FitError(f"mid-swing start: no {', '.join(missing)} in the run")
+    begin = time[-1] - period
+    last = time > begin
+    if last.sum() < 2:
+        raise FitError("mid-swing start: fewer than two samples in the last period")
+    grid = np.r_[begin, time[last]]
+    found = {}
+    for name, samples in nodes.items():
+        samples = np.asarray(samples, dtype=float)
+        if samples.shape != time.shape or not np.isfinite(samples).all():
+            raise FitError(f"mid-swing start: {name} is ragged or not finite")
+        if name in swinging:
+            found[name] = float(samples[-1])
+        else:
+            found[name] = float(np.trapezoid(np.r_[np.interp(begin, time, samples), samples[last]], grid) / period)
+    return found
 
 
 def kick_at_crossing(phases, steps, charge):

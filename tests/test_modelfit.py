@@ -381,55 +381,128 @@ def test_front_fields_missing_input_fails():
         modelfit.front_fields({}, {"tau": 1e-9}, 0.0, 1e-15)
 
 
-# ---- CTRL's pole ------------------------------------------------------------------------------------
-def stepped_ring(df_hz, tau_s, t_step=15e-9, stop=27e-9, f0=3.2e9, creep_hz_per_s=300e3 / 1e-9,
-                 pattern_s=(0.6e-12, -0.4e-12, 0.3e-12, -0.5e-12), shift_s=0.0):
-    """A ring's differential output whose frequency settles fast and steps by df_hz through one pole
-    at t_step, its crossings moved by a four-period load pattern and, from the start, by shift_s."""
-    t = np.linspace(0, stop, 400001)
+# ---- CTRL's step ------------------------------------------------------------------------------------
+def stepped_ring(df_hz, delay_s, tau_s, t_step=2e-9, stop=22e-9, f0=3.2e9, creep_hz_per_s=300e3 / 1e-9,
+                 pattern_s=(0.6e-12, -0.4e-12, 0.3e-12, -0.5e-12), shift_s=0.0, overshoot=0.0):
+    """A ring's differential output whose frequency settles fast and steps by df_hz through a delay
+    and one pole at t_step, its crossings moved by a four-period load pattern and, from the start,
+    by shift_s. An overshoot adds a damped 120 MHz swing of that share of df_hz after the delay."""
+    t = np.linspace(0, stop, 300001)
     after = np.clip(t - t_step, 0, None)
     phase = (f0 * (t - shift_s) + 0.5 * creep_hz_per_s * t ** 2 * np.exp(-t / 10e-9)
-             + modelfit.ctrl_pole_response(after, df_hz, tau_s))
+             + modelfit.ctrl_response(after, df_hz, delay_s, tau_s))
+    if overshoot:
+        u = np.clip(after - delay_s, 0, None)
+        w = 2 * math.pi * 120e6
+        phase += overshoot * df_hz * (np.exp(-u / tau_s) * np.sin(w * u)) / w * (u > 0)
     # the pattern moves at the peaks, away from the crossings
     whole = np.floor(phase - 0.25).astype(int)
     phase = phase + np.array(pattern_s)[whole % 4] * f0
     return t, np.sin(2 * math.pi * phase)
 
 
-def pole_of(df_hz, tau_s, **ring):
-    free = stepped_ring(0.0, tau_s, **ring)
-    kicked = stepped_ring(df_hz, tau_s, shift_s=40e-12, **ring)
-    return modelfit.ctrl_pole(*modelfit.ctrl_step_phase(*kicked, *free, 15e-9, 1 / 3.2e9))
+def fit_of(df_hz, delay_s, tau_s, **ring):
+    free = stepped_ring(0.0, delay_s, tau_s, **{k: v for k, v in ring.items() if k != "overshoot"})
+    stepped = stepped_ring(df_hz, delay_s, tau_s, **ring)
+    return modelfit.ctrl_fit(*modelfit.ctrl_step_phase(*stepped, *free, 2e-9, 1 / 3.2e9))
 
 
-@pytest.mark.parametrize("df_hz, tau_s", [(34e6, 4e-9), (34e6, 1e-9), (-34e6, 2.5e-9)])
-def test_ctrl_pole_known_answer(df_hz, tau_s):
-    pole, df = pole_of(df_hz, tau_s)
-    assert 1 / (2 * math.pi * pole) == pytest.approx(tau_s, rel=0.03)
-    assert df == pytest.approx(df_hz, rel=0.02)
+@pytest.mark.parametrize("df_hz, delay_s, tau_s", [(17.6e6, 1.5e-9, 1.0e-9), (14.7e6, 1.2e-9, 1.6e-9),
+                                                   (-21.9e6, 0.6e-9, 0.5e-9)])
+def test_ctrl_fit_known_answer(df_hz, delay_s, tau_s):
+    delay, pole, df, rms = fit_of(df_hz, delay_s, tau_s)
+    assert delay == pytest.approx(delay_s, abs=0.03e-9)
+    assert 1 / (2 * math.pi * pole) == pytest.approx(tau_s, rel=0.04)
+    assert df == pytest.approx(df_hz, rel=0.01)
+    assert rms < 1.0
 
 
-def test_ctrl_pole_tells_a_slow_pole_from_a_fast_one():
-    assert pole_of(34e6, 1e-9)[0] > 3 * pole_of(34e6, 4e-9)[0]
+def test_ctrl_fit_catches_a_factor_of_two():
+    delay, pole, _, _ = fit_of(17.6e6, 1.5e-9, 1.0e-9)
+    twice_delay, _, _, _ = fit_of(17.6e6, 3.0e-9, 1.0e-9)
+    _, half_pole, _, _ = fit_of(17.6e6, 1.5e-9, 2.0e-9)
+    assert twice_delay / delay == pytest.approx(2, rel=0.05)
+    assert pole / half_pole == pytest.approx(2, rel=0.08)
 
 
-def test_ctrl_pole_fails_without_a_step():
+def test_ctrl_fit_sign_follows_the_step():
+    assert fit_of(17.6e6, 1.5e-9, 1e-9)[2] > 0
+    assert fit_of(-17.6e6, 1.5e-9, 1e-9)[2] < 0
+
+
+def test_ctrl_fit_error_shows_an_overshoot():
+    clean = fit_of(17.6e6, 1.5e-9, 1.0e-9)[3]
+    ringing = fit_of(17.6e6, 1.5e-9, 1.0e-9, overshoot=0.8)[3]
+    assert ringing > 20 * clean and ringing > 0.1
+
+
+def test_ctrl_fit_keeps_a_shift_before_the_step_out():
+    delay, _, df, _ = fit_of(17.6e6, 1.5e-9, 1e-9, shift_s=40e-12)
+    assert delay == pytest.approx(1.5e-9, abs=0.03e-9) and df == pytest.approx(17.6e6, rel=0.01)
+
+
+def test_ctrl_fit_fails_without_a_step():
+    with pytest.raises(FitError, match="too little"):
+        fit_of(0.0, 1.5e-9, 1e-9)
+
+
+def test_ctrl_fit_fails_on_an_answer_that_does_not_settle():
+    with pytest.raises(FitError, match="not settled"):
+        fit_of(17.6e6, 1.5e-9, 8e-9)
+
+
+def test_ctrl_fit_reads_the_settled_step_after_an_overshoot():
+    # the overshoot has died by the last quarter: the step is the settled one, not the peak
+    assert fit_of(17.6e6, 1.5e-9, 1.0e-9, overshoot=0.8)[2] == pytest.approx(17.6e6, rel=0.01)
+
+
+@pytest.mark.parametrize("t, advance", [
+    (np.linspace(0, 8e-9, 20), np.r_[np.linspace(0, 0.1, 19), np.nan]),
+    (np.linspace(0, 8e-9, 20), np.linspace(0, 0.1, 19)),
+    (np.linspace(8e-9, 0, 20), np.linspace(0, 0.1, 20)),
+    (np.linspace(0, 8e-9, 5), np.linspace(0, 0.1, 5)),
+])
+def test_ctrl_fit_rejects_garbled_input(t, advance):
     with pytest.raises(FitError):
-        pole_of(0.0, 4e-9)
-
-
-def test_ctrl_pole_fails_on_a_pole_that_does_not_settle():
-    with pytest.raises(FitError, match="does not settle"):
-        pole_of(34e6, 40e-9)
+        modelfit.ctrl_fit(t, advance)
 
 
 def test_ctrl_step_phase_needs_crossings_either_side():
-    free = stepped_ring(0.0, 4e-9)
-    kicked = stepped_ring(34e6, 4e-9)
+    free = stepped_ring(0.0, 1.5e-9, 1e-9)
+    stepped = stepped_ring(17.6e6, 1.5e-9, 1e-9)
     with pytest.raises(FitError, match="after the step"):
-        modelfit.ctrl_step_phase(*kicked, *free, 26.5e-9, 1 / 3.2e9)
+        modelfit.ctrl_step_phase(*stepped, *free, 21.5e-9, 1 / 3.2e9)
     with pytest.raises(FitError, match="before the step"):
-        modelfit.ctrl_step_phase(*kicked, *free, 0.2e-9, 1 / 3.2e9)
+        modelfit.ctrl_step_phase(*stepped, *free, 0.2e-9, 1 / 3.2e9)
+
+
+def test_ctrl_step_phase_fails_on_runs_that_do_not_pair():
+    free = stepped_ring(0.0, 1.5e-9, 1e-9)
+    other = stepped_ring(0.0, 1.5e-9, 1e-9, f0=2.9e9)
+    with pytest.raises(FitError, match="do not pair"):
+        modelfit.ctrl_step_phase(*other, *free, 6e-9, 1 / 3.2e9)
+
+
+# ---- the ring started mid-swing --------------------------------------------------------------------
+def test_mid_swing_takes_the_last_instant_and_the_slow_means():
+    t = np.linspace(0, 3e-9, 3001)
+    period = 0.3e-9
+    nodes = {"xring.xs1.ef": 1.6 + 0.1 * np.sin(2 * math.pi * t / period + 1),
+             "vcm": 0.6 + 0.02 * np.cos(2 * math.pi * t / period) + 1e-3 * t / 3e-9}
+    found = modelfit.mid_swing(t, nodes, ("xring.xs1.ef",), period)
+    assert found["xring.xs1.ef"] == pytest.approx(nodes["xring.xs1.ef"][-1], abs=1e-12)
+    assert found["xring.xs1.ef"] != pytest.approx(1.6, abs=1e-3)
+    assert found["vcm"] == pytest.approx(0.6 + 1e-3 * (3e-9 - period / 2) / 3e-9, abs=2e-5)
+
+
+def test_mid_swing_fails_on_a_missing_node_or_a_short_run():
+    t = np.linspace(0, 3e-9, 301)
+    with pytest.raises(FitError, match="no xring.ed"):
+        modelfit.mid_swing(t, {"vcm": np.ones_like(t)}, ("xring.ed",), 0.3e-9)
+    with pytest.raises(FitError, match="shorter than two periods"):
+        modelfit.mid_swing(t, {"vcm": np.ones_like(t)}, (), 2e-9)
+    with pytest.raises(FitError, match="not finite"):
+        modelfit.mid_swing(t, {"vcm": np.r_[np.ones(300), np.nan]}, (), 0.3e-9)
 
 
 # ---- gmprop's step response ---------------------------------------------------------------------------

@@ -110,41 +110,38 @@ includes; each folder can be rerun by hand. In order:
    gives the two codes around 3.2 GHz, the DAC's sink and RC voltage at each (the start check's
    reference), the sampling window's centre, the sample nodes' final values and the fit of the
    behavioural ring.
-3. `node`: the sample node's capacitance and leak from an AC run.
-4. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
+3. `fit`, beside the preset from the moment its band is known: the blocks that the step response
+   reads, measured at the corner with the model bench's code (benches/model.py, step_fields):
+   the detector's S-curve, leak and kick, gmprop's Gm and step response at TRIM 5, the
+   comparator's offset, the ring's kick sensitivity and CTRL's response on the ring alone (a
+   current step against the unstepped run, fitted as a delay and a pole). The S-curve's zero is
+   where the step and spur runs start.
+4. `node`: the sample node's capacitance and leak from an AC run.
+5. Side by side: `settle` (ring and dividers behavioural, fitted; every other block on
    transistors; 0.5 MHz off and at least 45 degrees out of phase: start_err_deg, wander_deg,
-   integral_pull_pct), `step` (every block on transistors, from the window's centre for 17
-   reference cycles, every reference edge from the third on 10 degrees of ring phase late:
-   count_err over its 16 cycles, the correction of the step, and f_lock, power_mw and the pad
-   swing over its last 8 cycles, and the start check) and, at tt and ss_hot, `spur` (every block on
-   transistors, 3 cycles from the window's centre at 200 steps a ring cycle, the spur over the last
-   two: spur_dbc). The step and spur runs share one short `slice` of the whole deck, which places
-   their first reference edge. The step run is the agree bench's too: whichever of the two benches
-   reaches it first at a corner runs it and leaves it beside the shared preset, and the other
-   reads it (doc/notes/loop-agree-shared-step.md).
+   integral_pull_pct), `step` (every block on transistors, from the detector's measured zero for
+   17 reference cycles, every reference edge from the third on 10 degrees of ring phase late:
+   count_err over its 16 cycles, the correction of the step, f_lock, power_mw and the pad swing
+   over its last 8 cycles, the start check, and step_err_pct) and, at tt and ss_hot, `spur` (every
+   block on transistors, 3 cycles from the detector's zero at 200 steps a ring cycle, the spur over
+   the last two: spur_dbc). The step and spur runs share one short `slice` of the whole deck, which
+   places their first reference edge.
+
+The agreement is taken on the step run itself (benches/stepmodel.py). The model, on the fit's
+block runs and the preset's two codes, starts at the run's first reference edge from the state
+that the bench set there (the detector's zero, the preset's held voltage, the start code with its
+RC node and the sigma-delta cleared, 3.2 GHz at that code), runs the same 17 edges with the same
+step, and step_err_pct is rms(model - transistors) over rms(transistors) over the 15 edges after
+the step. Nothing is read from the step run but the response it is judged on.
 
 Every transient runs at a maximum step fixed in advance for its deck and corner, at most 0.8 of the
 smallest step at which that deck has stopped there: the whole loop deck at 5 ps, its settling deck
 at 6.25 ps and its spur deck at 1.5625 ps; the ring deck at 8, 6.4 and 10 ps at tt, ss_hot and
 ff_cold; the other decks as their notes give (doc/notes/loop-step-choice.md,
-ring-step-choice.md, model-step-choice.md, agree-step-choice.md, ringdrv-fixed-step.md). No bench
+ring-step-choice.md, model-step-choice.md, ringdrv-fixed-step.md). No bench
 reruns a stopped run: ngspice's 'timestep too small' fails the bench, with the device and the time
 named. benches/spice.py runs every bench's ngspice sessions, and benches/ringpoints.py the ring
 deck's points that the ring, loop and model benches share.
-
-The agree bench (benches/agree.py, deck benches/agree/agree.sp) takes the loop bench's slow run and
-preset (whichever of the two benches reaches its preset first at a corner runs it under a lock in
-build/preset/, keyed by the header, the netlist and every bench, deck and block file, and the other
-takes its results; doc/notes/loop-agree-shared-preset.md), then the loop bench's step run, shared
-in the same way: the whole transistor deck from lock for 17 reference cycles with every edge from
-the third on 10 degrees of ring phase late. Beside it, the model bench's block runs at the corner,
-shared in the same way (build/fit/, doc/notes/model-agree-shared-fit.md), give the model what the
-step response reads (the detector's S-curve, leak and kick, gmprop's Gm and its step response, the
-comparator's offset, the ring's kick sensitivity and CTRL's pole). The model starts from the
-transistor run's own state at the edge before the step (phase, held voltage and gmprop's input
-history, the accumulator replayed through the run's decisions, the RC node, the ring's frequency)
-and takes the same step. step_err_pct is rms(model - transistors) over rms(transistors), over the
-15 edges after the step.
 
 The ringdrv bench carries the ring, its band banks, the driver's buffer, drv, the bondpads and
 100 ohm on transistors, but sinks CTRL's current from one source set to idac's and gmprop's
@@ -156,14 +153,14 @@ and nproc. The Makefile runs signoff with -j set to three quarters of nproc. Eac
 runs one ngspice process of its own, and a further one only while it holds a token from a pool of
 nproc less -j (files under build/pool, $TARCS_POOL, locked one process at a time), so no more
 ngspice processes run at once than the machine has cores, and a bench with runs to spare takes the
-cores that others leave idle. A bench's longest chain (the loop bench's settling run, the agree
-bench's slice and step run, the model bench's impulse-sensitivity deck) holds its own process,
-and its other runs wait for tokens. Every whole-deck run of the loop and agree benches after the first
+cores that others leave idle. A bench's longest chain (the loop bench's settling run, the model
+bench's impulse-sensitivity deck) holds its own process, and its other runs wait for tokens. No
+bench reads another bench's runs. Every whole-deck run of the loop bench after the first
 takes its operating point from a one-step op run's nodes as a nodeset, which saves gmin stepping
 (about 48 CPU-seconds a run at tt, doc/notes/loop-op-gmin.md). The whole decks write idac's cells
 that never switch in a run as instances of idac's own cell with m (the ring and start-up decks by
-binary groups of the code, the loop and agree decks outside the logic's window of 29 cells),
-which is exact in a deck without mismatch, and the loop and agree decks use KLU
+binary groups of the code, the loop decks outside the logic's window of 29 cells),
+which is exact in a deck without mismatch, and the loop decks use KLU
 (doc/notes/loop-idac-merge.md).
 
 CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit d46b718
@@ -211,7 +208,7 @@ Other targets are listed below.
 | target | what it runs |
 |---|---|
 | make ring | the ring bench at tt, and doc/plots/tuning_tt.png |
-| make agree | the agree bench at tt: the model against the transistor loop under a 10-degree reference step |
+| make agree | the loop bench at tt, then its comparison of the model with the transistor step run |
 | make logic | the logic's bench: the Icarus reset test and the cocotb cases of ctrl around the model's plant (about 3 minutes) |
 | make unit | pytest tests of the measurements, the fit, the model and the logic bench's reading |
 
@@ -224,7 +221,7 @@ Other targets are listed below.
 - model/: the edge-by-edge loop model (parameters, plant, the sequencer's algorithm, loop, rows;
   `python3 -m model PARAMS.json --seed 1`).
 - benches/: the command benches that signoff runs, each with its plain decks: ring.py (ring/),
-  loop.py (loop/), model.py with modelfit.py (model/), agree.py (agree/), logic/ (reset test and
+  loop.py with stepmodel.py (loop/), model.py with modelfit.py (model/), logic/ (reset test and
   cocotb bench), ringdrv/ (a deck with its post script). loopfig.py and ringfig.py hold the figures' reductions.
   cosim/ holds the logic's wrapper for ngspice's d_cosim, blocks/ the block design benches
   (`signoff sim benches/blocks/NAME.toml NAME`, crossings.toml for the corner crossings), and
