@@ -33,9 +33,11 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
-clean clone with an empty HOME (commit d46b718, 2026-12-22, started 18:46), which ended SIGNOFF
-OPEN after 79 minutes (spec check 60, faults 18); the commits after it change documents only. Rows
-not met stand in signoff/pending with their reason.
+clean clone with an empty HOME (commit 9f05043, 2026-12-23, started 01:48), whose spec check took
+50 minutes and its faults 8. Its verdict failed only on four pending rows of rows that it met
+(lock time, the largest bandwidth, the PDEN step and the gmprop fault, now caught), which were then
+removed from signoff/pending; the commits after it change that list and documents only. Rows not
+met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
@@ -43,54 +45,44 @@ not met stand in signoff/pending with their reason.
 | 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.405 | 3.641 | 5.364 | ring | schematic |
 | 1 band overlap | ring.overlap_pct | >= 10 % | 75.3 | 72.4 | 77.5 | ring | schematic |
 | headroom (own row) | ring.headroom_pct | >= 4 % | 5.52 | **3.57** | 6.60 | ring | schematic |
-| 2 lock time | model.lock_us | <= 20 us | **30 (no lock)** | **30 (no lock)** | 16.77 | model, 100 cold starts | model |
+| 2 lock time | model.lock_us | <= 20 us | 18.2 | 18.2 | 17.16 | model, 100 cold starts, none unlocked | model |
 | 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
-| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | **0.89** | **-** | **1.38** | model | model |
-| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.05 | **-** | 3.38 | model | model |
-| 3 peaking | model.peaking_db | <= 2 dB | 1.78 | **-** | 1.86 | model | model |
-| 4 jitter | model.jitter_ps | <= 8 ps | **9.79** | **-** | **12.68** | model (noise from .noise and impulse sensitivity) | model |
-| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.27 | **-** | **1.95** | model | model |
-| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **-** | **-** | **1.31** | model, 100 cold starts | model |
-| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | **-** | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -58.17 | -50.82 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
-| 6 duty | ringdrv.duty_pct | 48..52 % | 49.76 | 49.80 | 49.81 | ringdrv | schematic, CTRL's sink a fixture (d) |
-| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.06..50.28 | 48.70..50.30 | 49.34..50.31 | ringdrv, samples | schematic, CTRL's sink a fixture (d) |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | **1.88** | **1.23** | **1.39** | model | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.37 | 3.17 | 2.55 | model | model |
+| 3 peaking | model.peaking_db | <= 2 dB | **2.47** | 0.85 | 1.76 | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **9.89** | **9.52** | **12.81** | model (noise from .noise and impulse sensitivity) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.23 | **1.60** | **1.52** | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **0.75** | **1.49** | **1.43** | model, 100 cold starts | model |
+| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | 0.27 | 0.16 | model | model |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -56.72 | -50.31 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 6 duty | ringdrv.duty_pct | 48..52 % | 49.75 | 49.80 | 49.79 | ringdrv | schematic, CTRL on gmprop and idac |
+| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.32..50.27 | 49.29..50.57 | 49.35..50.31 | ringdrv, samples | schematic, CTRL on gmprop and idac |
 | 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run step (last 8 cycles) | schematic, every block |
 | lock: start error | loop.start_err_deg | >= 45 deg | 91.82 | 61.09 | 88.37 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | lock | loop.wander_deg | <= 20 deg | 9.63 | 16.71 | 8.25 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0000 | -0.0002 | 0.0008 | loop, run step (16 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | +8.87 | +10.39 | +0.20 | loop, run step (degrees back from the step edge) | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | 3.19998 | 3.19990 | 3.20005 | loop, run step (last 8 cycles) | schematic, every block |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0005 | -0.0009 | 0.0005 | loop, run step (16 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | +15.56 | +18.71 | +3.93 | loop, run step (degrees back from the step edge) | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | 3.19995 | 3.19981 | 3.20003 | loop, run step (last 8 cycles) | schematic, every block |
 | start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0027, 0 | -0.0013, 0 | -0.0022, 0 | loop, run step | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | agree.step_err_pct | <= 20 % | **381.9** | **840.5** | **70.5** | agree, attempt 3 (the ring started mid-swing), the model on the model bench's block runs; best, attempt 2: 48.9, 49.3, 48.5 (clean-clone run of commit 0debd5d) | model against schematic, every block |
+| agreement | loop.step_err_pct | <= 20 % | **40.51** | **43.16** | **174.76** | loop, run step against the model from the state the bench set (attempt 4); best 37.08 at tt by hand | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
-Figures in bold miss their limit; a bold dash is a row with no figure, because the model does not
-lock at ss_hot (and at tt loses the handover in some cold starts), or because the bench stopped. (d) The ringdrv deck sinks CTRL's current from one
-source set to idac's and gmprop's measured sink (pending: ringdrv-ctrl-sink).
+Figures in bold miss their limit. The ringdrv figures are those of the same deck run with
+`signoff sim --samples 10` at each corner (2026-12-23, schematic).
 
-The model's misses have one new cause beside the ring's noise. CTRL now answers a current step
-through a pole of 34 MHz at tt, 18.5 MHz at ss_hot and 185 MHz at ff_cold, with about 4.5 ns of
-dead time, since the ring's NVF and NVL helper nodes were decoupled with 0.5 pF against their
-loops' peaking, and gmprop's output rings for about 80 ns after a step. The model carries both
-now, and at ss_hot it no longer locks (pending: ring-helper-decoupling, gmprop-step-response).
-With gmprop's step read over 220 ns, the model at tt also leaves some cold starts unlocked after
-30 us and gives no handover figure (pending: lock_time). At ff_cold the model's figures moved
-between the clean-clone runs of commits 2939f51 and 29c67ee (bw_min 0.95 to 1.38 MHz, peaking
-2.55 to 1.86 dB, hold 2.11 to 1.95 MHz) on fitted parameters that moved by about 1e-5 of their
-value: bandwidth, peaking and hold are read from one seed with the plant's noise on (pending:
-model-response-seed). Every
-whole-deck run now starts the ring mid-swing, so the transistor runs start at the preset's
-frequency, where the ring had slipped 13 MHz slow at ss_hot. The loop bench's transistor figures
-come from the step run that it shares with the agree bench: from lock, a 10-degree reference step,
-and f_lock read over the last 8 of its 16 cycles, within 0.1 MHz of 3.2 GHz at every corner
-(doc/notes/loop-agree-shared-step.md). The agree bench's transistor loop now holds the step while the model, set to a frequency offset
-read over 4 ns before its first sampling edge, walks off it (pending: tarcs:spec:agreement). CTRL's
-answer to a current step, read by hand from the model bench's runs, rings at 104 to 136 MHz about
-a fast settled step, which the model's single pole misfits (doc/notes/ring-ctrl-resonance.md).
+The model now carries CTRL's answer as fitted on the ring alone (a delay of 1.92, 2.51 and 1.41 ns
+and a pole of 262, 224 and 275 MHz at tt, ss_hot and ff_cold, fit rms 0.95, 2.33 and 0.40%; loop
+bench's block runs in the same run), in place of the pole read from the kick deck, whose ring also
+carried the dividers and the detector's kicks (doc/notes/ring-ctrl-resonance.md,
+model-ctrl-step.md). With it every cold start locks at every corner within 18.2 us. The rows it
+still misses (least bandwidth, peaking at tt, hold, handover, jitter) rest on gmprop, whose own
+loops peak at 20 to 30 MHz and whose step overshoots 2.2 times (pending: gmprop-step-response), and
+on the ring's own noise. The loop bench's transistor figures and the agreement come from its one
+step run, started at the detector's measured zero: f_lock within 0.2 MHz of 3.2 GHz at every
+corner, the correction of the right sign, and step_err_pct of 40.5 to 174.8% (doc/notes/agree-step.md).
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
@@ -143,10 +135,10 @@ reruns a stopped run: ngspice's 'timestep too small' fails the bench, with the d
 named. benches/spice.py runs every bench's ngspice sessions, and benches/ringpoints.py the ring
 deck's points that the ring, loop and model benches share.
 
-The ringdrv bench carries the ring, its band banks, the driver's buffer, drv, the bondpads and
-100 ohm on transistors, but sinks CTRL's current from one source set to idac's and gmprop's
-measured sink, with their output capacitance, and drives the band bits through lshv's output
-resistance; that fixture stands on the pending list (ringdrv-ctrl-sink).
+The ringdrv bench (benches/ringdrv/ringdrv.py and its deck) carries the ring, its band banks
+through lshv, gmprop at zero input and idac with its static cells merged on CTRL, the driver's
+buffer, drv, the bondpads and 100 ohm on transistors, fed from the bias block, at 3.2 and 1.6 GHz
+(doc/notes/ringdrv-ctrl-blocks.md).
 
 Every bench prints its CPU time (cpu_min) at each corner, and .ci/run prints the sum, the wall time
 and nproc. The Makefile runs signoff with -j set to three quarters of nproc. Each bench corner
@@ -163,23 +155,21 @@ binary groups of the code, the loop decks outside the logic's window of 29 cells
 which is exact in a deck without mismatch, and the loop decks use KLU
 (doc/notes/loop-idac-merge.md).
 
-CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit d46b718
-(2026-12-22, started 18:46, 8 cores): 370.5 in all, 79 minutes of wall time (the spec check 60, the
-faults 18), against the budget's 360 and 60 (signoff/pending: ci-budget). The loop, agree and model
-benches share their preset, step run and block runs: each is run once a corner by whichever bench
-reaches it first and counted in that bench (here the loop bench ran the step run at tt and ss_hot,
-the agree bench at ff_cold, and the model bench the block runs everywhere).
+CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit 9f05043 (2026-12-23,
+started 01:48, 8 cores, with up to two more ngspice runs of a stop-rate study on the machine for
+part of it): 225.7 in all, 57 minutes of make test (the spec check 50, the faults 8), against the
+budget's 360 and 60 for this step and 300 and 50 before the layout and the flow (signoff/pending:
+ci-budget). Every bench makes what it uses at its corner; no bench reads another bench's runs.
 
-| bench | tt | ss_hot | ff_cold | budget a corner |
+| bench | tt | ss_hot | ff_cold | guide a corner |
 |---|---|---|---|---|
-| ring | 18.55 | 25.00 | 21.57 | 25 |
-| model (with the block runs) | 17.93 | 12.79 | 18.39 | 10 |
-| loop (settle, step, spur, preset) | 58.58 (19.07, 20.43, 11.54, 7.50) | 61.96 (19.64, 21.60, 12.44, 8.24) | 28.80 (20.65, -, -, 8.13) | 45 |
-| agree (step run where it ran it) | 0.04 | 0.05 | 27.50 (27.45) | 25 |
-| ringdrv with its 10 samples | 4.85 | 5.28 | 6.87 | 8 |
-| idac, idac_dither | 0.97, 3.80 | 0.73, 3.89 | 0.73, 3.81 | - |
-| logic (no corner) | 1.79 | | | - |
-| faults (all corners) | 46.59, of which the doubled-Gm fault's model bench 42.79 | | | 20 in all |
+| loop (settle, step, spur, preset; fit and the rest) | 40.45 (11.11, 13.34, 7.22, 4.31) | 40.48 (11.71, 13.19, 7.28, 4.70) | 36.75 (11.10, 15.99, -, 5.50) | 48 |
+| ring | 10.99 | 13.95 | 12.30 | 18 |
+| model | 7.65 | 7.06 | 7.87 | 8 |
+| ringdrv with its 10 samples | 5.06 | 4.89 | 6.09 | 6 |
+| idac, idac_dither | 0.38, 2.49 | 0.42, 2.58 | 0.43, 2.52 | 4 |
+| logic (no corner) | 0.72 | | | 2 |
+| faults (all corners) | 22.6, of which the doubled-Gm fault's model bench 20.3 | | | 24 in all |
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from
@@ -192,8 +182,8 @@ The project needs `signoff`, the project's tested sign-off command (installed on
 OPEN` means every failing item is on the pending list (signoff/pending), which CI prints.
 
 Set up and run the main job (the transistor loop at the typical corner, its figures, and the lock
-plot doc/plots/lock_tt.png); the loop bench at tt took 66 CPU-minutes and 32 minutes of wall time
-beside the rest of CI (clean-clone run of commit 29c67ee, 2026-12-22), less wall time with the eight
+plot doc/plots/lock_tt.png); the loop bench at tt took 40.5 CPU-minutes and 22 minutes of wall time
+beside the rest of CI (clean-clone run of commit 9f05043, 2026-12-23), less wall time with the eight
 workers that `make loop` gives it:
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt -r requirements-plots.txt && make build && make loop
@@ -222,7 +212,7 @@ Other targets are listed below.
   `python3 -m model PARAMS.json --seed 1`).
 - benches/: the command benches that signoff runs, each with its plain decks: ring.py (ring/),
   loop.py with stepmodel.py (loop/), model.py with modelfit.py (model/), logic/ (reset test and
-  cocotb bench), ringdrv/ (a deck with its post script). loopfig.py and ringfig.py hold the figures' reductions.
+  cocotb bench), ringdrv/ (a command bench with its deck). loopfig.py and ringfig.py hold the figures' reductions.
   cosim/ holds the logic's wrapper for ngspice's d_cosim, blocks/ the block design benches
   (`signoff sim benches/blocks/NAME.toml NAME`, crossings.toml for the corner crossings), and
   behavioural/ the stand-ins of the settling run.
