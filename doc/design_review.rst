@@ -587,7 +587,10 @@ names its bench and run; all come from the schematic.
        stays.
      - ctrl_pole_hz and ctrl_delay_s within 20% of a ring-alone step at every corner, with the
        fit's rms error.
-     - STATUS_T2
+     - Built: benches/model/ctrlstep.sp, fitted by modelfit.ctrl_fit in both the model and the
+       loop bench; delay 1.92, 2.51 and 1.41 ns and pole 262, 224 and 275 MHz at tt, ss_hot and
+       ff_cold, fit rms 0.95, 2.33 and 0.40% (clean-clone run of .ci/run of commit 9f05043, 2026-12-23); the ring's overshoot of 6 to 11% is not
+       a field (pending: model-fields, ring-helper-decoupling).
    * - T3
      - The loop, agree and model benches took each other's preset, step run and block runs from
        build/preset and build/fit; agree read 0.04 CPU-minutes at tt.
@@ -596,14 +599,17 @@ names its bench and run; all come from the schematic.
        code, runs its preset, settling, step and spur runs, and compares the model with its own
        step run (loop.step_err_pct). The agree bench and every shared folder are gone.
      - No bench reads another bench's folder; each cpu_min is the bench's own.
-     - STATUS_T3
+     - Built: benches/agree.py, build/preset, build/fit and spice.input_key are gone; the loop
+       bench runs its own block runs (benches/model.py, step_fields) and prints
+       loop.step_err_pct.
    * - T4
      - The model started the step from a frequency read 4 ns before its first sampling edge
        (-1.01 MHz at tt, -1.63 at ss_hot); step_err_pct read 382 and 840%.
      - major
      - The model takes no state read in mid-run (U1).
      - loop.step_err_pct at every corner, each attempt recorded.
-     - STATUS_T4
+     - Built (with U1); the row is missed: 40.51, 43.16 and 174.76% (clean-clone run of .ci/run of commit 9f05043, 2026-12-23);
+       five attempts recorded (doc/notes/agree-step.md; pending: tarcs:spec:agreement).
    * - T5
      - CI took 99.6, 110.6 and 86.1 minutes against 120; 370.5 CPU-minutes on this machine for a
        commit that took 200.9 on another.
@@ -612,14 +618,17 @@ names its bench and run; all come from the schematic.
        new gmprop; the model's temperature slide compiled, the kick deck with idac's static cells
        merged.
      - .ci/run's printed sum, wall time and nproc on a clean clone.
-     - STATUS_T5
+     - Met for this step: 225.7 CPU-minutes and 57 minutes of make test on 8 cores (clean-clone run of .ci/run of commit 9f05043, 2026-12-23);
+       300 and 50 not yet met (pending: ci-budget).
    * - T6
      - The ringdrv deck sank CTRL's current from one ideal source with 65 fF and drove the band
        bits through a resistor.
      - major
      - The deck carries gmprop at zero input, idac with its static cells merged and lshv.
      - ringdrv's duty rows at every corner and over the samples, with no ideal source on CTRL.
-     - STATUS_T6
+     - Built: ringdrv carries gmprop, idac merged and lshv (doc/notes/ringdrv-ctrl-blocks.md);
+       duty 49.75 to 49.80% and 49.29 to 50.57% over the samples (signoff sim with 10 samples,
+       2026-12-23); its steps chosen again from stop rates (doc/notes/ringdrv-fixed-step.md).
    * - U1
      - The step run started at the window's centre, 8 degrees from the detector's zero, so about
        1 MHz of pull-in was still running when the step came.
@@ -627,14 +636,17 @@ names its bench and run; all come from the schematic.
      - The step run starts at the detector's measured zero; the model starts at its first
        reference edge from the state the bench set and runs the same 17 cycles.
      - loop.step_err_pct at every corner with its attempts.
-     - STATUS_U1
+     - Built: the step run starts at the detector's zero (-7.97 degrees from the window's centre
+       against a zero at -8.03 at tt, loop bench by hand, 2026-12-22); the model starts from the
+       state the bench set (benches/stepmodel.py).
    * - U2
      - The CI guide's shares added to 302 against 300 and left out CTRL's ring-alone step pair,
        which both the loop and the model bench must run.
      - ordinary
      - A guide that adds up with margin, CTRL's pair counted in both benches.
      - .ci/run's printed sum and wall time.
-     - STATUS_T5
+     - Met for this step: 225.7 CPU-minutes and 57 minutes of make test on 8 cores (clean-clone run of .ci/run of commit 9f05043, 2026-12-23);
+       300 and 50 not yet met (pending: ci-budget).
    * - U3
      - With the detector's sine S-curve the hold range can't exceed beta fref / 2 pi: 2.94 MHz at
        the target beta.
