@@ -74,3 +74,47 @@ hand (2026-12-22, schematic, 4 workers, beside the agree bench): isf 171.5 and i
 CPU-s against 324.4 for the one process, 12.85 simulation CPU-minutes against 12.06, every figure
 equal to its printed digits, 8.71 minutes of wall time against 11.27. The saving is wall time
 alone; the model and agree benches now share these runs as well (doc/notes/model-agree-shared-fit.md).
+
+## CTRL's step on the ring alone, and the impulse-sensitivity deck cut to its train (2026-12-23)
+
+CTRL's step moved from the impulse-sensitivity deck to a deck of its own on the ring alone
+(doc/notes/model-ctrl-step.md), so isf.sp ends after its kick train, about 48 ring periods in place
+of 48 periods and 25 ns, and takes idac's cells merged as the ring deck does. The new pair costs a
+6 ns warm-up and two 27 ns runs. The isf and ctrlstep decks run at 4.8 ps at tt and the
+bias-after-rails runs at 0.64 ns at ss_hot (doc/notes/model-step-choice.md,
+doc/notes/model-start-rails-stops.md). No run is shared with another bench, so the bench's CPU is
+its own at every corner.
+
+The table compares the model bench at tt on the tree before these changes (commit cd86a9c) and
+after, run one after the other on the same machine, one ngspice worker each (TARCS_WORKERS=1, the
+kick and CTRL pairs side by side), schematic, 2026-12-23.
+
+| deck | before, CPU s | after, CPU s |
+|---|---:|---:|
+| impulse sensitivity (isf, isf_free) | 182.7 | 44.8 |
+| CTRL's step (ctrlstep_warm, ctrlstep, ctrlstep_free) | - | 86.2 |
+| detector (front, front_pden) | 76.6 | 65.1 |
+| ring points and drift (ring) | 56.2 | 54.7 |
+| ring start-up (start_ring) | 21.8 | 24.9 |
+| gmprop and idac (ctrl) | 22.9 | 22.7 |
+| gmprop's step (gmstep) | 11.9 | 12.8 |
+| bias after the rails (start_rails) | 11.1 | 17.9 |
+| comparator, noise | 14.9 | 15.9 |
+| simulation, CPU-min | 6.63 | 5.75 |
+| the model itself, CPU-min | 1.33 | 0.53 |
+
+The detector's runs did the same work in both, so their 65.1 against 76.6 s and the other decks'
+few seconds either way show how much the machine's load moved between the two runs. The model's own
+time fell with its temperature slide compiled (commit 0af0c49), not with these changes.
+
+The 8 CPU-minutes asked of a corner are not shown. The clean-clone run of commit d46b718 took 17.93
+at tt on a machine where the impulse-sensitivity pair alone took 173 CPU-s a run against 92 here,
+so the simulation after these changes would come to about 11 CPU-minutes there. The largest shares
+left are the CTRL step pair, the detector's ten windows, each of which starts with dynamic gmin
+stepping at its operating point (about 2.6 CPU-s a window at tt), and the ring points.
+
+A larger gmin factor (.options gminfactor=100 in every deck's setup) cut the detector's runs at tt
+from 65 to 36 CPU-s with its figures equal to five digits, and changed nothing at ss_hot, but at
+ff_cold it left the ring start-up run's operating point to ngspice's transient fallback, which
+stopped. It was dropped, and run_deck now fails any deck whose operating point falls back to a
+transient.

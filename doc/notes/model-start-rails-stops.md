@@ -10,22 +10,21 @@ step. The bench had not met this stop in its own runs, which take the loop's ban
 
 The bias-after-rails run of benches/model/start.sp (rails ramped in either order, 800 ns, code 32)
 ran at eight bands and both rail orders at each step below (ss_hot unless named, the corner's
-header and netlist from signoff's run folder, schematic, 2026-12-22). The stops came at 66 to 74 ns,
-while the first div2's bias output (IBDV1) dips from 1.85 to 1.25 V and comes back, or at 224 to
-258 ns, in xring.xqdb, xring.ebb, xring.nbb, xring.edl, xring.xqrd, xbias.xqv, xbufd.xq1,
-xc2c.xqe1 and sel2.
+header and netlist from signoff's run folder, schematic, 2026-12-22 and 23). The stops came at 66
+to 74 ns, while the first div2's bias output (IBDV1) dips from 1.85 to 1.25 V and comes back, or at
+254 to 258 ns, in xring.xqdb, xring.ebb, xring.nbb, xring.edf, xbias.xqv and tg3.
 
-| step | bands 0, 3, 4, 6, 8, 12, 16, 22, two orders | stops | stopped at band (order) |
+| step | runs (bands 0, 3, 4, 6, 8, 12, 16, 22, two orders) | stops | stopped at band (order) |
 |---|---|---|---|
-| 3.2 ns | 16 runs | 9 | 0 (0), 3 (0, 1), 8 (0, 1), 16 (0, 1), 22 (0) |
-| 2.56 ns | 16 runs | 2 | 3 (1), 22 (0) |
-| 2.048 ns | 16 runs | 1 | 0 (1) |
-| 1.6384 ns | 16 runs | 4 | 0 (1), 3 (1), 12 (1), 16 (1) |
-| 1.31 ns | 16 runs | 7 | 0 (1), 3 (1), 6 (0), 8 (0), 16 (0, 1), 22 (1) |
-| 0.8 ns | 16 runs | 1 | 22 (0) |
-| 0.64 ns | 16 runs | 0 | |
-| 3.2 ns, tt | 16 runs | 0 | |
-| 3.2 ns, ff_cold | 16 runs | 0 | |
+| 3.2 ns | 16 | 8 | 0 (0), 3 (0, 1), 8 (0, 1), 16 (0, 1), 22 (0) |
+| 2.56 ns | 16 | 3 | 6 (1), 16 (0), 22 (0) |
+| 2.048 ns | 16 | 1 | 0 (1) |
+| 1.6384 ns | 16 | 3 | 0 (1), 3 (1), 12 (1) |
+| 1.31 ns | 16 | 5 | 6 (0), 8 (0), 16 (0, 1), 22 (1) |
+| 0.8 ns | 16 | 1 | 22 (0) |
+| 0.64 ns | 16 | 0 | |
+| 3.2 ns, tt | 16 | 0 | |
+| 3.2 ns, ff_cold | 16 | 0 | |
 
 Band 4, where 3.2 GHz lies at code 32 at ss_hot, ran at every step.
 

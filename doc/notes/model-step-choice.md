@@ -49,18 +49,18 @@ and noise decks run no transient. A drift end at the corner's own temperature is
 Each deck ran at its fixed step at every corner over the twelve points of
 benches/model/heldout.csv, bands 0 to 22 at codes other than 32 and the loop's 24 to 31, which
 neither bench runs (`python3 benches/model.py --stop-rate DECK benches/model/heldout.csv`, the
-corner's header and netlist from signoff's run folder, 2026-12-22, schematic). ctrlstep's points
+corner's header and netlist from signoff's run folder, 2026-12-23, schematic). ctrlstep's points
 each ran the warm-up of 6 ns and the stepped and unstepped runs of 27 ns; isf's the kicked and
 free runs of about 48 periods. No run stopped.
 
 | deck | corner | step | runs | stops | CPU-min |
 |---|---|---|---|---|---|
-| ctrlstep | tt | 4.8 ps | 36 | 0 | 18.50 |
-| ctrlstep | ss_hot | 6 ps | 36 | 0 | 15.47 |
-| ctrlstep | ff_cold | 6 ps | 36 | 0 | 24.12 |
-| isf | tt | 4.8 ps | 24 | 0 | 12.37 |
-| isf | ss_hot | 6 ps | 24 | 0 | 11.27 |
-| isf | ff_cold | 6 ps | 24 | 0 | 13.96 |
+| ctrlstep | tt | 4.8 ps | 36 | 0 | 20.61 |
+| ctrlstep | ss_hot | 6 ps | 36 | 0 | 17.08 |
+| ctrlstep | ff_cold | 6 ps | 36 | 0 | 27.99 |
+| isf | tt | 4.8 ps | 24 | 0 | 13.76 |
+| isf | ss_hot | 6 ps | 24 | 0 | 12.44 |
+| isf | ff_cold | 6 ps | 24 | 0 | 13.09 |
 
 ## What was not run
 
