@@ -18,3 +18,9 @@ transient of the shared session, and the HBT decks' stops move with any such cha
 
 None kept: the deck stays one session, as before. Halving its wall time needs a stop rate over
 the deck's points at a step chosen for the split form.
+
+## Since (2026-12-23)
+
+The kick deck no longer carries the CTRL step, which moved to benches/model/ctrlstep.sp, and its
+runs take idac's static cells merged at 4.8 ps at tt and 6 ps at ss_hot and ff_cold, with no stop
+in 24 runs a corner (doc/notes/model-step-choice.md).

@@ -31,3 +31,9 @@ failed preset and a garbled file.
 The saving is the preset's CPU at each corner in whichever bench comes second, about 13.5
 CPU-minutes (9 for the preset pair, 2.8 for the slow run, 1.9 for the ring deck's points); the
 figures of the clean-clone run that follows this change are in README and signoff/pending.
+
+## Removed (2026-12-23)
+
+The sharing described here was taken out: benches share no results, so the loop bench runs its
+own preset, block runs and step run at each corner, and the agree bench is gone. The loop bench's
+step run gives both its own figures and loop.step_err_pct (doc/notes/agree-step.md, attempt 4).

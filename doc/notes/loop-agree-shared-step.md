@@ -80,3 +80,9 @@ At ff_cold the phase at the last edge is only 0.2 degrees above its value at the
 loop there takes the step out within a few cycles and the phase has come back through it by the
 last edge (the first transistor run read a correction of +24 of its 20 degrees there, an
 overshoot). The sign is right at every corner.
+
+## Removed (2026-12-23)
+
+The sharing described here was taken out: benches share no results, so the loop bench runs its
+own preset, block runs and step run at each corner, and the agree bench is gone. The loop bench's
+step run gives both its own figures and loop.step_err_pct (doc/notes/agree-step.md, attempt 4).

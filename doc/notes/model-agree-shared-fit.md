@@ -56,3 +56,9 @@ the agree bench at every corner after its step, with FileNotFoundError on fit/pa
 model bench had run the block runs first everywhere, so nothing had made the agree bench's fit
 folder, where it saves the model's parameters. In the run by hand the agree bench had run them
 itself. The bench now makes the folder before it saves. The run was stopped in its fault phase.
+
+## Removed (2026-12-23)
+
+The sharing described here was taken out: benches share no results, so the loop bench runs its
+own preset, block runs and step run at each corner, and the agree bench is gone. The loop bench's
+step run gives both its own figures and loop.step_err_pct (doc/notes/agree-step.md, attempt 4).
