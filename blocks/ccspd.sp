@@ -38,7 +38,7 @@ xmenp XNP PDEN DNP VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68
 xmepp XPP PDENB DPP VDD12 sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; enable: 2x the PMOS switch, whose weak drive it shares (source near 0.8 V)
 xmsnp SP SMP XNP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; switch: about 0.3 kohm on (below 1/gm), small drain on SP
 xmspp SP SMPB XPP VDD12 sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 3x the NMOS switch: its source sits near 0.8 V (body effect), so its drive is weak
-xcsp SP VSS cap_cmim w=4.5u l=4.5u  ; Cs 30 fF: 7 fF below the first cut, which restores the held gain that the enables' drain capacitance takes
+xcsp SP VSS cap_cmim w=3.9u l=3.9u  ; Cs 23 fF: the node as before, since gmprop's pair and input pole take 7 fF more of it (14 fF in all)
 xrlp SP VCM VSS rppd w=0.5u l=147u  ; leak, about 74 kohm: 9 % above the first cut, as the loop's node is 7 fF below it, so its tau stays put
 
 * --- SN leg (gate GN, from RN): a copy of the SP leg, with its own enables (no path between the legs)
@@ -48,7 +48,7 @@ xmenn XNN PDEN DNN VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68
 xmepn XPN PDENB DPN VDD12 sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; matched to xmepp
 xmsnn SN SMP XNN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; matched to xmsnp
 xmspn SN SMPB XPN VDD12 sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; matched to xmspp
-xcsn SN VSS cap_cmim w=4.5u l=4.5u  ; matched to xcsp
+xcsn SN VSS cap_cmim w=3.9u l=3.9u  ; matched to xcsp
 xrln SN VCM VSS rppd w=0.5u l=147u  ; matched to xrlp
 
 * --- wire loads

@@ -25,7 +25,7 @@ xpulse VDD12 VSS REF SEL2 SEL1 SEL0 SMP SMPB STB MID LATE pulse
 
 * detector, proportional path, comparator
 xccspd VDD12 VSS P1 N1 SMP SMPB PDEN VCM SP SN ccspd
-xgmprop VDD12 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IBGM CTRL gmprop
+xgmprop VDD12 VDD25 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IBGM CTRL gmprop
 xcmp VDD12 VSS IBCMP SP SN STB DEC cmp
 
 * integral DAC

@@ -68,9 +68,9 @@ rsp SP VCM {rleak}
 rsn SN VCM {rleak}
 .ends
 
-.subckt gmprop_bhv VDD12 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL gm=5u iq=16u
+.subckt gmprop_bhv VDD12 VDD25 VSS SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL gm=7.3u iq=26u
 rib IB VSS 10k
-bg CTRL VSS i = {iq} + {gm} * 0.5 * pow(1.1, (v(TRIM3)*8 + v(TRIM2)*4 + v(TRIM1)*2 + v(TRIM0)) / v(VDD12)) * limit(v(SP) - v(SN), -0.15, 0.15)
+bg CTRL VSS i = {iq} + {gm} * pow(1.1, (v(TRIM3)*8 + v(TRIM2)*4 + v(TRIM1)*2 + v(TRIM0)) / v(VDD12) - 7) * limit(v(SP) - v(SN), -1, 1)
 .ends
 
 * cmp: the sign of SP - SN taken at STB's rising edge and held.

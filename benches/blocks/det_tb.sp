@@ -39,9 +39,9 @@ crefb refb 0 10f
 cstb stb 0 30f
 cmid mid 0 10f
 clate late 0 10f
-* gmprop's and the comparator's inputs on SP and SN
-csp sp 0 5f
-csn sn 0 5f
+* gmprop's (about 7 fF more than before) and the comparator's inputs on SP and SN
+csp sp 0 12f
+csn sn 0 12f
 * charge injection for the node capacitance: +2 fC into SP and -2 fC from SN at 20 ns; it is switched
 * on only in the run with PDEN low (SP = SN = VCM, quiet between windows)
 iinjp 0 sp PULSE(0 {20u*(1-pden)} 20n 10p 10p 90p 1)

@@ -39,7 +39,7 @@ rt0 T0S TRIM0 1k
 vctrl CTRLS 0 2.1
 rctrl CTRLS CTRL 1
 
-xdut VDD12 0 SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL gmprop
+xdut VDD12 VDD25 0 SP SN TRIM3 TRIM2 TRIM1 TRIM0 IB CTRL gmprop
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ vtrim3 trim3 0 {vdd * trim3}
 vtrim2 trim2 0 {vdd * trim2}
 vtrim1 trim1 0 {vdd * trim1}
 vtrim0 trim0 0 {vdd * trim0}
-xgm   vdd12 0 sp sn trim3 trim2 trim1 trim0 ibgm ctrl gmprop
+xgm   vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm ctrl gmprop
 vctrl ctrl 0 2.1
 xcmp  vdd12 0 ibcmp sp sn stb dec cmp
 

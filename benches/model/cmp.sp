@@ -46,8 +46,11 @@ esp   sps vcm half 0 1
 esn   sns vcm half 0 -1
 xrlp  sps sp 0 rppd w=0.5u l=147u
 xrln  sns sn 0 rppd w=0.5u l=147u
-xcsp  sp 0 cap_cmim w=4.5u l=4.5u
-xcsn  sn 0 cap_cmim w=4.5u l=4.5u
+xcsp  sp 0 cap_cmim w=3.9u l=3.9u
+xcsn  sn 0 cap_cmim w=3.9u l=3.9u
+* gmprop's input, 14 fF from 1 to 100 MHz
+cgmp  sp 0 14f
+cgmn  sn 0 14f
 
 xcmp  vdd12 0 ibcmp sp sn stb dec cmp
 cdec  dec 0 10f

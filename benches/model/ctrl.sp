@@ -48,7 +48,7 @@ xrlp sps sp 0 rppd w=0.5u l=147u
 xrln sns sn 0 rppd w=0.5u l=147u
 
 * ---- gmprop and idac into the ring's CTRL, each through a 0 V probe --------------------------
-xgm   vdd12 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
+xgm   vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
 vpgm  ctrl cgm 0
 xidac vdd12 0 ibdac rcbyp cdac
 + t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48 t47 t46 t45 t44 t43 t42 t41 t40

@@ -61,7 +61,7 @@ vldrv ibdrv  0 1.5
 xrx   vdd12 0 refin ref refb refrx
 xpu   vdd12 0 ref sel2 sel1 sel0 smp smpb stb mid late pulse
 xpd   vdd12 0 rp rn smp smpb pden vcm sp sn ccspd
-xgm   vdd12 0 sp sn trim3 trim2 trim1 trim0 ibgm ctrl gmprop
+xgm   vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm ctrl gmprop
 xcmp  vdd12 0 ibcmp sp sn stb dec cmp
 * gmprop's output into the ring's CTRL level
 vctrl ctrl 0 {vctrl}

@@ -42,7 +42,7 @@ esp  sp  vcm vdn 0 0.5
 esn  sn  vcm vdn 0 -0.5
 
 * ---- gmprop into CTRL through a 0 V probe -----------------------------------------------------
-xgm   vdd12 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
+xgm   vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
 vpgm  ctrl cgm 0
 xqcd  vdd25 vdd25 ncd 0 npn13G2 Nx=1 m=3 selft=0
 xrc   ncd ctrl 0 rppd w=1u l=7.7u

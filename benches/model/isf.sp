@@ -54,7 +54,7 @@ vibcmp ibcmp 0 0.6
 vibc2c ibc2c 0 {vdd25 - 1.2}
 
 * ---- control path: gmprop at zero input, idac at the code --------------------------------------
-xgm vdd12 0 vcm vcm trim3 trim2 trim1 trim0 ibgm ctrl gmprop
+xgm vdd12 vdd25 0 vcm vcm trim3 trim2 trim1 trim0 ibgm ctrl gmprop
 * idac's 63 cells in six groups of m = 1 .. 32 instances of idac_cell, code k on the groups of its
 * binary digits, as the ring deck writes them (doc/notes/loop-idac-merge.md). Each group's input
 * comes through 1 kohm / m, one logic driver a cell.

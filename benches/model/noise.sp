@@ -45,7 +45,7 @@ vtap tap 0 {tapcm}
 xrsp tap rp 0 rppd w=4u l=4.35u
 xrsn tap rn 0 rppd w=4u l=4.35u
 xpd   vdd12 0 rp rn smp smpb pden vcm sp sn ccspd
-xgm   vdd12 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
+xgm   vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
 vpgm  ctrl cgm 0
 xidac vdd12 0 ibdac rcbyp cdac
 + t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48 t47 t46 t45 t44 t43 t42 t41 t40

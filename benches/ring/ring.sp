@@ -55,7 +55,7 @@ vibcmp ibcmp 0 0.6
 vibc2c ibc2c 0 {vdd25 - 1.2}
 
 * ---- control path: gmprop at zero input, idac at the point's code ----------------------------
-xgm vdd12 0 vcm vcm trim3 trim2 trim1 trim0 ibgm ctrl gmprop
+xgm vdd12 vdd25 0 vcm vcm trim3 trim2 trim1 trim0 ibgm ctrl gmprop
 * idac as its own core and cells, the 63 cells in six groups of m = 1, 2, 4, 8, 16 and 32 instances
 * of idac_cell: code k turns on the groups of its binary digits. Every cell of a group shares every
 * terminal voltage, and the deck has no mismatch, so this is idac at code k to 1 part in 1e8 (op at

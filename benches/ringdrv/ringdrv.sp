@@ -54,7 +54,7 @@ vibc2c ibc2c  0 {vdd25 - 1.2}
 
 * ---- CTRL: gmprop at zero input, idac at the code ------------------------------------------------
 * gmprop reads the held detector, whose leak keeps SP = SN = VCM.
-xgm vdd12 0 sp sn trim3 trim2 trim1 trim0 ibgm ctrl gmprop
+xgm vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm ctrl gmprop
 * idac as its own core and cells: the cells that are on as one instance of idac_cell with m = code,
 * those off as one with m = 63 - code, each input through 1 kohm / m, one logic driver a cell. The
 * kit scales every MOS draw by 1 / sqrt(m), so a group draws the mean of its cells and the DAC's
