@@ -253,13 +253,13 @@ foreach nrate 32 16
     set fring = 3.2e9
     set tring = 312.5p
     set tstep = 5p
-    set tcal = 2.5n
+    set tcal = 4n
     alter vsel2 dc = $&vddc
   else
     set fring = 1.6e9
     set tring = 625p
     set tstep = 10p
-    set tcal = 3n
+    set tcal = 4n
     alter vsel2 dc = 0
   end
   alter @vrp[sin] = [ 2.3 0.2 $fring 0 0 0 ]

@@ -1,0 +1,73 @@
+# gmprop: the follower loops peaked, replaced by one degenerated pair
+
+## 1. Failure
+
+The first gmprop forced the two ends of an rppd string to SP and SN with two PMOS followers, each
+inside an OTA loop. Into the ring's CTRL network at TRIM 7, Gm(f) / Gm(0) read 1.17, 3.45 and 0.96
+at 5, 20 and 50 MHz at tt, 1.23, 2.48 and 0.46 at ss_hot, and 1.14, 2.82 and 1.63 at ff_cold (3.65 at
+30 MHz). Those are AC runs of the design review (schematic, 2026-12-22). The model bench's step run
+showed the same peak as a 2.15 times overshoot near 15 ns and 80 ns to settle
+(doc/notes/model-gmprop-step.md). The block was also linear only to +0.44 / -0.22 V at tt
+(doc/notes/gmprop-hold-range.md), against the detector's 0.70 V peak at N = 32 and 0.95 V at N = 16.
+
+## 2. Cause
+
+Each OTA's mirror load (w = 5u, l = 4u, m = 2, about 80 um2 of gate at 1 uA) put a pole near 4 MHz
+inside a loop whose unity gain was about 60 MHz, so both loops rang. The linear range was set by
+headroom, because a PMOS follower on 1.2 V can't pull its string end below its own Vsg, and the
+NMOS trim trees stopped conducting above about 0.7 V.
+
+## 3. Fix
+
+gmprop is now one sg13_hv PMOS pair on the 2.5 V rail, with SP and SN on its gates, split 100 uA
+tails and an rppd string between its sources (gm R/2 about 10). Each side's drain is split by
+width, and the share that goes on is set by TRIM2..0. Side A's share enters the summing node
+directly and side B's share leaves it through a 1:1 mirror, so nothing in the block closes a loop.
+TRIM3 shorts the middle third of the string with one switch that sits at the pair's common mode.
+The block holds 45 MOS devices in place of 95, and the two 30-device trim trees are gone.
+
+The first version of the pair still failed in a scratch testbench of the block alone (schematic,
+2026-12-23), in the ways listed below.
+
+| Attempt | Failure | Cause | Change |
+|---|---|---|---|
+| tails straight onto the sources | Gm(100 MHz) / Gm(0) 1.17 to 1.19 at TRIM 0 and 7 | the tails' drain capacitance bypasses the string above 20 MHz | sg13_hv cascodes between tail and source |
+| pair's wells on VDD25 | Gm 25% low, 1.29 at 100 MHz, 30% expansion at 1.4 V | body effect: lower gm, less headroom | wells back on the sources |
+| cascoded tails | 1.2 times peak at 300 to 600 MHz and 16% step overshoot at TRIM 0 and 7 | the long string's own capacitance | 15 kohm and 11 fF on each input (pole near 400 MHz) |
+| 1 um drain-group switches | 13% compression at -0.75 V at ss_cold | the switch dropped 0.45 V, so the group's drain reached the pair's triode edge | 4 um switches |
+| Iq sunk from NX | rest current moved 0.46 uA with TRIM, 40 mV of offset | NX follows DB, so the Iq sink's Vds changed with TRIM | Iq runs down the cascode's level shift into DB and through the mirror |
+
+The figures after the fix are listed below. They come from the gmprop bench
+(benches/gmprop/gmprop.sp, schematic, 2026-12-23): TRIM 0, 7 and 15 into the ring's CTRL network,
+SP and SN behind 1 kohm with the hold capacitor and the leak, and the large signal with refrx,
+pulse, ccspd and cmp running at the S-curve's peak.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Gm at TRIM 7 (uA/V) | 7.31 | 6.35 | 8.30 |
+| Gm at TRIM 0 / 15 over TRIM 7 | 0.536 / 2.04 | 0.541 / 2.05 | 0.533 / 2.04 |
+| largest Gm(f) / Gm(0) to 100 MHz | 1.000 | 1.000 | 1.000 |
+| smallest Gm(f) / Gm(0) to 100 MHz | 0.952 | 0.935 | 0.965 |
+| 5% settling after 20 mV (ns) | 2.07 | 2.38 | 1.79 |
+| overshoot (%) | 0.01 | 0.01 | 0.01 |
+| detector's peak at N = 32 / 16 (V) | 0.70 / 0.95 | 0.55 / 0.81 | 0.73 / 0.99 |
+| cycle-mean output against Gm times input, worst (%) | 0.84 | 1.71 | 0.49 |
+| offset (mV) | 1.09 | 3.60 | -0.78 |
+| rest current Iq (uA) | 25.6 | 28.5 | 25.5 |
+
+The input now loads each sample node with about 14 fF (7 fF more than before), so ccspd's hold
+capacitor went from 30 to 23 fF to keep the node.
+
+The same bench at the four corner crossings (benches/blocks/crossings.toml, outside CI, schematic,
+2026-12-23) is listed below. The bias currents spread over the crossings, and Iq and the tails with
+them, but no row of the bench is missed.
+
+| Figure | slow_cold | fast_hot_low | fast MOS, slow passives | slow MOS, fast passives |
+|---|---|---|---|---|
+| Gm at TRIM 7 (uA/V) | 6.74 | 7.60 | 6.67 | 8.09 |
+| smallest Gm(f) / Gm(0) to 100 MHz | 0.940 | 0.959 | 0.940 | 0.961 |
+| 5% settling (ns) | 2.34 | 1.88 | 2.30 | 1.86 |
+| detector's peak at N = 32 / 16 (V) | 0.46 / 0.80 | 0.50 / 0.70 | 0.68 / 0.93 | 0.60 / 0.90 |
+| cycle-mean output against Gm times input, worst (%) | 1.49 | 0.40 | 0.86 | 1.01 |
+| offset (mV) | 2.07 | 2.63 | 0.10 | 2.02 |
+| rest current Iq (uA) | 16.2 | 39.6 | 23.4 | 28.3 |
