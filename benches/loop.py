@@ -168,8 +168,8 @@ SAMPLE_NODES = [("ccspd", "xtop.sp"), ("ccspd", "xtop.sn")]
 # div48's dynamic flops at the operating point, where D4 stands still: each flop's output low and
 # its stage-2 node high. Without them the whole deck's operating point fails every fallback at
 # ss_hot, the transient one included (doc/notes/div48-tspc.md).
-DIV48_LOW = ("o0", "o1", "o2", "o3", "dq", "e1a", "e1", "e2a", "e2", "e3a", "e3")
-DIV48_HIGH = ("xf0", "xf1", "xf2", "xf3", "xfd", "xfs1a", "xfs1b", "xfs2a", "xfs2b", "xfs3a", "xfs3b")
+DIV48_LOW = ("o0", "o1", "o2", "o3", "dq")
+DIV48_HIGH = ("xf0", "xf1", "xf2", "xf3", "xfd")
 # the slow run: the whole deck with the blocks that hold no slow node taken from their stand-ins
 SLOW_STAND_INS = {"refrx", "pulse", "cmp", "cml2cmos", "div48"}
 SLOW_RUN = 30e-9            # the ring with an ideal sink moves under 0.05 MHz a 5 ns window by 27 ns (tt)

@@ -3,13 +3,14 @@ div: divider chain bench (cmlbuf, div2 x2, cml2cmos, div48), div48 codes, first 
 * VDD25, 200 ohm source impedance) -> cmlbuf -> div2 (IB 50 uA) -> div2 (IB 30 uA) -> cml2cmos ->
 * div48 (SEL = 4) -> DIV into 10 fF (the logic). Each block is loaded by the next one.
 * A second div48 (xt, own 1.2 V source so it stays out of the chain's currents) checks every code
-* at 1.3 GHz from a kit-inverter clock driver, SEL stepped 0, 1, 2, 3, 4, 7 through 1 kohm.
+* at 1.3 GHz from a kit-inverter clock driver, SEL stepped 0, 1, 2, 3, 4, 7, 5, 6 through 1 kohm.
 * Bias currents: ideal sinks from each IB pin stand in for the bias block's hv cascodes.
 * Runs (all in .control): 1. ac, cmlbuf input capacitance; 2. tran 42 ns, the chain at 3.2 GHz, with
 * the worst forward Vbc of each div2's latch devices from the operating point on;
-* 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0, 8.0 GHz (first div2's division); 4. tran 139 ns,
-* the chain held static (the div2 unbiased), xt at 1.3 GHz through the codes; 5. tran 65 ns, as 4 but
-* xt at 0.4 GHz (the slowest D4, ring at 1.6 GHz) with codes 4, 5, 7, for the dynamic flops' hold.
+* 3. tran 6 ns each, the chain at 3.8, 4.3, 5.0, 6.0, 8.0 GHz (first div2's division);
+* 4. tran 197 ns, the chain held static (the div2 unbiased), xt at 1.3 GHz through the codes;
+* 5. tran 65 ns, as 4 but xt at 0.4 GHz (the slowest D4, ring at 1.6 GHz) with codes 4 to 7 in turn,
+* for the dynamic flops' hold.
 * Deterministic start: each div2's DC point is the balanced (metastable) state, and .ic on a latch
 * node does not converge in this deck, so a 5 fC kick into each div2's QP at 50 ps breaks the
 * symmetry (noise does it in silicon); every div48 flip-flop gets .ic (output net low, stage-2 node
@@ -49,7 +50,9 @@ xbuf v25b 0 ip in bp bn ibb cmlbuf
 xd1 v25d1 0 bp bn q1p q1n ibd1 div2
 xd2 v25d2 0 q1p q1n q2p q2n ibd2 div2
 xc v25c v12c 0 q2p q2n d4 ibc cml2cmos
-xdv v12dv 0 d4 sel2 sel1 sel0 div div48
+* 0 V meter in D4 for div48's clock charge
+Vmd4 d4 d4dv 0
+xdv v12dv 0 d4dv sel2 sel1 sel0 div div48
 * SEL = 4 from the logic's drivers (1 kohm)
 Rs2 vdd12 sel2 1k
 Rs1 sel1 0 1k
@@ -66,11 +69,14 @@ xk2n ckt ckt1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xk2p ckt ckt1 vdd12t vdd12t sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xt vdd12t 0 ckt selt2 selt1 selt0 divt div48
 Cdivt divt 0 10f
-* codes 0, 1, 2, 3, 4, 7 from 0, 18.462, 36.923, 58.462, 83.077, 110.769 ns (cycle counts 24, 24,
-* 28, 32, 36, 37 at 1.3 GHz: 3 + N(old) + N(new) cycles to settle, then one period and margin);
+* codes 0, 1, 2, 3, 4, 7, 5, 6 from 0, 18.462, 36.923, 58.462, 83.077, 110.769, 139.231, 167.692 ns
+* (segments of 24, 24, 28, 32, 36, 37, 37, 37 cycles at 1.3 GHz; each count is read from 12 or more
+* cycles after its change, where the counter needs at most five to join its cycle);
 * held low (ack = 0) outside the code runs; slow = 1 sets SEL2 from the start (run 5)
-Vst0 st0 0 pwl(0 0 18.462n 0 18.512n {vdd*ack} 36.923n {vdd*ack} 36.973n 0 58.462n 0 58.512n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack})
-Vst1 st1 0 pwl(0 0 36.923n 0 36.973n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack})
+Vst0 st0 0 pwl(0 0 18.462n 0 18.512n {vdd*ack} 36.923n {vdd*ack} 36.973n 0 58.462n 0 58.512n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack}
++ 167.692n {vdd*ack} 167.742n 0)
+Vst1 st1 0 pwl(0 0 36.923n 0 36.973n {vdd*ack} 83.077n {vdd*ack} 83.127n 0 110.769n 0 110.819n {vdd*ack} 139.231n {vdd*ack}
++ 139.281n 0 167.692n 0 167.742n {vdd*ack})
 Vst2 st2 0 pwl(0 {vdd*slow} 83.077n {vdd*slow} 83.127n {vdd*ack})
 Rst0 st0 selt0 1k
 Rst1 st1 selt1 1k
@@ -80,14 +86,10 @@ Rst2 st2 selt2 1k
 * start kicks: 50 uA for 100 ps into each div2's QP
 Ik1 0 q1p pulse(0 50u 50p 20p 20p 80p 1)
 Ik2 0 q2p pulse(0 50u 50p 20p 20p 80p 1)
-.ic v(xdv.o0)=0 v(xdv.o1)=0 v(xdv.o2)=0 v(xdv.o3)=0 v(xdv.dq)=0 v(xdv.e1a)=0 v(xdv.e1)=0
-+ v(xdv.e2a)=0 v(xdv.e2)=0 v(xdv.e3a)=0 v(xdv.e3)=0 v(xdv.xf0.y)={vdd} v(xdv.xf1.y)={vdd}
-+ v(xdv.xf2.y)={vdd} v(xdv.xf3.y)={vdd} v(xdv.xfd.y)={vdd} v(xdv.xfs1a.y)={vdd} v(xdv.xfs1b.y)={vdd}
-+ v(xdv.xfs2a.y)={vdd} v(xdv.xfs2b.y)={vdd} v(xdv.xfs3a.y)={vdd} v(xdv.xfs3b.y)={vdd}
-.ic v(xt.o0)=0 v(xt.o1)=0 v(xt.o2)=0 v(xt.o3)=0 v(xt.dq)=0 v(xt.e1a)=0 v(xt.e1)=0 v(xt.e2a)=0
-+ v(xt.e2)=0 v(xt.e3a)=0 v(xt.e3)=0 v(xt.xf0.y)={vdd} v(xt.xf1.y)={vdd} v(xt.xf2.y)={vdd}
-+ v(xt.xf3.y)={vdd} v(xt.xfd.y)={vdd} v(xt.xfs1a.y)={vdd} v(xt.xfs1b.y)={vdd} v(xt.xfs2a.y)={vdd}
-+ v(xt.xfs2b.y)={vdd} v(xt.xfs3a.y)={vdd} v(xt.xfs3b.y)={vdd}
+.ic v(xdv.o0)=0 v(xdv.o1)=0 v(xdv.o2)=0 v(xdv.o3)=0 v(xdv.dq)=0 v(xdv.xf0.y)={vdd}
++ v(xdv.xf1.y)={vdd} v(xdv.xf2.y)={vdd} v(xdv.xf3.y)={vdd} v(xdv.xfd.y)={vdd}
+.ic v(xt.o0)=0 v(xt.o1)=0 v(xt.o2)=0 v(xt.o3)=0 v(xt.dq)=0 v(xt.xf0.y)={vdd}
++ v(xt.xf1.y)={vdd} v(xt.xf2.y)={vdd} v(xt.xf3.y)={vdd} v(xt.xfd.y)={vdd}
 
 .control
 set num_threads=1
@@ -179,6 +181,61 @@ end
 echo "f_d4_mhz = $&f_d4_mhz"
 echo "duty_d4_pct = $&duty_d4_pct"
 echo "n_chain = $&n_chain"
+* DIV's delay from the D4 rising edge before it (50% to 50%), and its 10-90% edges, second pulse
+let vlo = 0.1*v(vdd12)[0]
+let vhi = 0.9*v(vdd12)[0]
+let t_ck = -1
+let tdr1 = -1
+let tdr2 = -1
+let tdf1 = -1
+let tdf2 = -1
+let t_back = tdv1 - 1/f_d4_mhz*1e-6
+if t_back > 0
+  meas tran t_ck when v(d4)=$&vmid rise=1 td=$&t_back
+end
+meas tran tdr1 when v(div)=$&vlo rise=2
+meas tran tdr2 when v(div)=$&vhi rise=2
+meas tran tdf1 when v(div)=$&vhi fall=2
+meas tran tdf2 when v(div)=$&vlo fall=2
+let div_delay_ps = 1e12*(tdv1-t_ck)
+let div_rise_ps = 1e12*(tdr2-tdr1)
+let div_fall_ps = 1e12*(tdf2-tdf1)
+if t_ck < 0
+  let div_delay_ps = -1
+end
+if t_ck > tdv1
+  let div_delay_ps = -1
+end
+if tdv1 < 0
+  let div_delay_ps = -1
+end
+if tdr1 < 0
+  let div_rise_ps = -1
+end
+if tdr2 < tdr1
+  let div_rise_ps = -1
+end
+if tdf1 < 0
+  let div_fall_ps = -1
+end
+if tdf2 < tdf1
+  let div_fall_ps = -1
+end
+echo "div_delay_ps = $&div_delay_ps"
+echo "div_rise_ps = $&div_rise_ps"
+echo "div_fall_ps = $&div_fall_ps"
+* D4's load: charge into div48's D4 pin while it rises, per D4 cycle, over V(VDD12)
+let id4pos = 0.5*(i(vmd4)+abs(i(vmd4)))
+let qd4 = -1
+meas tran qd4 integ id4pos from=$&tdv1 to=$&tdv2
+let c_d4_ff = 1e15*qd4/((tdv2-tdv1)*f_d4_mhz*1e6*v(vdd12)[0])
+if qd4 < 0
+  let c_d4_ff = -1
+end
+if tdv2 < 0
+  let c_d4_ff = -1
+end
+echo "c_d4_ff = $&c_d4_ff"
 * swings (single-ended peak to peak) and D4 levels, after 10 ns
 meas tran bmax max v(bp) from=10n to=42n
 meas tran bmin min v(bp) from=10n to=42n
@@ -438,13 +495,13 @@ reset
 * clock they run free: their bias is cut for this run
 alter Ibd1 dc = 0
 alter Ibd2 dc = 0
-tran 15p 139.3n 0 15p
+tran 15p 196.5n 0 15p
 let vmt = 0.5*v(vdd12t)[0]
 * code: measurement start (tA) and segment end (cycles at 1.3 GHz)
-compose tas values 14 36 62 92 126 163
-compose tends values 24 48 76 108 144 181
+compose tas values 14 36 62 92 126 163 200 237
+compose tends values 24 48 76 108 144 181 218 255
 let k = 0
-foreach c 0 1 2 3 4 7
+foreach c 0 1 2 3 4 7 5 6
   let tav = tas[k]/1.3e9
   let tev = tends[k]/1.3e9
   let w1 = -1
@@ -462,7 +519,7 @@ foreach c 0 1 2 3 4 7
   let k = k + 1
 end
 
-* ===== 5. div48 hold at the slowest D4: xt at 0.4 GHz, codes 4, 5, 7 (all N = 8), chain static =====
+* ===== 5. div48 hold at the slowest D4: xt at 0.4 GHz, codes 4 to 7 (all N = 8), chain static =====
 * every dynamic node floats for up to half a D4 period (1.25 ns); a node that droops shows as a wrong
 * count or as DIV leaving its low level between pulses
 alterparam fck=0.4e9

@@ -131,10 +131,9 @@ Cw_div div 0 10f
 
 * div48's dynamic flops where D4 stands still at the operating point: outputs low, stage-2 nodes
 * high (with the rails up); without them the operating point fails at ss_hot
-.ic v(xdiv48.o0)=0 v(xdiv48.o1)=0 v(xdiv48.o2)=0 v(xdiv48.o3)=0 v(xdiv48.dq)=0 v(xdiv48.e1a)=0
-+ v(xdiv48.e1)=0 v(xdiv48.e2a)=0 v(xdiv48.e2)=0 v(xdiv48.e3a)=0 v(xdiv48.e3)=0
-+ v(xdiv48.xf0.y)={vdd*oscillate} v(xdiv48.xf1.y)={vdd*oscillate} v(xdiv48.xf2.y)={vdd*oscillate} v(xdiv48.xf3.y)={vdd*oscillate} v(xdiv48.xfd.y)={vdd*oscillate} v(xdiv48.xfs1a.y)={vdd*oscillate}
-+ v(xdiv48.xfs1b.y)={vdd*oscillate} v(xdiv48.xfs2a.y)={vdd*oscillate} v(xdiv48.xfs2b.y)={vdd*oscillate} v(xdiv48.xfs3a.y)={vdd*oscillate} v(xdiv48.xfs3b.y)={vdd*oscillate}
+.ic v(xdiv48.o0)=0 v(xdiv48.o1)=0 v(xdiv48.o2)=0 v(xdiv48.o3)=0 v(xdiv48.dq)=0
++ v(xdiv48.xf0.y)={vdd*oscillate} v(xdiv48.xf1.y)={vdd*oscillate} v(xdiv48.xf2.y)={vdd*oscillate}
++ v(xdiv48.xf3.y)={vdd*oscillate} v(xdiv48.xfd.y)={vdd*oscillate}
 
 * ---- noise that starts the ring, and the end of the run ------------------------------------------------------------------
 inoise n1 p1 dc {1u*oscillate}
