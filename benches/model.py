@@ -96,9 +96,8 @@ SLOW = (("xring.nvd", "xring.nvc", "xring.g2p", "xring.g2n", "xring.g3p", "xring
 # gmprop's step response: SP - SN stepped by GM_STEP_V, read over GM_HORIZON
 GM_STEP_V = 0.02            # inside the linear range at every trim
 GM_JUMP = 2e-9
-GM_HORIZON = 100e-9         # it rings for about 60 ns at tt (TRIM 5)
-GM_RUN = 220e-9             # run after the step, whose last quarter gives the settled change: at
-                            # ss_hot the ringing still swings 10% at 100 ns
+GM_HORIZON = 10e-9          # one reference cycle: within 0.1% of its settled change by 4 ns at tt
+GM_RUN = 20e-9              # run after the step, whose last quarter gives the settled change
 GM_STEP_TRIM = 7            # the model bench's: the curve's TRIM
 LOOP_TRIM = 5               # the loop bench's
 
@@ -438,6 +437,8 @@ def step_values(results, values, shown):
     """The Params fields and the readings of the step jobs' results."""
     if "ctrl" in results:
         values.update(results["ctrl"])
+        shown["gm_offset_mv"] = f"{1e3 * values['gm_offset_v']:.3f}"
+        shown["gm_curve_span_v"] = f"{modelfit.curve_span(values['gm_vdiff_v']):.3f}"
     if "cmp" in results:
         values["cmp_offset_v"] = results["cmp"]
     if "gmstep" in results:
@@ -445,6 +446,7 @@ def step_values(results, values, shown):
         step = np.asarray(values["gm_step"])
         grid = np.asarray(values["gm_step_s"])
         shown["gm_step_half_ns"] = f"{grid[np.argmax(step >= 0.5)] * 1e9:.2f}"
+        shown["gm_step_settle_ns"] = f"{modelfit.step_settle(grid, step) * 1e9:.2f}"
         shown["gm_step_peak"] = f"{step.max():.3f}"
     if "ctrlstep" in results:
         tap = results["ctrlstep"]
@@ -587,6 +589,8 @@ def main():
         print(f"cpu_min = {spice.CPU.seconds / 60:.2f}")
         return 1
     params.save(folder / "params.json")
+    for name, value in modelfit.tracking(params.kpd_v_per_rad(), params.gm_a_per_v[7], params.icell_a).items():
+        print(f"{name} = {value:.5g}")
 
     # the model on the fitted parameters
     child = subprocess.run([sys.executable, "-m", "model", str(folder / "params.json"), "--seed", "1"], cwd=ROOT,

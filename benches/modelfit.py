@@ -374,6 +374,36 @@ def gm_curve(vdiff, isink, offset):
     return x.tolist(), current.tolist()
 
 
+def tracking(kpd_v_per_rad, gm7_a_per_v, icell_a):
+    """The trim's figures: Kpd, Gm at TRIM 7 and Icell in the units printed, and Kpd Gm7 / Icell in
+    1/rad, the ratio that the trim holds across corners."""
+    values = (kpd_v_per_rad, gm7_a_per_v, icell_a)
+    if any(isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) or not math.isfinite(v) or v <= 0
+           for v in values):
+        raise FitError(f"trim ratio: Kpd, Gm7 and Icell must be positive numbers, not {values!r}")
+    kpd, gm7, icell = (float(v) for v in values)
+    return {"kpd_v_per_rad": kpd, "gm7_ua_per_v": 1e6 * gm7, "icell_ua": 1e6 * icell,
+            "kpd_gm_per_icell": kpd * gm7 / icell}
+
+
+def curve_span(vdiff):
+    """The input that the large-signal curve covers on both sides of zero, in V."""
+    vdiff = np.asarray(vdiff, dtype=float)
+    if vdiff.ndim != 1 or len(vdiff) < 2 or not np.all(np.isfinite(vdiff)) or not vdiff[0] < 0 < vdiff[-1]:
+        raise FitError("gmprop: the curve does not span zero")
+    return float(min(-vdiff[0], vdiff[-1]))
+
+
+def step_settle(grid, step, tolerance=0.05):
+    """Time from the input's step after which the normalised step response stays within a share
+    `tolerance` of its settled value."""
+    try:
+        return settle_time(grid, [step], [1.0], tolerance)
+    except FitError:
+        raise FitError(f"gmprop step: still {100 * tolerance:g}% off its settled value at the end of the "
+                       "read") from None
+
+
 # ---- idac --------------------------------------------------------------------------------------------
 GM_STEP_GRID = 0.25e-9     # s between the stored points of gmprop's step response
 

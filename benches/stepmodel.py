@@ -27,7 +27,7 @@ import spice
 # the model's package, ahead of benches/model.py
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.params import CODES, Params  # noqa: E402
-from model.plant import TRIM_CURVE, Controls, Plant  # noqa: E402
+from model.plant import Controls, Plant  # noqa: E402
 
 BenchError = spice.BenchError
 
@@ -156,5 +156,4 @@ def fitted_params(values, corner, temp, f_ref, points, cell, held_v):
 
 def prop_current(plant, held_v, trim=TRIM):
     """gmprop's settled current change for SP - SN, as the plant takes it."""
-    scale = plant.gm[trim] / plant.gm[TRIM_CURVE]
-    return float(np.interp((held_v + plant.params.gm_offset_v) * scale, plant.curve_v, plant.curve_i))
+    return plant.prop_current(held_v, trim)

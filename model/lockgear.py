@@ -46,14 +46,15 @@ def _div_level(t, edges, count, earlier, earlier_count, t_ref):
 
 
 @numba.njit(cache=False)
-def _cycles(ratios, first, normals, drawn, tables, constants, flags, plant_state, logic_state, flicker,
-            gm_history, gm_head, ctrl_history, ctrl_head, pending_t, pending_m, edges, div_edges,
+def _cycles(ratios, shifts, output, first, normals, drawn, tables, constants, flags, plant_state, logic_state,
+            flicker, gm_history, gm_head, ctrl_history, ctrl_head, pending_t, pending_m, edges, div_edges,
             previous, counts, samples, low, high, held):
     """Plant.step and Sequencer.step in the lock gear, one REF edge an entry of ratios from first.
 
-    Every operation follows the Python path's order, so the floats agree to the last bit. It stops
-    ahead of an edge at which the silence check or the lock watch acts (LOCK set, or lost), which
-    the Python path then takes.
+    Each edge k comes shifts[k] late and, where output is not empty, output[k] takes the ring's
+    phase against the unshifted edge as rows.run gives it. Every operation follows the Python
+    path's order, so the floats agree to the last bit. It stops ahead of an edge at which the
+    silence check or the lock watch acts (LOCK set, or lost), which the Python path then takes.
     """
     s_phase, s_step, dac_i, curve_v, curve_i, gm_kernel, ring_i, ring_f, flicker_a, flicker_b = tables
     (t_ref, refrx_jitter, gain_refrx, window_delay, decay, window_gain, kick, strobe_decay, cmp_offset,
@@ -78,12 +79,13 @@ def _cycles(ratios, first, normals, drawn, tables, constants, flags, plant_state
             break
 
         # REF edge and window
-        t_edge = plant_cycle * t_ref + 0.0
+        t_edge = plant_cycle * t_ref + shifts[k]
         if noise:
             t_edge += normals[drawn] * refrx_jitter * gain_refrx
         t_window = t_edge + window_delay
         theta += f_last * (t_window - window_last - t_ref)
         window_last = t_window
+        theta_window = theta
 
         # detector and comparator
         nearest = theta - np.rint(theta)
@@ -119,6 +121,9 @@ def _cycles(ratios, first, normals, drawn, tables, constants, flags, plant_state
             status = TOO_MANY
             break
         f_last = (theta - theta_start) / t_ref
+        if output.shape[0] > 0:
+            omega = 2 * math.pi * max((theta - theta_window) / t_ref, 1.0)
+            output[k] = phase + omega * shifts[k]
 
         # DIV edges due in this cycle
         for j in range(count):
@@ -204,9 +209,10 @@ def ready(plant, logic):
             and plant.modulus == RATES[min(plant.sel, 4)])
 
 
-def run(plant, logic, ratios, first, low, high, held):
+def run(plant, logic, ratios, first, low, high, held, shifts=None, output=None):
     """Edges from ratios[first] on, each setting the ring's drift multiplier, while the kernel can
-    take them.
+    take them. Edge k comes shifts[k] late (none by default), and output[k], where given, takes the
+    ring's phase against the unshifted edge.
 
     Returns the index of the first edge not taken, the accumulator's lowest and highest value and
     whether LOCK held, as the Python path gives them, and leaves plant and sequencer in the state
@@ -254,6 +260,11 @@ def run(plant, logic, ratios, first, low, high, held):
     leftover = np.asarray(plant.normals[plant.drawn:] if plant.noise else [], dtype=float)
 
     ratios = np.ascontiguousarray(ratios, dtype=float)
+    shifts = np.zeros(len(ratios)) if shifts is None else np.ascontiguousarray(shifts, dtype=float)
+    if output is None:
+        output = np.zeros(0)
+    if shifts.shape != ratios.shape or output.shape not in ((0,), ratios.shape) or output.dtype != np.float64:
+        raise ValueError("lock gear: shifts and output must match ratios, one float an edge")
     k = first
     status = DONE
     low, high, held = int(low), int(high), bool(held)
@@ -266,8 +277,8 @@ def run(plant, logic, ratios, first, low, high, held):
             normals = leftover
         start = k
         k, drawn, status, plant_state, logic_state, low, high, held = _cycles(
-            ratios[:stop], k, normals, 0, tables, constants, flags, plant_state, logic_state, flicker,
-            plant.gm_history, plant.gm_head, plant.ctrl_history, plant.ctrl_head, pending_t, pending_m,
+            ratios[:stop], shifts, output, k, normals, 0, tables, constants, flags, plant_state, logic_state,
+            flicker, plant.gm_history, plant.gm_head, plant.ctrl_history, plant.ctrl_head, pending_t, pending_m,
             plant.edges, div_edges, previous, counts, samples, low, high, held)
         leftover = normals[drawn:]
         if status == TOO_MANY:

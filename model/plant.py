@@ -68,13 +68,15 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
     The held voltage decays with the leak. gmprop sees it through its own step response (gm_kernel,
     one weight a substep, oldest first) over gm_history, a ring buffer of its input held twice over
     so that the newest `taps` entries lie in one run ending at gm_head[0] + taps (a negative head
-    starts it settled), and through its large-signal curve. The DAC's output
-    settles through its RC (rc_tau = 0: bypassed). The ring answers the sum of both through CTRL's
-    delay and then its pole (ctrl_i the pole's state in A, NaN to start settled). The delay is
-    ctrl_lag whole substeps plus ctrl_lag_fraction of one; ctrl_history keeps the current at both
-    ends of the last ctrl_lag + 2 substeps, newest at ctrl_head[0], and is empty without a delay.
-    A DIV edge is recorded each time theta passes next_div, which then moves on by the divider's
-    modulus.
+    starts it settled), and through its large-signal curve at TRIM 7, scaled in output current by
+    gm_scale = Gm(TRIM) / Gm(7), as the block's TRIM sets the share of its pair's current that
+    reaches CTRL. The curve reaches the input at which SP and SN sit on the rails; past its ends
+    their currents are held. The DAC's output settles through its RC (rc_tau = 0: bypassed). The
+    ring answers the sum of both through CTRL's delay and then its pole (ctrl_i the pole's state in
+    A, NaN to start settled). The delay is ctrl_lag whole substeps plus ctrl_lag_fraction of one;
+    ctrl_history keeps the current at both ends of the last ctrl_lag + 2 substeps, newest at
+    ctrl_head[0], and is empty without a delay. A DIV edge is recorded each time theta passes
+    next_div, which then moves on by the divider's modulus.
     """
     count = 0
     dt = t_ref / SUBSTEPS
@@ -107,7 +109,7 @@ def advance_ring(theta, t_start, t_ref, held, tau, gm_scale, gm_offset, curve_v,
         seen = _dot(gm_kernel, gm_history, head + 1)
         gm_history[head] = 0.5 * (before + v)
         gm_history[head + taps] = gm_history[head]
-        prop = _interp((seen + gm_offset) * gm_scale, curve_v, curve_i)
+        prop = _interp(seen + gm_offset, curve_v, curve_i) * gm_scale
         if rc_tau > 0.0:
             dac = dac_target + (dac_start - dac_target) * math.exp(-t / rc_tau)
         else:
@@ -278,7 +280,8 @@ class Plant:
         variance = amplitude * FLICKER_POLES_HZ * math.pi / 2
         self.flicker_a = np.exp(-2 * math.pi * FLICKER_POLES_HZ * self.t_ref)
         self.flicker_b = np.sqrt(variance * (1 - self.flicker_a ** 2))
-        self.flicker = (self.rng.standard_normal(len(FLICKER_POLES_HZ)) * np.sqrt(variance)).tolist()
+        self.flicker_sigma = np.sqrt(variance)
+        self.flicker = (self.rng.standard_normal(len(FLICKER_POLES_HZ)) * self.flicker_sigma).tolist()
         self.flicker_a_list = self.flicker_a.tolist()
         self.flicker_b_list = self.flicker_b.tolist()
         self.white_sigma_hz = math.sqrt(self.s_nu_white / (2 * self.t_ref))
@@ -328,6 +331,13 @@ class Plant:
         current = self.dac_i[cells]
         return (self.f_at_current(band, current + 1e-7) - self.f_at_current(band, current - 1e-7)) / 2e-7
 
+    def prop_current(self, held_v, trim):
+        """gmprop's settled current change at SP - SN = held_v and a TRIM, as the ring's cycles take it."""
+        if not 0 <= trim < TRIMS:
+            raise ValueError(f"TRIM {trim!r} outside 0 .. {TRIMS - 1}")
+        scale = self.gm_list[trim] / self.gm_list[TRIM_CURVE]
+        return _interp(float(held_v) + self.params.gm_offset_v, self.curve_v, self.curve_i) * scale
+
     def f_free(self, band, cells):
         """Ring frequency at a band and a settled DAC code, gmprop at zero input."""
         return self.f_at_current(band, self.dac_i[cells])
@@ -358,6 +368,14 @@ class Plant:
         self.gm_history[:taps] = values[::-1]
         self.gm_history[taps:] = values[::-1]
         self.gm_head[0] = taps - 1
+
+    def reseed(self, seed):
+        """A generator of its own from here on, and a flicker state drawn afresh from it, so that runs
+        from one state differ in their noise alone and share none of its slow part."""
+        self.rng = np.random.default_rng(seed)
+        self.normals = []
+        self.drawn = 0
+        self.flicker = (self.rng.standard_normal(len(FLICKER_POLES_HZ)) * self.flicker_sigma).tolist()
 
     def normals_next(self, count):
         """The generator's next normal draws, taken in blocks once the ring has started.

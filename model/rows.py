@@ -17,9 +17,12 @@ from .plant import Controls, Plant
 COLD_STARTS     = 100              # over seeds, the five rates and targets across band edges
 SCALE_SPAN      = 0.04             # target swept over more than one band step
 LOCK_BOUND      = 3000             # cycles a cold start may take
-RESPONSE_MHZ    = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0, 18.0, 25.0)
-RESPONSE_CYCLES = 2000
+RESPONSE_MHZ    = (0.1, 0.2, 0.3, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0, 18.0, 25.0)
+RESPONSE_RUNS   = 4                # records a read, each on draws of its own, for its spread
+RESPONSE_CYCLES = 20000            # lock-in a record and frequency
+RESPONSE_LEAD   = 500              # modulated cycles ahead of it
 RESPONSE_RAD    = 0.1              # reference modulation, ring radians
+TRIM_SETTLE     = 2000             # cycles after a TRIM change, ahead of a read
 JITTER_CYCLES   = 1 << 16
 JITTER_SEGMENT  = 1 << 14
 JITTER_BAND_HZ  = (10e3, 50e6)
@@ -62,41 +65,181 @@ def locked(params, n, seed):
     return None
 
 
-def run(plant, logic, controls, cycles, shift=None):
-    """Output phase (ring radians) at each REF edge, and whether lock held."""
+def run(plant, logic, controls, cycles, shift=None, compiled=True):
+    """Output phase (ring radians) at each REF edge against its unshifted time, and whether lock held.
+
+    Each edge k comes shift[k] late. Compiled, the edges in the lock gear run in model/lockgear.py's
+    kernel and the rest on the Python path; both give the same figures.
+    """
+    shift = np.zeros(cycles) if shift is None else np.asarray(shift, dtype=float)
+    if shift.shape != (cycles,):
+        raise ValueError(f"run: {shift.shape} shifts for {cycles} edges")
     output = np.empty(cycles)
+    ratios = np.full(cycles, plant.drift)
     held = True
-    for k in range(cycles):
-        if shift is not None:
-            controls.ref_shift_s = shift[k]
+    k = 0
+    while k < cycles:
+        if compiled and lockgear.ready(plant, logic):
+            k, _, _, held = lockgear.run(plant, logic, ratios, k, logic.acc, logic.acc, held, shift, output)
+            controls = logic.controls()
+            if k == cycles:
+                break
+        controls.ref_shift_s = shift[k]
         cycle = plant.step(controls)
         omega = 2 * math.pi * max(cycle.f_ring_hz, 1.0)
         output[k] = cycle.phase_err_rad + omega * controls.ref_shift_s
         controls = logic.step(Observation(cycle.div_edges, cycle.dec))
         held = held and logic.lock
+        k += 1
     return output, held, controls
 
 
 # ------------------------------------------------------------------------------------------------
 # linear response after trim
 # ------------------------------------------------------------------------------------------------
-def response(params, n, seed, state=None):
-    """|H| in dB at RESPONSE_MHZ: output phase over a small reference phase modulation."""
+def response(params, n, seed, state=None, records=RESPONSE_RUNS, cycles=RESPONSE_CYCLES,
+             frequencies=RESPONSE_MHZ):
+    """Closed-loop gain (complex: output phase over a small reference phase modulation) at each
+    modulation frequency in MHz (columns), one row a record.
+
+    Every record starts from the same locked state with its own generator and flicker state. Each
+    modulated run is read against a run of the same record without the modulation, on the same
+    draws, so the lock-in sees the loop's answer to the modulation and little of the noise, while
+    the noise and the bang-bang decisions still move the loop as they do in lock. A run takes
+    RESPONSE_LEAD modulated cycles and then locks in over about `cycles` more, a whole number of
+    modulation periods.
+    """
     state = state or locked(params, n, seed)
     if state is None:
         return None
-    gains = []
-    for f_mod in RESPONSE_MHZ:
+    if records < 1 or cycles < 1:
+        raise ValueError(f"response: {records} records of {cycles} cycles")
+    omega = 2 * math.pi * n * params.f_ref_hz
+    periods = [round(params.f_ref_hz / (f_mod * 1e6) * 16) / 16 for f_mod in frequencies]
+    counts = [max(1, round(cycles / round(16 * period))) * round(16 * period) for period in periods]
+    gains = np.empty((records, len(frequencies)), dtype=complex)
+    for record in range(records):
         plant, logic, controls = copy.deepcopy(state)
-        period = round(params.f_ref_hz / (f_mod * 1e6) * 16) / 16
-        cycles = int(round(RESPONSE_CYCLES / period) * period) if period > 1 else RESPONSE_CYCLES
-        k = np.arange(cycles)
-        omega = 2 * math.pi * n * params.f_ref_hz
-        shift = RESPONSE_RAD / omega * np.sin(2 * math.pi * k / period)
-        output, _, _ = run(plant, logic, controls, cycles, shift)
-        # lock-in at the modulation: 2 |sum(y e^-jwk)| / (A K)
-        gains.append(2 * abs(np.sum(output * np.exp(-2j * math.pi * k / period))) / (RESPONSE_RAD * cycles))
-    return 20 * np.log10(np.asarray(gains))
+        plant.reseed([seed, n, record])
+        free, _, _ = run(plant, logic, controls, RESPONSE_LEAD + max(counts))
+        for column, (period, count) in enumerate(zip(periods, counts)):
+            carrier = np.exp(2j * math.pi * np.arange(RESPONSE_LEAD + count) / period)
+            modulation = RESPONSE_RAD * carrier.imag
+            plant, logic, controls = copy.deepcopy(state)
+            plant.reseed([seed, n, record])
+            output, _, _ = run(plant, logic, controls, len(carrier), modulation / omega)
+            answer = (output - free[:len(carrier)])[RESPONSE_LEAD:]
+            # lock-in of the answer over that of the modulation, both over the same whole periods
+            demodulate = np.conj(carrier[RESPONSE_LEAD:])
+            gains[record, column] = (np.sum((answer - answer.mean()) * demodulate)
+                                     / np.sum(modulation[RESPONSE_LEAD:] * demodulate))
+    return gains
+
+
+def gains_db(gains):
+    """|H| in dB of the records' mean (the figure) and of each record (its spread), from response()."""
+    gains = np.atleast_2d(np.asarray(gains, dtype=complex))
+    if gains.size == 0 or not np.all(np.isfinite(gains)) or np.any(gains == 0):
+        raise ValueError("gains: no records, or a record that is not finite or is zero")
+    return 20 * np.log10(np.abs(gains.mean(axis=0))), 20 * np.log10(np.abs(gains))
+
+
+def peaking_db(gains_db):
+    return max(0.0, float(np.max(gains_db)))
+
+
+def spread(values, figure=None):
+    """Range of the records' values: in percent of the figure where one is given, else as is. A
+    value or figure that could not be measured (NaN) gives NaN."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"spread: {values.size} values; a list of two or more is needed")
+    if figure is not None and not figure > 0 and not math.isnan(figure):
+        raise ValueError(f"spread: a figure of {figure!r} to refer it to")
+    width = float(values.max() - values.min())
+    if figure is None:
+        return width
+    return 100 * width / figure
+
+
+# ------------------------------------------------------------------------------------------------
+# the response at the trims the calibration lands on
+# ------------------------------------------------------------------------------------------------
+def trims_landed(starts, n, own):
+    """Lowest and highest TRIM of the locked cold starts at rate n, own (the read's lock) included."""
+    found = {start.trim for start in starts if start.n == n and math.isfinite(start.lock_us)}
+    found.add(own)
+    return min(found), max(found)
+
+
+def at_trim(state, trim, cycles=TRIM_SETTLE):
+    """A copy of a locked state with another TRIM, settled on it; None if lock is lost."""
+    plant, logic, controls = copy.deepcopy(state)
+    if trim == logic.trim:
+        return plant, logic, controls
+    logic.trim = trim
+    _, held, controls = run(plant, logic, logic.controls(), cycles)
+    return (plant, logic, controls) if held else None
+
+
+def read_rows(gains):
+    """(bandwidth, the records' bandwidths, peaking, the records' peaking) of one read."""
+    pooled, records = gains_db(gains)
+    return (bandwidth_mhz(pooled), [bandwidth_mhz(g) for g in records], peaking_db(pooled),
+            [peaking_db(g) for g in records])
+
+
+def response_rows(reads):
+    """Bandwidth and peaking rows, each with its spread over the records.
+
+    reads[n] maps each TRIM read at rate n to its response() gains (None where the read failed).
+    A rate's least bandwidth is read at its lowest TRIM and its most at its highest; its peaking is
+    the larger of the two. The rows across rates take the worst rate, and their spreads the range
+    over the records of each record's own worst rate.
+    """
+    nan = float("nan")
+    out = {}
+    least, most, peaks = [], [], []
+    for n in RATES:
+        read = reads.get(n) or {}
+        if not read or any(gains is None for gains in read.values()):
+            for name in ("bw_n{}_mhz", "bw_n{}_spread_pct", "bw_n{}_high_mhz", "bw_n{}_high_spread_pct",
+                         "peaking_n{}_db", "peaking_n{}_spread_db"):
+                out[name.format(n)] = nan
+            least.append(None)
+            continue
+        low, high = min(read), max(read)
+        bw_low, records_low, peak_low, peaks_low = read_rows(read[low])
+        bw_high, records_high, peak_high, peaks_high = read_rows(read[high])
+        peak, records_peak = max((peak_low, peaks_low), (peak_high, peaks_high), key=lambda pair: pair[0])
+        out[f"trim_n{n}_low"] = low
+        out[f"trim_n{n}_high"] = high
+        out[f"bw_n{n}_mhz"] = bw_low
+        out[f"bw_n{n}_spread_pct"] = spread(records_low, bw_low)
+        out[f"bw_n{n}_high_mhz"] = bw_high
+        out[f"bw_n{n}_high_spread_pct"] = spread(records_high, bw_high)
+        out[f"peaking_n{n}_db"] = peak
+        out[f"peaking_n{n}_spread_db"] = spread(records_peak)
+        least.append((bw_low, records_low))
+        most.append((bw_high, records_high))
+        peaks.append((peak, records_peak))
+    if any(entry is None for entry in least):
+        for name in ("bw_min_mhz", "bw_min_spread_pct", "bw_max_mhz", "bw_max_spread_pct", "peaking_db",
+                     "peaking_spread_db"):
+            out[name] = nan
+        return out
+
+    def across(pairs, pick):
+        figure = float(pick([pair[0] for pair in pairs]))
+        records = pick(np.asarray([pair[1] for pair in pairs], dtype=float), axis=0)
+        return figure, records
+    bw_min, records = across(least, np.min)
+    out["bw_min_mhz"], out["bw_min_spread_pct"] = bw_min, spread(records, bw_min)
+    bw_max, records = across(most, np.max)
+    out["bw_max_mhz"], out["bw_max_spread_pct"] = bw_max, spread(records, bw_max)
+    peak, records = across(peaks, np.max)
+    out["peaking_db"], out["peaking_spread_db"] = peak, spread(records)
+    return out
 
 
 def bandwidth_mhz(gains_db, frequencies=RESPONSE_MHZ):
@@ -255,26 +398,21 @@ def figures(params, seed=1, drift=True):
     out["handover_err_mhz"] = worst(errors) if len(errors) == len(starts) else float("nan")
     out["cold_starts"] = len(starts)
 
-    bandwidths, peaks, hold, steps = [], [], [], []
+    hold, steps, reads = [], [], {}
     states = {}
     for n in RATES:
         state = locked(params, n, seed + n)
         states[n] = state
         if state is None:
-            bandwidths.append(float("nan"))
-            peaks.append(float("nan"))
             hold.append(float("nan"))
             continue
-        gains = response(params, n, seed + n, state)
-        bw = bandwidth_mhz(gains)
-        bandwidths.append(bw)
-        peaks.append(max(0.0, float(np.max(gains))))
-        out[f"bw_n{n}_mhz"] = bw
+        reads[n] = {}
+        for trim in sorted(set(trims_landed(starts, n, state[1].trim))):
+            here = at_trim(state, trim)
+            reads[n][trim] = None if here is None else response(params, n, seed + n, here)
         hold.append(hold_mhz(params, state))
         steps.append(pden_step_mhz(params, n, state[1].trim))
-    out["bw_min_mhz"] = worst(bandwidths, min) if all(map(math.isfinite, bandwidths)) else float("nan")
-    out["bw_max_mhz"] = worst(bandwidths) if all(map(math.isfinite, bandwidths)) else float("nan")
-    out["peaking_db"] = worst(peaks) if all(map(math.isfinite, peaks)) else float("nan")
+    out.update(response_rows(reads))
     out["hold_mhz"] = worst(hold, min) if all(map(math.isfinite, hold)) else float("nan")
     out["pden_step_mhz"] = worst(steps) if len(steps) == len(RATES) else float("nan")
 

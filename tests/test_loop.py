@@ -184,8 +184,8 @@ def test_write_state_holds_and_probes(tmp_path):
     text = (tmp_path / "state.sp").read_text()
     assert ".ic v(xtop.xband2.xb5.a) = 2.497800" in text
     assert "vbl) =" not in text         # checked, never held
-    # one held node and div48's 22 flop nodes
-    assert text.count(".ic ") == 23
+    # one held node and div48's 10 flop nodes
+    assert text.count(".ic ") == 11
     assert ".ic v(xtop.xdiv48.o0) = 0" in text and ".ic v(xtop.xdiv48.xfd.y) = {vdd}" in text
     assert "find v(xtop.xring.vbl) at=0" in text
     assert "avg v(xtop.sn) from={tstop - 4e-09} to={tstop}" in text

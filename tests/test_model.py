@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import lockgear, rows  # noqa: E402
 from model.logic import CODE_LSB, FRAC_W, Observation, Sequencer, trim_of_difference  # noqa: E402
-from model.params import Params, ParamsError  # noqa: E402
+from model.params import RATES as RATES_ALL, Params, ParamsError  # noqa: E402
 from model.plant import SUBSTEPS, Controls, Plant, ctrl_lag  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -335,12 +335,12 @@ def test_cold_start_hands_over_near_the_lock_value(params):
 def test_hold_is_judged_by_slips(params):
     state = rows.locked(params, 32, 33)
     assert state is not None
-    # gmprop's measured curve at 3.2 GHz: held to about 2.8 MHz below and 9 MHz above
-    assert rows.holds(params, state, 2.0e6)
-    assert rows.holds(params, state, -2.0e6)
+    # gmprop's measured curve at 3.2 GHz: held to about 3.2 MHz either way
+    assert rows.holds(params, state, 3.0e6)
+    assert rows.holds(params, state, -3.0e6)
     # just past the hold range: slipping now and then, so the loop is not held
-    assert not rows.holds(params, state, 10e6)
-    assert not rows.holds(params, state, -3.0e6)
+    assert not rows.holds(params, state, 3.5e6)
+    assert not rows.holds(params, state, -3.5e6)
 
 
 def test_cycle_frequency_carries_the_kick(params):
@@ -557,12 +557,12 @@ def test_zero_ctrl_delay_keeps_the_plant(params):
     assert params.ctrl_delay_s == 0
     result = cold_start(params, 24, 3)
     assert result.lock_us == 16.23
-    assert result.code == float.fromhex("0x1.00e58p+5")
+    assert result.code == float.fromhex("0x1.00e54p+5")
     plant, logic, controls = rows.locked(params, 32, 7)
     rows.run(plant, logic, controls, 2000)
-    assert logic.acc == 605675
-    assert plant.theta == float.fromhex("0x1.cf63019183252p+16")
-    assert plant.ctrl_i == float.fromhex("0x1.422632f153586p-13")
+    assert logic.acc == 605691
+    assert plant.theta == float.fromhex("0x1.cf63009582182p+16")
+    assert plant.ctrl_i == float.fromhex("0x1.425ea89f9a5abp-13")
 
 
 def test_ctrl_lag_in_substeps():
@@ -691,3 +691,187 @@ def test_command_line_all_measured(tmp_path, monkeypatch):
     monkeypatch.setattr(model.rows, "figures", lambda params, seed, drift: {"lock_us": 18.0, "wrong_harmonic": 0})
     monkeypatch.setattr(entry.Params, "load", staticmethod(lambda path: None))
     assert entry.main([str(tmp_path / "p.json")]) == 0
+
+
+# ------------------------------------------------------------------------------------------------
+# gmprop's TRIM on its output
+# ------------------------------------------------------------------------------------------------
+def test_trim_scales_the_output_current(params):
+    plant = quiet(params)
+    ratio = params.gm_a_per_v[15] / params.gm_a_per_v[7]
+    for held in (-0.3, 0.1, 0.4, 3.0):
+        at_seven = float(np.interp(held, params.gm_vdiff_v, params.gm_iout_a))
+        assert plant.prop_current(held, 7) == pytest.approx(at_seven, rel=1e-12)
+        assert plant.prop_current(held, 15) == pytest.approx(ratio * at_seven, rel=1e-12)
+    # past the curve's end its last current is held, at every TRIM
+    assert plant.prop_current(5.0, 0) == pytest.approx(params.gm_iout_a[-1] * params.gm_a_per_v[0]
+                                                       / params.gm_a_per_v[7], rel=1e-12)
+    with pytest.raises(ValueError, match="TRIM"):
+        plant.prop_current(0.1, 16)
+
+
+def test_trim_scales_each_cycles_current(params):
+    # PDEN low holds the residual: TRIM 15 over TRIM 7 is the Gm ratio, inside the curve's span and past it
+    for residual in (0.2, -0.15, 2.5):
+        held = Params.from_dict({**params.to_dict(), "pden_residual_v": residual})
+        means = {}
+        for trim in (7, 15):
+            plant = quiet(held)
+            means[trim] = plant.step(Controls(band=11, cells=37, pden=False, trim=trim)).prop_a
+        assert means[15] / means[7] == pytest.approx(params.gm_a_per_v[15] / params.gm_a_per_v[7], rel=1e-9)
+        assert math.copysign(1, means[7]) == math.copysign(1, residual)
+
+
+# ------------------------------------------------------------------------------------------------
+# the response, read over records
+# ------------------------------------------------------------------------------------------------
+def test_reseed_gives_the_same_draws_and_a_fresh_flicker(params):
+    state = rows.locked(params, 32, 33)
+    first, second, other = (copy.deepcopy(state[0]) for _ in range(3))
+    for plant, seed in ((first, [1, 2]), (second, [1, 2]), (other, [1, 3])):
+        plant.reseed(seed)
+    assert first.flicker == second.flicker and first.flicker != state[0].flicker
+    assert first.normals_next(50) == second.normals_next(50)
+    assert first.normals_next(50) != other.normals_next(50)
+
+
+def test_compiled_run_matches_python_with_a_shift(params):
+    state = rows.locked(params, 32, 33)
+    k = np.arange(3000)
+    shift = 0.1 / (2 * math.pi * 3.2e9) * np.sin(2 * math.pi * k / 33.3125)
+    python = rows.run(*copy.deepcopy(state), len(k), shift, compiled=False)
+    compiled = rows.run(*copy.deepcopy(state), len(k), shift)
+    assert np.array_equal(python[0], compiled[0]) and python[1] == compiled[1] is True
+    with pytest.raises(ValueError, match="shifts"):
+        rows.run(*copy.deepcopy(state), 10, shift)
+
+
+class FakePlant:
+    def reseed(self, seed):
+        self.rng = np.random.default_rng(seed)
+
+
+def fake_run(gain, delay):
+    """rows.run for a ring that follows the reference's phase by `gain`, `delay` cycles late, on
+    noise that the plant's generator gives."""
+    def run(plant, logic, controls, cycles, shift=None):
+        reference = np.zeros(cycles) if shift is None else 2 * math.pi * 32 * 100e6 * np.asarray(shift)
+        ring = gain * np.r_[np.zeros(delay), reference[:cycles - delay]]
+        return ring + 0.3 * plant.rng.standard_normal(cycles), True, controls
+    return run
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_response_known_answer(monkeypatch, gain):
+    monkeypatch.setattr(rows, "run", fake_run(gain, 1))
+    frequencies = (1.0, 5.0, 25.0)
+    gains = rows.response(Params.load(CASE), 32, 1, state=(FakePlant(), None, None), records=3, cycles=800,
+                          frequencies=frequencies)
+    assert gains.shape == (3, 3)
+    # H = g e^-jw, and the noise, the same in each pair of runs, cancels
+    expected = gain * np.exp(-2j * math.pi * np.asarray(frequencies) / 100)
+    assert gains == pytest.approx(np.tile(expected, (3, 1)), abs=1e-9)
+
+
+def test_response_rejects_no_records(params):
+    with pytest.raises(ValueError, match="records"):
+        rows.response(params, 32, 1, state=(FakePlant(), None, None), records=0)
+
+
+def pole(corner_mhz, frequencies=rows.RESPONSE_MHZ, peak=0.0):
+    """One read's gains: a single pole at corner_mhz, with a peak of `peak` dB at 0.3 MHz."""
+    f = np.asarray(frequencies)
+    bump = 10 ** (peak / 20 * np.exp(-np.log(f / 0.3) ** 2 / 0.1))
+    return bump / (1 + 1j * f / corner_mhz)
+
+
+def read(corners, peaks=None):
+    peaks = peaks or [0.0] * len(corners)
+    return np.array([pole(c, peak=p) for c, p in zip(corners, peaks)])
+
+
+def test_gains_db_and_peaking():
+    pooled, each = rows.gains_db(read([3.0, 3.0]))
+    assert rows.bandwidth_mhz(pooled) == pytest.approx(3.0, rel=0.03)
+    assert each.shape == (2, len(rows.RESPONSE_MHZ))
+    assert rows.peaking_db(rows.gains_db(read([3.0], [1.5]))[0]) == pytest.approx(1.5, abs=0.05)
+    assert rows.peaking_db(pooled) == 0.0
+    with pytest.raises(ValueError):
+        rows.gains_db(np.zeros((2, 3)))
+    with pytest.raises(ValueError):
+        rows.gains_db(np.full((2, 3), np.nan))
+
+
+def test_spread_known_answer():
+    assert rows.spread([2.9, 3.1, 3.0], 3.0) == pytest.approx(100 * 0.2 / 3.0)
+    assert rows.spread([3.1, 2.9], 3.0) == pytest.approx(100 * 0.2 / 3.0)
+    assert rows.spread([0.5, 0.2]) == pytest.approx(0.3)
+    assert math.isnan(rows.spread([2.9, float("nan")], 3.0))
+    assert math.isnan(rows.spread([2.9, 3.0], float("nan")))
+    for bad in ([], [3.0], [[1.0, 2.0], [3.0, 4.0]]):
+        with pytest.raises(ValueError):
+            rows.spread(bad, 3.0)
+    with pytest.raises(ValueError):
+        rows.spread([1.0, 2.0], -1.0)
+
+
+def test_response_rows_pick_the_worst_rate_in_both_orders():
+    for low_rate, high_rate in ((16, 32), (32, 16)):
+        reads = {n: {4: read([3.0, 3.0]), 5: read([3.3, 3.3])} for n in RATES_ALL}
+        reads[low_rate] = {3: read([2.4, 2.6], [0.0, 0.0]), 4: read([2.7, 2.7])}
+        reads[high_rate] = {5: read([4.0, 4.0], [0.8, 1.2]), 6: read([4.8, 5.2], [0.4, 0.6])}
+        out = rows.response_rows(reads)
+        assert out["bw_min_mhz"] == pytest.approx(2.5, rel=0.03)
+        assert out[f"bw_n{low_rate}_mhz"] == out["bw_min_mhz"] and out[f"trim_n{low_rate}_low"] == 3
+        assert out["bw_min_spread_pct"] == pytest.approx(8.0, rel=0.1)
+        assert out["bw_max_mhz"] == pytest.approx(5.0, rel=0.03)
+        assert out[f"bw_n{high_rate}_high_mhz"] == out["bw_max_mhz"] and out[f"trim_n{high_rate}_high"] == 6
+        assert out["bw_max_spread_pct"] == pytest.approx(8.0, rel=0.1)
+        # the larger peaking of a rate's two reads, and its spread over the records
+        assert out["peaking_db"] == pytest.approx(1.0, abs=0.05)
+        assert out["peaking_spread_db"] == pytest.approx(0.4, abs=0.03)
+        assert out[f"peaking_n{high_rate}_db"] == out["peaking_db"]
+
+
+def test_response_rows_without_a_read_are_not_measured():
+    reads = {n: {4: read([3.0, 3.0])} for n in RATES_ALL}
+    reads[24] = {4: None}
+    out = rows.response_rows(reads)
+    assert math.isnan(out["bw_n24_mhz"]) and math.isnan(out["bw_min_mhz"]) and math.isnan(out["peaking_db"])
+    assert out["bw_n16_mhz"] == pytest.approx(3.0, rel=0.03)
+    del reads[24]
+    assert math.isnan(rows.response_rows(reads)["bw_max_spread_pct"])
+
+
+def test_trims_landed_from_the_locked_starts():
+    from model.loop import ColdStart
+    starts = [ColdStart(n, 0, 1.0, lock, 0, 0.0, 11, 30.0, trim, False)
+              for n, lock, trim in ((32, 18.0, 5), (32, 17.0, 7), (32, math.inf, 2), (16, 18.0, 9))]
+    assert rows.trims_landed(starts, 32, 6) == (5, 7)
+    assert rows.trims_landed(starts, 32, 4) == (4, 7)
+    assert rows.trims_landed(starts, 24, 6) == (6, 6)
+
+
+def test_at_trim_sets_the_trim_and_keeps_lock(params):
+    state = rows.locked(params, 32, 33)
+    other = (state[1].trim + 3) % 16
+    moved = rows.at_trim(state, other, cycles=500)
+    assert moved is not None and moved[1].trim == other and moved[1].lock
+    assert state[1].trim != other
+    assert rows.at_trim(state, state[1].trim)[1].acc == state[1].acc
+
+
+def test_response_reads_a_doubled_gain(params):
+    # the detector's gain doubled: the bandwidth about doubles, and four records agree within 5%
+    doubled = Params.from_dict({**params.to_dict(), "step_v": [2 * v for v in params.step_v]})
+    frequencies = (1.0, 2.0, 3.0, 4.0, 6.0, 9.0, 14.0)
+    found = []
+    for case in (params, doubled):
+        state = rows.locked(case, 32, 33)
+        state[1].trim = 10
+        gains = rows.response(case, 32, 33, state=state, records=4, cycles=4000, frequencies=frequencies)
+        pooled, each = rows.gains_db(gains)
+        bandwidth = rows.bandwidth_mhz(pooled, frequencies)
+        assert rows.spread([rows.bandwidth_mhz(g, frequencies) for g in each], bandwidth) < 5
+        found.append(bandwidth)
+    assert found[1] > 1.6 * found[0]

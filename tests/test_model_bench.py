@@ -253,7 +253,8 @@ STEP_FIELDS = ("ctrl_delay_s", "ctrl_pole_hz", "kick_rad_per_c", "phase_rad", "s
                "gm_a_per_v", "gm_offset_v", "gm_vdiff_v", "gm_iout_a", "gm_step_s", "gm_step", "cmp_offset_v",
                "icell_a", "inl_cells", "rc_pole_hz", "window_s", "window_delay_s", "strobe_delay_s")
 STEP_SHOWN = ("s_curve_zero_deg", "kick_lock_fc", "ctrl_pole_mhz", "ctrl_delay_ns", "ctrl_fit_rms_pct",
-              "ctrl_step_mhz_per_ua", "ctrl_free_vctrl_v", "ctrl_free_f_ghz")
+              "ctrl_step_mhz_per_ua", "ctrl_free_vctrl_v", "ctrl_free_f_ghz", "gm_offset_mv", "gm_curve_span_v",
+              "gm_step_settle_ns")
 
 
 def test_step_fields_hold_what_the_step_response_reads(bench, monkeypatch, tmp_path):
@@ -269,6 +270,8 @@ def test_step_fields_hold_what_the_step_response_reads(bench, monkeypatch, tmp_p
     assert float(shown["ctrl_delay_ns"]) == pytest.approx(1.5)
     assert float(shown["ctrl_step_mhz_per_ua"]) == pytest.approx(17.6 / 16, rel=1e-3)
     assert float(shown["ctrl_free_f_ghz"]) == pytest.approx(3.2)
+    assert float(shown["gm_offset_mv"]) == 1.0 and float(shown["gm_curve_span_v"]) == 0.1
+    assert float(shown["gm_step_settle_ns"]) == 2.0
     # the runs at the loop's band and code, the detector at the ring's measured tap
     assert ("ctrlstep", (11, 25, 3.2e9)) in calls and ("isf", (11, 25, 3.2e9)) in calls
     front_args = next(args for name, args in calls if name == "front")
@@ -324,3 +327,11 @@ def test_stop_rate_fails_on_a_missing_file_or_an_unknown_corner(bench, tmp_path,
     (tmp_path / "points.csv").write_text("3,9\n")
     corner_env(monkeypatch, tmp_path, name="nokit")
     assert bench.stop_rate(["ctrlstep", str(tmp_path / "points.csv"), "--folder", str(tmp_path / "rate")]) == 1
+
+
+def test_the_curve_spans_the_detectors_whole_swing():
+    # the TRIM 7 sweep runs from -VDD12 to +VDD12, so SP and SN reach both rails about VDD12 / 2
+    deck = (ROOT / "benches" / "model" / "ctrl.sp").read_text()
+    sweep = deck[deck.index("alter vtcode dc = 7"):deck.index("wrdata curve.txt")]
+    assert "let span = vdd" in sweep and "let low = -span" in sweep
+    assert re.search(r"(?m)^dc vdn \$&low \$&span 0\.01$", sweep)

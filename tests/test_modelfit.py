@@ -534,3 +534,66 @@ def test_gm_step_fails_unsettled_or_flat():
         modelfit.gm_step(*gm_run(5e-9, 0.0), 2e-9, 100e-9)
     with pytest.raises(FitError, match="ends"):
         modelfit.gm_step(*gm_run(5e-9), 2e-9, 120e-9)
+
+
+def test_gm_step_reads_a_fast_pair_on_the_benchs_read():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches"
+                                                  / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    # a 0.5 ns pole settles well inside the read; a 20 ns one is still moving in its last quarter
+    run = gm_run(0.5e-9, jump=bench.GM_JUMP, stop=bench.GM_JUMP + bench.GM_RUN)
+    grid, step = modelfit.gm_step(*run, bench.GM_JUMP, bench.GM_HORIZON)
+    assert step[np.searchsorted(grid, 0.5e-9)] == pytest.approx(1 - math.exp(-1), abs=0.02)
+    assert modelfit.step_settle(grid, step) == pytest.approx(0.5e-9 * math.log(20), abs=modelfit.GM_STEP_GRID)
+    with pytest.raises(FitError, match="settled"):
+        modelfit.gm_step(*gm_run(20e-9, jump=bench.GM_JUMP, stop=bench.GM_JUMP + bench.GM_RUN), bench.GM_JUMP,
+                         bench.GM_HORIZON)
+
+
+def test_step_settle_known_answer_and_unsettled():
+    grid = np.arange(0, 10.01e-9, 0.25e-9)
+    assert modelfit.step_settle(grid, 1 - np.exp(-grid / 1e-9)) == pytest.approx(3.0e-9, abs=0.25e-9)
+    assert modelfit.step_settle(grid, 1 - np.exp(-grid / 2e-9)) == pytest.approx(6.0e-9, abs=0.25e-9)
+    # a ringing answer (13.5% over at 2 ns) counts until its swing stays inside 5%
+    ringing = 1 - np.exp(-grid / 1e-9) * np.cos(2 * math.pi * grid / 4e-9)
+    assert modelfit.step_settle(grid, ringing) == pytest.approx(2.75e-9, abs=1e-12)
+    with pytest.raises(FitError, match="still"):
+        modelfit.step_settle(grid, 1 - np.exp(-grid / 10e-9))
+
+
+# ---- the trim's ratio and gmprop's span ---------------------------------------------------------------
+def test_tracking_known_answer():
+    # Kpd 0.347 V/rad, Gm7 7.31 uA/V and Icell 4.24 uA give 0.598
+    found = modelfit.tracking(0.347, 7.31e-6, 4.24e-6)
+    assert found["kpd_gm_per_icell"] == pytest.approx(0.598, abs=5e-4)
+    assert found["kpd_v_per_rad"] == 0.347
+    assert found["gm7_ua_per_v"] == pytest.approx(7.31) and found["icell_ua"] == pytest.approx(4.24)
+    assert modelfit.tracking(0.347, 2 * 7.31e-6, 4.24e-6)["kpd_gm_per_icell"] == pytest.approx(2 * 0.598, abs=1e-3)
+    assert modelfit.tracking(0.347, 7.31e-6, 2 * 4.24e-6)["kpd_gm_per_icell"] == pytest.approx(0.299, abs=5e-4)
+
+
+@pytest.mark.parametrize("bad", [(0.0, 7e-6, 4e-6), (0.35, -7e-6, 4e-6), (0.35, 7e-6, math.nan),
+                                 (0.35, "7e-6", 4e-6), (True, 7e-6, 4e-6)])
+def test_tracking_rejects_bad_input(bad):
+    with pytest.raises(FitError, match="trim ratio"):
+        modelfit.tracking(*bad)
+
+
+def test_curve_span_known_answer():
+    assert modelfit.curve_span(np.arange(-1.2, 1.195, 0.01)) == pytest.approx(1.19, abs=1e-9)
+    assert modelfit.curve_span([-0.4, 0.0, 1.2]) == 0.4
+    for bad in ([0.1, 0.2, 0.3], [-0.3], [-0.2, math.nan, 0.2]):
+        with pytest.raises(FitError, match="span zero"):
+            modelfit.curve_span(bad)
+
+
+def test_gm_curve_over_the_whole_swing_keeps_the_offset_out():
+    vdiff = np.round(np.arange(-1.2, 1.2001, 0.01), 6)
+    isink = 26e-6 + 7.3e-6 * (vdiff - 1.1e-3)
+    offset = modelfit.gm_offset(vdiff, 26e-6 + 3.9e-6 * (vdiff - 1.1e-3), vdiff, 26e-6 + 14.9e-6 * (vdiff - 1.1e-3))
+    assert offset == pytest.approx(-1.1e-3, abs=1e-9)
+    x, current = modelfit.gm_curve(vdiff, isink, offset)
+    assert modelfit.curve_span(x) == pytest.approx(1.19, abs=1e-6)
+    assert np.asarray(current) == pytest.approx(7.3e-6 * np.asarray(x), abs=1e-12)

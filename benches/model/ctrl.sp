@@ -4,8 +4,8 @@
 * ------------------------------------------------------------------------------------------------
 * Runs from a folder holding setup.sp (models, blocks, rails); benches/model.py writes it. By hand:
 * ngspice -b ctrl.sp beside it. Prints Gm per TRIM; writes trim0.txt, trim15.txt and curve.txt
-* (gmprop's sink against SP - SN at TRIM 0, 15 and 7) and dac.txt (idac's sink and CTRL against
-* code); prints the pole of idac's RC.
+* (gmprop's sink against SP - SN at TRIM 0 and 15 near zero, and at TRIM 7 from -VDD12 to +VDD12)
+* and dac.txt (idac's sink and CTRL against code); prints the pole of idac's RC.
 *
 * Both blocks sink from the ring's CTRL network, from the bias block. SP and SN come from the
 * detector's sample nodes: VCM plus or minus half the difference, behind its leak resistor. The
@@ -226,8 +226,12 @@ dc vdn -0.03 0.03 0.002
 let vdiff = v(vdn)
 let isink = i(vpgm)
 wrdata trim15.txt vdiff isink
+* the curve over the detector's whole held swing: with VCM at VDD12 / 2, SP and SN reach the rails
+* at its ends
 alter vtcode dc = 7
-dc vdn -0.4 0.4 0.01
+let span = vdd
+let low = -span
+dc vdn $&low $&span 0.01
 let vdiff = v(vdn)
 let isink = i(vpgm)
 wrdata curve.txt vdiff isink

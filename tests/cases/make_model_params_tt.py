@@ -18,28 +18,22 @@ B_NS = 0.007443
 C_NS = 4.466e-5
 CODES = [0, 16, 32, 48, 63]
 
-# gmprop: Gm per TRIM (uA/V) and the TRIM 7 current above Iq (uA) for vdiff from -2 to +2 V in
-# 20 mV steps, measured by benches/blocks/gmprop_tb.sp at tt (schematic, 2026-12-20)
-GM_UA_PER_V = [3.7856, 4.1619, 4.5756, 5.0306, 5.5307, 6.0807, 6.6852, 7.3497,
-               8.0799, 8.8826, 9.765, 10.735, 11.8, 12.97, 14.255, 15.6665]
+# gmprop: Gm per TRIM (uA/V) and the TRIM 7 current change from rest (uA) for vdiff from -1.18 to
+# +1.18 V in 20 mV steps, from the model bench's control deck at tt (schematic, 2026-12-23)
+GM_UA_PER_V = [3.9209, 4.436, 4.9183, 5.4337, 5.7957, 6.3109, 6.793, 7.3085,
+               7.9767, 9.0544, 10.0299, 11.1055, 11.8043, 12.8788, 13.8521, 14.9259]
+GM_SPAN_V = 1.18
 GM_CURVE_UA = [
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,
-     -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.552,  -9.551,  -9.551,
-     -9.550,  -9.549,  -9.547,  -9.542,  -9.518,  -3.060,  -1.451,  -1.318,  -1.174,  -1.029,  -0.882,  -0.735,
-     -0.588,  -0.441,  -0.294,  -0.147,  -0.000,   0.147,   0.294,   0.441,   0.588,   0.734,   0.881,   1.027,
-      1.173,   1.318,   1.462,   1.604,   1.744,   1.880,   2.013,   2.141,   2.265,   2.384,   2.498,   2.606,
-      2.711,   2.811,   2.907,   2.999,   3.088,   3.175,   3.258,   3.340,   3.419,   3.497,   3.572,   3.647,
-      3.720,   3.792,   3.863,   3.933,   4.002,   4.069,   4.134,   4.197,   4.258,   4.315,   4.368,   4.417,
-      4.459,   4.496,   4.527,   4.553,   4.573,   4.589,   4.601,   4.610,   4.617,   4.623,   4.626,   4.629,
-      4.631,   4.633,   4.634,   4.635,   4.635,   4.636,   4.636,   4.636,   4.637,   4.637,   4.637,   4.637,
-      4.637,   4.637,   4.637,   4.637,   4.637,   4.636,   4.636,   4.636,   4.636,   4.636,   4.636,   4.636,
-      4.636,   4.636,   4.635,   4.635,   4.635,   4.635,   4.635,   4.634,   4.634,   4.634,   4.634,   4.633,
-      4.633,   4.633,   4.632,   4.632,   4.631,   4.631,   4.630,   4.630,   4.629,
+     -8.384,  -8.254,  -8.123,  -7.991,  -7.858,  -7.724,  -7.589,  -7.454,  -7.318,  -7.181,  -7.044,  -6.906,
+     -6.768,  -6.629,  -6.490,  -6.350,  -6.210,  -6.069,  -5.929,  -5.787,  -5.646,  -5.504,  -5.362,  -5.220,
+     -5.077,  -4.934,  -4.791,  -4.648,  -4.504,  -4.361,  -4.217,  -4.073,  -3.929,  -3.784,  -3.640,  -3.495,
+     -3.351,  -3.206,  -3.061,  -2.916,  -2.770,  -2.625,  -2.480,  -2.334,  -2.189,  -2.043,  -1.898,  -1.752,
+     -1.606,  -1.460,  -1.315,  -1.169,  -1.023,  -0.877,  -0.731,  -0.585,  -0.438,  -0.292,  -0.146,   0.000,
+      0.146,   0.292,   0.439,   0.585,   0.731,   0.877,   1.023,   1.170,   1.316,   1.462,   1.608,   1.754,
+      1.900,   2.046,   2.192,   2.338,   2.484,   2.630,   2.776,   2.921,   3.067,   3.213,   3.358,   3.504,
+      3.649,   3.794,   3.939,   4.084,   4.229,   4.374,   4.518,   4.663,   4.807,   4.951,   5.095,   5.239,
+      5.383,   5.526,   5.669,   5.812,   5.954,   6.097,   6.239,   6.380,   6.521,   6.662,   6.803,   6.943,
+      7.083,   7.222,   7.361,   7.499,   7.636,   7.773,   7.909,   8.045,   8.180,   8.314,   8.447,
 ]
 
 
@@ -49,16 +43,17 @@ def ring_f_hz(band, code):
 
 
 def main(path):
-    vdiff = [round(-2 + 0.02 * k, 3) for k in range(len(GM_CURVE_UA))]
+    vdiff = [round(-GM_SPAN_V + 0.02 * k, 3) for k in range(len(GM_CURVE_UA))]
     phase = [-math.pi + 2 * math.pi * k / 32 for k in range(33)]
     params = Params(
         source="typical tt values written by hand from the measured figures of 2026-12-20 "
-               "(ring bench, det, gmprop, idac and cmp block benches and the loop bench's node run, "
-               "gmprop's Gm per TRIM and large-signal curve from gmprop_tb at tt, "
-               "schematic); ring curves a three-term fit through the ring bench's end points and "
-               "3.2 GHz at band 11 code 37; noise terms, the kick's phase per charge, the divider "
-               "and pulse delays and CTRL's pole are estimates, and gmprop answers at once (its "
-               "step response is left out); written by tests/cases/make_model_params_tt.py",
+               "(ring bench, det, idac and cmp block benches and the loop bench's node run, "
+               "schematic) and gmprop's Gm per TRIM and large-signal curve from the model bench's "
+               "control deck at tt (schematic, 2026-12-23); ring curves a three-term fit through "
+               "the ring bench's end points and 3.2 GHz at band 11 code 37; noise terms, the kick's "
+               "phase per charge, the divider and pulse delays and CTRL's pole are estimates, and "
+               "gmprop answers at once (its step response is left out); written by "
+               "tests/cases/make_model_params_tt.py",
         corner="tt",
         temp_c=27.0,
         f_ref_hz=100e6,

@@ -118,3 +118,16 @@ from 65 to 36 CPU-s with its figures equal to five digits, and changed nothing a
 ff_cold it left the ring start-up run's operating point to ngspice's transient fallback, which
 stopped. It was dropped, and run_deck now fails any deck whose operating point falls back to a
 transient.
+
+## The response averaged, gmprop's step cut to 10 ns (2026-12-23)
+
+The response is now read over four records of about 20000 cycles a frequency, each against a run
+on the same draws without the modulation, at the lowest and highest TRIM that each rate's cold
+starts landed on, at 17 frequencies from 0.1 MHz (doc/notes/model-response-seeds.md). Those runs
+go through the compiled lock gear, as the jitter runs now do too. gmprop's step is read over 10 ns
+in place of 100 ns. The model bench at tt on the one-pair gmprop (TARCS_WORKERS=2, schematic,
+2026-12-23) took 6.12 CPU-minutes: 5.14 of simulation, with gmprop's step at 1.2 CPU-s in place of
+about 8 to 13, and 0.98 of the model. On the clean-clone run's saved tt parameters the model alone
+took 0.563 CPU-minutes before the change and 1.203 after, where the old gmprop's 100 ns step
+made the convolution ten times longer; on the same parameters with the one-pair gmprop's fields it
+took 0.611 and 0.947.

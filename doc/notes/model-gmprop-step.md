@@ -40,3 +40,10 @@ model bench measures the response at TRIM 7, the agree bench at the loop's TRIM 
 
 The response with a 2.15 times overshoot is gmprop's own behaviour, not a fault of the run: it is
 for the design to change (the proportional path's dynamics belong with its hold range, C5).
+
+## The one-pair gmprop (2026-12-23)
+
+The one-pair gmprop has no loop of its own, and its step is within 5% of its settled change 1.5 ns
+after the step at tt. The model bench now reads the step over 10 ns, one reference cycle, from a
+run of 20 ns after the step (doc/notes/model-gmprop-trim.md). The loop bench's step fields take the
+same read at TRIM 5.
