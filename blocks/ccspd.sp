@@ -39,7 +39,7 @@ xmepp XPP PDENB DPP VDD12 sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=2
 xmsnp SP SMP XNP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; switch: about 0.3 kohm on (below 1/gm), small drain on SP
 xmspp SP SMPB XPP VDD12 sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 3x the NMOS switch: its source sits near 0.8 V (body effect), so its drive is weak
 xcsp SP VSS cap_cmim w=3.9u l=3.9u  ; Cs 23 fF: the node as before, since gmprop's pair and input pole take 7 fF more of it (14 fF in all)
-xrlp SP VCM VSS rppd w=0.5u l=147u  ; leak, about 74 kohm: 9 % above the first cut, as the loop's node is 7 fF below it, so its tau stays put
+xrlp SP VCM VSS rppd w=0.5u l=103u  ; leak, about 52 kohm: the loaded node's tau 3.8 ns at tt and under 5 ns at ss_hot (5.4 and 7.8 ns with 74 kohm)
 
 * --- SN leg (gate GN, from RN): a copy of the SP leg, with its own enables (no path between the legs)
 xmgnn DNN GN VSS VSS sg13_lv_nmos w=11u l=0.13u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u      ; matched to xmgnp
@@ -49,7 +49,7 @@ xmepn XPN PDENB DPN VDD12 sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=2
 xmsnn SN SMP XNN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; matched to xmsnp
 xmspn SN SMPB XPN VDD12 sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; matched to xmspp
 xcsn SN VSS cap_cmim w=3.9u l=3.9u  ; matched to xcsp
-xrln SN VCM VSS rppd w=0.5u l=147u  ; matched to xrlp
+xrln SN VCM VSS rppd w=0.5u l=103u  ; matched to xrlp
 
 * --- wire loads
 * wire-load estimate: 30 um of Metal2 at 0.1 fF/um

@@ -63,7 +63,7 @@ xpd3 vdd 0 tap3 tap3 0 vdd vdd vcm3 sp3 sn3 ccspd
 vcm3 vcm3 0 {vdd/2}
 vfsp sp3 0 {vdd/2+0.1}
 vfsn sn3 0 {vdd/2-0.1}
-xrlone rl1 rl2 0 rppd w=0.5u l=147u
+xrlone rl1 rl2 0 rppd w=0.5u l=103u
 vrl1 rl1 0 {vdd/2+0.1}
 vrl2 rl2 0 {vdd/2}
 

@@ -80,8 +80,8 @@ rsp    spt sp 1k
 rsn    snt sn 1k
 xcsp   sp 0 cap_cmim w=3.9u l=3.9u
 xcsn   sn 0 cap_cmim w=3.9u l=3.9u
-xrlp   sp vcm 0 rppd w=0.5u l=147u
-xrln   sn vcm 0 rppd w=0.5u l=147u
+xrlp   sp vcm 0 rppd w=0.5u l=103u
+xrln   sn vcm 0 rppd w=0.5u l=103u
 rt3    t3 tr3 1k
 rt2    t2 tr2 1k
 rt1    t1 tr1 1k

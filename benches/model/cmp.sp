@@ -44,8 +44,8 @@ vhalf half 0 pwl(0 -0.002
 + 181n 0.001 190n 0.001)
 esp   sps vcm half 0 1
 esn   sns vcm half 0 -1
-xrlp  sps sp 0 rppd w=0.5u l=147u
-xrln  sns sn 0 rppd w=0.5u l=147u
+xrlp  sps sp 0 rppd w=0.5u l=103u
+xrln  sns sn 0 rppd w=0.5u l=103u
 xcsp  sp 0 cap_cmim w=3.9u l=3.9u
 xcsn  sn 0 cap_cmim w=3.9u l=3.9u
 * gmprop's input, 14 fF from 1 to 100 MHz

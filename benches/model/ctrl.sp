@@ -44,8 +44,8 @@ Cw_vcm vcm 0 20f
 vdn  vdn 0 0
 esp  sps vcm vdn 0 0.5
 esn  sns vcm vdn 0 -0.5
-xrlp sps sp 0 rppd w=0.5u l=147u
-xrln sns sn 0 rppd w=0.5u l=147u
+xrlp sps sp 0 rppd w=0.5u l=103u
+xrln sns sn 0 rppd w=0.5u l=103u
 
 * ---- gmprop and idac into the ring's CTRL, each through a 0 V probe --------------------------
 xgm   vdd12 vdd25 0 sp sn trim3 trim2 trim1 trim0 ibgm cgm gmprop
