@@ -64,7 +64,7 @@ ring:
 
 agree:
 	TARCS_WORKERS=$(NPROC) signoff sim signoff/tarcs.toml loop --corner tt
-	@grep -hE "^(step_err_pct|transistors_cycle|model_cycle|model_start|fit_)" build/signoff/tarcs.sim.loop/spec/loop/tt/command.log
+	@grep -hE "^(step_err_pct|transistors_cycle|transistors_still|model_cycle|model_start|fit_)" build/signoff/tarcs.sim.loop/spec/loop/tt/command.log
 
 clean:
 	rm -rf $(BUILD)

@@ -962,39 +962,52 @@ class Loop:
 
     # ---- 5. the step run and the model on it
     def step_run(self):
-        """The step run: the whole transistor deck from the detector's measured zero (the slice's
-        delay puts the ring there at the first sampling edge), every reference edge from STEP_EDGE on
-        STEP_DEG of ring phase late. Returns (the run's columns, sampling edges, ring crossings,
-        figures)."""
+        """The step run and its still twin: the whole transistor deck from the detector's measured
+        zero (the slice's delay puts the ring there at the first sampling edge), every reference edge
+        from STEP_EDGE on STEP_DEG of ring phase late in the step run and on time in the still run,
+        which is otherwise the same run. Both are judged on the same edges, so whatever the ring
+        does after its start (it still settles over the first tens of ns) drops out of the step's
+        response. Returns (the step run's columns, its sampling edges, its ring crossings, the still
+        run's sampling edges and ring crossings, figures)."""
         ring, slice_cpu = self.start_slice()
         delay = self.delay_from(ring, self.centre_deg + self.zero_deg, "slice")
-        path = self.folder("step")
-        shutil.copy(STEP_DECK, path / "loop.sp")
-        (path / "step.sp").write_text(f".param dref = {self.step_s:.6e}\n.param dedge = {STEP_EDGE}\n")
-        self.write_setup(path, self.behavioural)
-        self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
         t_first = delay + TREF + self.refrx_delay
         stop = t_first + (SAMPLED - 1) * TREF + 1e-9
-        self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
-        _, run_cpu = run_loop(path, label="step")
-        w = read_run(path)
-        self.check_window(w, "step")
+
+        def one(name, dref):
+            path = self.folder(name)
+            shutil.copy(STEP_DECK, path / "loop.sp")
+            (path / "step.sp").write_text(f".param dref = {dref:.6e}\n.param dedge = {STEP_EDGE}\n")
+            self.write_setup(path, self.behavioural)
+            self.write_logic(path, self.window_low(self.k), [(0.0, self.start)], ki=KI_LOCK)
+            self.write_params(path, delay, stop, self.band, pden=1, rcbyp=0, vrc=self.vrc)
+            _, run_cpu = run_loop(path, label=name)
+            w = read_run(path)
+            self.check_window(w, name)
+            return path, w, run_cpu
+
+        with ThreadPoolExecutor(2) as pool:
+            stepped, still = pool.submit(one, "step", self.step_s), pool.submit(one, "still", 0.0)
+            (path, w, run_cpu), (_, w_still, still_cpu) = stepped.result(), still.result()
         figures = self.start_check(w, t_first)
         held, checked = check_state(path)
         figures.update({"start_held_mv": round(held * 1e3, 3), "start_checked_mv": round(checked * 1e3, 3)})
         sampling, ring, _, _ = self.edges(w, t_first, stop)
-        if len(sampling) != SAMPLED:
-            raise BenchError(f"run step: {len(sampling)} sampling edges, {SAMPLED} expected")
+        sampling_still, ring_still, _, _ = self.edges(w_still, t_first, stop)
+        for name, edges in (("step", sampling), ("still", sampling_still)):
+            if len(edges) != SAMPLED:
+                raise BenchError(f"run {name}: {len(edges)} sampling edges, {SAMPLED} expected")
         figures["step_cpu_min"] = round((slice_cpu + run_cpu) / 60, 2)
+        figures["still_cpu_min"] = round(still_cpu / 60, 2)
         figures["step_t_first_ns"] = round(t_first * 1e9, 4)
         figures["step_stop_ns"] = round(stop * 1e9, 4)
-        return w, sampling, ring, figures
+        return w, sampling, ring, sampling_still, ring_still, figures
 
     def transistors(self):
         """The loop's transistor figures from the step run: the harmonic's count over its cycles,
         the correction of the step, f_lock, power and the pad swing over its last LOCK_READ cycles."""
-        w, sampling, ring, figures = self.step_run()
-        self.stepped = (w, sampling, ring)
+        w, sampling, ring, sampling_still, ring_still, figures = self.step_run()
+        self.stepped = (w, sampling, ring, sampling_still, ring_still)
         figures = dict(figures)
         div = loopfig.crossings(w["t"], w["div"], self.vdd / 2)
         cycles = len(sampling) - 1
@@ -1020,10 +1033,14 @@ class Loop:
 
     def compare(self, values):
         """The model from the state that the bench set at the step run's first reference edge, on
-        the same edges and step: step_err_pct against the run's response."""
-        w, sampling, ring = self.stepped
+        the same edges, with and without the step: step_err_pct of the model's stepped less still
+        response against the transistor runs' stepped less still response."""
+        w, sampling, ring, sampling_still, ring_still = self.stepped
         phase = loopfig.unwrap_deg(loopfig.ring_phase(sampling, ring))
-        _, response_t = stepmodel.response_deg(sampling, ring)
+        phase_still = loopfig.unwrap_deg(loopfig.ring_phase(sampling_still, ring_still))
+        _, stepped_t = stepmodel.response_deg(sampling, ring)
+        _, still_t = stepmodel.response_deg(sampling_still, ring_still)
+        response_t = stepped_t - still_t
         held = self.start_state["xtop.sp"] - self.start_state["xtop.sn"]
         params = stepmodel.fitted_params(values, self.corner, self.where["temp"], FREF, (self.lo, self.hi),
                                          self.cell, held)
@@ -1032,14 +1049,18 @@ class Loop:
         state = stepmodel.State(phase_deg=self.zero_deg, held_v=held, acc=self.start, sd=sd, code=code,
                                 dac_a=(self.k + self.frac) * self.cell, f_hz=FTARGET)
         modelled = stepmodel.model_phases(params, state, self.step_s, band=self.band)
-        _, response_m = stepmodel.relative(modelled[1:])
+        modelled_still = stepmodel.model_phases(params, state, 0.0, band=self.band)
+        _, stepped_m = stepmodel.relative(modelled[1:])
+        _, still_m = stepmodel.relative(modelled_still[1:])
+        response_m = stepped_m - still_m
         figures = {"model_start_phase_deg": round(self.zero_deg, 2), "model_start_sdiff_mv": round(held * 1e3, 2)}
         for k in (1, 5, 10, 15):
             figures[f"transistors_cycle{k}_deg"] = round(float(response_t[k - 1]), 3)
             figures[f"model_cycle{k}_deg"] = round(float(response_m[k - 1]), 3)
+            figures[f"transistors_still_cycle{k}_deg"] = round(float(still_t[k - 1]), 3)
         figures["step_err_pct"] = round(stepmodel.step_err_pct(response_m, response_t), 2)
         np.savez(self.dir / "response.npz", transistors=response_t, model=response_m, phase=phase,
-                 model_phase=modelled)
+                 phase_still=phase_still, model_phase=modelled, model_phase_still=modelled_still)
         return figures
 
     def spur(self):
@@ -1167,8 +1188,9 @@ class Loop:
             self.notes.append("count_err, correction_deg, f_lock_ghz, power_mw, pad_swing_mvppd, step_err_pct: run step "
                               f"(every block on transistors, from the detector's zero, a {STEP_DEG:g}-degree reference "
                               f"step at edge {STEP_EDGE}, {SAMPLED} sampling edges; f_lock, power and swing over the "
-                              f"last {LOCK_READ} cycles; step_err_pct against the model on the fit's block runs over "
-                              f"the {CYCLES_AFTER} edges after the step)")
+                              f"last {LOCK_READ} cycles; step_err_pct: the step run less its still twin, against the "
+                              f"model on the fit's block runs, stepped less still, over the {CYCLES_AFTER} edges after "
+                              f"the step)")
         if "spur" in jobs:
             self.notes.append(f"spur_dbc: run spur (every block on transistors, {SPUR_CYCLES} cycles at a "
                               f"{self.step('spur') * 1e12:g} ps step)")

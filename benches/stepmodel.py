@@ -4,14 +4,15 @@
 """The model's side of the loop bench's agreement figure.
 
 The loop bench's step run starts the whole transistor loop at the detector's measured zero, holds
-two reference cycles, then every reference edge comes STEP_DEG of ring phase late. The model starts
-at that run's first reference edge from the state the bench set there (phase, the preset's held
-voltage, the start code and its RC node, the preset's frequency at that code), runs the same edges
-and takes the same step. No state is read from the run.
+two reference cycles, then every reference edge comes STEP_DEG of ring phase late; its still twin
+is the same run with no step. The model starts at that run's first reference edge from the state
+the bench set there (phase, the preset's held voltage, the start code and its RC node, the preset's
+frequency at that code), runs the same edges with and without the step. No state is read from the
+runs.
 
-The response is the ring's phase at each sampling edge, relative to the edge before the step;
-step_err_pct is rms(model - transistors) over rms(transistors) across the CYCLES_AFTER edges after
-the step edge.
+The response is the ring's phase at each sampling edge, relative to the edge before the step, of
+the stepped run less the still one; step_err_pct is rms(model - transistors) over rms(transistors)
+across the CYCLES_AFTER edges after the step edge.
 """
 import math
 import sys

@@ -39,18 +39,18 @@ xmcb  B    VPC   TB    TB    sg13_hv_pmos w=8u    l=0.45u ng=2 m=3 as=2.72p ad=1
 
 *---- pair, side A --------------------------------------------------------------------------------
 * wells on the sources: no body effect, and the gate-to-well charge follows the source
-xpa0  NX   GPA   A     A     sg13_hv_pmos w=11.6u l=0.45u ng=1 as=3.944p ad=3.944p ps=23.88u pd=23.88u $ base share to NX, sets Gm at TRIM 0
-xpa1  GA0  GPA   A     A     sg13_hv_pmos w=1.47u l=0.45u ng=1 as=0.4998p ad=0.4998p ps=3.62u pd=3.62u $ TRIM0 group, 0.127 of the base
-xpa2  GA1  GPA   A     A     sg13_hv_pmos w=2.85u l=0.45u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u $ TRIM1 group, 0.245 of the base
-xpa3  GA2  GPA   A     A     sg13_hv_pmos w=5.49u l=0.45u ng=1 as=1.867p ad=1.867p ps=11.66u pd=11.66u $ TRIM2 group, 0.473 of the base
-xpad  VSS  GPA   A     A     sg13_hv_pmos w=11.8u l=0.45u ng=1 m=2 as=4.012p ad=4.012p ps=24.28u pd=24.28u $ rest to VSS: 45u in all, Vsg low enough for SP at 1.1 V on 2.375 V
+xpa0  NX   GPA   A     A     sg13_hv_pmos w=16.2u l=0.45u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ base share to NX, sets Gm at TRIM 0
+xpa1  GA0  GPA   A     A     sg13_hv_pmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u $ TRIM0 group, 0.127 of the base
+xpa2  GA1  GPA   A     A     sg13_hv_pmos w=3.99u l=0.45u ng=1 as=1.357p ad=1.357p ps=8.66u pd=8.66u $ TRIM1 group, 0.245 of the base
+xpa3  GA2  GPA   A     A     sg13_hv_pmos w=7.69u l=0.45u ng=1 as=2.615p ad=2.615p ps=16.06u pd=16.06u $ TRIM2 group, 0.473 of the base
+xpad  VSS  GPA   A     A     sg13_hv_pmos w=7.53u l=0.45u ng=1 m=2 as=2.56p ad=2.56p ps=15.74u pd=15.74u $ rest to VSS: 45u in all, Vsg low enough for SP at 1.1 V on 2.375 V
 
 *---- pair, side B --------------------------------------------------------------------------------
-xpb0  DB   GPB   B     B     sg13_hv_pmos w=11.6u l=0.45u ng=1 as=3.944p ad=3.944p ps=23.88u pd=23.88u $ as xpa0, into the mirror
-xpb1  GB0  GPB   B     B     sg13_hv_pmos w=1.47u l=0.45u ng=1 as=0.4998p ad=0.4998p ps=3.62u pd=3.62u $ as xpa1
-xpb2  GB1  GPB   B     B     sg13_hv_pmos w=2.85u l=0.45u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u $ as xpa2
-xpb3  GB2  GPB   B     B     sg13_hv_pmos w=5.49u l=0.45u ng=1 as=1.867p ad=1.867p ps=11.66u pd=11.66u $ as xpa3
-xpbd  VSS  GPB   B     B     sg13_hv_pmos w=11.8u l=0.45u ng=1 m=2 as=4.012p ad=4.012p ps=24.28u pd=24.28u $ as xpad
+xpb0  DB   GPB   B     B     sg13_hv_pmos w=16.2u l=0.45u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ as xpa0, into the mirror
+xpb1  GB0  GPB   B     B     sg13_hv_pmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u $ as xpa1
+xpb2  GB1  GPB   B     B     sg13_hv_pmos w=3.99u l=0.45u ng=1 as=1.357p ad=1.357p ps=8.66u pd=8.66u $ as xpa2
+xpb3  GB2  GPB   B     B     sg13_hv_pmos w=7.69u l=0.45u ng=1 as=2.615p ad=2.615p ps=16.06u pd=16.06u $ as xpa3
+xpbd  VSS  GPB   B     B     sg13_hv_pmos w=7.53u l=0.45u ng=1 m=2 as=2.56p ad=2.56p ps=15.74u pd=15.74u $ as xpad
 
 *---- degeneration --------------------------------------------------------------------------------
 xra   A    C1    VSS   rppd w=0.5u l=39.5u                           $ 20 kohm (507.8 ohm/um and 140 ohm of heads)
@@ -85,13 +85,13 @@ xi2p  T2B  TRIM2 VDD12 VDD12 sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p
 xi2n  T2B  TRIM2 VSS   VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *---- mirror and output ---------------------------------------------------------------------------
-xmd   DB   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ B's share and Iq, 40 to 90 uA; l=1u keeps its pole near 1 GHz
+xmd   DB   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ B's share and Iq, 60 to 130 uA; l=1u keeps its pole near 1 GHz
 xmc   NX   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy into NX
 xmh   CTRL CG    NX    VSS   sg13_hv_nmos w=5u    l=0.45u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ cascode to CTRL
 * Iq runs down a level shift into DB: CG sits one cascode Vgs above DB, so NX follows DB at every
 * TRIM and the copy's Vds matches the diode's. A fixed Iq sink on NX moved with NX and shifted the
 * rest current with TRIM (40 mV of offset).
-xmcg  CG   VTP   VDD25 VDD25 sg13_hv_pmos w=16u   l=1u    ng=1 m=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ Iq, about 26 uA, above the largest 2 f i (16 uA at 1 V, TRIM 15)
+xmcg  CG   VTP   VDD25 VDD25 sg13_hv_pmos w=16u   l=1u    ng=1 m=3 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ Iq, about 38 uA, above the largest 2 f i (27 uA at 0.95 V, TRIM 15)
 xmh3  CG   CG    DB    VSS   sg13_hv_nmos w=5u    l=0.45u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmh, at Iq: its Vgs at rest
 
 *---- wire loads ----------------------------------------------------------------------------------
