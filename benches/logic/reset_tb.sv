@@ -5,8 +5,8 @@
 
 module reset_tb;
     localparam time T_REF  = 10000;
-    localparam time T_MID  = 1222;
-    localparam time T_LATE = 2339;
+    localparam time T_MID  = 1241;
+    localparam time T_LATE = 2361;
 
     logic        ref_clock = 1'b0, mid = 1'b0, late = 1'b0, div = 1'b0, dec = 1'b0;
     logic        rstn;

@@ -17,3 +17,6 @@ Bench: benches/blocks/det.toml, bench "pulse", tt, schematic.
    the splitter). The width is now (B - A) + 16 ps, linear, for every code.
 3. **SMPB late by 17 ps.** SMPB's driver loads were 1.6x SMP's. Fix: transmission gate 2u/2u and
    xsd 2.5u/5u on the SMPB side, xdp's NMOS 2.5u (SMP's falling edge slowed to meet SMPB's rise).
+
+The branches, multiplexer and aligner pair described above have since been replaced by one
+selected pull-down and a splitter without the pair (doc/notes/pulse-device-count.md).
