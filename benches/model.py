@@ -51,7 +51,7 @@ DECK_STEP = {
     "isf":         {"tt": 4.8e-12, "ss_hot": 6e-12, "ff_cold": 6e-12},   # 6 ps at tt, at the CTRL step it then held
     "ctrlstep":    {"tt": 4.8e-12, "ss_hot": 6e-12, "ff_cold": 6e-12},   # none seen; tt as isf, whose CTRL step it carries
     "start_ring":  {"tt": 5.5e-12, "ss_hot": 5.5e-12, "ff_cold": 5.5e-12},   # 7.8 ps (40 a cycle) at tt, ss_hot
-    "start_rails": {"tt": 3.2e-9, "ss_hot": 0.64e-9, "ff_cold": 3.2e-9},  # 0.8 to 3.2 ns at ss_hot, no trend
+    "start_rails": {"tt": 0.64e-9, "ss_hot": 0.64e-9, "ff_cold": 3.2e-9},  # 0.8 to 3.2 ns at ss_hot, no trend; 3.2 ns at tt
     "front":       {"tt": 6e-12,  "ss_hot": 6e-12,  "ff_cold": 6e-12},   # none seen at 6.25 ps
     "gmstep":      {"tt": 25e-12, "ss_hot": 25e-12, "ff_cold": 25e-12},     # none seen (MOS and the CTRL diode)
 }

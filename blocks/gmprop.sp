@@ -39,14 +39,14 @@ xmcb  B    VPC   TB    TB    sg13_hv_pmos w=8u    l=0.45u ng=2 m=3 as=2.72p ad=1
 
 *---- pair, side A --------------------------------------------------------------------------------
 * wells on the sources: no body effect, and the gate-to-well charge follows the source
-xpa0  NX   GPA   A     A     sg13_hv_pmos w=16.2u l=0.45u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ base share to NX, sets Gm at TRIM 0
+xpa0  NX   GPA   A     A     sg13_hv_pmos w=16.2u l=0.45u ng=2 as=5.508p ad=3.078p ps=33.76u pd=16.96u $ base share to NX, sets Gm at TRIM 0
 xpa1  GA0  GPA   A     A     sg13_hv_pmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u $ TRIM0 group, 0.127 of the base
 xpa2  GA1  GPA   A     A     sg13_hv_pmos w=3.99u l=0.45u ng=1 as=1.357p ad=1.357p ps=8.66u pd=8.66u $ TRIM1 group, 0.245 of the base
 xpa3  GA2  GPA   A     A     sg13_hv_pmos w=7.69u l=0.45u ng=1 as=2.615p ad=2.615p ps=16.06u pd=16.06u $ TRIM2 group, 0.473 of the base
 xpad  VSS  GPA   A     A     sg13_hv_pmos w=7.53u l=0.45u ng=1 m=2 as=2.56p ad=2.56p ps=15.74u pd=15.74u $ rest to VSS: 45u in all, Vsg low enough for SP at 1.1 V on 2.375 V
 
 *---- pair, side B --------------------------------------------------------------------------------
-xpb0  DB   GPB   B     B     sg13_hv_pmos w=16.2u l=0.45u ng=1 as=5.508p ad=5.508p ps=33.08u pd=33.08u $ as xpa0, into the mirror
+xpb0  DB   GPB   B     B     sg13_hv_pmos w=16.2u l=0.45u ng=2 as=5.508p ad=3.078p ps=33.76u pd=16.96u $ as xpa0, into the mirror
 xpb1  GB0  GPB   B     B     sg13_hv_pmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u $ as xpa1
 xpb2  GB1  GPB   B     B     sg13_hv_pmos w=3.99u l=0.45u ng=1 as=1.357p ad=1.357p ps=8.66u pd=8.66u $ as xpa2
 xpb3  GB2  GPB   B     B     sg13_hv_pmos w=7.69u l=0.45u ng=1 as=2.615p ad=2.615p ps=16.06u pd=16.06u $ as xpa3
@@ -85,8 +85,8 @@ xi2p  T2B  TRIM2 VDD12 VDD12 sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p
 xi2n  T2B  TRIM2 VSS   VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *---- mirror and output ---------------------------------------------------------------------------
-xmd   DB   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ B's share and Iq, 60 to 130 uA; l=1u keeps its pole near 1 GHz
-xmc   NX   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy into NX
+xmd   DB   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ B's share and Iq, 60 to 130 uA; l=1u keeps its pole near 1 GHz
+xmc   NX   DB    VSS   VSS   sg13_lv_nmos w=4u    l=1u    ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy into NX
 xmh   CTRL CG    NX    VSS   sg13_hv_nmos w=5u    l=0.45u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ cascode to CTRL
 * Iq runs down a level shift into DB: CG sits one cascode Vgs above DB, so NX follows DB at every
 * TRIM and the copy's Vds matches the diode's. A fixed Iq sink on NX moved with NX and shifted the

@@ -42,3 +42,10 @@ its sixteen runs without a stop. A run there costs about 12 CPU-seconds in place
 ff_cold keep 3.2 ns. Since the rate showed no trend with the step, a stop may still come at another
 band or after a change of any block: the deck itself (start.sp) needs a start that carries the run
 through the divider's start, judged by a stop rate over bands at ss_hot.
+
+## At tt after the new gmprop, pulse and div48
+
+With the new gmprop, a smaller leak and pulse and div48 with fewer devices, the rails-in-order run
+(start_rails1) stopped at tt at its 3.2 ns step ('timestep too small' at 138.76 ns in cml2cmos's
+input npn, model bench, tt, schematic, 2026-12-23). tt now takes ss_hot's 0.64 ns, which ran 16
+runs there without a stop; no stop rate at tt was measured at 0.64 ns.
