@@ -37,29 +37,42 @@ The first version of the pair still failed in a scratch testbench of the block a
 | 1 um drain-group switches | 13% compression at -0.75 V at ss_cold | the switch dropped 0.45 V, so the group's drain reached the pair's triode edge | 4 um switches |
 | Iq sunk from NX | rest current moved 0.46 uA with TRIM, 40 mV of offset | NX follows DB, so the Iq sink's Vds changed with TRIM | Iq runs down the cascode's level shift into DB and through the mirror |
 
-The figures after the fix are listed below. They come from the gmprop bench
+The detector's leak then went from 74 to 52 kohm, so that the loaded sample node's time constant
+(5.4 ns at tt and 7.8 ns at ss_hot with 74 kohm, model bench's fit) falls inside 3 to 5 ns: it
+reads 3.83, 4.14 and 3.39 ns at tt, ss_hot and ff_cold with 52 kohm (model bench, schematic,
+2026-12-23). The
+shorter decay lowers the cycle-mean held voltage per radian by about a quarter, so the output share
+went up 1.34 times to keep beta, and then 1.4 times more, since the model read bw_min 1.77 MHz and
+hold 1.48 MHz at ss_hot (model bench, ss_hot, schematic, 2026-12-23). At the larger share the
+detector's peak compressed gmprop's output by up to 6.6% at ss_hot, and the offset read 7.7 mV,
+because the mirror diode ran at up to 130 uA. The mirror went to twice its width and the base share
+to two fingers, and Iq to about 38 uA, above the largest output swing at TRIM 15.
+
+The figures of the block as it stands are listed below. They come from the gmprop bench
 (benches/gmprop/gmprop.sp, schematic, 2026-12-23): TRIM 0, 7 and 15 into the ring's CTRL network,
 SP and SN behind 1 kohm with the hold capacitor and the leak, and the large signal with refrx,
 pulse, ccspd and cmp running at the S-curve's peak.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Gm at TRIM 7 (uA/V) | 7.31 | 6.35 | 8.30 |
-| Gm at TRIM 0 / 15 over TRIM 7 | 0.536 / 2.04 | 0.541 / 2.05 | 0.533 / 2.04 |
-| largest Gm(f) / Gm(0) to 100 MHz | 1.000 | 1.000 | 1.000 |
-| smallest Gm(f) / Gm(0) to 100 MHz | 0.952 | 0.935 | 0.965 |
-| 5% settling after 20 mV (ns) | 2.07 | 2.38 | 1.79 |
-| overshoot (%) | 0.01 | 0.01 | 0.01 |
-| detector's peak at N = 32 / 16 (V) | 0.70 / 0.95 | 0.55 / 0.81 | 0.73 / 0.99 |
-| cycle-mean output against Gm times input, worst (%) | 0.84 | 1.71 | 0.49 |
-| offset (mV) | 1.09 | 3.60 | -0.78 |
-| rest current Iq (uA) | 25.6 | 28.5 | 25.5 |
+| Gm at TRIM 7 (uA/V) | 13.50 | 11.93 | 15.20 |
+| Gm at TRIM 0 / 15 over TRIM 7 | 0.538 / 2.02 | 0.537 / 2.02 | 0.538 / 2.03 |
+| largest Gm(f) / Gm(0) to 100 MHz | 1.000 | 1.012 | 1.000 |
+| smallest Gm(f) / Gm(0) to 100 MHz | 0.955 | 0.940 | 0.967 |
+| 5% settling after 20 mV (ns) | 1.96 | 2.24 | 1.70 |
+| overshoot (%) | 0.41 | 3.15 | 0.38 |
+| detector's peak at N = 32 / 16 (V) | 0.66 / 0.93 | 0.52 / 0.76 | 0.71 / 0.96 |
+| cycle-mean output against Gm times input, worst (%) | 0.79 | 1.24 | 0.61 |
+| offset (mV) | 1.18 | 3.57 | -0.65 |
+| rest current Iq (uA) | 38.3 | 42.7 | 38.2 |
+| bench CPU (minutes) | 1.75 | 1.83 | 1.97 |
 
-The input now loads each sample node with about 14 fF (7 fF more than before), so ccspd's hold
+The input loads each sample node with about 14 fF (7 fF more than before), so ccspd's hold
 capacitor went from 30 to 23 fF to keep the node.
 
-The same bench at the four corner crossings (benches/blocks/crossings.toml, outside CI, schematic,
-2026-12-23) is listed below. The bias currents spread over the crossings, and Iq and the tails with
+The same bench at the four corner crossings, on the block before the leak and output-share
+changes (Gm 7.3 uA/V at TRIM 7 at tt, benches/blocks/crossings.toml, outside CI, schematic,
+2026-12-23), is listed below. The bias currents spread over the crossings, and Iq and the tails with
 them, but no row of the bench is missed.
 
 | Figure | slow_cold | fast_hot_low | fast MOS, slow passives | slow MOS, fast passives |
