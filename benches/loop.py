@@ -99,7 +99,7 @@ FREF = 100e6
 TREF = 1 / FREF
 N = 32
 FTARGET = N * FREF
-TRIM = 5                    # beta about 0.18 with the detector's measured gain and the ring's
+TRIM = 5                    # the trim the logic picks at tt and N = 32 (model bench): beta about 0.25
 FRAC = 1 << 14              # the accumulator's fraction: one DAC cell
 KI_LOCK = 1                 # lock gear: about 0.4 kHz a decision at 3.2 GHz
 T_HOLD = 1e-9               # start state held by gates until the logic's preset is known

@@ -188,11 +188,41 @@ read 42.26%, and to its 3.19898 GHz (8 to 12 ns) 132.49%: the model walks furthe
 transistor loop for the same offset, so its proportional hold is weaker than the transistors' at
 this gmprop (whose own loops ring, pending: gmprop-step-response).
 
+## Attempt 6: the new gmprop (2026-12-23)
+
+With gmprop as one degenerated pair (doc/notes/gmprop-one-pair.md), before the leak and output-share
+changes, the loop bench at tt read step_err_pct = 76.29% (signoff sim, tt, 2026-12-23, schematic).
+The step response no longer rings, but the transistor ring ran 1.28 MHz under 3.2 GHz in the slice
+(3.19872 GHz at the start code), and the transistor phase walked from 148 to 171 degrees over the
+17 edges while the held voltage climbed from 8 to 148 mV. The model, started at 3.2 GHz, did not
+walk. So the figure measured the ring's settling after its start once more.
+
+## Attempt 7: the step run with a still twin (2026-12-23)
+
+The loop bench now runs the step run's still twin beside it: the same deck, start and edges with
+no step. The transistors' response is the stepped run less the still one, and the model's the same
+(the model run with and without the step from the same start), so whatever the ring does after its
+start, and the kick and the integral path's own motion, drop out of both. The runs below are on the
+final gmprop, the 52 kohm leak, and pulse and div48 with fewer devices (signoff sim, schematic,
+2026-12-23).
+
+| corner | step_err_pct | transistors, cycle 1 / 5 / 10 / 15 (deg) | model, cycle 1 / 5 / 10 / 15 (deg) | still run, cycle 1 / 15 (deg) |
+|---|---|---|---|---|
+| tt | 20.84 | -8.37 / -3.53 / -1.37 / -0.71 | -8.08 / -2.56 / -0.60 / -0.14 | 5.80 / 6.08 |
+| ss_hot | 25.02 | -9.13 / -5.37 / -3.14 / -2.06 | -8.84 / -4.25 / -1.67 / -0.66 | 12.86 / 27.32 |
+
+The two responses now have the same form. The transistors recover 20% of the error a cycle at
+first and less later, where the model recovers 25% a cycle throughout, so the transistor loop's
+proportional gain is about a fifth lower than the model's and its tail slower. At ss_hot the still
+run's ring drifts 27 degrees over the run, so the transistor loop's step sits further out on the
+detector's S-curve (about 11% less slope at 27 degrees), which accounts for part of that corner's
+larger figure. The twin costs one more whole-deck run a corner (10 CPU-minutes at tt).
+
 ## Status
 
-Five attempts are recorded: 118.6% at tt (attempt 1), 48.48 to 49.31% at every corner (attempt 2),
-385.79% at tt (attempt 3), 37.08% at tt (attempt 4, the best, the loop bench's own comparison) and
-42.26% at best for attempt 5 (by hand). The row stays pending with its best figure until the rest
-of the specification is built. The ring's settling over its first 20 ns after the start from the
-slow run's instant, and gmprop's ringing step, which the next redesign of the proportional path
-removes, are the first things to take up then.
+Seven attempts are recorded: 118.6% at tt (attempt 1), 48.48 to 49.31% at every corner (attempt 2),
+385.79% at tt (attempt 3), 37.08% at tt (attempt 4), 42.26% at best for attempt 5 (by hand),
+76.29% at tt on the new gmprop (attempt 6) and 20.84% at tt and 25.02% at ss_hot with the still
+twin (attempt 7, the best). The row stays pending with its best figure while it misses. The
+remaining difference is the loop's proportional gain, which the model reads about a fifth higher
+than the transistor loop shows.

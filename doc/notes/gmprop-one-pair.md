@@ -70,17 +70,16 @@ pulse, ccspd and cmp running at the S-curve's peak.
 The input loads each sample node with about 14 fF (7 fF more than before), so ccspd's hold
 capacitor went from 30 to 23 fF to keep the node.
 
-The same bench at the four corner crossings, on the block before the leak and output-share
-changes (Gm 7.3 uA/V at TRIM 7 at tt, benches/blocks/crossings.toml, outside CI, schematic,
-2026-12-23), is listed below. The bias currents spread over the crossings, and Iq and the tails with
+The same bench at the four corner crossings (benches/blocks/crossings.toml, outside CI, schematic,
+2026-12-23) is listed below. The bias currents spread over the crossings, and Iq and the tails with
 them, but no row of the bench is missed.
 
 | Figure | slow_cold | fast_hot_low | fast MOS, slow passives | slow MOS, fast passives |
 |---|---|---|---|---|
-| Gm at TRIM 7 (uA/V) | 6.74 | 7.60 | 6.67 | 8.09 |
-| smallest Gm(f) / Gm(0) to 100 MHz | 0.940 | 0.959 | 0.940 | 0.961 |
-| 5% settling (ns) | 2.34 | 1.88 | 2.30 | 1.86 |
-| detector's peak at N = 32 / 16 (V) | 0.46 / 0.80 | 0.50 / 0.70 | 0.68 / 0.93 | 0.60 / 0.90 |
-| cycle-mean output against Gm times input, worst (%) | 1.49 | 0.40 | 0.86 | 1.01 |
-| offset (mV) | 2.07 | 2.63 | 0.10 | 2.02 |
-| rest current Iq (uA) | 16.2 | 39.6 | 23.4 | 28.3 |
+| Gm at TRIM 7 (uA/V) | 12.42 | 14.41 | 12.28 | 15.00 |
+| largest / smallest Gm(f) / Gm(0) to 100 MHz | 1.000 / 0.944 | 1.011 / 0.962 | 1.000 / 0.944 | 1.004 / 0.964 |
+| 5% settling (ns) / overshoot (%) | 2.22 / 0.38 | 1.77 / 4.01 | 2.19 / 0.05 | 1.76 / 2.06 |
+| detector's peak at N = 32 / 16 (V) | 0.44 / 0.74 | 0.47 / 0.70 | 0.64 / 0.91 | 0.58 / 0.86 |
+| cycle-mean output against Gm times input, worst (%) | 1.35 | 0.48 | 0.78 | 0.98 |
+| offset (mV) | 2.14 | 2.71 | 0.23 | 2.07 |
+| rest current Iq (uA) | 24.3 | 59.4 | 35.1 | 42.5 |
