@@ -73,16 +73,18 @@ met stand in signoff/pending with their reason.
 Figures in bold miss their limit. The ringdrv figures are those of the same deck run with
 `signoff sim --samples 10` at each corner (2026-12-23, schematic).
 
-The model now carries CTRL's answer as fitted on the ring alone (a delay of 1.92, 2.51 and 1.41 ns
-and a pole of 262, 224 and 275 MHz at tt, ss_hot and ff_cold, fit rms 0.95, 2.33 and 0.40%; loop
-bench's block runs in the same run), in place of the pole read from the kick deck, whose ring also
-carried the dividers and the detector's kicks (doc/notes/ring-ctrl-resonance.md,
-model-ctrl-step.md). With it every cold start locks at every corner within 18.2 us. The rows it
-still misses (least bandwidth, peaking at tt, hold, handover, jitter) rest on gmprop, whose own
-loops peak at 20 to 30 MHz and whose step overshoots 2.2 times (pending: gmprop-step-response), and
-on the ring's own noise. The loop bench's transistor figures and the agreement come from its one
-step run, started at the detector's measured zero: f_lock within 0.2 MHz of 3.2 GHz at every
-corner, the correction of the right sign, and step_err_pct of 40.5 to 174.8% (doc/notes/agree-step.md).
+gmprop is one degenerated sg13_hv PMOS pair with no loop of its own (doc/notes/gmprop-one-pair.md).
+Its own bench (benches/gmprop/gmprop.sp) drives it at TRIM 0, 7 and 15 into the ring's CTRL network:
+Gm(f) / Gm(0) stays within 0.94 to 1.01 up to 100 MHz, a 20 mV step settles within 5% in 1.7 to
+2.3 ns, and its cycle-mean output at the detector's S-curve peak (N = 32 and 16, with refrx, pulse,
+ccspd and cmp running) is within 1.3% of Gm times its mean input, at every corner and crossing.
+The detector's leak is 52 kohm, so its loaded node's time constant is 3.4 to 4.1 ns. The model reads
+bandwidth and peaking from paired modulated and unmodulated runs over four records, with their
+spread over seeds under 2% (doc/notes/model-response-seeds.md), and carries CTRL's answer as fitted
+on the ring alone. The rows it still misses (jitter, handover) rest on the ring's own noise, which
+the noise redesign takes up. The loop bench's transistor figures and the agreement come from its
+step run and the step run's still twin, both started at the detector's measured zero
+(doc/notes/agree-step.md).
 
 The loop bench uses the specification's two-run form, because the whole transistor loop projects
 to hours a corner (doc/notes/loop-run-time.md). Its runs are plain ngspice decks
@@ -114,17 +116,20 @@ includes; each folder can be rerun by hand. In order:
    integral_pull_pct), `step` (every block on transistors, from the detector's measured zero for
    17 reference cycles, every reference edge from the third on 10 degrees of ring phase late:
    count_err over its 16 cycles, the correction of the step, f_lock, power_mw and the pad swing
-   over its last 8 cycles, the start check, and step_err_pct) and, at tt and ss_hot, `spur` (every
-   block on transistors, 3 cycles from the detector's zero at 200 steps a ring cycle, the spur over
-   the last two: spur_dbc). The step and spur runs share one short `slice` of the whole deck, which
-   places their first reference edge.
+   over its last 8 cycles, the start check), `still` (the step run with no step, for the
+   agreement) and, at tt and ss_hot, `spur` (every block on transistors, 3 cycles from the
+   detector's zero at 200 steps a ring cycle, the spur over the last two: spur_dbc). The step,
+   still and spur runs share one short `slice` of the whole deck, which places their first
+   reference edge.
 
-The agreement is taken on the step run itself (benches/stepmodel.py). The model, on the fit's
-block runs and the preset's two codes, starts at the run's first reference edge from the state
-that the bench set there (the detector's zero, the preset's held voltage, the start code with its
-RC node and the sigma-delta cleared, 3.2 GHz at that code), runs the same 17 edges with the same
-step, and step_err_pct is rms(model - transistors) over rms(transistors) over the 15 edges after
-the step. Nothing is read from the step run but the response it is judged on.
+The agreement is taken on the step run and its still twin (benches/stepmodel.py). The
+transistors' response is the stepped run's phase less the still run's at each edge, so the ring's
+own settling after its start drops out. The model, on the fit's block runs and the preset's two
+codes, starts at the runs' first reference edge from the state that the bench set there (the
+detector's zero, the preset's held voltage, the start code with its RC node and the sigma-delta
+cleared, 3.2 GHz at that code) and runs the same 17 edges with and without the step, and
+step_err_pct is rms(model - transistors) over rms(transistors) over the 15 edges after the step.
+Nothing is read from the runs but the response they are judged on.
 
 Every transient runs at a maximum step fixed in advance for its deck and corner, at most 0.8 of the
 smallest step at which that deck has stopped there: the whole loop deck at 5 ps, its settling deck
@@ -134,6 +139,13 @@ ring-step-choice.md, model-step-choice.md, ringdrv-fixed-step.md). No bench
 reruns a stopped run: ngspice's 'timestep too small' fails the bench, with the device and the time
 named. benches/spice.py runs every bench's ngspice sessions, and benches/ringpoints.py the ring
 deck's points that the ring, loop and model benches share.
+
+The gmprop bench (benches/gmprop/gmprop.sp, a plain deck) carries three copies of gmprop at TRIM 0,
+7 and 15, each into its own copy of the ring's CTRL network (the level-shift npn diode, Rc and the
+DAC's mid-code sink), their inputs behind 1 kohm with the hold capacitor and the leak. Its
+large-signal runs add refrx, pulse, ccspd, cmp and a fourth gmprop as the detector's real load,
+with the ring tap at the S-curve's peak of each sign at N = 32 and 16, and the copies follow the
+detector's nodes.
 
 The ringdrv bench (benches/ringdrv/ringdrv.py and its deck) carries the ring, its band banks
 through lshv, gmprop at zero input and idac with its static cells merged on CTRL, the driver's
