@@ -345,13 +345,13 @@ def ctrl(where, folder):
     if sorted(gm) != list(range(modelfit.TRIMS)):
         raise BenchError(f"ctrl: Gm of {len(gm)} trims reported")
     v0, i0 = modelfit.table(place / "trim0.txt", ["vdiff", "isink"])
-    v15, i15 = modelfit.table(place / "trim15.txt", ["vdiff", "isink"])
+    v8, i8 = modelfit.table(place / "trim8.txt", ["vdiff", "isink"])
     v7, i7 = modelfit.table(place / "curve.txt", ["vdiff", "isink"])
     code, idac = modelfit.table(place / "dac.txt", ["dcode", "idac"])
     pole = re.search(rf"(?m)^pole: f3db = ({modelfit.NUMBER})\s*$", text)
     if not pole:
         raise BenchError("ctrl: no pole reported")
-    offset = modelfit.gm_offset(v0, i0, v15, i15)
+    offset = modelfit.gm_offset(v0, i0, v8, i8)
     curve_v, curve_i = modelfit.gm_curve(v7, i7, offset)
     cell, inl = modelfit.dac_fit(code, idac)
     return {"gm_a_per_v": [gm[k] for k in range(modelfit.TRIMS)], "gm_offset_v": offset,

@@ -348,15 +348,16 @@ def front_fields(values, first, residual, kick):
 
 
 def gm_offset(vdiff_low, isink_low, vdiff_high, isink_high):
-    """Input offset: the input where the TRIM 0 and TRIM 15 curves cross (there the current does
-    not depend on Gm), negated: Iout = Iq + Gm (vdiff + offset)."""
+    """Input offset: the input where the TRIM 0 and TRIM 8 curves cross (the same output share, the
+    degeneration alone differs, so there the pair's signal current is zero), negated:
+    Iout = Iq + Gm (vdiff + offset)."""
     if not np.allclose(vdiff_low, vdiff_high):
         raise FitError("gmprop: the two trims were swept over different inputs")
     gap = np.asarray(isink_high) - np.asarray(isink_low)
     sign = np.sign(gap)
     index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
     if len(index) != 1:
-        raise FitError(f"gmprop: the TRIM 0 and 15 curves cross {len(index)} times, once expected")
+        raise FitError(f"gmprop: the TRIM 0 and 8 curves cross {len(index)} times, once expected")
     k = index[0]
     cross = vdiff_low[k] - gap[k] * (vdiff_low[k + 1] - vdiff_low[k]) / (gap[k + 1] - gap[k])
     return -float(cross)

@@ -3,8 +3,8 @@
 * ctrl.sp: gmprop and idac into the ring's CTRL node
 * ------------------------------------------------------------------------------------------------
 * Runs from a folder holding setup.sp (models, blocks, rails); benches/model.py writes it. By hand:
-* ngspice -b ctrl.sp beside it. Prints Gm per TRIM; writes trim0.txt, trim15.txt and curve.txt
-* (gmprop's sink against SP - SN at TRIM 0 and 15 near zero, and at TRIM 7 from -VDD12 to +VDD12)
+* ngspice -b ctrl.sp beside it. Prints Gm per TRIM; writes trim0.txt, trim8.txt and curve.txt
+* (gmprop's sink against SP - SN at TRIM 0 and 8 near zero, and at TRIM 7 from -VDD12 to +VDD12)
 * and dac.txt (idac's sink and CTRL against code); prints the pole of idac's RC.
 *
 * Both blocks sink from the ring's CTRL network, from the bias block. SP and SN come from the
@@ -215,17 +215,19 @@ while code < 16
 end
 destroy all
 
-* ---- offset: TRIM 0 and 15 near zero input; the curve at TRIM 7 -------------------------------
+* ---- offset: TRIM 0 and 8 near zero input; the curve at TRIM 7 --------------------------------
+* TRIM 0 and 8 differ in the degeneration alone, with the same output share, so their curves cross
+* where the pair's signal current is zero, whatever the mirror's copy ratio
 alter vtcode dc = 0
 dc vdn -0.03 0.03 0.002
 let vdiff = v(vdn)
 let isink = i(vpgm)
 wrdata trim0.txt vdiff isink
-alter vtcode dc = 15
+alter vtcode dc = 8
 dc vdn -0.03 0.03 0.002
 let vdiff = v(vdn)
 let isink = i(vpgm)
-wrdata trim15.txt vdiff isink
+wrdata trim8.txt vdiff isink
 * the curve over the detector's whole held swing: with VCM at VDD12 / 2, SP and SN reach the rails
 * at its ends
 alter vtcode dc = 7
