@@ -258,8 +258,8 @@ names its bench and run; all come from the schematic.
      - CI's printed sum and wall time.
      - Each bench prints cpu_min and .ci/run prints the sum. Not met: the clean-clone signoff run
        of 2026-12-21, with the agree bench at every corner, took about 132 minutes and 675.7
-       CPU-minutes, two benches cut short by wall-clock limits on the loaded machine (pending:
-       ci-budget, ring-bench-cpu, agree-bench-cpu; doc/notes/ci-wall-clock-limits.md).
+       CPU-minutes, two benches cut short by wall-clock limits on the loaded machine
+       (doc/notes/ci-wall-clock-limits.md). Met since: 187.0 CPU-minutes and 43 minutes of make test on 8 cores, nproc printed (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN).
    * - L5
      - The loop's slice at ss_hot stopped at 1.84 ns, timestep too small in the ring's npn13G2
        (self-heating node).
@@ -390,8 +390,7 @@ names its bench and run; all come from the schematic.
        slice shared by the transistor and spur runs; each bench prints cpu_min and .ci/run the sum.
        The clean-clone signoff run of 2026-12-21 took 675.7 CPU-minutes: loop 102.6 (without its
        settling run), 90.1 and 62.1 at tt, ss_hot and ff_cold, agree 64.0, 53.1 and 51.6, ring
-       40.8 and 36.7 (tt, ff_cold), model 15.6, 16.7 and 15.8 (pending: ci-budget, ring-bench-cpu,
-       agree-bench-cpu).
+       40.8 and 36.7 (tt, ff_cold), model 15.6, 16.7 and 15.8. Met since: 187.0 CPU-minutes and 43 minutes of make test on 8 cores, nproc printed (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN).
    * - C1
      - The loop bench at tt: the transistor run stopped with 'timestep too small' (xring.xqst,
        77.5 ns) at 50 steps a ring cycle and was rerun at 5.53 ps, so signoff counted no loop row
@@ -442,8 +441,7 @@ names its bench and run; all come from the schematic.
        run a corner between them: the loop bench's transistor figures come from agree's stepped run
        from lock in place of a run of their own (doc/notes/loop-agree-shared-preset.md,
        loop-agree-shared-step.md). The clean-clone run of commit 3f036ec took 106 minutes and
-       536.3 CPU-minutes on 8 cores (152 and 784.7 for commit 2939f51). The budget is not met
-       (pending: ci-budget, ring-bench-cpu, agree-bench-cpu, model-bench-cpu, ringdrv-cpu).
+       536.3 CPU-minutes on 8 cores (152 and 784.7 for commit 2939f51). Met since: 187.0 CPU-minutes and 43 minutes of make test on 8 cores, nproc printed (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN).
    * - C3
      - The model's jitter 8.31 ps at tt and 10.61 at ff_cold, nearly all the ring's own noise from
        its bias and reference chain.
@@ -457,13 +455,17 @@ names its bench and run; all come from the schematic.
      - major
      - The response averaged until its spread over seeds is under 5%.
      - bw_min, bw_max and peaking at every corner and rate with their spread.
-     - Open, with the noise, bandwidth and hold issue (pending: model-response-seed).
+     - Met: paired modulated and unmodulated runs over four records, each rate at its lowest and
+       highest TRIM; spreads under 2.1% at every corner and rate (model bench, signoff sim at each
+       corner, 2026-12-23; doc/notes/model-response-seeds.md).
    * - C5
      - hold_mhz 1.82 at tt and 1.62 at ss_hot; handover_err_mhz 1.07 to 1.27.
      - major
      - gmprop linear over the detector's swing; the settling gear re-derived.
      - hold_mhz and handover_err_mhz at every corner.
-     - Open, with the noise, bandwidth and hold issue (pending: tarcs:spec:hold, handover).
+     - hold_mhz met (2.85, 3.03, 2.64 MHz, model bench, 2026-12-23) with gmprop linear over the
+       detector's swing; handover_err_mhz still 1.14, 0.82 and 1.27 MHz (pending:
+       tarcs:spec:handover).
    * - C6
      - agree 118.6% at tt, 50.6 at ss_hot, 91.1 at ff_cold; every transistor run 0.4 to 1 MHz off
        3.2 GHz after the ring's start-up creep; no pole on CTRL in the model; 80 mV held on the
@@ -487,16 +489,17 @@ names its bench and run; all come from the schematic.
        figures from the agree bench's step run (from lock, a 10-degree step), f_lock over its last
        8 cycles: 3.19998, 3.19990 and 3.20005 GHz at tt, ss_hot and ff_cold, within 0.2 MHz
        (clean-clone run of commit 4467067, stopped in its fault phase;
-       doc/notes/loop-agree-shared-step.md). agree.step_err_pct stays pending
-       (tarcs:spec:agreement); the agree bench's model now takes the model bench's block runs
-       (doc/notes/model-agree-shared-fit.md).
+       doc/notes/loop-agree-shared-step.md). Attempt 7, the step run less its still twin against
+       the model stepped less still: 20.84, 25.02 and 4.29% at tt, ss_hot and ff_cold (clean-clone
+       run of .ci/run of commit f10d398, 2026-12-23); the row stays pending at tt and ss_hot
+       (tarcs:spec:agreement, doc/notes/agree-step.md).
    * - C7
      - headroom 2.32% at ss_hot.
      - own row
      - A DAC span sized at the slow corner, or a band hop in lock.
      - headroom_pct and the model's slide at every corner.
-     - Open, with the noise, bandwidth and hold issue; 3.57% at ss_hot after the CML changes (ring
-       bench, ss_hot, 2026-12-21; pending: tarcs:spec:headroom).
+     - headroom_pct 5.61, 4.55 and 6.46% at tt, ss_hot and ff_cold (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN); the
+       temperature slide held at every corner in the same run's model bench.
    * - C8
      - Bias currents 0.62 to 1.73 times tt at the crossings, the pad swing 178.5 mVppd at
        slow_cold, pulse's window 111.8 to 191.1 ps.
@@ -548,8 +551,8 @@ names its bench and run; all come from the schematic.
      - major
      - The cuts together, and a plain statement that 360 lands on 4 cores or more.
      - .ci/run's sum, wall time and nproc.
-     - Not met (pending: ci-budget); the whole deck costs 15.3 CPU-s a simulated ns at 5 ps at tt
-       (doc/notes/loop-run-time.md).
+     - Met: 187.0 CPU-minutes and 43 minutes of make test on 8 cores, nproc printed (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN); gmprop, pulse and div48 with 52, 97 and 60 fewer devices, the
+       loop bench's runs merged (T3) and the model's loops compiled.
    * - W4
      - 0 stops in 12 points bounds the rate only under 22%; a 1% rate fails a 128-point bench in
        seven landings of ten.
@@ -575,8 +578,13 @@ names its bench and run; all come from the schematic.
      - gmprop as one degenerated pair with no loop of its own, trimmed by switched degeneration.
      - gmprop's AC and step benches at every corner; the model's lock, bandwidth, peaking and hold
        rows.
-     - Open: the next piece of work, the proportional path's redesign (pending:
-       gmprop-step-response).
+     - Met: gmprop is one sg13_hv PMOS pair with no loop of its own (doc/notes/gmprop-one-pair.md).
+       gmprop bench, TRIM 0, 7, 15 into CTRL's network (signoff sim, 2026-12-23): Gm(f) / Gm(0)
+       0.955 to 1.000 at tt, 0.940 to 1.012 at ss_hot, 0.967 to 1.000 at ff_cold up to 100 MHz; a
+       20 mV step within 5% in 1.96, 2.24 and 1.70 ns, overshoot 0.4, 3.2 and 0.4%. The model locks
+       every cold start at every corner (18.97, 18.12, 17.49 us); bw_min 3.06, 3.40, 3.22 MHz,
+       bw_max 4.63, 4.93, 4.49 MHz, peaking under 0.04 dB, hold 2.85, 3.03, 2.64 MHz (model bench,
+       signoff sim at each corner, 2026-12-23).
    * - T2
      - The model's CTRL pole (34, 18.5 and 185 MHz) was fitted to crossings of the kick deck,
        whose ring carries the dividers and the detector's kicks; on the ring alone a 16 uA step
@@ -618,8 +626,8 @@ names its bench and run; all come from the schematic.
        new gmprop; the model's temperature slide compiled, the kick deck with idac's static cells
        merged.
      - .ci/run's printed sum, wall time and nproc on a clean clone.
-     - Met for this step: 225.7 CPU-minutes and 57 minutes of make test on 8 cores (clean-clone run of .ci/run of commit 9f05043, 2026-12-23);
-       300 and 50 not yet met (pending: ci-budget).
+     - Met: 187.0 CPU-minutes and 43 minutes of make test on 8 cores, nproc printed (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN), within 300 and 50 and under the goal of 200; loop 33.5, 32.6 and 35.8
+       CPU-minutes a corner with its still twin, model 5.1, 4.9 and 5.6, the doubled-Gm fault 16.2.
    * - T6
      - The ringdrv deck sank CTRL's current from one ideal source with 65 fF and drove the band
        bits through a resistor.
@@ -645,8 +653,7 @@ names its bench and run; all come from the schematic.
      - ordinary
      - A guide that adds up with margin, CTRL's pair counted in both benches.
      - .ci/run's printed sum and wall time.
-     - Met for this step: 225.7 CPU-minutes and 57 minutes of make test on 8 cores (clean-clone run of .ci/run of commit 9f05043, 2026-12-23);
-       300 and 50 not yet met (pending: ci-budget).
+     - Met: 187.0 CPU-minutes and 43 minutes of make test on 8 cores, nproc printed (clean-clone run of .ci/run of commit f10d398, 2026-12-23, SIGNOFF OPEN).
    * - U3
      - With the detector's sine S-curve the hold range can't exceed beta fref / 2 pi: 2.94 MHz at
        the target beta.
@@ -654,11 +661,16 @@ names its bench and run; all come from the schematic.
      - gmprop's cycle-averaged output at the detector's peak held voltage within 5% of Gm times
        that voltage; the model's 2 MHz row judges the hold range.
      - gmprop's large-signal sweep; model.hold_mhz.
-     - Open: with the proportional path's redesign (T1).
+     - Met: gmprop bench, cycle-mean output at the detector's peak (N = 32 and 16, both signs,
+       TRIM 0, 7, 15) within 0.79, 1.24 and 0.61% of Gm times the mean input at tt, ss_hot and
+       ff_cold, within 1.35% at the four crossings; hold_mhz 2.85, 3.03 and 2.64 (model bench,
+       2026-12-23).
    * - U4
      - One NMOS pair on 1.2 V is linear to about 0.48 V of SP - SN at tt and 0.24 V slow and cold,
        against the detector's 0.75 V peak at N = 32.
      - major
      - An hv PMOS pair on the 2.5 V rail, or a lower detector gain with Gm raised in proportion.
      - gmprop's large-signal sweep at every corner and crossing at N = 16 and 32.
-     - Open: with the proportional path's redesign (T1).
+     - Met: the hv PMOS pair on the 2.5 V rail. The detector's peak held voltage is 0.66 / 0.93 V
+       (N = 32 / 16) at tt, 0.52 / 0.76 at ss_hot, 0.71 / 0.96 at ff_cold and 0.44 to 0.91 at the
+       crossings, and gmprop holds within 1.35% there (gmprop bench, 2026-12-23).

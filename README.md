@@ -33,45 +33,48 @@ it comes from the model, the schematic or an extracted layout. `schematic` is th
 netlist with junction areas and estimated wire loads; nothing is drawn or extracted yet. `model`
 is the edge-by-edge model on parameters fitted at the same corner by the model bench. Unless a
 cell says otherwise, the figures come from `signoff run signoff/tarcs.toml` through .ci/run on a
-clean clone with an empty HOME (commit 9f05043, 2026-12-23, started 01:48), whose spec check took
-50 minutes and its faults 8. Its verdict failed only on four pending rows of rows that it met
-(lock time, the largest bandwidth, the PDEN step and the gmprop fault, now caught), which were then
-removed from signoff/pending; the commits after it change that list and documents only. Rows not
-met stand in signoff/pending with their reason.
+clean clone with an empty HOME (commit f10d398, 2026-12-23, started 08:14), which ended SIGNOFF
+OPEN: its spec check took 37 minutes and its faults 6, every fail is on signoff/pending, and the
+three faults in place are caught. Later commits change documents and signoff/pending only. Rows
+not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | bench, run | from |
 |---|---|---|---|---|---|---|---|
-| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.090 | 0.937 | 1.307 | ring | schematic |
-| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.405 | 3.641 | 5.364 | ring | schematic |
-| 1 band overlap | ring.overlap_pct | >= 10 % | 75.3 | 72.4 | 77.5 | ring | schematic |
-| headroom (own row) | ring.headroom_pct | >= 4 % | 5.52 | **3.57** | 6.60 | ring | schematic |
-| 2 lock time | model.lock_us | <= 20 us | 18.2 | 18.2 | 17.16 | model, 100 cold starts, none unlocked | model |
+| 1 range, low end | ring.f_low_ghz | <= 1.6 GHz | 1.109 | 0.952 | 1.332 | ring | schematic |
+| 1 range, high end | ring.f_high_ghz | >= 3.2 GHz | 4.441 | 3.671 | 5.413 | ring | schematic |
+| 1 band overlap | ring.overlap_pct | >= 10 % | 74.3 | 71.6 | 76.5 | ring | schematic |
+| headroom (own row) | ring.headroom_pct | >= 4 % | 5.61 | 4.55 | 6.46 | ring | schematic |
+| 2 lock time | model.lock_us | <= 20 us | 18.25 | 18.71 | 17.97 | model, 100 cold starts, none unlocked | model |
 | 2 wrong harmonic | model.wrong_harmonic | 0 | 0 | 0 | 0 | model, 100 cold starts | model |
-| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | **1.88** | **1.23** | **1.39** | model | model |
-| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 3.37 | 3.17 | 2.55 | model | model |
-| 3 peaking | model.peaking_db | <= 2 dB | **2.47** | 0.85 | 1.76 | model | model |
-| 4 jitter | model.jitter_ps | <= 8 ps | **9.89** | **9.52** | **12.81** | model (noise from .noise and impulse sensitivity) | model |
-| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.23 | **1.60** | **1.52** | model | model |
-| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **0.75** | **1.49** | **1.43** | model, 100 cold starts | model |
-| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.22 | 0.27 | 0.16 | model | model |
-| 5 reference spur | loop.spur_dbc | <= -32 dBc | -56.72 | -50.31 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
-| 6 duty | ringdrv.duty_pct | 48..52 % | 49.75 | 49.80 | 49.79 | ringdrv | schematic, CTRL on gmprop and idac |
-| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.32..50.27 | 49.29..50.57 | 49.35..50.31 | ringdrv, samples | schematic, CTRL on gmprop and idac |
-| 7 power | loop.power_mw | <= 70 mW | 48.28 | - | - | loop, run step (last 8 cycles) | schematic, every block |
-| lock: start error | loop.start_err_deg | >= 45 deg | 91.82 | 61.09 | 88.37 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| lock | loop.wander_deg | <= 20 deg | 9.63 | 16.71 | 8.25 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| 3 bandwidth, least | model.bw_min_mhz | >= 2 MHz | 3.07 | 3.40 | 3.23 | model, spread over records 1.0, 0.8, 0.9% | model |
+| 3 bandwidth, most | model.bw_max_mhz | <= 6 MHz | 4.63 | 4.94 | 4.48 | model, spread 2.2, 0.8, 1.2% | model |
+| 3 peaking | model.peaking_db | <= 2 dB | 0.039 | 0.034 | 0.023 | model | model |
+| 4 jitter | model.jitter_ps | <= 8 ps | **8.63** | 7.52 | **10.54** | model (noise from .noise and impulse sensitivity; the ring 8.52, 7.44, 10.37 ps of it) | model |
+| hold range (own row) | model.hold_mhz | >= 2 MHz | 2.70 | 2.81 | 2.44 | model | model |
+| handover error (own row) | model.handover_err_mhz | <= 0.25 MHz | **1.04** | **0.78** | **1.09** | model, 100 cold starts | model |
+| PDEN step (own row) | model.pden_step_mhz | <= 0.5 MHz | 0.19 | 0.27 | 0.11 | model | model |
+| trim ratio (no row) | model.kpd_gm_per_icell | within 15% over corners | 0.572 | 0.546 | 0.542 | model (Kpd 0.178, 0.183, 0.153 V/rad; Gm7 13.50, 11.93, 15.20 uA/V; cell 4.19, 4.01, 4.28 uA) | model |
+| gmprop response (own rows) | gmprop.gm_peak, gm_floor | <= 1.1, >= 0.9 | 1.000, 0.955 | 1.013, 0.940 | 1.000, 0.967 | gmprop, TRIM 0, 7, 15 into CTRL's network | schematic |
+| gmprop step (own rows) | gmprop.gm_settle_ns, gm_overshoot_pct | <= 5 ns, <= 10 % | 1.96, 0.42 | 2.24, 3.17 | 1.70, 0.38 | gmprop, 20 mV step | schematic |
+| gmprop large signal (own row) | gmprop.gm_large_err_pct | <= 5 % | 0.79 | 1.24 | 0.61 | gmprop, at the detector's peak (N = 32 and 16, both signs) | schematic, refrx, pulse, ccspd, cmp running |
+| gmprop offset (own row) | gmprop.gm_offset_mv | +/-5 mV | 1.18 | 3.57 | -0.65 | gmprop | schematic |
+| 5 reference spur | loop.spur_dbc | <= -32 dBc | -75.38 | -52.14 | - | loop, run spur (3 cycles at 200 steps) | schematic, every block |
+| 6 duty | ringdrv.duty_pct | 48..52 % | 49.75 | 49.81 | 49.82 | ringdrv | schematic, CTRL on gmprop and idac |
+| 6 duty over mismatch | ringdrv.duty_pct, 10 samples | 48..52 % | 49.37..50.20 | 49.34..50.23 | 49.34..50.33 | ringdrv, samples | schematic, CTRL on gmprop and idac |
+| 7 power | loop.power_mw | <= 70 mW | 48.81 | - | - | loop, run step (last 8 cycles) | schematic, every block |
+| lock: start error | loop.start_err_deg | >= 45 deg | 91.06 | 68.54 | 86.80 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
+| lock | loop.wander_deg | <= 20 deg | 4.16 | 12.51 | 4.72 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
 | integral pull (own row) | loop.integral_pull_pct | >= 50 % | 100 | 100 | 100 | loop, run settle | schematic, ring and dividers behavioural (fitted) |
-| right harmonic | loop.count_err | -0.5 .. 0.5 | -0.0005 | -0.0009 | 0.0005 | loop, run step (16 cycles) | schematic, every block |
-| correction | loop.correction_deg | the right sign (no row) | +15.56 | +18.71 | +3.93 | loop, run step (degrees back from the step edge) | schematic, every block |
-| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | 3.19995 | 3.19981 | 3.20003 | loop, run step (last 8 cycles) | schematic, every block |
-| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0027, 0 | -0.0013, 0 | -0.0022, 0 | loop, run step | schematic, every block |
+| right harmonic | loop.count_err | -0.5 .. 0.5 | 0.0000 | -0.0015 | 0.0008 | loop, run step (16 cycles) | schematic, every block |
+| correction | loop.correction_deg | the right sign (no row) | +11.56 | +27.81 | +0.62 | loop, run step (degrees back from the step edge) | schematic, every block |
+| f_lock (no row) | loop.f_lock_ghz | within 0.2 MHz of 3.2 GHz | 3.20002 | 3.19984 | 3.20007 | loop, run step (last 8 cycles) | schematic, every block |
+| start code (own rows) | loop.start_dac_err_cells, start_cells_moved | +/-0.05 cell, 0 | -0.0023, 0 | -0.0004, 0 | -0.0014, 0 | loop, run step | schematic, every block |
 | DAC step, settling, dither (own rows) | idac.step_err_cells, settle_ns, idac_dither.dither_err_cells | +/-0.1 cell, <= 20 ns, +/-0.1 cell | -0.0009, 12.4, -0.0088 | -0.0008, 19.0, -0.0119 | -0.0019, 9.3, -0.0067 | idac, idac_dither | schematic |
-| agreement | loop.step_err_pct | <= 20 % | **40.51** | **43.16** | **174.76** | loop, run step against the model from the state the bench set (attempt 4); best 37.08 at tt by hand | model against schematic, every block |
+| agreement | loop.step_err_pct | <= 20 % | **20.84** | **25.02** | 4.29 | loop, run step less its still twin against the model stepped less still (attempt 7) | model against schematic, every block |
 | logic bench | logic.cases, failures, reset | >= 6, 0, 0 | 43, 0, 0 | | | logic (no corner) | RTL in Icarus, model's plant |
 | flow | flow.* | see the lock | - | | | flow (not built) | - |
 
-Figures in bold miss their limit. The ringdrv figures are those of the same deck run with
-`signoff sim --samples 10` at each corner (2026-12-23, schematic).
+Figures in bold miss their limit. The ringdrv figures over mismatch are the same run's samples.
 
 gmprop is one degenerated sg13_hv PMOS pair with no loop of its own (doc/notes/gmprop-one-pair.md).
 Its own bench (benches/gmprop/gmprop.sp) drives it at TRIM 0, 7 and 15 into the ring's CTRL network:
@@ -167,21 +170,23 @@ binary groups of the code, the loop decks outside the logic's window of 29 cells
 which is exact in a deck without mismatch, and the loop decks use KLU
 (doc/notes/loop-idac-merge.md).
 
-CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit 9f05043 (2026-12-23,
-started 01:48, 8 cores, with up to two more ngspice runs of a stop-rate study on the machine for
-part of it): 225.7 in all, 57 minutes of make test (the spec check 50, the faults 8), against the
-budget's 360 and 60 for this step and 300 and 50 before the layout and the flow (signoff/pending:
-ci-budget). Every bench makes what it uses at its corner; no bench reads another bench's runs.
+CPU-minutes by bench and corner, from the clean-clone run of .ci/run of commit f10d398 (2026-12-23,
+started 08:14, 8 cores): 187.0 in all, 43 minutes of make test (the spec check 37, the faults 6),
+within the budget's 300 and 50 before the layout and the flow, and under the goal of 200. The same
+benches cost 243.7 CPU-minutes in the previous clean-clone run of the same blocks that day (the loop
+44 to 46 a corner), so a figure can move by a quarter with the machine's load. Every bench makes
+what it uses at its corner; no bench reads another bench's runs.
 
 | bench | tt | ss_hot | ff_cold | guide a corner |
 |---|---|---|---|---|
-| loop (settle, step, spur, preset; fit and the rest) | 40.45 (11.11, 13.34, 7.22, 4.31) | 40.48 (11.71, 13.19, 7.28, 4.70) | 36.75 (11.10, 15.99, -, 5.50) | 48 |
-| ring | 10.99 | 13.95 | 12.30 | 18 |
-| model | 7.65 | 7.06 | 7.87 | 8 |
-| ringdrv with its 10 samples | 5.06 | 4.89 | 6.09 | 6 |
-| idac, idac_dither | 0.38, 2.49 | 0.42, 2.58 | 0.43, 2.52 | 4 |
-| logic (no corner) | 0.72 | | | 2 |
-| faults (all corners) | 22.6, of which the doubled-Gm fault's model bench 20.3 | | | 24 in all |
+| loop (settle, step, still, spur, preset; fit and the rest) | 33.48 (6.68, 7.79, 7.70, 5.00, 1.30) | 32.61 (6.83, 7.60, 7.48, 4.31, 1.36) | 35.84 (6.65, 10.35, 10.13, -, 2.87) | 48 |
+| ring | 7.36 | 9.77 | 8.00 | 18 |
+| model | 5.08 | 4.93 | 5.61 | 8 |
+| gmprop | 1.65 | 1.49 | 1.48 | 2 |
+| ringdrv with its 10 samples | 4.17 | 3.72 | 4.79 | 6 |
+| idac, idac_dither | 0.35, 2.32 | 0.38, 2.29 | 0.40, 2.30 | 4 |
+| logic (no corner) | 0.67 | | | 2 |
+| faults (all corners) | 18.3, of which the doubled-Gm fault's model bench 16.2 | | | 24 in all |
 
 Plots: doc/plots/tuning_tt.png (all 64 bands at tt, ring bench) and doc/plots/lock_tt.png (ring
 phase at the reference edges, SP - SN and the DAC code, loop bench run settle at tt), both from

@@ -24,7 +24,7 @@ tails and an rppd string between its sources (gm R/2 about 10). Each side's drai
 width, and the share that goes on is set by TRIM2..0. Side A's share enters the summing node
 directly and side B's share leaves it through a 1:1 mirror, so nothing in the block closes a loop.
 TRIM3 shorts the middle third of the string with one switch that sits at the pair's common mode.
-The block holds 45 MOS devices in place of 95, and the two 30-device trim trees are gone.
+The block holds 45 MOS devices in place of 97, and the two 30-device trim trees are gone.
 
 The first version of the pair still failed in a scratch testbench of the block alone (schematic,
 2026-12-23), in the ways listed below.
