@@ -83,3 +83,20 @@ them, but no row of the bench is missed.
 | cycle-mean output against Gm times input, worst (%) | 1.35 | 0.48 | 0.78 | 0.98 |
 | offset (mV) | 2.14 | 2.71 | 0.23 | 2.07 |
 | rest current Iq (uA) | 24.3 | 59.4 | 35.1 | 42.5 |
+
+The detector's block bench (benches/blocks/det_tb.sp, outside CI, schematic, 2026-12-23) was run
+again at every corner with the 52 kohm leak and the 23 fF hold capacitor. Its node carries a
+12 fF stand-in for gmprop and the comparator, lighter than the real ones, so its time constant
+reads shorter than the loop's (the model bench's fit, with gmprop and cmp on transistors, reads
+3.83, 4.14 and 3.39 ns).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Kpd, held at the window's end (V/rad) | 0.833 | 0.527 | 0.911 |
+| Kpd, cycle mean (V/rad) | 0.214 | 0.158 | 0.201 |
+| leak time constant, stand-in loads (ns) | 2.54 | 3.00 | 2.15 |
+| node (fF) | 57.1 | 58.7 | 55.8 |
+| leak against switch off-current | 19300 | 1320 | 58000 |
+| S-curve zero from the window's centre (deg) | -8.10 | -6.36 | -3.54 |
+| kick (fC) | 1.67 | 1.60 | 1.40 |
+| PDEN-low residual (mV) | 0.015 | 0.136 | 0.002 |
