@@ -463,9 +463,9 @@ names its bench and run; all come from the schematic.
      - major
      - gmprop linear over the detector's swing; the settling gear re-derived.
      - hold_mhz and handover_err_mhz at every corner.
-     - hold_mhz met (2.85, 3.03, 2.64 MHz, model bench, 2026-12-23) with gmprop linear over the
-       detector's swing; handover_err_mhz still 1.14, 0.82 and 1.27 MHz (pending:
-       tarcs:spec:handover).
+     - hold_mhz met (2.70, 2.81, 2.44 MHz) with gmprop linear over the detector's swing;
+       handover_err_mhz still 1.04, 0.78 and 1.09 MHz (model bench, clean-clone run of commit
+       f10d398, 2026-12-23; pending: tarcs:spec:handover).
    * - C6
      - agree 118.6% at tt, 50.6 at ss_hot, 91.1 at ff_cold; every transistor run 0.4 to 1 MHz off
        3.2 GHz after the ring's start-up creep; no pole on CTRL in the model; 80 mV held on the
@@ -582,9 +582,9 @@ names its bench and run; all come from the schematic.
        gmprop bench, TRIM 0, 7, 15 into CTRL's network (signoff sim, 2026-12-23): Gm(f) / Gm(0)
        0.955 to 1.000 at tt, 0.940 to 1.012 at ss_hot, 0.967 to 1.000 at ff_cold up to 100 MHz; a
        20 mV step within 5% in 1.96, 2.24 and 1.70 ns, overshoot 0.4, 3.2 and 0.4%. The model locks
-       every cold start at every corner (18.97, 18.12, 17.49 us); bw_min 3.06, 3.40, 3.22 MHz,
-       bw_max 4.63, 4.93, 4.49 MHz, peaking under 0.04 dB, hold 2.85, 3.03, 2.64 MHz (model bench,
-       signoff sim at each corner, 2026-12-23).
+       every cold start at every corner (18.25, 18.71, 17.97 us); bw_min 3.07, 3.40, 3.23 MHz,
+       bw_max 4.63, 4.94, 4.48 MHz, peaking under 0.04 dB, hold 2.70, 2.81, 2.44 MHz (model bench,
+       clean-clone run of .ci/run of commit f10d398, 2026-12-23).
    * - T2
      - The model's CTRL pole (34, 18.5 and 185 MHz) was fitted to crossings of the kick deck,
        whose ring carries the dividers and the detector's kicks; on the ring alone a 16 uA step
@@ -663,8 +663,8 @@ names its bench and run; all come from the schematic.
      - gmprop's large-signal sweep; model.hold_mhz.
      - Met: gmprop bench, cycle-mean output at the detector's peak (N = 32 and 16, both signs,
        TRIM 0, 7, 15) within 0.79, 1.24 and 0.61% of Gm times the mean input at tt, ss_hot and
-       ff_cold, within 1.35% at the four crossings; hold_mhz 2.85, 3.03 and 2.64 (model bench,
-       2026-12-23).
+       ff_cold (clean-clone run of commit f10d398), within 1.35% at the four crossings (by hand);
+       hold_mhz 2.70, 2.81 and 2.44 (model bench, the same run).
    * - U4
      - One NMOS pair on 1.2 V is linear to about 0.48 V of SP - SN at tt and 0.24 V slow and cold,
        against the detector's 0.75 V peak at N = 32.

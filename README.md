@@ -80,10 +80,12 @@ gmprop is one degenerated sg13_hv PMOS pair with no loop of its own (doc/notes/g
 Its own bench (benches/gmprop/gmprop.sp) drives it at TRIM 0, 7 and 15 into the ring's CTRL network:
 Gm(f) / Gm(0) stays within 0.94 to 1.01 up to 100 MHz, a 20 mV step settles within 5% in 1.7 to
 2.3 ns, and its cycle-mean output at the detector's S-curve peak (N = 32 and 16, with refrx, pulse,
-ccspd and cmp running) is within 1.4% of Gm times its mean input, at every corner and crossing.
-The detector's leak is 52 kohm, so its loaded node's time constant is 3.4 to 4.1 ns. The model reads
+ccspd and cmp running) is within 1.4% of Gm times its mean input, at every corner (the clean-clone
+run above) and at the four crossings (gmprop bench by hand, 2026-12-23, schematic). The detector's
+leak is 52 kohm, so its loaded node's time constant is 3.80, 4.54 and 3.35 ns at tt, ss_hot and
+ff_cold (the model bench's fit in the same run). The model reads
 bandwidth and peaking from paired modulated and unmodulated runs over four records, with their
-spread over records under 2.5% (doc/notes/model-response-seeds.md), and carries CTRL's answer as fitted
+spread over records under 2.5% in the same run (doc/notes/model-response-seeds.md), and carries CTRL's answer as fitted
 on the ring alone. The rows it still misses (jitter, handover) rest on the ring's own noise, which
 the noise redesign takes up. The loop bench's transistor figures and the agreement come from its
 step run and the step run's still twin, both started at the detector's measured zero

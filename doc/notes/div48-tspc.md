@@ -90,3 +90,5 @@ ss_hot failed gmin stepping, true gmin stepping, source stepping and the transie
 model bench's start-up deck now set those .ic (benches/loop.py, DIV48_LOW and DIV48_HIGH), and
 the op run then converged by gmin stepping in 34 CPU-s; the clean-clone run of commit 2939f51 ran
 every whole-deck run at every corner with them.
+
+The SEL synchroniser has since been dropped and div48 holds 77 devices (doc/notes/div48-device-count.md).

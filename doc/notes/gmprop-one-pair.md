@@ -39,8 +39,9 @@ The first version of the pair still failed in a scratch testbench of the block a
 
 The detector's leak then went from 74 to 52 kohm, so that the loaded sample node's time constant
 (5.4 ns at tt and 7.8 ns at ss_hot with 74 kohm, model bench's fit) falls inside 3 to 5 ns: it
-reads 3.83, 4.14 and 3.39 ns at tt, ss_hot and ff_cold with 52 kohm (model bench, schematic,
-2026-12-23). The
+reads 3.83, 4.14 and 3.39 ns at tt, ss_hot and ff_cold with 52 kohm (model bench by hand, schematic,
+2026-12-23, before the last output-share change) and 3.80, 4.54 and 3.35 ns in the clean-clone run
+of .ci/run of commit f10d398. The
 shorter decay lowers the cycle-mean held voltage per radian by about a quarter, so the output share
 went up 1.34 times to keep beta, and then 1.4 times more, since the model read bw_min 1.77 MHz and
 hold 1.48 MHz at ss_hot (model bench, ss_hot, schematic, 2026-12-23). At the larger share the

@@ -93,3 +93,8 @@ trees and the divider's 302 devices are where a cut pays most. A 4/8 divider of 
 whose only use of DIV is the count, is the largest single cost. At 15.3 CPU-s a ns the transistor
 run's 113 ns cost about 29 CPU-minutes against its share of 12, and the spur run's 43 ns at
 1.5625 ps more than its 10; the bench prints each run's CPU time (cpu_LABEL_min).
+
+Since then gmprop went from 97 to 45 MOS devices (doc/notes/gmprop-one-pair.md), pulse from 158 to
+61 (doc/notes/pulse-device-count.md) and div48 from 137 to 77 (doc/notes/div48-device-count.md);
+the table above is that day's count. The loop bench took 33.5, 32.6 and 35.8 CPU-minutes at tt,
+ss_hot and ff_cold with its still twin (clean-clone run of .ci/run of commit f10d398, 2026-12-23).
